@@ -1,0 +1,44 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -e -o pipefail -c
+ROOT := $(CURDIR)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+TCLSH ?= tclsh
+CORNER ?= tt
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlists test loop osc clean
+
+all: netlists
+
+# NETLISTS
+# xschem comments out the top cell's .subckt lines, so they are restored here
+# to let a plain deck include the file.
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o $(ROOT)/build/xschem --netlist_filename $*.spice.tmp $< >/dev/null
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	  build/xschem/$*.spice.tmp > $@
+	rm -f build/xschem/$*.spice.tmp
+	grep -q '^\.subckt $* ' $@
+
+# BENCHES
+loop: netlists
+	signoff sim signoff/pll.toml loop --corner $(CORNER)
+
+osc: netlists
+	signoff sim signoff/pll.toml osc --corner $(CORNER)
+
+block-%: netlists
+	signoff sim signoff/pll.toml $* --corner $(CORNER)
+
+# TESTS
+test:
+	$(TCLSH) tests/all.tcl
+
+clean:
+	rm -rf build
