@@ -1,0 +1,74 @@
+source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [info script]] stimulus.tcl]
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval oscillator {
+    # Typical code-0 frequency and LSB of each band, from which each code's dwell is set
+    variable estimate {slow {275e6 9.8e6} fast {380e6 12.7e6}}
+    variable periods 8       ;# periods a code, at the typical estimate
+    variable skip 2          ;# edges dropped after each code step
+    variable start 30e-9     ;# bias and ring start-up before the first code
+}
+
+# SCHEDULE
+# Start and end of each code's window. The dwell follows the typical frequency, so a code runs
+# 6 to 10 periods across the corners.
+proc oscillator::schedule {band codes} {
+    variable estimate
+    variable periods
+    variable start
+    lassign [dict get $estimate $band] base lsb
+    set starts {}
+    set ends {}
+    set time $start
+    foreach code $codes {
+        lappend starts $time
+        set time [expr {$time + $periods / ($base + $code * $lsb)}]
+        lappend ends $time
+    }
+    return [list $starts $ends]
+}
+
+# DECK
+# ring_core with v2i, bias, scl2cmos and div2 as its load; vctrl held by a source. Bias outputs
+# with no block here are loaded by resistors in place of their diodes.
+proc oscillator::deck {context name band vctrl codes} {
+    lassign [schedule $band $codes] starts ends
+    set stop [lindex $ends end]
+    set lines [list "* oscillator sweep, $band band, vctrl $vctrl V" [spice::includes $context]]
+    lappend lines "vdd VDD 0 [dict get $context vdd]" "vdd_logic vdd_logic 0 [dict get $context vdd]"
+    lappend lines "v_control vctrl 0 $vctrl"
+    lappend lines "xbias VDD 0 bias_en ib_ring ib_v2i ib_cp ib_cmp ib_buf ib_dcc bias"
+    lappend lines "r_cp_load ib_cp 0 60k" "r_cmp_load ib_cmp 0 120k" "r_dcc_load ib_dcc 0 60k"
+    lappend lines "xring VDD 0 ib_ring ifine band code0 code1 code2 code3 code4 code5 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring_core"
+    lappend lines "xv2i VDD 0 vctrl ib_v2i ifine v2i"
+    lappend lines "xconvert VDD 0 ph0p ph0n ib_buf clk scl2cmos"
+    lappend lines "xdiv2 VDD 0 clk div_rst clk_half div2"
+    lappend lines "c_divider clk_half 0 5f"
+    lappend lines [stimulus::driver $context bias_en bias_en [stimulus::level $context 1]]
+    lappend lines [stimulus::driver $context div_rst div_rst [stimulus::level $context 0]]
+    lappend lines [stimulus::driver $context band band [stimulus::level $context [expr {$band eq "slow"}]]]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend lines [stimulus::driver $context code$bit code$bit [stimulus::pwl_bit $context $starts $codes $bit]]
+    }
+    lappend lines ".tran 20p [format %.4e $stop] 0 20p"
+    lappend lines ".control" "set numdgt=10" "run" "set wr_singlescale" "set wr_vecnames"
+    lappend lines "wrdata $name.data v(clk)" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# FREQUENCIES
+# Frequency of each code from one run of the deck above; an empty entry where a code did not
+# oscillate.
+proc oscillator::frequencies {context result band codes} {
+    variable skip
+    lassign [schedule $band $codes] starts ends
+    set table [measure::read_table [dict get $result data]]
+    set edges [measure::edges [dict get $table time] [dict get $table v(clk)] [expr {[dict get $context vdd] / 2.0}] rise]
+    return [measure::segment_frequencies $edges $starts $ends $skip]
+}
+
+# Window thresholds at the corner's supply, from the ladder's ratios (0.70 and 1.20 V at 1.71 V)
+proc oscillator::thresholds {vdd} {
+    return [list [expr {$vdd * 0.70 / 1.71}] [expr {$vdd * 0.95 / 1.71}] [expr {$vdd * 1.20 / 1.71}]]
+}

@@ -1,0 +1,104 @@
+namespace eval spice {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable folder ""
+}
+
+# RUN CONTEXT
+# Under signoff the models, cells and run folder come from its environment. Without it a bench
+# runs behavioural stand-ins alone, in a folder of its own under build/.
+proc spice::context {name} {
+    variable root
+    variable folder
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        set folder $::env(SIGNOFF_DIR)
+        foreach key {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
+            if {![info exists ::env($key)]} {
+                error "$key is not set, so the corner is unknown"
+            }
+        }
+        return [dict create mode transistor corner $::env(SIGNOFF_CORNER) vdd $::env(SIGNOFF_VDD) \
+                    header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST)]
+    }
+    set folder [file join $root build $name-behavioural]
+    file mkdir $folder
+    return [dict create mode behavioural corner behavioural vdd 1.8 header "" netlist ""]
+}
+
+proc spice::path {file} {
+    variable root
+    return [file join $root $file]
+}
+
+# The deck's models and cells. Behavioural stand-ins follow the transistor cells, and ngspice keeps
+# the first definition of a subcircuit, so the stand-ins fill in only what the netlist lacks.
+proc spice::includes {context} {
+    set lines {}
+    if {[dict get $context mode] eq "transistor"} {
+        lappend lines ".include \"[dict get $context header]\""
+        lappend lines ".include \"[dict get $context netlist]\""
+        lappend lines ".include \"[path spice/divider.spice]\""
+    } else {
+        lappend lines ".param vdd=[dict get $context vdd]"
+        lappend lines ".include \"[path bench/behavioural/blocks.spice]\""
+    }
+    return [join $lines \n]
+}
+
+# NGSPICE
+# Runs decks side by side in the run folder, one ngspice process each, and returns each one's log
+# and data file with the CPU time of them all. bash's times gives the children's CPU time.
+proc spice::run_all {decks} {
+    variable folder
+    set commands {}
+    foreach {name text} $decks {
+        set handle [open [file join $folder $name.sp] w]
+        puts $handle $text
+        close $handle
+        lappend commands "(ngspice -b '$name.sp' > '$name.log' 2>&1; echo \$? > '$name.status') &"
+    }
+    set times [exec bash -c "cd '$folder' || exit 1; [join $commands { }] wait; times"]
+    set cpu 0.0
+    foreach {match minutes seconds} [regexp -all -inline {(\d+)m([\d.]+)s} $times] {
+        set cpu [expr {$cpu + 60.0 * $minutes + $seconds}]
+    }
+    set results [dict create cpu $cpu]
+    foreach {name text} $decks {
+        set log [file join $folder $name.log]
+        set status [string trim [read_file [file join $folder $name.status]]]
+        set text [read_file $log]
+        if {$status ne "0"} {
+            error "ngspice exited with $status on $name: see $log"
+        }
+        foreach pattern {{(?n)^\s*(Error|ERROR|Fatal)\M.*$} {(?n)^.*Timestep too small.*$}
+            {(?n)^.*simulation\(s\) aborted.*$} {(?n)^.*no such vector.*$} {(?n)^.*Unable to open.*$}} {
+            if {[regexp $pattern $text line]} {
+                error "ngspice on $name: [string trim $line]"
+            }
+        }
+        dict set results $name [dict create log $text data [file join $folder $name.data]]
+    }
+    return $results
+}
+
+proc spice::run {name text} {
+    set results [run_all [list $name $text]]
+    return [dict merge [dict get $results $name] [dict create cpu [dict get $results cpu]]]
+}
+
+proc spice::read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# FIGURES
+# A figure is printed only when it was measured; nan stands where the circuit did not do what
+# the figure measures.
+proc spice::figure {name value {format %.6g}} {
+    if {$value eq "" || ![string is double -strict $value]} {
+        puts "$name = nan"
+    } else {
+        puts "$name = [format $format $value]"
+    }
+}
