@@ -74,6 +74,7 @@ proc loop_deck {context name stop release handover reference_delay} {
     lappend lines [stimulus::driver $context hold hold [stimulus::step $context 1 0 $handover]]
     lappend lines [stimulus::driver $context cp_en cp_en [stimulus::step $context 0 1 $handover]]
 
+    lappend lines [oscillator::kick $context xpll.]
     lappend lines ".tran 20p [format %.4e $stop] 0 20p"
     lappend lines ".control" "set numdgt=10" "run"
     lappend lines "meas tran supply_current avg i(vdd) from=[format %.4e [expr {$stop - 400e-9}]] to=[format %.4e $stop]"
@@ -131,6 +132,24 @@ foreach edge [edges_of $context $table v(reference)] {
 set feedback_edges [edges_of $context $table v(fb_clk)]
 set output_edges [edges_of $context $table v(clk_out)]
 set errors [measure::phase_errors $reference_edges $feedback_edges]
+# lock transient for the datasheet plots
+set handle [open [file join $spice::folder phase.csv] w]
+puts $handle "time_us,phase_error_ns"
+foreach pair $errors {
+    lassign $pair time error
+    if {$error ne "none"} {
+        puts $handle [format "%.5f,%.5f" [expr {($time - $handover) * 1e6}] [expr {$error * 1e9}]]
+    }
+}
+close $handle
+set handle [open [file join $spice::folder vctrl.csv] w]
+puts $handle "time_us,vctrl_v"
+foreach time [dict get $table time] vctrl [dict get $table v(vctrl)] {
+    if {$time > $handover - 50e-9 && [incr row] % 10 == 0} {
+        puts $handle [format "%.5f,%.5f" [expr {($time - $handover) * 1e6}] $vctrl]
+    }
+}
+close $handle
 set initial [lindex $errors 0 1]
 spice::figure initial_phase_error_ns [expr {$initial eq "none" ? "" : $initial * 1e9}]
 set lock [measure::lock_time $reference_edges $feedback_edges $output_edges $ratio $tolerance $locked_cycles]

@@ -25,12 +25,12 @@ rdcc ib_dcc VSS 10k
 * Frequency is linear in the total tail current, in units of the LSB current (ib_ring).
 .subckt ring_core VDD VSS ib_ring ifine band code0 code1 code2 code3 code4 code5
 + ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n
-+ params: slow_k=9.4e6 fast_k=12.2e6 idle_units=30
 rring ib_ring VSS 10k
 rfine ifine VSS 10k
 bcode code VSS v = (v(code0)>0.9) + 2*(v(code1)>0.9) + 4*(v(code2)>0.9) + 8*(v(code3)>0.9)
 + + 16*(v(code4)>0.9) + 32*(v(code5)>0.9)
-bfreq freq VSS v = ((v(band)>0.9) ? slow_k : fast_k) * (idle_units + v(code) + v(ifine)/max(v(ib_ring),1m))
+* 9.4 and 12.2 MHz a unit, 30 units of idle tail
+bfreq freq VSS v = ((v(band)>0.9) ? 9.4e6 : 12.2e6) * (30 + v(code) + v(ifine)/max(v(ib_ring),1m))
 aphase freq cycles bhv_int
 bp0 ph0p VSS v = 1.3 + 0.25*tanh(8*sin(6.283185307*v(cycles)))
 bn0 ph0n VSS v = 1.3 - 0.25*tanh(8*sin(6.283185307*v(cycles)))

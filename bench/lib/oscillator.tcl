@@ -5,35 +5,39 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval oscillator {
     # Typical code-0 frequency and LSB of each band, from which each code's dwell is set
     variable estimate {slow {275e6 9.8e6} fast {380e6 12.7e6}}
-    variable periods 8       ;# periods a code, at the typical estimate
-    variable skip 2          ;# edges dropped after each code step
+    variable periods 8       ;# periods measured a code, at the typical estimate
+    variable settle 15e-9    ;# left out after each code step, for the tails' bias line
     variable start 30e-9     ;# bias and ring start-up before the first code
 }
 
 # SCHEDULE
-# Start and end of each code's window. The dwell follows the typical frequency, so a code runs
-# 6 to 10 periods across the corners.
+# Time of each code step and the window measured after it. The tails' gate line takes several
+# nanoseconds to settle after a step, so each window starts settle later. The measured part
+# follows the typical frequency, so a code is measured over 6 to 10 periods across the corners.
 proc oscillator::schedule {band codes} {
     variable estimate
     variable periods
+    variable settle
     variable start
     lassign [dict get $estimate $band] base lsb
+    set steps {}
     set starts {}
     set ends {}
     set time $start
     foreach code $codes {
-        lappend starts $time
-        set time [expr {$time + $periods / ($base + $code * $lsb)}]
+        lappend steps $time
+        lappend starts [expr {$time + $settle}]
+        set time [expr {$time + $settle + $periods / ($base + $code * $lsb)}]
         lappend ends $time
     }
-    return [list $starts $ends]
+    return [list $steps $starts $ends]
 }
 
 # DECK
 # ring_core with v2i, bias, scl2cmos and div2 as its load; vctrl held by a source. Bias outputs
 # with no block here are loaded by resistors in place of their diodes.
 proc oscillator::deck {context name band vctrl codes} {
-    lassign [schedule $band $codes] starts ends
+    lassign [schedule $band $codes] steps starts ends
     set stop [lindex $ends end]
     set lines [list "* oscillator sweep, $band band, vctrl $vctrl V" [spice::includes $context]]
     lappend lines "vdd VDD 0 [dict get $context vdd]" "vdd_logic vdd_logic 0 [dict get $context vdd]"
@@ -49,8 +53,9 @@ proc oscillator::deck {context name band vctrl codes} {
     lappend lines [stimulus::driver $context div_rst div_rst [stimulus::level $context 0]]
     lappend lines [stimulus::driver $context band band [stimulus::level $context [expr {$band eq "slow"}]]]
     for {set bit 0} {$bit < 6} {incr bit} {
-        lappend lines [stimulus::driver $context code$bit code$bit [stimulus::pwl_bit $context $starts $codes $bit]]
+        lappend lines [stimulus::driver $context code$bit code$bit [stimulus::pwl_bit $context $steps $codes $bit]]
     }
+    lappend lines [kick $context ""]
     lappend lines ".tran 20p [format %.4e $stop] 0 20p"
     lappend lines ".control" "set numdgt=10" "run" "set wr_singlescale" "set wr_vecnames"
     lappend lines "wrdata $name.data v(clk)" ".endc" ".end"
@@ -61,11 +66,21 @@ proc oscillator::deck {context name band vctrl codes} {
 # Frequency of each code from one run of the deck above; an empty entry where a code did not
 # oscillate.
 proc oscillator::frequencies {context result band codes} {
-    variable skip
-    lassign [schedule $band $codes] starts ends
+    lassign [schedule $band $codes] steps starts ends
     set table [measure::read_table [dict get $result data]]
     set edges [measure::edges [dict get $table time] [dict get $table v(clk)] [expr {[dict get $context vdd] / 2.0}] rise]
-    return [measure::segment_frequencies $edges $starts $ends $skip]
+    return [measure::segment_frequencies $edges $starts $ends 0]
+}
+
+# START
+# The balanced point of the ring is its only equilibrium, so the operating point is taken with
+# one phase held apart and the ring starts from there.
+proc oscillator::kick {context path} {
+    if {[dict get $context mode] ne "transistor"} {
+        return ""
+    }
+    set high [expr {[dict get $context vdd] - 0.2}]
+    return ".ic v(${path}ph0p)=$high v(${path}ph0n)=0.9"
 }
 
 # Window thresholds at the corner's supply, from the ladder's ratios (0.70 and 1.20 V at 1.71 V)

@@ -35,6 +35,9 @@ proc spice::includes {context} {
     set lines {}
     if {[dict get $context mode] eq "transistor"} {
         lappend lines ".include \"[dict get $context header]\""
+        if {[info exists ::env(STAND_INS)]} {
+            lappend lines ".include \"[stand_ins $::env(STAND_INS)]\""
+        }
         lappend lines ".include \"[dict get $context netlist]\""
         lappend lines ".include \"[path spice/divider.spice]\""
     } else {
@@ -42,6 +45,28 @@ proc spice::includes {context} {
         lappend lines ".include \"[path bench/behavioural/blocks.spice]\""
     }
     return [join $lines \n]
+}
+
+# STAND-INS
+# While blocks are swapped to transistors one at a time, STAND_INS names the blocks still taken
+# from the behavioural models. They are written ahead of the netlist, so they win.
+proc spice::stand_ins {names} {
+    variable folder
+    set text [read_file [path bench/behavioural/blocks.spice]]
+    set kept [regexp -all -inline -line {^\.model .*$} $text]
+    foreach name $names {
+        set start [string first "\n.subckt $name " $text]
+        set end [string first "\n.ends" $text $start]
+        if {$start < 0 || $end < 0} {
+            error "no behavioural model of $name"
+        }
+        lappend kept [string range $text $start+1 $end+5]
+    }
+    set file [file join $folder stand_ins.spice]
+    set handle [open $file w]
+    puts $handle [join $kept \n]
+    close $handle
+    return $file
 }
 
 # NGSPICE

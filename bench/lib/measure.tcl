@@ -1,0 +1,335 @@
+namespace eval measure {}
+
+# CHECKS
+
+# Integers with a leading zero are refused because Tcl reads 010 as octal.
+proc measure::is_number {value} {
+    expr {[regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]
+          && ![regexp {^[-+]?0\d+$} $value]}
+}
+
+proc measure::require_numbers {values what} {
+    set index 0
+    foreach value $values {
+        if {![is_number $value]} {
+            error "$what: entry $index is not a number: '$value'"
+        }
+        incr index
+    }
+}
+
+proc measure::require_increasing {times what} {
+    set previous {}
+    foreach time $times {
+        if {$previous ne {} && $time <= $previous} {
+            error "$what do not increase: $time follows $previous"
+        }
+        set previous $time
+    }
+}
+
+# WAVEFORM FILES
+
+proc measure::read_table {path} {
+    if {![file isfile $path]} {
+        error "read_table: no such file: $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    if {[string trim [join $lines ""]] eq ""} {
+        error "read_table: $path is empty"
+    }
+
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] == 0} {
+        error "read_table: $path has no column names on its first line"
+    }
+    foreach name $names {
+        if {[is_number $name]} {
+            error "read_table: $path has a number ($name) in its header,\
+                   so it was written without wr_vecnames"
+        }
+    }
+    set width [llength $names]
+
+    set number 1
+    set previous {}
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != $width} {
+            error "read_table: $path line $number has [llength $fields]\
+                   fields where the header has $width"
+        }
+        set column 0
+        foreach field $fields {
+            if {![is_number $field]} {
+                error "read_table: $path line $number: '$field' is not a number"
+            }
+            lappend columns($column) $field
+            incr column
+        }
+        set time [lindex $fields 0]
+        if {$previous ne {} && $time <= $previous} {
+            error "read_table: $path line $number: time $time does not\
+                   increase from $previous"
+        }
+        set previous $time
+    }
+    if {$previous eq {}} {
+        error "read_table: $path has a header but no rows"
+    }
+
+    set table [dict create]
+    for {set i 0} {$i < $width} {incr i} {
+        dict set table [lindex $names $i] $columns($i)
+    }
+    return $table
+}
+
+# EDGES AND FREQUENCY
+
+# A sample lying exactly on the threshold takes neither side, so a signal
+# that touches the threshold and turns back gives no edge.
+proc measure::edges {times values threshold direction} {
+    if {[llength $times] != [llength $values]} {
+        error "edges: [llength $times] times but [llength $values] values"
+    }
+    if {[llength $times] < 2} {
+        error "edges: needs two samples or more, got [llength $times]"
+    }
+    switch -- $direction {
+        rise {set wanted 1}
+        fall {set wanted -1}
+        default {error "edges: direction must be rise or fall, not '$direction'"}
+    }
+
+    set result {}
+    set side 0
+    set last_time [lindex $times 0]
+    set last_value [lindex $values 0]
+    foreach time $times value $values {
+        if {$value > $threshold} {
+            set now 1
+        } elseif {$value < $threshold} {
+            set now -1
+        } else {
+            set now 0
+        }
+        if {$now != 0} {
+            if {$now == $wanted && $side == -$wanted} {
+                lappend result [expr {$last_time + double($threshold - $last_value)
+                    * ($time - $last_time) / ($value - $last_value)}]
+            }
+            set side $now
+        }
+        set last_time $time
+        set last_value $value
+    }
+    return $result
+}
+
+proc measure::frequency {edges} {
+    if {[llength $edges] < 2} {
+        error "frequency: needs two edges or more, got [llength $edges]"
+    }
+    require_increasing $edges "frequency: edges"
+    expr {([llength $edges] - 1) / double([lindex $edges end] - [lindex $edges 0])}
+}
+
+proc measure::segment_frequencies {edges starts ends skip} {
+    if {[llength $starts] != [llength $ends]} {
+        error "segment_frequencies: [llength $starts] starts but [llength $ends] ends"
+    }
+    if {![string is integer -strict $skip] || $skip < 0} {
+        error "segment_frequencies: skip must be a count, not '$skip'"
+    }
+
+    set result {}
+    foreach start $starts end $ends {
+        if {$end <= $start} {
+            error "segment_frequencies: window $start to $end is empty"
+        }
+        set inside {}
+        foreach time $edges {
+            if {$time >= $start && $time < $end} {
+                lappend inside $time
+            }
+        }
+        set inside [lrange $inside $skip end]
+        if {[llength $inside] < 2} {
+            lappend result {}
+        } else {
+            lappend result [frequency $inside]
+        }
+    }
+    return $result
+}
+
+# LOOP TIMING
+
+proc measure::median_period {ref_edges} {
+    set spacings {}
+    foreach early [lrange $ref_edges 0 end-1] late [lrange $ref_edges 1 end] {
+        lappend spacings [expr {$late - $early}]
+    }
+    set spacings [lsort -real $spacings]
+    set middle [expr {[llength $spacings] / 2}]
+    if {[llength $spacings] % 2} {
+        return [lindex $spacings $middle]
+    }
+    expr {([lindex $spacings $middle-1] + [lindex $spacings $middle]) / 2.0}
+}
+
+proc measure::phase_errors {ref_edges fb_edges} {
+    if {[llength $ref_edges] < 2} {
+        error "phase_errors: needs two reference edges or more, got [llength $ref_edges]"
+    }
+    require_increasing $ref_edges "phase_errors: reference edges"
+    require_increasing $fb_edges "phase_errors: feedback edges"
+    set half [expr {[median_period $ref_edges] / 2.0}]
+
+    set result {}
+    set j 0
+    set count [llength $fb_edges]
+    foreach time $ref_edges {
+        while {$j + 1 < $count && abs([lindex $fb_edges $j+1] - $time)
+                <= abs([lindex $fb_edges $j] - $time)} {
+            incr j
+        }
+        if {$count > 0 && abs([lindex $fb_edges $j] - $time) <= $half} {
+            lappend result [list $time [expr {[lindex $fb_edges $j] - $time}]]
+        } else {
+            lappend result [list $time none]
+        }
+    }
+    return $result
+}
+
+proc measure::cycle_counts {ref_edges out_edges} {
+    if {[llength $ref_edges] < 2} {
+        error "cycle_counts: needs two reference edges or more, got [llength $ref_edges]"
+    }
+    require_increasing $ref_edges "cycle_counts: reference edges"
+    require_increasing $out_edges "cycle_counts: output edges"
+
+    set counts {}
+    set j 0
+    set total [llength $out_edges]
+    foreach start [lrange $ref_edges 0 end-1] end [lrange $ref_edges 1 end] {
+        while {$j < $total && [lindex $out_edges $j] < $start} {
+            incr j
+        }
+        set count 0
+        while {$j < $total && [lindex $out_edges $j] < $end} {
+            incr j
+            incr count
+        }
+        lappend counts $count
+    }
+    return $counts
+}
+
+proc measure::lock_time {ref_edges fb_edges out_edges n tolerance min_cycles} {
+    if {![string is integer -strict $min_cycles] || $min_cycles < 1} {
+        error "lock_time: min_cycles must be a count of one or more, not '$min_cycles'"
+    }
+    set errors [phase_errors $ref_edges $fb_edges]
+    set counts [cycle_counts $ref_edges $out_edges]
+
+    # Walk back from the last complete cycle
+    set first [llength $counts]
+    for {set k [expr {[llength $counts] - 1}]} {$k >= 0} {incr k -1} {
+        set phase [lindex $errors $k 1]
+        if {[lindex $counts $k] != $n || $phase eq "none" || abs($phase) > $tolerance} {
+            break
+        }
+        set first $k
+    }
+
+    if {[llength $counts] - $first < $min_cycles} {
+        return {}
+    }
+    return [lindex $ref_edges $first]
+}
+
+proc measure::static_phase_error {ref_edges fb_edges count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "static_phase_error: count must be one or more, not '$count'"
+    }
+    set paired {}
+    foreach pair [phase_errors $ref_edges $fb_edges] {
+        if {[lindex $pair 1] ne "none"} {
+            lappend paired [lindex $pair 1]
+        }
+    }
+    if {[llength $paired] < $count} {
+        error "static_phase_error: needs $count paired reference edges,\
+               found [llength $paired]"
+    }
+
+    set sum 0.0
+    foreach phase [lrange $paired [expr {[llength $paired] - $count}] end] {
+        set sum [expr {$sum + $phase}]
+    }
+    expr {$sum / $count}
+}
+
+# OSCILLATOR RANGE
+
+proc measure::fine_span {f_low f_high} {
+    set size [llength $f_low]
+    if {$size != [llength $f_high]} {
+        error "fine_span: $size codes in f_low but [llength $f_high] in f_high"
+    }
+    if {$size < 2} {
+        error "fine_span: needs two codes or more, got $size"
+    }
+    require_numbers $f_low "fine_span: f_low"
+    require_numbers $f_high "fine_span: f_high"
+
+    for {set c 0} {$c < $size} {incr c} {
+        set step 0.0
+        foreach neighbour [list [expr {$c - 1}] [expr {$c + 1}]] {
+            if {$neighbour < 0 || $neighbour >= $size} {
+                continue
+            }
+            foreach frequencies [list $f_low $f_high] {
+                set difference [expr {abs([lindex $frequencies $c]
+                                          - [lindex $frequencies $neighbour])}]
+                set step [expr {max($step, $difference)}]
+            }
+        }
+        if {$step == 0} {
+            error "fine_span: code $c has the same frequency as its neighbours"
+        }
+        set ratio [expr {([lindex $f_high $c] - [lindex $f_low $c]) / $step}]
+        if {$c == 0 || $ratio < $least} {
+            set least $ratio
+            set at $c
+        }
+    }
+    dict create least $least at $at
+}
+
+proc measure::band_range {f_low f_high} {
+    require_numbers $f_low "band_range: f_low"
+    require_numbers $f_high "band_range: f_high"
+    dict create min [worst $f_low min] max [worst $f_high max]
+}
+
+proc measure::worst {values kind} {
+    if {[llength $values] == 0} {
+        error "worst: no values"
+    }
+    require_numbers $values worst
+    switch -- $kind {
+        min {return [tcl::mathfunc::min {*}$values]}
+        max {return [tcl::mathfunc::max {*}$values]}
+        default {error "worst: kind must be min or max, not '$kind'"}
+    }
+}

@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and read only the
+specification and the plan. They worked concrete cases through it and reported faults that they
+could show. The table keeps each finding with its failing case, its severity, the fix taken into
+the plan, and the test or run that covers it now. "Not yet built" names the part of the design
+that will carry the test. A second reading of the plan added case S1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - N = 16, ring 1.07 times typical. A free-running divider counts 16 in a 16-cycle window in
+       a third of start phases, so the search keeps bit 5 and returns code 32, which needs
+       vctrl = 0.40 V to lock.
+     - Blocks the design
+     - Each trial releases div_rst just after a reference edge and counts over 32 reference
+       cycles, so the count is exact to within the divider's latency.
+     - Hardware: div2 and every div23 cell take div_rst, and the loop bench measures the
+       latency from its release to the first feedback edge (divider_latency_ns). The search
+       itself is not yet built (logic bench).
+   * - R2
+     - ff_cold, N = 8. Every trial is too fast, so the search returns code 0, and a ring that
+       cannot reach 400 MHz gives the same six decisions.
+     - Misses a row
+     - A result of 0 is tried again with vctrl held at vlo, and 63 at vhi. The hold switch is a
+       mux to vlo, vmid or vhi.
+     - Hardware: the lpf hold mux selects vlo, vmid or vhi from the wincomp ladder (lpf block
+       bench). The range check is not yet built (logic bench, target outside the range).
+   * - R3
+     - N = 16, one LSB of error left and -19 ns of phase at hand-over. Lock is declared at cycle
+       64 with 6 ns of error, and tracking steps the code the wrong way.
+     - Misses a row
+     - div_rst and cp_en are released on the same reference edge. Lock needs D constant and
+       neither comparator asserted for 64 cycles. Tracking is armed only by lock.
+     - Run: the loop bench locks the transistor loop from a 2 ns phase error at 800 MHz and
+       prints lock_time_us. The lock detector and tracking are not yet built (logic bench).
+   * - R4
+     - The Gray count sampled at the reference edge reads D + 1 for a feedback edge 1.4 to
+       2.5 ns early, so a slip with the feedback edge early is never flagged.
+     - Misses a row
+     - The count is sampled on the falling edge of ref_clk and lock stores a single D.
+     - Not yet built (logic bench, forced slips of each sign).
+   * - R5
+     - A one-LSB code step at N = 8 gives 2.2 to 3.8 ns of peak time error against the 2.5 ns
+       limit.
+     - Misses a row
+     - Soft step: a first-order sigma-delta ramps the code from c to c +- 1 over 256 reference
+       cycles.
+     - Not yet built (model drift run at N = 8 and 16 with the largest measured step).
+   * - R6
+     - A pump kick through R swings vctrl by Icp R into the pump's limits and gives 3.6 ns of
+       time error at N = 8.
+     - Misses a row
+     - The kick and the PFD's force inputs are removed.
+     - Hardware: the pfd has no force inputs. The drift runs are not yet built (model).
+   * - R7
+     - The fast band's top at ss is 840 MHz with the first targets, 5% over 800 MHz, while an
+       extracted ring runs at 0.45 to 0.8 of its schematic.
+     - Misses a row after layout
+     - 10% margin at every band edge after the 0.75 to 1.3 spread, with wire loads from a
+       floorplan sketch on the schematic.
+     - Run: the osc bench's range and fine-span rows at tt, ss_hot and ff_cold on the
+       schematic. The extracted ring is not yet built (layout).
+   * - R8
+     - A beta multiplier's current goes as 1/(mu R^2): 1.87 times typical hot with resistors
+       low, 0.56 times cold with resistors high.
+     - Misses range and loop rows
+     - A temperature-compensating branch for the ring's unit current, a V/R pump reference on
+       res_high_po, and icp set from N and the searched code.
+     - Hardware: the bias block has both branches (bias block bench at three corners and at
+       -40 and 125 C). The crossings run and icp from the searched code are not yet built.
+   * - R9
+     - At half the typical loop gain the bandwidth is 1.07 MHz, and rounding icp at N = 12
+       takes 0.89 times.
+     - Risks a row
+     - The loop-gain budget is held to 0.7 to 1.5 times typical by the fixes of R8.
+     - Not yet built (model, measured Kv at every code and rounded icp).
+   * - R10
+     - 256 separate ring runs a corner cost about 42 minutes.
+     - Risks the CI time
+     - One continuous transient for each band and threshold, stepping the code every
+       8 periods, four processes.
+     - Run: the osc bench is built that way and prints its CPU time (cpu_s).
+   * - R11
+     - 15 corrector runs settling for 0.5 to 1 us add over an hour of CPU.
+     - Risks the CI time
+     - vdcc preset near its settled value, 15 CPU-minutes a corner.
+     - Not yet built (dcc bench). Case S1 changes this fix.
+   * - S1
+     - The corrector bench can read its preset. With vdcc preset at 50% and a 2 us loop time
+       constant, a sample with 60 mV of OTA offset (settled duty 53.3%) reads 50.7% after 0.5 us
+       and passes. A dead or inverted OTA passes the same way.
+     - Misses a row unseen
+     - Each sample runs from two vdcc presets, one on each side and outside 48 to 52%, and a
+       duty figure counts only when both runs have settled to the same value.
+     - Not yet built (dcc bench). The rule stands in the corrector's entry of the open items.

@@ -1,0 +1,55 @@
+"""Draws the tuning curves and the lock transient from the osc and loop benches' run folders."""
+
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+
+def tuning(folder, out):
+    rows = list(csv.DictReader(open(Path(folder) / "tuning.csv")))
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for band, colour in (("slow", "tab:blue"), ("fast", "tab:red")):
+        for threshold, style in (("low", "--"), ("high", "-")):
+            points = [(int(row["code"]), float(row[f"f_{threshold}_mhz"])) for row in rows
+                      if row["band"] == band and row[f"f_{threshold}_mhz"]]
+            axes.plot(*zip(*points), style, color=colour, label=f"{band} band, vctrl at v{'lo' if threshold == 'low' else 'hi'}")
+    axes.axhline(400, color="grey", lw=0.6)
+    axes.axhline(800, color="grey", lw=0.6)
+    axes.set_xlabel("code")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title("Ring tuning, schematic, osc bench", fontsize=10)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def lock(folder, out):
+    rows = list(csv.DictReader(open(Path(folder) / "phase.csv")))
+    time = [float(row["time_us"]) for row in rows]
+    error = [float(row["phase_error_ns"]) for row in rows]
+    trace = [(float(row["time_us"]), float(row["vctrl_v"])) for row in csv.DictReader(open(Path(folder) / "vctrl.csv"))]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
+    top.plot([t for t, _ in trace], [v for _, v in trace], lw=0.8)
+    top.set_ylabel("vctrl (V)")
+    top.set_title("Lock at 800 MHz from a 2 ns phase error, schematic, loop bench at tt", fontsize=10)
+    bottom.plot(time, error, ".", ms=3)
+    bottom.axhline(0.3, color="grey", lw=0.6)
+    bottom.axhline(-0.3, color="grey", lw=0.6)
+    bottom.set_ylabel("phase error (ns)")
+    bottom.set_xlabel("time from hand-over (us)")
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+if __name__ == "__main__":
+    osc_folder, loop_folder, plots = sys.argv[1:4]
+    tuning(osc_folder, Path(plots) / "tuning.png")
+    lock(loop_folder, Path(plots) / "lock.png")

@@ -1,0 +1,59 @@
+package require tcltest 2.5
+
+set here [file dirname [file normalize [info script]]]
+set report [file join $here .. build tests.out]
+file mkdir [file dirname $report]
+tcltest::configure -testdir $here -singleproc 1 -outfile $report {*}$argv
+
+# Keep the totals because runAllTests clears them once it has printed its summary.
+proc tcltest::cleanupTestsHook {} {
+    variable numTests
+    set ::totals [array get numTests]
+}
+
+set trouble [tcltest::runAllTests]
+close [tcltest::outputChannel]
+
+set handle [open $report]
+set text [read $handle]
+close $handle
+puts -nonewline $text
+
+# LISTED MISSES
+# A case that fails stays in the suite. Once listed in tests/misses with its reason, it is
+# reported and does not fail the run.
+set listed {}
+if {[file exists [file join $here misses]]} {
+    set handle [open [file join $here misses]]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^\s*([^#\s]\S*)\s+(.+)$} $line -> name reason]} {
+            dict set listed $name $reason
+        }
+    }
+    close $handle
+}
+set unlisted 0
+set failed {}
+foreach {line name} [regexp -all -inline -line {^==== (\S+) .*FAILED} $text] {
+    lappend failed $name
+}
+foreach name [lsort -unique $failed] {
+    if {[dict exists $listed $name]} {
+        puts "listed miss: $name ([dict get $listed $name])"
+    } else {
+        incr unlisted
+    }
+}
+
+array set total {Passed 0 Failed 0}
+if {[info exists totals]} {
+    array set total $totals
+}
+puts "$total(Passed) passed, $total(Failed) failed"
+
+# A test file that could not be sourced fails the run, as does an empty one.
+if {$unlisted > 0 || ($trouble && $total(Failed) == 0) || [string match "*Test file error*" $text]
+    || $total(Passed) + $total(Failed) == 0} {
+    exit 1
+}
+exit 0
