@@ -8,7 +8,7 @@ CORNER ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists test loop osc clean
+.PHONY: all netlists test loop osc main clean
 
 all: netlists
 
@@ -32,6 +32,13 @@ loop: netlists
 
 osc: netlists
 	signoff sim signoff/pll.toml osc --corner $(CORNER)
+
+# The tuning curves and the lock transient at typical, drawn from the two runs' folders
+SIM := build/signoff
+main: netlists
+	signoff sim signoff/pll.toml osc --corner tt
+	signoff sim signoff/pll.toml loop --corner tt
+	python3 scripts/plots.py $(SIM)/pll.sim.osc/spec/osc/tt $(SIM)/pll.sim.loop/spec/loop/tt doc/plots
 
 block-%: netlists
 	signoff sim signoff/pll.toml $* --corner $(CORNER)

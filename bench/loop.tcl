@@ -75,6 +75,7 @@ proc loop_deck {context name stop release handover reference_delay} {
     lappend lines [stimulus::driver $context cp_en cp_en [stimulus::step $context 0 1 $handover]]
 
     lappend lines [oscillator::kick $context xpll.]
+    lappend lines ".save v(reference) v(fb_clk) v(clk_out) v(vctrl) i(vdd)"
     lappend lines ".tran 20p [format %.4e $stop] 0 20p"
     lappend lines ".control" "set numdgt=10" "run"
     lappend lines "meas tran supply_current avg i(vdd) from=[format %.4e [expr {$stop - 400e-9}]] to=[format %.4e $stop]"

@@ -1,4 +1,4 @@
-ring_core block bench: frequency against band, code and ifine in one transient
+ring_core block bench: frequency, fine span and settling against band, code and ifine
 
 * SUPPLIES
 * The ring has its own source so that its current is read alone.
@@ -8,22 +8,22 @@ vss VSS 0 0
 
 * BIAS AND FINE CURRENTS
 iref VDD ib_ring 20u
-ifn VDD ifine pwl(0 20u 37n 20u 37.05n 45u 88n 45u 88.05n 20u 113n 20u 113.05n 45u 129n 45u 129.05n 70u 145n 70u 145.05n 45u 195n 45u 195.05n 20u 211n 20u 211.05n 70u 227n 70u 227.05n 45u 252n 45u 252.05n 20u 287n 20u 287.05n 45u 338n 45u 338.05n 20u 363n 20u 363.05n 45u 379n 45u 379.05n 70u 395n 70u 395.05n 45u 445n 45u 445.05n 20u 461n 20u 461.05n 70u)
+ifn VDD ifine pwl(0 20u 50n 20u 50.2n 70u 90n 70u 90.2n 20u 124n 20u 124.2n 70u 152n 70u 152.2n 20u 180n 20u 180.2n 70u 208n 70u 208.2n 20u 236n 20u 236.2n 70u 250n 70u 250.2n 45u 434n 45u 434.2n 20u 460n 20u 460.2n 70u 500n 70u 500.2n 20u 534n 20u 534.2n 70u 562n 70u 562.2n 20u 590n 20u 590.2n 70u 618n 70u 618.2n 20u 646n 20u 646.2n 70u)
 
 * BAND AND CODE THROUGH KIT BUFFERS
-vband band_in 0 pwl(0 0 252n 0 252.05n {vdd})
+vband band_in 0 pwl(0 0 434n 0 434.2n {vdd})
 xbband band_in VSS VSS VDD VDD band sky130_fd_sc_hd__buf_2
-vcode0 code0_in 0 pwl(0 0 170n 0 170.05n {vdd} 227n {vdd} 227.05n 0 420n 0 420.05n {vdd})
+vcode0 code0_in 0 pwl(0 0 70n 0 70.2n {vdd} 138n {vdd} 138.2n 0 166n 0 166.2n {vdd} 222n {vdd} 222.2n 0 264n 0 264.2n {vdd} 278n {vdd} 278.2n 0 292n 0 292.2n {vdd} 306n {vdd} 306.2n 0 320n 0 320.2n {vdd} 334n {vdd} 334.2n 0 480n 0 480.2n {vdd} 548n {vdd} 548.2n 0 576n 0 576.2n {vdd} 632n {vdd} 632.2n 0)
 xbcode0 code0_in VSS VSS VDD VDD code0 sky130_fd_sc_hd__buf_2
-vcode1 code1_in 0 pwl(0 0 170n 0 170.05n {vdd} 252n {vdd} 252.05n 0 420n 0 420.05n {vdd})
+vcode1 code1_in 0 pwl(0 0 110n 0 110.2n {vdd} 138n {vdd} 138.2n 0 194n 0 194.2n {vdd} 278n {vdd} 278.2n 0 306n 0 306.2n {vdd} 334n {vdd} 334.2n 0 520n 0 520.2n {vdd} 548n {vdd} 548.2n 0 604n 0 604.2n {vdd})
 xbcode1 code1_in VSS VSS VDD VDD code1 sky130_fd_sc_hd__buf_2
-vcode2 code2_in 0 pwl(0 0 170n 0 170.05n {vdd} 227n {vdd} 227.05n 0 420n 0 420.05n {vdd})
+vcode2 code2_in 0 pwl(0 0 110n 0 110.2n {vdd} 138n {vdd} 138.2n 0 194n 0 194.2n {vdd} 250n {vdd} 250.2n 0 278n 0 278.2n {vdd} 334n {vdd} 334.2n 0 362n 0 362.2n {vdd} 376n {vdd} 376.2n 0 520n 0 520.2n {vdd} 548n {vdd} 548.2n 0 604n 0 604.2n {vdd})
 xbcode2 code2_in VSS VSS VDD VDD code2 sky130_fd_sc_hd__buf_2
-vcode3 code3_in 0 pwl(0 0 170n 0 170.05n {vdd} 252n {vdd} 252.05n 0 420n 0 420.05n {vdd})
+vcode3 code3_in 0 pwl(0 0 110n 0 110.2n {vdd} 138n {vdd} 138.2n 0 194n 0 194.2n {vdd} 334n {vdd} 334.2n 0 348n 0 348.2n {vdd} 376n {vdd} 376.2n 0 520n 0 520.2n {vdd} 548n {vdd} 548.2n 0 604n 0 604.2n {vdd})
 xbcode3 code3_in VSS VSS VDD VDD code3 sky130_fd_sc_hd__buf_2
-vcode4 code4_in 0 pwl(0 0 63n 0 63.05n {vdd} 88n {vdd} 88.05n 0 145n 0 145.05n {vdd} 252n {vdd} 252.05n 0 313n 0 313.05n {vdd} 338n {vdd} 338.05n 0 395n 0 395.05n {vdd})
+vcode4 code4_in 0 pwl(0 0 110n 0 110.2n {vdd} 138n {vdd} 138.2n 0 194n 0 194.2n {vdd} 334n {vdd} 334.2n 0 376n 0 376.2n {vdd} 404n {vdd} 404.2n 0 520n 0 520.2n {vdd} 548n {vdd} 548.2n 0 604n 0 604.2n {vdd})
 xbcode4 code4_in VSS VSS VDD VDD code4 sky130_fd_sc_hd__buf_2
-vcode5 code5_in 0 pwl(0 0 88n 0 88.05n {vdd} 227n {vdd} 227.05n 0 338n 0 338.05n {vdd})
+vcode5 code5_in 0 pwl(0 0 138n 0 138.2n {vdd} 250n {vdd} 250.2n 0 334n 0 334.2n {vdd} 390n {vdd} 390.2n 0 404n 0 404.2n {vdd} 434n {vdd} 434.2n 0 548n 0 548.2n {vdd})
 xbcode5 code5_in VSS VSS VDD VDD code5 sky130_fd_sc_hd__buf_2
 
 * DEVICE UNDER TEST
@@ -63,91 +63,189 @@ cwire3n ph3n VSS 2f
 * START-UP
 * The balanced DC point is metastable and a noiseless simulator keeps it, so ph0 starts unbalanced.
 .ic v(ph0p)=1.6 v(ph0n)=0.9
-
-* The latch source node floats in the fast band, and without these options trap can stop with
-* a tiny time step at a current step. The shunt is 1 Tohm on every node.
-.option abstol=1e-10 chgtol=1e-15 rshunt=1e12
-.tran 20p 477n 0 20p
+.tran 20p 660n 0 20p
 
 * FREQUENCY OF PH0 IN EACH SEGMENT
-.meas tran ta_fast_c0 when v(ph0p)=v(ph0n) rise=1 td=17n
-.meas tran tb_fast_c0 when v(ph0p)=v(ph0n) rise=4 td=17n
-.meas tran f_fast_c0_mhz param='3/(tb_fast_c0-ta_fast_c0)/1e6'
-.meas tran ta_fast_c0_i45 when v(ph0p)=v(ph0n) rise=1 td=43n
-.meas tran tb_fast_c0_i45 when v(ph0p)=v(ph0n) rise=4 td=43n
-.meas tran f_fast_c0_i45_mhz param='3/(tb_fast_c0_i45-ta_fast_c0_i45)/1e6'
-.meas tran ta_fast_c16_i45 when v(ph0p)=v(ph0n) rise=1 td=78n
-.meas tran tb_fast_c16_i45 when v(ph0p)=v(ph0n) rise=5 td=78n
-.meas tran f_fast_c16_i45_mhz param='4/(tb_fast_c16_i45-ta_fast_c16_i45)/1e6'
-.meas tran ta_fast_c32_i20 when v(ph0p)=v(ph0n) rise=1 td=103n
-.meas tran tb_fast_c32_i20 when v(ph0p)=v(ph0n) rise=5 td=103n
-.meas tran f_fast_c32_i20_mhz param='4/(tb_fast_c32_i20-ta_fast_c32_i20)/1e6'
-.meas tran ta_fast_c32 when v(ph0p)=v(ph0n) rise=1 td=119n
-.meas tran tb_fast_c32 when v(ph0p)=v(ph0n) rise=5 td=119n
-.meas tran f_fast_c32_mhz param='4/(tb_fast_c32-ta_fast_c32)/1e6'
-.meas tran ta_fast_c32_i70 when v(ph0p)=v(ph0n) rise=1 td=135n
-.meas tran tb_fast_c32_i70 when v(ph0p)=v(ph0n) rise=5 td=135n
+.meas tran ta_fast_c0_i20 when v(ph0p)=v(ph0n) rise=1 td=36n
+.meas tran tb_fast_c0_i20 when v(ph0p)=v(ph0n) rise=4 td=36n
+.meas tran f_fast_c0_i20_mhz param='3/(tb_fast_c0_i20-ta_fast_c0_i20)/1e6'
+.meas tran ta_fast_c0_i70 when v(ph0p)=v(ph0n) rise=1 td=56n
+.meas tran tb_fast_c0_i70 when v(ph0p)=v(ph0n) rise=4 td=56n
+.meas tran f_fast_c0_i70_mhz param='3/(tb_fast_c0_i70-ta_fast_c0_i70)/1e6'
+.meas tran ta_fast_c1_i70 when v(ph0p)=v(ph0n) rise=1 td=76n
+.meas tran tb_fast_c1_i70 when v(ph0p)=v(ph0n) rise=4 td=76n
+.meas tran f_fast_c1_i70_mhz param='3/(tb_fast_c1_i70-ta_fast_c1_i70)/1e6'
+.meas tran ta_fast_c1_i20 when v(ph0p)=v(ph0n) rise=1 td=96n
+.meas tran tb_fast_c1_i20 when v(ph0p)=v(ph0n) rise=4 td=96n
+.meas tran f_fast_c1_i20_mhz param='3/(tb_fast_c1_i20-ta_fast_c1_i20)/1e6'
+.meas tran ta_fast_c31_i20 when v(ph0p)=v(ph0n) rise=1 td=116n
+.meas tran tb_fast_c31_i20 when v(ph0p)=v(ph0n) rise=5 td=116n
+.meas tran f_fast_c31_i20_mhz param='4/(tb_fast_c31_i20-ta_fast_c31_i20)/1e6'
+.meas tran ta_fast_c31_i70 when v(ph0p)=v(ph0n) rise=1 td=130n
+.meas tran tb_fast_c31_i70 when v(ph0p)=v(ph0n) rise=5 td=130n
+.meas tran f_fast_c31_i70_mhz param='4/(tb_fast_c31_i70-ta_fast_c31_i70)/1e6'
+.meas tran ta_fast_c32_i70 when v(ph0p)=v(ph0n) rise=1 td=144n
+.meas tran tb_fast_c32_i70 when v(ph0p)=v(ph0n) rise=5 td=144n
 .meas tran f_fast_c32_i70_mhz param='4/(tb_fast_c32_i70-ta_fast_c32_i70)/1e6'
-.meas tran ta_fast_c48_i45 when v(ph0p)=v(ph0n) rise=1 td=160n
-.meas tran tb_fast_c48_i45 when v(ph0p)=v(ph0n) rise=5 td=160n
-.meas tran f_fast_c48_i45_mhz param='4/(tb_fast_c48_i45-ta_fast_c48_i45)/1e6'
-.meas tran ta_fast_c63_i45 when v(ph0p)=v(ph0n) rise=1 td=185n
-.meas tran tb_fast_c63_i45 when v(ph0p)=v(ph0n) rise=5 td=185n
-.meas tran f_fast_c63_i45_mhz param='4/(tb_fast_c63_i45-ta_fast_c63_i45)/1e6'
-.meas tran ta_fast_c63_i20 when v(ph0p)=v(ph0n) rise=1 td=201n
-.meas tran tb_fast_c63_i20 when v(ph0p)=v(ph0n) rise=5 td=201n
+.meas tran ta_fast_c32_i20 when v(ph0p)=v(ph0n) rise=1 td=158n
+.meas tran tb_fast_c32_i20 when v(ph0p)=v(ph0n) rise=5 td=158n
+.meas tran f_fast_c32_i20_mhz param='4/(tb_fast_c32_i20-ta_fast_c32_i20)/1e6'
+.meas tran ta_fast_c33_i20 when v(ph0p)=v(ph0n) rise=1 td=172n
+.meas tran tb_fast_c33_i20 when v(ph0p)=v(ph0n) rise=5 td=172n
+.meas tran f_fast_c33_i20_mhz param='4/(tb_fast_c33_i20-ta_fast_c33_i20)/1e6'
+.meas tran ta_fast_c33_i70 when v(ph0p)=v(ph0n) rise=1 td=186n
+.meas tran tb_fast_c33_i70 when v(ph0p)=v(ph0n) rise=5 td=186n
+.meas tran f_fast_c33_i70_mhz param='4/(tb_fast_c33_i70-ta_fast_c33_i70)/1e6'
+.meas tran ta_fast_c63_i70 when v(ph0p)=v(ph0n) rise=1 td=200n
+.meas tran tb_fast_c63_i70 when v(ph0p)=v(ph0n) rise=5 td=200n
+.meas tran f_fast_c63_i70_mhz param='4/(tb_fast_c63_i70-ta_fast_c63_i70)/1e6'
+.meas tran ta_fast_c63_i20 when v(ph0p)=v(ph0n) rise=1 td=214n
+.meas tran tb_fast_c63_i20 when v(ph0p)=v(ph0n) rise=5 td=214n
 .meas tran f_fast_c63_i20_mhz param='4/(tb_fast_c63_i20-ta_fast_c63_i20)/1e6'
-.meas tran ta_fast_c63 when v(ph0p)=v(ph0n) rise=1 td=217n
-.meas tran tb_fast_c63 when v(ph0p)=v(ph0n) rise=5 td=217n
-.meas tran f_fast_c63_mhz param='4/(tb_fast_c63-ta_fast_c63)/1e6'
-.meas tran ta_fast_c26 when v(ph0p)=v(ph0n) rise=1 td=242n
-.meas tran tb_fast_c26 when v(ph0p)=v(ph0n) rise=5 td=242n
-.meas tran f_fast_c26_mhz param='4/(tb_fast_c26-ta_fast_c26)/1e6'
-.meas tran ta_slow_c0 when v(ph0p)=v(ph0n) rise=1 td=267n
-.meas tran tb_slow_c0 when v(ph0p)=v(ph0n) rise=4 td=267n
-.meas tran f_slow_c0_mhz param='3/(tb_slow_c0-ta_slow_c0)/1e6'
-.meas tran ta_slow_c0_i45 when v(ph0p)=v(ph0n) rise=1 td=293n
-.meas tran tb_slow_c0_i45 when v(ph0p)=v(ph0n) rise=4 td=293n
-.meas tran f_slow_c0_i45_mhz param='3/(tb_slow_c0_i45-ta_slow_c0_i45)/1e6'
-.meas tran ta_slow_c16_i45 when v(ph0p)=v(ph0n) rise=1 td=328n
-.meas tran tb_slow_c16_i45 when v(ph0p)=v(ph0n) rise=5 td=328n
-.meas tran f_slow_c16_i45_mhz param='4/(tb_slow_c16_i45-ta_slow_c16_i45)/1e6'
-.meas tran ta_slow_c32_i20 when v(ph0p)=v(ph0n) rise=1 td=353n
-.meas tran tb_slow_c32_i20 when v(ph0p)=v(ph0n) rise=5 td=353n
-.meas tran f_slow_c32_i20_mhz param='4/(tb_slow_c32_i20-ta_slow_c32_i20)/1e6'
-.meas tran ta_slow_c32 when v(ph0p)=v(ph0n) rise=1 td=369n
-.meas tran tb_slow_c32 when v(ph0p)=v(ph0n) rise=5 td=369n
-.meas tran f_slow_c32_mhz param='4/(tb_slow_c32-ta_slow_c32)/1e6'
-.meas tran ta_slow_c32_i70 when v(ph0p)=v(ph0n) rise=1 td=385n
-.meas tran tb_slow_c32_i70 when v(ph0p)=v(ph0n) rise=5 td=385n
+.meas tran ta_fast_c62_i20 when v(ph0p)=v(ph0n) rise=1 td=228n
+.meas tran tb_fast_c62_i20 when v(ph0p)=v(ph0n) rise=5 td=228n
+.meas tran f_fast_c62_i20_mhz param='4/(tb_fast_c62_i20-ta_fast_c62_i20)/1e6'
+.meas tran ta_fast_c62_i70 when v(ph0p)=v(ph0n) rise=1 td=242n
+.meas tran tb_fast_c62_i70 when v(ph0p)=v(ph0n) rise=5 td=242n
+.meas tran f_fast_c62_i70_mhz param='4/(tb_fast_c62_i70-ta_fast_c62_i70)/1e6'
+.meas tran ta_fast_c26_i45 when v(ph0p)=v(ph0n) rise=1 td=256n
+.meas tran tb_fast_c26_i45 when v(ph0p)=v(ph0n) rise=5 td=256n
+.meas tran f_fast_c26_i45_mhz param='4/(tb_fast_c26_i45-ta_fast_c26_i45)/1e6'
+.meas tran ta_fast_c27_i45 when v(ph0p)=v(ph0n) rise=1 td=270n
+.meas tran tb_fast_c27_i45 when v(ph0p)=v(ph0n) rise=5 td=270n
+.meas tran f_fast_c27_i45_mhz param='4/(tb_fast_c27_i45-ta_fast_c27_i45)/1e6'
+.meas tran ta_fast_c28_i45 when v(ph0p)=v(ph0n) rise=1 td=284n
+.meas tran tb_fast_c28_i45 when v(ph0p)=v(ph0n) rise=5 td=284n
+.meas tran f_fast_c28_i45_mhz param='4/(tb_fast_c28_i45-ta_fast_c28_i45)/1e6'
+.meas tran ta_fast_c29_i45 when v(ph0p)=v(ph0n) rise=1 td=298n
+.meas tran tb_fast_c29_i45 when v(ph0p)=v(ph0n) rise=5 td=298n
+.meas tran f_fast_c29_i45_mhz param='4/(tb_fast_c29_i45-ta_fast_c29_i45)/1e6'
+.meas tran ta_fast_c30_i45 when v(ph0p)=v(ph0n) rise=1 td=312n
+.meas tran tb_fast_c30_i45 when v(ph0p)=v(ph0n) rise=5 td=312n
+.meas tran f_fast_c30_i45_mhz param='4/(tb_fast_c30_i45-ta_fast_c30_i45)/1e6'
+.meas tran ta_fast_c31_i45 when v(ph0p)=v(ph0n) rise=1 td=326n
+.meas tran tb_fast_c31_i45 when v(ph0p)=v(ph0n) rise=5 td=326n
+.meas tran f_fast_c31_i45_mhz param='4/(tb_fast_c31_i45-ta_fast_c31_i45)/1e6'
+.meas tran ta_fast_c32_i45 when v(ph0p)=v(ph0n) rise=1 td=340n
+.meas tran tb_fast_c32_i45 when v(ph0p)=v(ph0n) rise=5 td=340n
+.meas tran f_fast_c32_i45_mhz param='4/(tb_fast_c32_i45-ta_fast_c32_i45)/1e6'
+.meas tran ta_fast_c40_i45 when v(ph0p)=v(ph0n) rise=1 td=354n
+.meas tran tb_fast_c40_i45 when v(ph0p)=v(ph0n) rise=5 td=354n
+.meas tran f_fast_c40_i45_mhz param='4/(tb_fast_c40_i45-ta_fast_c40_i45)/1e6'
+.meas tran ta_fast_c44_i45 when v(ph0p)=v(ph0n) rise=1 td=368n
+.meas tran tb_fast_c44_i45 when v(ph0p)=v(ph0n) rise=5 td=368n
+.meas tran f_fast_c44_i45_mhz param='4/(tb_fast_c44_i45-ta_fast_c44_i45)/1e6'
+.meas tran ta_fast_c48_i45 when v(ph0p)=v(ph0n) rise=1 td=382n
+.meas tran tb_fast_c48_i45 when v(ph0p)=v(ph0n) rise=5 td=382n
+.meas tran f_fast_c48_i45_mhz param='4/(tb_fast_c48_i45-ta_fast_c48_i45)/1e6'
+.meas tran ta_fast_c16_i45 when v(ph0p)=v(ph0n) rise=1 td=396n
+.meas tran tb_fast_c16_i45 when v(ph0p)=v(ph0n) rise=5 td=396n
+.meas tran f_fast_c16_i45_mhz param='4/(tb_fast_c16_i45-ta_fast_c16_i45)/1e6'
+.meas tran ta_slow_c0_i20 when v(ph0p)=v(ph0n) rise=1 td=440n
+.meas tran tb_slow_c0_i20 when v(ph0p)=v(ph0n) rise=4 td=440n
+.meas tran f_slow_c0_i20_mhz param='3/(tb_slow_c0_i20-ta_slow_c0_i20)/1e6'
+.meas tran ta_slow_c0_i70 when v(ph0p)=v(ph0n) rise=1 td=466n
+.meas tran tb_slow_c0_i70 when v(ph0p)=v(ph0n) rise=4 td=466n
+.meas tran f_slow_c0_i70_mhz param='3/(tb_slow_c0_i70-ta_slow_c0_i70)/1e6'
+.meas tran ta_slow_c1_i70 when v(ph0p)=v(ph0n) rise=1 td=486n
+.meas tran tb_slow_c1_i70 when v(ph0p)=v(ph0n) rise=4 td=486n
+.meas tran f_slow_c1_i70_mhz param='3/(tb_slow_c1_i70-ta_slow_c1_i70)/1e6'
+.meas tran ta_slow_c1_i20 when v(ph0p)=v(ph0n) rise=1 td=506n
+.meas tran tb_slow_c1_i20 when v(ph0p)=v(ph0n) rise=4 td=506n
+.meas tran f_slow_c1_i20_mhz param='3/(tb_slow_c1_i20-ta_slow_c1_i20)/1e6'
+.meas tran ta_slow_c31_i20 when v(ph0p)=v(ph0n) rise=1 td=526n
+.meas tran tb_slow_c31_i20 when v(ph0p)=v(ph0n) rise=5 td=526n
+.meas tran f_slow_c31_i20_mhz param='4/(tb_slow_c31_i20-ta_slow_c31_i20)/1e6'
+.meas tran ta_slow_c31_i70 when v(ph0p)=v(ph0n) rise=1 td=540n
+.meas tran tb_slow_c31_i70 when v(ph0p)=v(ph0n) rise=5 td=540n
+.meas tran f_slow_c31_i70_mhz param='4/(tb_slow_c31_i70-ta_slow_c31_i70)/1e6'
+.meas tran ta_slow_c32_i70 when v(ph0p)=v(ph0n) rise=1 td=554n
+.meas tran tb_slow_c32_i70 when v(ph0p)=v(ph0n) rise=5 td=554n
 .meas tran f_slow_c32_i70_mhz param='4/(tb_slow_c32_i70-ta_slow_c32_i70)/1e6'
-.meas tran ta_slow_c48_i45 when v(ph0p)=v(ph0n) rise=1 td=410n
-.meas tran tb_slow_c48_i45 when v(ph0p)=v(ph0n) rise=5 td=410n
-.meas tran f_slow_c48_i45_mhz param='4/(tb_slow_c48_i45-ta_slow_c48_i45)/1e6'
-.meas tran ta_slow_c63_i45 when v(ph0p)=v(ph0n) rise=1 td=435n
-.meas tran tb_slow_c63_i45 when v(ph0p)=v(ph0n) rise=5 td=435n
-.meas tran f_slow_c63_i45_mhz param='4/(tb_slow_c63_i45-ta_slow_c63_i45)/1e6'
-.meas tran ta_slow_c63_i20 when v(ph0p)=v(ph0n) rise=1 td=451n
-.meas tran tb_slow_c63_i20 when v(ph0p)=v(ph0n) rise=5 td=451n
+.meas tran ta_slow_c32_i20 when v(ph0p)=v(ph0n) rise=1 td=568n
+.meas tran tb_slow_c32_i20 when v(ph0p)=v(ph0n) rise=5 td=568n
+.meas tran f_slow_c32_i20_mhz param='4/(tb_slow_c32_i20-ta_slow_c32_i20)/1e6'
+.meas tran ta_slow_c33_i20 when v(ph0p)=v(ph0n) rise=1 td=582n
+.meas tran tb_slow_c33_i20 when v(ph0p)=v(ph0n) rise=5 td=582n
+.meas tran f_slow_c33_i20_mhz param='4/(tb_slow_c33_i20-ta_slow_c33_i20)/1e6'
+.meas tran ta_slow_c33_i70 when v(ph0p)=v(ph0n) rise=1 td=596n
+.meas tran tb_slow_c33_i70 when v(ph0p)=v(ph0n) rise=5 td=596n
+.meas tran f_slow_c33_i70_mhz param='4/(tb_slow_c33_i70-ta_slow_c33_i70)/1e6'
+.meas tran ta_slow_c63_i70 when v(ph0p)=v(ph0n) rise=1 td=610n
+.meas tran tb_slow_c63_i70 when v(ph0p)=v(ph0n) rise=5 td=610n
+.meas tran f_slow_c63_i70_mhz param='4/(tb_slow_c63_i70-ta_slow_c63_i70)/1e6'
+.meas tran ta_slow_c63_i20 when v(ph0p)=v(ph0n) rise=1 td=624n
+.meas tran tb_slow_c63_i20 when v(ph0p)=v(ph0n) rise=5 td=624n
 .meas tran f_slow_c63_i20_mhz param='4/(tb_slow_c63_i20-ta_slow_c63_i20)/1e6'
-.meas tran ta_slow_c63 when v(ph0p)=v(ph0n) rise=1 td=467n
-.meas tran tb_slow_c63 when v(ph0p)=v(ph0n) rise=5 td=467n
-.meas tran f_slow_c63_mhz param='4/(tb_slow_c63-ta_slow_c63)/1e6'
+.meas tran ta_slow_c62_i20 when v(ph0p)=v(ph0n) rise=1 td=638n
+.meas tran tb_slow_c62_i20 when v(ph0p)=v(ph0n) rise=5 td=638n
+.meas tran f_slow_c62_i20_mhz param='4/(tb_slow_c62_i20-ta_slow_c62_i20)/1e6'
+.meas tran ta_slow_c62_i70 when v(ph0p)=v(ph0n) rise=1 td=652n
+.meas tran tb_slow_c62_i70 when v(ph0p)=v(ph0n) rise=5 td=652n
+.meas tran f_slow_c62_i70_mhz param='4/(tb_slow_c62_i70-ta_slow_c62_i70)/1e6'
 
-* SUPPLY CURRENT AND PH0 LEVELS NEAR 800 MHZ
-.meas tran isup_fast_c26 avg i(vring) from=242n to=252n
-.meas tran idd_fast_c26_ma param='-isup_fast_c26*1e3'
-.meas tran ph0_high_fast_c0_v max v(ph0p) from=17n to=37n
-.meas tran ph0_low_fast_c0_v min v(ph0p) from=17n to=37n
-.meas tran ph0_high_fast_c26_v max v(ph0p) from=242n to=252n
-.meas tran ph0_low_fast_c26_v min v(ph0p) from=242n to=252n
-.meas tran ph0_high_fast_c63_v max v(ph0p) from=217n to=227n
-.meas tran ph0_low_fast_c63_v min v(ph0p) from=217n to=227n
+* FINE SPAN IN CODE STEPS
+* The span at a code is its frequency change from 20 to 70 uA of ifine over the larger step to a
+* neighbouring code, taken at either end of the window.
+.meas tran span_fast_c0_steps param='(f_fast_c0_i70_mhz-f_fast_c0_i20_mhz)/max(abs(f_fast_c0_i20_mhz-f_fast_c1_i20_mhz),abs(f_fast_c0_i70_mhz-f_fast_c1_i70_mhz))'
+.meas tran span_fast_c32_steps param='(f_fast_c32_i70_mhz-f_fast_c32_i20_mhz)/max(max(max(abs(f_fast_c32_i20_mhz-f_fast_c31_i20_mhz),abs(f_fast_c32_i70_mhz-f_fast_c31_i70_mhz)),abs(f_fast_c32_i20_mhz-f_fast_c33_i20_mhz)),abs(f_fast_c32_i70_mhz-f_fast_c33_i70_mhz))'
+.meas tran span_fast_c63_steps param='(f_fast_c63_i70_mhz-f_fast_c63_i20_mhz)/max(abs(f_fast_c63_i20_mhz-f_fast_c62_i20_mhz),abs(f_fast_c63_i70_mhz-f_fast_c62_i70_mhz))'
+.meas tran span_slow_c0_steps param='(f_slow_c0_i70_mhz-f_slow_c0_i20_mhz)/max(abs(f_slow_c0_i20_mhz-f_slow_c1_i20_mhz),abs(f_slow_c0_i70_mhz-f_slow_c1_i70_mhz))'
+.meas tran span_slow_c32_steps param='(f_slow_c32_i70_mhz-f_slow_c32_i20_mhz)/max(max(max(abs(f_slow_c32_i20_mhz-f_slow_c31_i20_mhz),abs(f_slow_c32_i70_mhz-f_slow_c31_i70_mhz)),abs(f_slow_c32_i20_mhz-f_slow_c33_i20_mhz)),abs(f_slow_c32_i70_mhz-f_slow_c33_i70_mhz))'
+.meas tran span_slow_c63_steps param='(f_slow_c63_i70_mhz-f_slow_c63_i20_mhz)/max(abs(f_slow_c63_i20_mhz-f_slow_c62_i20_mhz),abs(f_slow_c63_i70_mhz-f_slow_c62_i70_mhz))'
 
-* FINE SPAN IN CODE STEPS AT CODES 32 AND 63
-.meas tran fine_span_fast_c32_steps param='(f_fast_c32_i70_mhz-f_fast_c32_i20_mhz)*32/(f_fast_c48_i45_mhz-f_fast_c16_i45_mhz)'
-.meas tran fine_span_fast_c63_steps param='(f_fast_c63_mhz-f_fast_c63_i20_mhz)*15/(f_fast_c63_i45_mhz-f_fast_c48_i45_mhz)'
-.meas tran fine_span_slow_c32_steps param='(f_slow_c32_i70_mhz-f_slow_c32_i20_mhz)*32/(f_slow_c48_i45_mhz-f_slow_c16_i45_mhz)'
-.meas tran fine_span_slow_c63_steps param='(f_slow_c63_mhz-f_slow_c63_i20_mhz)*15/(f_slow_c63_i45_mhz-f_slow_c48_i45_mhz)'
+* SETTLING AFTER A CODE STEP FROM 16 TO 32
+* Each period after the step is compared with the last five periods of the segment. The settle time
+* runs from the step to the first period from which every later one is within 0.5%, and it reads
+* the whole nine periods when none is.
+.meas tran ta_settled when v(ph0p)=v(ph0n) rise=1 td=424n
+.meas tran tb_settled when v(ph0p)=v(ph0n) rise=6 td=424n
+.meas tran f_fast_c32_i45_settled_mhz param='5/(tb_settled-ta_settled)/1e6'
+.meas tran tstep1 when v(ph0p)=v(ph0n) rise=1 td=404n
+.meas tran tstep2 when v(ph0p)=v(ph0n) rise=2 td=404n
+.meas tran tstep3 when v(ph0p)=v(ph0n) rise=3 td=404n
+.meas tran tstep4 when v(ph0p)=v(ph0n) rise=4 td=404n
+.meas tran tstep5 when v(ph0p)=v(ph0n) rise=5 td=404n
+.meas tran tstep6 when v(ph0p)=v(ph0n) rise=6 td=404n
+.meas tran tstep7 when v(ph0p)=v(ph0n) rise=7 td=404n
+.meas tran tstep8 when v(ph0p)=v(ph0n) rise=8 td=404n
+.meas tran tstep9 when v(ph0p)=v(ph0n) rise=9 td=404n
+.meas tran tstep10 when v(ph0p)=v(ph0n) rise=10 td=404n
+.meas tran settle_error1_pct param='abs(1e-6/(tstep2-tstep1)/f_fast_c32_i45_settled_mhz-1)*100'
+.meas tran settle_error2_pct param='abs(1e-6/(tstep3-tstep2)/f_fast_c32_i45_settled_mhz-1)*100'
+.meas tran settle_error3_pct param='abs(1e-6/(tstep4-tstep3)/f_fast_c32_i45_settled_mhz-1)*100'
+.meas tran settle_error4_pct param='abs(1e-6/(tstep5-tstep4)/f_fast_c32_i45_settled_mhz-1)*100'
+.meas tran settle_error5_pct param='abs(1e-6/(tstep6-tstep5)/f_fast_c32_i45_settled_mhz-1)*100'
+.meas tran settle_error6_pct param='abs(1e-6/(tstep7-tstep6)/f_fast_c32_i45_settled_mhz-1)*100'
+.meas tran settle_error7_pct param='abs(1e-6/(tstep8-tstep7)/f_fast_c32_i45_settled_mhz-1)*100'
+.meas tran settle_error8_pct param='abs(1e-6/(tstep9-tstep8)/f_fast_c32_i45_settled_mhz-1)*100'
+.meas tran settle_error9_pct param='abs(1e-6/(tstep10-tstep9)/f_fast_c32_i45_settled_mhz-1)*100'
+.meas tran settle_ns param='(settle_error1_pct<0.5&&settle_error2_pct<0.5&&settle_error3_pct<0.5&&settle_error4_pct<0.5&&settle_error5_pct<0.5&&settle_error6_pct<0.5&&settle_error7_pct<0.5&&settle_error8_pct<0.5&&settle_error9_pct<0.5) ? (tstep1-404.000e-9)*1e9 : (settle_error2_pct<0.5&&settle_error3_pct<0.5&&settle_error4_pct<0.5&&settle_error5_pct<0.5&&settle_error6_pct<0.5&&settle_error7_pct<0.5&&settle_error8_pct<0.5&&settle_error9_pct<0.5) ? (tstep2-404.000e-9)*1e9 : (settle_error3_pct<0.5&&settle_error4_pct<0.5&&settle_error5_pct<0.5&&settle_error6_pct<0.5&&settle_error7_pct<0.5&&settle_error8_pct<0.5&&settle_error9_pct<0.5) ? (tstep3-404.000e-9)*1e9 : (settle_error4_pct<0.5&&settle_error5_pct<0.5&&settle_error6_pct<0.5&&settle_error7_pct<0.5&&settle_error8_pct<0.5&&settle_error9_pct<0.5) ? (tstep4-404.000e-9)*1e9 : (settle_error5_pct<0.5&&settle_error6_pct<0.5&&settle_error7_pct<0.5&&settle_error8_pct<0.5&&settle_error9_pct<0.5) ? (tstep5-404.000e-9)*1e9 : (settle_error6_pct<0.5&&settle_error7_pct<0.5&&settle_error8_pct<0.5&&settle_error9_pct<0.5) ? (tstep6-404.000e-9)*1e9 : (settle_error7_pct<0.5&&settle_error8_pct<0.5&&settle_error9_pct<0.5) ? (tstep7-404.000e-9)*1e9 : (settle_error8_pct<0.5&&settle_error9_pct<0.5) ? (tstep8-404.000e-9)*1e9 : (settle_error9_pct<0.5) ? (tstep9-404.000e-9)*1e9 : (tstep10-404.000e-9)*1e9'
+.meas tran settle_periods param='settle_ns*f_fast_c32_i45_settled_mhz*1e-3'
+
+* PH0 LEVELS AT CODES 0, 32 AND 63
+.meas tran ph0_high_fast_c0 max v(ph0p) from=36n to=50n
+.meas tran ph0_low_fast_c0 min v(ph0p) from=36n to=50n
+.meas tran ph0_high_fast_c63 max v(ph0p) from=200n to=208n
+.meas tran ph0_low_fast_c63 min v(ph0p) from=200n to=208n
+.meas tran ph0_high_fast_c32 max v(ph0p) from=424n to=434n
+.meas tran ph0_low_fast_c32 min v(ph0p) from=424n to=434n
+.meas tran ph0_cm_fast_c0_v param='(ph0_high_fast_c0+ph0_low_fast_c0)/2'
+.meas tran ph0_swing_fast_c0_v param='ph0_high_fast_c0-ph0_low_fast_c0'
+.meas tran ph0_cm_fast_c32_v param='(ph0_high_fast_c32+ph0_low_fast_c32)/2'
+.meas tran ph0_swing_fast_c32_v param='ph0_high_fast_c32-ph0_low_fast_c32'
+.meas tran ph0_cm_fast_c63_v param='(ph0_high_fast_c63+ph0_low_fast_c63)/2'
+.meas tran ph0_swing_fast_c63_v param='ph0_high_fast_c63-ph0_low_fast_c63'
+
+* SUPPLY CURRENT NEAR 800 MHZ
+.meas tran iring_fast_c40 avg i(vring) from=354n to=362n
+.meas tran idd_fast_c40_ma param='-iring_fast_c40*1e3'
+.meas tran power_fast_c40_mw param='idd_fast_c40_ma*vdd'
+.meas tran iring_fast_c44 avg i(vring) from=368n to=376n
+.meas tran idd_fast_c44_ma param='-iring_fast_c44*1e3'
+.meas tran power_fast_c44_mw param='idd_fast_c44_ma*vdd'
+.meas tran iring_fast_c48 avg i(vring) from=382n to=390n
+.meas tran idd_fast_c48_ma param='-iring_fast_c48*1e3'
+.meas tran power_fast_c48_mw param='idd_fast_c48_ma*vdd'
 
 .end

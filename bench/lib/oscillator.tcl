@@ -6,12 +6,12 @@ namespace eval oscillator {
     # Typical code-0 frequency and LSB of each band, from which each code's dwell is set
     variable estimate {slow {275e6 9.8e6} fast {380e6 12.7e6}}
     variable periods 8       ;# periods measured a code, at the typical estimate
-    variable settle 15e-9    ;# left out after each code step, for the tails' bias line
+    variable settle 6e-9     ;# left out after each code step, for the tails' bias line
     variable start 30e-9     ;# bias and ring start-up before the first code
 }
 
 # SCHEDULE
-# Time of each code step and the window measured after it. The tails' gate line takes several
+# Time of each code step and the window measured after it. The tails' bias line takes a few
 # nanoseconds to settle after a step, so each window starts settle later. The measured part
 # follows the typical frequency, so a code is measured over 6 to 10 periods across the corners.
 proc oscillator::schedule {band codes} {
@@ -56,6 +56,7 @@ proc oscillator::deck {context name band vctrl codes} {
         lappend lines [stimulus::driver $context code$bit code$bit [stimulus::pwl_bit $context $steps $codes $bit]]
     }
     lappend lines [kick $context ""]
+    lappend lines ".save v(clk)"
     lappend lines ".tran 20p [format %.4e $stop] 0 20p"
     lappend lines ".control" "set numdgt=10" "run" "set wr_singlescale" "set wr_vecnames"
     lappend lines "wrdata $name.data v(clk)" ".endc" ".end"
