@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] lib oscillator.tcl]
 
 set context [spice::context loop]
 set vdd [dict get $context vdd]
-lassign [oscillator::thresholds $vdd] low middle high
+lassign [oscillator::thresholds $vdd] low - high
 
 set target 800e6         ;# output frequency
 set ratio 16             ;# N, fast band
@@ -15,33 +15,39 @@ set tolerance 300e-12    ;# locked phase error
 set locked_cycles 20
 set settle 2.4e-6        ;# simulated time after the hand-over
 
-# PRESET CODE
-# Fast band at vmid, every code in one run; the code nearest the target is preset.
+# PRESET CODE AND VCTRL
+# Fast band at both window thresholds, every code, two runs side by side. The code that puts the
+# target nearest the middle of its window is preset, with vctrl interpolated between the two.
 set codes {}
 for {set code 0} {$code < 64} {incr code} {
     lappend codes $code
 }
-set sweep [spice::run code_sweep [oscillator::deck $context code_sweep fast $middle $codes]]
-set frequencies [oscillator::frequencies $context $sweep fast $codes]
+set sweeps [spice::run_all [list sweep_low [oscillator::deck $context sweep_low fast $low $codes] \
+                                sweep_high [oscillator::deck $context sweep_high fast $high $codes]]]
+set cpu [dict get $sweeps cpu]
+set f_low [oscillator::frequencies $context [dict get $sweeps sweep_low] fast $codes]
+set f_high [oscillator::frequencies $context [dict get $sweeps sweep_high] fast $codes]
 set preset ""
-foreach code $codes frequency $frequencies {
-    if {$frequency ne "" && ($preset eq "" || abs($frequency - $target) < abs($best - $target))} {
+foreach code $codes lower $f_low upper $f_high {
+    if {$lower ne "" && $upper ne "" && $upper > $lower
+        && ($preset eq "" || abs(($lower + $upper) / 2 - $target) < $distance)} {
         set preset $code
-        set best $frequency
+        set distance [expr {abs(($lower + $upper) / 2 - $target)}]
+        set gain [expr {($upper - $lower) / ($high - $low)}]
+        set vctrl [expr {$low + ($target - $lower) / $gain}]
     }
 }
 if {$preset eq ""} {
-    puts stderr "no code of the fast band oscillated at vmid"
+    puts stderr "no code of the fast band oscillated at both thresholds"
     exit 1
 }
-puts stderr [format "preset code %d runs at %.2f MHz at vmid" $preset [expr {$best / 1e6}]]
-set cpu [dict get $sweep cpu]
+puts stderr [format "preset code %d, vctrl %.3f V, Kv %.1f MHz/V" $preset $vctrl [expr {$gain / 1e6}]]
 
 # LOOP DECK
-# The whole analog top from its supply. vctrl is held at vmid by the filter's hold mux until the
-# hand-over, when hold opens and cp_en rises just after one reference edge, and div_rst falls so
-# that the divider's first edge lands phase_step after the next one.
-proc loop_deck {context name stop release handover reference_delay} {
+# The whole analog top from its supply. vctrl and the filter's C1 start at the preset and float
+# with the pump off until the hand-over, when cp_en rises just after one reference edge, and
+# div_rst falls so that the divider's first edge lands phase_step after the next one.
+proc loop_deck {context name stop release handover reference_delay vctrl} {
     global preset icp prog vdd
     set lines [list "* lithe-strobe loop at [dict get $context corner]" [spice::includes $context]]
     lappend lines ".include \"[spice::path spice/pll_analog.spice]\""
@@ -60,7 +66,7 @@ proc loop_deck {context name stop release handover reference_delay} {
         lappend lines "c_counter fb_clk 0 3f" "c_win_hi win_hi 0 3f" "c_win_lo win_lo 0 3f"
     }
 
-    foreach {signal value} [list bias_en 1 band 0 hold_sel0 0 hold_sel1 0] {
+    foreach {signal value} [list bias_en 1 band 0 hold 0 hold_sel0 0 hold_sel1 0] {
         lappend lines [stimulus::driver $context $signal $signal [stimulus::level $context $value]]
     }
     for {set bit 0} {$bit < 6} {incr bit} {
@@ -71,14 +77,14 @@ proc loop_deck {context name stop release handover reference_delay} {
         lappend lines [stimulus::driver $context prog$bit prog$bit [stimulus::level $context [expr {($prog >> $bit) & 1}]]]
     }
     lappend lines [stimulus::driver $context div_rst div_rst [stimulus::step $context 1 0 $release]]
-    lappend lines [stimulus::driver $context hold hold [stimulus::step $context 1 0 $handover]]
     lappend lines [stimulus::driver $context cp_en cp_en [stimulus::step $context 0 1 $handover]]
 
     lappend lines [oscillator::kick $context xpll.]
+    lappend lines ".ic v(vctrl)=$vctrl v(xpll.xfilter.vc1)=$vctrl"
     lappend lines ".save v(reference) v(fb_clk) v(clk_out) v(vctrl) i(vdd)"
-    lappend lines ".tran 20p [format %.4e $stop] 0 20p"
+    lappend lines ".tran 20p [format %.7e $stop] 0 20p"
     lappend lines ".control" "set numdgt=10" "run"
-    lappend lines "meas tran supply_current avg i(vdd) from=[format %.4e [expr {$stop - 400e-9}]] to=[format %.4e $stop]"
+    lappend lines "meas tran supply_current avg i(vdd) from=[format %.7e [expr {$stop - 400e-9}]] to=[format %.7e $stop]"
     lappend lines "set wr_singlescale" "set wr_vecnames"
     lappend lines "wrdata $name.data v(reference) v(fb_clk) v(clk_out) v(vctrl)" ".endc" ".end"
     return [join $lines \n]
@@ -91,24 +97,38 @@ proc edges_of {context table column} {
 # DIVIDER LATENCY
 # The loop held open, div_rst falling at release. The run is the loop deck up to the hand-over,
 # so the ring reaches release at the same phase in both runs and the first feedback edge falls
-# at the same time.
+# at the same time. A first run corrects vctrl by the frequency that the whole top runs at, since
+# the sweep reads each code a few nanoseconds after its step.
 set release 60e-9
-set latency_run [spice::run latency [loop_deck $context latency [expr {$release + 60e-9}] $release 1e-6 5e-9]]
-set cpu [expr {$cpu + [dict get $latency_run cpu]}]
-set table [measure::read_table [dict get $latency_run data]]
-set first_feedback ""
-foreach edge [edges_of $context $table v(fb_clk)] {
-    if {$edge > $release} {
-        set first_feedback $edge
-        break
+proc open_loop {name} {
+    global context release vctrl cpu
+    set run [spice::run $name [loop_deck $context $name [expr {$release + 100e-9}] $release 1e-6 5e-9 $vctrl]]
+    set cpu [expr {$cpu + [dict get $run cpu]}]
+    set table [measure::read_table [dict get $run data]]
+    set output {}
+    foreach edge [edges_of $context $table v(clk_out)] {
+        if {$edge > 40e-9} {
+            lappend output $edge
+        }
     }
+    set first ""
+    foreach edge [edges_of $context $table v(fb_clk)] {
+        if {$edge > $release} {
+            set first $edge
+            break
+        }
+    }
+    if {$first eq ""} {
+        puts stderr "the divider gave no edge after div_rst fell"
+        exit 1
+    }
+    return [list [measure::frequency $output] $first]
 }
-if {$first_feedback eq ""} {
-    puts stderr "the divider gave no edge after div_rst fell"
-    exit 1
-}
+lassign [open_loop open_first] frequency first_feedback
+set vctrl [expr {$vctrl - ($frequency - $target) / $gain}]
+lassign [open_loop open_preset] frequency first_feedback
 set latency [expr {$first_feedback - $release}]
-puts stderr [format "divider latency %.3f ns" [expr {$latency * 1e9}]]
+puts stderr [format "preset vctrl %.3f V runs at %.2f MHz, divider latency %.3f ns" $vctrl [expr {$frequency / 1e6}] [expr {$latency * 1e9}]]
 
 # HAND-OVER
 # The reference edge that the PFD sees first lies phase_step ahead of the first feedback edge.
@@ -117,7 +137,7 @@ set first_edge [expr {$first_feedback - $phase_step}]
 set reference_delay [expr {fmod($first_edge, $reference_period)}]
 set handover [expr {$first_edge - $reference_period + 1e-9}]
 set stop [expr {$handover + $settle}]
-set loop_run [spice::run loop [loop_deck $context loop $stop $release $handover $reference_delay]]
+set loop_run [spice::run loop [loop_deck $context loop $stop $release $handover $reference_delay $vctrl]]
 set cpu [expr {$cpu + [dict get $loop_run cpu]}]
 
 # FIGURES
@@ -168,5 +188,6 @@ if {$lock eq ""} {
     spice::figure power_mw [expr {-$current * $vdd * 1e3}]
 }
 spice::figure preset_code $preset %d
+spice::figure preset_vctrl_v $vctrl
 spice::figure divider_latency_ns [expr {$latency * 1e9}]
 spice::figure cpu_s $cpu %.1f

@@ -93,12 +93,12 @@ bpump VSS vctrl i = v(units)*v(ib_cp)/10k*((v(up)>0.9) - (v(dn)>0.9))
 
 * LOOP FILTER
 .subckt lpf VDD VSS vctrl vlo vmid vhi hold hold_sel0 hold_sel1
-r1 vctrl mid 16k
-c1 mid VSS 30p
+r1 vctrl vc1 16k
+c1 vc1 VSS 30p
 c2 vctrl VSS 1.2p
 btap tap VSS v = (v(hold_sel0)>0.9) ? v(vlo) : ((v(hold_sel1)>0.9) ? v(vhi) : v(vmid))
 shold vctrl tap hold VSS bhv_switch
-smid mid tap hold VSS bhv_switch
+smid vc1 tap hold VSS bhv_switch
 .model bhv_switch sw(vt=0.9 vh=0.1 ron=500 roff=1e12)
 .ends
 

@@ -57,7 +57,7 @@ proc oscillator::deck {context name band vctrl codes} {
     }
     lappend lines [kick $context ""]
     lappend lines ".save v(clk)"
-    lappend lines ".tran 20p [format %.4e $stop] 0 20p"
+    lappend lines ".tran 20p [format %.7e $stop] 0 20p"
     lappend lines ".control" "set numdgt=10" "run" "set wr_singlescale" "set wr_vecnames"
     lappend lines "wrdata $name.data v(clk)" ".endc" ".end"
     return [join $lines \n]

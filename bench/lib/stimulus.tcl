@@ -27,7 +27,7 @@ proc stimulus::pwl_bit {context times values bit} {
         if {$last eq ""} {
             lappend points 0 $level
         } elseif {$level != $last} {
-            lappend points [format %.4e $time] $last [format %.4e [expr {$time + 50e-12}]] $level
+            lappend points [format %.7e $time] $last [format %.7e [expr {$time + 50e-12}]] $level
         }
         set last $level
     }
@@ -39,14 +39,14 @@ proc stimulus::step {context from to time} {
     set high [dict get $context vdd]
     set start [expr {$from ? $high : 0}]
     set end [expr {$to ? $high : 0}]
-    return "pwl(0 $start [format %.4e $time] $start [format %.4e [expr {$time + 50e-12}]] $end)"
+    return "pwl(0 $start [format %.7e $time] $start [format %.7e [expr {$time + 50e-12}]] $end)"
 }
 
 # REFERENCE
 # 50 MHz with 100 ps edges through 50 ohm into a kit buffer, first rising edge at delay.
 proc stimulus::reference {context node delay} {
     set high [dict get $context vdd]
-    set wave "pulse(0 $high [format %.4e $delay] 100p 100p 9.9n 20n)"
+    set wave "pulse(0 $high [format %.7e $delay] 100p 100p 9.9n 20n)"
     if {[dict get $context mode] eq "transistor"} {
         return [join [list "v_reference reference_source 0 $wave" \
                           "r_reference reference_source reference_pin 50" \
