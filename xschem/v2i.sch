@@ -17,7 +17,7 @@ T {res_xhigh_po has almost no temperature coefficient in the models. A res_high_
 T {LOADS AND OUTPUT} -250 -800 0 0 0.2 0.2 {}
 T {diode, 2x min L and more} -120 -370 0 0 0.2 0.2 {}
 T {dummy, keeps M5 drain like M4} 480 -370 0 0 0.2 0.2 {}
-T {9:4 of M6, 45 uA at 0.95 V} -120 -670 0 0 0.2 0.2 {}
+T {10:4 of M6, 50 uA at 0.95 V, fine span at ss_hot} -120 -670 0 0 0.2 0.2 {}
 T {REFERENCE} 850 -800 0 0 0.2 0.2 {}
 T {top of divider, 5 uA} 960 -620 0 0 0.2 0.2 {}
 T {vref = 0.52 VDD} 960 -420 0 0 0.2 0.2 {}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 380 -350 0 0 {name=l28 lab=d2}
 C {lab_pin.sym} 420 -320 0 1 {name=l29 lab=d2}
 C {lab_pin.sym} 420 -380 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 420 -350 0 1 {name=l31 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -650 0 0 {name=M8 L=1 W=18 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -650 0 0 {name=M8 L=1 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -220 -650 0 0 {name=l32 lab=d1}
 C {lab_pin.sym} -180 -620 0 1 {name=l33 lab=ifine}
 C {lab_pin.sym} -180 -680 0 1 {name=l34 lab=VDD}

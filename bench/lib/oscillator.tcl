@@ -6,7 +6,7 @@ namespace eval oscillator {
     # Typical code-0 frequency and LSB of each band, from which each code's dwell is set
     variable estimate {slow {275e6 9.8e6} fast {380e6 12.7e6}}
     variable periods 8       ;# periods measured a code, at the typical estimate
-    variable settle 6e-9     ;# left out after each code step, for the tails' bias line
+    variable settle 12e-9    ;# left out after each code step, for the tails' bias line
     variable start 30e-9     ;# bias and ring start-up before the first code
 }
 
