@@ -13,7 +13,7 @@ set reference_period 20e-9
 set phase_step 2e-9      ;# feedback edge late by this much at the first comparison
 set tolerance 300e-12    ;# locked phase error
 set locked_cycles 20
-set settle 2.4e-6        ;# simulated time after the hand-over
+set settle 3.0e-6        ;# simulated time after the hand-over
 
 # PRESET CODE AND VCTRL
 # Fast band at both window thresholds, every code, two runs side by side. The code that puts the

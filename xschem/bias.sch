@@ -48,7 +48,7 @@ T {cascode} 1480 -270 0 0 0.2 0.2 {}
 T {10 units, beta multiplier} 1880 -670 0 0 0.2 0.2 {}
 T {10 units, Vgs/R} 1880 -470 0 0 0.2 0.2 {}
 T {cascode} 1880 -270 0 0 0.2 0.2 {}
-T {10 units, Vgs/R only} 2280 -670 0 0 0.2 0.2 {}
+T {15 units, Vgs/R only: 15 uA sets the pump unit} 2280 -670 0 0 0.2 0.2 {}
 T {cascode} 2280 -470 0 0 0.2 0.2 {}
 T {5 units} 2680 -670 0 0 0.2 0.2 {}
 T {cascode} 2680 -470 0 0 0.2 0.2 {}
@@ -246,12 +246,12 @@ C {lab_pin.sym} 1780 -250 0 0 {name=l133 lab=vcp}
 C {lab_pin.sym} 1820 -220 0 1 {name=l134 lab=ib_v2i}
 C {lab_pin.sym} 1820 -280 0 1 {name=l135 lab=av}
 C {lab_pin.sym} 1820 -250 0 1 {name=l136 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -650 0 0 {name=M33 L=2 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -650 0 0 {name=M33 L=2 W=30 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 -650 0 0 {name=l137 lab=pc}
 C {lab_pin.sym} 2220 -620 0 1 {name=l138 lab=ac}
 C {lab_pin.sym} 2220 -680 0 1 {name=l139 lab=VDD}
 C {lab_pin.sym} 2220 -650 0 1 {name=l140 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -450 0 0 {name=M34 L=0.5 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -450 0 0 {name=M34 L=0.5 W=30 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 -450 0 0 {name=l141 lab=vcp}
 C {lab_pin.sym} 2220 -420 0 1 {name=l142 lab=ib_cp}
 C {lab_pin.sym} 2220 -480 0 1 {name=l143 lab=ac}
