@@ -29,8 +29,9 @@ proc spice::path {file} {
     return [file join $root $file]
 }
 
-# The deck's models and cells. Behavioural stand-ins follow the transistor cells, and ngspice keeps
-# the first definition of a subcircuit, so the stand-ins fill in only what the netlist lacks.
+# MODELS AND CELLS
+# The kit header and the netlist from signoff, with the divider above them, or the behavioural
+# models alone.
 proc spice::includes {context} {
     set lines {}
     if {[dict get $context mode] eq "transistor"} {
