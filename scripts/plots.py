@@ -22,7 +22,7 @@ def tuning(folder, out):
     axes.axhline(800, color="grey", lw=0.6)
     axes.set_xlabel("code")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Ring tuning, schematic, osc bench", fontsize=10)
+    axes.set_title("Ring tuning at tt, schematic, osc bench", fontsize=10)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()

@@ -27,7 +27,49 @@ ref_clk ──► pfd ──up/dn──► cp ──► vctrl ─┬─► lpf (
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (xschem netlists with junction areas and estimated wire
+loads), printed by the osc and loop benches in one `signoff run signoff/pll.toml` of `.ci/run` on
+a clean clone, at the three corners of the specification (tt at 1.8 V and 27 C, ss_hot at 1.71 V
+and 125 C with resistors and capacitors high, ff_cold at 1.89 V and -40 C with them low). No
+figure comes from a model or an extracted layout yet.
+
+| Figure | Limit | tt | ss_hot | ff_cold | Bench | Status |
+|---|---|---|---|---|---|---|
+| Slow band, code 0 at vlo (MHz) | at most 400 | 320.0 | 316.8 | 352.1 | osc | met |
+| Slow band, code 63 at vhi (MHz) | at least 600 | 917.3 | 790.5 | 1068.0 | osc | met |
+| Fast band, code 0 at vlo (MHz) | at most 550 | 374.2 | 373.1 | 407.4 | osc | met |
+| Fast band, code 63 at vhi (MHz) | at least 800 | 985.3 | 859.0 | 1138.1 | osc | met |
+| Least fine span (code steps) | at least 1.5 | 2.20 | 1.447 | 2.23 | osc | missed at ss_hot |
+| Lock time at 800 MHz (us) | at most 1.6 | 0.459 | 1.739 | 0.339 | loop | met at tt, missed at ss_hot |
+| Static phase error (ps) | at most 150 | 16.4 | 12.6 | 10.4 | loop | met |
+| Power at 800 MHz in lock (mW) | at most 16 at tt | 8.29 | 8.15 | 8.62 | loop | met at tt, corrector not built |
+
+Lock time counts from the hand-over, when the pump is enabled just after a reference edge, to
+the start of the final run of at least 20 reference cycles with 16 output cycles each and a
+phase error within 300 ps. The loop starts from a preset code and vctrl found by two short
+oscillator runs at the corner, and its first comparison at the PFD sees the feedback edge
+1.87 ns late at tt (1.84 and 1.89 ns at ss_hot and ff_cold): the bench places the feedback edge
+2 ns after the reference source's edge, and the reference buffer's delay comes off that. Power
+is the IP's own supply over the last 20 reference cycles, every analog block included and the
+duty-cycle corrector, which is not built yet, left out. Preset codes were 37, 47 and 26, and the
+divider's latency from the release of div_rst was 19.0, 19.2 and 18.8 ns.
+
+The loop bench used 1481 s of CPU at tt (1650 s at ss_hot, 1614 s at ff_cold), with its two
+tuning sweeps, two short open-loop runs and the 3 us closed-loop run, so the whole transistor
+loop runs as one settling run under the 30 minutes a corner. The osc bench used 701 s at tt
+(929 and 750 s), in four processes. The whole sign-off run took 29 minutes on 8 cores.
+
+The open rows, and the parts not built yet (the control logic, the loop model, the pump bench,
+the ring core's layout and the duty-cycle corrector), stand in `signoff/pending` with their
+reasons. Design failures met on the way, with cause and fix, are in `doc/notes/`, and the review
+of the plan is in `doc/design_review.rst`.
+
+![Ring tuning at tt](doc/plots/tuning.png)
+
+![Lock transient at tt](doc/plots/lock.png)
+
+The plots are drawn by `scripts/plots.py` (through `make main`) from the osc and loop run folders
+of the run above.
 
 ## Running
 
