@@ -100,9 +100,11 @@ proc edges_of {context table column} {
 # at the same time. A first run corrects vctrl by the frequency that the whole top runs at, since
 # the sweep reads each code a few nanoseconds after its step.
 set release 60e-9
+set open_reference 5e-9  ;# first reference edge of the open-loop runs
+set half_rise 50e-12     ;# the reference source's 100 ps edge to half swing
 proc open_loop {name} {
-    global context release vctrl cpu
-    set run [spice::run $name [loop_deck $context $name [expr {$release + 100e-9}] $release 1e-6 5e-9 $vctrl]]
+    global context release vctrl cpu open_reference half_rise
+    set run [spice::run $name [loop_deck $context $name [expr {$release + 100e-9}] $release 1e-6 $open_reference $vctrl]]
     set cpu [expr {$cpu + [dict get $run cpu]}]
     set table [measure::read_table [dict get $run data]]
     set output {}
@@ -122,19 +124,22 @@ proc open_loop {name} {
         puts stderr "the divider gave no edge after div_rst fell"
         exit 1
     }
-    return [list [measure::frequency $output] $first]
+
+    # reference buffer delay, from the source's first edge at half swing
+    set buffer [expr {[lindex [edges_of $context $table v(reference)] 0] - $open_reference - $half_rise}]
+    return [list [measure::frequency $output] $first $buffer]
 }
-lassign [open_loop open_first] frequency first_feedback
+lassign [open_loop open_first] frequency first_feedback buffer
 set vctrl [expr {$vctrl - ($frequency - $target) / $gain}]
-lassign [open_loop open_preset] frequency first_feedback
+lassign [open_loop open_preset] frequency first_feedback buffer
 set latency [expr {$first_feedback - $release}]
 puts stderr [format "preset vctrl %.3f V runs at %.2f MHz, divider latency %.3f ns" $vctrl [expr {$frequency / 1e6}] [expr {$latency * 1e9}]]
 
 # HAND-OVER
-# The reference edge that the PFD sees first lies phase_step ahead of the first feedback edge.
-# hold opens and cp_en rises just after the edge before it.
-set first_edge [expr {$first_feedback - $phase_step}]
-set reference_delay [expr {fmod($first_edge, $reference_period)}]
+# The reference edge that the PFD sees first lies phase_step ahead of the first feedback edge, at
+# the PFD's inputs. cp_en rises just after the edge before it.
+set first_edge [expr {$first_feedback - $phase_step - $buffer}]
+set reference_delay [expr {fmod($first_edge - $half_rise, $reference_period)}]
 set handover [expr {$first_edge - $reference_period + 1e-9}]
 set stop [expr {$handover + $settle}]
 set loop_run [spice::run loop [loop_deck $context loop $stop $release $handover $reference_delay $vctrl]]
@@ -153,7 +158,8 @@ foreach edge [edges_of $context $table v(reference)] {
 set feedback_edges [edges_of $context $table v(fb_clk)]
 set output_edges [edges_of $context $table v(clk_out)]
 set errors [measure::phase_errors $reference_edges $feedback_edges]
-# lock transient for the datasheet plots
+
+# lock transient for the plots
 set handle [open [file join $spice::folder phase.csv] w]
 puts $handle "time_us,phase_error_ns"
 foreach pair $errors {
@@ -165,6 +171,7 @@ foreach pair $errors {
 close $handle
 set handle [open [file join $spice::folder vctrl.csv] w]
 puts $handle "time_us,vctrl_v"
+set row 0
 foreach time [dict get $table time] vctrl [dict get $table v(vctrl)] {
     if {$time > $handover - 50e-9 && [incr row] % 10 == 0} {
         puts $handle [format "%.5f,%.5f" [expr {($time - $handover) * 1e6}] $vctrl]

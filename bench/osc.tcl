@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] lib oscillator.tcl]
 
 set context [spice::context osc]
-lassign [oscillator::thresholds [dict get $context vdd]] low middle high
+lassign [oscillator::thresholds [dict get $context vdd]] low - high
 set codes {}
 for {set code 0} {$code < 64} {incr code} {
     lappend codes $code
@@ -34,24 +34,22 @@ close $handle
 
 # FIGURES
 # A band with a code that did not oscillate gives no range or span figure.
-set least_span ""
+set spans {}
 foreach band {slow fast} {
     if {[catch {measure::band_range $frequency($band,low) $frequency($band,high)} range]} {
         puts stderr "$band band: $range"
         spice::figure ${band}_band_min_mhz ""
         spice::figure ${band}_band_max_mhz ""
-        set least_span nan
         continue
     }
     spice::figure ${band}_band_min_mhz [expr {[dict get $range min] / 1e6}]
     spice::figure ${band}_band_max_mhz [expr {[dict get $range max] / 1e6}]
     if {[catch {measure::fine_span $frequency($band,low) $frequency($band,high)} span]} {
         puts stderr "$band band: $span"
-        set least_span nan
-    } elseif {$least_span ne "nan" && ($least_span eq "" || [dict get $span least] < $least_span)} {
-        set least_span [dict get $span least]
-        puts stderr "$band band: least fine span [format %.3f [dict get $span least]] steps at code [dict get $span at]"
+        continue
     }
+    puts stderr [format "%s band: least fine span %.3f steps at code %d" $band [dict get $span least] [dict get $span at]]
+    lappend spans [dict get $span least]
 }
-spice::figure fine_span_steps [expr {$least_span eq "nan" ? "" : $least_span}]
+spice::figure fine_span_steps [expr {[llength $spans] == 2 ? [measure::worst $spans min] : ""}]
 spice::figure cpu_s [dict get $results cpu] %.1f
