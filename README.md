@@ -109,7 +109,7 @@ settings.
 | Tcl 8.6 (tclsh, tcltest) | benches, measurement code and tests |
 | signoff | sign-off of the specification's rows |
 | sky130A | devices and standard cells under `$PDK_ROOT` |
-| Python 3 with matplotlib | the plots of `make main` only |
+| Python 3 with matplotlib | the plots of `make main` only (`pip install matplotlib`) |
 
 ## Layout of the repository
 
