@@ -40,24 +40,23 @@ figure comes from a model or an extracted layout yet.
 | Fast band, code 0 at vlo (MHz) | at most 550 | 374.2 | 373.1 | 407.4 | osc | met |
 | Fast band, code 63 at vhi (MHz) | at least 800 | 985.3 | 859.0 | 1138.1 | osc | met |
 | Least fine span (code steps) | at least 1.5 | 2.20 | 1.447 | 2.23 | osc | missed at ss_hot |
-| Lock time at 800 MHz (us) | at most 1.6 | 0.459 | 1.739 | 0.339 | loop | met at tt, missed at ss_hot |
-| Static phase error (ps) | at most 150 | 16.4 | 12.6 | 10.4 | loop | met |
+| Lock time at 800 MHz (us) | at most 1.6 | 0.499 | 1.779 | 0.379 | loop | met at tt, missed at ss_hot |
+| Static phase error (ps) | at most 150 | 17.5 | 11.6 | 10.3 | loop | met |
 | Power at 800 MHz in lock (mW) | at most 16 at tt | 8.29 | 8.15 | 8.62 | loop | met at tt, corrector not built |
 
 Lock time counts from the hand-over, when the pump is enabled just after a reference edge, to
 the start of the final run of at least 20 reference cycles with 16 output cycles each and a
 phase error within 300 ps. The loop starts from a preset code and vctrl found by two short
-oscillator runs at the corner, and its first comparison at the PFD sees the feedback edge
-1.87 ns late at tt (1.84 and 1.89 ns at ss_hot and ff_cold): the bench places the feedback edge
-2 ns after the reference source's edge, and the reference buffer's delay comes off that. Power
+oscillator runs and two short open-loop runs at the corner, and its first comparison at the PFD
+sees the feedback edge 2.00 ns late at tt (2.00 and 2.01 ns at ss_hot and ff_cold). Power
 is the IP's own supply over the last 20 reference cycles, every analog block included and the
 duty-cycle corrector, which is not built yet, left out. Preset codes were 37, 47 and 26, and the
 divider's latency from the release of div_rst was 19.0, 19.2 and 18.8 ns.
 
-The loop bench used 1481 s of CPU at tt (1650 s at ss_hot, 1614 s at ff_cold), with its two
+The loop bench used 1575 s of CPU at tt (1480 s at ss_hot, 1685 s at ff_cold), with its two
 tuning sweeps, two short open-loop runs and the 3 us closed-loop run, so the whole transistor
-loop runs as one settling run under the 30 minutes a corner. The osc bench used 701 s at tt
-(929 and 750 s), in four processes. The whole sign-off run took 29 minutes on 8 cores.
+loop runs as one settling run under the 30 minutes a corner. The osc bench used 824 s at tt
+(782 and 894 s), in four processes. The whole sign-off run took 29 minutes on 8 cores.
 
 The open rows, and the parts not built yet (the control logic, the loop model, the pump bench,
 the ring core's layout and the duty-cycle corrector), stand in `signoff/pending` with their

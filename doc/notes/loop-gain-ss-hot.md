@@ -16,6 +16,6 @@ icp from the searched code and the measured Kv, as the plan does, is part of the
 built yet. The loop run after the hand-over went from 2.4 to 3.0 us, so that a slow corner still
 settles inside the run.
 
-With the 15 uA unit the loop bench locked in 0.46 us at tt, 0.34 us at ff_cold and 1.74 us at
-ss_hot, with 16, 10 and 13 ps of static phase error. ss_hot still misses the locked rows' 1.6 us,
-and stays open until the pump code follows Kv.
+With the 15 uA unit, in the sign-off run of `.ci/run`, the loop bench locked in 0.50 us at tt,
+0.38 us at ff_cold and 1.78 us at ss_hot, with 17.5, 10.3 and 11.6 ps of static phase error.
+ss_hot still misses the locked rows' 1.6 us, and stays open until the pump code follows Kv.
