@@ -90,10 +90,6 @@ proc loop_deck {context name stop release handover reference_delay vctrl} {
     return [join $lines \n]
 }
 
-proc edges_of {context table column} {
-    return [measure::edges [dict get $table time] [dict get $table $column] [expr {[dict get $context vdd] / 2.0}] rise]
-}
-
 # DIVIDER LATENCY
 # The loop held open, div_rst falling at release. The run is the loop deck up to the hand-over,
 # so the ring reaches release at the same phase in both runs and the first feedback edge falls
@@ -108,13 +104,13 @@ proc open_loop {name} {
     set cpu [expr {$cpu + [dict get $run cpu]}]
     set table [measure::read_table [dict get $run data]]
     set output {}
-    foreach edge [edges_of $context $table v(clk_out)] {
+    foreach edge [oscillator::rising_edges $context $table v(clk_out)] {
         if {$edge > 40e-9} {
             lappend output $edge
         }
     }
     set first ""
-    foreach edge [edges_of $context $table v(fb_clk)] {
+    foreach edge [oscillator::rising_edges $context $table v(fb_clk)] {
         if {$edge > $release} {
             set first $edge
             break
@@ -126,7 +122,7 @@ proc open_loop {name} {
     }
 
     # reference buffer delay, from the source's first edge at half swing
-    set buffer [expr {[lindex [edges_of $context $table v(reference)] 0] - $open_reference - $half_rise}]
+    set buffer [expr {[lindex [oscillator::rising_edges $context $table v(reference)] 0] - $open_reference - $half_rise}]
     return [list [measure::frequency $output] $first $buffer]
 }
 lassign [open_loop open_first] frequency first_feedback buffer
@@ -150,13 +146,13 @@ set cpu [expr {$cpu + [dict get $loop_run cpu]}]
 # power.
 set table [measure::read_table [dict get $loop_run data]]
 set reference_edges {}
-foreach edge [edges_of $context $table v(reference)] {
+foreach edge [oscillator::rising_edges $context $table v(reference)] {
     if {$edge > $handover} {
         lappend reference_edges $edge
     }
 }
-set feedback_edges [edges_of $context $table v(fb_clk)]
-set output_edges [edges_of $context $table v(clk_out)]
+set feedback_edges [oscillator::rising_edges $context $table v(fb_clk)]
+set output_edges [oscillator::rising_edges $context $table v(clk_out)]
 set errors [measure::phase_errors $reference_edges $feedback_edges]
 
 # lock transient for the plots

@@ -69,8 +69,12 @@ proc oscillator::deck {context name band vctrl codes} {
 proc oscillator::frequencies {context result band codes} {
     lassign [schedule $band $codes] steps starts ends
     set table [measure::read_table [dict get $result data]]
-    set edges [measure::edges [dict get $table time] [dict get $table v(clk)] [expr {[dict get $context vdd] / 2.0}] rise]
-    return [measure::segment_frequencies $edges $starts $ends 0]
+    return [measure::segment_frequencies [rising_edges $context $table v(clk)] $starts $ends 0]
+}
+
+# Rising edges of a CMOS node at half the supply
+proc oscillator::rising_edges {context table column} {
+    return [measure::edges [dict get $table time] [dict get $table $column] [expr {[dict get $context vdd] / 2.0}] rise]
 }
 
 # START

@@ -36,10 +36,7 @@ proc stimulus::pwl_bit {context times values bit} {
 
 # A step of a logic input at one time.
 proc stimulus::step {context from to time} {
-    set high [dict get $context vdd]
-    set start [expr {$from ? $high : 0}]
-    set end [expr {$to ? $high : 0}]
-    return "pwl(0 $start [format %.7e $time] $start [format %.7e [expr {$time + 50e-12}]] $end)"
+    return [pwl_bit $context [list 0 $time] [list $from $to] 0]
 }
 
 # REFERENCE
