@@ -1,55 +1,88 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [info script]] lib oscillator.tcl]
+source [file join [file dirname [info script]] lib fitted.tcl]
 
 set context [spice::context loop]
 set vdd [dict get $context vdd]
-lassign [oscillator::thresholds $vdd] low - high
+lassign [oscillator::thresholds $vdd] low middle high
+set step [expr {$middle - $low}]
+set levels [list [expr {$low - $step}] $low $middle $high [expr {$high + $step}]]
 
 set target 800e6         ;# output frequency
 set ratio 16             ;# N, fast band
 set prog 8               ;# P = N / 2
 set icp 14               ;# pump units at N = 16
 set reference_period 20e-9
-set phase_step 2e-9      ;# feedback edge late by this much at the first comparison
+set settling_step 2e-9   ;# feedback edge late by this much at the settling run's first comparison
+set transistor_step 200e-12  ;# the same for the transistor run, which starts inside the lock window
 set tolerance 300e-12    ;# locked phase error
 set locked_cycles 20
-set settle 3.0e-6        ;# simulated time after the hand-over
+set settle 3.0e-6        ;# settling run after the hand-over
+set transistor_cycles 10 ;# reference cycles of the transistor run after the hand-over
+set correction_error 100e-12  ;# least phase error whose vctrl step is judged
 
-# PRESET CODE AND VCTRL
-# Fast band at both window thresholds, every code, two runs side by side. The code that puts the
-# target nearest the middle of its window is preset, with vctrl interpolated between the two.
-set codes {}
-for {set code 0} {$code < 64} {incr code} {
-    lappend codes $code
+# PRESET CODE
+# Every eighth code of the fast band at the middle of the window, then the code nearest the
+# target held at five levels of vctrl: the three window levels and one more step beyond each
+# threshold, since the loop swings past the window while it settles. Where the target falls
+# outside that code's window, the next code towards it is tried.
+set coarse {}
+for {set code 0} {$code < 64} {incr code 8} {
+    lappend coarse $code
 }
-set sweeps [spice::run_all [list sweep_low [oscillator::deck $context sweep_low fast $low $codes] \
-                                sweep_high [oscillator::deck $context sweep_high fast $high $codes]]]
-set cpu [dict get $sweeps cpu]
-set f_low [oscillator::frequencies $context [dict get $sweeps sweep_low] fast $codes]
-set f_high [oscillator::frequencies $context [dict get $sweeps sweep_high] fast $codes]
-set preset ""
-foreach code $codes lower $f_low upper $f_high {
-    if {$lower ne "" && $upper ne "" && $upper > $lower
-        && ($preset eq "" || abs(($lower + $upper) / 2 - $target) < $distance)} {
-        set preset $code
-        set distance [expr {abs(($lower + $upper) / 2 - $target)}]
-        set gain [expr {($upper - $lower) / ($high - $low)}]
-        set vctrl [expr {$low + ($target - $lower) / $gain}]
+lappend coarse 63
+set run [spice::run coarse [oscillator::deck $context coarse fast $middle $coarse]]
+set cpu [dict get $run cpu]
+set found {}
+set measured {}
+foreach code $coarse frequency [oscillator::frequencies $context $run fast $coarse] {
+    if {$frequency ne ""} {
+        lappend found $code
+        lappend measured $frequency
     }
 }
-if {$preset eq ""} {
-    puts stderr "no code of the fast band oscillated at both thresholds"
+if {[llength $found] < 2} {
+    puts stderr "fewer than two codes of the fast band oscillated at the middle of the window"
     exit 1
 }
+set preset [measure::nearest_code $found $measured $target]
+
+set tried {}
+while {$preset >= 0 && $preset < 64 && $preset ni $tried} {
+    lappend tried $preset
+    set run [spice::run fit$preset [oscillator::fit_deck $context fit$preset fast $preset $levels]]
+    set cpu [expr {$cpu + [dict get $run cpu]}]
+    set curve [oscillator::fit_frequencies $context $run fast $preset $levels]
+    if {"" in $curve} {
+        puts stderr "code $preset did not oscillate at every window level"
+        exit 1
+    }
+    if {$target < [lindex $curve 1]} {
+        incr preset -1
+    } elseif {$target > [lindex $curve 3]} {
+        incr preset
+    } else {
+        break
+    }
+}
+if {[catch {measure::control_for $levels $curve $target} result]} {
+    puts stderr "no code of the fast band holds $target Hz inside the window: $result"
+    exit 1
+}
+lassign $result vctrl gain
 puts stderr [format "preset code %d, vctrl %.3f V, Kv %.1f MHz/V" $preset $vctrl [expr {$gain / 1e6}]]
 
 # LOOP DECK
 # The whole analog top from its supply. vctrl and the filter's C1 start at the preset and float
 # with the pump off until the hand-over, when cp_en rises just after one reference edge, and
-# div_rst falls so that the divider's first edge lands phase_step after the next one.
-proc loop_deck {context name stop release handover reference_delay vctrl} {
+# div_rst falls so that the divider's first edge lands a phase step after the next one. On
+# transistors the logic's inputs come from kit buffers and the logic's input flops load
+# fb_clk, win_hi and win_lo; the settling run takes them as ideal sources and capacitors.
+proc loop_deck {context name stop release handover reference_delay vctrl {fitted ""}} {
     global preset icp prog vdd
-    set lines [list "* lithe-strobe loop at [dict get $context corner]" [spice::includes $context]]
+    set transistors [expr {$fitted eq "" && [dict get $context mode] eq "transistor"}]
+    set mode [expr {$transistors ? $context : [dict replace $context mode behavioural]}]
+    set lines [list "* lithe-strobe loop at [dict get $context corner]" [spice::includes $context $fitted]]
     lappend lines ".include \"[spice::path spice/pll_analog.spice]\""
     lappend lines "vdd VDD 0 $vdd" "vdd_logic vdd_logic 0 $vdd"
     lappend lines [stimulus::reference $context reference $reference_delay]
@@ -57,8 +90,7 @@ proc loop_deck {context name stop release handover reference_delay vctrl} {
                    icp0 icp1 icp2 icp3 prog0 prog1 prog2 prog3 div_rst hold hold_sel0 hold_sel1 cp_en pll_analog"
     lappend lines "c_output clk_out 0 100f"
 
-    # loads standing for the logic's input flops
-    if {[dict get $context mode] eq "transistor"} {
+    if {$transistors} {
         lappend lines "x_counter 0 fb_clk 0 0 0 vdd_logic vdd_logic counter_q sky130_fd_sc_hd__dfrtp_1"
         lappend lines "x_win_hi 0 win_hi 0 0 0 vdd_logic vdd_logic win_hi_q sky130_fd_sc_hd__dfrtp_1"
         lappend lines "x_win_lo 0 win_lo 0 0 0 vdd_logic vdd_logic win_lo_q sky130_fd_sc_hd__dfrtp_1"
@@ -67,93 +99,118 @@ proc loop_deck {context name stop release handover reference_delay vctrl} {
     }
 
     foreach {signal value} [list bias_en 1 band 0 hold 0 hold_sel0 0 hold_sel1 0] {
-        lappend lines [stimulus::driver $context $signal $signal [stimulus::level $context $value]]
+        lappend lines [stimulus::driver $mode $signal $signal [stimulus::level $context $value]]
     }
     for {set bit 0} {$bit < 6} {incr bit} {
-        lappend lines [stimulus::driver $context code$bit code$bit [stimulus::level $context [expr {($preset >> $bit) & 1}]]]
+        lappend lines [stimulus::driver $mode code$bit code$bit [stimulus::level $context [expr {($preset >> $bit) & 1}]]]
     }
     for {set bit 0} {$bit < 4} {incr bit} {
-        lappend lines [stimulus::driver $context icp$bit icp$bit [stimulus::level $context [expr {($icp >> $bit) & 1}]]]
-        lappend lines [stimulus::driver $context prog$bit prog$bit [stimulus::level $context [expr {($prog >> $bit) & 1}]]]
+        lappend lines [stimulus::driver $mode icp$bit icp$bit [stimulus::level $context [expr {($icp >> $bit) & 1}]]]
+        lappend lines [stimulus::driver $mode prog$bit prog$bit [stimulus::level $context [expr {($prog >> $bit) & 1}]]]
     }
-    lappend lines [stimulus::driver $context div_rst div_rst [stimulus::step $context 1 0 $release]]
-    lappend lines [stimulus::driver $context cp_en cp_en [stimulus::step $context 0 1 $handover]]
+    lappend lines [stimulus::driver $mode div_rst div_rst [stimulus::step $context 1 0 $release]]
+    lappend lines [stimulus::driver $mode cp_en cp_en [stimulus::step $context 0 1 $handover]]
 
-    lappend lines [oscillator::kick $context xpll.]
     lappend lines ".ic v(vctrl)=$vctrl v(xpll.xfilter.vc1)=$vctrl"
-    lappend lines ".save v(reference) v(fb_clk) v(clk_out) v(vctrl) i(vdd)"
-    lappend lines ".tran 20p [format %.7e $stop] 0 20p"
-    lappend lines ".control" "set numdgt=10" "run"
-    lappend lines "meas tran supply_current avg i(vdd) from=[format %.7e [expr {$stop - 400e-9}]] to=[format %.7e $stop]"
-    lappend lines "set wr_singlescale" "set wr_vecnames"
-    lappend lines "wrdata $name.data v(reference) v(fb_clk) v(clk_out) v(vctrl)" ".endc" ".end"
+    lappend lines ".options klu"
+    if {$fitted eq ""} {
+        lappend lines [oscillator::kick $context xpll.]
+        lappend lines ".save v(reference) v(fb_clk) v(clk_out) v(vctrl) i(vdd)"
+        lappend lines ".tran 20p [format %.7e $stop] 0 20p"
+        lappend lines ".control" "set numdgt=10" "run"
+        lappend lines "meas tran supply_current avg i(vdd) from=[format %.7e [expr {$stop - 5 * 20e-9}]] to=[format %.7e $stop]"
+        lappend lines "set wr_singlescale" "set wr_vecnames"
+        lappend lines "wrdata $name.data v(reference) v(fb_clk) v(clk_out) v(vctrl)" ".endc" ".end"
+    } else {
+        lappend lines ".save v(reference) v(fb_clk) v(vctrl)"
+        lappend lines ".tran 20p [format %.7e $stop] 0 500p"
+        lappend lines ".control" "set numdgt=10" "run" "eprvcd xpll.clk > $name.vcd"
+        lappend lines "set wr_singlescale" "set wr_vecnames"
+        lappend lines "wrdata $name.data v(reference) v(fb_clk) v(vctrl)" ".endc" ".end"
+    }
     return [join $lines \n]
 }
 
-# DIVIDER LATENCY
-# The loop held open, div_rst falling at release. The run is the loop deck up to the hand-over,
-# so the ring reaches release at the same phase in both runs and the first feedback edge falls
-# at the same time. A first run corrects vctrl by the frequency that the whole top runs at, since
-# the sweep reads each code a few nanoseconds after its step.
-set release 60e-9
-set open_reference 5e-9  ;# first reference edge of the open-loop runs
+# Reference edges after the hand-over, and the feedback and output edges of a run
+proc loop_edges {table handover output} {
+    global context
+    set reference {}
+    foreach edge [oscillator::rising_edges $context $table v(reference)] {
+        if {$edge > $handover} {
+            lappend reference $edge
+        }
+    }
+    return [list $reference [oscillator::rising_edges $context $table v(fb_clk)] $output]
+}
+
+# OPEN LOOP
+# The transistor loop held open, div_rst falling at release, gives the frequency that the whole
+# top runs at with its divider running, the divider's latency and the reference buffer's delay.
+# The transistor run is the same deck up to its hand-over, so its ring reaches release at the
+# same phase and its first feedback edge falls at the same time. The ring runs within 0.1% of
+# its final frequency 5 ns after the start, so div_rst falls at 20 ns.
+set release 20e-9
+set open_reference 5e-9  ;# first reference edge of the open-loop run
 set half_rise 50e-12     ;# the reference source's 100 ps edge to half swing
-proc open_loop {name} {
-    global context release vctrl cpu open_reference half_rise
-    set run [spice::run $name [loop_deck $context $name [expr {$release + 100e-9}] $release 1e-6 $open_reference $vctrl]]
-    set cpu [expr {$cpu + [dict get $run cpu]}]
-    set table [measure::read_table [dict get $run data]]
-    set output {}
-    foreach edge [oscillator::rising_edges $context $table v(clk_out)] {
-        if {$edge > 40e-9} {
-            lappend output $edge
-        }
+set run [spice::run open [loop_deck $context open [expr {$release + 40e-9}] $release 1e-6 $open_reference $vctrl]]
+set cpu [expr {$cpu + [dict get $run cpu]}]
+set table [measure::read_table [dict get $run data]]
+set output {}
+foreach edge [oscillator::rising_edges $context $table v(clk_out)] {
+    if {$edge > $release + 5e-9} {
+        lappend output $edge
     }
-    set first ""
-    foreach edge [oscillator::rising_edges $context $table v(fb_clk)] {
-        if {$edge > $release} {
-            set first $edge
-            break
-        }
-    }
-    if {$first eq ""} {
-        puts stderr "the divider gave no edge after div_rst fell"
-        exit 1
-    }
-
-    # reference buffer delay, from the source's first edge at half swing
-    set buffer [expr {[lindex [oscillator::rising_edges $context $table v(reference)] 0] - $open_reference - $half_rise}]
-    return [list [measure::frequency $output] $first $buffer]
 }
-lassign [open_loop open_first] frequency first_feedback buffer
-set vctrl [expr {$vctrl - ($frequency - $target) / $gain}]
-lassign [open_loop open_preset] frequency first_feedback buffer
+set first_feedback ""
+foreach edge [oscillator::rising_edges $context $table v(fb_clk)] {
+    if {$edge > $release} {
+        set first_feedback $edge
+        break
+    }
+}
+if {$first_feedback eq "" || [lindex $output 0] >= $first_feedback} {
+    puts stderr "the divider gave no edge after div_rst fell"
+    exit 1
+}
+set frequency [measure::frequency $output]
+
+# The feedback edge's place among the output edges, which the fitted divider keeps, so that
+# output edges fall in the same place against the reference in both runs.
+foreach edge $output {
+    if {$edge <= $first_feedback} {
+        set before $edge
+    }
+}
+set divider_delay [expr {$first_feedback - $before + 1.0 / $frequency - 50e-12}]
 set latency [expr {$first_feedback - $release}]
-puts stderr [format "preset vctrl %.3f V runs at %.2f MHz, divider latency %.3f ns" $vctrl [expr {$frequency / 1e6}] [expr {$latency * 1e9}]]
+set buffer [expr {[lindex [oscillator::rising_edges $context $table v(reference)] 0] - $open_reference - $half_rise}]
+puts stderr [format "the top runs at %.2f MHz at the preset, divider latency %.3f ns, reference buffer %.1f ps" \
+                 [expr {$frequency / 1e6}] [expr {$latency * 1e9}] [expr {$buffer * 1e12}]]
 
-# HAND-OVER
-# The reference edge that the PFD sees first lies phase_step ahead of the first feedback edge, at
-# the PFD's inputs. cp_en rises just after the edge before it.
-set first_edge [expr {$first_feedback - $phase_step - $buffer}]
-set reference_delay [expr {fmod($first_edge - $half_rise, $reference_period)}]
-set handover [expr {$first_edge - $reference_period + 1e-9}]
-set stop [expr {$handover + $settle}]
-set loop_run [spice::run loop [loop_deck $context loop $stop $release $handover $reference_delay $vctrl]]
-set cpu [expr {$cpu + [dict get $loop_run cpu]}]
-
-# FIGURES
-# Times count from the hand-over. A loop that never locks prints no lock time, phase error or
-# power.
-set table [measure::read_table [dict get $loop_run data]]
-set reference_edges {}
-foreach edge [oscillator::rising_edges $context $table v(reference)] {
-    if {$edge > $handover} {
-        lappend reference_edges $edge
-    }
+# SETTLING RUN
+# Fitted oscillator and dividers with every other block on transistors, from a 2 ns phase error.
+# The fitted curve is scaled by the open-loop run, so that it runs at the top's frequency. The
+# fitted divider runs from the start, so cp_en rises just after the feedback edge that precedes
+# the first comparison.
+set scale [expr {$frequency / $target}]
+set fitted_curve {}
+foreach value $curve {
+    lappend fitted_curve [format %.6e [expr {$value * $scale}]]
 }
-set feedback_edges [oscillator::rising_edges $context $table v(fb_clk)]
-set output_edges [oscillator::rising_edges $context $table v(clk_out)]
+set models [fitted::models [file join $spice::folder fitted.spice] $levels $fitted_curve $ratio $divider_delay $vdd]
+set index [expr {int(ceil((2 * $release * $frequency - 0.5) / $ratio))}]
+set first_edge [expr {[fitted::feedback_edge $frequency $ratio $divider_delay $index] - $settling_step - $buffer}]
+set reference_delay [expr {fmod($first_edge - $half_rise, $reference_period)}]
+set handover [expr {$first_edge - $reference_period + $settling_step + 1e-9}]
+set run [spice::run settling [loop_deck $context settling [expr {$handover + $settle}] $release $handover $reference_delay $vctrl $models]]
+set cpu [expr {$cpu + [dict get $run cpu]}]
+set table [measure::read_table [dict get $run data]]
+set table_settling $table
+lassign [loop_edges $table $handover [measure::read_vcd_edges [file join $spice::folder settling.vcd] xpll.clk]] \
+    reference_edges feedback_edges output_edges
 set errors [measure::phase_errors $reference_edges $feedback_edges]
+set lock [measure::lock_time $reference_edges $feedback_edges $output_edges $ratio $tolerance $locked_cycles]
+set initial [lindex $errors 0 1]
 
 # lock transient for the plots
 set handle [open [file join $spice::folder phase.csv] w]
@@ -167,30 +224,86 @@ foreach pair $errors {
 close $handle
 set handle [open [file join $spice::folder vctrl.csv] w]
 puts $handle "time_us,vctrl_v"
-set row 0
-foreach time [dict get $table time] vctrl [dict get $table v(vctrl)] {
-    if {$time > $handover - 50e-9 && [incr row] % 10 == 0} {
-        puts $handle [format "%.5f,%.5f" [expr {($time - $handover) * 1e6}] $vctrl]
+set last -1.0
+foreach time [dict get $table time] value [dict get $table v(vctrl)] {
+    if {$time > $handover - 50e-9 && $time - $last >= 2e-9} {
+        puts $handle [format "%.5f,%.5f" [expr {($time - $handover) * 1e6}] $value]
+        set last $time
     }
 }
 close $handle
-set initial [lindex $errors 0 1]
+
+# TRANSISTOR RUN
+# Every block on transistors from the open-loop run's trajectory, with the first comparison
+# inside the lock window, for ten reference cycles. Each cycle must hold N output cycles and a
+# phase error inside the window, and each comparison of 100 ps or more must step vctrl the way
+# that corrects it.
+set first_edge [expr {$first_feedback - $transistor_step - $buffer}]
+set reference_delay [expr {fmod($first_edge - $half_rise, $reference_period)}]
+set transistor_handover [expr {$first_edge - $reference_period + 1e-9}]
+set stop [expr {$first_edge + $transistor_cycles * $reference_period + 6e-9}]
+set run [spice::run transistor [loop_deck $context transistor $stop $release $transistor_handover $reference_delay $vctrl]]
+set cpu [expr {$cpu + [dict get $run cpu]}]
+set table [measure::read_table [dict get $run data]]
+lassign [loop_edges $table $transistor_handover [oscillator::rising_edges $context $table v(clk_out)]] \
+    transistor_reference transistor_feedback transistor_output
+set transistor_errors [measure::phase_errors $transistor_reference $transistor_feedback]
+set counts [measure::cycle_counts $transistor_reference $transistor_output]
+set corrections [measure::corrections $transistor_errors [dict get $table time] [dict get $table v(vctrl)] \
+                     $correction_error 1e-9 5e-9]
+set held [expr {[llength $counts] >= $transistor_cycles}]
+foreach count $counts {
+    if {$count != $ratio} {
+        set held 0
+    }
+}
+set worst 0.0
+foreach pair $transistor_errors {
+    set error [lindex $pair 1]
+    if {$error eq "none"} {
+        set held 0
+    } else {
+        set worst [expr {max($worst, abs($error))}]
+    }
+}
+set wrong 0
+foreach pair $corrections {
+    lassign $pair error step
+    if {$error * $step <= 0} {
+        incr wrong
+    }
+}
+set corrected [expr {[llength $corrections] > 0 && $wrong == 0}]
+puts stderr [format "transistor run: %d cycles counted %s, worst phase error %.1f ps, %d of %d corrections of the right sign" \
+                 [llength $counts] [lsort -unique $counts] [expr {$worst * 1e12}] \
+                 [expr {[llength $corrections] - $wrong}] [llength $corrections]]
+
+# FIGURES
+# Times count from the hand-over. The lock time and static phase error come from the settling
+# run, and power from the transistor run in lock. A loop that fails either run prints no lock
+# time, phase error or power.
 spice::figure initial_phase_error_ns [expr {$initial eq "none" ? "" : $initial * 1e9}]
-set lock [measure::lock_time $reference_edges $feedback_edges $output_edges $ratio $tolerance $locked_cycles]
-if {$lock eq ""} {
-    puts stderr "the loop did not lock"
+if {$lock eq "" || !$held || !$corrected} {
+    puts stderr [expr {$lock eq "" ? "the settling run did not lock" : "the transistor run did not hold lock"}]
     spice::figure lock_time_us ""
     spice::figure static_phase_error_ps ""
     spice::figure power_mw ""
 } else {
-    if {![regexp {(?n)^supply_current\s*=\s*(\S+)} [dict get $loop_run log] -> current]} {
-        error "the supply current measure is missing from the loop log"
+    if {![regexp {(?n)^supply_current\s*=\s*(\S+)} [dict get $run log] -> current]} {
+        error "the supply current measure is missing from the transistor run's log"
     }
     spice::figure lock_time_us [expr {($lock - $handover) * 1e6}]
     spice::figure static_phase_error_ps [expr {abs([measure::static_phase_error $reference_edges $feedback_edges $locked_cycles]) * 1e12}]
     spice::figure power_mw [expr {-$current * $vdd * 1e3}]
 }
+spice::figure transistor_cycles [llength $counts] %d
+spice::figure transistor_phase_error_max_ps [expr {$worst * 1e12}]
+spice::figure transistor_corrections [expr {[llength $corrections] - $wrong}] %d
+spice::figure settling_vctrl_min_v [measure::worst [dict get $table_settling v(vctrl)] min]
+spice::figure settling_vctrl_max_v [measure::worst [dict get $table_settling v(vctrl)] max]
 spice::figure preset_code $preset %d
 spice::figure preset_vctrl_v $vctrl
+spice::figure preset_gain_mhz_per_v [expr {$gain / 1e6}]
+spice::figure open_loop_error_pct [expr {($frequency - $target) / $target * 100}]
 spice::figure divider_latency_ns [expr {$latency * 1e9}]
 spice::figure cpu_s $cpu %.1f

@@ -40,8 +40,10 @@ that will carry the test. A second reading of the plan added case S1.
      - Misses a row
      - div_rst and cp_en are released on the same reference edge. Lock needs D constant and
        neither comparator asserted for 64 cycles. Tracking is armed only by lock.
-     - Run: the loop bench locks the transistor loop from a 2 ns phase error at 800 MHz and
-       prints lock_time_us. The lock detector and tracking are not yet built (logic bench).
+     - Run: the loop bench settles from a 2 ns phase error at 800 MHz with the oscillator and
+       dividers fitted at the corner and every other block on transistors, and prints
+       lock_time_us; ten reference cycles of the whole transistor top then hold lock. The lock
+       detector and tracking are not yet built (logic bench).
    * - R4
      - The Gray count sampled at the reference edge reads D + 1 for a feedback edge 1.4 to
        2.5 ns early, so a slip with the feedback edge early is never flagged.
@@ -88,7 +90,8 @@ that will carry the test. A second reading of the plan added case S1.
      - Risks the CI time
      - One continuous transient for each band and threshold, stepping the code every
        8 periods, four processes.
-     - Run: the osc bench is built that way and prints its CPU time (cpu_s).
+     - Run: the osc bench is built that way, with its four transients one after another in
+       the one core that signoff gives it, and prints its CPU time (cpu_s).
    * - R11
      - 15 corrector runs settling for 0.5 to 1 us add over an hour of CPU.
      - Risks the CI time

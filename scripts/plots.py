@@ -37,7 +37,8 @@ def lock(folder, out):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
     top.plot([t for t, _ in trace], [v for _, v in trace], lw=0.8)
     top.set_ylabel("vctrl (V)")
-    top.set_title("Lock at 800 MHz from a 2 ns phase error, schematic, loop bench at tt", fontsize=10)
+    top.set_title("Lock at 800 MHz from a 2 ns phase error, loop bench's settling run at tt\n"
+                  "(oscillator and dividers fitted, other blocks on schematic transistors)", fontsize=9)
     bottom.plot(time, error, ".", ms=3)
     bottom.axhline(0.3, color="grey", lw=0.6)
     bottom.axhline(-0.3, color="grey", lw=0.6)

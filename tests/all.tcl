@@ -3,6 +3,8 @@ package require tcltest 2.5
 set here [file dirname [file normalize [info script]]]
 set report [file join $here .. build tests.out]
 file mkdir [file dirname $report]
+# tcltest appends to its output file, so a report left by an earlier run goes first
+file delete $report
 tcltest::configure -testdir $here -singleproc 1 -outfile $report {*}$argv
 
 # Keep the totals because runAllTests clears them once it has printed its summary.

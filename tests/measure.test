@@ -148,6 +148,44 @@ test read_table-11 {time repeats} -body {
     measure::read_table [file join $cases wrdata_time_repeats.txt]
 } -returnCodes error -match glob -result {*line 6: time * does not increase*}
 
+# READ_VCD_EDGES
+
+test read_vcd_edges-1 {rising edges of one signal, from 0 to 1 only} -body {
+    measure::read_vcd_edges [file join $cases vcd_good.vcd] xpll.clk
+} -match near -result {1.875e-9 3.125e-9}
+
+test read_vcd_edges-2 {the other signal of the same file} -body {
+    measure::read_vcd_edges [file join $cases vcd_good.vcd] fb
+} -match near -result {1.875e-9}
+
+test read_vcd_edges-3 {timescale of 10 ps} -body {
+    measure::read_vcd_edges [file join $cases vcd_ten_ps.vcd] xpll.clk
+} -match near -result {1.875e-5 3.125e-5}
+
+test read_vcd_edges-4 {missing file} -body {
+    measure::read_vcd_edges [file join $cases absent.vcd] xpll.clk
+} -returnCodes error -match glob -result {read_vcd_edges: no such file*}
+
+test read_vcd_edges-5 {signal not in the file} -body {
+    measure::read_vcd_edges [file join $cases vcd_good.vcd] clk
+} -returnCodes error -match glob -result {*has no one-bit signal clk}
+
+test read_vcd_edges-6 {no timescale} -body {
+    measure::read_vcd_edges [file join $cases vcd_no_timescale.vcd] xpll.clk
+} -returnCodes error -match glob -result {*has no timescale}
+
+test read_vcd_edges-7 {time goes back} -body {
+    measure::read_vcd_edges [file join $cases vcd_time_back.vcd] xpll.clk
+} -returnCodes error -match glob -result {*time #1500000 goes back from #1875000}
+
+test read_vcd_edges-8 {a line that is not a value change} -body {
+    measure::read_vcd_edges [file join $cases vcd_garbled.vcd] xpll.clk
+} -returnCodes error -match glob -result {*cannot read '0! stray'}
+
+test read_vcd_edges-9 {cut off inside the definitions} -body {
+    measure::read_vcd_edges [file join $cases vcd_truncated.vcd] xpll.clk
+} -returnCodes error -match glob -result {*no end of definitions}
+
 # EDGES
 
 test edges-1 {rising crossings of a sampled sine} -body {
@@ -384,6 +422,85 @@ test static_phase_error-4 {no edges asked for} -body {
     set ref [train 0 20e-9 10]
     measure::static_phase_error $ref $ref 0
 } -returnCodes error -match glob -result {static_phase_error: count must be*}
+
+# SAMPLE AND CORRECTIONS
+
+test sample-1 {between samples} -body {
+    list [measure::sample {0 1e-9 2e-9} {1.0 1.2 1.1} 0.25e-9] [measure::sample {0 1e-9 2e-9} {1.0 1.2 1.1} 1.5e-9]
+} -match near -result {1.05 1.15}
+
+test sample-2 {outside the waveform} -body {
+    measure::sample {0 1e-9} {1.0 1.2} 2e-9
+} -returnCodes error -match glob -result {sample: 2e-9 lies outside*}
+
+test sample-3 {unequal lengths} -body {
+    measure::sample {0 1e-9 2e-9} {1.0 1.2} 1e-9
+} -returnCodes error -match glob -result {sample: needs two samples*}
+
+# vctrl steps up 20 mV at 20 ns and down 10 mV at 40 ns, flat between.
+proc steps_wave {} {
+    list {0 19.9e-9 20.1e-9 39.9e-9 40.1e-9 60e-9} {1.00 1.00 1.02 1.02 1.01 1.01}
+}
+
+test corrections-1 {late feedback raises vctrl, early lowers it} -body {
+    lassign [steps_wave] times values
+    flatten [measure::corrections {{20e-9 2e-10} {40e-9 -1.5e-10}} $times $values 100e-12 1e-9 5e-9]
+} -match near -result {2e-10 0.02 -1.5e-10 -0.01}
+
+test corrections-2 {the same steps against swapped errors keep their own signs} -body {
+    lassign [steps_wave] times values
+    flatten [measure::corrections {{20e-9 -2e-10} {40e-9 1.5e-10}} $times $values 100e-12 1e-9 5e-9]
+} -match near -result {-2e-10 0.02 1.5e-10 -0.01}
+
+test corrections-3 {small and unpaired comparisons are left out} -body {
+    lassign [steps_wave] times values
+    measure::corrections {{20e-9 5e-11} {40e-9 none}} $times $values 100e-12 1e-9 5e-9
+} -result {}
+
+test corrections-4 {a comparison whose window leaves the waveform} -body {
+    lassign [steps_wave] times values
+    measure::corrections {{58e-9 2e-10}} $times $values 100e-12 1e-9 5e-9
+} -returnCodes error -match glob -result {sample: * lies outside*}
+
+# NEAREST_CODE AND CONTROL_FOR
+
+test nearest_code-1 {interpolated between measured codes} -body {
+    list [measure::nearest_code {0 4 8} {400e6 500e6 600e6} 530e6] \
+        [measure::nearest_code {0 4 8} {400e6 500e6 600e6} 470e6]
+} -result {5 3}
+
+test nearest_code-2 {target outside the measured codes} -body {
+    list [measure::nearest_code {0 4 8} {400e6 500e6 600e6} 350e6] \
+        [measure::nearest_code {0 4 8} {400e6 500e6 600e6} 650e6]
+} -result {0 8}
+
+test nearest_code-3 {frequencies that fall with code} -body {
+    measure::nearest_code {0 4 8} {600e6 500e6 400e6} 530e6
+} -returnCodes error -match glob -result {*frequencies do not increase*}
+
+test nearest_code-4 {a code with no frequency} -body {
+    measure::nearest_code {0 4 8} {400e6 {} 600e6} 530e6
+} -returnCodes error -match glob -result {*not a number*}
+
+test control_for-1 {control and slope on the segment that holds the target} -body {
+    measure::control_for {0.7 0.95 1.2} {700e6 790e6 900e6} 800e6
+} -match near -result {0.9727272727 440e6}
+
+test control_for-2 {the first segment} -body {
+    measure::control_for {0.7 0.95 1.2} {700e6 790e6 900e6} 736e6
+} -match near -result {0.8 360e6}
+
+test control_for-3 {target above the curve} -body {
+    measure::control_for {0.7 0.95 1.2} {700e6 790e6 900e6} 950e6
+} -returnCodes error -match glob -result {control_for: 950e6 lies outside*}
+
+test control_for-4 {target below the curve} -body {
+    measure::control_for {0.7 0.95 1.2} {700e6 790e6 900e6} 650e6
+} -returnCodes error -match glob -result {control_for: 650e6 lies outside*}
+
+test control_for-5 {unequal lengths} -body {
+    measure::control_for {0.7 0.95} {700e6 790e6 900e6} 800e6
+} -returnCodes error -match glob -result {control_for: needs two controls*}
 
 # FINE_SPAN
 

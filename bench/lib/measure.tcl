@@ -91,6 +91,59 @@ proc measure::read_table {path} {
     return $table
 }
 
+# Rising edges of a one-bit signal in a VCD file that ngspice's eprvcd wrote, in seconds.
+proc measure::read_vcd_edges {path signal} {
+    if {![file isfile $path]} {
+        error "read_vcd_edges: no such file: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s+\$end} $text -> count unit]} {
+        error "read_vcd_edges: $path has no timescale"
+    }
+    set scale [expr {$count * [dict get {s 1 ms 1e-3 us 1e-6 ns 1e-9 ps 1e-12 fs 1e-15} $unit]}]
+    set code ""
+    foreach {match id name} [regexp -all -inline {\$var\s+\S+\s+1\s+(\S+)\s+(\S+)\s+\$end} $text] {
+        if {$name eq $signal} {
+            set code $id
+        }
+    }
+    if {$code eq ""} {
+        error "read_vcd_edges: $path has no one-bit signal $signal"
+    }
+    set start [string first "\$enddefinitions" $text]
+    if {$start < 0} {
+        error "read_vcd_edges: $path has no end of definitions"
+    }
+
+    set edges {}
+    set time ""
+    set level x
+    foreach line [split [string range $text [string first "\n" $text $start] end] \n] {
+        set line [string trim $line]
+        if {$line eq "" || $line in {$dumpvars $end}} {
+            continue
+        }
+        if {[regexp {^#(\d+)$} $line -> stamp]} {
+            if {$time ne "" && $stamp < $time} {
+                error "read_vcd_edges: $path: time #$stamp goes back from #$time"
+            }
+            set time $stamp
+        } elseif {[regexp {^([01xzXZ])(\S+)$} $line -> value id]} {
+            if {$id eq $code} {
+                if {$value eq "1" && $level eq "0"} {
+                    lappend edges [expr {$time * $scale}]
+                }
+                set level $value
+            }
+        } else {
+            error "read_vcd_edges: $path: cannot read '$line'"
+        }
+    }
+    return $edges
+}
+
 # EDGES AND FREQUENCY
 
 # A sample lying exactly on the threshold takes neither side, so a signal
@@ -277,6 +330,84 @@ proc measure::static_phase_error {ref_edges fb_edges count} {
         set sum [expr {$sum + $phase}]
     }
     expr {$sum / $count}
+}
+
+# Value of a sampled waveform at a time, by linear interpolation.
+proc measure::sample {times values time} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "sample: needs two samples or more with a value each"
+    }
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "sample: $time lies outside the waveform"
+    }
+    lindex [interpolate $times $values $time] 0
+}
+
+# Linear interpolation at x on an increasing list of points, with the slope there.
+proc measure::interpolate {xs ys x} {
+    set i 1
+    while {$i < [llength $xs] - 1 && [lindex $xs $i] < $x} {
+        incr i
+    }
+    set x0 [lindex $xs $i-1]
+    set y0 [lindex $ys $i-1]
+    if {[lindex $xs $i] == $x0} {
+        return [list [lindex $ys $i] 0.0]
+    }
+    set slope [expr {double([lindex $ys $i] - $y0) / ([lindex $xs $i] - $x0)}]
+    list [expr {$y0 + $slope * ($x - $x0)}] $slope
+}
+
+# Step of vctrl across each comparison whose phase error is at least threshold, from before
+# ahead of the reference edge to after it, paired with that error. A late feedback edge must
+# raise vctrl and an early one lower it.
+proc measure::corrections {errors times vctrl threshold before after} {
+    set result {}
+    foreach pair $errors {
+        lassign $pair time error
+        if {$error eq "none" || abs($error) < $threshold} {
+            continue
+        }
+        set step [expr {[sample $times $vctrl [expr {$time + $after}]]
+                        - [sample $times $vctrl [expr {$time - $before}]]}]
+        lappend result [list $error $step]
+    }
+    return $result
+}
+
+# PRESET SEARCH
+
+# A tuning curve: two points or more, each with a frequency, both rising.
+proc measure::require_curve {what name points frequencies} {
+    if {[llength $points] != [llength $frequencies] || [llength $points] < 2} {
+        error "$what: needs two $name or more with a frequency each"
+    }
+    require_numbers $frequencies "$what: frequencies"
+    require_increasing $points "$what: $name"
+    require_increasing $frequencies "$what: frequencies"
+}
+
+# Code whose frequency lies nearest the target, interpolated between the codes measured.
+proc measure::nearest_code {codes frequencies target} {
+    require_curve nearest_code codes $codes $frequencies
+    if {$target <= [lindex $frequencies 0]} {
+        return [lindex $codes 0]
+    }
+    if {$target >= [lindex $frequencies end]} {
+        return [lindex $codes end]
+    }
+    expr {int(round([lindex [interpolate $frequencies $codes $target] 0]))}
+}
+
+# Control voltage that gives the target on the piecewise-linear tuning curve, and the slope
+# there; an error where the target lies outside the curve.
+proc measure::control_for {controls frequencies target} {
+    require_curve control_for controls $controls $frequencies
+    if {$target < [lindex $frequencies 0] || $target > [lindex $frequencies end]} {
+        error "control_for: $target lies outside [lindex $frequencies 0] to [lindex $frequencies end]"
+    }
+    lassign [interpolate $frequencies $controls $target] control slope
+    list $control [expr {1.0 / $slope}]
 }
 
 # OSCILLATOR RANGE

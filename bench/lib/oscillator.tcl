@@ -5,15 +5,15 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval oscillator {
     # Typical code-0 frequency and LSB of each band, from which each code's dwell is set
     variable estimate {slow {275e6 9.8e6} fast {380e6 12.7e6}}
-    variable periods 8       ;# periods measured a code, at the typical estimate
-    variable settle 12e-9    ;# left out after each code step, for the tails' bias line
+    variable periods 8       ;# typical periods that each code is held
+    variable settle 2        ;# of those, left out after the step for the tails' bias line
     variable start 30e-9     ;# bias and ring start-up before the first code
 }
 
 # SCHEDULE
-# Time of each code step and the window measured after it. The tails' bias line takes a few
-# nanoseconds to settle after a step, so each window starts settle later. The measured part
-# follows the typical frequency, so a code is measured over 6 to 10 periods across the corners.
+# Time of each code step and the window measured after it. Each code is held for eight periods of
+# its typical frequency. The frequency is within 0.1% two periods after a nine-code step, so the
+# first two are left out and a code is measured over 5 to 8 periods across the corners.
 proc oscillator::schedule {band codes} {
     variable estimate
     variable periods
@@ -25,23 +25,33 @@ proc oscillator::schedule {band codes} {
     set ends {}
     set time $start
     foreach code $codes {
+        set period [expr {1.0 / ($base + $code * $lsb)}]
         lappend steps $time
-        lappend starts [expr {$time + $settle}]
-        set time [expr {$time + $settle + $periods / ($base + $code * $lsb)}]
+        lappend starts [expr {$time + $settle * $period}]
+        set time [expr {$time + $periods * $period}]
         lappend ends $time
     }
     return [list $steps $starts $ends]
 }
 
 # DECK
-# ring_core with v2i, bias, scl2cmos and div2 as its load; vctrl held by a source. Bias outputs
-# with no block here are loaded by resistors in place of their diodes.
+# ring_core with v2i, bias, scl2cmos and div2 as its load; vctrl from a source. Bias outputs
+# with no block here are loaded by resistors in place of their diodes. The band and code inputs
+# are ideal sources with 200 ps edges, since kit buffers would add an eighth to the devices of
+# every time point.
 proc oscillator::deck {context name band vctrl codes} {
     lassign [schedule $band $codes] steps starts ends
-    set stop [lindex $ends end]
-    set lines [list "* oscillator sweep, $band band, vctrl $vctrl V" [spice::includes $context]]
+    set waves {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend waves [stimulus::pwl_bit $context $steps $codes $bit 200e-12]
+    }
+    return [circuit $context $name "* oscillator sweep, $band band, vctrl $vctrl V" $band "dc $vctrl" $waves [lindex $ends end]]
+}
+
+proc oscillator::circuit {context name title band control code_waves stop} {
+    set lines [list $title [spice::includes $context]]
     lappend lines "vdd VDD 0 [dict get $context vdd]" "vdd_logic vdd_logic 0 [dict get $context vdd]"
-    lappend lines "v_control vctrl 0 $vctrl"
+    lappend lines "v_control vctrl 0 $control"
     lappend lines "xbias VDD 0 bias_en ib_ring ib_v2i ib_cp ib_cmp ib_buf ib_dcc bias"
     lappend lines "r_cp_load ib_cp 0 60k" "r_cmp_load ib_cmp 0 120k" "r_dcc_load ib_dcc 0 60k"
     lappend lines "xring VDD 0 ib_ring ifine band code0 code1 code2 code3 code4 code5 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring_core"
@@ -49,18 +59,60 @@ proc oscillator::deck {context name band vctrl codes} {
     lappend lines "xconvert VDD 0 ph0p ph0n ib_buf clk scl2cmos"
     lappend lines "xdiv2 VDD 0 clk div_rst clk_half div2"
     lappend lines "c_divider clk_half 0 5f"
-    lappend lines [stimulus::driver $context bias_en bias_en [stimulus::level $context 1]]
-    lappend lines [stimulus::driver $context div_rst div_rst [stimulus::level $context 0]]
-    lappend lines [stimulus::driver $context band band [stimulus::level $context [expr {$band eq "slow"}]]]
-    for {set bit 0} {$bit < 6} {incr bit} {
-        lappend lines [stimulus::driver $context code$bit code$bit [stimulus::pwl_bit $context $steps $codes $bit]]
+    lappend lines "v_bias_en bias_en 0 [stimulus::level $context 1]"
+    lappend lines "v_div_rst div_rst 0 [stimulus::level $context 0]"
+    lappend lines "v_band band 0 [stimulus::level $context [expr {$band eq "slow"}]]"
+    foreach wave $code_waves bit {0 1 2 3 4 5} {
+        lappend lines "v_code$bit code$bit 0 $wave"
     }
     lappend lines [kick $context ""]
     lappend lines ".save v(clk)"
+    lappend lines ".options klu"
     lappend lines ".tran 20p [format %.7e $stop] 0 20p"
     lappend lines ".control" "set numdgt=10" "run" "set wr_singlescale" "set wr_vecnames"
     lappend lines "wrdata $name.data v(clk)" ".endc" ".end"
     return [join $lines \n]
+}
+
+# FIT
+# One code held while vctrl steps through the given levels, for the loop's preset and its
+# fitted oscillator. After each step v2i settles for 6 ns, and the level is then measured over
+# 16 periods of the typical estimate.
+proc oscillator::fit_schedule {band code levels} {
+    variable estimate
+    variable start
+    lassign [dict get $estimate $band] base lsb
+    set window [expr {16.0 / ($base + $code * $lsb)}]
+    set steps {}
+    set starts {}
+    set ends {}
+    set time $start
+    foreach level $levels {
+        lappend steps $time
+        lappend starts [expr {$time + 6e-9}]
+        set time [expr {$time + 6e-9 + $window}]
+        lappend ends $time
+    }
+    return [list $steps $starts $ends]
+}
+
+proc oscillator::fit_deck {context name band code levels} {
+    lassign [fit_schedule $band $code $levels] steps starts ends
+    set points [list 0 [lindex $levels 0]]
+    foreach time [lrange $steps 1 end] from [lrange $levels 0 end-1] to [lrange $levels 1 end] {
+        lappend points [format %.7e $time] $from [format %.7e [expr {$time + 200e-12}]] $to
+    }
+    set waves {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend waves [stimulus::level $context [expr {($code >> $bit) & 1}]]
+    }
+    return [circuit $context $name "* oscillator fit, $band band, code $code" $band "pwl([join $points { }])" $waves [lindex $ends end]]
+}
+
+proc oscillator::fit_frequencies {context result band code levels} {
+    lassign [fit_schedule $band $code $levels] steps starts ends
+    set table [measure::read_table [dict get $result data]]
+    return [measure::segment_frequencies [rising_edges $context $table v(clk)] $starts $ends 0]
 }
 
 # FREQUENCIES

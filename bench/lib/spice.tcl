@@ -31,18 +31,24 @@ proc spice::path {file} {
 
 # MODELS AND CELLS
 # The kit header and the netlist from signoff, with the divider above them, or the behavioural
-# models alone.
-proc spice::includes {context} {
+# models alone. Files in ahead come before the netlist, so their subcircuits win.
+proc spice::includes {context {ahead {}}} {
     set lines {}
     if {[dict get $context mode] eq "transistor"} {
         lappend lines ".include \"[dict get $context header]\""
         if {[info exists ::env(STAND_INS)]} {
             lappend lines ".include \"[stand_ins $::env(STAND_INS)]\""
         }
+        foreach file $ahead {
+            lappend lines ".include \"$file\""
+        }
         lappend lines ".include \"[dict get $context netlist]\""
         lappend lines ".include \"[path spice/divider.spice]\""
     } else {
         lappend lines ".param vdd=[dict get $context vdd]"
+        foreach file $ahead {
+            lappend lines ".include \"$file\""
+        }
         lappend lines ".include \"[path bench/behavioural/blocks.spice]\""
     }
     return [join $lines \n]
@@ -71,8 +77,9 @@ proc spice::stand_ins {names} {
 }
 
 # NGSPICE
-# Runs decks side by side in the run folder, one ngspice process each, and returns each one's log
-# and data file with the CPU time of them all. bash's times gives the children's CPU time.
+# Runs decks one after another in the run folder, since signoff gives a bench one core, and
+# returns each one's log and data file with the CPU time of them all. bash's times gives the
+# children's CPU time.
 proc spice::run_all {decks} {
     variable folder
     set commands {}
@@ -80,9 +87,9 @@ proc spice::run_all {decks} {
         set handle [open [file join $folder $name.sp] w]
         puts $handle $text
         close $handle
-        lappend commands "(ngspice -b '$name.sp' > '$name.log' 2>&1; echo \$? > '$name.status') &"
+        lappend commands "ngspice -b '$name.sp' > '$name.log' 2>&1; echo \$? > '$name.status';"
     }
-    set times [exec bash -c "cd '$folder' || exit 1; [join $commands { }] wait; times"]
+    set times [exec bash -c "cd '$folder' || exit 1; [join $commands { }] times"]
     set cpu 0.0
     foreach {match minutes seconds} [regexp -all -inline {(\d+)m([\d.]+)s} $times] {
         set cpu [expr {$cpu + 60.0 * $minutes + $seconds}]

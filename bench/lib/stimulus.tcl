@@ -17,8 +17,8 @@ proc stimulus::level {context bit} {
     return [expr {$bit ? "dc [dict get $context vdd]" : "dc 0"}]
 }
 
-# One bit of a value that changes at the given times, as a PWL with 50 ps edges.
-proc stimulus::pwl_bit {context times values bit} {
+# One bit of a value that changes at the given times, as a PWL with 50 ps edges unless given.
+proc stimulus::pwl_bit {context times values bit {edge 50e-12}} {
     set high [dict get $context vdd]
     set points {}
     set last ""
@@ -27,7 +27,7 @@ proc stimulus::pwl_bit {context times values bit} {
         if {$last eq ""} {
             lappend points 0 $level
         } elseif {$level != $last} {
-            lappend points [format %.7e $time] $last [format %.7e [expr {$time + 50e-12}]] $level
+            lappend points [format %.7e $time] $last [format %.7e [expr {$time + $edge}]] $level
         }
         set last $level
     }

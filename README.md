@@ -6,9 +6,11 @@ four reconfigurable source-coupled-logic (SCL) delay cells. A switchable positiv
 in each cell selects a slow or a fast band, a 6-bit code picks the coarse frequency, and the loop
 trims within one code through a fine tail current. A duty-cycle corrector will follow the ring.
 
-Every analog block is a transistor-level xschem schematic on the sky130A kit, and the whole loop
-locks on transistors in ngspice at the typical corner. The control logic, the loop model, the
-layout of the ring core and the corrector are not built yet; `signoff/pending` lists them.
+Every analog block is a transistor-level xschem schematic on the sky130A kit. At each corner the
+loop settles in ngspice from a 2 ns phase error with its oscillator and dividers fitted to
+transistor runs at that corner and every other block on transistors, and ten reference cycles of
+the whole transistor top then hold lock. The control logic, the loop model, the layout of the
+ring core and the corrector are not built yet; `signoff/pending` lists them.
 
 ## Block diagram
 
@@ -44,19 +46,31 @@ figure comes from a model or an extracted layout yet.
 | Static phase error (ps) | at most 150 | 17.5 | 11.6 | 10.3 | loop | met |
 | Power at 800 MHz in lock (mW) | at most 16 at tt | 8.29 | 8.15 | 8.62 | loop | met at tt, corrector not built |
 
-Lock time counts from the hand-over, when the pump is enabled just after a reference edge, to
-the start of the final run of at least 20 reference cycles with 16 output cycles each and a
-phase error within 300 ps. The loop starts from a preset code and vctrl found by two short
-oscillator runs and two short open-loop runs at the corner, and its first comparison at the PFD
-sees the feedback edge 2.00 ns late at tt (2.00 and 2.01 ns at ss_hot and ff_cold). Power
-is the IP's own supply over the last 20 reference cycles, every analog block included and the
-duty-cycle corrector, which is not built yet, left out. Preset codes were 37, 47 and 26, and the
-divider's latency from the release of div_rst was 19.0, 19.2 and 18.8 ns.
+The loop bench makes two runs, as the specification allows where one settling run on
+transistors would take over 30 minutes a corner (the whole top costs about 1.8 s of CPU a
+simulated nanosecond, so 3 us would take about 90 minutes):
 
-The loop bench used 1575 s of CPU at tt (1480 s at ss_hot, 1685 s at ff_cold), with its two
-tuning sweeps, two short open-loop runs and the 3 us closed-loop run, so the whole transistor
-loop runs as one settling run under the 30 minutes a corner. The osc bench used 824 s at tt
-(782 and 894 s), in four processes. The whole sign-off run took 29 minutes on 8 cores.
+- The settling run keeps bias, pfd, cp, lpf, wincomp and the reference buffer on transistors and
+  takes the oscillator and dividers as an XSPICE d_osc and d_fdiv. The d_osc follows the
+  tuning curve of the preset code measured at five levels of vctrl at that corner, scaled to the
+  frequency at which the whole transistor top runs open-loop, and the d_fdiv keeps the feedback
+  edge's place among the output edges. Lock time and static phase error come from this run.
+- The transistor run simulates the whole top from the open-loop run's trajectory, starting with
+  the feedback edge 0.2 ns late, for ten reference cycles. Each cycle must hold 16 output cycles
+  and a phase error within 300 ps, and each comparison of 100 ps or more must step vctrl the way
+  that corrects it. Power comes from this run, over its last five reference cycles. A loop that
+  fails either run prints no lock time, phase error or power.
+
+Lock time counts from the hand-over, when the pump is enabled, to the start of the final run of
+at least 20 reference cycles with 16 output cycles each and a phase error within 300 ps. The
+preset code is found by a sweep of every eighth code of the fast band and a five-level run of
+the nearest code. Power is the IP's own supply, every analog block included and the duty-cycle
+corrector, which is not built yet, left out.
+
+Each bench runs its decks one after another in the one core that signoff gives it. The loop
+bench used 611 s of CPU at tt and the osc bench 1075 s, in runs outside signoff with signoff's
+own tt header. The whole sign-off run takes about 45 minutes on two cores, over the 30 minutes
+that CI aims at, which `signoff/pending` lists.
 
 The open rows, and the parts not built yet (the control logic, the loop model, the pump bench,
 the ring core's layout and the duty-cycle corrector), stand in `signoff/pending` with their

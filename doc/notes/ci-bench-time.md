@@ -1,0 +1,41 @@
+# Benches over their time-outs on two cores
+
+The first sign-off run in CI gave no figure at all. The osc bench at tt had not finished after
+its 30 minutes and the loop bench after its 60, so every row of both benches failed. CI runs on
+two cores, where the benches had been sized on eight. signoff hands each command bench one core,
+but the osc bench ran its four sweeps side by side and the loop bench its two preset sweeps, so
+six benches' worth of ngspice processes shared two cores.
+
+The CPU time was larger than it looked, too. The oscillator deck costs 0.45 s of CPU a simulated
+nanosecond at 20 ps steps, about 9 ms a time point for its 250 devices. The whole top has about
+1000 (the divider's kit latches, the PFD, the logic's kit buffers and flops), and costs 1.8 s a
+nanosecond. A 3 us closed loop on transistors is therefore about 5,400 s of CPU a corner, far
+over the 30 minutes for which the specification allows one settling run.
+
+The fixes:
+
+- The benches run their decks one after another, in the one core that signoff gives them.
+- The osc bench holds each code for 8 periods of its typical frequency and leaves the first two
+  out. The frequency is within 0.1% two periods after a nine-code step, so the 12 ns gap that
+  came before the 8 measured periods was longer than it needed to be. The code and band inputs
+  are ideal sources with 200 ps edges in place of kit buffers, and the decks use KLU, which
+  saves a tenth. A slow-band sweep went from about 780 s to about 300 s.
+- The loop bench uses the specification's two runs. The settling run keeps bias, pfd, cp, lpf,
+  wincomp and the reference buffer on transistors and takes the oscillator and dividers as a
+  d_osc and d_fdiv fitted at the corner, so its time step follows the pump and filter. Ten
+  reference cycles of the whole transistor top, started inside the lock window, then show 16
+  output cycles a reference cycle and a correction of the right sign at each comparison.
+- The preset search reads every eighth code at the middle of the window and then holds one code
+  at five levels of vctrl, in place of two sweeps of all 64 codes.
+
+A first fitted oscillator had three points, the window's thresholds and middle, and extrapolated
+its last segment. The settling run's vctrl swings about 0.3 V past the preset, beyond the upper
+threshold, where the real ring's gain falls, so the fitted loop pulled in too hard and undershot
+to -578 ps against -350 ps on transistors. The fit now has five levels, one step beyond each
+threshold. The fitted divider's delay also came first as a round 1 ns, which put an output edge
+50 ps from the reference edge, and a count of 15 restarted the lock run at 0.98 us. The delay now
+keeps the feedback edge's place among the output edges as the open-loop run measures it.
+
+The settling run first took steps of at most 200 ps and needed 152 s at tt. At 500 ps every
+phase error of the first 40 comparisons agreed within 4 ps and the lock time to the picosecond,
+in 90 s, so the run now takes 500 ps.
