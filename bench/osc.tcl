@@ -9,7 +9,7 @@ for {set code 0} {$code < 64} {incr code} {
 }
 
 # SWEEPS
-# One continuous run for each band and threshold, four processes side by side
+# One continuous run for each band and threshold, one after another
 set decks {}
 foreach band {slow fast} {
     foreach {threshold vctrl} [list low $low high $high] {

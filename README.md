@@ -31,20 +31,23 @@ ref_clk ──► pfd ──up/dn──► cp ──► vctrl ─┬─► lpf (
 
 Every figure below is from the schematic (xschem netlists with junction areas and estimated wire
 loads), printed by the osc and loop benches in one `signoff run signoff/pll.toml` of `.ci/run` on
-a clean clone, at the three corners of the specification (tt at 1.8 V and 27 C, ss_hot at 1.71 V
-and 125 C with resistors and capacitors high, ff_cold at 1.89 V and -40 C with them low). No
-figure comes from a model or an extracted layout yet.
+a clean clone with two cores, at the three corners of the specification (tt at 1.8 V and 27 C,
+ss_hot at 1.71 V and 125 C with resistors and capacitors high, ff_cold at 1.89 V and -40 C with
+them low). Lock time and static phase error come from the loop bench's settling run, in which the
+oscillator and dividers are behavioural stand-ins fitted to transistor runs at the corner and
+every other block is transistors. The other figures come from transistors alone. No figure comes
+from the loop model or an extracted layout yet.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| Slow band, code 0 at vlo (MHz) | at most 400 | 320.0 | 316.8 | 352.1 | osc | met |
-| Slow band, code 63 at vhi (MHz) | at least 600 | 917.3 | 790.5 | 1068.0 | osc | met |
-| Fast band, code 0 at vlo (MHz) | at most 550 | 374.2 | 373.1 | 407.4 | osc | met |
-| Fast band, code 63 at vhi (MHz) | at least 800 | 985.3 | 859.0 | 1138.1 | osc | met |
-| Least fine span (code steps) | at least 1.5 | 2.20 | 1.447 | 2.23 | osc | missed at ss_hot |
-| Lock time at 800 MHz (us) | at most 1.6 | 0.499 | 1.779 | 0.379 | loop | met at tt, missed at ss_hot |
-| Static phase error (ps) | at most 150 | 17.5 | 11.6 | 10.3 | loop | met |
-| Power at 800 MHz in lock (mW) | at most 16 at tt | 8.29 | 8.15 | 8.62 | loop | met at tt, corrector not built |
+| Slow band, code 0 at vlo (MHz) | at most 400 | 319.8 | 316.7 | 351.9 | osc | met |
+| Slow band, code 63 at vhi (MHz) | at least 600 | 917.2 | 790.3 | 1067.9 | osc | met |
+| Fast band, code 0 at vlo (MHz) | at most 550 | 374.1 | 373.0 | 407.3 | osc | met |
+| Fast band, code 63 at vhi (MHz) | at least 800 | 985.3 | 858.9 | 1138.1 | osc | met |
+| Least fine span (code steps) | at least 1.5 | 2.20 | 1.40 | 2.09 | osc | missed at ss_hot |
+| Lock time at 800 MHz (us) | at most 1.6 | 0.577 | 1.797 | 0.377 | loop, settling run | met at tt, missed at ss_hot |
+| Static phase error (ps) | at most 150 | 28.2 | 11.6 | 24.9 | loop, settling run | met |
+| Power at 800 MHz in lock (mW) | at most 16 at tt | 8.29 | 8.17 | 8.62 | loop, transistor run | met at tt, corrector not built |
 
 The loop bench makes two runs, as the specification allows where one settling run on
 transistors would take over 30 minutes a corner (the whole top costs about 1.8 s of CPU a
@@ -67,10 +70,16 @@ preset code is found by a sweep of every eighth code of the fast band and a five
 the nearest code. Power is the IP's own supply, every analog block included and the duty-cycle
 corrector, which is not built yet, left out.
 
-Each bench runs its decks one after another in the one core that signoff gives it. The loop
-bench used 611 s of CPU at tt and the osc bench 1075 s, in runs outside signoff with signoff's
-own tt header. The whole sign-off run takes about 45 minutes on two cores, over the 30 minutes
-that CI aims at, which `signoff/pending` lists.
+In that run the settling runs started 2.00 ns from lock at every corner (2.004, 2.004 and
+2.003 ns at the first comparison), and the transistor runs held 16 output cycles in each of their
+ten reference cycles with at most 197 ps of phase error, every judged comparison stepping vctrl
+the right way. The preset codes were 37, 47 and 26, with 55, 18 and 69 MHz/V of oscillator gain
+at the preset.
+
+Each bench runs its decks one after another in the one core that signoff gives it. In the same
+run the loop bench used 429 s of CPU at tt (472 s at ss_hot, 709 s at ff_cold) and the osc bench
+633 s (601 and 695 s). The whole sign-off run took 34 minutes on two cores, a little over the
+30 minutes that CI aims at, which `signoff/pending` lists.
 
 The open rows, and the parts not built yet (the control logic, the loop model, the pump bench,
 the ring core's layout and the duty-cycle corrector), stand in `signoff/pending` with their
@@ -82,7 +91,8 @@ of the plan is in `doc/design_review.rst`.
 ![Lock transient at tt](doc/plots/lock.png)
 
 The plots are drawn by `scripts/plots.py` (through `make main`) from the osc and loop run folders
-of the run above.
+of the run above. The lock transient is the settling run's, with the oscillator and dividers
+fitted and every other block on transistors.
 
 ## Running
 

@@ -19,7 +19,8 @@ The fixes:
   out. The frequency is within 0.1% two periods after a nine-code step, so the 12 ns gap that
   came before the 8 measured periods was longer than it needed to be. The code and band inputs
   are ideal sources with 200 ps edges in place of kit buffers, and the decks use KLU, which
-  saves a tenth. A slow-band sweep went from about 780 s to about 300 s.
+  saves a tenth. The bench went from about 3,100 s of CPU at tt, estimated from a run of eight
+  codes, to 633 s.
 - The loop bench uses the specification's two runs. The settling run keeps bias, pfd, cp, lpf,
   wincomp and the reference buffer on transistors and takes the oscillator and dividers as a
   d_osc and d_fdiv fitted at the corner, so its time step follows the pump and filter. Ten
@@ -30,7 +31,7 @@ The fixes:
 
 A first fitted oscillator had three points, the window's thresholds and middle, and extrapolated
 its last segment. The settling run's vctrl swings about 0.3 V past the preset, beyond the upper
-threshold, where the real ring's gain falls, so the fitted loop pulled in too hard and undershot
+threshold, where the real ring's gain falls (at tt 27 MHz/V above the threshold against 45 below), so the fitted loop pulled in too hard and undershot
 to -578 ps against -350 ps on transistors. The fit now has five levels, one step beyond each
 threshold. The fitted divider's delay also came first as a round 1 ns, which put an output edge
 50 ps from the reference edge, and a count of 15 restarted the lock run at 0.98 us. The delay now
@@ -39,3 +40,11 @@ keeps the feedback edge's place among the output edges as the open-loop run meas
 The settling run first took steps of at most 200 ps and needed 152 s at tt. At 500 ps every
 phase error of the first 40 comparisons agreed within 4 ps and the lock time to the picosecond,
 in 90 s, so the run now takes 500 ps.
+
+In the sign-off run on two cores that followed, the whole run took 34 minutes. The loop bench
+gave 0.577, 1.797 and 0.377 us of lock time at tt, ss_hot and ff_cold, against 0.499, 1.779 and
+0.379 us when the whole loop ran on transistors. The shorter dwell costs the least fine span some
+precision. At ss_hot it reads 1.403 code steps against 1.447 with the old gap, and the same
+waveforms read with 3, 4 or 5 periods left out give 1.54, 1.47 and 1.37, because at the top codes
+a step is about 4 MHz and a few periods measure it to a few percent. The row was missed before
+and stays open.

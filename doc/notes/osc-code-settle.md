@@ -17,3 +17,7 @@ nonlinearity at the top of the band, not the bench.
 The PWL sources of the code bits first wrote their times with four decimals, which at over 1 us
 put a step's two points on the same time, and ngspice refused the deck as "incomplete or empty".
 They now carry seven.
+
+The gap has since gone. Each code is now held for 8 periods of its typical frequency, of which
+the first two are left out, to bring the bench within CI's time on two cores (see the note
+"Benches over their time-outs on two cores").
