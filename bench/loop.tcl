@@ -48,7 +48,9 @@ if {[llength $found] < 2} {
 set preset [measure::nearest_code $found $measured $target]
 
 set tried {}
-while {$preset >= 0 && $preset < 64 && $preset ni $tried} {
+set next $preset
+while {$next >= 0 && $next < 64 && $next ni $tried} {
+    set preset $next
     lappend tried $preset
     set run [spice::run fit$preset [oscillator::fit_deck $context fit$preset fast $preset $levels]]
     set cpu [expr {$cpu + [dict get $run cpu]}]
@@ -58,15 +60,16 @@ while {$preset >= 0 && $preset < 64 && $preset ni $tried} {
         exit 1
     }
     if {$target < [lindex $curve 1]} {
-        incr preset -1
+        set next [expr {$preset - 1}]
     } elseif {$target > [lindex $curve 3]} {
-        incr preset
+        set next [expr {$preset + 1}]
     } else {
         break
     }
 }
-if {[catch {measure::control_for $levels $curve $target} result]} {
-    puts stderr "no code of the fast band holds $target Hz inside the window: $result"
+if {$target < [lindex $curve 1] || $target > [lindex $curve 3]
+    || [catch {measure::control_for $levels $curve $target} result]} {
+    puts stderr "no code of the fast band holds $target Hz inside the window (codes tried: $tried)"
     exit 1
 }
 lassign $result vctrl gain
@@ -205,7 +208,7 @@ set handover [expr {$first_edge - $reference_period + $settling_step + 1e-9}]
 set run [spice::run settling [loop_deck $context settling [expr {$handover + $settle}] $release $handover $reference_delay $vctrl $models]]
 set cpu [expr {$cpu + [dict get $run cpu]}]
 set table [measure::read_table [dict get $run data]]
-set table_settling $table
+set swing [list [measure::worst [dict get $table v(vctrl)] min] [measure::worst [dict get $table v(vctrl)] max]]
 lassign [loop_edges $table $handover [measure::read_vcd_edges [file join $spice::folder settling.vcd] xpll.clk]] \
     reference_edges feedback_edges output_edges
 set errors [measure::phase_errors $reference_edges $feedback_edges]
@@ -299,8 +302,8 @@ if {$lock eq "" || !$held || !$corrected} {
 spice::figure transistor_cycles [llength $counts] %d
 spice::figure transistor_phase_error_max_ps [expr {$worst * 1e12}]
 spice::figure transistor_corrections [expr {[llength $corrections] - $wrong}] %d
-spice::figure settling_vctrl_min_v [measure::worst [dict get $table_settling v(vctrl)] min]
-spice::figure settling_vctrl_max_v [measure::worst [dict get $table_settling v(vctrl)] max]
+spice::figure settling_vctrl_min_v [lindex $swing 0]
+spice::figure settling_vctrl_max_v [lindex $swing 1]
 spice::figure preset_code $preset %d
 spice::figure preset_vctrl_v $vctrl
 spice::figure preset_gain_mhz_per_v [expr {$gain / 1e6}]

@@ -18,17 +18,29 @@ proc oscillator::schedule {band codes} {
     variable estimate
     variable periods
     variable settle
-    variable start
     lassign [dict get $estimate $band] base lsb
+    set settles {}
+    set windows {}
+    foreach code $codes {
+        set period [expr {1.0 / ($base + $code * $lsb)}]
+        lappend settles [expr {$settle * $period}]
+        lappend windows [expr {($periods - $settle) * $period}]
+    }
+    return [timeline $settles $windows]
+}
+
+# Steps, window starts and window ends of a run that starts at start and holds each step for its
+# settling time and then its window.
+proc oscillator::timeline {settles windows} {
+    variable start
     set steps {}
     set starts {}
     set ends {}
     set time $start
-    foreach code $codes {
-        set period [expr {1.0 / ($base + $code * $lsb)}]
+    foreach settling $settles window $windows {
         lappend steps $time
-        lappend starts [expr {$time + $settle * $period}]
-        set time [expr {$time + $periods * $period}]
+        lappend starts [expr {$time + $settling}]
+        set time [expr {$time + $settling + $window}]
         lappend ends $time
     }
     return [list $steps $starts $ends]
@@ -80,20 +92,9 @@ proc oscillator::circuit {context name title band control code_waves stop} {
 # 16 periods of the typical estimate.
 proc oscillator::fit_schedule {band code levels} {
     variable estimate
-    variable start
     lassign [dict get $estimate $band] base lsb
     set window [expr {16.0 / ($base + $code * $lsb)}]
-    set steps {}
-    set starts {}
-    set ends {}
-    set time $start
-    foreach level $levels {
-        lappend steps $time
-        lappend starts [expr {$time + 6e-9}]
-        set time [expr {$time + 6e-9 + $window}]
-        lappend ends $time
-    }
-    return [list $steps $starts $ends]
+    return [timeline [lrepeat [llength $levels] 6e-9] [lrepeat [llength $levels] $window]]
 }
 
 proc oscillator::fit_deck {context name band code levels} {
@@ -110,16 +111,18 @@ proc oscillator::fit_deck {context name band code levels} {
 }
 
 proc oscillator::fit_frequencies {context result band code levels} {
-    lassign [fit_schedule $band $code $levels] steps starts ends
-    set table [measure::read_table [dict get $result data]]
-    return [measure::segment_frequencies [rising_edges $context $table v(clk)] $starts $ends 0]
+    return [window_frequencies $context $result [fit_schedule $band $code $levels]]
 }
 
 # FREQUENCIES
 # Frequency of each code from one run of the deck above; an empty entry where a code did not
 # oscillate.
 proc oscillator::frequencies {context result band codes} {
-    lassign [schedule $band $codes] steps starts ends
+    return [window_frequencies $context $result [schedule $band $codes]]
+}
+
+proc oscillator::window_frequencies {context result schedule} {
+    lassign $schedule steps starts ends
     set table [measure::read_table [dict get $result data]]
     return [measure::segment_frequencies [rising_edges $context $table v(clk)] $starts $ends 0]
 }
