@@ -37,11 +37,16 @@ threshold. The fitted divider's delay also came first as a round 1 ns, which put
 50 ps from the reference edge, and a count of 15 restarted the lock run at 0.98 us. The delay now
 keeps the feedback edge's place among the output edges as the open-loop run measures it.
 
+The first transistor runs stopped 2 ns after their last reference edge, and the bench failed
+when it read vctrl 5 ns after that edge to judge the correction. The run now goes on 6 ns past
+it.
+
 The settling run first took steps of at most 200 ps and needed 152 s at tt. At 500 ps every
 phase error of the first 40 comparisons agreed within 4 ps and the lock time to the picosecond,
 in 90 s, so the run now takes 500 ps.
 
-In the sign-off run on two cores that followed, the whole run took 34 minutes. The loop bench
+The CPU times and figures above come from runs of single benches outside signoff, with
+signoff's own tt header, on the schematic. In the sign-off run on two cores that followed, the whole run took 34 minutes. The loop bench
 gave 0.577, 1.797 and 0.377 us of lock time at tt, ss_hot and ff_cold, against 0.499, 1.779 and
 0.379 us when the whole loop ran on transistors. The shorter dwell costs the least fine span some
 precision. At ss_hot it reads 1.403 code steps against 1.447 with the old gap, and the same
