@@ -78,8 +78,8 @@ at the preset.
 
 Each bench runs its decks one after another in the one core that signoff gives it. In the same
 run the loop bench used 429 s of CPU at tt (472 s at ss_hot, 709 s at ff_cold) and the osc bench
-633 s (601 and 695 s). The whole sign-off run took 34 minutes on two cores, a little over the
-30 minutes that CI aims at, which `signoff/pending` lists.
+633 s (601 and 695 s). The whole sign-off run took 34 minutes on two cores, and a later run with
+the same figures took 40, over the 30 minutes that CI aims at, which `signoff/pending` lists.
 
 The open rows, and the parts not built yet (the control logic, the loop model, the pump bench,
 the ring core's layout and the duty-cycle corrector), stand in `signoff/pending` with their
