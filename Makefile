@@ -8,7 +8,7 @@ CORNER ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists test loop osc main clean
+.PHONY: all netlists venv test loop osc main clean
 
 all: netlists
 
@@ -26,6 +26,19 @@ build/xschem/%.spice: xschem/%.sch
 	rm -f build/xschem/$*.spice.tmp
 	grep -q '^\.subckt $* ' $@
 
+# PYTHON
+# The model, the logic bench and the plots run in a virtual environment under build/, made from
+# requirements.txt, so that nothing is installed for the user.
+VENV := build/venv
+PYTHON := $(ROOT)/$(VENV)/bin/python
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
 # BENCHES
 loop: netlists
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
@@ -35,16 +48,16 @@ osc: netlists
 
 # The tuning curves and the lock transient at typical, drawn from the two runs' folders
 SIM := build/signoff
-main: netlists
+main: netlists venv
 	signoff sim signoff/pll.toml osc --corner tt
 	signoff sim signoff/pll.toml loop --corner tt
-	python3 scripts/plots.py $(SIM)/pll.sim.osc/spec/osc/tt $(SIM)/pll.sim.loop/spec/loop/tt doc/plots
+	$(PYTHON) scripts/plots.py $(SIM)/pll.sim.osc/spec/osc/tt $(SIM)/pll.sim.loop/spec/loop/tt doc/plots
 
 block-%: netlists
 	signoff sim signoff/pll.toml $* --corner $(CORNER)
 
 # TESTS
-test:
+test: venv
 	$(TCLSH) tests/all.tcl
 
 clean:

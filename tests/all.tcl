@@ -51,10 +51,45 @@ array set total {Passed 0 Failed 0}
 if {[info exists totals]} {
     array set total $totals
 }
+
+# PYTHON TESTS
+# The model's and the logic bench's tests run under pytest in the project's virtual environment.
+# Cases listed in tests/misses are marked as expected failures by tests/conftest.py.
+set python [file join $here .. build venv bin python]
+set python_trouble 0
+if {![file executable $python]} {
+    puts "no virtual environment at build/venv, so the Python tests cannot run (make venv)"
+    set python_trouble 1
+} else {
+    set status [catch {exec $python -m pytest -q -p no:cacheprovider -rfE [file join $here] 2>@1} output]
+    regsub {\n?child process exited abnormally$} $output {} output
+    puts $output
+    set last [lindex [split [string trim $output] \n] end]
+    if {![regexp {(\d+) passed} $last -> passed] && ![regexp {no tests ran} $last]} {
+        puts "the Python tests' summary line could not be read: $last"
+        set python_trouble 1
+        set passed 0
+    } elseif {![info exists passed]} {
+        set passed 0
+    }
+    set python_failed 0
+    foreach {match count} [regexp -all -inline {(\d+) (?:failed|errors?)} $last] {
+        incr python_failed $count
+    }
+    if {[regexp {(\d+) xfailed} $last -> expected]} {
+        puts "listed misses in the Python tests: $expected"
+    }
+    incr total(Passed) $passed
+    incr total(Failed) $python_failed
+    incr unlisted $python_failed
+    if {$status && $python_failed == 0} {
+        set python_trouble 1
+    }
+}
 puts "$total(Passed) passed, $total(Failed) failed"
 
 # A test file that could not be sourced fails the run, as does an empty one.
-if {$unlisted > 0 || ($trouble && $total(Failed) == 0) || [string match "*Test file error*" $text]
+if {$unlisted > 0 || $python_trouble || ($trouble && $total(Failed) == 0) || [string match "*Test file error*" $text]
     || $total(Passed) + $total(Failed) == 0} {
     exit 1
 }

@@ -1,0 +1,112 @@
+"""Parameters of the loop model at one corner, and the ring's tuning law that the plant and the dynamics share."""
+
+import json
+from pathlib import Path
+
+import numpy as np
+
+BANDS = ("slow", "fast")  # band pin high selects slow (latch on)
+CODES = 64
+
+REQUIRED = {
+    "corner": str,
+    "source": str,
+    "vdd_v": float,
+    "temp_c": float,
+    "reference_hz": float,
+    "window_v": dict,
+    "vctrl_limits_v": list,
+    "ring": dict,
+    "pump": dict,
+    "filter": dict,
+    "divider": dict,
+}
+
+
+def load(path):
+    """Reads a parameter file and refuses one with a missing or garbled entry."""
+    text = Path(path).read_text()
+    params = json.loads(text)
+    check(params)
+    return params
+
+
+def check(params):
+    for key, kind in REQUIRED.items():
+        if key not in params:
+            raise ValueError(f"model parameters: '{key}' is missing")
+        value = params[key]
+        if kind is float:
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not np.isfinite(value):
+                raise ValueError(f"model parameters: '{key}' is not a number: {value!r}")
+        elif not isinstance(value, kind):
+            raise ValueError(f"model parameters: '{key}' is not a {kind.__name__}")
+    window = params["window_v"]
+    for key in ("vlo", "vmid", "vhi", "hysteresis"):
+        _number(window, key, "window_v")
+    if not window["vlo"] < window["vmid"] < window["vhi"]:
+        raise ValueError("model parameters: window thresholds are not in order vlo < vmid < vhi")
+    low, high = params["vctrl_limits_v"]
+    if not low < high:
+        raise ValueError("model parameters: vctrl_limits_v is not increasing")
+
+    ring = params["ring"]
+    temps = ring.get("temps_c")
+    if not temps or list(temps) != sorted(temps) or len(set(temps)) != len(temps):
+        raise ValueError("model parameters: ring.temps_c must be a non-empty increasing list")
+    for band in BANDS:
+        if band not in ring:
+            raise ValueError(f"model parameters: ring.{band} is missing")
+        for edge in ("vlo_hz", "vhi_hz"):
+            table = np.asarray(ring[band].get(edge, []), dtype=float)
+            if table.shape != (len(temps), CODES):
+                raise ValueError(f"model parameters: ring.{band}.{edge} must be {len(temps)} rows of {CODES} codes")
+            if not np.all(np.isfinite(table)) or np.any(table <= 0):
+                raise ValueError(f"model parameters: ring.{band}.{edge} holds a value that is not a positive number")
+
+    for key in ("unit_up_a", "unit_dn_a"):
+        _number(params["pump"], key, "pump")
+    for key in ("r_ohm", "c1_f", "c2_f"):
+        _number(params["filter"], key, "filter")
+    _number(params["divider"], "latency_s", "divider")
+
+
+def _number(table, key, where):
+    value = table.get(key)
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not np.isfinite(value):
+        raise ValueError(f"model parameters: {where}.{key} is not a number: {value!r}")
+
+
+# TUNING LAW
+# Frequency is linear in vctrl between the values measured at the two window thresholds, and is
+# held at its value at the limits of the V2I's linear range beyond them. Between measured
+# temperatures it is linear in temperature; outside them it is held.
+def edges(params, band, code, temp_c=None):
+    """Frequency at vlo and at vhi for one band and code, at temp_c (default: the corner's)."""
+    ring = params["ring"]
+    temp = params["temp_c"] if temp_c is None else temp_c
+    temps = ring["temps_c"]
+    row = []
+    for edge in ("vlo_hz", "vhi_hz"):
+        table = np.asarray(ring[band][edge], dtype=float)[:, code]
+        row.append(float(np.interp(temp, temps, table)))
+    return row[0], row[1]
+
+
+def gain(params, band, code, temp_c=None):
+    """Oscillator gain in Hz/V inside the window."""
+    low, high = edges(params, band, code, temp_c)
+    window = params["window_v"]
+    return (high - low) / (window["vhi"] - window["vlo"])
+
+
+def frequency(params, band, code, vctrl, temp_c=None):
+    """Ring frequency in Hz for a band ('slow' or 'fast'), a code 0 to 63 and a control voltage."""
+    if band not in BANDS:
+        raise ValueError(f"band must be one of {BANDS}, not {band!r}")
+    if not 0 <= code < CODES:
+        raise ValueError(f"code must lie in 0 to {CODES - 1}, not {code}")
+    low, high = params["vctrl_limits_v"]
+    control = min(max(vctrl, low), high)
+    f_low, _ = edges(params, band, code, temp_c)
+    return f_low + gain(params, band, code, temp_c) * (control - params["window_v"]["vlo"])
