@@ -20,6 +20,7 @@ REQUIRED = {
     "pump": dict,
     "filter": dict,
     "divider": dict,
+    "pfd": dict,
 }
 
 
@@ -69,6 +70,7 @@ def check(params):
     for key in ("r_ohm", "c1_f", "c2_f"):
         _number(params["filter"], key, "filter")
     _number(params["divider"], "latency_s", "divider")
+    _number(params["pfd"], "reset_delay_s", "pfd")
 
 
 def _number(table, key, where):

@@ -25,6 +25,7 @@ def params():
         "pump": {"unit_up_a": 15e-6, "unit_dn_a": 15e-6, "compliance_v": [0.45, 1.35]},
         "filter": {"r_ohm": 16e3, "c1_f": 30e-12, "c2_f": 1.2e-12},
         "divider": {"latency_s": 2e-9},
+        "pfd": {"reset_delay_s": 250e-12},
     }
 
 
