@@ -464,3 +464,32 @@ proc measure::worst {values kind} {
         default {error "worst: kind must be min or max, not '$kind'"}
     }
 }
+
+# Least margin of band edges against their limits, as a share of each limit in percent. Each
+# edge is a frequency, the kind of its limit (max or min) and the limit. An edge with no
+# frequency is an error.
+proc measure::band_edge_margin {edges} {
+    if {[llength $edges] == 0} {
+        error "band_edge_margin: no edges"
+    }
+    set least ""
+    foreach edge $edges {
+        if {[llength $edge] != 3} {
+            error "band_edge_margin: '$edge' is not a frequency, a kind and a limit"
+        }
+        lassign $edge frequency kind limit
+        require_numbers [list $frequency $limit] "band_edge_margin: edge at $limit"
+        if {$limit <= 0} {
+            error "band_edge_margin: limit $limit is not positive"
+        }
+        switch -- $kind {
+            max {set margin [expr {100.0 * ($limit - $frequency) / $limit}]}
+            min {set margin [expr {100.0 * ($frequency - $limit) / $limit}]}
+            default {error "band_edge_margin: kind must be min or max, not '$kind'"}
+        }
+        if {$least eq "" || $margin < $least} {
+            set least $margin
+        }
+    }
+    return $least
+}
