@@ -22,57 +22,17 @@ set transistor_cycles 10 ;# reference cycles of the transistor run after the han
 set correction_error 100e-12  ;# least phase error whose vctrl step is judged
 
 # PRESET CODE
-# Every eighth code of the fast band at the middle of the window, then the code nearest the
-# target held at five levels of vctrl: the three window levels and one more step beyond each
-# threshold, since the loop swings past the window while it settles. Where the target falls
-# outside that code's window, the next code towards it is tried.
-set coarse {}
-for {set code 0} {$code < 64} {incr code 8} {
-    lappend coarse $code
-}
-lappend coarse 63
-set run [spice::run coarse [oscillator::deck $context coarse fast $middle $coarse]]
-set cpu [dict get $run cpu]
-set found {}
-set measured {}
-foreach code $coarse frequency [oscillator::frequencies $context $run fast $coarse] {
-    if {$frequency ne ""} {
-        lappend found $code
-        lappend measured $frequency
-    }
-}
-if {[llength $found] < 2} {
-    puts stderr "fewer than two codes of the fast band oscillated at the middle of the window"
+# The code nearest the target held at five levels of vctrl: the three window levels and one more
+# step beyond each threshold, since the loop swings past the window while it settles.
+if {[catch {oscillator::preset $context fast $target $levels} found]} {
+    puts stderr $found
     exit 1
 }
-set preset [measure::nearest_code $found $measured $target]
-
-set tried {}
-set next $preset
-while {$next >= 0 && $next < 64 && $next ni $tried} {
-    set preset $next
-    lappend tried $preset
-    set run [spice::run fit$preset [oscillator::fit_deck $context fit$preset fast $preset $levels]]
-    set cpu [expr {$cpu + [dict get $run cpu]}]
-    set curve [oscillator::fit_frequencies $context $run fast $preset $levels]
-    if {"" in $curve} {
-        puts stderr "code $preset did not oscillate at every window level"
-        exit 1
-    }
-    if {$target < [lindex $curve 1]} {
-        set next [expr {$preset - 1}]
-    } elseif {$target > [lindex $curve 3]} {
-        set next [expr {$preset + 1}]
-    } else {
-        break
-    }
-}
-if {$target < [lindex $curve 1] || $target > [lindex $curve 3]
-    || [catch {measure::control_for $levels $curve $target} result]} {
-    puts stderr "no code of the fast band holds $target Hz inside the window (codes tried: $tried)"
-    exit 1
-}
-lassign $result vctrl gain
+set preset [dict get $found code]
+set curve [dict get $found curve]
+set vctrl [dict get $found vctrl]
+set gain [dict get $found gain]
+set cpu [dict get $found cpu]
 puts stderr [format "preset code %d, vctrl %.3f V, Kv %.1f MHz/V" $preset $vctrl [expr {$gain / 1e6}]]
 
 # LOOP DECK

@@ -147,3 +147,59 @@ proc oscillator::kick {context path} {
 proc oscillator::thresholds {vdd} {
     return [list [expr {$vdd * 0.70 / 1.71}] [expr {$vdd * 0.95 / 1.71}] [expr {$vdd * 1.20 / 1.71}]]
 }
+
+# PRESET CODE
+# Every eighth code of the band at the middle of the window, then the code nearest the target
+# held at the given levels of vctrl, which must include the window's thresholds. Where the
+# target falls outside that code's window, the next code towards it is tried. Returns the code,
+# its tuning curve, the vctrl that gives the target, the gain there and the CPU time.
+proc oscillator::preset {context band target levels} {
+    lassign [thresholds [dict get $context vdd]] low middle high
+    set coarse {}
+    for {set code 0} {$code < 64} {incr code 8} {
+        lappend coarse $code
+    }
+    lappend coarse 63
+    set run [spice::run coarse [deck $context coarse $band $middle $coarse]]
+    set cpu [dict get $run cpu]
+    set found {}
+    set measured {}
+    foreach code $coarse frequency [frequencies $context $run $band $coarse] {
+        if {$frequency ne ""} {
+            lappend found $code
+            lappend measured $frequency
+        }
+    }
+    if {[llength $found] < 2} {
+        error "fewer than two codes of the $band band oscillated at the middle of the window"
+    }
+    set preset [measure::nearest_code $found $measured $target]
+
+    set tried {}
+    set next $preset
+    while {$next >= 0 && $next < 64 && $next ni $tried} {
+        set preset $next
+        lappend tried $preset
+        set run [spice::run fit$preset [fit_deck $context fit$preset $band $preset $levels]]
+        set cpu [expr {$cpu + [dict get $run cpu]}]
+        set curve [fit_frequencies $context $run $band $preset $levels]
+        if {"" in $curve} {
+            error "code $preset did not oscillate at every window level"
+        }
+        set window [list [lindex [measure::interpolate $levels $curve $low] 0] \
+                        [lindex [measure::interpolate $levels $curve $high] 0]]
+        if {$target < [lindex $window 0]} {
+            set next [expr {$preset - 1}]
+        } elseif {$target > [lindex $window 1]} {
+            set next [expr {$preset + 1}]
+        } else {
+            break
+        }
+    }
+    if {$target < [lindex $window 0] || $target > [lindex $window 1]
+        || [catch {measure::control_for $levels $curve $target} result]} {
+        error "no code of the $band band holds $target Hz inside the window (codes tried: $tried)"
+    }
+    lassign $result vctrl gain
+    dict create code $preset curve $curve vctrl $vctrl gain $gain cpu $cpu
+}
