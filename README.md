@@ -48,6 +48,7 @@ from the loop model or an extracted layout yet.
 | Lock time at 800 MHz (us) | at most 1.6 | 0.577 | 1.797 | 0.377 | loop, settling run | met at tt, missed at ss_hot |
 | Static phase error (ps) | at most 150 | 28.2 | 11.6 | 24.9 | loop, settling run | met |
 | Power at 800 MHz in lock (mW) | at most 16 at tt | 8.29 | 8.17 | 8.62 | loop, transistor run | met at tt, corrector not built |
+| Reference spur (dBc) | at most -35 | -85.6 | -83.3 | -85.6 | pump, in lock | met |
 
 The loop bench makes two runs, as the specification allows where one settling run on
 transistors would take over 30 minutes a corner (the whole top costs about 1.8 s of CPU a
@@ -81,8 +82,20 @@ run the loop bench used 429 s of CPU at tt (472 s at ss_hot, 709 s at ff_cold) a
 633 s (601 and 695 s). The whole sign-off run took 34 minutes on two cores, and a later run with
 the same figures took 40, over the 30 minutes that CI aims at, which `signoff/pending` lists.
 
-The open rows, and the parts not built yet (the control logic, the loop model, the pump bench,
-the ring core's layout and the duty-cycle corrector), stand in `signoff/pending` with their
+The reference spur comes from the pump bench, run by itself at each corner with `signoff sim`
+and not yet in a whole sign-off run. It fits the oscillator at the preset code as the loop bench
+does and holds the loop in lock with the same fitted oscillator and dividers, every other block on
+transistors. The spur is the first sideband that the 50 MHz fundamental of the vctrl ripple gives
+through the fitted Kv. The note "Pump: reference spur in lock" has the bench and its figures.
+
+The ring core is also judged alone, in `signoff/ring_core.toml`, against the band edges of the
+specification's range at five corners, the three above and the crossings ss_cold and ff_hot.
+Until the ring is drawn its schematic stands in. The ring bench, run by itself at each corner,
+meets the edges at tt, ss_hot and ff_cold but misses them at both crossings (see the note "Ring:
+band edges at the crossings ss_cold and ff_hot").
+
+The open rows, and the parts not built yet (the control logic, the loop model, the ring core's
+layout and the duty-cycle corrector), stand in `signoff/pending` with their
 reasons. Design failures met on the way, with cause and fix, are in `doc/notes/`, and the review
 of the plan is in `doc/design_review.rst`.
 
@@ -140,8 +153,8 @@ settings.
 |---|---|
 | `xschem/` | one leaf schematic a block |
 | `spice/` | the divider chain and the analog top, SPICE above the leaves |
-| `bench/` | the loop and oscillator benches, their libraries, and one deck a block in `bench/blocks/` |
+| `bench/` | the loop, oscillator, pump and ring benches, their libraries, and one deck a block in `bench/blocks/` |
 | `bench/behavioural/` | behavioural stand-ins with the blocks' ports |
 | `tests/` | tests of the measurement code, and their input files in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `signoff/` | the sign-off configurations (the PLL and the ring core alone), the locked limits and the open items |
 | `doc/` | the design review, design notes (`doc/notes/`) and plots |

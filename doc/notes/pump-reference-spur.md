@@ -1,0 +1,52 @@
+# Pump: reference spur in lock
+
+The pump bench (`signoff sim signoff/pll.toml pump`) gives the reference spur from the ripple
+that the locked pump and filter leave on vctrl. It runs the loop bench's settling-run
+arrangement. The bias, PFD, pump, loop filter and window comparators are transistors, wired as in
+the analog top, with the bias's own ib_cp. The oscillator and dividers are a d_osc and a d_fdiv
+fitted at the corner. A current probe between the pump's output and the filter gives the pump's
+charge.
+
+- The preset search of the loop bench (every eighth code of the fast band, then the nearest code
+  at the window's thresholds and middle) gives the code, the vctrl for 800 MHz and the tuning
+  curve that the d_osc follows.
+- vctrl and C1 start at that vctrl, and the reference meets the first feedback edge, so the loop
+  starts at lock, apart from the reference buffer's delay. The pump is enabled one reference
+  cycle earlier, and the run goes on for 1.2 us.
+- Over the last 8 reference cycles every comparison must pair a feedback edge, and the phase
+  error must not spread by more than 5 ps. Otherwise the bench prints nan.
+- The 50 MHz fundamental A of vctrl over those cycles, with the line through the window's ends
+  taken out, gives the first sideband 20 log10(Kv A / (2 f_ref)) with Kv the fitted curve's
+  slope at the mean vctrl. Kv is taken at DC, so the v2i's own roll-off is not credited.
+
+## Results
+
+From one run at each corner on the schematic, at N = 16, 800 MHz and icp = 14:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Reference spur (dBc, at most -35) | -85.6 | -83.3 | -85.6 |
+| Ripple fundamental (mV) | 0.096 | 0.393 | 0.076 |
+| Ripple peak-to-peak (mV) | 7.10 | 11.45 | 9.53 |
+| Net pump charge a reference cycle (fC) | 0.17 | 2.08 | 0.62 |
+| Static phase error (ps) | -27.2 | -31.1 | -24.4 |
+| Preset code | 37 | 47 | 26 |
+| Kv at lock (MHz/V) | 55.0 | 17.4 | 68.7 |
+| CPU (s) | 54.7 | 65.6 | 56.9 |
+
+The ripple is a short glitch of a few millivolts at each comparison, while the PFD's reset pulse
+runs both halves of the pump, and vctrl comes back to within a fraction of a millivolt before the
+next cycle. Its fundamental is therefore small against its peak-to-peak. The net charge at ss_hot
+is the charge that the loop makes up each cycle for the leakage on vctrl at 125 C.
+
+The locked run takes steps of at most 200 ps. The same deck at tt with 50 ps steps read a
+fundamental of 0.101 mV against 0.096 mV (-85.1 dBc against -85.6) and 0.15 fC against 0.17 fC
+of net charge, so the coarser step is kept.
+
+## Planted fault
+
+The fault `tests/faults/cp_up_phase.patch` ties the gate of branch 1's UP steering switch to up
+in place of upb. While UP is idle part of that branch's current then flows into vctrl, and the
+loop must make it up with a longer DN pulse each cycle. At tt, in a patched copy, the phase error
+sat near -2.26 ns and still moved by 123 ps over the last 8 cycles, so the bench printed nan and
+the row failed. Read as it stands, that record has a 70 mV fundamental on vctrl, about -8 dBc.
