@@ -11,7 +11,7 @@ proc fitted::models {path controls frequencies ratio delay vdd} {
     if {$ratio % 2} {
         error "fitted::models: the ratio must be even, not $ratio"
     }
-    set lines [list "* Oscillator and dividers fitted at this corner, written by the loop bench"]
+    set lines [list "* Oscillator and dividers fitted at this corner, written by the bench"]
     lappend lines ".model fitted_oscillator d_osc(cntl_array=\[[join $controls { }]\]\
                    freq_array=\[[join $frequencies { }]\] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)"
     lappend lines ".model fitted_divider d_fdiv(div_factor=$ratio high_cycles=[expr {$ratio / 2}] i_count=0\

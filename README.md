@@ -48,7 +48,7 @@ from the loop model or an extracted layout yet.
 | Lock time at 800 MHz (us) | at most 1.6 | 0.577 | 1.797 | 0.377 | loop, settling run | met at tt, missed at ss_hot |
 | Static phase error (ps) | at most 150 | 28.2 | 11.6 | 24.9 | loop, settling run | met |
 | Power at 800 MHz in lock (mW) | at most 16 at tt | 8.29 | 8.17 | 8.62 | loop, transistor run | met at tt, corrector not built |
-| Reference spur (dBc) | at most -35 | -85.6 | -83.3 | -85.6 | pump, in lock | met |
+| Reference spur (dBc) | at most -35 | -85.5 | -83.3 | -84.5 | pump, in lock | met |
 
 The loop bench makes two runs, as the specification allows where one settling run on
 transistors would take over 30 minutes a corner (the whole top costs about 1.8 s of CPU a

@@ -25,14 +25,18 @@ From one run at each corner on the schematic, at N = 16, 800 MHz and icp = 14:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Reference spur (dBc, at most -35) | -85.6 | -83.3 | -85.6 |
-| Ripple fundamental (mV) | 0.096 | 0.393 | 0.076 |
-| Ripple peak-to-peak (mV) | 7.10 | 11.45 | 9.53 |
-| Net pump charge a reference cycle (fC) | 0.17 | 2.08 | 0.62 |
-| Static phase error (ps) | -27.2 | -31.1 | -24.4 |
+| Reference spur (dBc, at most -35) | -85.5 | -83.3 | -84.5 |
+| Ripple fundamental (mV) | 0.096 | 0.394 | 0.087 |
+| Ripple peak-to-peak (mV) | 7.10 | 11.46 | 9.46 |
+| Net pump charge a reference cycle (fC) | 0.18 | 2.20 | -0.12 |
+| Static phase error (ps) | -27.2 | -31.0 | -24.4 |
 | Preset code | 37 | 47 | 26 |
 | Kv at lock (MHz/V) | 55.0 | 17.4 | 68.7 |
-| CPU (s) | 54.7 | 65.6 | 56.9 |
+| CPU (s) | 48.4 | 49.3 | 62.8 |
+
+An earlier run loaded the bias's unused ib_dcc output with 60 kohm, as the osc bench does. The
+analog top leaves it open, and the bench now does the same. That moved the spur by at most 1.1 dB
+(ff_cold, -85.6 dBc before) and the net charge by under 1 fC.
 
 The ripple is a short glitch of a few millivolts at each comparison, while the PFD's reset pulse
 runs both halves of the pump, and vctrl comes back to within a fraction of a millivolt before the
@@ -47,6 +51,7 @@ of net charge, so the coarser step is kept.
 
 The fault `tests/faults/cp_up_phase.patch` ties the gate of branch 1's UP steering switch to up
 in place of upb. While UP is idle part of that branch's current then flows into vctrl, and the
-loop must make it up with a longer DN pulse each cycle. At tt, in a patched copy, the phase error
-sat near -2.26 ns and still moved by 123 ps over the last 8 cycles, so the bench printed nan and
-the row failed. Read as it stands, that record has a 70 mV fundamental on vctrl, about -8 dBc.
+loop must make it up with a longer DN pulse each cycle. In a patched copy the phase error sat near
+-2.26 ns at tt and -2.80 ns at ff_cold and still moved by over 120 ps across the last 8 cycles,
+so the bench printed nan and the row failed at tt, ss_hot and ff_cold. Read as it stands, the tt
+record has a 70 mV fundamental on vctrl, about -8 dBc.
