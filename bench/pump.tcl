@@ -21,19 +21,19 @@ set divider_delay 1e-9   ;# the fitted divider's delay, see below
 # OSCILLATOR GAIN
 # The code nearest the target at the window's three levels, from the same preset search as the
 # loop bench.
-if {[catch {oscillator::preset $context fast $target [list $low $middle $high]} found]} {
+set levels [list $low $middle $high]
+if {[catch {oscillator::preset $context fast $target $levels} found]} {
     puts stderr $found
     exit 1
 }
 set preset [dict get $found code]
-set levels [list $low $middle $high]
 set curve [dict get $found curve]
 set vctrl [dict get $found vctrl]
 set cpu [dict get $found cpu]
 puts stderr [format "preset code %d, vctrl %.3f V, Kv %.1f MHz/V" $preset $vctrl [expr {[dict get $found gain] / 1e6}]]
 
 # PUMP DECK
-# The loop bench's settling-run arrangement: the oscillator and dividers are the d_osc and d_fdiv
+# As in the loop bench's settling run, the oscillator and dividers are the d_osc and d_fdiv
 # fitted above, and the bias, PFD, pump, filter and window comparators are transistors, wired as
 # in the analog top. A current probe sits between the pump's output and the filter. vctrl and
 # C1 start at the preset, so the fitted oscillator starts at the target.

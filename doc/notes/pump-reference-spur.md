@@ -43,15 +43,15 @@ runs both halves of the pump, and vctrl comes back to within a fraction of a mil
 next cycle. Its fundamental is therefore small against its peak-to-peak. The net charge at ss_hot
 is the charge that the loop makes up each cycle for the leakage on vctrl at 125 C.
 
-The locked run takes steps of at most 200 ps. The same deck at tt with 50 ps steps read a
-fundamental of 0.101 mV against 0.096 mV (-85.1 dBc against -85.6) and 0.15 fC against 0.17 fC
-of net charge, so the coarser step is kept.
+The locked run takes steps of at most 200 ps. The first deck (ib_dcc loaded) at tt with 50 ps
+steps read a fundamental of 0.101 mV against 0.096 mV (-85.1 dBc against -85.6) and 0.15 fC
+against 0.17 fC of net charge, so the coarser step is kept.
 
 ## Planted fault
 
 The fault `tests/faults/cp_up_phase.patch` ties the gate of branch 1's UP steering switch to up
 in place of upb. While UP is idle part of that branch's current then flows into vctrl, and the
-loop must make it up with a longer DN pulse each cycle. In a patched copy the phase error sat near
--2.26 ns at tt and -2.80 ns at ff_cold and still moved by over 120 ps across the last 8 cycles,
-so the bench printed nan and the row failed at tt, ss_hot and ff_cold. Read as it stands, the tt
-record has a 70 mV fundamental on vctrl, about -8 dBc.
+loop must make it up with a longer DN pulse each cycle. In a patched copy the phase error sat
+near -2.26 ns at tt and -2.80 ns at ff_cold and still moved by over 120 ps across the last 9
+comparisons there, and the bench printed nan at tt, ss_hot and ff_cold, so the row failed at
+each. Read as it stands, the tt record has a 70 mV fundamental on vctrl, about -8 dBc.
