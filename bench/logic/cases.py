@@ -1,0 +1,312 @@
+import json
+import os
+from pathlib import Path
+
+import cocotb
+
+from model import harness
+from model import params as parameters
+
+CTRL, DIVIDE, PUMP, CODE, STATUS, RAMP = range(6)
+OFF, WAIT, SEARCH, CHECK, ACQUIRE, TRACK, MANUAL = range(7)
+SPEEDS = (0.7, 0.85, 1.0, 1.15, 1.35)
+PHASES = (0.0, 0.37, 0.71)
+
+
+# RESULTS
+# Each case adds one line to the results file, so that a crash leaves the cases run so far.
+def params():
+    return parameters.load(os.environ["LOGIC_PARAMS"])
+
+
+def spread_params():
+    loaded = params()
+    if len(loaded["ring"]["temps_c"]) > 1:
+        return loaded
+    return harness.with_spread(loaded, json.loads(Path(os.environ["LOGIC_SPREAD"]).read_text()))
+
+
+def report(dut, name, ok, detail=""):
+    with open(os.environ["LOGIC_RESULTS"], "a") as handle:
+        handle.write(json.dumps({"name": name, "ok": bool(ok), "detail": detail}) + "\n")
+    dut._log.info(f"{'pass' if ok else 'FAIL'}: {name} {detail}")
+
+
+def status(value):
+    return {"lock": value & 1, "lol": value >> 1 & 1, "cal_err": value >> 2 & 1, "at_limit": value >> 3 & 1,
+            "state": value >> 4 & 7}
+
+
+def inside(record, window):
+    half = window["hysteresis"] / 2
+    return window["vlo"] + half < record.vctrl < window["vhi"] - half
+
+
+async def start(h, plant_params, half_n=8, phase=0.0, ctrl=None, temp_c=None):
+    await h.reset(plant_params, ring_phase=phase, temp_c=temp_c)
+    if ctrl is not None:
+        await h.write(CTRL, ctrl)
+    if half_n != 8:
+        await h.write(DIVIDE, half_n)
+
+
+async def settle(h, limit=1500):
+    """Runs to lock, then 100 cycles more; returns the cycle of lock (None without it) and the last record."""
+    record = await h.run(limit, until=lambda r: r.lock)
+    if not record.lock:
+        return None, record
+    locked_at = record.cycle
+    record = await h.run(100, until=lambda r: not r.lock)
+    return locked_at, record
+
+
+def released_at(history):
+    for index in range(1, len(history)):
+        if history[index].cp_en and not history[index - 1].cp_en:
+            return history[index].cycle
+    return None
+
+
+# R1: SEARCH OVER N, RING SPEED AND START PHASE
+@cocotb.test()
+async def search(dut):
+    typical = params()
+    window = typical["window_v"]
+    h = harness.Harness(dut, typical)
+    for half_n in range(4, 9):
+        for speed in SPEEDS:
+            for phase in PHASES:
+                name = f"R1 N={2 * half_n} speed={speed:.2f} phase={phase:.2f}"
+                await start(h, harness.scaled(typical, speed), half_n, phase)
+                locked_at, record = await settle(h)
+                flags = status(await h.read(STATUS))
+                ok = locked_at is not None and record.lock and inside(record, window) and not flags["cal_err"]
+                detail = (f"code {record.code} band {record.band} vctrl {record.vctrl:.3f} V "
+                          f"lock at cycle {locked_at} cal_err {flags['cal_err']}")
+                report(dut, name, ok, detail)
+
+
+# R2: RANGE CHECK AT BOTH ENDS
+@cocotb.test()
+async def range_check(dut):
+    typical = params()
+    window = typical["window_v"]
+    h = harness.Harness(dut, typical)
+    bottom = parameters.edges(typical, "slow", 0)[0]
+    top = parameters.edges(typical, "fast", 63)[1]
+    cases = [("R2 bottom inside", 4, 0.99 * 400e6 / bottom, False),
+             ("R2 bottom outside", 4, 1.03 * 400e6 / bottom, True),
+             ("R2 top inside", 8, 1.01 * 800e6 / top, False),
+             ("R2 top outside", 8, 0.97 * 800e6 / top, True)]
+    for name, half_n, speed, flagged in cases:
+        await start(h, harness.scaled(typical, speed), half_n, 0.2)
+        await h.run(600, until=lambda r: r.cp_en)
+        locked_at, record = await settle(h, 600)
+        flags = status(await h.read(STATUS))
+        ok = flags["cal_err"] == flagged
+        if not flagged:
+            ok = ok and locked_at is not None and inside(record, window)
+        report(dut, name, ok, f"speed {speed:.3f} code {record.code} vctrl {record.vctrl:.3f} V "
+                              f"cal_err {flags['cal_err']} lock at cycle {locked_at}")
+
+
+# R3: ACQUISITION FROM A RESIDUAL FREQUENCY ERROR
+# The search is off, so the loop closes on code 32 with the ring scaled to leave the error.
+@cocotb.test()
+async def acquisition(dut):
+    typical = params()
+    window = typical["window_v"]
+    h = harness.Harness(dut, typical)
+    middle = parameters.frequency(typical, "fast", 32, window["vmid"])
+    for error in (-0.015, -0.0075, 0.0075, 0.015):
+        for phase in (0.1, 0.6):
+            name = f"R3 error={100 * error:+.2f}% phase={phase:.1f}"
+            await start(h, harness.scaled(typical, 800e6 * (1 + error) / middle), 8, phase, ctrl=0b01101)
+            locked_at, record = await settle(h, 800)
+            release = released_at(h.history)
+            codes = {r.code for r in h.history if release is not None and r.cycle >= release}
+            took = None if locked_at is None or release is None else locked_at - release
+            ok = took is not None and took < 256 and codes == {32} and inside(record, window)
+            report(dut, name, ok, f"lock {took} cycles after the hand-over, codes {sorted(codes)}, "
+                                  f"vctrl {record.vctrl:.3f} V")
+
+
+# R4: FORCED SLIPS
+@cocotb.test()
+async def slips(dut):
+    typical = params()
+    h = harness.Harness(dut, typical)
+    await start(h, typical, 8, 0.5)
+    locked_at, record = await settle(h)
+    if locked_at is None:
+        for name in ("R4 late slip", "R4 lol cleared", "R4 early slip", "R4 nudge"):
+            report(dut, name, False, "no lock before the slip")
+        return
+
+    # One ring period of phase is no slip, and D must hold.
+    h.plant.ring -= 1.0
+    record = await h.run(300, until=lambda r: not r.lock)
+    flags = status(await h.read(STATUS))
+    report(dut, "R4 nudge", record.lock and not flags["lol"], f"lock {record.lock} lol {flags['lol']}")
+
+    # A swallowed feedback edge moves the train a whole period late.
+    h.plant.next_division += 2 * 8
+    record = await h.run(20, until=lambda r: not r.lock)
+    flags = status(await h.read(STATUS))
+    report(dut, "R4 late slip", not record.lock and flags["lol"], f"lock {record.lock} lol {flags['lol']}")
+
+    await h.write(STATUS, 0x00)
+    kept = status(await h.read(STATUS))["lol"]
+    await h.write(STATUS, 0x02)
+    cleared = status(await h.read(STATUS))["lol"]
+    report(dut, "R4 lol cleared", kept == 1 and cleared == 0, f"after writing 0: {kept}, after writing 1: {cleared}")
+
+    locked_at, record = await settle(h, 2000)
+    if locked_at is None:
+        report(dut, "R4 early slip", False, "no lock again after the late slip")
+        return
+    # An extra feedback edge half a period after the next reference edge.
+    h.plant.pending.append(h.plant.time + 0.5 / typical["reference_hz"])
+    record = await h.run(20, until=lambda r: not r.lock)
+    flags = status(await h.read(STATUS))
+    report(dut, "R4 early slip", not record.lock and flags["lol"], f"lock {record.lock} lol {flags['lol']}")
+
+
+# R5: TRACKING UNDER A TEMPERATURE RAMP
+# The ring is ramped from 27 C to 125 C and back, far faster than the drift row's ramp, so that
+# steps come within a short run.
+@cocotb.test()
+async def tracking(dut):
+    warm = spread_params()
+    h = harness.Harness(dut, warm)
+    await start(h, warm, 8, 0.3, temp_c=27.0)
+    locked_at, record = await settle(h)
+    if locked_at is None:
+        report(dut, "R5 tracking", False, "no lock at 27 C")
+        return
+    first = record.code
+    cycles = 12000
+
+    def ramp(record):
+        share = min(record.cycle - locked_at, 2 * cycles) / cycles
+        h.plant.temp_c = 27.0 + 98.0 * (share if share <= 1 else 2 - share)
+
+    h.on_cycle = ramp
+    start_cycle = len(h.history)
+    await h.run(2 * cycles + 2000)
+    h.on_cycle = None
+    run = h.history[start_cycle:]
+    flags = status(await h.read(STATUS))
+
+    codes = [r.code for r in run]
+    peak = max(codes)
+    top = codes.index(peak)
+    changes = sum(1 for a, b in zip(codes, codes[1:]) if a != b)
+    steps = (peak - first) + (peak - codes[-1])
+    unlocked = sum(1 for r in run if not r.lock)
+    ok = (peak - first >= 2 and codes[-1] < peak and min(codes[:top]) >= first - 1 and changes > 10 * steps
+          and not flags["lol"] and unlocked == 0)
+    report(dut, "R5 tracking", ok, f"codes {first} up to {peak} and back to {codes[-1]}, {changes} code changes, "
+                                   f"lol {flags['lol']}, {unlocked} cycles unlocked")
+
+    # An abrupt step with soft_en cleared moves the code once per step.
+    await start(h, warm, 8, 0.3, ctrl=0b00111, temp_c=27.0)
+    locked_at, record = await settle(h)
+    first = record.code
+    h.on_cycle = ramp
+    start_cycle = len(h.history)
+    await h.run(cycles)
+    h.on_cycle = None
+    codes = [r.code for r in h.history[start_cycle:]]
+    changes = sum(1 for a, b in zip(codes, codes[1:]) if a != b)
+    report(dut, "R5 abrupt step", codes[-1] > first and changes == codes[-1] - first,
+           f"codes {first} to {codes[-1]} in {changes} changes")
+
+    # A ring that reaches 800 MHz only on code 63 at 27 C runs out of codes when hot.
+    top = parameters.edges(warm, "fast", 63)[1]
+    await start(h, harness.scaled(warm, 1.01 * 800e6 / top), 8, 0.3, temp_c=27.0)
+    locked_at, record = await settle(h)
+    h.plant.temp_c = 125.0
+    await h.run(1000)
+    flags = status(await h.read(STATUS))
+    report(dut, "R5 at_limit", locked_at is not None and flags["at_limit"] == 1 and h.history[-1].code == 63,
+           f"lock at cycle {locked_at}, code {h.history[-1].code}, at_limit {flags['at_limit']}")
+
+
+# REGISTERS
+@cocotb.test()
+async def registers(dut):
+    typical = params()
+    h = harness.Harness(dut, typical)
+    await start(h, typical)
+
+    resets = [await h.read(address) for address in (CTRL, DIVIDE, RAMP)]
+    report(dut, "registers reset values", resets == [0x0F, 8, 8], f"ctrl, divide, ramp {resets}")
+
+    readback = []
+    for value in (0x0E, 0x0D, 0x0B, 0x07, 0x0F):
+        await h.write(CTRL, value)
+        readback.append(await h.read(CTRL) == value)
+    await h.write(RAMP, 0xA5)
+    readback.append(await h.read(RAMP) == 0xA5)
+    await h.write(RAMP, 8)
+    report(dut, "registers ctrl and ramp", all(readback), f"{readback}")
+
+    await h.write(CTRL, 0x0E)
+    off = status(await h.read(STATUS))["state"]
+    bias = int(dut.bias_en.value)
+    await h.write(CTRL, 0x0F)
+    await h.run(2)
+    report(dut, "registers run cleared", off == OFF and bias == 0, f"state {off} bias_en {bias}")
+
+    await h.run(80)
+    await h.write(DIVIDE, 5)
+    divide = await h.read(DIVIDE)
+    restarted = status(await h.read(STATUS))["state"]
+    prog, band = int(dut.div_prog.value), int(dut.band.value)
+    refused = []
+    for bad in (3, 9, 0, 0x15):
+        await h.write(DIVIDE, bad)
+        refused.append(await h.read(DIVIDE))
+    report(dut, "registers divide", divide == 5 and prog == 5 and band == 1 and restarted == SEARCH,
+           f"P {divide} div_prog {prog} band {band} state {restarted}")
+    report(dut, "registers bad P refused", refused == [5, 5, 5, 5], f"P after writes of 3, 9, 0, 21: {refused}")
+
+    # Pump and code are written only in manual mode.
+    before = await h.read(CODE)
+    await h.write(CODE, 0x55)
+    after = await h.read(CODE)
+    await h.write(STATUS, 0xFF)
+    flags = status(await h.read(STATUS))
+    report(dut, "registers code ignored outside manual", after == before, f"{before:#x} then {after:#x}")
+    report(dut, "registers status read only", flags["cal_err"] == 0 and flags["at_limit"] == 0, f"{flags}")
+
+
+# MANUAL MODE
+@cocotb.test()
+async def manual(dut):
+    typical = params()
+    window = typical["window_v"]
+    h = harness.Harness(dut, typical)
+    await start(h, typical)
+    await h.run(80)
+    await h.write(CTRL, 0x1F)
+    await h.write(CODE, 0x1F)
+    await h.write(PUMP, 9)
+    record = await h.run(3)
+    pump, code = await h.read(PUMP), await h.read(CODE)
+    state = status(await h.read(STATUS))["state"]
+    report(dut, "manual drives band, code and icp",
+           (record.band, record.code, record.icp, pump, code, state) == (0, 31, 9, 9, 0x1F, MANUAL),
+           f"band {record.band} code {record.code} icp {record.icp} read {pump} {code:#x} state {state}")
+    locked_at, record = await settle(h)
+    report(dut, "manual locks", locked_at is not None and record.code == 31 and inside(record, window),
+           f"lock at cycle {locked_at} vctrl {record.vctrl:.3f} V")
+    await h.write(CODE, 0x40 | 20)
+    record = await h.run(2)
+    report(dut, "manual band and code write", (record.band, record.code) == (1, 20),
+           f"band {record.band} code {record.code}")
+    await h.write(CTRL, 0x0F)
+    record = await h.run(2)
+    state = status(await h.read(STATUS))["state"]
+    report(dut, "manual left restarts the search", state == SEARCH and record.band == 0, f"state {state}")
