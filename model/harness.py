@@ -44,14 +44,15 @@ class Harness:
         self.history = []
         self.keep = True          # keep a Record for every cycle
         self.on_cycle = None      # called with each Record, may change the plant before the next cycle
-        self.extra_edges = []     # ps after a cycle's reference edge, injected once into the feedback
         self.last_edge = None
+        self.end_write = False    # reg_wr to fall just after the next reference edge
 
     async def reset(self, params=None, ring_phase=0.0, temp_c=None, cycles=4):
         """Holds rst_n low for a few reference cycles and starts a fresh plant and history."""
         dut = self.dut
         if params is not None:
             self.params = params
+        await Timer(1, unit="ps")
         dut.rst_n.value = 0
         dut.fb_clk.value = 0
         dut.win_hi.value = 0
@@ -70,15 +71,14 @@ class Harness:
         self.events = []
         self.win = (False, False)
         self.history = []
-        self.extra_edges = []
         self.last_edge = None
+        self.end_write = False
 
     def _outputs(self):
         dut = self.dut
         return dict(band=int(dut.band.value), code=int(dut.code.value), icp=int(dut.icp.value),
-                    n=2 * int(dut.div_prog.value), hold=bool(int(dut.hold.value)),
-                    hold_sel=int(dut.hold_sel.value), cp_en=bool(int(dut.cp_en.value)),
-                    div_rst=bool(int(dut.div_rst.value)), lock=bool(int(dut.lock.value)))
+                    n=2 * int(dut.div_prog.value), hold=bool(dut.hold.value), hold_sel=int(dut.hold_sel.value),
+                    cp_en=bool(dut.cp_en.value), div_rst=bool(dut.div_rst.value), lock=bool(dut.lock.value))
 
     async def run(self, cycles, until=None):
         """Runs whole reference cycles; stops early once until(record) is true. Returns the last Record."""
@@ -104,8 +104,7 @@ class Harness:
             raise AssertionError(f"div_prog gives N = {n}, outside 8 to 16")
         cycle = self.plant.step(**settings)
 
-        edges = sorted([round(edge * 1e12) for edge in cycle.fb_edges] + self.extra_edges)
-        self.extra_edges = []
+        edges = [round(edge * 1e12) for edge in cycle.fb_edges]
         for index, edge in enumerate(edges):
             rise = now + max(edge, 1)
             gap = (edges[index + 1] - edge) if index + 1 < len(edges) else PULSE_PS * 2
@@ -116,6 +115,9 @@ class Harness:
             self.win = (cycle.win_hi, cycle.win_lo)
             self.events.append((now + self.period_ps - 1000, "win_hi", int(cycle.win_hi)))
             self.events.append((now + self.period_ps - 1000, "win_lo", int(cycle.win_lo)))
+        if self.end_write:
+            self.events.append((now + 1, "reg_wr", 0))
+            self.end_write = False
         self.events.sort(key=lambda event: event[0])
 
         record = Record(cycle=self.cycle, lock=lock, edges=cycle.fb_edges, errors=cycle.errors,
@@ -129,34 +131,41 @@ class Harness:
 
         # Events due before the next reference edge; the rest wait for a later cycle.
         end = now + self.period_ps
-        await Timer(1, unit="ps")
+        read_only = True
         while self.events and self.events[0][0] < end:
             when, name, value = self.events.pop(0)
             current = get_sim_time(unit="ps")
-            if when > current:
-                await Timer(when - current, unit="ps")
+            if when > current or read_only:
+                await Timer(max(when - current, 1), unit="ps")
+                read_only = False
             getattr(dut, name).value = value
         return record
 
     # REGISTERS
+    async def _clear(self):
+        """Leaves the read-only phase at a time at least 2 ps before the next reference edge."""
+        await Timer(1, unit="ps")
+        while self.last_edge is None or get_sim_time(unit="ps") + 2 >= self.last_edge + self.period_ps:
+            await self._one()
+            await Timer(1, unit="ps")
+
     async def write(self, address, data):
-        """One register write, set up after a rising edge and taken on the next."""
+        """One register write, taken on the next reference edge; reg_wr falls 1 ps after it."""
         dut = self.dut
+        await self._clear()
         dut.reg_addr.value = address
         dut.reg_wdata.value = data
         dut.reg_wr.value = 1
+        self.end_write = True
         await self._one()
-        dut.reg_wr.value = 0
 
     async def read(self, address):
         dut = self.dut
-        if self.last_edge is None or get_sim_time(unit="ps") + 2 >= self.last_edge + self.period_ps:
-            await self._one()
+        await self._clear()
         dut.reg_addr.value = address
         await Timer(1, unit="ps")
         await ReadOnly()
         value = int(dut.reg_rdata.value)
-        await Timer(1, unit="ps")
         return value
 
 

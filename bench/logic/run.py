@@ -71,7 +71,7 @@ def main():
     begin = time.process_time()
 
     unknown = reset_test(folder)
-    print(f"logic.reset_unknown_bits = {unknown}")
+    print(f"reset_unknown_bits = {unknown}")
 
     found, unfinished = cases(folder, params_path)
     failed = [case for case in found if not case["ok"]]
@@ -80,7 +80,7 @@ def main():
     for group in unfinished:
         print(f"failed: the group '{group}' did not finish (see cases.log)", file=sys.stderr)
     print(f"{len(found)} cases run, {len(failed)} failed, {len(unfinished)} groups unfinished")
-    print(f"logic.failures = {len(failed) + len(unfinished)}")
+    print(f"failures = {len(failed) + len(unfinished)}")
     children = os.times()
     print(f"CPU {time.process_time() - begin + children.children_user + children.children_system:.1f} s")
     return 1 if unfinished else 0
