@@ -17,6 +17,7 @@ from model import params as parameters
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "pll_ctrl.sv", ROOT / "rtl" / "pll_icp.sv"]
+HARNESS = ROOT / "model" / "ctrl_harness.sv"
 
 
 def simulate(run, folder, env):
@@ -31,9 +32,9 @@ def simulate(run, folder, env):
     result = folder / f"{run}.json"
     result.unlink(missing_ok=True)
     runner = get_runner("icarus")
-    runner.build(sources=SOURCES, hdl_toplevel="pll_ctrl", build_dir=folder / "sim", timescale=("1ns", "1ps"),
+    runner.build(sources=[*SOURCES, HARNESS], hdl_toplevel="ctrl_harness", build_dir=folder / "sim", timescale=("1ns", "1ps"),
                  build_args=["-g2012"], always=True, log_file=folder / "build.log")
-    xml = runner.test(test_module="model.closed_runs", testcase=run, hdl_toplevel="pll_ctrl",
+    xml = runner.test(test_module="model.closed_runs", testcase=run, hdl_toplevel="ctrl_harness",
                       build_dir=folder / "sim", test_dir=folder, seed=1, log_file=folder / f"{run}.log",
                       extra_env={**env, "CLOSED_RESULT": str(result)})
     cases = list(ElementTree.parse(xml).iter("testcase"))

@@ -10,7 +10,7 @@ from cocotb.utils import get_sim_time
 from model import params as parameters
 from model import plant
 
-PULSE_PS = 2000  # feedback pulse width, shortened where edges crowd
+PULSE_PS = 2000  # feedback pulse width in ctrl_harness
 
 
 class Record:
@@ -25,11 +25,11 @@ class Record:
 
 
 class Harness:
-    """Drives ref_clk, steps the plant after each rising edge and feeds back fb_clk and the comparators.
+    """Drives ref_clk of ctrl_harness, steps the plant after each rising edge and plays back its answer.
 
     The logic's outputs are read in the read-only phase of the rising edge, so the plant sees them
-    as they stand after that edge. Feedback edges and comparator changes are then scheduled at the
-    times that the plant returns, rounded to 1 ps.
+    as they stand after that edge. The feedback edges, rounded to 1 ps, and the comparator levels
+    then go to ctrl_harness in one plan, 1 ps after the edge.
     """
 
     def __init__(self, dut, params):
@@ -39,8 +39,7 @@ class Harness:
         self.clock = None
         self.plant = None
         self.cycle = 0
-        self.events = []          # (absolute ps, signal name, value), in time order
-        self.win = (False, False)
+        self.toggle = 0
         self.history = []
         self.keep = True          # keep a Record for every cycle
         self.on_cycle = None      # called with each Record, may change the plant before the next cycle
@@ -54,9 +53,7 @@ class Harness:
             self.params = params
         await Timer(1, unit="ps")
         dut.rst_n.value = 0
-        dut.fb_clk.value = 0
-        dut.win_hi.value = 0
-        dut.win_lo.value = 0
+        dut.plan.value = 0
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
         dut.reg_wr.value = 0
@@ -68,17 +65,10 @@ class Harness:
         dut.rst_n.value = 1
         self.plant = plant.Plant(self.params, ring_phase=ring_phase, temp_c=temp_c)
         self.cycle = 0
-        self.events = []
-        self.win = (False, False)
+        self.toggle = 0
         self.history = []
         self.last_edge = None
         self.end_write = False
-
-    def _outputs(self):
-        dut = self.dut
-        return dict(band=int(dut.band.value), code=int(dut.code.value), icp=int(dut.icp.value),
-                    n=2 * int(dut.div_prog.value), hold=bool(dut.hold.value), hold_sel=int(dut.hold_sel.value),
-                    cp_en=bool(dut.cp_en.value), div_rst=bool(dut.div_rst.value), lock=bool(dut.lock.value))
 
     async def run(self, cycles, until=None):
         """Runs whole reference cycles; stops early once until(record) is true. Returns the last Record."""
@@ -97,28 +87,24 @@ class Harness:
         if self.last_edge is not None and now != self.last_edge + self.period_ps:
             raise AssertionError(f"reference edge at {now} ps, not one period after {self.last_edge} ps")
         self.last_edge = now
-        settings = self._outputs()
-        lock = settings.pop("lock")
-        n = settings["n"]
-        if not 8 <= n <= 16:
-            raise AssertionError(f"div_prog gives N = {n}, outside 8 to 16")
+
+        # Settings bus, lock in bit 0
+        bus = int(dut.settings.value)
+        lock = bool(bus & 1)
+        settings = dict(div_rst=bool(bus >> 1 & 1), cp_en=bool(bus >> 2 & 1), hold_sel=bus >> 3 & 3,
+                        hold=bool(bus >> 5 & 1), n=2 * (bus >> 6 & 15), icp=bus >> 10 & 15, code=bus >> 14 & 63,
+                        band=bus >> 20 & 1)
+        if not 8 <= settings["n"] <= 16:
+            raise AssertionError(f"div_prog gives N = {settings['n']}, outside 8 to 16")
         cycle = self.plant.step(**settings)
 
-        edges = [round(edge * 1e12) for edge in cycle.fb_edges]
-        for index, edge in enumerate(edges):
-            rise = now + max(edge, 1)
-            gap = (edges[index + 1] - edge) if index + 1 < len(edges) else PULSE_PS * 2
-            width = max(1, min(PULSE_PS, gap // 2))
-            self.events.append((rise, "fb_clk", 1))
-            self.events.append((rise + width, "fb_clk", 0))
-        if (cycle.win_hi, cycle.win_lo) != self.win:
-            self.win = (cycle.win_hi, cycle.win_lo)
-            self.events.append((now + self.period_ps - 1000, "win_hi", int(cycle.win_hi)))
-            self.events.append((now + self.period_ps - 1000, "win_lo", int(cycle.win_lo)))
-        if self.end_write:
-            self.events.append((now + 1, "reg_wr", 0))
-            self.end_write = False
-        self.events.sort(key=lambda event: event[0])
+        edges = [max(round(edge * 1e12), 1) for edge in cycle.fb_edges]
+        if len(edges) > 4 or any(b - a < 2 * PULSE_PS for a, b in zip(edges, edges[1:])):
+            raise AssertionError(f"feedback edges at {edges} ps are too many or too close for the harness")
+        self.toggle ^= 1
+        plan = self.toggle | int(cycle.win_hi) << 1 | int(cycle.win_lo) << 2 | len(edges) << 3
+        for slot, edge in enumerate(edges):
+            plan |= (edge - 1) << (6 + 16 * slot)
 
         record = Record(cycle=self.cycle, lock=lock, edges=cycle.fb_edges, errors=cycle.errors,
                         vctrl=cycle.vctrl, win_hi=cycle.win_hi, win_lo=cycle.win_lo,
@@ -129,22 +115,17 @@ class Harness:
         if self.on_cycle is not None:
             self.on_cycle(record)
 
-        # Events due before the next reference edge; the rest wait for a later cycle.
-        end = now + self.period_ps
-        read_only = True
-        while self.events and self.events[0][0] < end:
-            when, name, value = self.events.pop(0)
-            current = get_sim_time(unit="ps")
-            if when > current or read_only:
-                await Timer(max(when - current, 1), unit="ps")
-                read_only = False
-            getattr(dut, name).value = value
+        await Timer(1, unit="ps")
+        dut.plan.value = plan
+        if self.end_write:
+            dut.reg_wr.value = 0
+            self.end_write = False
         return record
 
     # REGISTERS
     async def _clear(self):
         """Leaves the read-only phase at a time at least 2 ps before the next reference edge."""
-        await Timer(1, unit="ps")
+        await Timer(2, unit="ps")
         while self.last_edge is None or get_sim_time(unit="ps") + 2 >= self.last_edge + self.period_ps:
             await self._one()
             await Timer(1, unit="ps")

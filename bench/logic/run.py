@@ -19,6 +19,7 @@ from model import params as parameters  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 SOURCES = [ROOT / "rtl" / "pll_ctrl.sv", ROOT / "rtl" / "pll_icp.sv"]
+HARNESS = ROOT / "model" / "ctrl_harness.sv"
 TYPICAL = ROOT / "model" / "typical_params.json"
 PLAN = ROOT / "tests" / "cases" / "plan_params.json"
 SPREAD = ROOT / "tests" / "cases" / "temperature_spread.json"
@@ -43,10 +44,10 @@ def cases(folder, params_path):
     results = folder / "cases.jsonl"
     results.unlink(missing_ok=True)
     runner = get_runner("icarus")
-    runner.build(sources=SOURCES, hdl_toplevel="pll_ctrl", build_dir=folder / "sim", timescale=("1ns", "1ps"),
+    runner.build(sources=[*SOURCES, HARNESS], hdl_toplevel="ctrl_harness", build_dir=folder / "sim", timescale=("1ns", "1ps"),
                  build_args=["-g2012"], always=True, log_file=folder / "build.log")
     sys.path.insert(0, str(HERE))
-    xml = runner.test(test_module="cases", hdl_toplevel="pll_ctrl", build_dir=folder / "sim", test_dir=folder,
+    xml = runner.test(test_module="cases", hdl_toplevel="ctrl_harness", build_dir=folder / "sim", test_dir=folder,
                       extra_env={"LOGIC_PARAMS": str(params_path), "LOGIC_SPREAD": str(SPREAD),
                                  "LOGIC_RESULTS": str(results)},
                       seed=1, log_file=folder / "cases.log")
