@@ -26,10 +26,10 @@ SPREAD = ROOT / "tests" / "cases" / "temperature_spread.json"
 GROUPS = ("search", "range_check", "acquisition", "slips", "tracking", "registers", "manual")
 
 
-def reset_test(folder):
+def reset_test(folder, sources=SOURCES):
     """Unknown output bits after reset, from the Icarus reset testbench."""
     binary = folder / "reset.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(HERE / "reset_tb.sv"), *map(str, SOURCES)],
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(HERE / "reset_tb.sv"), *map(str, sources)],
                    check=True)
     output = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
     (folder / "reset.log").write_text(output)

@@ -1,0 +1,144 @@
+import importlib.util
+import json
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from model import closed, harness, params
+from model.harness import Record
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases"
+PERIOD = 20e-9
+
+
+def record(cycle, edges=(0.0,), code=31, lock=True, errors=None):
+    return Record(cycle=cycle, lock=lock, edges=list(edges), errors=list(errors if errors is not None else edges),
+                  code=code, band=0, icp=14, n=16, hold=False, hold_sel=0, cp_en=True, div_rst=False, vctrl=1.0,
+                  win_hi=False, win_lo=False, temp_c=27.0)
+
+
+def watch_of(records):
+    from model.closed_runs import Watch
+    watch = Watch(PERIOD)
+    for item in records:
+        watch(item, item.cycle * PERIOD)
+    return watch
+
+
+# SLIPS AND LOCK LOSSES
+def test_locked_train_has_no_slip():
+    # Edges that fall just before their reference edge belong to it, not to the cycle they came in.
+    records = [record(k, [0.0]) for k in range(10)]
+    records[4] = record(4, [])
+    records[3] = record(3, [0.0, PERIOD - 1e-12])
+    assert watch_of(records).slips == 0
+
+
+@pytest.mark.parametrize("index, edges", [(5, []), (5, [0.0, 0.5 * PERIOD])])
+def test_slip_of_either_sign(index, edges):
+    records = [record(k) for k in range(12)]
+    records[index] = record(index, edges)
+    assert watch_of(records).slips == 1
+
+
+def test_lock_losses_counted():
+    records = [record(k, lock=k not in (3, 4, 8)) for k in range(10)]
+    assert watch_of(records).lock_losses == 2
+
+
+# CODE STEPS AND TIME ERROR
+def test_soft_step_is_one_step():
+    codes = [31] * 100 + [31, 32] * 60 + [32] * 100 + [32, 33, 33] * 30 + [33] * 100
+    records = [record(k, code=c) for k, c in enumerate(codes)]
+    watch = watch_of(records)
+    assert watch.steps == [101, 321]
+
+
+def test_abrupt_steps_down():
+    codes = [31] * 100 + [30] * 100 + [29] * 100
+    assert watch_of([record(k, code=c) for k, c in enumerate(codes)]).steps == [100, 200]
+
+
+@pytest.mark.parametrize("order", [(0.4e-9, 0.9e-9), (0.9e-9, 0.4e-9)])
+def test_peak_error_after_steps(order):
+    codes = [31] * 100 + [32] * 300 + [33] * 300
+    errors = [0.0] * len(codes)
+    errors[50] = 5e-9           # before any step
+    errors[150], errors[450] = order
+    records = [record(k, code=c, errors=[e]) for k, (c, e) in enumerate(zip(codes, errors))]
+    watch = watch_of(records)
+    assert watch.peak_after_steps(1000) == pytest.approx(0.9e-9)
+    assert watch.peak_after_steps(40) == 0.0
+
+
+def test_no_step_gives_none():
+    assert watch_of([record(k, errors=[1e-9]) for k in range(100)]).peak_after_steps(1000) is None
+
+
+# PARAMETER FILES
+def test_scaled_and_spread():
+    plan = params.load(CASES / "plan_params.json")
+    fast = harness.scaled(plan, 1.1)
+    assert params.edges(fast, "fast", 10)[0] == pytest.approx(1.1 * params.edges(plan, "fast", 10)[0])
+    spread = json.loads((CASES / "temperature_spread.json").read_text())
+    warm = harness.with_spread(plan, spread)
+    assert params.edges(warm, "slow", 5, -40.0)[1] == pytest.approx(1.08 * params.edges(plan, "slow", 5)[1])
+    assert params.edges(warm, "slow", 5, 125.0)[1] == pytest.approx(0.92 * params.edges(plan, "slow", 5)[1])
+    with pytest.raises(ValueError):
+        harness.with_spread(warm, spread)
+    with pytest.raises(ValueError):
+        harness.with_spread(plan, {"temps_c": [-40.0, 125.0], "factor": [1.0]})
+
+
+# COMMAND LINE
+@pytest.mark.parametrize("argv", [
+    ["drift", "--params", str(CASES / "plan_params.json"), "--n", "16"],
+    ["drift", "--params", str(CASES / "plan_spread_params.json"), "--n", "9"],
+    ["drift", "--params", str(CASES / "wrdata_garbled_missing.json"), "--n", "16"],
+    ["cold_start", "--params", str(CASES / "vcd_garbled.vcd")],
+])
+def test_refused_inputs(argv, tmp_path, capsys):
+    assert closed.main(argv + ["--folder", str(tmp_path)]) == 1
+    assert "drift_" not in capsys.readouterr().out
+
+
+def test_cold_start_plan(tmp_path):
+    assert shutil.which("iverilog"), "iverilog is not installed"
+    output = subprocess.run([sys.executable, "-m", "model.closed", "cold_start", "--params",
+                             str(CASES / "plan_params.json"), "--folder", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    value = float(output.split("cold_start_lock_us = ")[1].split()[0])
+    # 64 cycles of wait, six trials and the hand-over at 36 cycles each, 64 cycles to lock: 7.0 us
+    assert 6.0 < value < 8.0
+    assert "on code 31" in output
+
+
+# RESET TEST
+def load_bench():
+    spec = importlib.util.spec_from_file_location("logic_run", ROOT / "bench" / "logic" / "run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_reset_test_counts_unreset_flop(tmp_path):
+    bench = load_bench()
+    assert bench.reset_test(tmp_path) == 0
+    text = (ROOT / "rtl" / "pll_ctrl.sv").read_text()
+    damaged = text.replace("            lock <= 1'b0;\n            lol <= 1'b0;\n", "            lol <= 1'b0;\n", 1)
+    assert damaged != text
+    (tmp_path / "pll_ctrl.sv").write_text(damaged)
+    assert bench.reset_test(tmp_path, [tmp_path / "pll_ctrl.sv", ROOT / "rtl" / "pll_icp.sv"]) >= 1
+
+
+def test_reset_test_without_count_fails(tmp_path, monkeypatch):
+    bench = load_bench()
+    monkeypatch.setattr(bench, "HERE", tmp_path)
+    (tmp_path / "reset_tb.sv").write_text("module reset_tb; initial $display(\"nothing\"); endmodule\n")
+    with pytest.raises(RuntimeError):
+        bench.reset_test(tmp_path)
