@@ -24,8 +24,9 @@ that will carry the test. A second reading of the plan added case S1.
      - Each trial releases div_rst just after a reference edge and counts over 32 reference
        cycles, so the count is exact to within the divider's latency.
      - Hardware: div2 and every div23 cell take div_rst, and the loop bench measures the
-       latency from its release to the first feedback edge (divider_latency_ns). The search
-       itself is not yet built (logic bench).
+       latency from its release to the first feedback edge (divider_latency_ns). Logic bench:
+       the search at every N, ring speeds 0.7 to 1.35 of typical and three start phases locks
+       with vctrl inside the window (cases R1).
    * - R2
      - ff_cold, N = 8. Every trial is too fast, so the search returns code 0, and a ring that
        cannot reach 400 MHz gives the same six decisions.
@@ -33,7 +34,8 @@ that will carry the test. A second reading of the plan added case S1.
      - A result of 0 is tried again with vctrl held at vlo, and 63 at vhi. The hold switch is a
        mux to vlo, vmid or vhi.
      - Hardware: the lpf hold mux selects vlo, vmid or vhi from the wincomp ladder (lpf block
-       bench). The range check is not yet built (logic bench, target outside the range).
+       bench). Logic bench: targets 1% inside each end of the range give no flag and 3% outside
+       set cal_err (cases R2).
    * - R3
      - N = 16, one LSB of error left and -19 ns of phase at hand-over. Lock is declared at cycle
        64 with 6 ns of error, and tracking steps the code the wrong way.
@@ -42,27 +44,33 @@ that will carry the test. A second reading of the plan added case S1.
        neither comparator asserted for 64 cycles. Tracking is armed only by lock.
      - Run: the loop bench settles from a 2 ns phase error at 800 MHz with the oscillator and
        dividers fitted at the corner and every other block on transistors, and prints
-       lock_time_us; ten reference cycles of the whole transistor top then hold lock. The lock
-       detector and tracking are not yet built (logic bench).
+       lock_time_us; ten reference cycles of the whole transistor top then hold lock. Logic
+       bench: acquisition from four residual frequency errors locks within 256 cycles of the
+       hand-over with no code step (cases R3).
    * - R4
      - The Gray count sampled at the reference edge reads D + 1 for a feedback edge 1.4 to
        2.5 ns early, so a slip with the feedback edge early is never flagged.
      - Misses a row
      - The count is sampled on the falling edge of ref_clk and lock stores a single D.
-     - Not yet built (logic bench, forced slips of each sign).
+     - Logic bench: a swallowed and an extra feedback edge each raise lol, and a nudge of one
+       ring period does not (cases R4). The planted fault samples the count on the rising edge
+       and fails these cases. The drift run counts slips and flags.
    * - R5
      - A one-LSB code step at N = 8 gives 2.2 to 3.8 ns of peak time error against the 2.5 ns
        limit.
      - Misses a row
      - Soft step: a first-order sigma-delta ramps the code from c to c +- 1 over 256 reference
        cycles.
-     - Not yet built (model drift run at N = 8 and 16 with the largest measured step).
+     - Logic bench: tracking under a temperature ramp steps with the soft step (case R5).
+       The drift run (model.closed drift) is built; the model bench that runs it at every
+       corner with the measured steps is not yet built.
    * - R6
      - A pump kick through R swings vctrl by Icp R into the pump's limits and gives 3.6 ns of
        time error at N = 8.
      - Misses a row
      - The kick and the PFD's force inputs are removed.
-     - Hardware: the pfd has no force inputs. The drift runs are not yet built (model).
+     - Hardware: the pfd has no force inputs, and pll_ctrl has no kick. The drift run is built
+       and is not yet run by the model bench at the corners.
    * - R7
      - The fast band's top at ss is 840 MHz with the first targets, 5% over 800 MHz, while an
        extracted ring runs at 0.45 to 0.8 of its schematic.
@@ -78,7 +86,8 @@ that will carry the test. A second reading of the plan added case S1.
      - A temperature-compensating branch for the ring's unit current, a V/R pump reference on
        res_high_po, and icp set from N and the searched code.
      - Hardware: the bias block has both branches (bias block bench at three corners and at
-       -40 and 125 C). The crossings run and icp from the searched code are not yet built.
+       -40 and 125 C). icp from N and the searched code is pll_icp, whose gain table is flat
+       until the ring's measured gain is entered. The crossings run is not yet built.
    * - R9
      - At half the typical loop gain the bandwidth is 1.07 MHz, and rounding icp at N = 12
        takes 0.89 times.
