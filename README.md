@@ -9,8 +9,10 @@ trims within one code through a fine tail current. A duty-cycle corrector will f
 Every analog block is a transistor-level xschem schematic on the sky130A kit. At each corner the
 loop settles in ngspice from a 2 ns phase error with its oscillator and dividers fitted to
 transistor runs at that corner and every other block on transistors, and ten reference cycles of
-the whole transistor top then hold lock. The control logic, the loop model, the layout of the
-ring core and the corrector are not built yet; `signoff/pending` lists them.
+the whole transistor top then hold lock. The control logic, pll_ctrl, searches the code at
+start-up and tracks drift, and its bench closes the loop around the loop model's plant. The loop
+model's bench, the layout of the ring core and the corrector are not built yet;
+`signoff/pending` lists them.
 
 ## Block diagram
 
@@ -81,7 +83,15 @@ run the loop bench used 429 s of CPU at tt (472 s at ss_hot, 709 s at ff_cold) a
 633 s (601 and 695 s). The whole sign-off run took 34 minutes on two cores, and a later run with
 the same figures took 40, over the 30 minutes that CI aims at, which `signoff/pending` lists.
 
-The open rows, and the parts not built yet (the control logic, the loop model, the pump bench,
+The control logic is judged by the logic bench, which runs pll_ctrl in Icarus through cocotb
+around the loop model's plant with the plan's parameters until the model bench writes its own. In
+its last run all 105 cases passed and no output bit was unknown after reset (`doc/pll_ctrl.md`
+lists the cases). On the plan's parameters with a made-up temperature spread of 8% each way, the
+model's drift run gave no slip, no lol flag and 0.48 ns of peak time error at N = 8 (0.31 ns at
+N = 16), and the cold start locked in 6.96 us. These figures come from the model, and the rows
+wait for the model bench to run them at each corner.
+
+The open rows, and the parts not built yet (the loop model's bench, the logic's flow, the pump bench,
 the ring core's layout and the duty-cycle corrector), stand in `signoff/pending` with their
 reasons. Design failures met on the way, with cause and fix, are in `doc/notes/`, and the review
 of the plan is in `doc/design_review.rst`.
@@ -104,6 +114,12 @@ draws `doc/plots/tuning.png` and `doc/plots/lock.png` from those runs:
 The tests of the measurement code:
 
     make test
+
+The logic bench, and the drift and cold-start runs of pll_ctrl around the loop model:
+
+    signoff sim signoff/pll.toml logic --corner tt
+    build/venv/bin/python -m model.closed drift --params tests/cases/plan_spread_params.json --n 8 --folder build/drift
+    build/venv/bin/python -m model.closed cold_start --params tests/cases/plan_params.json --folder build/cold
 
 A single block bench runs with `make block-NAME CORNER=tt` (or `ss_hot`, `ff_cold`), for example
 `make block-cp`. `STAND_INS="ring_core divider"` ahead of `make loop` takes the named blocks from
@@ -132,7 +148,8 @@ settings.
 | Tcl 8.6 (tclsh, tcltest) | benches, measurement code and tests |
 | signoff | sign-off of the specification's rows |
 | sky130A | devices and standard cells under `$PDK_ROOT` |
-| Python 3 with matplotlib | the plots of `make main` only (`pip install matplotlib`) |
+| Icarus Verilog 13 | pll_ctrl's bench, reset test and drift runs |
+| Python 3 with NumPy, SciPy, matplotlib, cocotb and pytest | the loop model, the logic bench and the plots, in `build/venv` (`make venv`) |
 
 ## Layout of the repository
 
@@ -140,7 +157,9 @@ settings.
 |---|---|
 | `xschem/` | one leaf schematic a block |
 | `spice/` | the divider chain and the analog top, SPICE above the leaves |
-| `bench/` | the loop and oscillator benches, their libraries, and one deck a block in `bench/blocks/` |
+| `rtl/` | pll_ctrl and its pump rule pll_icp, SystemVerilog |
+| `model/` | the loop model, its plant, and the harness that closes it around pll_ctrl |
+| `bench/` | the loop and oscillator benches, their libraries, one deck a block in `bench/blocks/`, and the logic bench in `bench/logic/` |
 | `bench/behavioural/` | behavioural stand-ins with the blocks' ports |
 | `tests/` | tests of the measurement code, and their input files in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
