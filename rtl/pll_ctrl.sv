@@ -385,12 +385,31 @@ module pll_ctrl (
         end
 
     // ANALOG SETTINGS
+    // Band, code and icp leave through flops, so that a soft step's toggling and the pump rule's
+    // decoding never glitch the ring's tails or the pump.
     logic [3:0] rule_icp;
+    logic [5:0] next_code;
     pll_icp pump_rule (.P(half_n), .band(half_n <= 4'd5), .code(base_code), .icp(rule_icp));
 
-    assign band = manual ? manual_band : half_n <= 4'd5;
-    assign code = manual ? manual_code : (stepping && step_alternate ? (step_up ? base_code + 6'd1 : base_code - 6'd1) : base_code);
-    assign icp = manual ? manual_icp : rule_icp;
+    always_comb
+        if (manual)
+            next_code = manual_code;
+        else if (stepping && step_alternate)
+            next_code = step_up ? base_code + 6'd1 : base_code - 6'd1;
+        else
+            next_code = base_code;
+
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) begin
+            band <= 1'b0;
+            code <= 6'd32;
+            icp <= 4'd14;
+        end else begin
+            band <= manual ? manual_band : half_n <= 4'd5;
+            code <= next_code;
+            icp <= manual ? manual_icp : rule_icp;
+        end
+
     assign div_prog = half_n;
     assign div_rst = !released;
 

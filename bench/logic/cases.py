@@ -263,6 +263,7 @@ async def registers(dut):
     await h.write(DIVIDE, 5)
     divide = await h.read(DIVIDE)
     restarted = status(await h.read(STATUS))["state"]
+    await h.run(1)
     prog, band = int(dut.div_prog.value), int(dut.band.value)
     refused = []
     for bad in (3, 9, 0, 0x15):
