@@ -16,4 +16,4 @@ Two scratch runs of the logic bench on the plan's parameters showed it:
 
 The search now reads the count through its own two-flop synchroniser on the rising edge, exactly
 32 periods after the release, and lock detection keeps the falling-edge one. The bench's R1
-cases then lock between 0.952 and 1.198 V, and both R2 targets inside the range pass.
+cases then lock between 0.976 and 1.187 V, and both R2 targets inside the range pass.
