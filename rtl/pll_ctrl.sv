@@ -297,7 +297,7 @@ module pll_ctrl (
                     base_code <= request_up ? base_code + 6'd1 : base_code - 6'd1;
                 end
             end else if (stepping) begin
-                if (ramp_count == ramp_length) begin
+                if (ramp_count >= ramp_length) begin
                     stepping <= 1'b0;
                     step_alternate <= 1'b0;
                     base_code <= step_up ? base_code + 6'd1 : base_code - 6'd1;

@@ -295,11 +295,11 @@ async def manual(dut):
     await h.write(CODE, 0x1F)
     await h.write(PUMP, 9)
     record = await h.run(3)
-    pump, code = await h.read(PUMP), await h.read(CODE)
+    ctrl, pump, code = await h.read(CTRL), await h.read(PUMP), await h.read(CODE)
     state = status(await h.read(STATUS))["state"]
     report(dut, "manual drives band, code and icp",
-           (record.band, record.code, record.icp, pump, code, state) == (0, 31, 9, 9, 0x1F, MANUAL),
-           f"band {record.band} code {record.code} icp {record.icp} read {pump} {code:#x} state {state}")
+           (record.band, record.code, record.icp, ctrl, pump, code, state) == (0, 31, 9, 0x1F, 9, 0x1F, MANUAL),
+           f"band {record.band} code {record.code} icp {record.icp} read {ctrl:#x} {pump} {code:#x} state {state}")
     locked_at, record = await settle(h)
     report(dut, "manual locks", locked_at is not None and record.code == 31 and inside(record, window),
            f"lock at cycle {locked_at} vctrl {record.vctrl:.3f} V")

@@ -141,5 +141,9 @@ On the plan's parameters with the made-up temperature spread of tests/cases/temp
 | 14 | 16 | 0 | 0 | 0.353 | 54 |
 | 16 | 17 | 0 | 0 | 0.308 | 52 |
 
+In a scratch copy with soft_en cleared at reset, so that every step is abrupt, the same run at
+N = 8 gave 1.69 ns with 11 steps. Note that pll_icp's flat table assumes 45 and 35 MHz/V while the
+plan's ring has 63 and 49 MHz/V, so these runs have about 1.5 times the plan's loop gain.
+
 The cold start on tests/cases/plan_params.json locks on code 31 after 348 reference cycles, 6.96 us,
 in 2 s of CPU.
