@@ -142,3 +142,35 @@ def test_reset_test_without_count_fails(tmp_path, monkeypatch):
     (tmp_path / "reset_tb.sv").write_text("module reset_tb; initial $display(\"nothing\"); endmodule\n")
     with pytest.raises(RuntimeError):
         bench.reset_test(tmp_path)
+
+
+# HARNESS
+def test_harness_plays_plan(tmp_path):
+    assert shutil.which("iverilog"), "iverilog is not installed"
+    bench = tmp_path / "bench.sv"
+    bench.write_text("""`timescale 1ps / 1ps
+module bench;
+  logic ref_clk = 0, rst_n = 0, reg_wr = 0; logic [2:0] reg_addr = 0; logic [7:0] reg_wdata = 0;
+  logic [71:0] plan = 0; logic [7:0] reg_rdata; logic [22:0] settings;
+  logic bias_en, band, div_rst, hold, cp_en, lock; logic [5:0] code; logic [3:0] icp, div_prog; logic [1:0] hold_sel;
+  ctrl_harness dut (.*);
+  always @(posedge dut.fb_clk) $display("fb %0t", $time);
+  always @(posedge dut.win_hi) $display("hi %0t", $time);
+  always @(posedge dut.win_lo) $display("lo %0t", $time);
+  initial begin
+    #1 plan = {16'd0, 16'd0, 16'd11999, 16'd4999, 3'd2, 1'b0, 1'b1, 1'b1};
+    #20000 plan = {16'd0, 16'd0, 16'd0, 16'd2999, 3'd1, 1'b1, 1'b0, 1'b0};
+    #40000 $finish;
+  end
+endmodule
+""")
+    sources = [str(bench), str(ROOT / "model" / "ctrl_harness.sv"), str(ROOT / "rtl" / "pll_ctrl.sv"),
+               str(ROOT / "rtl" / "pll_icp.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "bench.vvp"), *sources], check=True,
+                   capture_output=True)
+    output = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], check=True, capture_output=True,
+                            text=True).stdout
+    events = [(line.split()[0], int(line.split()[1])) for line in output.splitlines()
+              if line.split()[:1] in (["fb"], ["hi"], ["lo"])]
+    # Delays count from the write, 1 ps after the reference edge at 0 and at 20,000 ps.
+    assert events == [("fb", 5000), ("fb", 12000), ("hi", 19000), ("fb", 23000), ("lo", 39000)]
