@@ -159,6 +159,17 @@ def scaled(params, factor):
     return copy
 
 
+def at_temperature(params, temp_c):
+    """A single-temperature copy of params with the ring's tables taken at temp_c."""
+    ring = {"temps_c": [float(temp_c)]}
+    for band in ("slow", "fast"):
+        ring[band] = {}
+        for edge in ("vlo_hz", "vhi_hz"):
+            pairs = [parameters.edges(params, band, code, temp_c) for code in range(parameters.CODES)]
+            ring[band][edge] = [[pair[0 if edge == "vlo_hz" else 1] for pair in pairs]]
+    return {**params, "ring": ring, "temp_c": float(temp_c)}
+
+
 def with_spread(params, spread):
     """A single-temperature parameter file given the ring's relative frequency at each temperature of spread."""
     if len(params["ring"]["temps_c"]) != 1:

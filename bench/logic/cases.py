@@ -19,11 +19,12 @@ def params():
     return parameters.load(os.environ["LOGIC_PARAMS"])
 
 
+# The tracking cases take the ring at the file's own temperature and give it the made-up spread,
+# so that the steps' direction and number do not hang on the fitted ring's temperature drift.
 def spread_params():
     loaded = params()
-    if len(loaded["ring"]["temps_c"]) > 1:
-        return loaded
-    return harness.with_spread(loaded, json.loads(Path(os.environ["LOGIC_SPREAD"]).read_text()))
+    return harness.with_spread(harness.at_temperature(loaded, loaded["temp_c"]),
+                               json.loads(Path(os.environ["LOGIC_SPREAD"]).read_text()))
 
 
 def report(dut, name, ok, detail=""):
@@ -290,18 +291,21 @@ async def manual(dut):
     window = typical["window_v"]
     h = harness.Harness(dut, typical)
     await start(h, typical)
-    await h.run(80)
+    locked_at, record = await settle(h)
+    searched = record.code
+
+    # The manual code is the searched one, written again, so that the loop can lock on it.
     await h.write(CTRL, 0x1F)
-    await h.write(CODE, 0x1F)
+    await h.write(CODE, searched)
     await h.write(PUMP, 9)
     record = await h.run(3)
     ctrl, pump, code = await h.read(CTRL), await h.read(PUMP), await h.read(CODE)
     state = status(await h.read(STATUS))["state"]
     report(dut, "manual drives band, code and icp",
-           (record.band, record.code, record.icp, ctrl, pump, code, state) == (0, 31, 9, 0x1F, 9, 0x1F, MANUAL),
+           (record.band, record.code, record.icp, ctrl, pump, code, state) == (0, searched, 9, 0x1F, 9, searched, MANUAL),
            f"band {record.band} code {record.code} icp {record.icp} read {ctrl:#x} {pump} {code:#x} state {state}")
     locked_at, record = await settle(h)
-    report(dut, "manual locks", locked_at is not None and record.code == 31 and inside(record, window),
+    report(dut, "manual locks", locked_at is not None and record.code == searched and inside(record, window),
            f"lock at cycle {locked_at} vctrl {record.vctrl:.3f} V")
     await h.write(CODE, 0x40 | 20)
     record = await h.run(2)

@@ -174,3 +174,12 @@ endmodule
               if line.split()[:1] in (["fb"], ["hi"], ["lo"])]
     # Delays count from the write, 1 ps after the reference edge at 0 and at 20,000 ps.
     assert events == [("fb", 5000), ("fb", 12000), ("hi", 19000), ("fb", 23000), ("lo", 39000)]
+
+
+def test_at_temperature_interpolates():
+    warm = params.load(CASES / "plan_spread_params.json")
+    plan = params.load(CASES / "plan_params.json")
+    middle = harness.at_temperature(warm, 76.0)
+    assert middle["ring"]["temps_c"] == [76.0]
+    expected = params.edges(plan, "fast", 40)[0] * (1.0 + (0.92 - 1.0) * 49.0 / 98.0)
+    assert params.edges(middle, "fast", 40)[0] == pytest.approx(expected)
