@@ -132,6 +132,22 @@ async def acquisition(dut):
                                   f"vctrl {record.vctrl:.3f} V")
 
 
+    # Beyond the window's reach the comparator stays asserted, and the code is stepped once 256
+    # cycles have passed without lock.
+    for error, direction in ((-0.035, 1), (0.035, -1)):
+        name = f"R3 step in acquisition error={100 * error:+.1f}%"
+        await start(h, harness.scaled(typical, 800e6 * (1 + error) / middle), 8, 0.1, ctrl=0b01101)
+        locked_at, record = await settle(h, 2000)
+        release = released_at(h.history)
+        changes = [r.cycle for a, r in zip(h.history, h.history[1:]) if r.code != a.code and release is not None
+                   and r.cycle > release]
+        first = None if not changes else changes[0] - release
+        ok = (locked_at is not None and first is not None and first >= 256
+              and (record.code - 32) * direction > 0 and inside(record, window))
+        report(dut, name, ok, f"first code change {first} cycles after the hand-over, code {record.code}, "
+                              f"lock at cycle {locked_at}, vctrl {record.vctrl:.3f} V")
+
+
 # R4: FORCED SLIPS
 @cocotb.test()
 async def slips(dut):

@@ -85,7 +85,7 @@ the same figures took 40, over the 30 minutes that CI aims at, which `signoff/pe
 
 The control logic is judged by the logic bench, which runs pll_ctrl in Icarus through cocotb
 around the loop model's plant with the plan's parameters until the model bench writes its own. In
-its last run all 105 cases passed and no output bit was unknown after reset (`doc/pll_ctrl.md`
+its last run all 107 cases passed and no output bit was unknown after reset (`doc/pll_ctrl.md`
 lists the cases). On the plan's parameters with a made-up temperature spread of 8% each way, the
 model's drift run gave no slip, no lol flag and 0.48 ns of peak time error at N = 8 (0.31 ns at
 N = 16), and the cold start locked in 6.96 us. These figures come from the model, and the rows

@@ -108,14 +108,14 @@ the model with the plan's parameters, none from the schematic or a layout.
 |---|---|---|
 | R1, 75 | search at every N, ring at 0.7 to 1.35 of typical, three start phases, locks with vctrl inside the window | all pass, vctrl 0.976 to 1.187 V, lock 348 to 384 cycles after reset |
 | R2, 4 | targets 1% inside each end of the range give no flag, 3% outside set cal_err | all pass |
-| R3, 8 | acquisition from -1.5 to +1.5% of residual frequency error locks within 256 cycles with no code step | all pass, 66 to 94 cycles |
+| R3, 10 | acquisition from -1.5 to +1.5% of residual frequency error locks within 256 cycles with no code step, and from 3.5% either way, beyond the window's reach, the code steps after 256 cycles and the loop locks | all pass, 66 to 94 cycles, and the first step 282 cycles after the hand-over |
 | R4, 4 | a swallowed and an extra feedback edge each raise lol, lol clears on a 1, one ring period of phase raises nothing | all pass |
-| R5, 3 | tracking from 27 to 125 C and back in 24,000 cycles steps softly up and down without lol, an abrupt step without soft_en, at_limit at code 63 | all pass |
+| R5, 3 | with the ring at the file's temperature given the made-up spread below, tracking from 27 to 125 C and back in 24,000 cycles steps softly up and down without lol, an abrupt step without soft_en, at_limit at code 63 | all pass |
 | registers and manual, 11 | reset values, read-back of every field, run, divide with restart, bad P refused, manual band, code and icp | all pass |
 
 The reset test (bench/logic/reset_tb.sv) holds rst_n low for three cycles and counts the output
 bits, reg_rdata at every address included, that are unknown during reset or in the 200 cycles
-after: none are. In the last run the bench printed failures = 0 and reset_unknown_bits = 0 in 19 s of
+after: none are. In the last run the bench printed failures = 0 and reset_unknown_bits = 0 in 17 s of
 CPU. The planted fault tests/faults/gray_sample_rising.patch samples the lock detector's count on
 the rising edge, and the bench then fails three cases (R4 nudge, R4 early slip, R5 tracking).
 
