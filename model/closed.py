@@ -1,12 +1,9 @@
-"""Drift and cold-start runs of pll_ctrl around the plant, in Icarus through cocotb.
-
-    python -m model.closed drift --params FILE --n N --folder DIR
-    python -m model.closed cold_start --params FILE --folder DIR
-"""
+"""Drift and cold-start runs of pll_ctrl around the plant, in Icarus through cocotb."""
 
 import argparse
 import json
 import math
+import os
 import shutil
 import sys
 import time
@@ -100,14 +97,10 @@ def main(argv=None):
     except (RuntimeError, ValueError, OSError) as problem:
         print(f"model.closed {args.run}: {problem}", file=sys.stderr)
         return 1
-    print(f"CPU {time.process_time() - begin + sum(_children()):.1f} s", file=sys.stderr)
+    children = os.times()
+    print(f"CPU {time.process_time() - begin + children.children_user + children.children_system:.1f} s",
+          file=sys.stderr)
     return 0
-
-
-def _children():
-    import os
-    times = os.times()
-    return times.children_user, times.children_system
 
 
 if __name__ == "__main__":
