@@ -1,4 +1,4 @@
-"""Draws the tuning curves and the lock transient from the osc and loop benches' run folders."""
+"""Draws the tuning curves, the lock transient and the phase noise by source from the benches' run folders."""
 
 import csv
 import sys
@@ -50,7 +50,29 @@ def lock(folder, out):
     figure.savefig(out)
 
 
+def phase_noise(folder, out, corner="tt"):
+    rows = list(csv.DictReader(open(Path(folder) / "phase_noise.csv")))
+    offset = [float(row["offset_hz"]) for row in rows]
+    figure, axes = plt.subplots(figsize=(6, 3.8), dpi=100)
+    for source, style in (("ring", "-"), ("pump", "--"), ("filter", "-."), ("v2i", ":"), ("reference", (0, (5, 1)))):
+        axes.semilogx(offset, [float(row[f"{source}_dbc_hz"]) for row in rows], linestyle=style, lw=1.0, label=source)
+    axes.semilogx(offset, [float(row["total_dbc_hz"]) for row in rows], color="black", lw=1.6, label="total")
+    axes.set_xlabel("offset from 800 MHz (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_title(f"Estimated output phase noise by source at {corner}, N = 16\n"
+                   "(ring ISF from charge kicks, device noise from .noise, schematic; loop model)", fontsize=9)
+    axes.set_ylim(bottom=max(min(float(row["total_dbc_hz"]) for row in rows) - 60, -200))
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 if __name__ == "__main__":
-    osc_folder, loop_folder, plots = sys.argv[1:4]
-    tuning(osc_folder, Path(plots) / "tuning.png")
-    lock(loop_folder, Path(plots) / "lock.png")
+    if sys.argv[1] == "phase-noise":
+        noise_folder, out = sys.argv[2:4]
+        phase_noise(noise_folder, out)
+    else:
+        osc_folder, loop_folder, plots = sys.argv[1:4]
+        tuning(osc_folder, Path(plots) / "tuning.png")
+        lock(loop_folder, Path(plots) / "lock.png")

@@ -1,0 +1,523 @@
+source [file join [file dirname [info script]] oscillator.tcl]
+
+namespace eval noise {
+    variable kicks 28          ;# single kicks, each at its own phase of the cycle
+    variable charge 0.2e-15    ;# charge of a single kick, C
+    variable kick_width 10e-12 ;# half base of the triangular kick
+    variable spacing 4         ;# periods from one kick to the next
+    variable start 10e-9       ;# ring start-up before the first kick
+    variable step 6e-12        ;# largest time step, about 200 a cycle
+    variable frozen 16         ;# phases of the cycle at which the ring is frozen for .noise
+    variable nodes {ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n}
+    variable sweep "dec 10 1k 1g"
+    variable python [spice::path build/venv/bin/python]
+}
+
+# OPERATING POINT
+# Code, vctrl, Kv and the loop's parts at N = 16, from the parameter file through the model.
+proc noise::operating_point {params_file} {
+    variable python
+    if {![file isfile $params_file]} {
+        error "no parameter file at $params_file"
+    }
+    if {![file executable $python]} {
+        error "no virtual environment at build/venv, so the model cannot run (make venv)"
+    }
+    set text [exec $python -m model.noise point $params_file 2>@1]
+    return [flat_json $text]
+}
+
+# A one-level JSON object of numbers and strings, as a dict
+proc noise::flat_json {text} {
+    set text [string trim $text]
+    if {![regexp {^\{(.*)\}$} $text -> body]} {
+        error "not a JSON object: $text"
+    }
+    set result [dict create]
+    foreach {match key value} [regexp -all -inline {"([^"]+)":\s*("[^"]*"|[-+0-9.eE]+|null|true|false)} $body] {
+        dict set result $key [string trim $value \"]
+    }
+    if {[dict size $result] == 0} {
+        error "no entries in $text"
+    }
+    return $result
+}
+
+# CHARGE KICKS
+# The first kick lands on the free-running ring's first rising crossing after the start-up, and
+# each further kick a whole number of periods and its own fraction of the period after the one
+# before, so the single kicks walk once through the cycle. The double kicks repeat the phases on
+# each side of the rising and falling crossings, where the sensitivity peaks, so that linearity is
+# read on large shifts.
+proc noise::kick_schedule {period rising} {
+    variable kicks
+    variable charge
+    variable spacing
+    variable start
+    set index [lsearch -real -sorted -bisect $rising $start]
+    if {$index + 1 >= [llength $rising]} {
+        error "kick_schedule: no rising crossing after [expr {$start * 1e9}] ns"
+    }
+    set first [lindex $rising $index+1]
+    set half [expr {$kicks / 2}]
+    set slots {}
+    for {set k 0} {$k < $kicks} {incr k} {
+        lappend slots [list $k $charge]
+    }
+    foreach position [list 0 1 [expr {$half - 1}] $half] {
+        lappend slots [list $position [expr {2 * $charge}]]
+    }
+    set schedule {}
+    set index 0
+    foreach slot $slots {
+        lassign $slot position amount
+        lappend schedule [list [expr {$first + ($index * $spacing + double($position) / $kicks) * $period}] $amount]
+        incr index
+    }
+    return [list $schedule [expr {$first + $index * $spacing * $period}]]
+}
+
+proc noise::kick_wave {schedule} {
+    variable kick_width
+    set points [list 0 0]
+    foreach kick $schedule {
+        lassign $kick time charge
+        set peak [expr {$charge / $kick_width}]
+        lappend points [format %.9e [expr {$time - $kick_width}]] 0 [format %.9e $time] [format %.6e $peak] \
+            [format %.9e [expr {$time + $kick_width}]] 0
+    }
+    return "pwl([join $points { }])"
+}
+
+# One ring with its bias, V2I and converter, its nodes prefixed so that two can share a deck
+proc noise::ring_lines {prefix} {
+    set lines {}
+    lappend lines "x${prefix}bias VDD 0 bias_en ${prefix}ib_ring ${prefix}ib_v2i ${prefix}ib_cp ${prefix}ib_cmp ${prefix}ib_buf ${prefix}ib_dcc bias"
+    foreach output {ib_cp ib_dcc} {
+        lappend lines "r_${prefix}$output ${prefix}$output 0 60k"
+    }
+    lappend lines "r_${prefix}ib_cmp ${prefix}ib_cmp 0 120k"
+    set phases {}
+    foreach node {ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n} {
+        lappend phases $prefix$node
+    }
+    lappend lines "x${prefix}ring VDD 0 ${prefix}ib_ring ${prefix}ifine band code0 code1 code2 code3 code4 code5 [join $phases { }] ring_core"
+    lappend lines "x${prefix}v2i VDD 0 vctrl ${prefix}ib_v2i ${prefix}ifine_v2i v2i"
+    lappend lines "v_${prefix}ifine ${prefix}ifine_v2i ${prefix}ifine 0"
+    lappend lines "x${prefix}convert VDD 0 ${prefix}ph0p ${prefix}ph0n ${prefix}ib_buf ${prefix}clk scl2cmos"
+    lappend lines "c_${prefix}divider ${prefix}clk 0 5f"
+    return $lines
+}
+
+proc noise::control_lines {context code vctrl} {
+    set lines [list "vdd VDD 0 [dict get $context vdd]" "v_control vctrl 0 dc $vctrl"]
+    lappend lines "v_bias_en bias_en 0 [stimulus::level $context 1]"
+    lappend lines "v_band band 0 [stimulus::level $context 0]"
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend lines "v_code$bit code$bit 0 [stimulus::level $context [expr {($code >> $bit) & 1}]]"
+    }
+    return $lines
+}
+
+# Kicked ring (a_) and unkicked ring (b_) in one transient, so that both share every time step.
+# The scl2cmos of each loads ph0 as in the IP, and its divider input stands as a capacitor. With no
+# kicks the deck holds the unkicked ring alone, for its period and operating point.
+proc noise::ring_deck {context name code vctrl schedule stop} {
+    variable step
+    variable nodes
+    set lines [list "* ring impulse sensitivity at code $code, vctrl $vctrl V, [dict get $context corner]" [spice::includes $context]]
+    lappend lines {*}[control_lines $context $code $vctrl]
+    set high [expr {[dict get $context vdd] - 0.2}]
+    set saved {}
+    foreach node $nodes {
+        lappend saved v(b_$node)
+    }
+    if {[llength $schedule] > 0} {
+        lappend lines {*}[ring_lines a_]
+        lappend lines "i_kick 0 a_ph0p [kick_wave $schedule]"
+        lappend lines ".ic v(a_ph0p)=$high v(a_ph0n)=0.9 v(b_ph0p)=$high v(b_ph0n)=0.9"
+        lappend saved v(a_ph0p) v(a_ph0n)
+    } else {
+        lappend lines ".ic v(b_ph0p)=$high v(b_ph0n)=0.9"
+    }
+    lappend lines {*}[ring_lines b_]
+    lappend saved v(b_ifine) i(v_b_ifine)
+    lappend lines ".save [join $saved { }]"
+    lappend lines ".options klu"
+    lappend lines ".tran [format %.3e $step] [format %.7e $stop] 0 [format %.3e $step]"
+    lappend lines ".control" "set numdgt=12" "run" "set wr_singlescale" "set wr_vecnames"
+    lappend lines "wrdata $name.data [join $saved { }]" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Period of the unkicked ring from its rising crossings after half the start-up, and the fine
+# current and the voltage of its input over the last two periods
+proc noise::free_running {table} {
+    variable start
+    set rising [crossings $table v(b_ph0p) v(b_ph0n) rise]
+    set settled [lmap edge $rising {expr {$edge > $start / 2 ? $edge : [continue]}}]
+    if {[llength $settled] < 4} {
+        error "free_running: the ring gave [llength $settled] rising crossings after [expr {$start / 2e-9}] ns, so it did not oscillate"
+    }
+    set period [expr {1.0 / [measure::frequency $settled]}]
+    set times [dict get $table time]
+    set from [expr {[lindex $times end] - 2 * $period}]
+    set current {}
+    set voltage {}
+    foreach time $times value [dict get $table i(v_b_ifine)] held [dict get $table v(b_ifine)] {
+        if {$time > $from} {
+            lappend current $value
+            lappend voltage $held
+        }
+    }
+    return [dict create period $period rising $settled \
+                ifine [expr {[tcl::mathop::+ {*}$current] / [llength $current]}] \
+                ifine_voltage [expr {[tcl::mathop::+ {*}$voltage] / [llength $voltage]}]]
+}
+
+# CROSSINGS AND SHIFTS
+# Zero crossings of a differential pair in the given direction
+proc noise::crossings {table positive negative direction} {
+    set difference {}
+    foreach p [dict get $table $positive] n [dict get $table $negative] {
+        lappend difference [expr {$p - $n}]
+    }
+    return [measure::edges [dict get $table time] $difference 0.0 $direction]
+}
+
+# Time shift of each kicked crossing from the nearest reference crossing, as {time shift} pairs.
+# A kicked crossing more than a quarter period from every reference crossing is refused, since
+# the kicks are small.
+proc noise::shifts {reference kicked period} {
+    if {[llength $reference] < 2 || [llength $kicked] < 2} {
+        error "shifts: needs two crossings or more in each run"
+    }
+    measure::require_increasing $reference "shifts: reference crossings"
+    measure::require_increasing $kicked "shifts: kicked crossings"
+    set result {}
+    set j 0
+    set count [llength $reference]
+    foreach time $kicked {
+        while {$j + 1 < $count && abs([lindex $reference $j+1] - $time) <= abs([lindex $reference $j] - $time)} {
+            incr j
+        }
+        set shift [expr {$time - [lindex $reference $j]}]
+        if {abs($shift) > $period / 4.0} {
+            error "shifts: a kicked crossing at $time lies [expr {$shift * 1e12}] ps from the reference run"
+        }
+        lappend result [list $time $shift]
+    }
+    return $result
+}
+
+# Phase shift of each kick in rad, positive where the kicked run runs ahead: the mean shift over
+# the last period before the kick against that over the last period before the next kick (or the
+# end of the run), which leaves the disturbance of the kick the periods between to settle.
+proc noise::kick_responses {shifts kick_times end period} {
+    set limits [concat $kick_times [list $end]]
+    set levels {}
+    foreach limit $limits {
+        set sum 0.0
+        set count 0
+        foreach pair $shifts {
+            lassign $pair time shift
+            if {$time >= $limit - $period && $time < $limit} {
+                set sum [expr {$sum + $shift}]
+                incr count
+            }
+        }
+        if {$count == 0} {
+            error "kick_responses: no crossing in the period before [expr {$limit * 1e9}] ns"
+        }
+        lappend levels [expr {$sum / $count}]
+    }
+    set responses {}
+    foreach before [lrange $levels 0 end-1] after [lrange $levels 1 end] {
+        lappend responses [expr {-2 * acos(-1) * ($after - $before) / $period}]
+    }
+    return $responses
+}
+
+# Cycle fraction of each kick after the reference run's last rising crossing before it
+proc noise::kick_phases {rising kick_times} {
+    set phases {}
+    foreach time $kick_times {
+        set previous ""
+        set next ""
+        foreach edge $rising {
+            if {$edge <= $time} {
+                set previous $edge
+            } elseif {$next eq ""} {
+                set next $edge
+            }
+        }
+        if {$previous eq "" || $next eq ""} {
+            error "kick_phases: the kick at $time has no rising crossing on each side"
+        }
+        lappend phases [expr {($time - $previous) / ($next - $previous)}]
+    }
+    return $phases
+}
+
+# Ratio of each double kick's shift to twice the single kicks' sensitivity at its phase,
+# interpolated around the cycle, as a least-squares slope over the double kicks.
+proc noise::linearity {phases sensitivity double_phases double_shifts charge} {
+    set predicted {}
+    foreach phase $double_phases {
+        lappend predicted [expr {2 * $charge * [cyclic_interp $phases $sensitivity $phase]}]
+    }
+    set product 0.0
+    set square 0.0
+    foreach p $predicted s $double_shifts {
+        set product [expr {$product + $p * $s}]
+        set square [expr {$square + $p * $p}]
+    }
+    if {$square == 0} {
+        error "linearity: the single kicks predict no shift at the double kicks' phases"
+    }
+    return [expr {$product / $square}]
+}
+
+proc noise::cyclic_interp {phases values at} {
+    set points {}
+    foreach phase $phases value $values {
+        lappend points [list [expr {fmod($phase, 1.0)}] $value]
+    }
+    set points [lsort -real -index 0 $points]
+    set first [lindex $points 0]
+    set last [lindex $points end]
+    set points [concat [list [list [expr {[lindex $last 0] - 1}] [lindex $last 1]]] $points \
+                    [list [list [expr {[lindex $first 0] + 1}] [lindex $first 1]]]]
+    set at [expr {fmod($at, 1.0)}]
+    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+        lassign $low x0 y0
+        lassign $high x1 y1
+        if {$at >= $x0 && $at <= $x1} {
+            if {$x1 == $x0} {
+                return $y0
+            }
+            return [expr {$y0 + ($y1 - $y0) * ($at - $x0) / ($x1 - $x0)}]
+        }
+    }
+    error "cyclic_interp: $at lies outside the cycle"
+}
+
+# ISF FROM A RUN
+# Sensitivity in rad/C at each single kick's phase, the double kicks' linearity, and the largest
+# shift. Phases count from the unkicked ring's rising crossings.
+proc noise::isf {table schedule period} {
+    variable kick_width
+    set rising [crossings $table v(b_ph0p) v(b_ph0n) rise]
+    set falling [crossings $table v(b_ph0p) v(b_ph0n) fall]
+    if {[llength $rising] < 4} {
+        error "isf: the unkicked ring gave [llength $rising] rising crossings, so it did not oscillate"
+    }
+    set kick_times [lmap kick $schedule {lindex $kick 0}]
+    set charges [lmap kick $schedule {lindex $kick 1}]
+
+    # Windows end just ahead of each kick, before its current starts.
+    set kicked [lsort -real [concat [crossings $table v(a_ph0p) v(a_ph0n) rise] [crossings $table v(a_ph0p) v(a_ph0n) fall]]]
+    set reference [lsort -real [concat $rising $falling]]
+    set limits [lmap time $kick_times {expr {$time - 2 * $kick_width}}]
+    set responses [kick_responses [shifts $reference $kicked $period] $limits [lindex [dict get $table time] end] $period]
+    set phases [kick_phases $rising $kick_times]
+
+    set single_phases {}
+    set sensitivity {}
+    set double_phases {}
+    set double_shifts {}
+    set single [lindex $charges 0]
+    foreach phase $phases response $responses charge $charges {
+        if {$charge == $single} {
+            lappend single_phases $phase
+            lappend sensitivity [expr {$response / $charge}]
+        } else {
+            lappend double_phases $phase
+            lappend double_shifts $response
+        }
+    }
+    return [dict create phases $single_phases sensitivity $sensitivity \
+                linearity [linearity $single_phases $sensitivity $double_phases $double_shifts $single] \
+                largest_shift [measure::worst [lmap value $responses {expr {abs($value)}}] max]]
+}
+
+# FROZEN RING
+# The eight phases held by sources at the unkicked run's voltages at each frozen phase, so that the
+# noise current into ph0p is the current in its source. ifine comes from a noiseless source at the
+# V2I's current, since the V2I's own noise is a source of its own.
+proc noise::frozen_deck {context name code vctrl ifine samples} {
+    variable nodes
+    variable sweep
+    set lines [list "* ring frozen through the cycle for .noise, [dict get $context corner]" [spice::includes $context]]
+    lappend lines {*}[control_lines $context $code $vctrl]
+    lappend lines "xbias VDD 0 bias_en ib_ring ib_v2i ib_cp ib_cmp ib_buf ib_dcc bias"
+    lappend lines "r_ib_v2i ib_v2i 0 60k" "r_ib_cp ib_cp 0 60k" "r_ib_dcc ib_dcc 0 60k" "r_ib_cmp ib_cmp 0 120k"
+    lappend lines "xring VDD 0 ib_ring ifine band code0 code1 code2 code3 code4 code5 [join $nodes { }] ring_core"
+    lappend lines "i_fine VDD ifine dc [format %.6e $ifine]"
+    lappend lines "xconvert VDD 0 ph0p ph0n ib_buf clk scl2cmos" "c_divider clk 0 5f"
+    foreach node $nodes value [lindex $samples 0] {
+        lappend lines "v_hold_$node $node 0 dc $value"
+    }
+    lappend lines "h_sense sense 0 v_hold_ph0p 1" "v_in dummy 0 dc 0 ac 1" "r_dummy dummy 0 1k"
+    lappend lines ".control" "set numdgt=10" "set wr_singlescale" "set wr_vecnames"
+    set index 0
+    foreach sample $samples {
+        foreach node $nodes value $sample {
+            lappend lines "alter v_hold_$node dc = $value"
+        }
+        lappend lines "noise v(sense) v_in $sweep" "setplot noise1" "wrdata ${name}_$index.data onoise_spectrum" "destroy all"
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Voltages of the eight phases at each frozen phase of one period of the unkicked run
+proc noise::frozen_samples {table rising period count} {
+    variable nodes
+    set times [dict get $table time]
+    set start [lindex $rising [expr {[llength $rising] / 2}]]
+    set samples {}
+    set phases {}
+    for {set k 0} {$k < $count} {incr k} {
+        set time [expr {$start + $period * $k / double($count)}]
+        set sample {}
+        foreach node $nodes {
+            lappend sample [format %.6f [measure::sample $times [dict get $table v(b_$node)] $time]]
+        }
+        lappend samples $sample
+        lappend phases [expr {$k / double($count)}]
+    }
+    return [list $phases $samples]
+}
+
+# PUMP AND V2I
+# The pump with both switches on, as in the reset pulse of every comparison in lock, and its
+# output held at the lock voltage; the V2I at the lock voltage with its output held at the
+# voltage of the ring's fine input. Each output current is read through its holding source.
+proc noise::bias_lines {} {
+    return [list "xbias VDD 0 bias_en ib_ring ib_v2i ib_cp ib_cmp ib_buf ib_dcc bias" \
+                "r_ib_ring ib_ring 0 60k" "r_ib_cmp ib_cmp 0 120k" "r_ib_buf ib_buf 0 60k" "r_ib_dcc ib_dcc 0 60k"]
+}
+
+proc noise::pump_deck {context name vctrl icp_code} {
+    variable sweep
+    set vdd [dict get $context vdd]
+    set lines [list "* pump output noise with up and down on, [dict get $context corner]" [spice::includes $context]]
+    lappend lines "vdd VDD 0 $vdd" "v_bias_en bias_en 0 [stimulus::level $context 1]"
+    lappend lines {*}[bias_lines] "r_ib_v2i ib_v2i 0 60k"
+    lappend lines "v_up up 0 dc $vdd" "v_upb upb 0 dc 0" "v_dn dn 0 dc $vdd" "v_dnb dnb 0 dc 0"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines "v_icp$bit icp$bit 0 [stimulus::level $context [expr {($icp_code >> $bit) & 1}]]"
+    }
+    lappend lines "xcp VDD 0 up upb dn dnb icp0 icp1 icp2 icp3 ib_cp held cp"
+    lappend lines "v_hold held 0 dc $vctrl" "h_sense sense 0 v_hold 1" "v_in dummy 0 dc 0 ac 1" "r_dummy dummy 0 1k"
+    lappend lines ".control" "set numdgt=10" "set wr_singlescale" "set wr_vecnames"
+    lappend lines "op" "print i(v_hold)" "destroy all"
+    lappend lines "noise v(sense) v_in $sweep" "setplot noise1" "wrdata $name.data onoise_spectrum" ".endc" ".end"
+    return [join $lines \n]
+}
+
+proc noise::v2i_deck {context name vctrl held} {
+    variable sweep
+    set lines [list "* V2I output noise at the lock voltage, [dict get $context corner]" [spice::includes $context]]
+    lappend lines "vdd VDD 0 [dict get $context vdd]" "v_bias_en bias_en 0 [stimulus::level $context 1]"
+    lappend lines {*}[bias_lines] "r_ib_cp ib_cp 0 60k"
+    lappend lines "v_control vctrl 0 dc $vctrl"
+    lappend lines "xv2i VDD 0 vctrl ib_v2i held v2i"
+    lappend lines "v_hold held 0 dc $held" "h_sense sense 0 v_hold 1" "v_in dummy 0 dc 0 ac 1" "r_dummy dummy 0 1k"
+    set low [format %.6f [expr {$vctrl - 0.01}]]
+    set high [format %.6f [expr {$vctrl + 0.01}]]
+    lappend lines ".control" "set numdgt=10" "set wr_singlescale" "set wr_vecnames"
+    lappend lines "dc v_control $low $high 0.02" "let gm = (i(v_hold)\[0\] - i(v_hold)\[1\]) / 0.02" "echo \"v2i_gm = \$&gm\"" "destroy all"
+    lappend lines "noise v(sense) v_in $sweep" "setplot noise1" "wrdata $name.data onoise_spectrum" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Current density in A^2/Hz from an onoise_spectrum file of a sensed current (1 V per A)
+proc noise::read_density {path} {
+    set table [measure::read_table $path]
+    if {![dict exists $table onoise_spectrum]} {
+        error "read_density: $path has no onoise_spectrum"
+    }
+    set frequencies [dict get $table frequency]
+    set density {}
+    foreach value [dict get $table onoise_spectrum] {
+        if {!($value > 0)} {
+            error "read_density: $path holds a density of $value, which no device gives"
+        }
+        lappend density [expr {$value * $value}]
+    }
+    return [list $frequencies $density]
+}
+
+proc noise::json_list {values} {
+    return "\[[join [lmap value $values {format %.9g $value}] ,]\]"
+}
+
+# FIGURES
+proc noise::figures {context params_file} {
+    variable frozen
+    variable nodes
+    variable python
+    variable charge
+    variable start
+    set point [operating_point $params_file]
+    set code [dict get $point code]
+    set vctrl [format %.4f [dict get $point vctrl_v]]
+    set estimate [expr {1.0 / [dict get $point target_hz]}]
+
+    # Free-running ring and pump
+    set first [spice::run_all [list free [ring_deck $context free $code $vctrl {} [expr {$start + 6 * $estimate}]] \
+                                   pump [pump_deck $context pump $vctrl [dict get $point icp_code]]]]
+    set cpu [dict get $first cpu]
+    set table [measure::read_table [dict get $first free data]]
+    set free [free_running $table]
+    set period [dict get $free period]
+    lassign [frozen_samples $table [dict get $free rising] $period $frozen] frozen_phases samples
+
+    # Kicked ring, frozen ring and V2I
+    lassign [kick_schedule $period [dict get $free rising]] schedule stop
+    set second [spice::run_all [list isf [ring_deck $context isf $code $vctrl $schedule $stop] \
+                                    frozen [frozen_deck $context frozen $code $vctrl [dict get $free ifine] $samples] \
+                                    v2i [v2i_deck $context v2i $vctrl [format %.5f [dict get $free ifine_voltage]]]]]
+    set cpu [expr {$cpu + [dict get $second cpu]}]
+    set ring [isf [measure::read_table [dict get $second isf data]] $schedule $period]
+    puts stderr [format "ring at code %d, vctrl %s V: %.2f MHz, %d kicks of %.2f fC, largest shift %.3f mrad, linearity %.3f" \
+                     $code $vctrl [expr {1e-6 / $period}] [llength $schedule] [expr {$charge * 1e15}] \
+                     [expr {1e3 * [dict get $ring largest_shift]}] [dict get $ring linearity]]
+
+    set rows {}
+    for {set k 0} {$k < $frozen} {incr k} {
+        lassign [read_density [file join $spice::folder frozen_$k.data]] frequencies density
+        lappend rows [json_list $density]
+    }
+    lassign [read_density [file join $spice::folder pump.data]] pump_frequencies pump_density
+    lassign [read_density [file join $spice::folder v2i.data]] v2i_frequencies v2i_density
+    if {![regexp -line {^v2i_gm = (\S+)} [dict get $second v2i log] -> gm] || ![measure::is_number $gm]} {
+        error "the V2I deck printed no transconductance"
+    }
+    set gm [expr {abs($gm)}]
+    set duty [expr {[dict get $point reset_delay_s] / [dict get $point t_ref_s]}]
+
+    # Model
+    set measured [file join $spice::folder noise_inputs.json]
+    set handle [open $measured w]
+    puts $handle "\{\"isf\": \{\"phases\": [json_list [dict get $ring phases]],\
+        \"sensitivity_rad_per_c\": [json_list [dict get $ring sensitivity]]\},\
+        \"ring\": \{\"frequencies_hz\": [json_list $frequencies], \"phases\": [json_list $frozen_phases],\
+        \"density_a2_per_hz\": \[[join $rows ,]\], \"nodes\": [llength $nodes], \"frequency_hz\": [expr {1.0 / $period}]\},\
+        \"pump\": \{\"frequencies_hz\": [json_list $pump_frequencies], \"density_a2_per_hz\": [json_list $pump_density], \"duty\": $duty\},\
+        \"v2i\": \{\"frequencies_hz\": [json_list $v2i_frequencies], \"density_a2_per_hz\": [json_list $v2i_density], \"gm_a_per_v\": $gm\}\}"
+    close $handle
+    set output [exec $python -m model.noise figures $params_file $measured [file join $spice::folder phase_noise.csv] 2>@1]
+    set result [flat_json $output]
+    dict set result ring_frequency_mhz [expr {1e-6 / $period}]
+    dict set result isf_linearity [dict get $ring linearity]
+    dict set result icp_ua [expr {1e6 * [dict get $point icp_a]}]
+    dict set result icp_from [dict get $point icp_from]
+    dict set result code $code
+    dict set result vctrl_v $vctrl
+    dict set result cpu_s $cpu
+    return $result
+}

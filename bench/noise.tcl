@@ -1,0 +1,32 @@
+#!/usr/bin/env tclsh
+source [file join [file dirname [info script]] lib noise.tcl]
+
+# The model bench writes the parameter file of the corner; until then the plan's typed values
+# stand in, from PARAMS when set.
+set params [spice::path tests/cases/plan_params.json]
+if {[info exists ::env(PARAMS)]} {
+    set params $::env(PARAMS)
+}
+
+set context [spice::context noise]
+if {[dict get $context mode] ne "transistor"} {
+    puts stderr "the noise bench needs the kit's devices: run it through signoff sim"
+    exit 1
+}
+if {[catch {noise::figures $context $params} result]} {
+    puts stderr $result
+    exit 1
+}
+
+puts stderr [format "N = 16 at code %s, vctrl %s V, ring %.2f MHz; Icp %.1f uA from the %s" \
+                 [dict get $result code] [dict get $result vctrl_v] [dict get $result ring_frequency_mhz] \
+                 [dict get $result icp_ua] [dict get $result icp_from]]
+spice::figure noise.jitter_rms_ps [dict get $result jitter_rms_ps] %.4g
+foreach source {ring pump filter v2i reference} {
+    spice::figure noise.${source}_jitter_ps [dict get $result ${source}_jitter_ps] %.4g
+    spice::figure noise.${source}_share [dict get $result ${source}_share] %.4g
+}
+foreach name {isf_rms_rad_per_fc isf_dc_rad_per_fc isf_linearity free_ring_dbc_1mhz ring_frequency_mhz} {
+    spice::figure noise.$name [dict get $result $name] %.5g
+}
+spice::figure noise.cpu_s [dict get $result cpu_s] %.1f

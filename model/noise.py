@@ -1,0 +1,329 @@
+"""Phase noise of the loop by source, from the ring's impulse sensitivity function and device noise, and its rms jitter."""
+
+import argparse
+import csv
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import loop
+from model import params as parameters
+
+BOLTZMANN = 1.380649e-23
+BAND = (10e3, 25e6)        # integration band of the jitter row, Hz
+SOURCES = ("ring", "pump", "filter", "v2i", "reference")
+
+# The reference is a source outside the IP followed by a kit buffer. No simulator here gives the
+# phase noise of a crystal source, so its floor is assumed, flat, at the 50 MHz input.
+REFERENCE_FLOOR_DBC = -150.0
+ICP_PLAN_A = 140e-6        # pump current at N = 16 when the parameter file names none
+
+
+# JITTER
+# With L(f) the single-sideband phase noise in dBc/Hz, the phase variance over the band is
+#   sigma_phi^2 = 2 * integral of 10^(L/10) df
+# and the rms jitter is sigma_phi / (2 pi f_carrier). L is taken as linear in log f between its
+# points, and each segment is integrated exactly as a power law.
+def integrate(frequencies, level_dbc, band=BAND):
+    """Integral of 10^(L/10) over the band, in rad^2 / 2."""
+    f = np.asarray(frequencies, dtype=float)
+    level = np.asarray(level_dbc, dtype=float)
+    if f.ndim != 1 or f.shape != level.shape or len(f) < 2:
+        raise ValueError("phase noise: needs two points or more, with a level at each frequency")
+    if not np.all(np.isfinite(f)) or not np.all(np.isfinite(level)):
+        raise ValueError("phase noise: a frequency or level is not a finite number")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise ValueError("phase noise: frequencies must be positive and increasing")
+    low, high = band
+    if f[0] > low * (1 + 1e-9) or f[-1] < high * (1 - 1e-9):
+        raise ValueError(f"phase noise: points span {f[0]:g} to {f[-1]:g} Hz, not the band {low:g} to {high:g} Hz")
+
+    edges = np.unique(np.clip(np.concatenate(([low], f, [high])), low, high))
+    log_level = np.interp(np.log(edges), np.log(f), level * math.log(10) / 10)
+    total = 0.0
+    for f1, f2, y1, y2 in zip(edges[:-1], edges[1:], log_level[:-1], log_level[1:]):
+        slope = (y2 - y1) / math.log(f2 / f1)   # power law exponent of this segment
+        if abs(slope + 1) < 1e-9:
+            total += math.exp(y1) * f1 * math.log(f2 / f1)
+        else:
+            total += math.exp(y1) * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return total
+
+
+def jitter_rms(frequencies, level_dbc, carrier_hz, band=BAND):
+    """Rms jitter in seconds of phase noise L(f) around a carrier, over the band."""
+    if not carrier_hz > 0:
+        raise ValueError("phase noise: the carrier frequency must be positive")
+    variance = 2 * integrate(frequencies, level_dbc, band)
+    return math.sqrt(variance) / (2 * math.pi * carrier_hz)
+
+
+def dbc(phase_psd):
+    """L(f) in dBc/Hz from a single-sided phase spectral density in rad^2/Hz."""
+    return 10 * np.log10(np.asarray(phase_psd, dtype=float) / 2)
+
+
+# RING
+# A charge q injected at a node at phase theta of the cycle moves the output phase by h(theta) q,
+# with h in rad/C (Hajimiri and Lee's Gamma / q_max). A noise current i(t) then gives the excess
+# phase as the integral of h i, so
+#   white:   S_phi(f) = <h^2 S_white(theta)> / (2 pi f)^2
+#   flicker: S_phi(f) = <h sqrt(S_flicker(theta, f))>^2 / (2 pi f)^2
+# where <> is the mean over the cycle and S(theta, f) is the noise current into the node with the
+# ring frozen at theta. The ring's nodes are alike and their noise is taken as independent, so
+# the node measured counts once for every node.
+def periodic_interp(phases, values, at):
+    """Linear interpolation of a function of the cycle fraction, wrapping at 1."""
+    x = np.asarray(phases, dtype=float) % 1.0
+    order = np.argsort(x)
+    x, y = x[order], np.asarray(values, dtype=float)[order]
+    x = np.concatenate((x[-1:] - 1, x, x[:1] + 1))
+    y = np.concatenate((y[-1:], y, y[:1]))
+    return np.interp(np.asarray(at, dtype=float) % 1.0, x, y)
+
+
+def cycle_mean(phases, values):
+    """Mean over one cycle of samples at cycle fractions, by the trapezoid rule on the wrapped samples."""
+    x = np.asarray(phases, dtype=float) % 1.0
+    order = np.argsort(x)
+    x, y = x[order], np.asarray(values, dtype=float)[order]
+    x = np.concatenate((x, x[:1] + 1))
+    y = np.concatenate((y, y[:1]))
+    return float(np.sum((y[1:] + y[:-1]) / 2 * np.diff(x)))
+
+
+def isf_figures(phases, sensitivity, q_max=None):
+    """Rms and dc values of the sensitivity over the cycle, in its own units."""
+    rms = math.sqrt(cycle_mean(phases, np.square(sensitivity)))
+    return rms, cycle_mean(phases, sensitivity)
+
+
+def ring_phase_psd(f, isf_phases, isf, frozen_phases, noise_frequencies, white, flicker, nodes):
+    """Free-running ring phase noise, single-sided rad^2/Hz, at the offsets f.
+
+    white holds one current density (A^2/Hz) for each frozen phase, and flicker one row of
+    densities over noise_frequencies for each.
+    """
+    h = periodic_interp(isf_phases, isf, frozen_phases)
+    white_eff = cycle_mean(frozen_phases, h**2 * np.asarray(white))
+    flicker = np.clip(np.asarray(flicker, dtype=float), 0, None)
+    amplitude = np.array([np.interp(np.log(f), np.log(noise_frequencies), np.sqrt(row)) for row in flicker])
+    flicker_eff = np.array([cycle_mean(frozen_phases, h * amplitude[:, k]) ** 2 for k in range(len(f))])
+    return nodes * (white_eff + flicker_eff) / (2 * np.pi * np.asarray(f)) ** 2
+
+
+def split_white(frequencies, density, floor_from):
+    """White level and flicker excess of a current density: the white level is the mean density at
+    and above floor_from, and the flicker part is what lies above it."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    density = np.asarray(density, dtype=float)
+    top = frequencies >= floor_from
+    if not np.any(top):
+        raise ValueError(f"noise spectrum: no point at or above {floor_from:g} Hz for the white level")
+    white = float(np.mean(density[top]))
+    return white, np.clip(density - white, 0, None)
+
+
+# LOOP SHAPING
+# Output phase for each source, with G the open loop of model.loop (the PFD's sampling delay
+# included):
+#   ring (free-running phase):   1 / (1 + G)
+#   V2I (current into the ring): 2 pi (Kv / gm) / s / (1 + G), Kv / gm being the ring's Hz per A
+#   pump current noise:          Z 2 pi Kv / s / (1 + G)
+#   filter resistor (4kTR):      C1 / (C1 + C2 + s R C1 C2) * 2 pi Kv / s / (1 + G)
+#   reference phase:             N G / (1 + G)
+class Loop:
+    def __init__(self, kv, icp, r, c1, c2, n, t_ref):
+        self.kv, self.icp, self.r, self.c1, self.c2, self.n, self.t_ref = kv, icp, r, c1, c2, n, t_ref
+
+    def open(self, f):
+        return loop.open_loop(f, self.kv, self.icp, self.r, self.c1, self.c2, self.n, self.t_ref)
+
+    def high_pass(self, f):
+        return 1 / (1 + self.open(f))
+
+    def vco_gain(self, f):
+        return 2 * np.pi * self.kv / (2j * np.pi * np.asarray(f, dtype=float))
+
+    def pump(self, f):
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        return loop.impedance(s, self.r, self.c1, self.c2) * self.vco_gain(f) * self.high_pass(f)
+
+    def resistor(self, f):
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        divider = self.c1 / (self.c1 + self.c2 + s * self.r * self.c1 * self.c2)
+        return divider * self.vco_gain(f) * self.high_pass(f)
+
+    def reference(self, f):
+        g = self.open(f)
+        return self.n * g / (1 + g)
+
+
+# OPERATING POINT
+# N = 16 in the fast band: the code whose lock voltage lies nearest the middle of the window, the
+# lock voltage from the tuning law, Kv at that code, and the loop's parts.
+def operating_point(params, n=16, band="fast"):
+    target = n * params["reference_hz"]
+    window = params["window_v"]
+    best = None
+    for code in range(parameters.CODES):
+        low, high = parameters.edges(params, band, code)
+        if not low <= target <= high:
+            continue
+        vctrl = window["vlo"] + (target - low) / parameters.gain(params, band, code)
+        if best is None or abs(vctrl - window["vmid"]) < abs(best[1] - window["vmid"]):
+            best = (code, vctrl)
+    if best is None:
+        raise ValueError(f"no code of the {band} band holds {target / 1e6:g} MHz inside the window")
+    code, vctrl = best
+    pump = params["pump"]
+    icp = pump.get("icp_n16_a")
+    icp_from = "parameter file"
+    if icp is None:
+        icp, icp_from = ICP_PLAN_A, "plan"
+    elif not isinstance(icp, (int, float)) or isinstance(icp, bool) or not icp > 0:
+        raise ValueError(f"model parameters: pump.icp_n16_a is not a positive number: {icp!r}")
+    filt = params["filter"]
+    return {
+        "n": n, "band": band, "code": code, "vctrl_v": vctrl, "target_hz": target,
+        "kv_hz_per_v": parameters.gain(params, band, code),
+        "icp_a": float(icp), "icp_from": icp_from,
+        "icp_code": int(round(icp / pump["unit_up_a"])),
+        "r_ohm": filt["r_ohm"], "c1_f": filt["c1_f"], "c2_f": filt["c2_f"],
+        "t_ref_s": 1 / params["reference_hz"], "temp_c": params["temp_c"],
+        "reset_delay_s": params["pfd"]["reset_delay_s"],
+    }
+
+
+# SOURCES AT THE OUTPUT
+REQUIRED = {
+    "isf": ("phases", "sensitivity_rad_per_c"),
+    "ring": ("frequencies_hz", "phases", "density_a2_per_hz", "nodes", "frequency_hz"),
+    "pump": ("frequencies_hz", "density_a2_per_hz", "duty"),
+    "v2i": ("frequencies_hz", "density_a2_per_hz", "gm_a_per_v"),
+}
+
+
+def check_measured(measured):
+    for part, keys in REQUIRED.items():
+        if part not in measured:
+            raise ValueError(f"noise inputs: '{part}' is missing")
+        for key in keys:
+            if key not in measured[part]:
+                raise ValueError(f"noise inputs: {part}.{key} is missing")
+            value = np.asarray(measured[part][key], dtype=float)
+            if not np.all(np.isfinite(value)):
+                raise ValueError(f"noise inputs: {part}.{key} holds a value that is not a number")
+    isf = measured["isf"]
+    if len(isf["phases"]) != len(isf["sensitivity_rad_per_c"]) or len(isf["phases"]) < 8:
+        raise ValueError("noise inputs: the ISF needs eight kicks or more, with a shift each")
+    ring = measured["ring"]
+    if np.shape(ring["density_a2_per_hz"]) != (len(ring["phases"]), len(ring["frequencies_hz"])):
+        raise ValueError("noise inputs: ring densities must be one row of frequencies for each frozen phase")
+    for part in ("pump", "v2i"):
+        if np.shape(measured[part]["density_a2_per_hz"]) != np.shape(measured[part]["frequencies_hz"]):
+            raise ValueError(f"noise inputs: {part} densities and frequencies differ in length")
+    if not 0 < measured["pump"]["duty"] < 1:
+        raise ValueError("noise inputs: the pump's duty must lie between 0 and 1")
+    if not measured["v2i"]["gm_a_per_v"] > 0:
+        raise ValueError("noise inputs: the V2I's transconductance must be positive")
+
+
+def output_psd(measured, point, offsets, white_from=300e6):
+    """Output phase noise of each source, single-sided rad^2/Hz, over the offsets."""
+    check_measured(measured)
+    f = np.asarray(offsets, dtype=float)
+    lp = Loop(point["kv_hz_per_v"], point["icp_a"], point["r_ohm"], point["c1_f"], point["c2_f"],
+              point["n"], point["t_ref_s"])
+
+    ring = measured["ring"]
+    frequencies = np.asarray(ring["frequencies_hz"], dtype=float)
+    white, flicker = [], []
+    for row in ring["density_a2_per_hz"]:
+        level, excess = split_white(frequencies, row, white_from)
+        white.append(level)
+        flicker.append(excess)
+    isf = measured["isf"]
+    free = ring_phase_psd(f, isf["phases"], isf["sensitivity_rad_per_c"], ring["phases"],
+                          frequencies, white, flicker, ring["nodes"])
+
+    def density(part):
+        table = measured[part]
+        return np.exp(np.interp(np.log(f), np.log(table["frequencies_hz"]),
+                                np.log(np.clip(table["density_a2_per_hz"], 1e-60, None))))
+
+    pump = density("pump") * measured["pump"]["duty"]
+    v2i = density("v2i")
+    gain_per_amp = point["kv_hz_per_v"] / measured["v2i"]["gm_a_per_v"]
+    kelvin = point["temp_c"] + 273.15
+    reference = 2 * 10 ** (REFERENCE_FLOOR_DBC / 10) * np.ones_like(f)
+
+    return {
+        "ring": free * np.abs(lp.high_pass(f)) ** 2,
+        "pump": pump * np.abs(lp.pump(f)) ** 2,
+        "filter": 4 * BOLTZMANN * kelvin * point["r_ohm"] * np.abs(lp.resistor(f)) ** 2,
+        "v2i": v2i * gain_per_amp**2 / f**2 * np.abs(lp.high_pass(f)) ** 2,
+        "reference": reference * np.abs(lp.reference(f)) ** 2,
+        "free_ring": free,
+    }
+
+
+def figures(measured, point, carrier_hz=None, points=241):
+    """Phase noise table and jitter by source over the band."""
+    carrier = point["target_hz"] if carrier_hz is None else carrier_hz
+    offsets = np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), points)
+    psd = output_psd(measured, point, offsets)
+    total = sum(psd[name] for name in SOURCES)
+    table = {"offset_hz": offsets, **{name: dbc(psd[name]) for name in SOURCES}, "total": dbc(total)}
+    jitter = {name: jitter_rms(offsets, table[name], carrier) for name in (*SOURCES, "total")}
+    variance = jitter["total"] ** 2
+    shares = {name: jitter[name] ** 2 / variance for name in SOURCES}
+    rms, dc = isf_figures(measured["isf"]["phases"], measured["isf"]["sensitivity_rad_per_c"])
+    result = {
+        "jitter_rms_ps": jitter["total"] * 1e12,
+        **{f"{name}_jitter_ps": jitter[name] * 1e12 for name in SOURCES},
+        **{f"{name}_share": shares[name] for name in SOURCES},
+        "isf_rms_rad_per_fc": rms * 1e-15,
+        "isf_dc_rad_per_fc": dc * 1e-15,
+        "free_ring_dbc_1mhz": float(dbc(np.interp(1e6, offsets, psd["free_ring"]))),
+    }
+    return result, table
+
+
+def write_table(path, table):
+    names = ["offset_hz", *SOURCES, "total"]
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow([names[0]] + [f"{name}_dbc_hz" for name in names[1:]])
+        for row in zip(*(table[name] for name in names)):
+            writer.writerow([f"{row[0]:.6g}"] + [f"{value:.3f}" for value in row[1:]])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    point = commands.add_parser("point", help="operating point at N = 16 from a parameter file, as JSON")
+    point.add_argument("params")
+    total = commands.add_parser("figures", help="phase noise by source and jitter from measured inputs")
+    total.add_argument("params")
+    total.add_argument("measured")
+    total.add_argument("table")
+    arguments = parser.parse_args(argv)
+
+    params = parameters.load(arguments.params)
+    operating = operating_point(params)
+    if arguments.command == "point":
+        print(json.dumps(operating))
+        return 0
+    measured = json.loads(Path(arguments.measured).read_text())
+    result, table = figures(measured, operating)
+    write_table(arguments.table, table)
+    print(json.dumps(result))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,197 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import noise, params
+
+CASES = Path(__file__).resolve().parents[1] / "cases"
+CARRIER = 800e6
+TYPICAL = dict(kv=63e6, icp=140e-6, r=16e3, c1=30e-12, c2=1.2e-12, n=16, t_ref=20e-9)
+
+
+@pytest.fixture
+def plan():
+    return params.load(CASES / "plan_params.json")
+
+
+# JITTER INTEGRAL
+
+def test_flat_level_gives_hand_jitter():
+    # 2 * 1e-10 rad^2/Hz * (25 MHz - 10 kHz) = 4.998e-3 rad^2, over 2 pi 800 MHz
+    f = np.logspace(3, 8, 11)
+    hand = math.sqrt(2 * 1e-10 * (25e6 - 10e3)) / (2 * math.pi * CARRIER)
+    assert hand == pytest.approx(14.0646e-12, rel=1e-4)
+    assert noise.jitter_rms(f, np.full(f.shape, -100.0), CARRIER) == pytest.approx(hand, rel=1e-9)
+
+
+def test_slope_of_twenty_decibels_a_decade():
+    # L = -80 dBc/Hz at 100 kHz falling as 1/f^2: the integral is 1e-8 (1e5)^2 (1/10k - 1/25M)
+    f = np.logspace(3, 9, 7)
+    level = -80 - 20 * np.log10(f / 1e5)
+    hand = 1e-8 * 1e10 * (1 / 10e3 - 1 / 25e6)
+    assert noise.integrate(f, level) == pytest.approx(hand, rel=1e-9)
+
+
+def test_jitter_scales_with_level_and_carrier():
+    f = np.array([1e4, 25e6])
+    base = noise.jitter_rms(f, [-100, -100], CARRIER)
+    assert noise.jitter_rms(f, [-94, -94], CARRIER) / base == pytest.approx(10 ** 0.3, rel=1e-9)
+    assert noise.jitter_rms(f, [-100, -100], 400e6) / base == pytest.approx(2.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("frequencies, levels", [
+    ([1e4], [-100]),                       # one point
+    ([1e5, 25e6], [-100, -100]),           # band not covered below
+    ([1e4, 1e6], [-100, -100]),            # band not covered above
+    ([1e4, 1e6, 1e5, 1e8], [-100] * 4),    # not increasing
+    ([1e4, 1e8], [-100, float("nan")]),    # not a number
+    ([1e4, 1e8], [-100]),                  # lengths differ
+])
+def test_garbled_spectrum_fails(frequencies, levels):
+    with pytest.raises(ValueError):
+        noise.jitter_rms(frequencies, levels, CARRIER)
+
+
+# RING
+
+def test_isf_rms_and_dc():
+    phases = np.arange(40) / 40
+    values = 0.3 + 2.0 * np.sin(2 * np.pi * phases)
+    rms, dc = noise.isf_figures(phases, values)
+    assert dc == pytest.approx(0.3, abs=1e-9)
+    assert rms == pytest.approx(math.sqrt(0.3**2 + 2.0**2 / 2), rel=1e-6)
+    shuffled = np.random.default_rng(1).permutation(40)
+    assert noise.isf_figures(phases[shuffled], values[shuffled])[0] == pytest.approx(rms, rel=1e-12)
+
+
+def test_white_noise_through_a_constant_sensitivity():
+    f = np.array([1e5, 1e6])
+    phases = np.arange(16) / 16
+    psd = noise.ring_phase_psd(f, phases, np.full(16, 2e12), phases, np.array([1e3, 1e9]),
+                               np.full(16, 1e-23), np.zeros((16, 2)), nodes=8)
+    assert psd == pytest.approx(8 * (2e12) ** 2 * 1e-23 / (2 * np.pi * f) ** 2, rel=1e-9)
+
+
+def test_flicker_needs_a_dc_sensitivity():
+    f = np.array([1e5])
+    phases = np.arange(32) / 32
+    flicker = np.full((32, 2), 4e-20)
+    odd = 1e12 * np.sin(2 * np.pi * phases)
+    silent = noise.ring_phase_psd(f, phases, odd, phases, np.array([1e3, 1e9]), np.zeros(32), flicker, nodes=1)
+    assert silent[0] == pytest.approx(0, abs=1e-30)
+    shifted = noise.ring_phase_psd(f, phases, odd + 5e11, phases, np.array([1e3, 1e9]), np.zeros(32), flicker, nodes=1)
+    assert shifted[0] == pytest.approx((5e11) ** 2 * 4e-20 / (2 * np.pi * 1e5) ** 2, rel=1e-6)
+
+
+def test_split_white():
+    f = np.logspace(3, 9, 13)
+    density = 1e-23 + 1e-17 / f
+    white, excess = noise.split_white(f, density, 3e8)
+    assert white == pytest.approx(1e-23, rel=0.01)
+    assert excess[0] == pytest.approx(1e-20, rel=0.01)
+    with pytest.raises(ValueError):
+        noise.split_white(f[:5], density[:5], 3e8)
+
+
+# LOOP SHAPING
+
+def test_ring_noise_is_high_passed():
+    loop = noise.Loop(**TYPICAL)
+    assert abs(loop.high_pass(10e3)) < 1e-3
+    assert abs(loop.high_pass(25e6)) == pytest.approx(1.0, abs=0.05)
+
+
+def test_reference_is_low_passed_with_gain_n():
+    loop = noise.Loop(**TYPICAL)
+    assert abs(loop.reference(10e3)) == pytest.approx(16, rel=0.01)
+    assert abs(loop.reference(100e6)) < 16 * 0.01
+
+
+def test_pump_gain_in_band_is_two_pi_n_over_icp():
+    loop = noise.Loop(**TYPICAL)
+    assert abs(loop.pump(10e3)) == pytest.approx(2 * math.pi * 16 / 140e-6, rel=0.01)
+    doubled = noise.Loop(**dict(TYPICAL, icp=280e-6))
+    assert abs(doubled.pump(10e3)) == pytest.approx(abs(loop.pump(10e3)) / 2, rel=0.01)
+    assert abs(loop.pump(100e6)) < abs(loop.pump(10e3)) / 100
+
+
+def test_resistor_noise_peaks_near_the_bandwidth():
+    loop = noise.Loop(**TYPICAL)
+    gains = [abs(loop.resistor(f)) for f in (10e3, 2e6, 100e6)]
+    assert gains[1] > 10 * gains[0] and gains[1] > 10 * gains[2]
+
+
+# OPERATING POINT AND INPUTS
+
+def test_operating_point_from_plan(plan):
+    point = noise.operating_point(plan)
+    assert point["code"] == 32
+    assert params.frequency(plan, "fast", point["code"], point["vctrl_v"]) == pytest.approx(800e6)
+    assert point["icp_a"] == 140e-6 and point["icp_from"] == "plan"
+    assert point["icp_code"] == 9
+
+
+def test_operating_point_takes_icp_from_the_file(plan):
+    plan["pump"]["icp_n16_a"] = 180e-6
+    assert noise.operating_point(plan)["icp_a"] == 180e-6
+    plan["pump"]["icp_n16_a"] = "fast"
+    with pytest.raises(ValueError):
+        noise.operating_point(plan)
+
+
+def test_no_code_holds_the_target(plan):
+    for edge in ("vlo_hz", "vhi_hz"):
+        plan["ring"]["fast"][edge] = [[f / 2 for f in plan["ring"]["fast"][edge][0]]]
+    with pytest.raises(ValueError):
+        noise.operating_point(plan)
+
+
+def measured_example():
+    phases = list(np.arange(24) / 24)
+    return {
+        "isf": {"phases": phases, "sensitivity_rad_per_c": list(1e12 * np.sin(2 * np.pi * np.array(phases)))},
+        "ring": {"frequencies_hz": [1e3, 1e6, 1e9], "phases": [0, 0.25, 0.5, 0.75],
+                 "density_a2_per_hz": [[1e-17, 1e-20, 1e-23]] * 4, "nodes": 8, "frequency_hz": 8e8},
+        "pump": {"frequencies_hz": [1e3, 1e9], "density_a2_per_hz": [1e-20, 1e-23], "duty": 0.0125},
+        "v2i": {"frequencies_hz": [1e3, 1e9], "density_a2_per_hz": [1e-20, 1e-24], "gm_a_per_v": 1e-4},
+    }
+
+
+def test_figures_add_up(plan):
+    result, table = noise.figures(measured_example(), noise.operating_point(plan))
+    shares = sum(result[f"{name}_share"] for name in noise.SOURCES)
+    assert shares == pytest.approx(1.0, rel=1e-4)  # each spectrum is integrated as a power law between points
+    assert np.all(table["total"] >= np.max([table[name] for name in noise.SOURCES], axis=0) - 1e-9)
+
+
+@pytest.mark.parametrize("damage", ["missing_part", "missing_key", "nan", "short_isf", "duty", "rows"])
+def test_damaged_inputs_fail(plan, damage):
+    measured = measured_example()
+    if damage == "missing_part":
+        del measured["pump"]
+    elif damage == "missing_key":
+        del measured["v2i"]["gm_a_per_v"]
+    elif damage == "nan":
+        measured["ring"]["density_a2_per_hz"][1] = [1e-17, float("nan"), 1e-23]
+    elif damage == "short_isf":
+        measured["isf"] = {"phases": [0, 0.5], "sensitivity_rad_per_c": [1, -1]}
+    elif damage == "duty":
+        measured["pump"]["duty"] = 1.5
+    elif damage == "rows":
+        measured["ring"]["density_a2_per_hz"] = measured["ring"]["density_a2_per_hz"][:3]
+    with pytest.raises(ValueError):
+        noise.figures(measured, noise.operating_point(plan))
+
+
+def test_command_line_writes_the_table(tmp_path, capsys):
+    measured = tmp_path / "measured.json"
+    measured.write_text(json.dumps(measured_example()))
+    table = tmp_path / "phase_noise.csv"
+    assert noise.main(["figures", str(CASES / "plan_params.json"), str(measured), str(table)]) == 0
+    result = json.loads(capsys.readouterr().out)
+    assert result["jitter_rms_ps"] > 0
+    header = table.read_text().splitlines()[0].split(",")
+    assert header == ["offset_hz", "ring_dbc_hz", "pump_dbc_hz", "filter_dbc_hz", "v2i_dbc_hz", "reference_dbc_hz", "total_dbc_hz"]

@@ -1,0 +1,195 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+source [file join [file dirname [file normalize [info script]]] .. bench lib noise.tcl]
+
+set period 1.25e-9
+set pi [expr {acos(-1)}]
+
+# Synthetic pair of rings as ngspice would write them: b_ free-running, a_ moved by each kick's
+# phase step once the kick has passed.
+proc synthetic {kicks steps stop} {
+    global period pi
+    set table [dict create time {} v(a_ph0p) {} v(a_ph0n) {} v(b_ph0p) {} v(b_ph0n) {}]
+    set step [expr {$period / 200}]
+    for {set k 0} {$k * $step <= $stop} {incr k} {
+        set time [expr {$k * $step}]
+        set phase 0.0
+        foreach kick $kicks shift $steps {
+            if {$time > $kick} {
+                set phase [expr {$phase + $shift}]
+            }
+        }
+        set free [expr {2 * $pi * $time / $period}]
+        dict lappend table time $time
+        dict lappend table v(b_ph0p) [expr {0.9 + 0.4 * sin($free)}]
+        dict lappend table v(b_ph0n) [expr {0.9 - 0.4 * sin($free)}]
+        dict lappend table v(a_ph0p) [expr {0.9 + 0.4 * sin($free + $phase)}]
+        dict lappend table v(a_ph0n) [expr {0.9 - 0.4 * sin($free + $phase)}]
+    }
+    return $table
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# A sensitivity with a dc part, so that a swapped sign or a factor of two shows
+proc sensitivity {phase} {
+    global pi
+    expr {2e12 + 8e12 * sin(2 * $pi * $phase)}
+}
+
+proc kicked_run {{double_gain 2.0}} {
+    global period
+    set rising {}
+    for {set k 0} {$k < 40} {incr k} {
+        lappend rising [expr {$k * $period}]
+    }
+    set noise::start 2e-9
+    lassign [noise::kick_schedule $period $rising] schedule stop
+    set steps {}
+    foreach kick $schedule {
+        lassign $kick time charge
+        set phase [expr {fmod($time / $period, 1.0)}]
+        set gain [expr {$charge > $noise::charge ? $double_gain / 2.0 : 1.0}]
+        lappend steps [expr {$gain * $charge * [sensitivity $phase]}]
+    }
+    return [list [synthetic [lmap kick $schedule {lindex $kick 0}] $steps $stop] $schedule $stop]
+}
+
+# CROSSINGS AND SHIFTS
+
+test noise-crossings-1 {differential crossings of a sine fall on its zeros} -body {
+    set table [synthetic {} {} 5.6e-9]
+    set rising [noise::crossings $table v(b_ph0p) v(b_ph0n) rise]
+    set falling [noise::crossings $table v(b_ph0p) v(b_ph0n) fall]
+    list [llength $rising] [near [lindex $rising 0] $period 1e-4] [near [lindex $falling 0] [expr {$period / 2}] 1e-4]
+} -result {4 1 1}
+
+test noise-shifts-1 {a run that lags gives positive time shifts} -body {
+    set shifted [lmap time {1e-9 2e-9 3e-9} {expr {$time + 2e-12}}]
+    lmap pair [noise::shifts {1e-9 2e-9 3e-9} $shifted 1e-9] {expr {round([lindex $pair 1] * 1e15)}}
+} -result {2000 2000 2000}
+
+test noise-shifts-2 {a crossing far from the reference run is refused} -body {
+    noise::shifts {1e-9 2e-9 3e-9} {1e-9 2.4e-9 3e-9} 1e-9
+} -returnCodes error -match glob -result {*lies*}
+
+test noise-shifts-3 {a single crossing is refused} -body {
+    noise::shifts {1e-9} {1e-9 2e-9} 1e-9
+} -returnCodes error -match glob -result {*two crossings*}
+
+test noise-responses-1 {an early step reads as a positive phase, a late one as negative} -body {
+    set pairs {}
+    foreach time {1e-9 2e-9 3e-9 4e-9 5e-9 6e-9 7e-9} shift {0 0 -1e-12 -1e-12 -1e-12 2e-12 2e-12} {
+        lappend pairs [list $time $shift]
+    }
+    set responses [noise::kick_responses $pairs {2.5e-9 5.5e-9} 7.5e-9 1e-9]
+    list [near [lindex $responses 0] [expr {2 * $pi * 1e-12 / 1e-9}] 1e-9] [near [lindex $responses 1] [expr {-2 * $pi * 3e-12 / 1e-9}] 1e-9]
+} -result {1 1}
+
+test noise-responses-2 {a kick with no crossing before it fails} -body {
+    noise::kick_responses {{1e-9 0} {2e-9 0}} {5e-9} 6e-9 1e-9
+} -returnCodes error -match glob -result {*no crossing*}
+
+test noise-phases-1 {kick phases count from the last rising crossing} -body {
+    lmap phase [noise::kick_phases {0 1e-9 2e-9 3e-9} {0.25e-9 1.75e-9}] {format %.3f $phase}
+} -result {0.250 0.750}
+
+test noise-phases-2 {a kick after the last crossing fails} -body {
+    noise::kick_phases {0 1e-9} {1.5e-9}
+} -returnCodes error -match glob -result {*no rising crossing*}
+
+# ISF FROM A SYNTHETIC RUN
+
+test noise-isf-1 {the sensitivity of a synthetic run is read back at each phase} -body {
+    lassign [kicked_run] table schedule stop
+    set ring [noise::isf $table $schedule $period]
+    set worst 0.0
+    foreach phase [dict get $ring phases] value [dict get $ring sensitivity] {
+        set error [expr {abs($value - [sensitivity $phase]) / 8e12}]
+        set worst [expr {max($worst, $error)}]
+    }
+    list [llength [dict get $ring phases]] [expr {$worst < 0.01}] [near [dict get $ring linearity] 1.0 0.01]
+} -result {28 1 1}
+
+test noise-isf-2 {double kicks that move the phase no more than single ones fail the linearity} -body {
+    lassign [kicked_run 1.0] table schedule stop
+    near [dict get [noise::isf $table $schedule $period] linearity] 0.5 0.02
+} -result 1
+
+test noise-isf-3 {a ring that does not oscillate fails} -body {
+    set table [dict create time {0 1e-9 2e-9} v(a_ph0p) {1 1 1} v(a_ph0n) {0 0 0} v(b_ph0p) {1 1 1} v(b_ph0n) {0 0 0}]
+    noise::isf $table {{0.5e-9 2e-16}} $period
+} -returnCodes error -match glob -result {*did not oscillate*}
+
+test noise-linearity-1 {the check is a slope, so a doubled response reads 2} -body {
+    format %.6f [noise::linearity {0 0.25 0.5 0.75} {1e12 2e12 -1e12 0} {0.25 0.5} {8e-4 -4e-4} 1e-16]
+} -result 2.000000
+
+# FILES AND INPUTS
+
+test noise-density-1 {a density file gives squared values} -setup {
+    set path [makeFile "frequency onoise_spectrum\n1000 2e-10\n1e6 1e-11\n" density_good.data]
+} -body {
+    lassign [noise::read_density $path] frequencies density
+    list $frequencies [lmap value $density {format %.3g $value}]
+} -cleanup {
+    removeFile density_good.data
+} -result {{1000 1e6} {4e-20 1e-22}}
+
+test noise-density-2 {a negative or nan density fails} -setup {
+    set path [makeFile "frequency onoise_spectrum\n1000 2e-10\n1e6 nan\n" density_nan.data]
+} -body {
+    noise::read_density $path
+} -cleanup {
+    removeFile density_nan.data
+} -returnCodes error -match glob -result {*not a number*}
+
+test noise-density-3 {a file without the spectrum fails} -setup {
+    set path [makeFile "frequency inoise_spectrum\n1000 2e-10\n1e6 1e-11\n" density_other.data]
+} -body {
+    noise::read_density $path
+} -cleanup {
+    removeFile density_other.data
+} -returnCodes error -match glob -result {*no onoise_spectrum*}
+
+test noise-density-4 {a zero density fails} -setup {
+    set path [makeFile "frequency onoise_spectrum\n1000 0\n1e6 1e-11\n" density_zero.data]
+} -body {
+    noise::read_density $path
+} -cleanup {
+    removeFile density_zero.data
+} -returnCodes error -match glob -result {*which no device gives*}
+
+test noise-json-1 {a flat object is read} -body {
+    set point [noise::flat_json {{"code": 32, "vctrl_v": 0.95, "icp_from": "plan"}}]
+    list [dict get $point code] [dict get $point icp_from]
+} -result {32 plan}
+
+test noise-json-2 {text that is not an object fails} -body {
+    noise::flat_json "Traceback (most recent call last):"
+} -returnCodes error -match glob -result {not a JSON object*}
+
+test noise-point-1 {a missing parameter file fails} -body {
+    noise::operating_point [file join [temporaryDirectory] nokit_params.json]
+} -returnCodes error -match glob -result {no parameter file*}
+
+test noise-point-2 {a garbled parameter file fails} -setup {
+    set path [makeFile "\{\"corner\": \"tt\"\}" garbled_params.json]
+} -body {
+    noise::operating_point $path
+} -cleanup {
+    removeFile garbled_params.json
+} -returnCodes error -match glob -result {*missing*}
+
+test noise-schedule-1 {kicks walk once through the cycle and then repeat four phases} -body {
+    set noise::start 2e-9
+    set rising [lmap k {0 1 2 3 4 5} {expr {$k * $period}}]
+    lassign [noise::kick_schedule $period $rising] schedule stop
+    set phases [lmap kick $schedule {format %.4f [expr {fmod([lindex $kick 0] / $period + 1e-9, 1.0)}]}]
+    list [llength $schedule] [lindex $phases 1] [lrange $phases end-3 end] [lmap kick [lrange $schedule end-3 end] {lindex $kick 1}]
+} -result {32 0.0357 {0.0000 0.0357 0.4643 0.5000} {4e-16 4e-16 4e-16 4e-16}}
+
+cleanupTests
