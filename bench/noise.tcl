@@ -26,7 +26,8 @@ foreach source {ring pump filter v2i reference} {
     spice::figure noise.${source}_jitter_ps [dict get $result ${source}_jitter_ps] %.4g
     spice::figure noise.${source}_share [dict get $result ${source}_share] %.4g
 }
-foreach name {isf_rms_rad_per_fc isf_dc_rad_per_fc isf_linearity free_ring_dbc_1mhz ring_frequency_mhz} {
+foreach name {isf_rms_rad_per_fc isf_dc_rad_per_fc isf_linearity fine_gain_frozen_hz_per_ua fine_gain_transient_hz_per_ua
+              free_ring_dbc_1mhz ring_frequency_mhz} {
     spice::figure noise.$name [dict get $result $name] %.5g
 }
 spice::figure noise.cpu_s [dict get $result cpu_s] %.1f

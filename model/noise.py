@@ -68,13 +68,14 @@ def dbc(phase_psd):
 
 # RING
 # A charge q injected at a node at phase theta of the cycle moves the output phase by h(theta) q,
-# with h in rad/C (Hajimiri and Lee's Gamma / q_max). A noise current i(t) then gives the excess
-# phase as the integral of h i, so
-#   white:   S_phi(f) = <h^2 S_white(theta)> / (2 pi f)^2
-#   flicker: S_phi(f) = <h sqrt(S_flicker(theta, f))>^2 / (2 pi f)^2
-# where <> is the mean over the cycle and S(theta, f) is the noise current into the node with the
-# ring frozen at theta. The ring's nodes are alike and their noise is taken as independent, so
-# the node measured counts once for every node.
+# with h in rad/C (Hajimiri and Lee's Gamma / q_max). With the ring frozen at theta, the noise
+# currents into its nodes, each weighted by its node's h and summed, give a rate of phase change
+# whose density S(theta, f) is in (rad/s)^2/Hz. Then
+#   white:   S_phi(f) = <S_white(theta)> / (2 pi f)^2
+#   flicker: S_phi(f) = <sqrt(S_flicker(theta, f))>^2 / (2 pi f)^2
+# where <> is the mean over the cycle. The flicker term takes each source as moving the phase the
+# same way all through the cycle. That holds for the bias and tail devices, whose slow noise
+# moves the frequency, and overstates the switching pairs, whose sign turns within the cycle.
 def periodic_interp(phases, values, at):
     """Linear interpolation of a function of the cycle fraction, wrapping at 1."""
     x = np.asarray(phases, dtype=float) % 1.0
@@ -95,24 +96,23 @@ def cycle_mean(phases, values):
     return float(np.sum((y[1:] + y[:-1]) / 2 * np.diff(x)))
 
 
-def isf_figures(phases, sensitivity, q_max=None):
+def isf_figures(phases, sensitivity):
     """Rms and dc values of the sensitivity over the cycle, in its own units."""
     rms = math.sqrt(cycle_mean(phases, np.square(sensitivity)))
     return rms, cycle_mean(phases, sensitivity)
 
 
-def ring_phase_psd(f, isf_phases, isf, frozen_phases, noise_frequencies, white, flicker, nodes):
+def ring_phase_psd(f, frozen_phases, noise_frequencies, white, flicker):
     """Free-running ring phase noise, single-sided rad^2/Hz, at the offsets f.
 
-    white holds one current density (A^2/Hz) for each frozen phase, and flicker one row of
+    white holds one density in (rad/s)^2/Hz for each frozen phase, and flicker one row of
     densities over noise_frequencies for each.
     """
-    h = periodic_interp(isf_phases, isf, frozen_phases)
-    white_eff = cycle_mean(frozen_phases, h**2 * np.asarray(white))
+    white_eff = cycle_mean(frozen_phases, white)
     flicker = np.clip(np.asarray(flicker, dtype=float), 0, None)
     amplitude = np.array([np.interp(np.log(f), np.log(noise_frequencies), np.sqrt(row)) for row in flicker])
-    flicker_eff = np.array([cycle_mean(frozen_phases, h * amplitude[:, k]) ** 2 for k in range(len(f))])
-    return nodes * (white_eff + flicker_eff) / (2 * np.pi * np.asarray(f)) ** 2
+    flicker_eff = np.array([cycle_mean(frozen_phases, amplitude[:, k]) ** 2 for k in range(len(f))])
+    return (white_eff + flicker_eff) / (2 * np.pi * np.asarray(f)) ** 2
 
 
 def split_white(frequencies, density, floor_from):
@@ -201,7 +201,7 @@ def operating_point(params, n=16, band="fast"):
 # SOURCES AT THE OUTPUT
 REQUIRED = {
     "isf": ("phases", "sensitivity_rad_per_c"),
-    "ring": ("frequencies_hz", "phases", "density_a2_per_hz", "nodes", "frequency_hz"),
+    "ring": ("frequencies_hz", "phases", "density_rad2_per_s2_hz", "frequency_hz"),
     "pump": ("frequencies_hz", "density_a2_per_hz", "duty"),
     "v2i": ("frequencies_hz", "density_a2_per_hz", "gm_a_per_v"),
 }
@@ -221,7 +221,7 @@ def check_measured(measured):
     if len(isf["phases"]) != len(isf["sensitivity_rad_per_c"]) or len(isf["phases"]) < 8:
         raise ValueError("noise inputs: the ISF needs eight kicks or more, with a shift each")
     ring = measured["ring"]
-    if np.shape(ring["density_a2_per_hz"]) != (len(ring["phases"]), len(ring["frequencies_hz"])):
+    if np.shape(ring["density_rad2_per_s2_hz"]) != (len(ring["phases"]), len(ring["frequencies_hz"])):
         raise ValueError("noise inputs: ring densities must be one row of frequencies for each frozen phase")
     for part in ("pump", "v2i"):
         if np.shape(measured[part]["density_a2_per_hz"]) != np.shape(measured[part]["frequencies_hz"]):
@@ -242,13 +242,11 @@ def output_psd(measured, point, offsets, white_from=300e6):
     ring = measured["ring"]
     frequencies = np.asarray(ring["frequencies_hz"], dtype=float)
     white, flicker = [], []
-    for row in ring["density_a2_per_hz"]:
+    for row in ring["density_rad2_per_s2_hz"]:
         level, excess = split_white(frequencies, row, white_from)
         white.append(level)
         flicker.append(excess)
-    isf = measured["isf"]
-    free = ring_phase_psd(f, isf["phases"], isf["sensitivity_rad_per_c"], ring["phases"],
-                          frequencies, white, flicker, ring["nodes"])
+    free = ring_phase_psd(f, ring["phases"], frequencies, white, flicker)
 
     def density(part):
         table = measured[part]

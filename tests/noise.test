@@ -192,4 +192,26 @@ test noise-schedule-1 {kicks walk once through the cycle and then repeat four ph
     list [llength $schedule] [lindex $phases 1] [lrange $phases end-3 end] [lmap kick [lrange $schedule end-3 end] {lindex $kick 1}]
 } -result {32 0.0357 {0.0000 0.0357 0.4643 0.5000} {4e-16 4e-16 4e-16 4e-16}}
 
+# FROZEN RING
+
+test noise-delays-1 {node delays come from each node's own crossings} -body {
+    set table [dict create time {}]
+    set step [expr {$period / 100}]
+    set names {ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n}
+    set offsets {0 0.5 0.125 0.625 0.25 0.75 0.375 0.875}
+    for {set k 0} {$k <= 600} {incr k} {
+        set time [expr {$k * $step}]
+        dict lappend table time $time
+        foreach name $names offset $offsets {
+            dict lappend table v(b_$name) [expr {1.2 + 0.4 * sin(2 * $pi * ($time / $period - $offset))}]
+        }
+    }
+    lmap delay [noise::node_delays $table $period] {format %.3f $delay}
+} -result {0.000 0.500 0.125 0.625 0.250 0.750 0.375 0.875}
+
+test noise-weights-1 {a node late by a quarter period takes ph0p's sensitivity a quarter earlier} -body {
+    set weights [noise::frozen_weights {0 0.25 0.5 0.75} {4e15 1e15 -2e15 0} {0.5} {0 0.25}]
+    lindex $weights 0
+} -result {-2.0 1.0}
+
 cleanupTests

@@ -7,9 +7,10 @@ namespace eval noise {
     variable spacing 4         ;# periods from one kick to the next
     variable start 10e-9       ;# ring start-up before the first kick
     variable step 6e-12        ;# largest time step, about 200 a cycle
+    variable control_step 0.02 ;# vctrl step of the check on the frozen ring's sensitivity
     variable frozen 16         ;# phases of the cycle at which the ring is frozen for .noise
     variable nodes {ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n}
-    variable sweep "dec 10 1k 1g"
+    variable sweep "dec 10 1k 1g"  ;# the white level is read at 300 MHz and above
     variable python [spice::path build/venv/bin/python]
 }
 
@@ -342,10 +343,12 @@ proc noise::isf {table schedule period} {
 }
 
 # FROZEN RING
-# The eight phases held by sources at the unkicked run's voltages at each frozen phase, so that the
-# noise current into ph0p is the current in its source. ifine comes from a noiseless source at the
-# V2I's current, since the V2I's own noise is a source of its own.
-proc noise::frozen_deck {context name code vctrl ifine samples} {
+# The eight phases held by sources at the free-running ring's voltages at each frozen phase. The
+# current in each holding source is weighted by that node's sensitivity at that phase and summed,
+# so that the output is the rate of phase change that the ring's noise gives at that instant, with
+# the correlation between nodes kept. ifine comes from a noiseless source at the V2I's current,
+# since the V2I's own noise is a source of its own.
+proc noise::frozen_deck {context name code vctrl ifine samples weights} {
     variable nodes
     variable sweep
     set lines [list "* ring frozen through the cycle for .noise, [dict get $context corner]" [spice::includes $context]]
@@ -355,28 +358,38 @@ proc noise::frozen_deck {context name code vctrl ifine samples} {
     lappend lines "xring VDD 0 ib_ring ifine band code0 code1 code2 code3 code4 code5 [join $nodes { }] ring_core"
     lappend lines "i_fine VDD ifine dc [format %.6e $ifine]"
     lappend lines "xconvert VDD 0 ph0p ph0n ib_buf clk scl2cmos" "c_divider clk 0 5f"
-    foreach node $nodes value [lindex $samples 0] {
+    set previous 0
+    set index 0
+    foreach node $nodes value [lindex $samples 0] weight [lindex $weights 0] {
         lappend lines "v_hold_$node $node 0 dc $value"
+        lappend lines "h_$node sum$index $previous v_hold_$node [format %.6e $weight]"
+        set previous sum$index
+        incr index
     }
-    lappend lines "h_sense sense 0 v_hold_ph0p 1" "v_in dummy 0 dc 0 ac 1" "r_dummy dummy 0 1k"
+    lappend lines "r_sum $previous 0 1e12" "v_in dummy 0 dc 0 ac 1" "r_dummy dummy 0 1k"
+
+    # A probe current into the fine input gives, by .ac at each phase, the rate of phase change
+    # for one ampere there, which the transient's frequency step checks.
+    lappend lines "i_probe 0 ifine dc 0 ac 1"
     lappend lines ".control" "set numdgt=10" "set wr_singlescale" "set wr_vecnames"
     set index 0
-    foreach sample $samples {
-        foreach node $nodes value $sample {
-            lappend lines "alter v_hold_$node dc = $value"
+    foreach sample $samples row $weights {
+        foreach node $nodes value $sample weight $row {
+            lappend lines "alter v_hold_$node dc = $value" "alter h_$node gain = [format %.6e $weight]"
         }
-        lappend lines "noise v(sense) v_in $sweep" "setplot noise1" "wrdata ${name}_$index.data onoise_spectrum" "destroy all"
+        lappend lines "ac lin 1 1k 1k" "let probe = real(v($previous))" "echo \"probe_$index = \$&probe\"" "destroy all"
+        lappend lines "noise v($previous) v_in $sweep" "setplot noise1" "wrdata ${name}_$index.data onoise_spectrum" "destroy all"
         incr index
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]
 }
 
-# Voltages of the eight phases at each frozen phase of one period of the unkicked run
+# Voltages of the eight phases at each frozen phase of one period of the free-running ring
 proc noise::frozen_samples {table rising period count} {
     variable nodes
     set times [dict get $table time]
-    set start [lindex $rising [expr {[llength $rising] / 2}]]
+    set start [lindex $rising end-1]
     set samples {}
     set phases {}
     for {set k 0} {$k < $count} {incr k} {
@@ -389,6 +402,51 @@ proc noise::frozen_samples {table rising period count} {
         lappend phases [expr {$k / double($count)}]
     }
     return [list $phases $samples]
+}
+
+# Delay of each node behind ph0p as a fraction of the period, from rising crossings of each node
+# through the middle of its own swing over the last two periods. The nodes are alike, so each
+# node's sensitivity is ph0p's shifted by its delay.
+proc noise::node_delays {table period} {
+    variable nodes
+    set times [dict get $table time]
+    set from [expr {[lindex $times end] - 2 * $period}]
+    set delays {}
+    foreach node $nodes {
+        set late {}
+        foreach time $times value [dict get $table v(b_$node)] {
+            if {$time >= $from} {
+                lappend late $value
+            }
+        }
+        set middle [expr {([tcl::mathfunc::max {*}$late] + [tcl::mathfunc::min {*}$late]) / 2.0}]
+        set edges [measure::edges $times [dict get $table v(b_$node)] $middle rise]
+        set edges [lmap edge $edges {expr {$edge >= $from - $period ? $edge : [continue]}}]
+        if {[llength $edges] == 0} {
+            error "node_delays: $node has no rising crossing in the last periods"
+        }
+        dict set delays $node [lindex $edges end]
+    }
+    set reference [dict get $delays ph0p]
+    set result {}
+    foreach node $nodes {
+        set delay [expr {([dict get $delays $node] - $reference) / $period}]
+        lappend result [expr {$delay - floor($delay)}]
+    }
+    return $result
+}
+
+# Weight of each node at each frozen phase, in rad/fC, from the ph0p sensitivity in rad/C
+proc noise::frozen_weights {isf_phases sensitivity frozen_phases delays} {
+    set weights {}
+    foreach phase $frozen_phases {
+        set row {}
+        foreach delay $delays {
+            lappend row [expr {1e-15 * [cyclic_interp $isf_phases $sensitivity [expr {$phase - $delay + 1.0}]]}]
+        }
+        lappend weights $row
+    }
+    return $weights
 }
 
 # PUMP AND V2I
@@ -458,28 +516,31 @@ proc noise::json_list {values} {
 # FIGURES
 proc noise::figures {context params_file} {
     variable frozen
-    variable nodes
     variable python
     variable charge
     variable start
+    variable control_step
     set point [operating_point $params_file]
     set code [dict get $point code]
     set vctrl [format %.4f [dict get $point vctrl_v]]
     set estimate [expr {1.0 / [dict get $point target_hz]}]
 
-    # Free-running ring and pump
-    set first [spice::run_all [list free [ring_deck $context free $code $vctrl {} [expr {$start + 6 * $estimate}]] \
+    # Free-running ring, once more with vctrl a step higher, and pump
+    set higher [format %.4f [expr {$vctrl + $control_step}]]
+    set length [expr {$start + 6 * $estimate}]
+    set first [spice::run_all [list free [ring_deck $context free $code $vctrl {} $length] \
+                                   free_higher [ring_deck $context free_higher $code $higher {} $length] \
                                    pump [pump_deck $context pump $vctrl [dict get $point icp_code]]]]
     set cpu [dict get $first cpu]
     set table [measure::read_table [dict get $first free data]]
     set free [free_running $table]
     set period [dict get $free period]
+    set free_higher [free_running [measure::read_table [dict get $first free_higher data]]]
     lassign [frozen_samples $table [dict get $free rising] $period $frozen] frozen_phases samples
 
-    # Kicked ring, frozen ring and V2I
+    # Kicked ring and V2I
     lassign [kick_schedule $period [dict get $free rising]] schedule stop
     set second [spice::run_all [list isf [ring_deck $context isf $code $vctrl $schedule $stop] \
-                                    frozen [frozen_deck $context frozen $code $vctrl [dict get $free ifine] $samples] \
                                     v2i [v2i_deck $context v2i $vctrl [format %.5f [dict get $free ifine_voltage]]]]]
     set cpu [expr {$cpu + [dict get $second cpu]}]
     set ring [isf [measure::read_table [dict get $second isf data]] $schedule $period]
@@ -487,10 +548,15 @@ proc noise::figures {context params_file} {
                      $code $vctrl [expr {1e-6 / $period}] [llength $schedule] [expr {$charge * 1e15}] \
                      [expr {1e3 * [dict get $ring largest_shift]}] [dict get $ring linearity]]
 
+    # Frozen ring
+    set delays [node_delays $table $period]
+    set weights [frozen_weights [dict get $ring phases] [dict get $ring sensitivity] $frozen_phases $delays]
+    set third [spice::run frozen [frozen_deck $context frozen $code $vctrl [dict get $free ifine] $samples $weights]]
+    set cpu [expr {$cpu + [dict get $third cpu]}]
     set rows {}
     for {set k 0} {$k < $frozen} {incr k} {
         lassign [read_density [file join $spice::folder frozen_$k.data]] frequencies density
-        lappend rows [json_list $density]
+        lappend rows [json_list [lmap value $density {expr {1e30 * $value}}]]
     }
     lassign [read_density [file join $spice::folder pump.data]] pump_frequencies pump_density
     lassign [read_density [file join $spice::folder v2i.data]] v2i_frequencies v2i_density
@@ -498,6 +564,18 @@ proc noise::figures {context params_file} {
         error "the V2I deck printed no transconductance"
     }
     set gm [expr {abs($gm)}]
+
+    # Sensitivity check: Hz per ampere into the fine input, from the frozen ring and from the
+    # transient's frequency step through the V2I's transconductance
+    set probes {}
+    for {set k 0} {$k < $frozen} {incr k} {
+        if {![regexp -line "^probe_$k = (\\S+)" [dict get $third log] -> probe] || ![measure::is_number $probe]} {
+            error "the frozen deck printed no probe response at phase $k"
+        }
+        lappend probes $probe
+    }
+    set frozen_gain [expr {1e15 * [tcl::mathop::+ {*}$probes] / [llength $probes] / (2 * acos(-1))}]
+    set step_gain [expr {(1.0 / [dict get $free_higher period] - 1.0 / $period) / ($gm * $control_step)}]
     set duty [expr {[dict get $point reset_delay_s] / [dict get $point t_ref_s]}]
 
     # Model
@@ -506,7 +584,7 @@ proc noise::figures {context params_file} {
     puts $handle "\{\"isf\": \{\"phases\": [json_list [dict get $ring phases]],\
         \"sensitivity_rad_per_c\": [json_list [dict get $ring sensitivity]]\},\
         \"ring\": \{\"frequencies_hz\": [json_list $frequencies], \"phases\": [json_list $frozen_phases],\
-        \"density_a2_per_hz\": \[[join $rows ,]\], \"nodes\": [llength $nodes], \"frequency_hz\": [expr {1.0 / $period}]\},\
+        \"density_rad2_per_s2_hz\": \[[join $rows ,]\], \"frequency_hz\": [expr {1.0 / $period}]\},\
         \"pump\": \{\"frequencies_hz\": [json_list $pump_frequencies], \"density_a2_per_hz\": [json_list $pump_density], \"duty\": $duty\},\
         \"v2i\": \{\"frequencies_hz\": [json_list $v2i_frequencies], \"density_a2_per_hz\": [json_list $v2i_density], \"gm_a_per_v\": $gm\}\}"
     close $handle
@@ -514,6 +592,8 @@ proc noise::figures {context params_file} {
     set result [flat_json $output]
     dict set result ring_frequency_mhz [expr {1e-6 / $period}]
     dict set result isf_linearity [dict get $ring linearity]
+    dict set result fine_gain_frozen_hz_per_ua [expr {1e-6 * $frozen_gain}]
+    dict set result fine_gain_transient_hz_per_ua [expr {1e-6 * $step_gain}]
     dict set result icp_ua [expr {1e6 * [dict get $point icp_a]}]
     dict set result icp_from [dict get $point icp_from]
     dict set result code $code

@@ -67,23 +67,22 @@ def test_isf_rms_and_dc():
     assert noise.isf_figures(phases[shuffled], values[shuffled])[0] == pytest.approx(rms, rel=1e-12)
 
 
-def test_white_noise_through_a_constant_sensitivity():
+def test_white_noise_is_averaged_over_the_cycle():
     f = np.array([1e5, 1e6])
-    phases = np.arange(16) / 16
-    psd = noise.ring_phase_psd(f, phases, np.full(16, 2e12), phases, np.array([1e3, 1e9]),
-                               np.full(16, 1e-23), np.zeros((16, 2)), nodes=8)
-    assert psd == pytest.approx(8 * (2e12) ** 2 * 1e-23 / (2 * np.pi * f) ** 2, rel=1e-9)
+    phases = np.arange(4) / 4
+    white = np.array([1.0, 3.0, 0.0, 4.0]) * 1e3
+    psd = noise.ring_phase_psd(f, phases, np.array([1e3, 1e9]), white, np.zeros((4, 2)))
+    assert psd == pytest.approx(2e3 / (2 * np.pi * f) ** 2, rel=1e-9)
 
 
-def test_flicker_needs_a_dc_sensitivity():
+def test_flicker_adds_amplitudes_over_the_cycle():
+    # Amplitudes 1, 3, 0 and 4 (rad/s)/sqrt(Hz) at 100 kHz: the mean amplitude is 2, so the
+    # flicker term is 4, where the mean of the densities would give 6.5.
     f = np.array([1e5])
-    phases = np.arange(32) / 32
-    flicker = np.full((32, 2), 4e-20)
-    odd = 1e12 * np.sin(2 * np.pi * phases)
-    silent = noise.ring_phase_psd(f, phases, odd, phases, np.array([1e3, 1e9]), np.zeros(32), flicker, nodes=1)
-    assert silent[0] == pytest.approx(0, abs=1e-30)
-    shifted = noise.ring_phase_psd(f, phases, odd + 5e11, phases, np.array([1e3, 1e9]), np.zeros(32), flicker, nodes=1)
-    assert shifted[0] == pytest.approx((5e11) ** 2 * 4e-20 / (2 * np.pi * 1e5) ** 2, rel=1e-6)
+    phases = np.arange(4) / 4
+    flicker = np.array([[1.0, 1.0], [9.0, 9.0], [0.0, 0.0], [16.0, 16.0]])
+    psd = noise.ring_phase_psd(f, phases, np.array([1e3, 1e9]), np.zeros(4), flicker)
+    assert psd[0] == pytest.approx(4.0 / (2 * np.pi * 1e5) ** 2, rel=1e-9)
 
 
 def test_split_white():
@@ -154,7 +153,7 @@ def measured_example():
     return {
         "isf": {"phases": phases, "sensitivity_rad_per_c": list(1e12 * np.sin(2 * np.pi * np.array(phases)))},
         "ring": {"frequencies_hz": [1e3, 1e6, 1e9], "phases": [0, 0.25, 0.5, 0.75],
-                 "density_a2_per_hz": [[1e-17, 1e-20, 1e-23]] * 4, "nodes": 8, "frequency_hz": 8e8},
+                 "density_rad2_per_s2_hz": [[1e9, 1e6, 1e3]] * 4, "frequency_hz": 8e8},
         "pump": {"frequencies_hz": [1e3, 1e9], "density_a2_per_hz": [1e-20, 1e-23], "duty": 0.0125},
         "v2i": {"frequencies_hz": [1e3, 1e9], "density_a2_per_hz": [1e-20, 1e-24], "gm_a_per_v": 1e-4},
     }
@@ -175,13 +174,13 @@ def test_damaged_inputs_fail(plan, damage):
     elif damage == "missing_key":
         del measured["v2i"]["gm_a_per_v"]
     elif damage == "nan":
-        measured["ring"]["density_a2_per_hz"][1] = [1e-17, float("nan"), 1e-23]
+        measured["ring"]["density_rad2_per_s2_hz"][1] = [1e9, float("nan"), 1e3]
     elif damage == "short_isf":
         measured["isf"] = {"phases": [0, 0.5], "sensitivity_rad_per_c": [1, -1]}
     elif damage == "duty":
         measured["pump"]["duty"] = 1.5
     elif damage == "rows":
-        measured["ring"]["density_a2_per_hz"] = measured["ring"]["density_a2_per_hz"][:3]
+        measured["ring"]["density_rad2_per_s2_hz"] = measured["ring"]["density_rad2_per_s2_hz"][:3]
     with pytest.raises(ValueError):
         noise.figures(measured, noise.operating_point(plan))
 
