@@ -21,13 +21,13 @@ if {[catch {noise::figures $context $params} result]} {
 puts stderr [format "N = 16 at code %s, vctrl %s V, ring %.2f MHz; Icp %.1f uA from the %s" \
                  [dict get $result code] [dict get $result vctrl_v] [dict get $result ring_frequency_mhz] \
                  [dict get $result icp_ua] [dict get $result icp_from]]
-spice::figure noise.jitter_rms_ps [dict get $result jitter_rms_ps] %.4g
+spice::figure jitter_rms_ps [dict get $result jitter_rms_ps] %.4g
 foreach source {ring pump filter v2i reference} {
-    spice::figure noise.${source}_jitter_ps [dict get $result ${source}_jitter_ps] %.4g
-    spice::figure noise.${source}_share [dict get $result ${source}_share] %.4g
+    spice::figure ${source}_jitter_ps [dict get $result ${source}_jitter_ps] %.4g
+    spice::figure ${source}_share [dict get $result ${source}_share] %.4g
 }
 foreach name {isf_rms_rad_per_fc isf_dc_rad_per_fc isf_linearity fine_gain_frozen_hz_per_ua fine_gain_transient_hz_per_ua
               free_ring_dbc_1mhz ring_frequency_mhz} {
-    spice::figure noise.$name [dict get $result $name] %.5g
+    spice::figure $name [dict get $result $name] %.5g
 }
-spice::figure noise.cpu_s [dict get $result cpu_s] %.1f
+spice::figure cpu_s [dict get $result cpu_s] %.1f

@@ -173,7 +173,7 @@ test noise-json-2 {text that is not an object fails} -body {
 } -returnCodes error -match glob -result {not a JSON object*}
 
 test noise-point-1 {a missing parameter file fails} -body {
-    noise::operating_point [file join [temporaryDirectory] nokit_params.json]
+    noise::operating_point [file join [temporaryDirectory] absent_params.json]
 } -returnCodes error -match glob -result {no parameter file*}
 
 test noise-point-2 {a garbled parameter file fails} -setup {
