@@ -54,13 +54,14 @@ def phase_noise(folder, out, corner="tt"):
     rows = list(csv.DictReader(open(Path(folder) / "phase_noise.csv")))
     offset = [float(row["offset_hz"]) for row in rows]
     figure, axes = plt.subplots(figsize=(6, 3.8), dpi=100)
+    # The total goes underneath, since the largest source lies on it.
+    axes.semilogx(offset, [float(row["total_dbc_hz"]) for row in rows], color="lightgrey", lw=4, label="total")
     for source, style in (("ring", "-"), ("pump", "--"), ("filter", "-."), ("v2i", ":"), ("reference", (0, (5, 1)))):
         axes.semilogx(offset, [float(row[f"{source}_dbc_hz"]) for row in rows], linestyle=style, lw=1.0, label=source)
-    axes.semilogx(offset, [float(row["total_dbc_hz"]) for row in rows], color="black", lw=1.6, label="total")
     axes.set_xlabel("offset from 800 MHz (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.set_title(f"Estimated output phase noise by source at {corner}, N = 16\n"
-                   "(ring ISF from charge kicks, device noise from .noise, schematic; loop model)", fontsize=9)
+    axes.set_title(f"Estimated output phase noise by source at {corner}, N = 16, noise bench\n"
+                   "(ring ISF from charge kicks and .noise on the schematic, loop model)", fontsize=9)
     axes.set_ylim(bottom=max(min(float(row["total_dbc_hz"]) for row in rows) - 60, -200))
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3, which="both")

@@ -209,6 +209,25 @@ test noise-delays-1 {node delays come from each node's own crossings} -body {
     lmap delay [noise::node_delays $table $period] {format %.3f $delay}
 } -result {0.000 0.500 0.125 0.625 0.250 0.750 0.375 0.875}
 
+test noise-frozen-1 {frozen phases cover one stage's delay in sixteenths and read the run's voltages} -body {
+    set table [dict create time {}]
+    set step [expr {$period / 100}]
+    set names {ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n}
+    for {set k 0} {$k <= 600} {incr k} {
+        set time [expr {$k * $step}]
+        dict lappend table time $time
+        foreach name $names offset {0 0.5 0.125 0.625 0.25 0.75 0.375 0.875} {
+            dict lappend table v(b_$name) [expr {1.2 + 0.4 * sin(2 * $pi * ($time / $period - $offset))}]
+        }
+    }
+    set rising [lmap k {1 2 3 4 5} {expr {$k * $period}}]
+    lassign [noise::frozen_samples $table $rising $period 16] phases samples
+    set offsets [lsort -integer [lmap phase $phases {expr {round(fmod($phase, 0.125) * 128) % 16}}]]
+    set third [lindex $samples 2]
+    list [llength $samples] $offsets [format %.3f [lindex $third 0]] \
+        [format %.3f [expr {1.2 + 0.4 * sin(2 * $pi * [lindex $phases 2])}]]
+} -result {16 {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 1.598 1.598}
+
 test noise-weights-1 {a node late by a quarter period takes ph0p's sensitivity a quarter earlier} -body {
     set weights [noise::frozen_weights {0 0.25 0.5 0.75} {4e15 1e15 -2e15 0} {0.5} {0 0.25}]
     lindex $weights 0

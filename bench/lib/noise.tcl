@@ -385,21 +385,25 @@ proc noise::frozen_deck {context name code vctrl ifine samples weights} {
     return [join $lines \n]
 }
 
-# Voltages of the eight phases at each frozen phase of one period of the free-running ring
+# Voltages of the eight phases at each frozen phase, over the last two periods of the
+# free-running ring. The weighted sum repeats with each stage's delay, an eighth of the period, so
+# the phases step by an eighth and a sixteenth of that, which samples one stage's delay finely
+# while the samples still cover the whole cycle.
 proc noise::frozen_samples {table rising period count} {
     variable nodes
     set times [dict get $table time]
-    set start [lindex $rising end-1]
+    set start [lindex $rising end-2]
     set samples {}
     set phases {}
     for {set k 0} {$k < $count} {incr k} {
-        set time [expr {$start + $period * $k / double($count)}]
+        set phase [expr {$k * (1.0 / 8 + 1.0 / (8 * $count))}]
+        set time [expr {$start + $period * $phase}]
         set sample {}
         foreach node $nodes {
             lappend sample [format %.6f [measure::sample $times [dict get $table v(b_$node)] $time]]
         }
         lappend samples $sample
-        lappend phases [expr {$k / double($count)}]
+        lappend phases [expr {$phase - floor($phase)}]
     }
     return [list $phases $samples]
 }
