@@ -518,6 +518,7 @@ proc noise::json_list {values} {
 }
 
 # FIGURES
+# Decks and files carry the prefix noise_, so that the procedure can share a run folder.
 proc noise::figures {context params_file} {
     variable frozen
     variable python
@@ -532,22 +533,22 @@ proc noise::figures {context params_file} {
     # Free-running ring, once more with vctrl a step higher, and pump
     set higher [format %.4f [expr {$vctrl + $control_step}]]
     set length [expr {$start + 6 * $estimate}]
-    set first [spice::run_all [list free [ring_deck $context free $code $vctrl {} $length] \
-                                   free_higher [ring_deck $context free_higher $code $higher {} $length] \
-                                   pump [pump_deck $context pump $vctrl [dict get $point icp_code]]]]
+    set first [spice::run_all [list noise_free [ring_deck $context noise_free $code $vctrl {} $length] \
+                                   noise_free_higher [ring_deck $context noise_free_higher $code $higher {} $length] \
+                                   noise_pump [pump_deck $context noise_pump $vctrl [dict get $point icp_code]]]]
     set cpu [dict get $first cpu]
-    set table [measure::read_table [dict get $first free data]]
+    set table [measure::read_table [dict get $first noise_free data]]
     set free [free_running $table]
     set period [dict get $free period]
-    set free_higher [free_running [measure::read_table [dict get $first free_higher data]]]
+    set free_higher [free_running [measure::read_table [dict get $first noise_free_higher data]]]
     lassign [frozen_samples $table [dict get $free rising] $period $frozen] frozen_phases samples
 
     # Kicked ring and V2I
     lassign [kick_schedule $period [dict get $free rising]] schedule stop
-    set second [spice::run_all [list isf [ring_deck $context isf $code $vctrl $schedule $stop] \
-                                    v2i [v2i_deck $context v2i $vctrl [format %.5f [dict get $free ifine_voltage]]]]]
+    set second [spice::run_all [list noise_isf [ring_deck $context noise_isf $code $vctrl $schedule $stop] \
+                                    noise_v2i [v2i_deck $context noise_v2i $vctrl [format %.5f [dict get $free ifine_voltage]]]]]
     set cpu [expr {$cpu + [dict get $second cpu]}]
-    set ring [isf [measure::read_table [dict get $second isf data]] $schedule $period]
+    set ring [isf [measure::read_table [dict get $second noise_isf data]] $schedule $period]
     puts stderr [format "ring at code %d, vctrl %s V: %.2f MHz, %d kicks of %.2f fC, largest shift %.3f mrad, linearity %.3f" \
                      $code $vctrl [expr {1e-6 / $period}] [llength $schedule] [expr {$charge * 1e15}] \
                      [expr {1e3 * [dict get $ring largest_shift]}] [dict get $ring linearity]]
@@ -555,16 +556,16 @@ proc noise::figures {context params_file} {
     # Frozen ring
     set delays [node_delays $table $period]
     set weights [frozen_weights [dict get $ring phases] [dict get $ring sensitivity] $frozen_phases $delays]
-    set third [spice::run frozen [frozen_deck $context frozen $code $vctrl [dict get $free ifine] $samples $weights]]
+    set third [spice::run noise_frozen [frozen_deck $context noise_frozen $code $vctrl [dict get $free ifine] $samples $weights]]
     set cpu [expr {$cpu + [dict get $third cpu]}]
     set rows {}
     for {set k 0} {$k < $frozen} {incr k} {
-        lassign [read_density [file join $spice::folder frozen_$k.data]] frequencies density
+        lassign [read_density [file join $spice::folder noise_frozen_$k.data]] frequencies density
         lappend rows [json_list [lmap value $density {expr {1e30 * $value}}]]
     }
-    lassign [read_density [file join $spice::folder pump.data]] pump_frequencies pump_density
-    lassign [read_density [file join $spice::folder v2i.data]] v2i_frequencies v2i_density
-    if {![regexp -line {^v2i_gm = (\S+)} [dict get $second v2i log] -> gm] || ![measure::is_number $gm]} {
+    lassign [read_density [file join $spice::folder noise_pump.data]] pump_frequencies pump_density
+    lassign [read_density [file join $spice::folder noise_v2i.data]] v2i_frequencies v2i_density
+    if {![regexp -line {^v2i_gm = (\S+)} [dict get $second noise_v2i log] -> gm] || ![measure::is_number $gm]} {
         error "the V2I deck printed no transconductance"
     }
     set gm [expr {abs($gm)}]

@@ -1,8 +1,8 @@
 # Ring: flicker noise of the bias mirror sets the jitter
 
 The noise bench's estimate at tt (N = 16, the plan's parameters, ring at 767.1 MHz at code 32 and
-vctrl 0.953 V) is 61.1 ps rms from 10 kHz to 25 MHz, against the specification's 12 ps. The ring
-gives 99.7% of the variance. The free-running ring reads -74.4 dBc/Hz at 1 MHz, where the plan's
+vctrl 0.953 V) is 66.2 ps rms from 10 kHz to 25 MHz, against the specification's 12 ps. The ring
+gives 99.8% of the variance. The free-running ring reads -73.7 dBc/Hz at 1 MHz, where the plan's
 budget took -96 dBc/Hz.
 
 At every frozen phase the weighted noise current is almost the same, and a copy of the frozen deck
@@ -16,12 +16,12 @@ Counting each node's noise as independent of the others, as the first cut of the
 22.2 ps. That treatment drops the correlation of the common bias line, so the bench now weights the
 current into each node by its sensitivity and sums them before .noise.
 
-The frozen ring's sensitivity to a current into the fine input is 0.32 MHz/uA, where the
+The frozen ring's sensitivity to a current into the fine input is 0.35 MHz/uA, where the
 transient's frequency step with vctrl through the V2I's transconductance gives 0.51 MHz/uA. The
 estimate is therefore more likely low than high.
 
 The fix belongs to ring_core and bias. Every device that carries the ring's unit current to the
 tails (the input mirror, the tail bias diode and the bias cell's output mirror) needs a much larger
 gate area, because flicker density falls as 1/(WL). A filter on the tail bias line helps only above
-its corner, so area is the main lever. Roughly 14 dB has to come off the ring's noise between
+its corner, so area is the main lever. Roughly 15 dB has to come off the ring's noise between
 100 kHz and 5 MHz for the row to be met.
