@@ -130,6 +130,40 @@ test noise-linearity-1 {the check is a slope, so a doubled response reads 2} -bo
 
 # FILES AND INPUTS
 
+set summary "frequency = 1.000000e+06
+inoise_spectrum = 3.0e+00
+onoise.m.xring.xm1.msky130_fd_pr__nfet_01v8 = 1.0e-12
+onoise.m.xring.xm1.msky130_fd_pr__nfet_01v8.1overf = 9.0e-13
+onoise.m.xring.xm1.msky130_fd_pr__nfet_01v8.id = 2.0e-13
+onoise.m.xbias.xm16.msky130_fd_pr__pfet_01v8_lvt.id = 4.0e-13
+onoise.m.xbias.xm16.msky130_fd_pr__pfet_01v8_lvt.rd = 5.0e-13
+onoise_spectrum = 1.0e-12
+"
+
+test noise-devices-1 {the largest generators come first, as shares of the density} -setup {
+    set path [makeFile $summary devices_good.txt]
+} -body {
+    lmap entry [noise::largest_devices $path 2] {list {*}[lrange $entry 0 1] [format %.2f [lindex $entry 2]]}
+} -cleanup {
+    removeFile devices_good.txt
+} -result {{xring.xm1 flicker 0.81} {xbias.xm16 thermal 0.16}}
+
+test noise-devices-2 {a summary without the output density fails} -setup {
+    set path [makeFile [string map {onoise_spectrum onoise_total} $summary] devices_no_total.txt]
+} -body {
+    noise::largest_devices $path 2
+} -cleanup {
+    removeFile devices_no_total.txt
+} -returnCodes error -match glob -result {*no output density*}
+
+test noise-devices-3 {a garbled value fails} -setup {
+    set path [makeFile [string map {9.0e-13 9.0e-1x3} $summary] devices_garbled.txt]
+} -body {
+    noise::largest_devices $path 2
+} -cleanup {
+    removeFile devices_garbled.txt
+} -returnCodes error -match glob -result {*not a number*}
+
 test noise-density-1 {a density file gives squared values} -setup {
     set path [makeFile "frequency onoise_spectrum\n1000 2e-10\n1e6 1e-11\n" density_good.data]
 } -body {

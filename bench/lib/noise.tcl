@@ -379,31 +379,60 @@ proc noise::frozen_deck {context name code vctrl ifine samples weights} {
         }
         lappend lines "ac lin 1 1k 1k" "let probe = real(v($previous))" "echo \"probe_$index = \$&probe\"" "destroy all"
         lappend lines "noise v($previous) v_in $sweep" "setplot noise1" "wrdata ${name}_$index.data onoise_spectrum" "destroy all"
+        if {$index == 0} {
+            lappend lines "noise v($previous) v_in dec 1 1e6 1e6 1" "setplot noise1" "print all > ${name}_devices.txt" "destroy all"
+        }
         incr index
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]
 }
 
-# Voltages of the eight phases at each frozen phase, over the last two periods of the
-# free-running ring. The weighted sum repeats with each stage's delay, an eighth of the period, so
-# the phases step by an eighth and a sixteenth of that, which samples one stage's delay finely
-# while the samples still cover the whole cycle.
+# Largest device noise in the weighted sum from a .noise summary at one frequency, as
+# {device generator share} with share the fraction of the density. The thermal and flicker
+# generators of the channel (id and 1overf) are counted.
+proc noise::largest_devices {path count} {
+    if {![file isfile $path]} {
+        error "largest_devices: no such file: $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^onoise_spectrum = (\S+)$} $text -> total] || ![measure::is_number $total] || !($total > 0)} {
+        error "largest_devices: $path has no output density"
+    }
+    set entries {}
+    foreach {match device generator value} [regexp -all -inline -line {^onoise\.m\.(\S+?)\.m[^.]+\.(id|1overf) = (\S+)$} $text] {
+        if {![measure::is_number $value]} {
+            error "largest_devices: $path: '$value' is not a number"
+        }
+        lappend entries [list $device [expr {$generator eq "id" ? "thermal" : "flicker"}] [expr {($value / $total) ** 2}]]
+    }
+    if {[llength $entries] == 0} {
+        error "largest_devices: $path lists no device"
+    }
+    return [lrange [lsort -real -decreasing -index 2 $entries] 0 $count-1]
+}
+
+# Voltages of the eight phases at each frozen phase, over the last period of the free-running
+# ring. The weighted sum repeats with each stage's delay, an eighth of the period, so each phase
+# takes the next eighth of the cycle and its own fraction of an eighth, which samples one stage's
+# delay finely while the samples still cover the whole cycle.
 proc noise::frozen_samples {table rising period count} {
     variable nodes
     set times [dict get $table time]
-    set start [lindex $rising end-2]
+    set start [lindex $rising end-1]
     set samples {}
     set phases {}
     for {set k 0} {$k < $count} {incr k} {
-        set phase [expr {$k * (1.0 / 8 + 1.0 / (8 * $count))}]
+        set phase [expr {($k % 8) / 8.0 + $k / (8.0 * $count)}]
         set time [expr {$start + $period * $phase}]
         set sample {}
         foreach node $nodes {
             lappend sample [format %.6f [measure::sample $times [dict get $table v(b_$node)] $time]]
         }
         lappend samples $sample
-        lappend phases [expr {$phase - floor($phase)}]
+        lappend phases $phase
     }
     return [list $phases $samples]
 }
@@ -569,6 +598,8 @@ proc noise::figures {context params_file} {
         error "the V2I deck printed no transconductance"
     }
     set gm [expr {abs($gm)}]
+    set devices [largest_devices [file join $spice::folder noise_frozen_devices.txt] 5]
+    puts stderr "largest ring noise at 1 MHz, first frozen phase: [join [lmap entry $devices {format {%s %s %.0f%%} {*}[lrange $entry 0 1] [expr {100 * [lindex $entry 2]}]}] {, }]"
 
     # Sensitivity check: Hz per ampere into the fine input, from the frozen ring and from the
     # transient's frequency step through the V2I's transconductance
@@ -603,6 +634,7 @@ proc noise::figures {context params_file} {
     dict set result icp_from [dict get $point icp_from]
     dict set result code $code
     dict set result vctrl_v $vctrl
+    dict set result ring_devices $devices
     dict set result cpu_s $cpu
     return $result
 }
