@@ -36,6 +36,11 @@ voltages are always read from the simulation at the corner.
 - As a check, an ac probe into the fine input of the frozen ring gives its frequency per ampere,
   which is compared with the frequency step of a transient with vctrl 20 mV higher through the
   V2I's transconductance.
+- A .noise summary at 1 MHz at the first frozen phase names the largest device generators.
+
+At tt, 40 single kicks in place of 28 moved the jitter by 3% and the fine-input sensitivity by 3%,
+and 32 frozen phases in place of 16 moved neither by more than 0.3%, so the sampling is not what
+keeps the frozen ring's sensitivity below the transient's.
 
 ## Loop
 
@@ -61,11 +66,13 @@ at any corner, because the parameter file is the plan's.
 | Corner | Ring (MHz) | Jitter (ps rms) | Ring | V2I | Pump | Filter | Reference | Ring at 1 MHz (dBc/Hz) | Linearity | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 767.1 | 66.2 | 66.2 | 2.99 | 0.61 | 0.23 | 0.25 | -73.7 | 0.988 | 143 |
-| ss_hot | 718.4 | 56.0 | 55.9 | 3.50 | 0.59 | 0.23 | 0.25 | -75.1 | 1.019 | 156 |
-| ff_cold | 860.0 | 83.9 | 83.9 | 2.62 | 0.63 | 0.23 | 0.25 | -71.6 | 0.976 | 156 |
+| ss_hot | 718.4 | 56.0 | 55.9 | 3.50 | 0.59 | 0.23 | 0.25 | -75.1 | 1.019 | 136 |
+| ff_cold | 860.0 | 83.9 | 83.9 | 2.62 | 0.63 | 0.23 | 0.25 | -71.6 | 0.976 | 138 |
 
 The specification's limit is 12 ps, so every corner misses, by the ring's flicker noise (see the
-design note on the ring's bias-mirror flicker). The frozen ring's fine-input sensitivity is 0.68,
+design note on the ring's bias-mirror flicker). At tt the largest generators in the ring's
+weighted noise at 1 MHz are the flicker noise of ring_core's XM1 and XM2 (39% each), XM5 (5%) and
+the bias cell's XM16 (2%), and ss_hot and ff_cold show the same order. The frozen ring's fine-input sensitivity is 0.68,
 0.90 and 0.65 of the transient's at the three corners, so the ring's share is more likely low than
 high. `doc/plots/phase_noise.png` is drawn from the tt run by `scripts/plots.py`.
 
