@@ -76,16 +76,6 @@ def dbc(phase_psd):
 # where <> is the mean over the cycle. The flicker term takes each source as moving the phase the
 # same way all through the cycle. That holds for the bias and tail devices, whose slow noise
 # moves the frequency, and overstates the switching pairs, whose sign turns within the cycle.
-def periodic_interp(phases, values, at):
-    """Linear interpolation of a function of the cycle fraction, wrapping at 1."""
-    x = np.asarray(phases, dtype=float) % 1.0
-    order = np.argsort(x)
-    x, y = x[order], np.asarray(values, dtype=float)[order]
-    x = np.concatenate((x[-1:] - 1, x, x[:1] + 1))
-    y = np.concatenate((y[-1:], y, y[:1]))
-    return np.interp(np.asarray(at, dtype=float) % 1.0, x, y)
-
-
 def cycle_mean(phases, values):
     """Mean over one cycle of samples at cycle fractions, by the trapezoid rule on the wrapped samples."""
     x = np.asarray(phases, dtype=float) % 1.0

@@ -59,11 +59,13 @@ kit buffer on the reference path is taken to add nothing above it.
 
 ## Results
 
-Noise bench runs on the schematic, with the parameter file typed from the plan
-(`tests/cases/plan_params.json`), code 32 at vctrl 0.953 V. The ring does not run at 800 MHz there
+The figures below come from one run of the noise bench at each corner
+(`signoff sim signoff/pll.toml noise --corner CORNER`) on the schematic, through the loop model,
+with the parameter file typed from the plan (`tests/cases/plan_params.json`), code 32 at vctrl
+0.953 V. The ring does not run at 800 MHz there
 at any corner, because the parameter file is the plan's.
 
-| Corner | Ring (MHz) | Jitter (ps rms) | Ring | V2I | Pump | Filter | Reference | Ring at 1 MHz (dBc/Hz) | Linearity | CPU (s) |
+| Corner | Ring frequency (MHz) | Jitter (ps rms) | Ring (ps) | V2I (ps) | Pump (ps) | Filter (ps) | Reference (ps) | Free ring at 1 MHz (dBc/Hz) | Linearity | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 767.1 | 66.2 | 66.2 | 2.99 | 0.61 | 0.23 | 0.25 | -73.7 | 0.988 | 143 |
 | ss_hot | 718.4 | 56.0 | 55.9 | 3.50 | 0.59 | 0.23 | 0.25 | -75.1 | 1.019 | 136 |
@@ -72,8 +74,9 @@ at any corner, because the parameter file is the plan's.
 The specification's limit is 12 ps, so every corner misses, by the ring's flicker noise (see the
 design note on the ring's bias-mirror flicker). At tt the largest generators in the ring's
 weighted noise at 1 MHz are the flicker noise of ring_core's XM1 and XM2 (39% each), XM5 (5%) and
-the bias cell's XM16 (2%), and ss_hot and ff_cold show the same order. The frozen ring's fine-input sensitivity is 0.68,
-0.90 and 0.65 of the transient's at the three corners, so the ring's share is more likely low than
-high. `doc/plots/phase_noise.png` is drawn from the tt run by `scripts/plots.py`.
+the bias cell's XM16 (2%), and ss_hot and ff_cold show the same order. The frozen ring's
+fine-input sensitivity is 0.68, 0.90 and 0.65 of the transient's at the three corners, so the
+ring's share is more likely low than high. `doc/plots/phase_noise.png` is drawn from the tt run by
+`scripts/plots.py`.
 
 ![Phase noise by source at tt](plots/phase_noise.png)
