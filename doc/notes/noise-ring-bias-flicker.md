@@ -5,10 +5,10 @@ vctrl 0.953 V) is 66.2 ps rms from 10 kHz to 25 MHz, against the specification's
 gives 99.8% of the variance. The free-running ring reads -73.7 dBc/Hz at 1 MHz, where the plan's
 budget took -96 dBc/Hz.
 
-At every frozen phase the weighted noise current is almost the same, and a copy of the frozen deck
-with the per-device summary of .noise at four phases shows why. At 1 MHz the flicker noise of
-ring_core's input mirror (XM1 and XM2, W = 2 um in two fingers, L = 0.3 um) gives about 80% of the
-density, the tail bias diode XM5 about 5% and the bias cell's XM16 about 2%. This noise reaches
+At every frozen phase the weighted noise current is almost the same, and the bench's .noise
+summary at 1 MHz shows why (a copy of the frozen deck at four phases gave the same order). The
+flicker noise of ring_core's input mirror (XM1 and XM2, W = 2 um in two fingers, L = 0.3 um) gives about 80% of the
+density at 1 MHz, the tail bias diode XM5 about 5% and the bias cell's XM16 about 2%. This noise reaches
 every tail of the ring together, so it moves the frequency as a change of the ring's unit current
 would. The switching pairs and loads add little.
 
