@@ -8,7 +8,7 @@ CORNER ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists venv test loop osc main clean
+.PHONY: all netlists venv test loop osc main crossings clean
 
 all: netlists
 
@@ -55,6 +55,12 @@ main: netlists venv
 
 block-%: netlists
 	signoff sim signoff/pll.toml $* --corner $(CORNER)
+
+# CROSSINGS
+# Each block bench once at the crossings of the specification's ranges, outside CI, from the
+# typical deck that signoff writes. ONLY narrows the run to some blocks or corners.
+crossings: netlists
+	$(TCLSH) scripts/crossings.tcl $(ONLY)
 
 # TESTS
 test: venv

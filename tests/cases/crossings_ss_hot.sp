@@ -1,0 +1,24 @@
+* run at ss, 1.71 V, 125 C, res high, cap high
+.param MC_MM_SWITCH=0
+.param corner_factor=1
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/ss.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/ss/specialized_cells.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
+.option seed=1 method=trap
+.temp 125
+.param vdd=1.71
+.include cells.spice
+vsupply VDD 0 {vdd}
+xdut VDD 0 clk clk_out outbuf
+.tran 10p 30n
+.meas tran period when v(clk_out)={vdd/2} rise=10
+.param vdd=1.71
+.end
