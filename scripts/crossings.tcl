@@ -176,6 +176,21 @@ proc show {value} {
     return $value
 }
 
+# A figure printed more than once, by a sweep in the deck, shows as its range.
+proc span {values} {
+    if {[llength $values] == 1} {
+        return [show [lindex $values 0]]
+    }
+    set numbers [lsearch -all -inline -not [lmap value $values {
+        expr {[string is double -strict $value] && $value ne "nan" ? $value : "-"}
+    }] -]
+    if {[llength $numbers] < [llength $values]} {
+        return [join [lmap value $values {show $value}] /]
+    }
+    set sorted [lsort -real $numbers]
+    return "[show [lindex $sorted 0]]..[show [lindex $sorted end]]"
+}
+
 proc print_block {block columns results} {
     set names {}
     foreach column $columns {
@@ -194,7 +209,7 @@ proc print_block {block columns results} {
         foreach column $columns {
             set cell -
             if {[dict exists $results $block $column figures $name]} {
-                set cell [join [lmap value [dict get $results $block $column figures $name] {show $value}] /]
+                set cell [span [dict get $results $block $column figures $name]]
             }
             append row [format " %15s" $cell]
         }

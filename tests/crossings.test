@@ -100,4 +100,9 @@ test crossings-corners {six crossings and the two extremes, each with a kit corn
 } -result [list ss_cold ss high ff_hot ff low tt_rc_high tt high ff_cold_rc_high ff high \
     tt_rc_low tt low ss_hot_rc_low ss low ss_hot ss high ff_cold ff low]
 
+# TABLE
+test crossings-span {a repeated figure shows as its range, with a failed value kept in sight} -body {
+    list [span 302.37] [span {4.5e-08 4.4e-08 4.6e-08}] [span {2 failed}]
+} -result {302.4 4.4e-08..4.6e-08 2/failed}
+
 cleanupTests

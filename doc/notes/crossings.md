@@ -1,0 +1,166 @@
+# Block benches at the crossings
+
+CI judges the blocks at tt, ss_hot and ff_cold only. The specification's ranges also allow six
+crossings, and we ran every block bench of pfd, cp, lpf, wincomp, div2, div23, divider,
+scl2cmos and outbuf once at each of them, outside CI. ring_core, bias and v2i are not in this
+run, since they are being redesigned and their crossings are run with the new cut.
+
+| Crossing | Transistors | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 C | high |
+| ff_hot | ff | 1.71 V | 125 C | low |
+| tt_rc_high | tt | 1.8 V | 27 C | high |
+| ff_cold_rc_high | ff | 1.89 V | -40 C | high |
+| tt_rc_low | tt | 1.8 V | 27 C | low |
+| ss_hot_rc_low | ss | 1.71 V | 125 C | low |
+
+ss_cold and ff_hot take the passives of the ring core's own corners of the same names. The four
+passive crossings keep the supply and temperature of the CI corner whose transistors they share
+and turn the resistors and capacitors the other way.
+
+## How the run is made
+
+`make crossings` runs `scripts/crossings.tcl`. For each block it takes the deck that
+`signoff sim signoff/pll.toml NAME --corner tt` writes (run.sp and cells.spice) and writes a copy
+under `build/crossings/NAME/CORNER/` in which the process's parameters_fet and corners files,
+the parameters_res, parameters_cap and rescap files, `.temp` and every `.param vdd` are those of
+the crossing. Any other line that names the typical corner stops the run. ngspice then runs the
+copy single-threaded, and the script prints each bench's figures by corner and writes
+`build/crossings/figures.csv`. `make crossings ONLY="cp ff_hot"` narrows it to some blocks or
+corners.
+
+The same substitution also reruns ss_hot and ff_cold, so that every column below comes from one
+kind of run. At ss_hot it gave the same figures as `signoff sim` for outbuf and wincomp, and its
+pfd pulse widths and wincomp power agree with the earlier notes on those blocks.
+
+## Results
+
+Every figure is from the schematic (xschem netlists with junction areas and estimated wire
+loads), from one run of `make crossings` with the script as first committed. The tt column is signoff's own run of
+the typical deck. Figures of the same bench keep the names that the bench prints.
+
+| Block | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot | tt_rc_high | ff_cold_rc_high | tt_rc_low | ss_hot_rc_low |
+|---|---|---|---|---|---|---|---|---|---|---|
+| pfd | up width at zero offset (ps) | 302 | 382 | 247 | 394 | 282 | 302 | 247 | 302 | 382 |
+| pfd | dn width at zero offset (ps) | 312 | 404 | 254 | 403 | 293 | 312 | 254 | 312 | 404 |
+| pfd | reset pulse (ps) | 354 | 471 | 280 | 446 | 342 | 354 | 280 | 354 | 471 |
+| pfd | up skew (ps) | 0.5 | 7.5 | -4.2 | 2.5 | 3.0 | 0.5 | -4.2 | 0.5 | 7.5 |
+| pfd | dn skew (ps) | -4.5 | -11.6 | -2.1 | 4.9 | -9.1 | -4.5 | -2.1 | -4.5 | -11.6 |
+| cp | current drift over 0.45 to 1.35 V, icp = 14 (%) | 1.07 | 1.02 | 1.29 | 1.07 | 1.69 | 1.07 | 1.29 | 1.07 | 1.02 |
+| cp | up-down mismatch, icp = 14 (%) | 1.54 | 1.60 | 1.67 | 2.39 | 1.92 | 1.54 | 1.67 | 1.54 | 1.60 |
+| cp | current drift, icp = 1 (%) | 1.07 | 0.99 | 1.29 | 1.04 | 1.04 | 1.07 | 1.29 | 1.07 | 0.99 |
+| cp | up-down mismatch, icp = 1 (%) | 1.54 | 1.27 | 1.90 | 2.17 | **3.91** | 1.54 | 1.90 | 1.54 | 1.27 |
+| cp | static phase error in lock (ps) | 19.3 | 41.1 | 1.4 | 37.7 | 50.7 | 19.3 | 1.2 | 19.4 | 41.3 |
+| lpf | hold settling from 0 V (ns) | 344 | 475 | 248 | 469 | 276 | 433 | 410 | 264 | 294 |
+| lpf | leakage at 1.35 V (nA) | 0.005 | 0.322 | 0.005 | 0.006 | 4.764 | 0.005 | 0.005 | 0.005 | 0.322 |
+| lpf | R (kohm) | 16.01 | 19.12 | 13.37 | 17.56 | 14.54 | 18.21 | 17.84 | 13.65 | 14.32 |
+| lpf | C1 (pF) | 30.04 | 33.74 | 26.56 | 33.70 | 26.60 | 33.70 | 33.69 | 26.57 | 26.61 |
+| lpf | C2 (pF) | 1.214 | 1.366 | 1.080 | 1.356 | 1.090 | 1.357 | 1.358 | 1.079 | 1.088 |
+| lpf | zero (kHz) | 331 | 247 | 448 | 269 | 411 | 259 | 265 | 439 | 418 |
+| lpf | second pole (MHz) | 8.55 | 6.17 | 11.54 | 6.97 | 10.12 | 6.72 | 6.87 | 11.30 | 10.28 |
+| wincomp | vlo (V) | 0.737 | 0.701 | 0.773 | 0.700 | 0.701 | 0.737 | 0.773 | 0.736 | 0.701 |
+| wincomp | vhi (V) | 1.263 | 1.200 | 1.327 | 1.200 | 1.200 | 1.263 | 1.326 | 1.263 | 1.200 |
+| wincomp | lo hysteresis (mV) | 22.9 | 21.7 | 24.1 | 21.7 | 21.7 | 22.9 | 24.1 | 23.1 | 21.8 |
+| wincomp | hi hysteresis (mV) | 22.4 | 21.7 | 23.9 | 21.7 | 20.9 | 22.6 | 24.4 | 23.1 | 21.6 |
+| wincomp | lo offset (mV) | -0.81 | -0.79 | -0.83 | -0.65 | -0.81 | -0.87 | -0.88 | -0.89 | -0.77 |
+| wincomp | hi offset (mV) | 0.58 | 0.90 | 0.89 | 0.96 | 0.15 | 0.73 | 1.58 | 1.16 | 0.70 |
+| div2 | frequency the bench takes as the top (GHz) | 1.45 | 1.1 | 1.85 | 1.1 | 1.1 | 1.45 | 1.85 | 1.45 | 1.1 |
+| div2 | highest frequency that divides (GHz) | 5 | 4 | 5 | 3.6 | 5 | 5 | 5 | 5 | 4 |
+| div23 | frequency the bench takes as the top (GHz) | 0.725 | 0.55 | 0.9 | 0.55 | 0.55 | 0.725 | 0.9 | 0.725 | 0.55 |
+| div23 | highest frequency that divides by 2 and 3 (GHz) | 1.8 | 1.3 | 2.1 | 1.1 | 2.1 | 1.8 | 2.1 | 1.8 | 1.3 |
+| divider | highest div2 input at P = 7 (GHz) | 3 | 1.65 | 3 | 1.65 | 2.4 | 3 | 3 | 3 | 1.65 |
+| divider | fb_clk delay after the input edge, P = 8 (ps) | 540 | 721 | 422 | 737 | 509 | 540 | 422 | 540 | 721 |
+| scl2cmos | duty at 800 MHz (%) | 50.88 | 50.92 | 50.23 | **53.06** | 50.01 | 50.88 | 50.23 | 50.88 | 50.92 |
+| scl2cmos | duty at 1.4 GHz (%) | 51.28 | 51.39 | 50.03 | **55.18** | 49.70 | 51.28 | 50.03 | 51.28 | 51.39 |
+| scl2cmos | least duty over the input window (%) | 49.39 | 49.78 | 47.62 | 52.34 | **46.61** | 49.39 | 47.62 | 49.39 | 49.78 |
+| scl2cmos | largest duty over the input window (%) | 51.83 | 51.84 | 51.09 | **55.57** | 50.92 | 51.83 | 51.09 | 51.83 | 51.84 |
+| outbuf | duty distortion (%) | 0.34 | -0.38 | 0.75 | -0.04 | 0.65 | 0.34 | 0.75 | 0.34 | -0.38 |
+| outbuf | rise, 10 to 90% (ps) | 65.4 | 79.1 | 54.9 | 78.7 | 65.6 | 65.4 | 54.9 | 65.4 | 79.1 |
+| outbuf | fall, 90 to 10% (ps) | 63.7 | 86.8 | 49.9 | 67.2 | 69.2 | 63.7 | 49.9 | 63.7 | 86.8 |
+
+At every corner in the table the PFD held up and dn below 1 mV with en low, div2 divided by 2
+with a latency of one cycle, div23 by 2 and 3 with a latency of two, and the divider gave
+N = 8, 10, 12, 14 and 16 with latencies of N - 1 input cycles at 800 MHz.
+
+## What holds
+
+- The passive crossings move only lpf and wincomp. The other benches read the same figures as at
+  the CI corner with the same transistors, because their blocks hold no kit resistor or
+  capacitor and the cp bench's filter is made of plain elements.
+- The filter's R, C1 and C2 move together with the kit's corners (R 13.4 to 19.1 kohm, C1 26.6 to
+  33.7 pF). The zero stays between 247 and 448 kHz and the second pole between 6.2 and 11.5 MHz,
+  which is the span of the CI corners. Hold settling from 0 V is longest at ss_hot (475 ns),
+  and no crossing is slower.
+- The window thresholds are ratios of VDD and do not move with temperature or passives (0.409 and
+  0.702 of VDD within 0.3%). At 1.71 V they are 0.700 and 1.200 V, as planned. Hysteresis stays
+  between 20.9 and 24.4 mV and the offset within 1.6 mV.
+- The PFD's pulses at zero offset (247 to 404 ps) and its reset pulse (280 to 471 ps) stay within
+  the CI corners' span. ss_cold is close to ss_hot. The edges of each complementary pair agree
+  within 12 ps.
+- The pump's current moves at most 1.69% over the compliance range (0.45 to 1.35 V), against
+  5%. The static phase error that the cp bench reads in lock is largest at ff_hot (50.7 ps) and
+  stays under the specification's 150 ps.
+- The divider chain works to 1.65 GHz at the input of div2 at ss_cold, as at ss_hot, and to
+  2.4 GHz at ff_hot. div2 alone works to 3.6 GHz at ss_cold. The chain covers 1.2 times the
+  ring's highest frequency as long as that stays below 1.37 GHz at ss_cold and 2.0 GHz at ff_hot. The ring's
+  highest frequency at the crossings is not part of this run.
+- outbuf's duty distortion stays within 0.75% and its edges within 87 ps.
+
+## Findings
+
+### scl2cmos duty at ss_cold
+
+At ss_cold the converter's duty is 53.06% at 800 MHz and 55.18% at 1.4 GHz for the nominal input,
+and 52.34 to 55.57% over the input window and bias currents. At the three CI corners it stays
+between 47.62 and 51.84%. Every case of the window moves up, by 2 to 6 points against tt.
+
+The excess is a fixed time. For the nominal input, 3.06% of 1.25 ns and 5.18% of 714 ps are 37
+to 38 ps of stretched high time, against 9 to 12 ps at tt and ss_hot. A fixed delay between the edges fits
+the cause found at tt in the note on the scl2cmos duty cycle, where o1 falls through two mirrors
+(M7 to M9, then M10) and rises through one (M8). The width trim of M10 was set at tt, and the
+extra mirror delay is largest with the highest thresholds and the lowest supply, so it no longer
+balances at ss and -40 C. We have not run a bench that separates the two edges.
+
+The specification's duty row is 50 ±2% after the corrector, which is not built yet. The corrector
+will have to correct errors of up to 5.6 points at ss_cold, against 2.4 points at the CI corners.
+
+### scl2cmos duty at ff_hot with a low bias current
+
+At ff_hot the least duty is 46.61%, at 1.4 GHz with the bias at 12 uA (0.6 of nominal). ff_cold
+gives 47.62% in the same case, and the nominal input gives 50.01% and 49.70% at ff_hot. The
+crossing adds about one point to a trend that ff_cold already shows.
+
+### Pump up-down mismatch at icp = 1 at ff_hot
+
+At ff_hot and icp = 1 the UP current is 10.32 uA at 0.45 V against 9.92 uA for DN, a mismatch of
+3.91% against the 3% that the plan sets for the compliance range (2.71% at 0.9 V, 1.57% at
+1.35 V). At icp = 14 the mismatch is 1.92%, and at the CI corners at most 1.90%.
+
+A scratch DC run of the same deck with every pump unit off (icp = 0) gave 0.36 uA out of the UP
+side at ff_hot, against 0.024 uA at ss_hot and 3e-5 uA at ff_cold, and 0.004 uA on the DN side.
+The disabled UP units leak into vctrl when the transistors are fast and hot, and the leak adds to
+the enabled current. It counts most at a small icp, which is where a loop that lowers icp for
+a high Kv at ff corners will run.
+
+### div2 and div23 benches take their top frequency from the supply
+
+The div2 and div23 benches choose the frequency at which they check the ratio from VDD alone
+(below 1.75 V it is the ss_hot top, 1.1 and 0.55 GHz). At ff_hot the transistors are fast and
+the ring runs faster than at ss_hot, yet the benches check the ratio at ss_hot's top. Both blocks
+still divide far above it (5 and 2.1 GHz), so no block fails, but their ratio_at_ftop figures
+at ff_hot do not test the frequency that they name.
+
+### lpf leakage at ff_hot
+
+With hold open the filter leaks 4.76 nA at 1.35 V at ff_hot, 15 times the CI corners' largest
+(0.32 nA at ss_hot), from the off hold switches. This is 34 ppm of a 140 uA pump and a droop of
+0.15 mV/us on 31.2 pF, which the pump corrects every reference cycle with about 0.7 ps of phase
+error. No figure fails.
+
+## Not covered
+
+- ring_core, bias and v2i, and so the oscillator's range, the ring's highest frequency at each
+  crossing and the pump reference's V/R tracking of the filter resistor.
+- The loop's bandwidth and phase margin at the passive crossings, which the loop model will give
+  from the filter figures above.
+- Mismatch. Every run is a single sample at nominal matching.
