@@ -111,6 +111,10 @@ the behavioural models in `bench/behavioural/blocks.spice`, which is how the loo
 one block at a time. `tclsh bench/loop.tcl` without signoff closes the loop on the behavioural
 models alone.
 
+`make crossings` runs the block benches of pfd, cp, lpf, wincomp, div2, div23, divider, scl2cmos
+and outbuf at the six crossings of the specification's ranges, outside CI, from the typical decks
+that signoff writes. `doc/notes/crossings.md` holds the figures of its last recorded run.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine, which judges every

@@ -27,7 +27,7 @@ the parameters_res, parameters_cap and rescap files, `.temp` and every `.param v
 the crossing. Any other line that names the typical corner stops the run. ngspice then runs the
 copy single-threaded, and the script prints each bench's figures by corner and writes
 `build/crossings/figures.csv`. `make crossings ONLY="cp ff_hot"` narrows it to some blocks or
-corners.
+corners, and its CSV then holds those alone.
 
 The same substitution also reruns ss_hot and ff_cold, so that every column below comes from one
 kind of run. At ss_hot it gave the same figures as `signoff sim` for outbuf and wincomp, and its
@@ -115,11 +115,23 @@ and 52.34 to 55.57% over the input window and bias currents. At the three CI cor
 between 47.62 and 51.84%. Every case of the window moves up, by 2 to 6 points against tt.
 
 The excess is a fixed time. For the nominal input, 3.06% of 1.25 ns and 5.18% of 714 ps are 37
-to 38 ps of stretched high time, against 9 to 12 ps at tt and ss_hot. A fixed delay between the edges fits
-the cause found at tt in the note on the scl2cmos duty cycle, where o1 falls through two mirrors
-(M7 to M9, then M10) and rises through one (M8). The width trim of M10 was set at tt, and the
-extra mirror delay is largest with the highest thresholds and the lowest supply, so it no longer
-balances at ss and -40 C. We have not run a bench that separates the two edges.
+to 38 ps of stretched high time, against 9 to 12 ps at tt and ss_hot. Scratch runs of the
+bench's nominal case at 800 MHz measured each edge's delay from the input's zero crossing, at o1
+and at clk:
+
+| Corner | o1 rise (ps) | o1 fall (ps) | clk rise (ps) | clk fall (ps) | o1 fall less rise (ps) | clk fall less rise (ps) |
+|---|---|---|---|---|---|---|
+| tt | 115.3 | 124.4 | 230.8 | 241.5 | 9.1 | 10.7 |
+| ss_hot | 130.4 | 145.1 | 267.8 | 279.0 | 14.7 | 11.2 |
+| ss_cold | 111.8 | 132.8 | 247.4 | 285.9 | 21.0 | 38.6 |
+| ff_hot | 119.3 | 123.5 | 233.9 | 233.6 | 4.2 | -0.3 |
+
+About half of the ss_cold skew is at o1, which falls through two mirrors (M7 to M9, then M10) and
+rises through one (M8), the cause found at tt in the note on the scl2cmos duty cycle. The width
+trim of M10 was set at tt and does not hold at ss and -40 C. The other half, 17.6 ps against
+1.6 ps at tt and -3.5 ps at ss_hot, is added by the two inverters after o1, whose falling path
+(M11 pulling o2 up, then M14) is the slower one at ss_cold. We have not separated the two parts
+further.
 
 The specification's duty row is 50 ±2% after the corrector, which is not built yet. The corrector
 will have to correct errors of up to 5.6 points at ss_cold, against 2.4 points at the CI corners.
