@@ -36,8 +36,8 @@ pfd pulse widths and wincomp power agree with the earlier notes on those blocks.
 ## Results
 
 Every figure is from the schematic (xschem netlists with junction areas and estimated wire
-loads), from one run of `make crossings` with the script as first committed. The tt column is signoff's own run of
-the typical deck. Figures of the same bench keep the names that the bench prints.
+loads), from one run of `make crossings` with the script as first committed. The tt column is
+signoff's own run of the typical deck.
 
 | Block | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot | tt_rc_high | ff_cold_rc_high | tt_rc_low | ss_hot_rc_low |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -98,12 +98,12 @@ N = 8, 10, 12, 14 and 16 with latencies of N - 1 input cycles at 800 MHz.
   the CI corners' span. ss_cold is close to ss_hot. The edges of each complementary pair agree
   within 12 ps.
 - The pump's current moves at most 1.69% over the compliance range (0.45 to 1.35 V), against
-  5%. The static phase error that the cp bench reads in lock is largest at ff_hot (50.7 ps) and
+  5%. At icp = 14 up and down agree within 2.39% (ss_cold), against 3%. The static phase error that the cp bench reads in lock is largest at ff_hot (50.7 ps) and
   stays under the specification's 150 ps.
 - The divider chain works to 1.65 GHz at the input of div2 at ss_cold, as at ss_hot, and to
   2.4 GHz at ff_hot. div2 alone works to 3.6 GHz at ss_cold. The chain covers 1.2 times the
-  ring's highest frequency as long as that stays below 1.37 GHz at ss_cold and 2.0 GHz at ff_hot. The ring's
-  highest frequency at the crossings is not part of this run.
+  ring's highest frequency as long as that stays below 1.37 GHz at ss_cold and 2.0 GHz at
+  ff_hot. The ring's highest frequency at the crossings is not part of this run.
 - outbuf's duty distortion stays within 0.75% and its edges within 87 ps.
 
 ## Findings
