@@ -98,8 +98,9 @@ N = 8, 10, 12, 14 and 16 with latencies of N - 1 input cycles at 800 MHz.
   the CI corners' span. ss_cold is close to ss_hot. The edges of each complementary pair agree
   within 12 ps.
 - The pump's current moves at most 1.69% over the compliance range (0.45 to 1.35 V), against
-  5%. At icp = 14 up and down agree within 2.39% (ss_cold), against 3%. The static phase error that the cp bench reads in lock is largest at ff_hot (50.7 ps) and
-  stays under the specification's 150 ps.
+  5%. At icp = 14 up and down agree within 2.39% (ss_cold), against 3%. The static phase
+  error that the cp bench reads in lock is largest at ff_hot (50.7 ps) and stays under the
+  specification's 150 ps.
 - The divider chain works to 1.65 GHz at the input of div2 at ss_cold, as at ss_hot, and to
   2.4 GHz at ff_hot. div2 alone works to 3.6 GHz at ss_cold. The chain covers 1.2 times the
   ring's highest frequency as long as that stays below 1.37 GHz at ss_cold and 2.0 GHz at
