@@ -52,6 +52,12 @@ def check(params):
         raise ValueError("model parameters: vctrl_limits_v is not increasing")
 
     ring = params["ring"]
+    if "levels_v" in ring:
+        ring_levels = ring["levels_v"]
+        if (not isinstance(ring_levels, list) or len(ring_levels) != 2
+                or not all(isinstance(v, (int, float)) and np.isfinite(v) for v in ring_levels)
+                or not ring_levels[0] < ring_levels[1]):
+            raise ValueError("model parameters: ring.levels_v must be two increasing numbers")
     temps = ring.get("temps_c")
     if not temps or list(temps) != sorted(temps) or len(set(temps)) != len(temps):
         raise ValueError("model parameters: ring.temps_c must be a non-empty increasing list")
@@ -82,9 +88,18 @@ def _number(table, key, where):
 # TUNING LAW
 # Frequency is linear in vctrl between the values measured at the two window thresholds, and is
 # held at its value at the limits of the V2I's linear range beyond them. Between measured
-# temperatures it is linear in temperature; outside them it is held.
+# temperatures it is linear in temperature; outside them it is held. A fitted file names the
+# levels at which the ring was run (ring.levels_v), which may differ from the comparators'
+# thresholds by their offset.
+def levels(params):
+    """vctrl of the vlo_hz and vhi_hz tables."""
+    if "levels_v" in params["ring"]:
+        return tuple(params["ring"]["levels_v"])
+    return params["window_v"]["vlo"], params["window_v"]["vhi"]
+
+
 def edges(params, band, code, temp_c=None):
-    """Frequency at vlo and at vhi for one band and code, at temp_c (default: the corner's)."""
+    """Frequency at the two ring levels for one band and code, at temp_c (default: the corner's)."""
     ring = params["ring"]
     temp = params["temp_c"] if temp_c is None else temp_c
     temps = ring["temps_c"]
@@ -98,8 +113,8 @@ def edges(params, band, code, temp_c=None):
 def gain(params, band, code, temp_c=None):
     """Oscillator gain in Hz/V inside the window."""
     low, high = edges(params, band, code, temp_c)
-    window = params["window_v"]
-    return (high - low) / (window["vhi"] - window["vlo"])
+    bottom, top = levels(params)
+    return (high - low) / (top - bottom)
 
 
 def frequency(params, band, code, vctrl, temp_c=None):
@@ -111,4 +126,4 @@ def frequency(params, band, code, vctrl, temp_c=None):
     low, high = params["vctrl_limits_v"]
     control = min(max(vctrl, low), high)
     f_low, _ = edges(params, band, code, temp_c)
-    return f_low + gain(params, band, code, temp_c) * (control - params["window_v"]["vlo"])
+    return f_low + gain(params, band, code, temp_c) * (control - levels(params)[0])

@@ -49,6 +49,7 @@ class Plant:
         self.r, self.c1, self.c2 = filt["r_ohm"], filt["c1_f"], filt["c2_f"]
         self.tau = self.r * self.c1 * self.c2 / (self.c1 + self.c2)
         self.latency = params["divider"]["latency_s"]  # ring edge that ends a division to the feedback edge
+        self.release_offset = params["divider"].get("release_offset_cycles", 0)  # first division's length less N
         self.reset_delay = params["pfd"]["reset_delay_s"]
         self.compliance = params["pump"].get("compliance_v", [0.0, params["vdd_v"]])
         self.limits = params["vctrl_limits_v"]
@@ -125,7 +126,7 @@ class Plant:
         name = "slow" if band else "fast"
         low_edge, _ = parameters.edges(self.params, name, code, self.temp_c)
         self.gain = parameters.gain(self.params, name, code, self.temp_c)
-        self.f_offset = low_edge - self.gain * self.params["window_v"]["vlo"]
+        self.f_offset = low_edge - self.gain * parameters.levels(self.params)[0]
         cycle = Cycle()
         start, end = self.time, self.time + self.period
 
@@ -137,7 +138,7 @@ class Plant:
             self.pending = []
         elif not self.released:
             self.released = True
-            self.next_division = math.floor(self.ring) + n
+            self.next_division = math.floor(self.ring) + n + self.release_offset
         # The logic's outputs change just after the reference edge, so the edge that starts this
         # period reaches the PFD only if the pump was already enabled.
         if not cp_en:
@@ -182,6 +183,12 @@ class Plant:
         cycle.win_hi, cycle.win_lo = self.win_hi, self.win_lo
         cycle.frequency = self._frequency(self.v2)
         return cycle
+
+    def schedule_division(self, cycles):
+        """Releases the divider so that its first division ends after the given ring cycles."""
+        self.released = True
+        self.next_division = self.ring + cycles
+        self.pending = []
 
     def _pfd_edge(self, which, when):
         if which == "up":

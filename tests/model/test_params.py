@@ -61,3 +61,14 @@ def test_refuses_damaged_file(tmp_path, damage):
     path.write_text("{ not json" if damage == "garbled" else json.dumps(data))
     with pytest.raises(ValueError):
         params.load(path)
+
+
+def test_ring_levels_apart_from_the_window(plan):
+    plan["ring"]["levels_v"] = [0.70, 1.30]
+    assert params.levels(plan) == (0.70, 1.30)
+    low, high = params.edges(plan, "fast", 0)
+    assert params.gain(plan, "fast", 0) == pytest.approx((high - low) / 0.60)
+    assert params.frequency(plan, "fast", 0, 0.70) == pytest.approx(low)
+    plan["ring"]["levels_v"] = [1.30, 0.70]
+    with pytest.raises(ValueError):
+        params.check(plan)

@@ -1,0 +1,360 @@
+"""The loop model's parameters at one corner, fitted to the block runs that the fit library leaves in a run folder."""
+
+import argparse
+import csv
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import least_squares
+
+from model import loop
+from model import params as parameters
+from model.waves import FitError, crossings, read_settings, read_table
+
+REFERENCE_HZ = 50e6
+COMPLIANCE_SHARE = 0.05   # pump current within 5% of its value at vmid
+MATCH_SHARE = 0.03        # up and down within 3% of each other
+V2I_SLOPE_SHARE = 0.5     # V2I linear while its slope is at least half its slope across the window
+
+
+# RING
+# Interpolation law over codes: a monotone piecewise cubic (PCHIP) through the codes measured at
+# the corner's temperature, at each band and threshold. At the other temperatures the ratio to
+# the corner's table is measured at a few codes and is linear in code between them.
+def read_ring(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"no such file: {path}")
+    ring = {}
+    with open(path) as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise FitError(f"{path} has no rows")
+    for number, row in enumerate(rows, start=2):
+        try:
+            temp, band, vctrl, code = float(row["temp_c"]), row["band"], float(row["vctrl_v"]), int(row["code"])
+        except (KeyError, TypeError, ValueError):
+            raise FitError(f"{path} line {number} cannot be read") from None
+        if band not in parameters.BANDS:
+            raise FitError(f"{path} line {number}: no band {band!r}")
+        text = row.get("frequency_hz") or ""
+        if not text.strip():
+            raise FitError(f"{path} line {number}: the {band} band did not oscillate at code {code}, {vctrl} V, {temp} C")
+        frequency = float(text)
+        if not math.isfinite(frequency) or frequency <= 0:
+            raise FitError(f"{path} line {number}: frequency {text} is not a positive number")
+        ring.setdefault(temp, {}).setdefault(band, {}).setdefault(vctrl, {})[code] = frequency
+    return ring
+
+
+def interpolate_codes(measured, held_out=None):
+    """Frequencies of all 64 codes through the measured ones, leaving the held-out code out."""
+    codes = sorted(code for code in measured if code != held_out)
+    if len(codes) < 3 or codes[0] != 0 or codes[-1] != parameters.CODES - 1:
+        raise FitError(f"the ring fit needs codes 0 and 63 and one more, not {codes}")
+    law = PchipInterpolator(codes, [measured[code] for code in codes])
+    return law(np.arange(parameters.CODES))
+
+
+def ring_tables(ring, corner_temp, levels, held_out):
+    """Tables of the parameter file, and the largest interpolation error at the held-out code in percent."""
+    if corner_temp not in ring:
+        raise FitError(f"the ring was not run at the corner's temperature, {corner_temp} C")
+    temps = sorted(ring)
+    tables = {"temps_c": temps, "levels_v": list(levels)}
+    worst = 0.0
+    for band in parameters.BANDS:
+        tables[band] = {}
+        for edge, level in zip(("vlo_hz", "vhi_hz"), levels):
+            rows = []
+            corner = _level(ring[corner_temp], band, level)
+            if held_out not in corner:
+                raise FitError(f"the held-out code {held_out} was not measured in the {band} band")
+            table = interpolate_codes(corner, held_out)
+            error = 100 * (table[held_out] - corner[held_out]) / corner[held_out]
+            print(f"ring fit: {band} band at {level:.3f} V, code {held_out} off by {error:+.2f}%", file=sys.stderr)
+            worst = max(worst, abs(error))
+            for temp in temps:
+                if temp == corner_temp:
+                    rows.append(list(table))
+                    continue
+                measured = _level(ring[temp], band, level)
+                codes = sorted(measured)
+                if len(codes) < 2 or codes[0] != 0 or codes[-1] != parameters.CODES - 1:
+                    raise FitError(f"at {temp} C the {band} band needs codes 0 and 63, not {codes}")
+                ratio = np.interp(np.arange(parameters.CODES), codes, [measured[code] / table[code] for code in codes])
+                rows.append(list(table * ratio))
+            tables[band][edge] = rows
+    return tables, worst
+
+
+def preset_ring(path, vctrl, temp):
+    """Ring entry from one code's tuning curve, for a run at that code alone: the linear law
+    through the two measured levels on either side of vctrl, copied to every code and band."""
+    curve = read_table(path)
+    levels, frequencies = curve["vctrl_v"], curve["frequency_hz"]
+    if levels.size < 2 or np.any(np.diff(levels) <= 0) or np.any(frequencies <= 0):
+        raise FitError(f"{path} is not a tuning curve of two levels or more")
+    if not levels[0] <= vctrl <= levels[-1]:
+        raise FitError(f"the preset vctrl {vctrl} V lies outside the curve's levels")
+    index = min(int(np.searchsorted(levels, vctrl, side="right")) - 1, levels.size - 2)
+    row = {"vlo_hz": [[float(frequencies[index])] * parameters.CODES],
+           "vhi_hz": [[float(frequencies[index + 1])] * parameters.CODES]}
+    return {"temps_c": [temp], "levels_v": [float(levels[index]), float(levels[index + 1])],
+            "slow": row, "fast": row}
+
+
+def _level(by_band, band, level):
+    if band not in by_band:
+        raise FitError(f"the {band} band was not run")
+    for vctrl, codes in by_band[band].items():
+        if abs(vctrl - level) < 1e-4:
+            return codes
+    raise FitError(f"the {band} band was not run at {level} V")
+
+
+# PUMP AND V2I
+def pump(up_table, down_table, icp, vmid):
+    """Current per icp unit over vctrl, its value at vmid, and the compliance range around vmid."""
+    vctrl = up_table["v-sweep"]
+    if not np.allclose(vctrl, down_table["v-sweep"]):
+        raise FitError("the pump's up and down sweeps do not share their vctrl points")
+    up = up_table["i(v_pump)"] / icp
+    down = -down_table["i(v_pump)"] / icp
+    up_mid, down_mid = np.interp(vmid, vctrl, up), np.interp(vmid, vctrl, down)
+    if up_mid <= 0 or down_mid <= 0:
+        raise FitError(f"the pump gives no current at vmid (up {up_mid:.3g} A, down {down_mid:.3g} A a unit)")
+    good = ((np.abs(up / up_mid - 1) <= COMPLIANCE_SHARE) & (np.abs(down / down_mid - 1) <= COMPLIANCE_SHARE)
+            & (np.abs(up - down) <= MATCH_SHARE * (up + down) / 2))
+    low, high = _span(vctrl, good, vmid, "the pump is out of compliance at vmid")
+    return {"unit_up_a": float(up_mid), "unit_dn_a": float(down_mid), "compliance_v": [low, high],
+            "vctrl_v": [float(v) for v in vctrl], "up_a_per_unit": [float(i) for i in up],
+            "dn_a_per_unit": [float(i) for i in down]}
+
+
+def v2i_range(table, levels, vmid):
+    """vctrl span around vmid where the fine current's slope is at least half its slope across the window."""
+    vctrl, current = table["v-sweep"], table["i(v_fine)"]
+    window = (np.interp(levels[1], vctrl, current) - np.interp(levels[0], vctrl, current)) / (levels[1] - levels[0])
+    if window == 0:
+        raise FitError("the V2I's fine current does not change across the window")
+    slope = np.gradient(current, vctrl) / window
+    return list(_span(vctrl, slope >= V2I_SLOPE_SHARE, vmid, "the V2I is not linear at vmid"))
+
+
+def _span(x, good, centre, message):
+    """The contiguous run of good points around the point nearest centre, as its end values."""
+    index = int(np.argmin(np.abs(x - centre)))
+    if not good[index]:
+        raise FitError(message)
+    low = high = index
+    while low > 0 and good[low - 1]:
+        low -= 1
+    while high < len(x) - 1 and good[high + 1]:
+        high += 1
+    return float(x[low]), float(x[high])
+
+
+# FILTER
+# Least squares on the impedance at vctrl, 1 kHz to 100 MHz, in relative complex error. The model
+# is the loop's own: R in series with C1, shunted by C2.
+def filter_values(table):
+    frequency = table["frequency"]
+    z = table["re_z"] + 1j * table["im_z"]
+    chosen = (frequency >= 1e3) & (frequency <= 100e6)
+    frequency, z = frequency[chosen], z[chosen]
+    if frequency.size < 10:
+        raise FitError("the filter's AC run has too few points between 1 kHz and 100 MHz")
+    omega = 2 * np.pi * frequency
+    if not (z[0].imag < 0 and z[-1].imag < 0):
+        raise FitError("the filter's impedance is not capacitive at both ends of the sweep")
+    total = -1 / (omega[0] * z[0].imag)
+    c2 = -1 / (omega[-1] * z[-1].imag)
+    r = float(np.max(z.real)) * (total / max(total - c2, 1e-18)) ** 2
+    if not (total > c2 > 0 and r > 0):
+        raise FitError("the filter's impedance is not that of R and C1 shunted by C2")
+    s = 1j * omega
+
+    def residual(logs):
+        rv, c1v, c2v = np.exp(logs)
+        error = loop.impedance(s, rv, c1v, c2v) / z - 1
+        return np.concatenate([error.real, error.imag])
+
+    result = least_squares(residual, np.log([r, total - c2, c2]), x_scale=1.0)
+    r, c1, c2 = np.exp(result.x)
+    worst = float(np.max(np.abs(loop.impedance(s, r, c1, c2) / z - 1)))
+    if worst > 0.05:
+        raise FitError(f"the filter's impedance departs {100 * worst:.1f}% from R, C1 and C2")
+    return {"r_ohm": float(r), "c1_f": float(c1), "c2_f": float(c2), "fit_error_pct": 100 * worst}
+
+
+# WINDOW COMPARATORS
+# The plant asserts win_hi above vhi plus half the hysteresis and releases it below vhi less
+# half, and the same about vlo, so each threshold is the middle of its two trip points. The
+# trip points are vctrl where each output crosses half the supply in a slow ramp up and down.
+def window(table, vdd):
+    half = vdd / 2
+    time, vctrl = table["time"], table["v(vctrl)"]
+
+    def trip(signal, direction, what):
+        return float(np.interp(_one(crossings(time, table[signal], half, direction), what), time, vctrl))
+
+    trips = {
+        "hi_assert": trip("v(win_hi)", "rise", "win_hi rising"),
+        "hi_release": trip("v(win_hi)", "fall", "win_hi falling"),
+        "lo_assert": trip("v(win_lo)", "rise", "win_lo rising"),
+        "lo_release": trip("v(win_lo)", "fall", "win_lo falling"),
+    }
+    hi_width = trips["hi_assert"] - trips["hi_release"]
+    lo_width = trips["lo_release"] - trips["lo_assert"]
+    if hi_width < 0 or lo_width < 0:
+        raise FitError(f"a comparator trips with negative hysteresis ({hi_width:.4f}, {lo_width:.4f} V)")
+    vlo = (trips["lo_assert"] + trips["lo_release"]) / 2
+    vhi = (trips["hi_assert"] + trips["hi_release"]) / 2
+    taps = {name: float(np.mean(table[f"v({name})"])) for name in ("vlo", "vmid", "vhi")}
+    if not vlo < taps["vmid"] < vhi:
+        raise FitError(f"vmid {taps['vmid']:.3f} V does not lie between the thresholds {vlo:.3f} and {vhi:.3f} V")
+    return {"vlo": float(vlo), "vmid": taps["vmid"], "vhi": float(vhi), "hysteresis": float((hi_width + lo_width) / 2),
+            "hysteresis_hi": float(hi_width), "hysteresis_lo": float(lo_width), "taps": taps, "trips": trips}
+
+
+def _one(values, what):
+    if len(values) != 1:
+        raise FitError(f"expected one trip of {what}, found {len(values)}")
+    return float(values[0])
+
+
+# DIVIDER
+# The latency is the time from the clock edge that ends a division to the feedback edge: the last
+# clock edge before each feedback edge, from the second feedback edge on. The divider's first
+# division after div_rst falls ends on clock edge N + offset, counting the first edge after the
+# release as one; the plant counts N, so the offset goes into the file.
+def divider_latency(table, ratio, vdd):
+    half = vdd / 2
+    time = table["time"]
+    release = crossings(time, table["v(div_rst)"], half, "fall")
+    if len(release) != 1:
+        raise FitError(f"expected div_rst to fall once, found {len(release)}")
+    clock = crossings(time, table["v(clk)"], half, "rise")
+    clock = clock[clock > release[0]]
+    feedback = crossings(time, table["v(fb_clk)"], half, "rise")
+    feedback = feedback[(feedback > release[0]) & (feedback > clock[0] if clock.size else True)]
+    if len(feedback) < 3 or clock.size < 2:
+        raise FitError(f"the divider gave {len(feedback)} feedback edges after release, fewer than three")
+    ending = [int(np.searchsorted(clock, edge)) - 1 for edge in feedback]
+    latencies = feedback - clock[ending]
+    counts = np.diff(ending)
+    if np.any(counts != ratio):
+        raise FitError(f"the divider counted {list(counts)} clock edges between feedback edges, not {ratio}")
+    steady = latencies[1:]
+    if np.ptp(steady) > 20e-12:
+        raise FitError(f"the divider's latency is not steady: {np.round(latencies * 1e12, 1)} ps")
+    return float(steady.mean()), float(latencies[0]), ending[0] + 1 - ratio
+
+
+# PFD
+# With the reference and feedback edges together, up and dn each stay on for the reset delay.
+def reset_delay(table, vdd, after=20e-9):
+    half = vdd / 2
+    widths = []
+    for signal in ("v(up)", "v(dn)"):
+        rises = crossings(table["time"], table[signal], half, "rise")
+        falls = crossings(table["time"], table[signal], half, "fall")
+        rises = rises[rises > after]
+        pulses = [fall - rise for rise in rises for fall in falls[falls > rise][:1]]
+        if len(pulses) < 2:
+            raise FitError(f"{signal} gave fewer than two pulses after {after * 1e9:.0f} ns")
+        widths.extend(pulses[-2:])
+    return float(np.mean(widths))
+
+
+# PARAMETER FILE
+def fit(folder):
+    folder = Path(folder)
+    settings = read_settings(folder / "fits.txt")
+    try:
+        vdd = float(settings["vdd_v"])
+        temp = float(settings["temp_c"])
+        levels = [float(value) for value in settings["ring_levels_v"].split()]
+        held_out = int(settings["ring_held_out"])
+        icp = int(settings["pump_icp"])
+        ratio = int(settings["divider_ratio"])
+    except (KeyError, ValueError) as problem:
+        raise FitError(f"fits.txt lacks or garbles a setting: {problem}") from None
+    if len(levels) != 2 or not levels[0] < levels[1]:
+        raise FitError("ring_levels_v must be two increasing levels")
+
+    windows = window(read_table(folder / "window.data"), vdd)
+    if "ring" in settings.get("parts", "ring").split():
+        ring, ring_error = ring_tables(read_ring(folder / "ring.csv"), temp, levels, held_out)
+    else:
+        try:
+            preset = float(settings["preset_vctrl_v"])
+        except (KeyError, ValueError):
+            raise FitError("fits.txt has no preset_vctrl_v for the preset's tuning curve") from None
+        ring, ring_error = preset_ring(folder / "preset.data", preset, temp), None
+    up, down = read_table(folder / "pump_up.data"), read_table(folder / "pump_down.data")
+    latency, first, offset = divider_latency(read_table(folder / "divider.data"), ratio, vdd)
+    values = {
+        "corner": settings.get("corner", ""),
+        "source": f"schematic, block runs at the corner in {folder}",
+        "vdd_v": vdd,
+        "temp_c": temp,
+        "reference_hz": REFERENCE_HZ,
+        "window_v": {key: windows[key] for key in ("vlo", "vmid", "vhi", "hysteresis")},
+        "window_detail": {key: windows[key] for key in ("hysteresis_hi", "hysteresis_lo", "taps", "trips")},
+        "vctrl_limits_v": v2i_range(up, levels, windows["vmid"]),
+        "ring": ring,
+        "pump": pump(up, down, icp, windows["vmid"]),
+        "filter": filter_values(read_table(folder / "filter.data")),
+        "divider": {"latency_s": latency, "first_latency_s": first, "release_offset_cycles": offset, "ratio": ratio},
+        "pfd": {"reset_delay_s": reset_delay(read_table(folder / "pfd.data"), vdd)},
+    }
+    parameters.check(values)
+    return values, ring_error
+
+
+def figures(values, ring_error):
+    pump_values, filt = values["pump"], values["filter"]
+    return {
+        **({} if ring_error is None else {"ring_fit_error_pct": ring_error}),
+        "filter_r_kohm": filt["r_ohm"] / 1e3,
+        "filter_c1_pf": filt["c1_f"] * 1e12,
+        "filter_c2_pf": filt["c2_f"] * 1e12,
+        "pump_unit_up_ua": pump_values["unit_up_a"] * 1e6,
+        "pump_unit_dn_ua": pump_values["unit_dn_a"] * 1e6,
+        "pump_compliance_low_v": pump_values["compliance_v"][0],
+        "pump_compliance_high_v": pump_values["compliance_v"][1],
+        "v2i_limit_low_v": values["vctrl_limits_v"][0],
+        "v2i_limit_high_v": values["vctrl_limits_v"][1],
+        "window_vlo_v": values["window_v"]["vlo"],
+        "window_vhi_v": values["window_v"]["vhi"],
+        "window_hysteresis_mv": values["window_v"]["hysteresis"] * 1e3,
+        "divider_latency_ns": values["divider"]["latency_s"] * 1e9,
+        "divider_release_offset_cycles": values["divider"]["release_offset_cycles"],
+        "pfd_reset_delay_ps": values["pfd"]["reset_delay_s"] * 1e12,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Fit the loop model's parameters to the block runs in a run folder.")
+    parser.add_argument("folder")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    try:
+        values, ring_error = fit(args.folder)
+    except (FitError, ValueError) as problem:
+        print(f"model fit: {problem}", file=sys.stderr)
+        return 1
+    Path(args.out).write_text(json.dumps(values, indent=1) + "\n")
+    for name, value in figures(values, ring_error).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

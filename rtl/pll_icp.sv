@@ -1,0 +1,32 @@
+// Pump code from the divide ratio, the band and the searched code, holding Icp Kv / N.
+module pll_icp (
+    input  logic [3:0] P,     // N / 2, 4 to 8
+    input  logic       band,  // 1: slow band
+    input  logic [5:0] code,
+    output logic [3:0] icp
+);
+
+    // GAIN TABLE
+    // Oscillator gain in MHz/V for each group of eight codes, group 7 first. UNITS_AT_16 pump
+    // units suit N = 16 at BASE_GAIN, and every other entry scales the pump by BASE_GAIN / gain.
+    // Retune the rows from the ring's measured gain, and keep BASE_GAIN where the loop was set.
+    localparam int UNITS_AT_16 = 14;
+    localparam int BASE_GAIN = 45;
+    localparam logic [63:0] FAST_GAIN = {8'd45, 8'd45, 8'd45, 8'd45, 8'd45, 8'd45, 8'd45, 8'd45};
+    localparam logic [63:0] SLOW_GAIN = {8'd35, 8'd35, 8'd35, 8'd35, 8'd35, 8'd35, 8'd35, 8'd35};
+
+    // PUMP CODE ROM
+    // Indexed by {P, band, code group}; rounded to the nearest unit and kept within 1 to 15.
+    logic [4*256-1:0] rom;
+
+    for (genvar index = 0; index < 256; index++) begin : g_rom
+        localparam int HALF_N = index >> 4;
+        localparam int GAIN = ((index >> 3) & 1) ? SLOW_GAIN[8*(index & 7) +: 8] : FAST_GAIN[8*(index & 7) +: 8];
+        localparam int EXACT = (2 * UNITS_AT_16 * HALF_N * BASE_GAIN + 8 * GAIN) / (16 * GAIN);
+        localparam int UNITS = EXACT < 1 ? 1 : (EXACT > 15 ? 15 : EXACT);
+        assign rom[4*index +: 4] = 4'(UNITS);
+    end
+
+    assign icp = rom[4*{P, band, code[5:3]} +: 4];
+
+endmodule

@@ -1,0 +1,51 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. bench lib fits.tcl]
+
+set context [dict create mode transistor corner tt vdd 1.8 header /runs/tt/header.spice netlist /runs/tt/cells.spice]
+
+# TEMPERATURE
+test at_temperature-1 {the .temp line follows the header's include} -body {
+    set deck "* title\n.include \"/runs/tt/header.spice\"\n.include \"/runs/tt/cells.spice\"\n.end"
+    lrange [split [fits::at_temperature $context $deck -40] \n] 1 3
+} -result {{.include "/runs/tt/header.spice"} {.temp -40} {.include "/runs/tt/cells.spice"}}
+
+test at_temperature-2 {a deck without the header is refused} -body {
+    fits::at_temperature $context "* title\n.include \"/runs/ss/header.spice\"\n.end" 125
+} -returnCodes error -match glob -result {*does not include the corner's header*}
+
+test check_temperature-1 {a log at the asked temperature passes} -body {
+    fits::check_temperature ring "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n" -40
+} -result {}
+
+test check_temperature-2 {a log at the header's temperature fails when another was asked} -body {
+    fits::check_temperature ring "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n" 125
+} -returnCodes error -match glob -result {*ran at 27.000000 C, not 125 C*}
+
+test check_temperature-3 {every analysis of a log is checked, in both orders} -body {
+    list [catch {fits::check_temperature ring "Doing analysis at TEMP = 125.0 and\nDoing analysis at TEMP = 27.0 and\n" 125}] \
+         [catch {fits::check_temperature ring "Doing analysis at TEMP = 27.0 and\nDoing analysis at TEMP = 125.0 and\n" 125}]
+} -result {1 1}
+
+test check_temperature-4 {a log with no analysis fails} -body {
+    fits::check_temperature ring "Error: unknown subckt\n" 27
+} -returnCodes error -match glob -result {*gives no analysis temperature*}
+
+# DECKS
+test window_deck-1 {the ramp passes both thresholds both ways within 60 mV} -body {
+    set deck [fits::window_deck $context window]
+    regexp {pwl\(([^)]*)\)} $deck -> points
+    set levels {}
+    foreach {time level} $points {
+        lappend levels $level
+    }
+    list [format %.3f [tcl::mathfunc::min {*}$levels]] [format %.3f [tcl::mathfunc::max {*}$levels]]
+} -result {0.677 1.323}
+
+test fits_run-1 {the fits refuse the behavioural stand-ins} -body {
+    fits::run [dict create mode behavioural corner behavioural vdd 1.8 header "" netlist ""]
+} -returnCodes error -match glob -result {*need the corner's transistors*}
+
+cleanupTests
