@@ -8,7 +8,7 @@ CORNER ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists venv test loop osc main clean
+.PHONY: all netlists venv test loop osc model main typical-params clean
 
 all: netlists
 
@@ -46,12 +46,22 @@ loop: netlists
 osc: netlists
 	signoff sim signoff/pll.toml osc --corner $(CORNER)
 
-# The tuning curves and the lock transient at typical, drawn from the two runs' folders
+# The tuning curves, the lock transient and the model against it at typical, drawn from the two
+# runs' folders. signoff sim exits 1 when a row is missed, which must not stop the plots, so its
+# status is printed and the plots then need the runs' files.
 SIM := build/signoff
 main: netlists venv
-	signoff sim signoff/pll.toml osc --corner tt
-	signoff sim signoff/pll.toml loop --corner tt
+	signoff sim signoff/pll.toml osc --corner tt || echo "osc bench: a row is missed or open"
+	signoff sim signoff/pll.toml loop --corner tt || echo "loop bench: a row is missed or open"
 	$(PYTHON) scripts/plots.py $(SIM)/pll.sim.osc/spec/osc/tt $(SIM)/pll.sim.loop/spec/loop/tt doc/plots
+
+model: netlists venv
+	signoff sim signoff/pll.toml model --corner $(CORNER)
+
+# The logic bench runs around the typical model, whose parameters come from the model bench at tt
+typical-params: netlists venv
+	signoff sim signoff/pll.toml model --corner tt || echo "model bench: a row is missed or open"
+	$(PYTHON) scripts/typical_params.py $(SIM)/pll.sim.model/spec/model/tt model/typical_params.json
 
 block-%: netlists
 	signoff sim signoff/pll.toml $* --corner $(CORNER)
