@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-source [file join [file dirname [info script]] lib oscillator.tcl]
+source [file join [file dirname [info script]] lib fits.tcl]
 source [file join [file dirname [info script]] lib fitted.tcl]
 
 set context [spice::context loop]
@@ -11,13 +11,13 @@ set levels [list [expr {$low - $step}] $low $middle $high [expr {$high + $step}]
 set target 800e6         ;# output frequency
 set ratio 16             ;# N, fast band
 set prog 8               ;# P = N / 2
-set icp 14               ;# pump units at N = 16
+set icp 14               ;# pump units at N = 16 where the logic's rule is not there
 set reference_period 20e-9
 set settling_step 2e-9   ;# feedback edge late by this much at the settling run's first comparison
 set transistor_step 200e-12  ;# the same for the transistor run, which starts inside the lock window
 set tolerance 300e-12    ;# locked phase error
 set locked_cycles 20
-set settle 3.0e-6        ;# settling run after the hand-over
+set settle 4.0e-6        ;# settling run after the hand-over
 set transistor_cycles 10 ;# reference cycles of the transistor run after the hand-over
 set correction_error 100e-12  ;# least phase error whose vctrl step is judged
 
@@ -74,6 +74,17 @@ if {$target < [lindex $curve 1] || $target > [lindex $curve 3]
 }
 lassign $result vctrl gain
 puts stderr [format "preset code %d, vctrl %.3f V, Kv %.1f MHz/V" $preset $vctrl [expr {$gain / 1e6}]]
+
+# PUMP SETTING
+# The logic's rule at N = 16 and the preset code, from pll_icp run in Icarus
+set rtl [spice::path rtl/pll_icp.sv]
+if {[file exists $rtl]} {
+    set ::env(PYTHONPATH) $spice::root
+    set icp [exec [fits::python] -m model.icp --rtl $rtl --prog $prog --band 0 --code $preset 2>@ stderr]
+    puts stderr "icp $icp from pll_icp"
+} else {
+    puts stderr "no rtl/pll_icp.sv, so icp stays at $icp"
+}
 
 # LOOP DECK
 # The whole analog top from its supply. vctrl and the filter's C1 start at the preset and float
@@ -281,6 +292,50 @@ puts stderr [format "transistor run: %d cycles counted %s, worst phase error %.1
                  [llength $counts] [lsort -unique $counts] [expr {$worst * 1e12}] \
                  [expr {[llength $corrections] - $wrong}] [llength $corrections]]
 
+# MODEL AGAINST TRANSISTORS
+# The loop model with this bench's own fits (pump, filter, comparators, divider and PFD from the
+# fit library, and the preset code's tuning curve as the settling run's oscillator has it) runs
+# from the same preset code, vctrl and first phase error as each run, and is compared with it
+# cycle by cycle.
+proc write_errors {path errors} {
+    set handle [open $path w]
+    puts $handle "cycle,error_ns"
+    set index 0
+    foreach pair $errors {
+        set error [lindex $pair 1]
+        puts $handle "$index,[expr {$error eq "none" ? "" : [format %.6f [expr {$error * 1e9}]]}]"
+        incr index
+    }
+    close $handle
+}
+
+set handle [open [file join $spice::folder preset.data] w]
+puts $handle "vctrl_v frequency_hz"
+foreach level $levels value $fitted_curve {
+    puts $handle "$level $value"
+}
+close $handle
+write_errors [file join $spice::folder settling_errors.csv] $errors
+write_errors [file join $spice::folder transistor_errors.csv] $transistor_errors
+set agreement {}
+if {[dict get $context mode] ne "transistor"} {
+    puts stderr "the behavioural loop has no block fits, so the model is not compared"
+} else {
+    set cpu [expr {$cpu + [fits::run $context {pump filter window divider pfd} [dict create preset_vctrl_v $vctrl]]}]
+    if {[catch {fits::parameters [file join $spice::folder model_params.json] 0} problem]} {
+        puts stderr $problem
+        lappend agreement "step_error_pct = nan" "transistor_step_error_pct = nan"
+    } else {
+        set python [fits::python]
+        foreach {name which} {step_error_pct settling transistor_step_error_pct transistor} {
+            lappend agreement [exec $python -m model.step --params [file join $spice::folder model_params.json] \
+                                   --band fast --code $preset --n $ratio --icp $icp --vctrl $vctrl \
+                                   --transistor [file join $spice::folder ${which}_errors.csv] --name $name \
+                                   --out [file join $spice::folder model_${which}.csv] 2>@ stderr]
+        }
+    }
+}
+
 # FIGURES
 # Times count from the hand-over. The lock time and static phase error come from the settling
 # run, and power from the transistor run in lock. A loop that fails either run prints no lock
@@ -296,9 +351,20 @@ if {$lock eq "" || !$held || !$corrected} {
         error "the supply current measure is missing from the transistor run's log"
     }
     spice::figure lock_time_us [expr {($lock - $handover) * 1e6}]
-    spice::figure static_phase_error_ps [expr {abs([measure::static_phase_error $reference_edges $feedback_edges $locked_cycles]) * 1e12}]
     spice::figure power_mw [expr {-$current * $vdd * 1e3}]
+
+    # The static phase error is printed only from a settled window: the drift of the phase error
+    # across the last 20 cycles must be at most a quarter of the figure (1 ps where it is smaller).
+    set static [measure::static_phase_error $reference_edges $feedback_edges $locked_cycles]
+    set drift [measure::window_drift $reference_edges $feedback_edges $locked_cycles]
+    puts stderr [format "static phase error %.1f ps, drift %.2f ps across its window" [expr {$static * 1e12}] [expr {$drift * 1e12}]]
+    spice::figure static_phase_error_ps [expr {[measure::settled $static $drift] ? abs($static) * 1e12 : ""}]
+    spice::figure static_window_drift_ps [expr {$drift * 1e12}]
 }
+foreach line $agreement {
+    puts $line
+}
+spice::figure pump_units $icp %d
 spice::figure transistor_cycles [llength $counts] %d
 spice::figure transistor_phase_error_max_ps [expr {$worst * 1e12}]
 spice::figure transistor_corrections [expr {[llength $corrections] - $wrong}] %d

@@ -50,7 +50,36 @@ def lock(folder, out):
     figure.savefig(out)
 
 
+def agreement(folder, out):
+    path = Path(folder) / "model_settling.csv"
+    if not path.exists():
+        print(f"plots: no {path}, so the model is not drawn against the transistors", file=sys.stderr)
+        return
+    rows = [row for row in csv.DictReader(open(path)) if row["transistor_ns"]]
+    cycle = [int(row["cycle"]) for row in rows]
+    transistor = [float(row["transistor_ns"]) for row in rows]
+    model = [float(row["model_ns"]) for row in rows]
+    step = transistor[0]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True,
+                                         gridspec_kw={"height_ratios": [2, 1]})
+    top.plot(cycle, transistor, ".", ms=3, label="settling run (PFD, pump and filter on transistors)")
+    top.plot(cycle, model, "-", lw=0.9, label="loop model, this run's fits")
+    top.set_ylabel("phase error (ns)")
+    top.set_title("Model against transistors after the same 2 ns phase step at tt, loop bench", fontsize=9)
+    top.legend(fontsize=7)
+    bottom.plot(cycle, [100 * (m - t) / step for m, t in zip(model, transistor)], lw=0.8)
+    bottom.axhline(20, color="grey", lw=0.6)
+    bottom.axhline(-20, color="grey", lw=0.6)
+    bottom.set_ylabel("difference (% of step)")
+    bottom.set_xlabel("reference cycle from the first comparison")
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 if __name__ == "__main__":
     osc_folder, loop_folder, plots = sys.argv[1:4]
     tuning(osc_folder, Path(plots) / "tuning.png")
     lock(loop_folder, Path(plots) / "lock.png")
+    agreement(loop_folder, Path(plots) / "agreement.png")

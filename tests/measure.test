@@ -591,3 +591,40 @@ test worst-7 {unknown kind} -body {
 } -returnCodes error -match glob -result {worst: kind must be min or max*}
 
 cleanupTests
+
+# SETTLED WINDOW
+proc ramp_edges {count start slope} {
+    set reference {}
+    set feedback {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend reference [expr {20e-9 * $k}]
+        lappend feedback [expr {20e-9 * $k + $start + $slope * $k}]
+    }
+    list $reference $feedback
+}
+
+test window_drift-1 {a phase error that ramps 1 ps a cycle drifts 19 ps across 20 cycles} -body {
+    lassign [ramp_edges 40 30e-12 1e-12] reference feedback
+    near 19e-12 [measure::window_drift $reference $feedback 20]
+} -result 1
+
+test window_drift-2 {a falling ramp gives a negative drift, and a flat one none} -body {
+    lassign [ramp_edges 40 30e-12 -0.5e-12] reference feedback
+    lassign [ramp_edges 40 30e-12 0] flat_reference flat_feedback
+    list [near -9.5e-12 [measure::window_drift $reference $feedback 20]] \
+         [expr {abs([measure::window_drift $flat_reference $flat_feedback 20]) < 1e-18}]
+} -result {1 1}
+
+test window_drift-3 {too few paired edges fail} -body {
+    lassign [ramp_edges 10 30e-12 0] reference feedback
+    measure::window_drift $reference $feedback 20
+} -returnCodes error -match glob -result {*needs 20 paired*}
+
+test settled-1 {drift within a quarter of the figure passes, beyond it fails, in both signs} -body {
+    list [measure::settled 28e-12 6e-12] [measure::settled 28e-12 -8e-12] [measure::settled -28e-12 6e-12] \
+         [measure::settled 10e-12 -3e-12]
+} -result {1 0 1 0}
+
+test settled-2 {a figure below 4 ps is held to 1 ps of drift} -body {
+    list [measure::settled 2e-12 0.9e-12] [measure::settled 2e-12 1.2e-12]
+} -result {1 0}

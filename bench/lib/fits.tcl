@@ -280,12 +280,16 @@ proc fits::run {context {parts {ring pump filter window divider pfd}} {settings 
 }
 
 # Parameter file from the fits in the run folder, through the model's fit in the project's
-# Python. Its name = number lines are relayed as the bench's figures.
-proc fits::parameters {path} {
+# Python. Its name = number lines become the bench's figures unless relay is off, for a bench
+# with figures of the same names. signoff reads stderr too, so they are then dropped; the
+# parameter file holds them.
+proc fits::parameters {path {relay 1}} {
     set python [python]
     set ::env(PYTHONPATH) $spice::root
     set output [exec $python -m model.fit $spice::folder --out $path 2>@ stderr]
-    puts $output
+    if {$relay} {
+        puts $output
+    }
     return $path
 }
 

@@ -464,3 +464,39 @@ proc measure::worst {values kind} {
         default {error "worst: kind must be min or max, not '$kind'"}
     }
 }
+
+# SETTLED WINDOW
+# Drift of the last count paired phase errors: the least-squares slope across them times their
+# span, in seconds.
+proc measure::window_drift {ref_edges fb_edges count} {
+    if {![string is integer -strict $count] || $count < 2} {
+        error "window_drift: count must be two or more, not '$count'"
+    }
+    set paired {}
+    foreach pair [phase_errors $ref_edges $fb_edges] {
+        if {[lindex $pair 1] ne "none"} {
+            lappend paired [lindex $pair 1]
+        }
+    }
+    if {[llength $paired] < $count} {
+        error "window_drift: needs $count paired reference edges, found [llength $paired]"
+    }
+    set window [lrange $paired end-[expr {$count - 1}] end]
+    set middle [expr {($count - 1) / 2.0}]
+    set mean [expr {[tcl::mathop::+ {*}$window] / double($count)}]
+    set numerator 0.0
+    set denominator 0.0
+    set index 0
+    foreach value $window {
+        set numerator [expr {$numerator + ($index - $middle) * ($value - $mean)}]
+        set denominator [expr {$denominator + ($index - $middle) ** 2}]
+        incr index
+    }
+    expr {$numerator / $denominator * ($count - 1)}
+}
+
+# A static figure is kept only from a window whose drift is at most a quarter of it, or 1 ps,
+# the edges' timing resolution, where the figure itself is that small.
+proc measure::settled {figure drift} {
+    expr {abs($drift) <= max(0.25 * abs($figure), 1e-12)}
+}
