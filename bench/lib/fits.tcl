@@ -10,6 +10,7 @@ namespace eval fits {
     variable icp 15          ;# pump units on in the current sweep
     variable divider_clock 800e6
     variable divider_prog 8  ;# P, so N = 16
+    variable pfd_icp 14      ;# pump units behind the PFD, its setting at N = 16
 }
 
 # TEMPERATURE
@@ -206,8 +207,10 @@ proc fits::divider_deck {context name} {
 
 # PFD
 # Reference and feedback edges together through kit buffers, the pump with its bias as load and
-# vctrl held at the middle of the window. The width of up and dn is then the reset delay.
+# vctrl held at the middle of the window. The width of up and dn is then the reset delay, and the
+# held source's current gives the charge that the pump leaves in a cycle.
 proc fits::pfd_deck {context name} {
+    variable pfd_icp
     set vdd [dict get $context vdd]
     set lines [list "* pfd reset delay" [spice::includes $context]]
     lappend lines "vdd VDD 0 $vdd" "vdd_logic vdd_logic 0 $vdd" "v_control vctrl 0 [expr {$vdd / 2}]"
@@ -219,14 +222,15 @@ proc fits::pfd_deck {context name} {
             "r_$node ${node}_source ${node}_pin 50" \
             "x_$node ${node}_pin 0 0 vdd_logic vdd_logic $node sky130_fd_sc_hd__buf_2"
     }
-    foreach {signal value} {bias_en 1 pfd_en 1 icp0 0 icp1 1 icp2 1 icp3 1} {
+    foreach {signal value} [list bias_en 1 pfd_en 1 icp0 [expr {$pfd_icp & 1}] icp1 [expr {($pfd_icp >> 1) & 1}] \
+                                icp2 [expr {($pfd_icp >> 2) & 1}] icp3 [expr {($pfd_icp >> 3) & 1}]] {
         lappend lines [stimulus::driver $context $signal $signal [stimulus::level $context $value]]
     }
     lappend lines "xpfd VDD 0 reference feedback pfd_en up upb dn dnb pfd"
     lappend lines "xpump VDD 0 up upb dn dnb icp0 icp1 icp2 icp3 ib_cp vctrl cp"
     lappend lines ".tran 10p 48n 0 10p"
     lappend lines ".control" "run" "set wr_singlescale" "set wr_vecnames"
-    lappend lines "wrdata $name.data v(reference) v(feedback) v(up) v(dn)" ".endc" ".end"
+    lappend lines "wrdata $name.data v(reference) v(feedback) v(up) v(dn) i(v_control)" ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -239,6 +243,7 @@ proc fits::run {context {parts {ring pump filter window divider pfd}} {settings 
     variable divider_clock
     variable divider_prog
     variable icp
+    variable pfd_icp
     if {[dict get $context mode] ne "transistor"} {
         error "fits: the fits need the corner's transistors, so they run under signoff alone"
     }
@@ -269,6 +274,7 @@ proc fits::run {context {parts {ring pump filter window divider pfd}} {settings 
     puts $handle "ring_levels_v = [format %.6f $low] [format %.6f $high]"
     puts $handle "ring_held_out = $held_out"
     puts $handle "pump_icp = $icp"
+    puts $handle "pfd_icp = $pfd_icp"
     puts $handle "divider_ratio = [expr {2 * $divider_prog}]"
     puts $handle "divider_clock_hz = $divider_clock"
     puts $handle "parts = $parts"

@@ -267,3 +267,32 @@ def test_preset_ring_takes_the_segment_around_vctrl(tmp_path):
     assert ring["fast"]["vlo_hz"][0][40] == 780e6 and ring["fast"]["vhi_hz"][0][40] == 805e6
     with pytest.raises(FitError):
         fit.preset_ring(path, 1.6, 27.0)
+
+
+def test_cycle_charge_and_offset():
+    time = np.arange(0, 48e-9, 10e-12)
+    current = np.where((time >= 25e-9) & (time < 25.3e-9), 10e-6, 0.0)  # 3 fC in the cycle after 20 ns
+    table = {"time": time, "i(v_control)": current}
+    assert fit.cycle_charge(table) == pytest.approx(3e-15, rel=0.02)
+    # 1 uA more up than down a unit over 14 units and 300 ps explains 4.2 fC, so -1.2 fC is left
+    assert fit.offset_charge(3e-15, 14, 16e-6, 15e-6, 300e-12) == pytest.approx(-1.2e-15 / 14)
+    assert fit.offset_charge(3e-15, 14, 15e-6, 16e-6, 300e-12) == pytest.approx(7.2e-15 / 14)
+
+
+def test_cycle_charge_needs_a_whole_period():
+    time = np.arange(0, 30e-9, 10e-12)
+    with pytest.raises(FitError):
+        fit.cycle_charge({"time": time, "i(v_control)": np.zeros_like(time)})
+
+
+def test_fit_refuses_a_folder_without_runs(tmp_path):
+    with pytest.raises(FitError):
+        fit.fit(tmp_path)
+    (tmp_path / "fits.txt").write_text("vdd_v = 1.8\ntemp_c = 27\n")
+    with pytest.raises(FitError):
+        fit.fit(tmp_path)
+
+
+def test_fit_command_fails_without_runs(tmp_path, capsys):
+    assert fit.main([str(tmp_path), "--out", str(tmp_path / "params.json")]) == 1
+    assert not (tmp_path / "params.json").exists()
