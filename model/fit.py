@@ -258,9 +258,6 @@ def divider_latency(table, ratio, vdd):
 
 # PFD
 # With the reference and feedback edges together, up and dn each stay on for the reset delay.
-# The charge that the pump leaves on vctrl in that cycle, less the share that the up and down
-# mismatch during the reset delay explains, is the pump's offset (switch charge injection and
-# leakage); the plant adds it at each reset, per unit of icp.
 def reset_delay(table, vdd, after=20e-9):
     half = vdd / 2
     widths = []
@@ -275,25 +272,8 @@ def reset_delay(table, vdd, after=20e-9):
     return float(np.mean(widths))
 
 
-def cycle_charge(table, start=20e-9, period=20e-9):
-    """Charge into vctrl over one reference period from start, from the held source's current."""
-    time, current = table["time"], table["i(v_control)"]
-    inside = (time >= start) & (time <= start + period)
-    if time[0] > start or time[-1] < start + period or np.count_nonzero(inside) < 10:
-        raise FitError("the PFD run does not cover a whole reference period after its first cycles")
-    return float(np.trapezoid(current[inside], time[inside]))
-
-
-def offset_charge(charge, icp, unit_up, unit_dn, delay):
-    """Pump charge a cycle at zero phase error that the unit mismatch does not explain, per icp unit."""
-    return (charge - icp * (unit_up - unit_dn) * delay) / icp
-
-
-def pfd(table, vdd, icp, pump_values):
-    delay = reset_delay(table, vdd)
-    charge = cycle_charge(table)
-    return {"reset_delay_s": delay, "cycle_charge_c": charge, "icp": icp,
-            "offset_charge_per_unit_c": offset_charge(charge, icp, pump_values["unit_up_a"], pump_values["unit_dn_a"], delay)}
+def pfd(table, vdd, icp):
+    return {"reset_delay_s": reset_delay(table, vdd), "icp": icp}
 
 
 # PARAMETER FILE
@@ -338,7 +318,7 @@ def fit(folder):
         "filter": filter_values(read_table(folder / "filter.data")),
         "divider": {"latency_s": latency, "first_latency_s": first, "release_offset_cycles": offset, "ratio": ratio},
     }
-    values["pfd"] = pfd(read_table(folder / "pfd.data"), vdd, pfd_icp, values["pump"])
+    values["pfd"] = pfd(read_table(folder / "pfd.data"), vdd, pfd_icp)
     parameters.check(values)
     return values, ring_error
 
@@ -362,7 +342,6 @@ def figures(values, ring_error):
         "divider_latency_ns": values["divider"]["latency_s"] * 1e9,
         "divider_release_offset_cycles": values["divider"]["release_offset_cycles"],
         "pfd_reset_delay_ps": values["pfd"]["reset_delay_s"] * 1e12,
-        "pump_offset_charge_fc": values["pfd"]["offset_charge_per_unit_c"] * values["pfd"]["icp"] * 1e15,
     }
 
 

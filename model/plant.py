@@ -51,7 +51,6 @@ class Plant:
         self.latency = params["divider"]["latency_s"]  # ring edge that ends a division to the feedback edge
         self.release_offset = params["divider"].get("release_offset_cycles", 0)  # first division's length less N
         self.reset_delay = params["pfd"]["reset_delay_s"]
-        self.offset_charge = params["pfd"].get("offset_charge_per_unit_c", 0.0)  # pump charge a reset, per icp unit
         self.compliance = params["pump"].get("compliance_v", [0.0, params["vdd_v"]])
         self.limits = params["vctrl_limits_v"]
 
@@ -171,8 +170,6 @@ class Plant:
             if self.reset_at is not None and now >= self.reset_at:
                 self.up = self.down = False
                 self.reset_at = None
-                if not hold:
-                    self.v2 += self.offset_charge * icp / self.c2
             while self.pending and self.pending[0] <= now:
                 edge = self.pending.pop(0)
                 cycle.fb_edges.append(edge - start)

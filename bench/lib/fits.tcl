@@ -207,8 +207,7 @@ proc fits::divider_deck {context name} {
 
 # PFD
 # Reference and feedback edges together through kit buffers, the pump with its bias as load and
-# vctrl held at the middle of the window. The width of up and dn is then the reset delay, and the
-# held source's current gives the charge that the pump leaves in a cycle.
+# vctrl held at the middle of the window. The width of up and dn is then the reset delay.
 proc fits::pfd_deck {context name} {
     variable pfd_icp
     set vdd [dict get $context vdd]
@@ -230,7 +229,7 @@ proc fits::pfd_deck {context name} {
     lappend lines "xpump VDD 0 up upb dn dnb icp0 icp1 icp2 icp3 ib_cp vctrl cp"
     lappend lines ".tran 10p 48n 0 10p"
     lappend lines ".control" "run" "set wr_singlescale" "set wr_vecnames"
-    lappend lines "wrdata $name.data v(reference) v(feedback) v(up) v(dn) i(v_control)" ".endc" ".end"
+    lappend lines "wrdata $name.data v(reference) v(feedback) v(up) v(dn)" ".endc" ".end"
     return [join $lines \n]
 }
 

@@ -269,22 +269,6 @@ def test_preset_ring_takes_the_segment_around_vctrl(tmp_path):
         fit.preset_ring(path, 1.6, 27.0)
 
 
-def test_cycle_charge_and_offset():
-    time = np.arange(0, 48e-9, 10e-12)
-    current = np.where((time >= 25e-9) & (time < 25.3e-9), 10e-6, 0.0)  # 3 fC in the cycle after 20 ns
-    table = {"time": time, "i(v_control)": current}
-    assert fit.cycle_charge(table) == pytest.approx(3e-15, rel=0.02)
-    # 1 uA more up than down a unit over 14 units and 300 ps explains 4.2 fC, so -1.2 fC is left
-    assert fit.offset_charge(3e-15, 14, 16e-6, 15e-6, 300e-12) == pytest.approx(-1.2e-15 / 14)
-    assert fit.offset_charge(3e-15, 14, 15e-6, 16e-6, 300e-12) == pytest.approx(7.2e-15 / 14)
-
-
-def test_cycle_charge_needs_a_whole_period():
-    time = np.arange(0, 30e-9, 10e-12)
-    with pytest.raises(FitError):
-        fit.cycle_charge({"time": time, "i(v_control)": np.zeros_like(time)})
-
-
 def test_fit_refuses_a_folder_without_runs(tmp_path):
     with pytest.raises(FitError):
         fit.fit(tmp_path)

@@ -109,12 +109,3 @@ def test_window_comparators_with_hysteresis(plan):
         cycle = loop.step(0, CODE, 8, N, cp_en=False, div_rst=True)
         assert (cycle.win_hi, cycle.win_lo) == (hi, lo), v
 
-
-def test_pump_offset_charge_sets_the_static_error(plan):
-    # 1 fC a unit at each reset, 9 units against 9 x 15 uA, settles with the feedback edge 66.7 ps early
-    plan["pfd"]["offset_charge_per_unit_c"] = 1e-15
-    errors, _ = run_step(plan, 2e-9, cycles=300)
-    assert errors[-1] == pytest.approx(-1e-15 / 15e-6, rel=0.03)
-    plan["pfd"]["offset_charge_per_unit_c"] = -1e-15
-    errors, _ = run_step(plan, 2e-9, cycles=300)
-    assert errors[-1] == pytest.approx(1e-15 / 15e-6, rel=0.03)

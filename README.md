@@ -35,8 +35,8 @@ a clean clone with two cores, at the three corners of the specification (tt at 1
 ss_hot at 1.71 V and 125 C with resistors and capacitors high, ff_cold at 1.89 V and -40 C with
 them low). Lock time and static phase error come from the loop bench's settling run, in which the
 oscillator and dividers are behavioural stand-ins fitted to transistor runs at the corner and
-every other block is transistors. The other figures come from transistors alone. No figure comes
-from the loop model or an extracted layout yet.
+every other block is transistors. The other figures come from transistors alone. The loop
+model's figures follow in their own section, and no figure comes from an extracted layout yet.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -94,10 +94,53 @@ The plots are drawn by `scripts/plots.py` (through `make main`) from the osc and
 of the run above. The lock transient is the settling run's, with the oscillator and dividers
 fitted and every other block on transistors.
 
+## Loop model
+
+The model bench (`bench/model.tcl`) simulates the blocks at its corner and fits the loop model to
+them. The ring runs at codes 0, 12, 24, 36, 48 and 63 of each band at both window thresholds and
+is interpolated over the 64 codes by a monotone piecewise cubic, checked at code 30, which the
+fit leaves out. Codes 0, 32 and 63 at -40, 27 and 125 C scale it over temperature. The pump's
+current per unit over vctrl and its compliance, the V2I's linear range, R, C1 and C2 from the lpf
+cell's impedance, the comparators' thresholds and hysteresis, the divider's latency and the
+PFD's reset delay come from short runs of those cells with the bias cell. The parameter file
+(`model_params.json` in the run folder) then gives phase margin and closed-loop bandwidth at both
+bands, all 64 codes and N = 8 to 16, with icp from `rtl/pll_icp.sv` run in Icarus. The logic
+bench reads `model/typical_params.json`, which `make typical-params` copies from the tt run.
+
+The loop bench fits the same blocks with the same library and runs the model from its settling
+run's 2 ns phase step at the preset code and vctrl, with the preset code's tuning curve as the
+settling run's oscillator has it. loop.step_error_pct is the largest difference between model
+and transistor phase error, cycle by cycle, as a share of the step.
+
+Every figure below comes from the model fitted to the schematic, each corner from one
+`signoff sim` of the model or loop bench on this tree (not from `.ci/run`):
+
+| Figure | Limit | tt | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|
+| Least phase margin (deg) | at least 50 | 47.95 | 49.78 | 44.81 | missed |
+| Least bandwidth (MHz) | at least 1 | 1.43 | 0.53 | 2.51 | missed at ss_hot |
+| Greatest bandwidth (MHz) | at most 5 | 7.25 | 5.57 | 9.61 | missed |
+| Model against settling run (% of step) | at most 20 | 14.54 | 15.36 | 10.25 | met |
+| Model against transistor run (% of step) | | 26.81 | 19.39 | 24.95 | |
+| Ring interpolation error at code 30 (%) | | 0.09 | 0.26 | 0.34 | |
+| R (kohm), C1 (pF), C2 (pF) | | 16.0, 30.0, 1.19 | 19.2, 33.7, 1.33 | 13.4, 26.6, 1.05 | |
+| Pump unit, up and down (uA) | | 14.8, 15.0 | 12.1, 12.2 | 17.9, 18.1 | |
+
+The worst margin and the greatest bandwidth fall at code 0 of the slow band with N = 12, and the
+least bandwidth at code 63 of the slow band with N = 16. The ring's Kv falls 3.6 times from code
+0 to code 63 at tt and 9 times at ss_hot, while the pump rule's gain rows are flat
+(`doc/notes/model-loop-dynamics.md`). The model bench took 197, 208 and 209 s of CPU, and the
+loop bench, with its fits and the model, 339, 330 and 365 s. The model bench does not yet run
+the jitter estimate or the drift and cold-start runs. The model settles with 3 to 5 ps of
+static phase error, against 25 to 35 ps in the settling runs, so most of the 19 to 27% in the
+short transistor run, whose step is 200 ps, is that offset (`doc/notes/model-pump-offset.md`).
+
+![Model against transistors at tt](doc/plots/agreement.png)
+
 ## Running
 
 The main job simulates the ring's tuning curves and the closed loop at the typical corner, and
-draws `doc/plots/tuning.png` and `doc/plots/lock.png` from those runs:
+draws `doc/plots/tuning.png`, `doc/plots/lock.png` and `doc/plots/agreement.png` from those runs:
 
     make main
 
@@ -132,7 +175,8 @@ settings.
 | Tcl 8.6 (tclsh, tcltest) | benches, measurement code and tests |
 | signoff | sign-off of the specification's rows |
 | sky130A | devices and standard cells under `$PDK_ROOT` |
-| Python 3 with matplotlib | the plots of `make main` only (`pip install matplotlib`) |
+| Python 3 with NumPy, SciPy and matplotlib | the loop model, its fits and the plots, in `build/venv` (`make venv`) |
+| Icarus Verilog | the pump rule of `rtl/pll_icp.sv`, read by the model |
 
 ## Layout of the repository
 
@@ -142,6 +186,8 @@ settings.
 | `spice/` | the divider chain and the analog top, SPICE above the leaves |
 | `bench/` | the loop and oscillator benches, their libraries, and one deck a block in `bench/blocks/` |
 | `bench/behavioural/` | behavioural stand-ins with the blocks' ports |
-| `tests/` | tests of the measurement code, and their input files in `tests/cases/` |
+| `model/` | the loop model: fits, tuning law, transfer functions, the plant and the typical parameter file |
+| `rtl/` | the control logic |
+| `tests/` | tests of the measurement code and the model, their input files in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `doc/` | the design review, design notes (`doc/notes/`) and plots |

@@ -1,16 +1,19 @@
-# Model: static phase error without the pump's offset charge
+# Model: the pump's offset charge cannot be read against a held vctrl
 
-The first model of the loop carried the pump's up and down currents and the PFD's reset delay,
-and nothing else that acts at zero phase error. It settled with 3 to 5 ps of static phase
-error, where the settling runs settle at -28 ps (tt), -35 ps (ss_hot) and -25 ps (ff_cold). In
-the loop bench's ten-cycle transistor run, whose step is only 200 ps, that offset alone made
-15% of the step, and the comparison gave 26.8% at tt and 24.9% at ff_cold.
+The loop model carries the pump's up and down currents and the PFD's reset delay, and nothing
+else that acts at zero phase error. It settles with 3 to 5 ps of static phase error, where the
+settling runs settle at -28 ps (tt), -35 ps (ss_hot) and -25 ps (ff_cold). In the loop bench's
+ten-cycle transistor run, whose step is only 200 ps, that offset alone is about 15% of the step,
+and the comparison gives 26.8% at tt, 19.4% at ss_hot and 24.9% at ff_cold.
 
-The PFD fit now also integrates the current into the held vctrl source over one reference cycle
-with the reference and feedback edges together (3.4 fC at tt with icp = 14, vctrl at 0.9 V).
-The share that the up and down mismatch during the reset delay explains is taken off, and the
-rest, switch charge injection and leakage, is written per icp unit as
-pfd.offset_charge_per_unit_c. The plant adds it to vctrl at each reset. At tt the model then
-settles at -16 ps. The transistor run's comparison came down to 10.8% at ss_hot, while the
-settling run's moved from 15.4 to 16.4%, since the offset also shifts the early cycles, where
-the model already ran ahead of the transistors.
+We tried to fit the missing charge from the PFD run: the current into the held vctrl source over
+one cycle with the reference and feedback edges together, less the share that the up and down
+mismatch explains, added by the plant at each reset. At tt this gave 4.1 fC and moved the
+model's static error to -16 ps, and at ss_hot the transistor comparison fell to 10.8%. At
+ff_cold the same run gave 616 fC, from a 4 mA spike while both switches turn on: the pump's
+internal nodes share their charge with an ideal source, where in the loop they share it with
+C2. The model then slewed away and the comparison read 148%.
+
+The term was taken out again. A fit of it needs the lpf cell on vctrl and the change of its
+charge over a cycle, not a held source. Until then the model has no offset charge, and the
+transistor comparison is printed but is not a row.
