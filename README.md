@@ -144,9 +144,12 @@ draws `doc/plots/tuning.png`, `doc/plots/lock.png` and `doc/plots/agreement.png`
 
     make main
 
-The tests of the measurement code:
+The tests of the measurement code and the model:
 
     make test
+
+The model bench runs at one corner with `make model CORNER=tt`. After a change to any block,
+`make typical-params` runs it at tt and writes `model/typical_params.json` for the logic bench.
 
 A single block bench runs with `make block-NAME CORNER=tt` (or `ss_hot`, `ff_cold`), for example
 `make block-cp`. `STAND_INS="ring_core divider"` ahead of `make loop` takes the named blocks from
