@@ -129,8 +129,8 @@ Every figure below comes from the model fitted to the schematic, each corner fro
 The worst margin and the greatest bandwidth fall at code 0 of the slow band with N = 12, and the
 least bandwidth at code 63 of the slow band with N = 16. The ring's Kv falls 3.6 times from code
 0 to code 63 at tt and 9 times at ss_hot, while the pump rule's gain rows are flat
-(`doc/notes/model-loop-dynamics.md`). The model bench took 197, 208 and 209 s of CPU, and the
-loop bench, with its fits and the model, 339, 330 and 365 s. The model bench does not yet run
+(`doc/notes/model-loop-dynamics.md`). The model bench took 186, 174 and 197 s of CPU, and the
+loop bench, with its fits and the model, 346, 330 and 365 s. The model bench does not yet run
 the jitter estimate or the drift and cold-start runs. The model settles with 3 to 5 ps of
 static phase error, against 25 to 35 ps in the settling runs, so most of the 19 to 27% in the
 short transistor run, whose step is 200 ps, is that offset (`doc/notes/model-pump-offset.md`).
