@@ -108,3 +108,4 @@ def test_window_comparators_with_hysteresis(plan):
         loop.v1 = loop.v2 = v
         cycle = loop.step(0, CODE, 8, N, cp_en=False, div_rst=True)
         assert (cycle.win_hi, cycle.win_lo) == (hi, lo), v
+
