@@ -52,4 +52,32 @@ foreach band {slow fast} {
     lappend spans [dict get $span least]
 }
 spice::figure fine_span_steps [expr {[llength $spans] == 2 ? [measure::worst $spans min] : ""}]
+
+# CODE LAW
+set ratios {}
+foreach band {slow fast} {
+    if {[catch {measure::code_step_ratio $frequency($band,low) $frequency($band,high)} ratio]} {
+        puts stderr "$band band: $ratio"
+        continue
+    }
+    puts stderr [format "%s band: code step ratio %.3f" $band $ratio]
+    lappend ratios $ratio
+}
+spice::figure code_step_ratio [expr {[llength $ratios] == 2 ? [measure::worst $ratios max] : ""}]
+
+# OPERATING POINTS
+# N = 8 and 10 in the slow band, 12 to 16 in the fast band
+set gains {}
+foreach {target band} {400e6 slow 500e6 slow 600e6 fast 700e6 fast 800e6 fast} {
+    if {[catch {measure::operating_point $frequency($band,low) $frequency($band,high) $low $high $target} point]} {
+        puts stderr "[expr {$target / 1e6}] MHz: $point"
+        set gains {}
+        break
+    }
+    puts stderr [format "%.0f MHz: %s band, code %d, Kv %.1f MHz/V" [expr {$target / 1e6}] $band \
+                     [dict get $point code] [expr {[dict get $point gain] / 1e6}]]
+    lappend gains [expr {[dict get $point gain] / 1e6}]
+}
+spice::figure kv_min_mhz_per_v [expr {[llength $gains] == 5 ? [measure::worst $gains min] : ""}]
+spice::figure kv_max_mhz_per_v [expr {[llength $gains] == 5 ? [measure::worst $gains max] : ""}]
 spice::figure cpu_s [dict get $results cpu] %.1f

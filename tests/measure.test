@@ -560,6 +560,85 @@ test band_range-3 {empty entry} -body {
     measure::band_range {380e6 {} 400e6} {850e6 870e6 900e6}
 } -returnCodes error -match glob -result {band_range: f_low: entry 1*}
 
+# CODE_STEP_RATIO
+
+test code_step_ratio-1 {uniform codes} -body {
+    lassign [codes 64] low high
+    measure::code_step_ratio $low $high
+} -match near -result 1.0
+
+test code_step_ratio-2 {one wide step at the lower threshold} -body {
+    lassign [codes 64] low high
+    measure::code_step_ratio [shift $low 32 5e6] $high
+} -match near -result 1.5
+
+test code_step_ratio-3 {a narrow step at the upper threshold is the worse of the two} -body {
+    lassign [codes 64] low high
+    measure::code_step_ratio [shift $low 32 5e6] [shift $high 32 -6e6]
+} -match near -result 2.5
+
+test code_step_ratio-4 {the same steps in the other order} -body {
+    lassign [codes 64] low high
+    measure::code_step_ratio [shift $high 32 -6e6] [shift $low 32 5e6]
+} -match near -result 2.5
+
+test code_step_ratio-5 {a step that lowers the frequency} -body {
+    lassign [codes 64] low high
+    measure::code_step_ratio $low [shift $high 40 -12e6]
+} -returnCodes error -result {code_step_ratio: f_high: code 39 to the next does not raise the frequency}
+
+test code_step_ratio-6 {code that did not oscillate} -body {
+    lassign [codes 64] low high
+    measure::code_step_ratio [lreplace $low 5 5 {}] $high
+} -returnCodes error -result {code_step_ratio: f_low: entry 5 is not a number: ''}
+
+test code_step_ratio-7 {lists differ in length} -body {
+    lassign [codes 64] low high
+    measure::code_step_ratio $low [lrange $high 1 end]
+} -returnCodes error -result {code_step_ratio: 64 codes in f_low but 63 in f_high}
+
+test code_step_ratio-8 {two codes give one step} -body {
+    measure::code_step_ratio {100e6 110e6} {125e6 135e6}
+} -returnCodes error -match glob -result {code_step_ratio: needs three codes*}
+
+# OPERATING_POINT
+
+test operating_point-1 {code whose window holds the target nearest its middle} -body {
+    lassign [codes 64] low high
+    measure::operating_point $low $high 0.7 1.2 600e6
+} -match near -result {code 29 gain 50e6}
+
+test operating_point-2 {target between two middles goes to the nearer} -body {
+    lassign [codes 64] low high
+    list [dict get [measure::operating_point $low $high 0.7 1.2 603e6] code] \
+        [dict get [measure::operating_point $low $high 0.7 1.2 608e6] code]
+} -result {29 30}
+
+test operating_point-3 {gain of the chosen code, not of its neighbours} -body {
+    lassign [codes 64] low high
+    measure::operating_point $low [shift [shift $high 29 30e6] 30 -30e6] 0.7 1.2 618e6
+} -match near -result {code 29 gain 110e6}
+
+test operating_point-4 {target below every window} -body {
+    lassign [codes 64] low high
+    measure::operating_point $low $high 0.7 1.2 250e6
+} -returnCodes error -result {operating_point: no code reaches 250e6}
+
+test operating_point-5 {thresholds swapped} -body {
+    lassign [codes 64] low high
+    measure::operating_point $low $high 1.2 0.7 600e6
+} -returnCodes error -match glob -result {operating_point: upper threshold 0.7 is not above 1.2}
+
+test operating_point-6 {window that falls} -body {
+    lassign [codes 64] low high
+    measure::operating_point $high $low 0.7 1.2 600e6
+} -returnCodes error -result {operating_point: code 0 does not rise from the lower threshold to the upper}
+
+test operating_point-7 {code that did not oscillate} -body {
+    lassign [codes 64] low high
+    measure::operating_point $low [lreplace $high 3 3 {}] 0.7 1.2 600e6
+} -returnCodes error -result {operating_point: f_high: entry 3 is not a number: ''}
+
 # WORST
 
 test worst-1 {min and max} -body {

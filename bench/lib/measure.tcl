@@ -464,3 +464,70 @@ proc measure::worst {values kind} {
         default {error "worst: kind must be min or max, not '$kind'"}
     }
 }
+
+# Largest over smallest step between adjacent codes, at each threshold of one band, and the worse
+# of the two. A step that is not positive gives no ratio.
+proc measure::code_step_ratio {f_low f_high} {
+    set size [llength $f_low]
+    if {$size != [llength $f_high]} {
+        error "code_step_ratio: $size codes in f_low but [llength $f_high] in f_high"
+    }
+    if {$size < 3} {
+        error "code_step_ratio: needs three codes or more, got $size"
+    }
+    require_numbers $f_low "code_step_ratio: f_low"
+    require_numbers $f_high "code_step_ratio: f_high"
+
+    set worst 0.0
+    foreach frequencies [list $f_low $f_high] name {f_low f_high} {
+        set steps {}
+        foreach below [lrange $frequencies 0 end-1] above [lrange $frequencies 1 end] {
+            lappend steps [expr {$above - $below}]
+        }
+        set smallest [tcl::mathfunc::min {*}$steps]
+        if {$smallest <= 0} {
+            error "code_step_ratio: $name: code [lsearch -exact $steps $smallest] to the next\
+                   does not raise the frequency"
+        }
+        set worst [expr {max($worst, [tcl::mathfunc::max {*}$steps] / double($smallest))}]
+    }
+    return $worst
+}
+
+# OPERATING POINTS
+# The code that a target locks on is the one whose window between the thresholds holds it
+# nearest the window's middle. Its gain is the window's span over the thresholds' spacing.
+proc measure::operating_point {f_low f_high v_low v_high target} {
+    set size [llength $f_low]
+    if {$size != [llength $f_high] || $size == 0} {
+        error "operating_point: needs f_low and f_high of equal length, got $size and [llength $f_high]"
+    }
+    require_numbers $f_low "operating_point: f_low"
+    require_numbers $f_high "operating_point: f_high"
+    require_numbers [list $v_low $v_high $target] "operating_point: thresholds and target"
+    if {$v_high <= $v_low} {
+        error "operating_point: upper threshold $v_high is not above $v_low"
+    }
+
+    set best ""
+    for {set c 0} {$c < $size} {incr c} {
+        set low [lindex $f_low $c]
+        set high [lindex $f_high $c]
+        if {$high <= $low} {
+            error "operating_point: code $c does not rise from the lower threshold to the upper"
+        }
+        if {$target < $low || $target > $high} {
+            continue
+        }
+        set distance [expr {abs($target - ($low + $high) / 2.0)}]
+        if {$best eq "" || $distance < $best} {
+            set best $distance
+            set code $c
+            set gain [expr {($high - $low) / ($v_high - $v_low)}]
+        }
+    }
+    if {$best eq ""} {
+        error "operating_point: no code reaches $target"
+    }
+    dict create code $code gain $gain
+}
