@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] lib oscillator.tcl]
 
 set context [spice::context osc]
-lassign [oscillator::thresholds [dict get $context vdd]] low - high
+lassign [oscillator::thresholds [dict get $context vdd]] v_low - v_high
 set codes {}
 for {set code 0} {$code < 64} {incr code} {
     lappend codes $code
@@ -12,7 +12,7 @@ for {set code 0} {$code < 64} {incr code} {
 # One continuous run for each band and threshold, one after another
 set decks {}
 foreach band {slow fast} {
-    foreach {threshold vctrl} [list low $low high $high] {
+    foreach {threshold vctrl} [list low $v_low high $v_high] {
         lappend decks ${band}_$threshold [oscillator::deck $context ${band}_$threshold $band $vctrl $codes]
     }
 }
@@ -69,7 +69,7 @@ spice::figure code_step_ratio [expr {[llength $ratios] == 2 ? [measure::worst $r
 # N = 8 and 10 in the slow band, 12 to 16 in the fast band
 set gains {}
 foreach {target band} {400e6 slow 500e6 slow 600e6 fast 700e6 fast 800e6 fast} {
-    if {[catch {measure::operating_point $frequency($band,low) $frequency($band,high) $low $high $target} point]} {
+    if {[catch {measure::operating_point $frequency($band,low) $frequency($band,high) $v_low $v_high $target} point]} {
         puts stderr "[expr {$target / 1e6}] MHz: $point"
         set gains {}
         break

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval oscillator {
     # Typical code-0 frequency and LSB of each band, from which each code's dwell is set
-    variable estimate {slow {275e6 9.8e6} fast {380e6 12.7e6}}
+    variable estimate {slow {249e6 10.8e6} fast {329e6 14.5e6}}
     variable periods 8       ;# typical periods that each code is held
     variable settle 2        ;# of those, left out after the step for the tails' bias line
     variable start 30e-9     ;# bias and ring start-up before the first code
