@@ -21,7 +21,8 @@ array set size {
     input_nf        6
     latch_w         3
     amp_fingers     32
-    swing_l         3.2
+    swing_l         0.82
+    swing_high_l    16.4
 }
 foreach {key value} $argv {
     set size([string trimleft $key -]) $value
@@ -115,10 +116,12 @@ proc wire {net other value text} {
     note $x $y $text
 }
 
-proc resistor {top bottom l text} {
-    global devices
+set resistor_count 0
+proc resistor {model top bottom l text} {
+    global devices resistor_count
+    incr resistor_count
     lassign [place] x y
-    lappend devices [format {C {sky130_fd_pr/res_xhigh_po_0p35.sym} %d %d 0 0 {name=R1 L=%s model=res_xhigh_po_0p35 spiceprefix=X mult=1}} $x $y $l]
+    lappend devices [format {C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=R%d L=%s model=%s spiceprefix=X mult=1}} $model $x $y $resistor_count $l $model]
     pin $x [expr {$y - 30}] $top
     pin $x [expr {$y + 30}] $bottom
     pin [expr {$x - 20}] $y VSS
@@ -158,7 +161,8 @@ for {set copy 0} {$copy < $size(ifine_copies)} {incr copy} {
 # capacitance and not the bias current. It hangs on the ib_ring diode, which no code step kicks.
 row -2200
 heading "SWING REFERENCE"
-resistor VDD swing_ref $size(swing_l) "res_xhigh_po, no temperature coefficient in the models"
+resistor res_high_po_0p35 VDD swing_top $size(swing_high_l) "res_high_po, +9% from -40 to 125 C"
+resistor res_xhigh_po_0p35 swing_top swing_ref $size(swing_l) "res_xhigh_po, no temperature coefficient in the models"
 mos nfet_01v8 swing_ref ib_ring VSS 2 0.3 2 "the same device as the ib_ring diode, 20 uA"
 
 # CODE DAC
