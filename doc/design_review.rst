@@ -105,3 +105,32 @@ that will carry the test. A second reading of the plan added case S1.
      - Each sample runs from two vdcc presets, one on each side and outside 48 to 52%, and a
        duty figure counts only when both runs have settled to the same value.
      - Not yet built (dcc bench). The rule stands in the corrector's entry of the open items.
+   * - L1
+     - The first closed loop's ring went as the square root of its tail current. A code step
+       ran from 15.8 MHz at the bottom of the fast band to 5.2 MHz at the top at tt, the band
+       latch moved the ring by 7 to 15%, and Kv spread from 10 to 124 MHz/V.
+     - Misses rows
+     - Triode loads held at a constant swing by a replica half-cell, one code DAC of unit
+       devices feeding every tail, and a latch that takes a quarter of the first tail in the
+       slow band.
+     - Run: the osc bench prints the code-step ratio and the least and greatest Kv at the five
+       operating points (code_step_ratio, kv_min_mhz_per_v, kv_max_mhz_per_v). The model's
+       loop-dynamics rows are not yet built.
+   * - L2
+     - The fast band's top at ss_hot was 858.9 MHz with wire loads that counted no coupling,
+       7.4% over 800 MHz.
+     - Misses a row after layout
+     - Wire loads count the coupling between anti-phase neighbours, and the top at ss_hot is
+       at least 960 MHz on that schematic.
+     - Run: the osc bench's fast_band_max_mhz at ss_hot. The ring_core configuration is not
+       yet built.
+   * - L8
+     - At the crossings the fast band's top was 686 MHz (ss, 1.71 V, -40 C) and the bottoms
+       461 and 566 MHz (ff, 1.71 V, 125 C), and the ring rose 25% from cold to hot.
+     - Misses rows at the crossings
+     - The swing is a copy of the unit current through a resistor, so the frequency follows the
+       resistor and the load capacitance. Three quarters of that resistor is res_high_po, whose
+       rise with temperature offsets the ring's own.
+     - Run: the osc bench at ss_cold and ff_hot outside CI, and a sweep at fixed codes over
+       temperature at each process, recorded in the ring_core design notes. The ring_core
+       configuration is not yet built.

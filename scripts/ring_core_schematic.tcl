@@ -101,7 +101,7 @@ proc tail {drain gate fingers text} {
 proc segments {drain count text} {
     global size
     for {set segment 0} {$segment < $count} {incr segment} {
-        tail $drain tail_line $size(segment_fingers) [expr {$segment == 0 ? $text : ""}]
+        tail $drain tail_line $size(segment_fingers) [expr {$segment == 0 ? $text : "tail segment, 2x min L for flicker"}]
     }
 }
 
@@ -144,15 +144,15 @@ mos nfet_01v8 ib_ring ib_ring VSS 2 0.3 2 "ib_ring diode, 2x min L for flicker"
 mos nfet_01v8 bias_mirror ib_ring VSS 2 0.3 2 "copy of the diode, 20 uA"
 mos pfet_01v8 bias_mirror bias_mirror VDD 2 0.3 1 "PMOS diode, 20 uA"
 for {set copy 0} {$copy < 3} {incr copy} {
-    mos pfet_01v8 tail_bias bias_mirror VDD 2 0.3 1 [expr {$copy == 0 ? "three copies of the PMOS diode into the unit diode, 60 uA" : ""}]
+    mos pfet_01v8 tail_bias bias_mirror VDD 2 0.3 1 [expr {$copy == 0 ? "three copies of the PMOS diode into the unit diode, 60 uA" : "copy of the PMOS diode, 20 uA"}]
 }
 row -2600
 for {set unit 0} {$unit < 20} {incr unit} {
-    tail tail_bias tail_bias $size(unit_fingers) [expr {$unit == 0 ? "unit diode, 20 unit devices, 3 uA each" : ""}]
+    tail tail_bias tail_bias $size(unit_fingers) [expr {$unit == 0 ? "unit diode, 20 unit devices, 3 uA each" : "unit device of the diode"}]
 }
 row -2400
 for {set copy 0} {$copy < $size(ifine_copies)} {incr copy} {
-    tail ifine ifine $size(fine_fingers) [expr {$copy == 0 ? "ifine diode, $size(ifine_copies) fine devices" : ""}]
+    tail ifine ifine $size(fine_fingers) [expr {$copy == 0 ? "ifine diode, $size(ifine_copies) fine devices" : "fine device of the diode"}]
 }
 
 # SWING REFERENCE
@@ -176,7 +176,7 @@ tail code_sum ifine $size(fine_fingers) "fine part, one of the ifine diode's dev
 row -2200
 set row_x 2000
 for {set unit 0} {$unit < $size(fixed_units)} {incr unit} {
-    tail code_sum tail_bias $size(unit_fingers) [expr {$unit == 0 ? "fixed part, $size(fixed_units) unit devices" : ""}]
+    tail code_sum tail_bias $size(unit_fingers) [expr {$unit == 0 ? "fixed part, $size(fixed_units) unit devices" : "fixed unit"}]
 }
 row -2000
 set row_x 400
@@ -187,7 +187,7 @@ for {set bit 0} {$bit < 6} {incr bit} {
         "code switch, 0.5 um a unit for low drop"
     row [expr {-1800 + $bit * 200}]
     for {set unit 0} {$unit < $units} {incr unit} {
-        tail code_bit$bit tail_bias $size(unit_fingers) [expr {$unit == 0 ? "bit $bit, $units of the unit device, 2x min L for flicker" : ""}]
+        tail code_bit$bit tail_bias $size(unit_fingers) [expr {$unit == 0 ? "bit $bit, $units of the unit device, 2x min L for flicker" : "bit $bit unit"}]
     }
     row -2000
     set row_x [expr {1200 + ($bit + 1) * 400}]
