@@ -208,8 +208,8 @@ segments replica_tail 2 "half of an inverter tail"
 mos nfet_01v8 amp_mirror replica_out amp_tail 2 0.5 2 "amplifier pair, 0.5 um for matching"
 mos nfet_01v8 vbp swing_ref amp_tail 2 0.5 2 "amplifier pair, 0.5 um for matching"
 mos pfet_01v8_lvt amp_mirror amp_mirror VDD 4 0.5 2 "mirror load, lvt keeps the pair out of triode"
-mos pfet_01v8_lvt vbp amp_mirror VDD 4 0.5 2 "mirror load, drives vbp up to VDD - 0.2 V"
-tail amp_tail tail_bias $size(amp_fingers) "amplifier tail, [expr {$size(amp_fingers) / 2}] units, so vbp settles within a period"
+mos pfet_01v8_lvt vbp amp_mirror VDD 4 0.5 2 "mirror load, lvt, drives vbp"
+tail amp_tail tail_bias $size(amp_fingers) "amplifier tail, [expr {$size(amp_fingers) / 2}] units, 48 uA for a fast replica loop"
 
 # BAND
 row 200

@@ -97,3 +97,26 @@ Two figures are missed:
   fine span in code steps moves the same way (2.06 at ss_hot, 2.66 at ff_cold), because the v2i
   slope is set by its res_xhigh_po while the unit follows the bias. A v2i whose slope tracks the
   unit current would hold the span and bring the spread to that of the LSB.
+
+## Loop
+
+The loop bench's own fit of the preset code gives 82 MHz/V at tt, against 55 MHz/V with the
+second cut, so the pump at N = 16 went from 14 to 7 units of 15 uA. That holds Icp times Kv
+within 3% of the plan's 140 uA at 63 MHz/V. One `signoff sim` of the loop bench at each corner,
+on the schematic:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Preset code, vctrl (V) | 28, 0.944 | 41, 0.884 | 16, 0.991 |
+| Kv at the preset (MHz/V) | 82.1 | 57.9 | 117.1 |
+| Lock time, settling run (us) | 0.717 | 1.097 | 0.477 |
+| Static phase error, settling run (ps) | 27.2 | 40.4 | 17.3 |
+| Worst phase error, transistor run (ps) | 199 | 200 | 201 |
+| Power in lock, transistor run (mW) | 5.76 | 5.70 | 6.11 |
+| loop bench CPU (s) | 385 | 357 | 399 |
+
+Every transistor run held 16 output cycles in each of its ten reference cycles, and every judged
+comparison stepped vctrl the right way. Lock at ss_hot, 1.797 us with the second cut, is now
+inside the specification's 1.6 us. With 8 units the same bench gave 0.737 us at tt and 0.957 us at
+ss_hot before the swing resistor took its share of res_high_po, and 0.637, 0.957 and 0.417 us at
+tt, ss_hot and ff_cold after it, where the gain at the preset rose from 72 to 82 MHz/V at tt.
