@@ -12,7 +12,7 @@ set target 800e6         ;# output frequency
 set ratio 16             ;# N, fast band
 set prog 8               ;# P = N / 2
 # The ring's gain at the preset is 82 MHz/V at tt, so 7 units of 15 uA hold Icp*Kv, and with it
-# Icp*R*Kv/N, within 3% of the plan's 140 uA at 63 MHz/V.
+# Icp*R*Kv/N, within 3% of the loop budget's 140 uA at 63 MHz/V.
 set icp 7                ;# pump units at N = 16
 set reference_period 20e-9
 set settling_step 2e-9   ;# feedback edge late by this much at the settling run's first comparison

@@ -82,7 +82,7 @@ ff_cold (340.2 MHz against 360) is the closest. The slow band stays at 0.72 to 0
 band at every code.
 
 The ring core alone draws 1.69 mA at tt with code 28 at 0.95 V of vctrl, where it runs at
-800.8 MHz in the fast band, which is 3.05 mW against the 7 mW that the plan gives it (a scratch
+800.8 MHz in the fast band, which is 3.05 mW against the 7 mW that "lithe-strobe architecture" (Blocks) gives it (a scratch
 run of the osc bench's circuit with the ring on its own supply).
 
 Two figures are missed:
@@ -102,7 +102,7 @@ Two figures are missed:
 
 The loop bench's own fit of the preset code gives 82 MHz/V at tt, against 55 MHz/V with the
 second cut, so the pump at N = 16 went from 14 to 7 units of 15 uA. That holds Icp times Kv
-within 3% of the plan's 140 uA at 63 MHz/V. One `signoff sim` of the loop bench at each corner,
+within 3% of the 140 uA at 63 MHz/V of "lithe-strobe architecture" (Loop). One `signoff sim` of the loop bench at each corner,
 on the schematic:
 
 | Figure | tt | ss_hot | ff_cold |
