@@ -37,7 +37,7 @@ Every figure below is from the schematic.
 | Attempt | Change | Runs | Result |
 |---|---|---|---|
 | 1 | triode loads and replica, per-inverter binary tails as in the second cut, 6 uA unit | scratch sweep at tt | code 0 at 1285 MHz, f(31)/f(0) 1.56 against 1.97 for a linear law; far too fast and still compressed |
-| 2 | 3 uA unit, 16 um loads, 12 um lvt inputs, 24 fixed units, 0.67 V swing | osc bench at tt and ss_hot | tt met every range row, steps 15.7 falling to 11 MHz, fine span 1.42; at ss_hot the steps alternated between 6 to 10 and 13 to 24 MHz, fine span 0.64 |
+| 2 | 3 uA unit, 16 um loads, 12 um lvt inputs, 24 fixed units, about 0.65 V swing | osc bench at tt and ss_hot | tt met every range row, steps 15.7 falling to 11 MHz, fine span 1.42; at ss_hot the steps alternated between 6 to 10 and 13 to 24 MHz, fine span 0.64 |
 | 3 | one code DAC of unit devices and a common tail line | scratch sweeps at tt and ss_hot | steps at ss_hot even (10.0 to 10.4 MHz); replica lost regulation at low codes, ss_cold did not oscillate |
 | 4 | lvt mirror in the amplifier | scratch, every corner | replica within 15 mV of the reference at every corner tried |
 | 5 | lvt sum mirror at L = 0.5 um | scratch at ss_cold | fast top at ss_cold from 846 to 984 MHz |
@@ -46,11 +46,11 @@ Every figure below is from the schematic.
 | 8 | swing resistor three quarters res_high_po | scratch temperature sweeps, then the same benches | see the results below and the temperature note |
 
 Attempt 2 failed on a property of the kit's corner models: the threshold shift of a corner
-(delvto) is scaled by terms in the device's total width, not its finger width. At ss a single
-2-finger unit sat about 7 mV above a 64-finger bit 5, which is 15 to 25% of current in the weak
-inversion where these tails run, so bit 3 delivered about two units more than bits 0 to 2
-together. A scratch DC deck at ss, 125 C showed 1.43, 1.58 and 1.59 uA a finger for 2, 16 and
-64 fingers on the same gate. The same term made the ratio of the unit diode to the units depend
+(delvto) is scaled by terms in the device's total width, not its finger width. By that formula
+a 2-finger unit at ss sits about 7 mV above a 64-finger bit 5, which is about 10% of current in
+the weak inversion where these tails run at 125 C, and more when cold. A scratch DC deck at ss,
+125 C showed 1.43, 1.58 and 1.59 uA a finger for 2, 16 and 64 fingers on the same gate. In the
+osc bench at ss_hot the step into each multiple of 8 was about twice the LSB. The same term made the ratio of the unit diode to the units depend
 on temperature at ss. Mirror pairs of equal geometry cancel it, which is why the DAC repeats its
 unit device and every tail repeats one segment.
 
@@ -82,8 +82,8 @@ ff_cold (340.2 MHz against 360) is the closest. The slow band stays at 0.72 to 0
 band at every code.
 
 The ring core alone draws 1.69 mA at tt with code 28 at 0.95 V of vctrl, where it runs at
-800.8 MHz in the fast band, which is 3.05 mW against the 7 mW that "lithe-strobe architecture" (Blocks) gives it (a scratch
-run of the osc bench's circuit with the ring on its own supply).
+800.8 MHz in the fast band. That is 3.05 mW against the 7 mW that "lithe-strobe architecture"
+(Blocks) gives it, from a scratch run of the osc bench's circuit with the ring on its own supply.
 
 Two figures are missed:
 
@@ -102,8 +102,8 @@ Two figures are missed:
 
 The loop bench's own fit of the preset code gives 82 MHz/V at tt, against 55 MHz/V with the
 second cut, so the pump at N = 16 went from 14 to 7 units of 15 uA. That holds Icp times Kv
-within 3% of the 140 uA at 63 MHz/V of "lithe-strobe architecture" (Loop). One `signoff sim` of the loop bench at each corner,
-on the schematic:
+within 3% of the 140 uA at 63 MHz/V of "lithe-strobe architecture" (Loop). One `signoff sim` of
+the loop bench at each corner, on the schematic:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|

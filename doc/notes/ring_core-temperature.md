@@ -33,5 +33,6 @@ capacitors, ss at 1.71 V with them high, ff at 1.71 V with them low.
 | slow, ss | -4.5 / +0.3 | -4.3 / +1.1 | -3.8 / 0.0 |
 | slow, ff | -4.1 / -0.6 | -2.3 / -2.2 | -1.4 / -3.4 |
 
-The worst is -7.0%, the fast band's code 0 at ss and -40 C, within the +-8% that "lithe-strobe architecture" (Frequency
-plan) allows. The cause of the ring's own rise with temperature was not isolated.
+The worst is -7.0%, the fast band's code 0 at ss and -40 C, within the +-8% that
+"lithe-strobe architecture" (Frequency plan) allows. The cause of the ring's own rise with
+temperature was not isolated.
