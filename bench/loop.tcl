@@ -11,7 +11,6 @@ set levels [list [expr {$low - $step}] $low $middle $high [expr {$high + $step}]
 set target 800e6         ;# output frequency
 set ratio 16             ;# N, fast band
 set prog 8               ;# P = N / 2
-set icp 14               ;# pump units at N = 16 where the logic's rule is not there
 set reference_period 20e-9
 set settling_step 2e-9   ;# feedback edge late by this much at the settling run's first comparison
 set transistor_step 200e-12  ;# the same for the transistor run, which starts inside the lock window
@@ -37,14 +36,9 @@ puts stderr [format "preset code %d, vctrl %.3f V, Kv %.1f MHz/V" $preset $vctrl
 
 # PUMP SETTING
 # The logic's rule at N = 16 and the preset code, from pll_icp run in Icarus
-set rtl [spice::path rtl/pll_icp.sv]
-if {[file exists $rtl]} {
-    set ::env(PYTHONPATH) $spice::root
-    set icp [exec [fits::python] -m model.icp --rtl $rtl --prog $prog --band 0 --code $preset 2>@ stderr]
-    puts stderr "icp $icp from pll_icp"
-} else {
-    puts stderr "no rtl/pll_icp.sv, so icp stays at $icp"
-}
+set ::env(PYTHONPATH) $spice::root
+set icp [exec [fits::python] -m model.icp --rtl [spice::path rtl/pll_icp.sv] --prog $prog --band 0 --code $preset 2>@ stderr]
+puts stderr "icp $icp from pll_icp"
 
 # LOOP DECK
 # The whole analog top from its supply. vctrl and the filter's C1 start at the preset and float
