@@ -7,13 +7,14 @@ module pll_icp (
 );
 
     // GAIN TABLE
-    // Oscillator gain in MHz/V for each group of eight codes, group 7 first. UNITS_AT_16 pump
-    // units suit N = 16 at BASE_GAIN, and every other entry scales the pump by BASE_GAIN / gain.
-    // Retune the rows from the ring's measured gain, and keep BASE_GAIN where the loop was set.
+    // Oscillator gain in MHz/V for each group of eight codes, group 7 first: the mean over the
+    // group of the ring's gain at tt, fitted by the model bench on the schematic ring. The loop
+    // budget is 140 uA at 63 MHz/V for N = 16, which is UNITS_AT_16 units of 15 uA at BASE_GAIN,
+    // and every entry scales the pump by BASE_GAIN / gain. Retune the rows when the ring changes.
     localparam int UNITS_AT_16 = 14;
-    localparam int BASE_GAIN = 45;
-    localparam logic [63:0] FAST_GAIN = {8'd45, 8'd45, 8'd45, 8'd45, 8'd45, 8'd45, 8'd45, 8'd45};
-    localparam logic [63:0] SLOW_GAIN = {8'd35, 8'd35, 8'd35, 8'd35, 8'd35, 8'd35, 8'd35, 8'd35};
+    localparam int BASE_GAIN = 42;
+    localparam logic [63:0] FAST_GAIN = {8'd63, 8'd66, 8'd69, 8'd72, 8'd77, 8'd81, 8'd86, 8'd91};
+    localparam logic [63:0] SLOW_GAIN = {8'd49, 8'd50, 8'd52, 8'd55, 8'd58, 8'd60, 8'd63, 8'd68};
 
     // PUMP CODE ROM
     // Indexed by {P, band, code group}; rounded to the nearest unit and kept within 1 to 15.
