@@ -93,7 +93,10 @@ that will carry the test. A second reading of the plan added case S1.
        takes 0.89 times.
      - Risks a row
      - The loop-gain budget is held to 0.7 to 1.5 times typical by the fixes of R8.
-     - Not yet built (model, measured Kv at every code and rounded icp).
+     - Run: the model bench fits Kv over every code of both bands at its corner, reads the
+       rounded icp of every N, band and code from pll_icp in Icarus, and prints the least phase
+       margin and the least and greatest bandwidth (model.phase_margin_min_deg,
+       bandwidth_min_mhz, bandwidth_max_mhz).
    * - R10
      - 256 separate ring runs a corner cost about 42 minutes.
      - Risks the CI time
@@ -123,16 +126,18 @@ that will carry the test. A second reading of the plan added case S1.
        devices feeding every tail, and a latch that takes a quarter of the first tail in the
        slow band.
      - Run: the osc bench prints the code-step ratio and the least and greatest Kv at the five
-       operating points (code_step_ratio, kv_min_mhz_per_v, kv_max_mhz_per_v). The model's
-       loop-dynamics rows are not yet built.
+       operating points (code_step_ratio, kv_min_mhz_per_v, kv_max_mhz_per_v), and the model
+       bench the loop dynamics over every band, code and N with pll_icp's gain table retuned to
+       the measured Kv. The loop bench's lock_corners row at ss_hot.
    * - L2
      - The fast band's top at ss_hot was 858.9 MHz with wire loads that counted no coupling,
        7.4% over 800 MHz.
      - Misses a row after layout
      - Wire loads count the coupling between anti-phase neighbours, and the top at ss_hot is
        at least 960 MHz on that schematic.
-     - Run: the osc bench's fast_band_max_mhz at ss_hot. The ring_core configuration is not
-       yet built.
+     - Run: the osc bench's fast_band_max_mhz at ss_hot, and the ring bench of
+       signoff/ring_core.toml (band_edge_margin_pct) on the schematic until the ring is
+       drawn.
    * - L8
      - At the crossings the fast band's top was 686 MHz (ss, 1.71 V, -40 C) and the bottoms
        461 and 566 MHz (ff, 1.71 V, 125 C), and the ring rose 25% from cold to hot.
@@ -141,5 +146,39 @@ that will carry the test. A second reading of the plan added case S1.
        resistor and the load capacitance. Three quarters of that resistor is res_high_po, whose
        rise with temperature offsets the ring's own.
      - Run: the osc bench at ss_cold and ff_hot outside CI, and a sweep at fixed codes over
-       temperature at each process, recorded in the ring_core design notes. The ring_core
-       configuration is not yet built.
+       temperature at each process, recorded in the ring_core design notes. The ring bench of
+       signoff/ring_core.toml runs at tt, ss_hot, ff_cold and both crossings in CI.
+   * - L3
+     - The static phase error at ss_hot was read while the loop still moved (-9.2 ps at 2.74 us,
+       -11.7 ps at 2.90 us).
+     - Misreads a row
+     - The figure is printed only from a window whose phase error drifts by at most a quarter
+       of the figure (or 1 ps), and the settling run lasts 4 us.
+     - Run: the loop bench (measure::window_drift and measure::settled, with tests).
+   * - L4
+     - The settling run's fitted oscillator stands in for v2i and scl2cmos too, not only the
+       ring and dividers.
+     - Misleads a reader
+     - The README says so.
+     - None needed beyond the README.
+   * - L5
+     - The cp block bench runs ideal 10 uA units and an ideal RC, where the loop has the bias's
+       15 uA and the lpf cell.
+     - Misses a row unseen
+     - The reference spur comes from the pump bench, with bias, pfd, cp, lpf and wincomp on
+       transistors.
+     - Run: the pump bench (pump.ref_spur_dbc) and its planted fault of an UP switch on the
+       wrong phase.
+   * - L6
+     - At N = 8 a code step of 16 to 20 MHz moves the output 0.8 to 1.0 ns for each reference
+       cycle that the soft step spends at c + 1.
+     - Misses a row
+     - The drift runs use the code steps fitted at the corner, not the plan's.
+     - Run: the model bench's drift runs at N = 8 and 16 with the ring fitted over every code
+       at -40, 27 and 125 C.
+   * - L7
+     - The v2i reference is 0.52 VDD with a pole near 2.7 MHz, so 10 mV of supply moves the ring
+       about 0.6 MHz at ff_cold, N = 8.
+     - Belongs in the datasheet
+     - Supply pushing is reported in the datasheet.
+     - Not yet built (datasheet).
