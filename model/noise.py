@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import icp as pump_setting
 from model import loop
 from model import params as parameters
 
@@ -19,7 +20,6 @@ SOURCES = ("ring", "pump", "filter", "v2i", "reference")
 # The reference is a source outside the IP followed by a kit buffer. No simulator here gives the
 # phase noise of a crystal source, so its floor is assumed, flat, at the 50 MHz input.
 REFERENCE_FLOOR_DBC = -150.0
-ICP_PLAN_A = 140e-6        # pump current at N = 16 when the parameter file names none
 
 
 # JITTER
@@ -154,34 +154,37 @@ class Loop:
 
 # OPERATING POINT
 # N = 16 in the fast band: the code whose lock voltage lies nearest the middle of the window, the
-# lock voltage from the tuning law, Kv at that code, and the loop's parts.
-def operating_point(params, n=16, band="fast"):
+# lock voltage from the tuning law at the levels where the ring was measured, Kv at that code, the
+# pump at the logic's setting for that code and the file's mean unit, and the loop's parts.
+def operating_point(params, settings, n=16, band="fast"):
     target = n * params["reference_hz"]
     window = params["window_v"]
+    bottom = parameters.levels(params)[0]
     best = None
     for code in range(parameters.CODES):
         low, high = parameters.edges(params, band, code)
         if not low <= target <= high:
             continue
-        vctrl = window["vlo"] + (target - low) / parameters.gain(params, band, code)
+        vctrl = bottom + (target - low) / parameters.gain(params, band, code)
         if best is None or abs(vctrl - window["vmid"]) < abs(best[1] - window["vmid"]):
             best = (code, vctrl)
     if best is None:
         raise ValueError(f"no code of the {band} band holds {target / 1e6:g} MHz inside the window")
     code, vctrl = best
+    pin = parameters.BANDS.index(band) ^ 1
+    key = (n // 2, pin, code)
+    if key not in settings:
+        raise ValueError(f"the pump rule gives no setting at N = {n}, {band} band, code {code}")
+    units = settings[key]
+    if not isinstance(units, int) or isinstance(units, bool) or not 1 <= units <= 15:
+        raise ValueError(f"the pump rule gives {units!r} units at N = {n}, {band} band, code {code}")
     pump = params["pump"]
-    icp = pump.get("icp_n16_a")
-    icp_from = "parameter file"
-    if icp is None:
-        icp, icp_from = ICP_PLAN_A, "plan"
-    elif not isinstance(icp, (int, float)) or isinstance(icp, bool) or not icp > 0:
-        raise ValueError(f"model parameters: pump.icp_n16_a is not a positive number: {icp!r}")
+    unit = (pump["unit_up_a"] + pump["unit_dn_a"]) / 2
     filt = params["filter"]
     return {
         "n": n, "band": band, "code": code, "vctrl_v": vctrl, "target_hz": target,
         "kv_hz_per_v": parameters.gain(params, band, code),
-        "icp_a": float(icp), "icp_from": icp_from,
-        "icp_code": int(round(icp / pump["unit_up_a"])),
+        "icp_a": units * unit, "icp_code": units, "icp_from": "pll_icp",
         "r_ohm": filt["r_ohm"], "c1_f": filt["c1_f"], "c2_f": filt["c2_f"],
         "t_ref_s": 1 / params["reference_hz"], "temp_c": params["temp_c"],
         "reset_delay_s": params["pfd"]["reset_delay_s"],
@@ -299,10 +302,17 @@ def main(argv=None):
     total.add_argument("params")
     total.add_argument("measured")
     total.add_argument("table")
+    for command in (point, total):
+        command.add_argument("--rtl", required=True, help="pll_icp's RTL, run through Icarus for the pump setting")
     arguments = parser.parse_args(argv)
 
     params = parameters.load(arguments.params)
-    operating = operating_point(params)
+    try:
+        settings = pump_setting.table(arguments.rtl)
+    except pump_setting.IcpError as problem:
+        print(f"noise: {problem}", file=sys.stderr)
+        return 1
+    operating = operating_point(params, settings)
     if arguments.command == "point":
         print(json.dumps(operating))
         return 0

@@ -12,19 +12,22 @@ namespace eval noise {
     variable nodes {ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n}
     variable sweep "dec 10 1k 1g"  ;# the white level is read at 300 MHz and above
     variable python [spice::path build/venv/bin/python]
+    variable rtl [spice::path rtl/pll_icp.sv]
 }
 
 # OPERATING POINT
-# Code, vctrl, Kv and the loop's parts at N = 16, from the parameter file through the model.
+# Code, vctrl, Kv and the loop's parts at N = 16, from the parameter file through the model, and
+# the pump setting from pll_icp run in Icarus.
 proc noise::operating_point {params_file} {
     variable python
+    variable rtl
     if {![file isfile $params_file]} {
         error "no parameter file at $params_file"
     }
     if {![file executable $python]} {
         error "no virtual environment at build/venv, so the model cannot run (make venv)"
     }
-    set text [exec $python -m model.noise point $params_file 2>@1]
+    set text [exec $python -m model.noise point $params_file --rtl $rtl 2>@1]
     return [flat_json $text]
 }
 
@@ -551,6 +554,7 @@ proc noise::json_list {values} {
 proc noise::figures {context params_file} {
     variable frozen
     variable python
+    variable rtl
     variable charge
     variable start
     variable control_step
@@ -624,7 +628,7 @@ proc noise::figures {context params_file} {
         \"pump\": \{\"frequencies_hz\": [json_list $pump_frequencies], \"density_a2_per_hz\": [json_list $pump_density], \"duty\": $duty\},\
         \"v2i\": \{\"frequencies_hz\": [json_list $v2i_frequencies], \"density_a2_per_hz\": [json_list $v2i_density], \"gm_a_per_v\": $gm\}\}"
     close $handle
-    set output [exec $python -m model.noise figures $params_file $measured [file join $spice::folder phase_noise.csv] 2>@1]
+    set output [exec $python -m model.noise figures $params_file $measured [file join $spice::folder phase_noise.csv] --rtl $rtl 2>@1]
     set result [flat_json $output]
     dict set result ring_frequency_mhz [expr {1e-6 / $period}]
     dict set result isf_linearity [dict get $ring linearity]

@@ -125,27 +125,62 @@ def test_resistor_noise_peaks_near_the_bandwidth():
 
 # OPERATING POINT AND INPUTS
 
+def rule(units_fast=14, units_slow=9):
+    """A pump rule with one setting for each band, at every N and code."""
+    return {(half, pin, code): units_fast if pin == 0 else units_slow
+            for half in range(4, 9) for pin in (0, 1) for code in range(64)}
+
+
 def test_operating_point_from_plan(plan):
-    point = noise.operating_point(plan)
+    point = noise.operating_point(plan, rule())
     assert point["code"] == 32
     assert params.frequency(plan, "fast", point["code"], point["vctrl_v"]) == pytest.approx(800e6)
-    assert point["icp_a"] == 140e-6 and point["icp_from"] == "plan"
-    assert point["icp_code"] == 9
+    assert point["icp_code"] == 14 and point["icp_from"] == "pll_icp"
+    assert point["icp_a"] == pytest.approx(14 * 15e-6, rel=1e-12)
 
 
-def test_operating_point_takes_icp_from_the_file(plan):
-    plan["pump"]["icp_n16_a"] = 180e-6
-    assert noise.operating_point(plan)["icp_a"] == 180e-6
-    plan["pump"]["icp_n16_a"] = "fast"
+def test_operating_point_reads_the_fast_band_at_n_16(plan):
+    settings = rule()
+    settings[(8, 0, 32)] = 5
+    settings[(4, 0, 32)] = 11
+    settings[(8, 1, 32)] = 12
+    assert noise.operating_point(plan, settings)["icp_code"] == 5
+
+
+def test_pump_unit_is_the_mean_of_up_and_down(plan):
+    plan["pump"]["unit_up_a"], plan["pump"]["unit_dn_a"] = 10e-6, 20e-6
+    assert noise.operating_point(plan, rule())["icp_a"] == pytest.approx(14 * 15e-6, rel=1e-12)
+    plan["pump"]["unit_up_a"], plan["pump"]["unit_dn_a"] = 20e-6, 10e-6
+    assert noise.operating_point(plan, rule())["icp_a"] == pytest.approx(14 * 15e-6, rel=1e-12)
+
+
+def test_lock_voltage_from_the_ring_levels(plan):
+    # The ring measured 50 mV above the window: the same frequencies then need vctrl 50 mV higher.
+    window = plan["window_v"]
+    base = noise.operating_point(plan, rule())
+    plan["ring"]["levels_v"] = [window["vlo"] + 0.05, window["vhi"] + 0.05]
+    shifted = noise.operating_point(plan, rule())
+    assert shifted["code"] == base["code"]
+    assert shifted["vctrl_v"] - base["vctrl_v"] == pytest.approx(0.05, abs=1e-9)
+    assert params.frequency(plan, "fast", shifted["code"], shifted["vctrl_v"]) == pytest.approx(800e6)
+
+
+@pytest.mark.parametrize("damage", ["missing", "zero", "sixteen", "text"])
+def test_bad_pump_setting_fails(plan, damage):
+    settings = rule()
+    if damage == "missing":
+        del settings[(8, 0, 32)]
+    else:
+        settings[(8, 0, 32)] = {"zero": 0, "sixteen": 16, "text": "14"}[damage]
     with pytest.raises(ValueError):
-        noise.operating_point(plan)
+        noise.operating_point(plan, settings)
 
 
 def test_no_code_holds_the_target(plan):
     for edge in ("vlo_hz", "vhi_hz"):
         plan["ring"]["fast"][edge] = [[f / 2 for f in plan["ring"]["fast"][edge][0]]]
     with pytest.raises(ValueError):
-        noise.operating_point(plan)
+        noise.operating_point(plan, rule())
 
 
 def measured_example():
@@ -160,7 +195,7 @@ def measured_example():
 
 
 def test_figures_add_up(plan):
-    result, table = noise.figures(measured_example(), noise.operating_point(plan))
+    result, table = noise.figures(measured_example(), noise.operating_point(plan, rule()))
     shares = sum(result[f"{name}_share"] for name in noise.SOURCES)
     assert shares == pytest.approx(1.0, rel=1e-4)  # each spectrum is integrated as a power law between points
     assert np.all(table["total"] >= np.max([table[name] for name in noise.SOURCES], axis=0) - 1e-9)
@@ -182,15 +217,30 @@ def test_damaged_inputs_fail(plan, damage):
     elif damage == "rows":
         measured["ring"]["density_rad2_per_s2_hz"] = measured["ring"]["density_rad2_per_s2_hz"][:3]
     with pytest.raises(ValueError):
-        noise.figures(measured, noise.operating_point(plan))
+        noise.figures(measured, noise.operating_point(plan, rule()))
 
 
 def test_command_line_writes_the_table(tmp_path, capsys):
     measured = tmp_path / "measured.json"
     measured.write_text(json.dumps(measured_example()))
     table = tmp_path / "phase_noise.csv"
-    assert noise.main(["figures", str(CASES / "plan_params.json"), str(measured), str(table)]) == 0
+    arguments = ["figures", str(CASES / "plan_params.json"), str(measured), str(table), "--rtl", str(CASES / "pll_icp_known.sv")]
+    assert noise.main(arguments) == 0
     result = json.loads(capsys.readouterr().out)
     assert result["jitter_rms_ps"] > 0
     header = table.read_text().splitlines()[0].split(",")
     assert header == ["offset_hz", "ring_dbc_hz", "pump_dbc_hz", "filter_dbc_hz", "v2i_dbc_hz", "reference_dbc_hz", "total_dbc_hz"]
+
+
+def test_command_line_takes_icp_from_the_rtl(capsys):
+    # The known rule gives P + band + code[5] units: 9 at N = 16 in the fast band for code 32.
+    assert noise.main(["point", str(CASES / "plan_params.json"), "--rtl", str(CASES / "pll_icp_known.sv")]) == 0
+    point = json.loads(capsys.readouterr().out)
+    assert point["icp_code"] == 9
+    assert point["icp_a"] == pytest.approx(9 * 15e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("name", ["pll_icp_garbled.sv", "pll_icp_unknown.sv", "missing.sv"])
+def test_command_line_without_a_pump_rule_fails(capsys, name):
+    assert noise.main(["point", str(CASES / "plan_params.json"), "--rtl", str(CASES / name)]) == 1
+    assert capsys.readouterr().out == ""
