@@ -159,9 +159,14 @@ def scaled(params, factor):
     return copy
 
 
+def _levels(params):
+    """The levels at which a fitted ring was measured, which its copies must keep."""
+    return {"levels_v": list(params["ring"]["levels_v"])} if "levels_v" in params["ring"] else {}
+
+
 def at_temperature(params, temp_c):
     """A single-temperature copy of params with the ring's tables taken at temp_c."""
-    ring = {"temps_c": [float(temp_c)]}
+    ring = {"temps_c": [float(temp_c)], **_levels(params)}
     for band in ("slow", "fast"):
         ring[band] = {}
         for edge in ("vlo_hz", "vhi_hz"):
@@ -177,7 +182,7 @@ def with_spread(params, spread):
     temps, factors = spread["temps_c"], spread["factor"]
     if len(temps) != len(factors) or len(temps) < 2:
         raise ValueError("the spread needs one factor for each of two or more temperatures")
-    ring = {"temps_c": list(temps)}
+    ring = {"temps_c": list(temps), **_levels(params)}
     for band in ("slow", "fast"):
         ring[band] = {edge: [[value * factor for value in params["ring"][band][edge][0]] for factor in factors]
                       for edge in ("vlo_hz", "vhi_hz")}

@@ -183,3 +183,17 @@ def test_at_temperature_interpolates():
     assert middle["ring"]["temps_c"] == [76.0]
     expected = params.edges(plan, "fast", 40)[0] * (1.0 + (0.92 - 1.0) * 49.0 / 98.0)
     assert params.edges(middle, "fast", 40)[0] == pytest.approx(expected)
+
+
+def test_copies_keep_the_ring_levels():
+    # A fitted ring measured 10 mV below the window: its copies must give the same frequency at
+    # the same vctrl, which they do only if they keep the levels.
+    fitted = params.load(CASES / "plan_spread_params.json")
+    fitted["ring"]["levels_v"] = [fitted["window_v"]["vlo"] - 0.01, fitted["window_v"]["vhi"] - 0.01]
+    single = harness.at_temperature(fitted, 27.0)
+    assert single["ring"]["levels_v"] == fitted["ring"]["levels_v"]
+    assert params.frequency(single, "fast", 40, 0.9) == pytest.approx(params.frequency(fitted, "fast", 40, 0.9, 27.0))
+    spread = harness.with_spread(single, {"temps_c": [-40.0, 125.0], "factor": [1.05, 0.95]})
+    assert spread["ring"]["levels_v"] == fitted["ring"]["levels_v"]
+    assert params.frequency(spread, "fast", 40, 0.9, -40.0) == pytest.approx(
+        1.05 * params.frequency(single, "fast", 40, 0.9))
