@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [info script]] lib noise.tcl]
 
-# The model bench writes the parameter file of the corner; until then the plan's typed values
-# stand in, from PARAMS when set.
+# The model bench runs the estimate on the file that it fits. Here the file comes from PARAMS, or
+# the plan's typed values stand in.
 set params [spice::path tests/cases/plan_params.json]
 if {[info exists ::env(PARAMS)]} {
     set params $::env(PARAMS)

@@ -10,10 +10,16 @@ bench runs it alone, and the model bench calls the same procedure.
 ## Operating point
 
 The point is N = 16 in the fast band. The code is the one whose lock voltage for 800 MHz lies
-nearest vmid, and vctrl, Kv, R, C1, C2 and the reference period come from the parameter file.
-Icp is taken from the parameter file's `pump.icp_n16_a` where it is given, and is otherwise the
-plan's 140 uA, until the logic's pump rule exists. The ring's own frequency, period and node
-voltages are always read from the simulation at the corner.
+nearest vmid. The lock voltage comes from the tuning law between the two levels of vctrl at which
+the ring was measured (`ring.levels_v` of a fitted file, the window thresholds of a typed one),
+and Kv, R, C1, C2 and the reference period come from the parameter file. The pump setting is
+pll_icp's at N = 16, the fast band and that code, run in Icarus as the loop dynamics read it, and
+Icp is that number of units at the mean of the file's up and down unit currents. The ring's own
+frequency, period and node voltages are always read from the simulation at the corner.
+
+The model bench runs the estimate on the parameter file that it has just fitted at its corner.
+The noise bench runs the same procedure on the file named in PARAMS, or on the plan's typed
+values, for work on the estimate itself.
 
 ## Ring
 
