@@ -103,12 +103,12 @@ proc closed::run {python run arguments folder} {
     return [concat [parse $text $expected] [list $cpu]]
 }
 
-# Everything a run printed that is not a figure, for the bench's log
+# Everything a run printed that is not a figure or its own CPU time, for the bench's log
 proc closed::remarks {folder} {
     set lines {}
     foreach file {closed.out closed.err} {
         foreach line [split [string trim [read_text [file join $folder $file]]] \n] {
-            if {$line ne "" && ![regexp {^\s*[A-Za-z_][A-Za-z0-9_]*\s*=} $line]} {
+            if {$line ne "" && ![regexp {^\s*[A-Za-z_][A-Za-z0-9_]*\s*=} $line] && ![regexp {^CPU [0-9.]+ s$} $line]} {
                 lappend lines $line
             }
         }
