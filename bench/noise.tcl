@@ -18,7 +18,7 @@ if {[catch {noise::figures $context $params} result]} {
     exit 1
 }
 
-puts stderr [format "N = 16 at code %s, vctrl %s V, ring %.2f MHz; Icp %.1f uA from the %s" \
+puts stderr [format "code %s at N = 16, vctrl %s V, ring %.2f MHz, Icp %.1f uA from %s" \
                  [dict get $result code] [dict get $result vctrl_v] [dict get $result ring_frequency_mhz] \
                  [dict get $result icp_ua] [dict get $result icp_from]]
 spice::figure jitter_rms_ps [dict get $result jitter_rms_ps] %.4g
