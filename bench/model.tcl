@@ -67,8 +67,7 @@ foreach n {8 16} {
         puts stderr "drift, N = $n: $line"
     }
     set failed [expr {$failed || $broken}]
-    puts stderr [format "drift, N = %d: %s, CPU %.1f s" $n \
-                     [join [lmap name $drift_names {format "%s %s" $name [expr {[dict get $values $name] eq "" ? "nan" : [dict get $values $name]}]}] {, }] $used]
+    puts stderr [format "drift, N = %d: %s, CPU %.1f s" $n [closed::summary $values $drift_names] $used]
     lappend runs $values
 }
 dict for {name value} [closed::worst $runs $drift_names] {

@@ -70,6 +70,10 @@ test closed-worst-unknown {a run without the figure leaves the worst unknown, in
         [closed::worst [list $known {}] drift_cycle_slips]
 } -result {{drift_cycle_slips {}} {drift_cycle_slips {}} {drift_cycle_slips {}}}
 
+test closed-summary {unknown values shown as nan} -body {
+    closed::summary {drift_cycle_slips 0 drift_lol_flags {} drift_time_error_ns 0.48} {drift_cycle_slips drift_lol_flags drift_time_error_ns cold_start_lock_us}
+} -result {drift_cycle_slips 0, drift_lol_flags nan, drift_time_error_ns 0.48, cold_start_lock_us nan}
+
 # RUNNING
 set fake [file join $here cases closed_fake_python.sh]
 

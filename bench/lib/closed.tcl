@@ -71,6 +71,19 @@ proc closed::worst {runs names} {
     return $result
 }
 
+# Figures for the log as "name value" pairs, with nan where a value is unknown
+proc closed::summary {values names} {
+    set pairs {}
+    foreach name $names {
+        set value [expr {[dict exists $values $name] ? [dict get $values $name] : ""}]
+        if {$value eq ""} {
+            set value nan
+        }
+        lappend pairs "$name $value"
+    }
+    return [join $pairs {, }]
+}
+
 # RUNNING
 # One run of model.closed in a folder of its own. bash's times gives the CPU time of the run and
 # of the Icarus simulation below it. Returns {values problems broken cpu}; a run that exits
