@@ -10,9 +10,8 @@ Every analog block is a transistor-level xschem schematic on the sky130A kit. At
 loop settles in ngspice from a 2 ns phase error with its oscillator and dividers fitted to
 transistor runs at that corner and every other block on transistors, and ten reference cycles of
 the whole transistor top then hold lock. The control logic, pll_ctrl, searches the code at
-start-up and tracks drift, and its bench closes the loop around the loop model's plant. The loop
-model's bench, the layout of the ring core and the corrector are not built yet;
-`signoff/pending` lists them.
+start-up and tracks drift, and its bench closes the loop around the loop model's plant. The layout
+of the ring core and the corrector are not built yet; `signoff/pending` lists them.
 
 ## Block diagram
 
@@ -97,16 +96,13 @@ meets the edges at tt, ss_hot and ff_cold but misses them at both crossings (see
 band edges at the crossings ss_cold and ff_hot").
 
 The control logic is judged by the logic bench, which runs pll_ctrl in Icarus through cocotb
-around the loop model's plant with the plan's parameters until the model bench writes its own. In
-its last run all 107 cases passed and no output bit was unknown after reset (`doc/pll_ctrl.md`
-lists the cases). On the plan's parameters with a made-up temperature spread of 8% each way, the
-model's drift run gave no slip, no lol flag and 0.48 ns of peak time error at N = 8 (0.31 ns at
-N = 16), and the cold start locked in 6.96 us. These figures come from the model, and the rows
-wait for the model bench to run them at each corner.
+around the loop model's plant with the typical parameter file. In its last run all 107 cases
+passed and no output bit was unknown after reset (`doc/pll_ctrl.md` lists the cases). The drift
+and cold-start rows come from the model bench, which runs pll_ctrl around the plant of the
+parameter file that it fits at each corner (see "Loop model" below).
 
-The open rows, and the parts not built yet (the loop model's bench, the logic's flow, the ring core's
-layout and the duty-cycle corrector), stand in `signoff/pending` with their
-reasons. Design failures met on the way, with cause and fix, are in `doc/notes/`, and the review
+The open rows, and the parts not built yet (the logic's flow, the ring core's layout and the
+duty-cycle corrector), stand in `signoff/pending` with their reasons. Design failures met on the way, with cause and fix, are in `doc/notes/`, and the review
 of the plan is in `doc/design_review.rst`.
 
 ![Ring tuning at tt](doc/plots/tuning.png)
@@ -127,8 +123,10 @@ current per unit over vctrl and its compliance, the V2I's linear range, R, C1 an
 cell's impedance, the comparators' thresholds and hysteresis, the divider's latency and the
 PFD's reset delay come from short runs of those cells with the bias cell. The parameter file
 (`model_params.json` in the run folder) then gives phase margin and closed-loop bandwidth at both
-bands, all 64 codes and N = 8 to 16, with icp from `rtl/pll_icp.sv` run in Icarus. The logic
-bench reads `model/typical_params.json`, which `make typical-params` copies from the tt run.
+bands, all 64 codes and N = 8 to 16, with icp from `rtl/pll_icp.sv` run in Icarus. On the same
+file the bench runs the jitter estimate (`doc/noise.md`), pll_ctrl's drift run from -40 to 125 C
+and back at N = 8 and at N = 16, whose worst figures it prints, and the cold start at N = 16. The
+logic bench reads `model/typical_params.json`, which `make typical-params` copies from the tt run.
 
 The loop bench fits the same blocks with the same library and runs the model from its settling
 run's 2 ns phase step at the preset code and vctrl, with the preset code's tuning curve as the
@@ -148,15 +146,34 @@ Every figure below comes from the model fitted to the schematic, each corner fro
 | Ring interpolation error at code 30 (%) | | 0.09 | 0.26 | 0.34 | |
 | R (kohm), C1 (pF), C2 (pF) | | 16.0, 30.0, 1.19 | 19.2, 33.7, 1.33 | 13.4, 26.6, 1.05 | |
 | Pump unit, up and down (uA) | | 14.8, 15.0 | 12.1, 12.2 | 17.9, 18.1 | |
+| Jitter, 10 kHz to 25 MHz (ps rms) | at most 12 | 61.7 | 110.1 | 50.25 | missed |
+| Drift cycle slips | 0 | 0 | nan | 9523 | missed at ss_hot and ff_cold |
+| Drift lol flags | 0 | 0 | nan | 1 | missed at ss_hot and ff_cold |
+| Drift time error after a code step (ns) | at most 2.5 | 0.90 | nan | nan | missed at ss_hot and ff_cold |
+| Cold start to lock (us) | at most 20 (stretch) | 6.96 | 12.94 | 7.02 | met |
 
 The worst margin and the greatest bandwidth fall at code 0 of the slow band with N = 12, and the
 least bandwidth at code 63 of the slow band with N = 16. The ring's Kv falls 3.6 times from code
 0 to code 63 at tt and 9 times at ss_hot, while the pump rule's gain rows are flat
-(`doc/notes/model-loop-dynamics.md`). The model bench took 186, 174 and 197 s of CPU, and the
-loop bench, with its fits and the model, 346, 330 and 365 s. The model bench does not yet run
-the jitter estimate or the drift and cold-start runs. The model settles with 3 to 5 ps of
+(`doc/notes/model-loop-dynamics.md`). The loop bench, with its fits and the model, took 346, 330
+and 365 s of CPU. The model settles with 3 to 5 ps of
 static phase error, against 25 to 35 ps in the settling runs, so most of the 19 to 27% in the
 short transistor run, whose step is 200 ps, is that offset (`doc/notes/model-pump-offset.md`).
+
+The drift figures are the worst of N = 8 and N = 16. They are met at tt (0.90 ns at N = 8 and
+0.27 ns at N = 16). At ss_hot the run at N = 8 gives no slip, no flag and 0.66 ns, but at N = 16
+the logic finds no lock at -40 C, because the fitted ring at that process and supply reaches only
+690 MHz at -40 C (code 63 of the fast band), so the three figures are nan. At ff_cold the run at
+N = 16 gives no slip, no flag and 0.48 ns, but at N = 8 the ring's slowest setting, code 0 of the
+slow band at the V2I's lower limit, runs at 393 MHz at 27 C and 471 MHz at 125 C, so the loop
+cannot hold 400 MHz on the hot half of the ramp: it slips 9523 cycles, flags loss of lock once
+and never steps its code, which leaves no time error after a step. Both are the ring's range
+over temperature, which the ring core's crossings (ss_cold and ff_hot) also show. The cold start
+locks at reference cycle 348, 647 and 351.
+
+The model bench took 454, 368 and 458 s of CPU at tt, ss_hot and ff_cold: 212, 178 and 193 s of
+fits, 141, 136 and 150 s of jitter estimate, 49 to 62 s for each drift run that locked and about
+2 s for the cold start.
 
 ![Model against transistors at tt](doc/plots/agreement.png)
 

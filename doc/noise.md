@@ -65,24 +65,29 @@ kit buffer on the reference path is taken to add nothing above it.
 
 ## Results
 
-The figures below come from one run of the noise bench at each corner
-(`signoff sim signoff/pll.toml noise --corner CORNER`) on the schematic, through the loop model,
-with the parameter file typed from the plan (`tests/cases/plan_params.json`), code 32 at vctrl
-0.953 V. The ring does not run at 800 MHz there
-at any corner, because the parameter file is the plan's.
+The model bench runs the estimate at each corner on the parameter file that it has just fitted
+there. The figures below come from one `signoff sim signoff/pll.toml model --corner CORNER` at each
+corner, on the schematic and through the loop model. The pump setting is pll_icp's 14 units at
+N = 16 in the fast band, and the ring runs within 1.3% of 800 MHz at the operating point.
 
-| Corner | Ring frequency (MHz) | Jitter (ps rms) | Ring (ps) | V2I (ps) | Pump (ps) | Filter (ps) | Reference (ps) | Free ring at 1 MHz (dBc/Hz) | Linearity | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 767.1 | 66.2 | 66.2 | 2.99 | 0.61 | 0.23 | 0.25 | -73.7 | 0.988 | 143 |
-| ss_hot | 718.4 | 56.0 | 55.9 | 3.50 | 0.59 | 0.23 | 0.25 | -75.1 | 1.019 | 136 |
-| ff_cold | 860.0 | 83.9 | 83.9 | 2.62 | 0.63 | 0.23 | 0.25 | -71.6 | 0.976 | 138 |
+| Corner | Code | vctrl (V) | Icp (uA) | Ring frequency (MHz) | Jitter (ps rms) | Ring (ps) | V2I (ps) | Pump (ps) | Filter (ps) | Reference (ps) | Linearity | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 36 | 1.081 | 208.8 | 808.0 | 61.7 | 61.65 | 2.35 | 0.70 | 0.17 | 0.27 | 1.031 | 141 |
+| ss_hot | 47 | 0.995 | 170.1 | 805.2 | 110.1 | 110.03 | 1.86 | 0.70 | 0.13 | 0.17 | 1.011 | 136 |
+| ff_cold | 26 | 1.099 | 251.8 | 810.0 | 50.25 | 50.19 | 2.40 | 0.63 | 0.18 | 0.34 | 1.023 | 150 |
 
 The specification's limit is 12 ps, so every corner misses, by the ring's flicker noise (see the
-design note on the ring's bias-mirror flicker). At tt the largest generators in the ring's
-weighted noise at 1 MHz are the flicker noise of ring_core's XM1 and XM2 (39% each), XM5 (5%) and
-the bias cell's XM16 (2%), and ss_hot and ff_cold show the same order. The frozen ring's
-fine-input sensitivity is 0.68, 0.90 and 0.65 of the transient's at the three corners, so the
-ring's share is more likely low than high. `doc/plots/phase_noise.png` is drawn from the tt run by
-`scripts/plots.py`.
+design note on the ring's bias-mirror flicker). At every corner the largest generators in the
+ring's weighted noise at 1 MHz are the flicker noise of ring_core's XM1 and XM2 (about 40% each),
+XM5 (5 to 6%) and the bias cell's XM16 (1 to 2%). ss_hot is the worst corner because its Kv at the
+operating point is the smallest, so the loop's bandwidth there suppresses the least of the ring's
+noise.
+
+The noise bench on the plan's typed file (code 32 at vctrl 0.953 V, where the ring runs at 767.1
+MHz at tt), now with pll_icp's 14 units of 15 uA in place of the 140 uA that the plan named, gives
+50.3 ps at tt, against 66.2 ps with 140 uA. The frozen ring's fine-input sensitivity there is 0.68
+of the transient's (0.90 and 0.65 at ss_hot and ff_cold in the earlier runs), so the ring's share
+is more likely low than high. `doc/plots/phase_noise.png` was drawn by `scripts/plots.py` from the
+earlier noise bench run at tt, with 140 uA.
 
 ![Phase noise by source at tt](plots/phase_noise.png)
