@@ -9,8 +9,8 @@ range over temperature at the corner's process and supply, not the logic:
   768 MHz at 27 C. At N = 16 the logic's search at -40 C finds no code for 800 MHz, so the drift
   run does not start and its three figures are nan. N = 8 holds lock with no slip and 0.66 ns.
 - At ff_cold (1.89 V) the slow band's code 0 runs at 393 MHz at 27 C and 471 MHz at 125 C with
-  vctrl at the V2I's lower limit. At N = 8 the loop loses 400 MHz at about 35 C on the way up,
-  slips 9523 cycles and raises loss of lock once. The code stays at 0 throughout, so no time
+  vctrl at the V2I's lower limit, so by the fitted tables it can run at 400 MHz only below about
+  35 C. At N = 8 the run slips 9523 cycles and raises loss of lock once. The code stays at 0 throughout, so no time
   error after a step is measured. N = 16 holds lock with no slip and 0.48 ns.
 
 The ring core's own bench shows the same limits at the crossings ss_cold and ff_hot. The fix
