@@ -75,9 +75,9 @@ proc closed::worst {runs names} {
 proc closed::summary {values names} {
     set pairs {}
     foreach name $names {
-        set value [expr {[dict exists $values $name] ? [dict get $values $name] : ""}]
-        if {$value eq ""} {
-            set value nan
+        set value nan
+        if {[dict exists $values $name] && [dict get $values $name] ne ""} {
+            set value [dict get $values $name]
         }
         lappend pairs "$name $value"
     }
