@@ -173,7 +173,7 @@ locks at reference cycle 348, 647 and 351.
 
 The model bench took 454, 368 and 458 s of CPU at tt, ss_hot and ff_cold: 212, 178 and 193 s of
 fits, 141, 136 and 150 s of jitter estimate, 49 to 62 s for each drift run that locked and about
-2 s for the cold start.
+2 s for the cold start. A second run at tt on the final bench gave the same figures in 437 s.
 
 ![Model against transistors at tt](doc/plots/agreement.png)
 
