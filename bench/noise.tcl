@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [info script]] lib noise.tcl]
 
-# The model bench writes the parameter file of the corner; until then the plan's typed values
-# stand in, from PARAMS when set.
+# The model bench runs the estimate on the file that it fits. Here the file comes from PARAMS, or
+# the plan's typed values stand in.
 set params [spice::path tests/cases/plan_params.json]
 if {[info exists ::env(PARAMS)]} {
     set params $::env(PARAMS)
@@ -18,7 +18,7 @@ if {[catch {noise::figures $context $params} result]} {
     exit 1
 }
 
-puts stderr [format "N = 16 at code %s, vctrl %s V, ring %.2f MHz; Icp %.1f uA from the %s" \
+puts stderr [format "code %s at N = 16, vctrl %s V, ring %.2f MHz, Icp %.1f uA from %s" \
                  [dict get $result code] [dict get $result vctrl_v] [dict get $result ring_frequency_mhz] \
                  [dict get $result icp_ua] [dict get $result icp_from]]
 spice::figure jitter_rms_ps [dict get $result jitter_rms_ps] %.4g
