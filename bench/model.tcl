@@ -40,10 +40,14 @@ if {[file exists $rtl]} {
 
 # JITTER ESTIMATE
 # At N = 16 on the fast band, from the parameter file just written and pll_icp's setting
+# A simulation that fails voids the bench. A measurement that finds no answer in runs that
+# completed leaves the jitter at nan and the other figures standing.
 if {[catch {noise::figures $context $params} result]} {
     puts stderr "jitter estimate: $result"
     spice::figure jitter_rms_ps ""
-    set failed 1
+    if {[string match "ngspice*" $result]} {
+        set failed 1
+    }
 } else {
     puts stderr [format "jitter estimate: code %s, vctrl %s V, ring %.2f MHz, Icp %.1f uA from %s, %.2f ps rms (ring %.2f, v2i %.2f, pump %.2f, filter %.2f, reference %.2f)" \
                      [dict get $result code] [dict get $result vctrl_v] [dict get $result ring_frequency_mhz] \

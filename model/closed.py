@@ -59,14 +59,18 @@ def drift(args, folder):
         for name in ("drift_cycle_slips", "drift_lol_flags", "drift_time_error_ns"):
             print(f"{name} = nan")
         return
+    # The figure is the peak over the whole ramp, which bounds the peak after each code step and
+    # still means something where the ring's drift never leaves the window and the code holds.
     if result["peak_error_s"] is None:
-        print("the code was never stepped, so no time error after a step was measured", file=sys.stderr)
+        print("the code was never stepped, so the time error is the peak over the whole ramp", file=sys.stderr)
+    else:
+        print(f"peak phase error after code steps {number(result['peak_error_s'], 1e9)} ns", file=sys.stderr)
     print(f"drift at N = {args.n}: {result['steps']} code steps in {result['cycles']} reference cycles, "
           f"vctrl from {result['vctrl_range_v'][0]:.3f} to {result['vctrl_range_v'][1]:.3f} V, "
           f"peak phase error over the whole run {number(result['peak_error_all_s'], 1e9)} ns")
     print(f"drift_cycle_slips = {result['slips']}")
     print(f"drift_lol_flags = {max(result['lock_losses'], result['lol'])}")
-    print(f"drift_time_error_ns = {number(result['peak_error_s'], 1e9)}")
+    print(f"drift_time_error_ns = {number(result['peak_error_all_s'], 1e9)}")
 
 
 def cold_start(args, folder):
