@@ -46,14 +46,16 @@ loop: netlists
 osc: netlists
 	signoff sim signoff/pll.toml osc --corner $(CORNER)
 
-# The tuning curves, the lock transient and the model against it at typical, drawn from the two
-# runs' folders. signoff sim exits 1 when a row is missed, which must not stop the plots, so its
+# The tuning curves, the lock transient, the model against it and the phase noise at typical, drawn from
+# the three runs' folders. signoff sim exits 1 when a row is missed, which must not stop the plots, so its
 # status is printed and the plots then need the runs' files.
 SIM := build/signoff
 main: netlists venv
 	signoff sim signoff/pll.toml osc --corner tt || echo "osc bench: a row is missed or open"
 	signoff sim signoff/pll.toml loop --corner tt || echo "loop bench: a row is missed or open"
+	signoff sim signoff/pll.toml model --corner tt || echo "model bench: a row is missed or open"
 	$(PYTHON) scripts/plots.py $(SIM)/pll.sim.osc/spec/osc/tt $(SIM)/pll.sim.loop/spec/loop/tt doc/plots
+	$(PYTHON) scripts/plots.py phase-noise $(SIM)/pll.sim.model/spec/model/tt doc/plots/phase_noise.png
 
 model: netlists venv
 	signoff sim signoff/pll.toml model --corner $(CORNER)

@@ -60,7 +60,7 @@ def phase_noise(folder, out, corner="tt"):
         axes.semilogx(offset, [float(row[f"{source}_dbc_hz"]) for row in rows], linestyle=style, lw=1.0, label=source)
     axes.set_xlabel("offset from 800 MHz (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.set_title(f"Estimated output phase noise by source at {corner}, N = 16, noise bench\n"
+    axes.set_title(f"Estimated output phase noise by source at {corner}, N = 16, model bench\n"
                    "(ring ISF from charge kicks and .noise on the schematic, loop model)", fontsize=9)
     axes.set_ylim(bottom=max(min(float(row["total_dbc_hz"]) for row in rows) - 60, -200))
     axes.legend(fontsize=7)

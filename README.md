@@ -10,8 +10,10 @@ Every analog block is a transistor-level xschem schematic on the sky130A kit. At
 loop settles in ngspice from a 2 ns phase error with its oscillator and dividers fitted to
 transistor runs at that corner and every other block on transistors, and ten reference cycles of
 the whole transistor top then hold lock. The control logic, pll_ctrl, searches the code at
-start-up and tracks drift, and its bench closes the loop around the loop model's plant. The layout
-of the ring core and the corrector are not built yet; `signoff/pending` lists them.
+start-up and tracks drift, and its bench closes the loop around the loop model's plant. The loop
+model, fitted to block runs at each corner, gives the loop dynamics, the jitter estimate, the drift
+and the cold start. The layout of the ring core, the logic's flow and the corrector are not built
+yet; `signoff/pending` lists them.
 
 ## Block diagram
 
@@ -31,35 +33,53 @@ ref_clk ──► pfd ──up/dn──► cp ──► vctrl ─┬─► lpf (
 ## Results
 
 Every figure below is from the schematic (xschem netlists with junction areas and estimated wire
-loads), printed by the osc and loop benches in one `signoff run signoff/pll.toml` of `.ci/run` on
-a clean clone with two cores, at the three corners of the specification (tt at 1.8 V and 27 C,
-ss_hot at 1.71 V and 125 C with resistors and capacitors high, ff_cold at 1.89 V and -40 C with
-them low). Lock time and static phase error come from the loop bench's settling run, in which the
-oscillator and dividers are behavioural stand-ins fitted to transistor runs at the corner and
-every other block is transistors. The other figures come from transistors alone. The loop
-model's figures follow in their own section, and no figure comes from an extracted layout yet.
+loads), at the three corners of the specification (tt at 1.8 V and 27 C, ss_hot at 1.71 V and
+125 C with resistors and capacitors high, ff_cold at 1.89 V and -40 C with them low). Each corner
+comes from one `signoff sim` of its bench on the tree of commit 968fe58, with the second-cut ring
+and the pump rule retuned to it, run one bench at a time outside CI. The osc figures come from
+the same ring one commit earlier on its own branch. The whole sign-off run of `.ci/run` follows
+at the end of the work. Lock time and static phase error come from the loop bench's settling
+run, in which the oscillator and dividers are behavioural stand-ins fitted to transistor runs at
+the corner and every other block is transistors. The other loop and pump figures come from
+transistors, and the loop model's figures follow in their own section. No figure comes from an
+extracted layout yet.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| Slow band, code 0 at vlo (MHz) | at most 400 | 319.8 | 316.7 | 351.9 | osc | met |
-| Slow band, code 63 at vhi (MHz) | at least 600 | 917.2 | 790.3 | 1067.9 | osc | met |
-| Fast band, code 0 at vlo (MHz) | at most 550 | 374.1 | 373.0 | 407.3 | osc | met |
-| Fast band, code 63 at vhi (MHz) | at least 800 | 985.3 | 858.9 | 1138.1 | osc | met |
-| Least fine span (code steps) | at least 1.5 | 2.20 | 1.40 | 2.09 | osc | missed at ss_hot |
-| Lock time at 800 MHz (us) | at most 1.6 | 0.577 | 1.797 | 0.377 | loop, settling run | met at tt, missed at ss_hot |
-| Static phase error (ps) | at most 150 | 28.2 | 11.6 | 24.9 | loop, settling run | met |
-| Power at 800 MHz in lock (mW) | at most 16 at tt | 8.29 | 8.17 | 8.62 | loop, transistor run | met at tt, corrector not built |
-| Reference spur (dBc) | at most -35 | -85.5 | -83.3 | -84.5 | pump, in lock | met |
+| Slow band, code 0 at vlo (MHz) | at most 400 | 251.0 | 188.9 | 340.2 | osc | met |
+| Slow band, code 63 at vhi (MHz) | at least 600 | 965.5 | 765.7 | 1260.3 | osc | met |
+| Fast band, code 0 at vlo (MHz) | at most 550 | 331.0 | 265.6 | 434.9 | osc | met |
+| Fast band, code 63 at vhi (MHz) | at least 800 | 1287.0 | 1037.7 | 1643.3 | osc | met |
+| Least fine span (code steps) | at least 1.5 | 2.56 | 2.06 | 2.66 | osc | met |
+| Lock time at 800 MHz (us) | at most 1.6 | 0.637 | 0.857 | 0.477 | loop, settling run | met |
+| Static phase error (ps) | at most 150 | 28.9 | 37.5 | 17.4 | loop, settling run | met |
+| Power at 800 MHz in lock (mW) | at most 16 at tt | 5.79 | 5.74 | 6.11 | loop, transistor run | met at tt, corrector not built |
+| Reference spur (dBc) | at most -35 | -83.1 | -84.6 | see below | pump, in lock | met at tt and ss_hot |
+| Least band-edge margin of the ring core alone (%) | at least 0 | 37.2 | 27.6 | 15.0 | ring (ring_core.toml) | met on the schematic |
+
+The ring core alone also keeps 23.7% of margin at ss_cold (ss, 1.71 V, -40 C) and 26.5% at
+ff_hot (ff, 1.71 V, 125 C), the two crossings of its own configuration.
+
+The second-cut ring holds its swing constant with triode loads set by a replica half-cell, so
+its frequency is linear in the tail current that one code DAC of unit devices sets, and the slow
+band stays at 0.72 to 0.78 of the fast band at every code (`doc/notes/ring_core-constant-swing.md`).
+Its frequency at a fixed code moves by at most 7% from its 27 C value over -40 to 125 C. The
+largest code step is 1.46 to 1.69 times the smallest in a band, and the oscillator gain at the
+five operating points runs from 0.68 to 1.51 of its tt value, both a little outside the plan's
+targets (listed in `signoff/pending`). The ring core draws 3.05 mW at tt at 800 MHz.
 
 The loop bench makes two runs, as the specification allows where one settling run on
 transistors would take over 30 minutes a corner (the whole top costs about 1.8 s of CPU a
-simulated nanosecond, so 3 us would take about 90 minutes):
+simulated nanosecond, so 4 us would take about two hours):
 
 - The settling run keeps bias, pfd, cp, lpf, wincomp and the reference buffer on transistors and
-  takes the oscillator and dividers as an XSPICE d_osc and d_fdiv. The d_osc follows the
-  tuning curve of the preset code measured at five levels of vctrl at that corner, scaled to the
-  frequency at which the whole transistor top runs open-loop, and the d_fdiv keeps the feedback
-  edge's place among the output edges. Lock time and static phase error come from this run.
+  takes the oscillator and dividers as an XSPICE d_osc and d_fdiv. The d_osc stands in for
+  ring_core, v2i and scl2cmos together, and follows the tuning curve of the preset code measured
+  at five levels of vctrl at that corner, scaled to the frequency at which the whole transistor
+  top runs open-loop. The d_fdiv keeps the feedback edge's place among the output edges. Lock
+  time and static phase error come from this run, which lasts 4 us after the hand-over. The
+  static phase error is printed only from a window whose phase error drifts by at most a
+  quarter of the figure.
 - The transistor run simulates the whole top from the open-loop run's trajectory, starting with
   the feedback edge 0.2 ns late, for ten reference cycles. Each cycle must hold 16 output cycles
   and a phase error within 300 ps, and each comparison of 100 ps or more must step vctrl the way
@@ -69,49 +89,37 @@ simulated nanosecond, so 3 us would take about 90 minutes):
 Lock time counts from the hand-over, when the pump is enabled, to the start of the final run of
 at least 20 reference cycles with 16 output cycles each and a phase error within 300 ps. The
 preset code is found by a sweep of every eighth code of the fast band and a five-level run of
-the nearest code. Power is the IP's own supply, every analog block included and the duty-cycle
-corrector, which is not built yet, left out.
+the nearest code, and the pump setting is the one that pll_icp gives at N = 16 and that code
+(8, 9 and 7 units at codes 28, 41 and 16, with 82, 58 and 117 MHz/V of oscillator gain). Power
+is the IP's own supply, every analog block included and the duty-cycle corrector, which is not
+built yet, left out. The transistor runs held 16 output cycles in each of their ten reference
+cycles with at most 201 ps of phase error, every judged comparison stepping vctrl the right way.
+The loop bench took 513, 405 and 516 s of CPU at tt, ss_hot and ff_cold.
 
-In that run the settling runs started 2.00 ns from lock at every corner (2.004, 2.004 and
-2.003 ns at the first comparison), and the transistor runs held 16 output cycles in each of their
-ten reference cycles with at most 197 ps of phase error, every judged comparison stepping vctrl
-the right way. The preset codes were 37, 47 and 26, with 55, 18 and 69 MHz/V of oscillator gain
-at the preset.
-
-Each bench runs its decks one after another in the one core that signoff gives it. In the same
-run the loop bench used 429 s of CPU at tt (472 s at ss_hot, 709 s at ff_cold) and the osc bench
-633 s (601 and 695 s). The whole sign-off run took 34 minutes on two cores, and a later run with
-the same figures took 40, over the 30 minutes that CI aims at, which `signoff/pending` lists.
-
-The reference spur comes from the pump bench, run by itself at each corner with `signoff sim`
-and not yet in a whole sign-off run. It fits the oscillator at the preset code as the loop bench
-does and holds the loop in lock with the same fitted oscillator and dividers, every other block on
-transistors. The spur is the first sideband that the 50 MHz fundamental of the vctrl ripple gives
-through the fitted Kv. The note "Pump: reference spur in lock" has the bench and its figures.
-
-The ring core is also judged alone, in `signoff/ring_core.toml`, against the band edges of the
-specification's range at five corners, the three above and the crossings ss_cold and ff_hot.
-Until the ring is drawn its schematic stands in. The ring bench, run by itself at each corner,
-meets the edges at tt, ss_hot and ff_cold but misses them at both crossings (see the note "Ring:
-band edges at the crossings ss_cold and ff_hot").
+The reference spur comes from the pump bench. It fits the oscillator at the preset code as the
+loop bench does and holds the loop in lock with the same fitted oscillator and dividers, every
+other block on transistors. The spur is the first sideband that the 50 MHz fundamental of the
+vctrl ripple gives through the fitted Kv (`doc/notes/pump-reference-spur.md`). At ff_cold the
+pump bench gave -84.5 dBc on the first-cut ring; the second-cut ring's figure there comes from
+the sign-off run.
 
 The control logic is judged by the logic bench, which runs pll_ctrl in Icarus through cocotb
-around the loop model's plant with the typical parameter file. In its last run all 107 cases
-passed and no output bit was unknown after reset (`doc/pll_ctrl.md` lists the cases). The drift
-and cold-start rows come from the model bench, which runs pll_ctrl around the plant of the
-parameter file that it fits at each corner (see "Loop model" below).
+around the loop model's plant with the typical parameter file. In its last run all cases passed
+and no output bit was unknown after reset (`doc/pll_ctrl.md` lists the cases).
 
 The open rows, and the parts not built yet (the logic's flow, the ring core's layout and the
-duty-cycle corrector), stand in `signoff/pending` with their reasons. Design failures met on the way, with cause and fix, are in `doc/notes/`, and the review
-of the plan is in `doc/design_review.rst`.
+duty-cycle corrector), stand in `signoff/pending` with their reasons. Design failures met on the
+way, with cause and fix, are in `doc/notes/`, and the review of the plan is in
+`doc/design_review.rst`. The block benches were also run at the crossings of the specification's
+ranges, outside CI (`doc/notes/crossings.md`).
 
 ![Ring tuning at tt](doc/plots/tuning.png)
 
 ![Lock transient at tt](doc/plots/lock.png)
 
-The plots are drawn by `scripts/plots.py` (through `make main`) from the osc and loop run folders
-of the run above. The lock transient is the settling run's, with the oscillator and dividers
-fitted and every other block on transistors.
+The plots are drawn by `scripts/plots.py` (through `make main`) from the osc, loop and model run
+folders of the runs above at tt. The lock transient is the settling run's, with the oscillator
+and dividers fitted and every other block on transistors.
 
 ## Loop model
 
@@ -128,59 +136,56 @@ file the bench runs the jitter estimate (`doc/noise.md`), pll_ctrl's drift run f
 and back at N = 8 and at N = 16, whose worst figures it prints, and the cold start at N = 16. The
 logic bench reads `model/typical_params.json`, which `make typical-params` copies from the tt run.
 
+The pump rule's gain table holds the ring's fitted gain at tt, averaged over each group of eight
+codes, and sets icp so that Icp Kv / N equals the plan's 140 uA at 63 MHz/V for N = 16.
+
 The loop bench fits the same blocks with the same library and runs the model from its settling
 run's 2 ns phase step at the preset code and vctrl, with the preset code's tuning curve as the
 settling run's oscillator has it. loop.step_error_pct is the largest difference between model
 and transistor phase error, cycle by cycle, as a share of the step.
 
 Every figure below comes from the model fitted to the schematic, each corner from one
-`signoff sim` of the model or loop bench on this tree (not from `.ci/run`):
+`signoff sim` of the model or loop bench on the same tree as the results above. The jitter is an
+estimate from the ring's simulated impulse sensitivity and the devices' .noise, since ngspice has
+no periodic noise analysis and its devices are silent in transient.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
-| Least phase margin (deg) | at least 50 | 47.95 | 49.78 | 44.81 | missed |
-| Least bandwidth (MHz) | at least 1 | 1.43 | 0.53 | 2.51 | missed at ss_hot |
-| Greatest bandwidth (MHz) | at most 5 | 7.25 | 5.57 | 9.61 | missed |
-| Model against settling run (% of step) | at most 20 | 14.54 | 15.36 | 10.25 | met |
-| Model against transistor run (% of step) | | 26.81 | 19.39 | 24.95 | |
-| Ring interpolation error at code 30 (%) | | 0.09 | 0.26 | 0.34 | |
+| Least phase margin (deg) | at least 50 | 62.3 | 62.1 | 60.3 | met |
+| Least bandwidth (MHz) | at least 1 | 1.81 | 1.33 | 2.50 | met |
+| Greatest bandwidth (MHz) | at most 5 | 2.45 | 2.53 | 3.51 | met |
+| Model against settling run (% of step) | at most 20 | 10.3 | 10.8 | 11.1 | met |
+| Model against transistor run (% of step) | | 16.5 | 22.4 | 11.4 | |
 | R (kohm), C1 (pF), C2 (pF) | | 16.0, 30.0, 1.19 | 19.2, 33.7, 1.33 | 13.4, 26.6, 1.05 | |
 | Pump unit, up and down (uA) | | 14.8, 15.0 | 12.1, 12.2 | 17.9, 18.1 | |
-| Jitter, 10 kHz to 25 MHz (ps rms) | at most 12 | 61.7 | 110.1 | 50.25 | missed |
-| Drift cycle slips | 0 | 0 | nan | 9523 | missed at ss_hot and ff_cold |
-| Drift lol flags | 0 | 0 | nan | 1 | missed at ss_hot and ff_cold |
-| Drift time error after a code step (ns) | at most 2.5 | 0.90 | nan | nan | missed at ss_hot and ff_cold |
-| Cold start to lock (us) | at most 20 (stretch) | 6.96 | 12.94 | 7.02 | met |
+| Jitter estimate, 10 kHz to 25 MHz (ps rms) | at most 12 | 131.8 | no figure | 107 | missed |
+| Drift cycle slips | 0 | 0 | 0 | 0 | met |
+| Drift lol flags | 0 | 0 | 0 | 0 | met |
+| Drift peak time error (ns) | at most 2.5 | 0.006 | 0.645 | 0.774 | met |
+| Cold start to lock (us) | at most 20 (stretch) | 6.96 | 6.96 | 6.96 | met |
 
-The worst margin and the greatest bandwidth fall at code 0 of the slow band with N = 12, and the
-least bandwidth at code 63 of the slow band with N = 16. The ring's Kv falls 3.6 times from code
-0 to code 63 at tt and 9 times at ss_hot, while the pump rule's gain rows are flat
-(`doc/notes/model-loop-dynamics.md`). The loop bench, with its fits and the model, took 346, 330
-and 365 s of CPU. The model settles with 3 to 5 ps of
-static phase error, against 25 to 35 ps in the settling runs, so most of the 19 to 27% in the
-short transistor run, whose step is 200 ps, is that offset (`doc/notes/model-pump-offset.md`).
+The drift figures are the worst of N = 8 and N = 16, and the time error is the peak phase error
+over the whole ramp, which bounds the error after each code step. At tt the ring's drift over
+temperature stays inside the window, so the code never steps. At ss_hot the ramp stepped the code
+once at N = 8 and four times at N = 16, and at ff_cold once at each.
 
-The drift figures are the worst of N = 8 and N = 16. They are met at tt (0.90 ns at N = 8 and
-0.27 ns at N = 16). At ss_hot the run at N = 8 gives no slip, no flag and 0.66 ns, but at N = 16
-the logic finds no lock at -40 C, because the fitted ring at that process and supply reaches only
-690 MHz at -40 C (code 63 of the fast band), so the three figures are nan. At ff_cold the run at
-N = 16 gives no slip, no flag and 0.48 ns, but at N = 8 the ring's slowest setting, code 0 of the
-slow band at the V2I's lower limit, runs at 393 MHz at 27 C and 471 MHz at 125 C, so the loop
-cannot hold 400 MHz on the hot half of the ramp: it slips 9523 cycles, flags loss of lock once
-and never steps its code, which leaves no time error after a step. Both are the ring's range
-over temperature, which the ring core's crossings (ss_cold and ff_hot) also show. The cold start
-locks at reference cycle 348, 647 and 351.
+The jitter estimate misses by a factor of ten. The ring gives over 99.8% of it, through flicker
+noise of the small devices that copy ib_ring into the tail line and the swing reference, whose
+noise reaches every tail together (`doc/noise.md`). At ss_hot the estimate gave no figure,
+because the kicked copy of the ring drifted more than a quarter period from its unkicked copy.
 
-The model bench took 454, 368 and 458 s of CPU at tt, ss_hot and ff_cold: 212, 178 and 193 s of
-fits, 141, 136 and 150 s of jitter estimate, 49 to 62 s for each drift run that locked and about
-2 s for the cold start. A second run at tt on the final bench gave the same figures in 437 s.
+The model bench took 569, 346 and 622 s of CPU at tt, ss_hot and ff_cold, about a third of it in
+the jitter estimate and two minutes in the drift runs.
 
 ![Model against transistors at tt](doc/plots/agreement.png)
 
+![Phase noise by source at tt](doc/plots/phase_noise.png)
+
 ## Running
 
-The main job simulates the ring's tuning curves and the closed loop at the typical corner, and
-draws `doc/plots/tuning.png`, `doc/plots/lock.png` and `doc/plots/agreement.png` from those runs:
+The main job simulates the ring's tuning curves, the closed loop and the loop model at the typical corner, and
+draws `doc/plots/tuning.png`, `doc/plots/lock.png`, `doc/plots/agreement.png` and
+`doc/plots/phase_noise.png` from those runs, with the model bench at tt:
 
     make main
 
@@ -210,14 +215,17 @@ that signoff writes. `doc/notes/crossings.md` holds the figures of its last reco
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine, which judges every
-row of the specification from the benches' figures. CI runs `signoff run signoff/pll.toml` after
-building every netlist from its schematic. The last line of a run is its verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the list of
-open items, `signoff/pending`, which CI prints.
+row of the specification from the benches' figures. CI builds every netlist from its schematic
+and runs `signoff run` on `signoff/pll.toml` and on `signoff/ring_core.toml`, the ring core
+judged alone. The last line of a run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed stands on the list of open items, `signoff/pending`, which
+CI prints. The planted faults in `tests/faults/` (a pump switch on the wrong phase, the lock
+detector's count sampled on the wrong edge, the filter resistor a tenth of its length) must each
+make a row fail.
 
-The limits are the specification's, in `signoff/pll.limits.toml`, a locked copy that the project
-never edits. `signoff/pll.toml` includes it and adds the cells, the benches and the simulator
-settings.
+The limits are the specification's, in `signoff/pll.limits.toml` and `signoff/ring_core.limits.toml`,
+locked copies that the project never edits. The two configurations include them and add the
+cells, the benches and the simulator settings.
 
 ## Tools
 
