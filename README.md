@@ -54,7 +54,7 @@ extracted layout yet.
 | Lock time at 800 MHz (us) | at most 1.6 | 0.637 | 0.857 | 0.477 | loop, settling run | met |
 | Static phase error (ps) | at most 150 | 28.9 | 37.5 | 17.4 | loop, settling run | met |
 | Power at 800 MHz in lock (mW) | at most 16 at tt | 5.79 | 5.74 | 6.11 | loop, transistor run | met at tt, corrector not built |
-| Reference spur (dBc) | at most -35 | -83.1 | -84.6 | see below | pump, in lock | met at tt and ss_hot |
+| Reference spur (dBc) | at most -35 | -83.1 | -84.6 | -81.5 | pump, in lock | met |
 | Least band-edge margin of the ring core alone (%) | at least 0 | 37.2 | 27.6 | 15.0 | ring (ring_core.toml) | met on the schematic |
 
 The ring core alone also keeps 23.7% of margin at ss_cold (ss, 1.71 V, -40 C) and 26.5% at
@@ -99,9 +99,7 @@ The loop bench took 513, 405 and 516 s of CPU at tt, ss_hot and ff_cold.
 The reference spur comes from the pump bench. It fits the oscillator at the preset code as the
 loop bench does and holds the loop in lock with the same fitted oscillator and dividers, every
 other block on transistors. The spur is the first sideband that the 50 MHz fundamental of the
-vctrl ripple gives through the fitted Kv (`doc/notes/pump-reference-spur.md`). At ff_cold the
-pump bench gave -84.5 dBc on the first-cut ring; the second-cut ring's figure there comes from
-the sign-off run.
+vctrl ripple gives through the fitted Kv (`doc/notes/pump-reference-spur.md`).
 
 The control logic is judged by the logic bench, which runs pll_ctrl in Icarus through cocotb
 around the loop model's plant with the typical parameter file. In its last run all cases passed
