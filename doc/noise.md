@@ -67,27 +67,26 @@ kit buffer on the reference path is taken to add nothing above it.
 
 The model bench runs the estimate at each corner on the parameter file that it has just fitted
 there. The figures below come from one `signoff sim signoff/pll.toml model --corner CORNER` at each
-corner, on the schematic and through the loop model. The pump setting is pll_icp's 14 units at
-N = 16 in the fast band, and the ring runs within 1.3% of 800 MHz at the operating point.
+corner on the second-cut ring (constant swing, one code DAC), on the schematic and through the
+loop model, with pll_icp's setting at N = 16 in the fast band.
 
-| Corner | Code | vctrl (V) | Icp (uA) | Ring frequency (MHz) | Jitter (ps rms) | Ring (ps) | V2I (ps) | Pump (ps) | Filter (ps) | Reference (ps) | Linearity | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 36 | 1.081 | 208.8 | 808.0 | 61.7 | 61.65 | 2.35 | 0.70 | 0.17 | 0.27 | 1.031 | 141 |
-| ss_hot | 47 | 0.995 | 170.1 | 805.2 | 110.1 | 110.03 | 1.86 | 0.70 | 0.13 | 0.17 | 1.011 | 136 |
-| ff_cold | 26 | 1.099 | 251.8 | 810.0 | 50.25 | 50.19 | 2.40 | 0.63 | 0.18 | 0.34 | 1.023 | 150 |
+| Corner | Code | vctrl (V) | Icp (uA) | Ring frequency (MHz) | Jitter (ps rms) | Ring (ps) | V2I (ps) | Pump (ps) | Filter (ps) | Reference (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 28 | 0.954 | 119.3 | 802.1 | 131.8 | 131.75 | 3.55 | 0.72 | 0.27 | 0.25 |
+| ss_hot | | | | | no figure | | | | | |
+| ff_cold | 16 | 1.001 | 125.9 | 802.5 | 107.0 | 106.95 | 3.86 | 0.61 | 0.29 | 0.29 |
 
-The specification's limit is 12 ps, so every corner misses, by the ring's flicker noise (see the
-design note on the ring's bias-mirror flicker). At every corner the largest generators in the
-ring's weighted noise at 1 MHz are the flicker noise of ring_core's XM1 and XM2 (about 40% each),
-XM5 (5 to 6%) and the bias cell's XM16 (1 to 2%). ss_hot is the worst corner because its Kv at the
-operating point is the smallest, so the loop's bandwidth there suppresses the least of the ring's
-noise.
+The specification's limit is 12 ps, so every corner misses, by the ring's flicker noise. The
+largest generators in the ring's weighted noise at 1 MHz at tt are the flicker noise of the small
+devices that copy ib_ring into the tail line and into the swing reference (ring_core's XM2, XM1
+and XM34) and the replica's tail segments. Frequency goes as tail current over swing, and both
+are copies of ib_ring, so noise common to both paths cancels, but the noise of a device in one
+path and not the other does not. The attempts to take it down are in the design note on the
+bias and copy devices' flicker.
 
-The noise bench on the plan's typed file (code 32 at vctrl 0.953 V, where the ring runs at 767.1
-MHz at tt), now with pll_icp's 14 units of 15 uA in place of the 140 uA that the plan named, gives
-50.3 ps at tt, against 66.2 ps with 140 uA. The frozen ring's fine-input sensitivity there is 0.68
-of the transient's (0.90 and 0.65 at ss_hot and ff_cold in the earlier runs), so the ring's share
-is more likely low than high. `doc/plots/phase_noise.png` was drawn by `scripts/plots.py` from the
-earlier noise bench run at tt, with 140 uA.
+At ss_hot the estimate gives no figure: the kicked copy of the ring ends more than a quarter
+period from the unkicked copy near the end of the run, where a kicked crossing has no reference
+crossing to pair with before the stop time, and `noise::shifts` refuses it. The first-cut ring
+gave 61.7, 110.1 and 50.3 ps at tt, ss_hot and ff_cold with the same method.
 
 ![Phase noise by source at tt](plots/phase_noise.png)
