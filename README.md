@@ -37,8 +37,9 @@ loads), at the three corners of the specification (tt at 1.8 V and 27 C, ss_hot 
 125 C with resistors and capacitors high, ff_cold at 1.89 V and -40 C with them low). Each corner
 comes from one `signoff sim` of its bench on the tree of commit 968fe58, with the second-cut ring
 and the pump rule retuned to it, run one bench at a time outside CI. The osc figures come from
-the same ring one commit earlier on its own branch. The whole sign-off run of `.ci/run` follows
-at the end of the work. Lock time and static phase error come from the loop bench's settling
+the same ring one commit earlier on its own branch. The sign-off run of `.ci/run` on a clean
+clone of commit 9f1eae4 with two cores then printed the same figures for every row at every
+corner, and took 68 minutes. Lock time and static phase error come from the loop bench's settling
 run, in which the oscillator and dividers are behavioural stand-ins fitted to transistor runs at
 the corner and every other block is transistors. The other loop and pump figures come from
 transistors, and the loop model's figures follow in their own section. No figure comes from an
