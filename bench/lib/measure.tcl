@@ -310,10 +310,9 @@ proc measure::lock_time {ref_edges fb_edges out_edges n tolerance min_cycles} {
     return [lindex $ref_edges $first]
 }
 
-proc measure::static_phase_error {ref_edges fb_edges count} {
-    if {![string is integer -strict $count] || $count < 1} {
-        error "static_phase_error: count must be one or more, not '$count'"
-    }
+# The last count phase errors of the reference edges that have a feedback edge, for the figure
+# named by what.
+proc measure::last_paired {ref_edges fb_edges count what} {
     set paired {}
     foreach pair [phase_errors $ref_edges $fb_edges] {
         if {[lindex $pair 1] ne "none"} {
@@ -321,12 +320,17 @@ proc measure::static_phase_error {ref_edges fb_edges count} {
         }
     }
     if {[llength $paired] < $count} {
-        error "static_phase_error: needs $count paired reference edges,\
-               found [llength $paired]"
+        error "$what: needs $count paired reference edges, found [llength $paired]"
     }
+    lrange $paired end-[expr {$count - 1}] end
+}
 
+proc measure::static_phase_error {ref_edges fb_edges count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "static_phase_error: count must be one or more, not '$count'"
+    }
     set sum 0.0
-    foreach phase [lrange $paired [expr {[llength $paired] - $count}] end] {
+    foreach phase [last_paired $ref_edges $fb_edges $count static_phase_error] {
         set sum [expr {$sum + $phase}]
     }
     expr {$sum / $count}
@@ -501,16 +505,7 @@ proc measure::window_drift {ref_edges fb_edges count} {
     if {![string is integer -strict $count] || $count < 2} {
         error "window_drift: count must be two or more, not '$count'"
     }
-    set paired {}
-    foreach pair [phase_errors $ref_edges $fb_edges] {
-        if {[lindex $pair 1] ne "none"} {
-            lappend paired [lindex $pair 1]
-        }
-    }
-    if {[llength $paired] < $count} {
-        error "window_drift: needs $count paired reference edges, found [llength $paired]"
-    }
-    set window [lrange $paired end-[expr {$count - 1}] end]
+    set window [last_paired $ref_edges $fb_edges $count window_drift]
     set middle [expr {($count - 1) / 2.0}]
     set mean [expr {[tcl::mathop::+ {*}$window] / double($count)}]
     set numerator 0.0
