@@ -66,16 +66,7 @@ proc loop_deck {context name stop release handover reference_delay vctrl {fitted
         lappend lines "c_counter fb_clk 0 3f" "c_win_hi win_hi 0 3f" "c_win_lo win_lo 0 3f"
     }
 
-    foreach {signal value} [list bias_en 1 band 0 hold 0 hold_sel0 0 hold_sel1 0] {
-        lappend lines [stimulus::driver $mode $signal $signal [stimulus::level $context $value]]
-    }
-    for {set bit 0} {$bit < 6} {incr bit} {
-        lappend lines [stimulus::driver $mode code$bit code$bit [stimulus::level $context [expr {($preset >> $bit) & 1}]]]
-    }
-    for {set bit 0} {$bit < 4} {incr bit} {
-        lappend lines [stimulus::driver $mode icp$bit icp$bit [stimulus::level $context [expr {($icp >> $bit) & 1}]]]
-        lappend lines [stimulus::driver $mode prog$bit prog$bit [stimulus::level $context [expr {($prog >> $bit) & 1}]]]
-    }
+    lappend lines {*}[stimulus::held_inputs $context $mode $preset $icp $prog]
     lappend lines [stimulus::driver $mode div_rst div_rst [stimulus::step $context 1 0 $release]]
     lappend lines [stimulus::driver $mode cp_en cp_en [stimulus::step $context 0 1 $handover]]
 

@@ -56,16 +56,7 @@ proc pump_deck {context name stop handover reference_delay vctrl models} {
     lappend lines "xwindow VDD 0 vctrl ib_cmp win_hi win_lo vlo vmid vhi wincomp"
     lappend lines "c_counter fb_clk 0 3f" "c_win_hi win_hi 0 3f" "c_win_lo win_lo 0 3f"
 
-    foreach {signal value} [list bias_en 1 band 0 hold 0 hold_sel0 0 hold_sel1 0] {
-        lappend lines [stimulus::driver $logic $signal $signal [stimulus::level $context $value]]
-    }
-    for {set bit 0} {$bit < 6} {incr bit} {
-        lappend lines [stimulus::driver $logic code$bit code$bit [stimulus::level $context [expr {($preset >> $bit) & 1}]]]
-    }
-    for {set bit 0} {$bit < 4} {incr bit} {
-        lappend lines [stimulus::driver $logic icp$bit icp$bit [stimulus::level $context [expr {($icp >> $bit) & 1}]]]
-        lappend lines [stimulus::driver $logic prog$bit prog$bit [stimulus::level $context [expr {($prog >> $bit) & 1}]]]
-    }
+    lappend lines {*}[stimulus::held_inputs $context $logic $preset $icp $prog]
     lappend lines [stimulus::driver $logic div_rst div_rst [stimulus::level $context 0]]
     lappend lines [stimulus::driver $logic cp_en cp_en [stimulus::step $context 0 1 $handover]]
 

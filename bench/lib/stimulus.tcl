@@ -34,6 +34,24 @@ proc stimulus::pwl_bit {context times values bit {edge 50e-12}} {
     return "pwl([join $points { }])"
 }
 
+# The logic's outputs that a loop deck holds: bias on, fast band, hold off, and the code, pump
+# setting and divide ratio given. drivers is the context whose mode picks the drivers, and
+# context gives the levels.
+proc stimulus::held_inputs {context drivers code icp prog} {
+    set lines {}
+    foreach {signal value} [list bias_en 1 band 0 hold 0 hold_sel0 0 hold_sel1 0] {
+        lappend lines [driver $drivers $signal $signal [level $context $value]]
+    }
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend lines [driver $drivers code$bit code$bit [level $context [expr {($code >> $bit) & 1}]]]
+    }
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines [driver $drivers icp$bit icp$bit [level $context [expr {($icp >> $bit) & 1}]]]
+        lappend lines [driver $drivers prog$bit prog$bit [level $context [expr {($prog >> $bit) & 1}]]]
+    }
+    return $lines
+}
+
 # A step of a logic input at one time.
 proc stimulus::step {context from to time} {
     return [pwl_bit $context [list 0 $time] [list $from $to] 0]
