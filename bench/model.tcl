@@ -25,7 +25,7 @@ puts stderr [format "fits: CPU %.1f s" $cpu]
 
 # LOOP DYNAMICS
 # icp comes from the logic's own rule, pll_icp run in Icarus over every input. Without it the
-# figures are nan, and icp in proportion to N (14 units at N = 16, the loop bench's setting) is
+# figures are nan, and icp in proportion to N (14 units at N = 16, the first loop's setting) is
 # printed on stderr for reference.
 set rtl [spice::path rtl/pll_icp.sv]
 if {[file exists $rtl]} {
