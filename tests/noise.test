@@ -76,6 +76,16 @@ test noise-shifts-2 {a crossing far from the reference run is refused} -body {
     noise::shifts {1e-9 2e-9 3e-9} {1e-9 2.4e-9 3e-9} 1e-9
 } -returnCodes error -match glob -result {*lies*}
 
+test noise-shifts-4 {a kicked crossing past the end of the reference run is left out} -body {
+    set shifted [lmap time {1e-9 1.5e-9 2e-9 2.5e-9 3e-9} {expr {$time - 30e-12}}]
+    lmap pair [noise::shifts {1e-9 1.5e-9 2e-9 2.5e-9} $shifted 1e-9] {expr {round([lindex $pair 1] * 1e15)}}
+} -result {-30000 -30000 -30000 -30000}
+
+test noise-shifts-5 {a kicked crossing before the reference run is left out, and one with a gap in the reference is refused} -body {
+    set early [noise::shifts {1e-9 1.5e-9 2e-9} {0.52e-9 1.01e-9 1.51e-9 2.01e-9} 1e-9]
+    list [llength $early] [catch {noise::shifts {1e-9 2e-9 2.5e-9} {1e-9 1.5e-9 2e-9} 1e-9}]
+} -result {3 1}
+
 test noise-shifts-3 {a single crossing is refused} -body {
     noise::shifts {1e-9} {1e-9 2e-9} 1e-9
 } -returnCodes error -match glob -result {*two crossings*}

@@ -191,7 +191,9 @@ proc noise::crossings {table positive negative direction} {
 
 # Time shift of each kicked crossing from the nearest reference crossing, as {time shift} pairs.
 # A kicked crossing more than a quarter period from every reference crossing is refused, since
-# the kicks are small.
+# the kicks are small. A kicked crossing over a quarter period beyond either end of the reference
+# run is left out, because its partner falls outside the run: where the kicks have moved the
+# kicked ring ahead, its last crossing can come just before the end and the reference's just after.
 proc noise::shifts {reference kicked period} {
     if {[llength $reference] < 2 || [llength $kicked] < 2} {
         error "shifts: needs two crossings or more in each run"
@@ -201,7 +203,12 @@ proc noise::shifts {reference kicked period} {
     set result {}
     set j 0
     set count [llength $reference]
+    set earliest [expr {[lindex $reference 0] - $period / 4.0}]
+    set latest [expr {[lindex $reference end] + $period / 4.0}]
     foreach time $kicked {
+        if {$time < $earliest || $time > $latest} {
+            continue
+        }
         while {$j + 1 < $count && abs([lindex $reference $j+1] - $time) <= abs([lindex $reference $j] - $time)} {
             incr j
         }
