@@ -157,7 +157,7 @@ no periodic noise analysis and its devices are silent in transient.
 | Model against transistor run (% of step) | | 16.5 | 22.4 | 11.4 | |
 | R (kohm), C1 (pF), C2 (pF) | | 16.0, 30.0, 1.19 | 19.2, 33.7, 1.33 | 13.4, 26.6, 1.05 | |
 | Pump unit, up and down (uA) | | 14.8, 15.0 | 12.1, 12.2 | 17.9, 18.1 | |
-| Jitter estimate, 10 kHz to 25 MHz (ps rms) | at most 12 | 131.8 | no figure | 107 | missed |
+| Jitter estimate, 10 kHz to 25 MHz (ps rms) | at most 12 | 131.8 | 145.5 | 107 | missed |
 | Drift cycle slips | 0 | 0 | 0 | 0 | met |
 | Drift lol flags | 0 | 0 | 0 | 0 | met |
 | Drift peak time error (ns) | at most 2.5 | 0.006 | 0.645 | 0.774 | met |
@@ -170,8 +170,9 @@ once at N = 8 and four times at N = 16, and at ff_cold once at each.
 
 The jitter estimate misses by a factor of ten. The ring gives over 99.8% of it, through flicker
 noise of the small devices that copy ib_ring into the tail line and the swing reference, whose
-noise reaches every tail together (`doc/noise.md`). At ss_hot the estimate gave no figure,
-because the kicked copy of the ring drifted more than a quarter period from its unkicked copy.
+noise reaches every tail together (`doc/noise.md`). The ss_hot figure comes from a later
+`signoff sim signoff/pll.toml model --corner ss_hot` on the same ring, after a fix to the pairing
+of kicked and unkicked crossings at the end of the run. In the sign-off run it gave no figure.
 
 The model bench took 569, 346 and 622 s of CPU at tt, ss_hot and ff_cold, about a third of it in
 the jitter estimate and two minutes in the drift runs.

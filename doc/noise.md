@@ -73,7 +73,7 @@ loop model, with pll_icp's setting at N = 16 in the fast band.
 | Corner | Code | vctrl (V) | Icp (uA) | Ring frequency (MHz) | Jitter (ps rms) | Ring (ps) | V2I (ps) | Pump (ps) | Filter (ps) | Reference (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 28 | 0.954 | 119.3 | 802.1 | 131.8 | 131.75 | 3.55 | 0.72 | 0.27 | 0.25 |
-| ss_hot | | | | | no figure | | | | | |
+| ss_hot | 41 | 0.926 | 109.4 | 803.9 | 145.5 | 145.48 | 3.51 | 0.89 | 0.28 | 0.22 |
 | ff_cold | 16 | 1.001 | 125.9 | 802.5 | 107.0 | 106.95 | 3.86 | 0.61 | 0.29 | 0.29 |
 
 The specification's limit is 12 ps, so every corner misses, by the ring's flicker noise. The
@@ -84,9 +84,10 @@ are copies of ib_ring, so noise common to both paths cancels, but the noise of a
 path and not the other does not. The attempts to take it down are in the design note on the
 bias and copy devices' flicker.
 
-At ss_hot the estimate gives no figure: the kicked copy of the ring ends more than a quarter
-period from the unkicked copy near the end of the run, where a kicked crossing has no reference
-crossing to pair with before the stop time, and `noise::shifts` refuses it. The first-cut ring
+At ss_hot the kicks move the kicked copy of the ring ahead, so that its last crossing falls
+just before the stop time and the unkicked copy's partner just after it. `noise::shifts` now
+leaves out a kicked crossing over a quarter period beyond either end of the reference run, and
+the ss_hot row comes from a model bench run after that change. The first-cut ring
 gave 61.7, 110.1 and 50.3 ps at tt, ss_hot and ff_cold with the same method.
 
 ![Phase noise by source at tt](plots/phase_noise.png)

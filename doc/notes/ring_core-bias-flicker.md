@@ -64,12 +64,31 @@ ss_hot`.
 | 10 | 3 with the steered DAC, segments 1 um fingers at 1.2 um, units 2 um fingers at 2.4 um | 34.3 | -78.9 | 756.6 | see the results |
 | 11 | 9 with 18 diode units (or 36 on six copies, or a full-scale replica) to restore the unit current | none | | | the noise bench stopped: a kicked crossing lay 641 ps from the reference run |
 | 12 | 10 with the first cut's segments (0.5 um fingers at 0.3 um) | none | | | noise bench stopped as in 11; osc tt: code step ratio 1.38 and 1.41, least fine span 2.34, fast band 277.6 to 1268.5 MHz, 577 s |
+| 12, again | as 12, after the pairing fix below | 88.8 | -72.2 | 820.8 | ring bench: band edges met at all five corners, least margin 42.4% at ff_hot |
+| 13 | 10, with the osc bench reading each code four periods after its step instead of two | 43.5 | -78.5 | 817.9 | osc tt: code step ratio 1.46, least fine span 2.37, fast band 265.8 to 1273.3 MHz, Kv 61.3 to 85.0 MHz/V, 503 s |
+| 14 | 10 with 12.5 um filter resistors, a corner near 520 kHz, so the bias lines should settle in about 2 us (estimated from the RC, not run) | 52.9 | -77.1 | 817.9 | |
+| 15 | 10 with 25 um filter resistors, a corner near 260 kHz | 48.0 | -78.0 | 817.9 | |
+
+Attempts 12 again to 15 ran after `noise::shifts` was fixed, on the parameter file of the merged
+ring, whose operating point puts these cuts near 818 MHz rather than 757 MHz, so their figures
+are higher than attempt 10's first run. Attempt 13 is attempt 10 itself with the osc bench
+waiting longer after each step. It shows that the code step ratio of 2.12 came from reading the
+tail line before it had settled at a carry, not from the static law, which meets 1.5 at tt. The
+first cut's segments (12) bring the noise back to 89 ps. A filter corner high enough for the
+bias to settle in about 2 us (14) costs 9 ps against the 65 kHz filter.
+
+None of attempts 12 to 15 is in the schematic. The 65 kHz filter needs about 10 us of bias
+settling before the code search, against 64 reference cycles in the sequencer, and the cut
+changes Kv at the codes that pll_icp's table was fitted on, so merging it means a longer
+start-up wait, a refit of the pump table and every loop bench again at the three corners.
 
 In attempts 6 to 8 the share of each generator hardly moved while the total rose, by 13 dB in
 attempt 6. That points at the replica loop, whose amplifier pair and replica grew there, rather
 than at any one device. The cause was not isolated. In attempts 11 and 12 the bench's kicked
 copy of the ring ended half a period from the reference copy, at 175 and 178 ns, in all four
-runs.
+runs. That was the end of the run, not the ring: the kicks had moved the kicked copy ahead, so
+its last crossing fell before the stop time and its partner after it. The pairing now leaves
+such a crossing out.
 
 Attempt 10 was the best cut kept on the branch. Attempt 5 was lower in noise, but its segments put about 4.5 pF
 of gate on the tail line, twice attempt 10's, and the osc bench reads each code two periods
