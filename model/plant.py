@@ -23,9 +23,11 @@ class Plant:
 
     Each call of step() runs one reference period with the logic's outputs as they stand after
     that period's reference edge, and returns what the logic sees: feedback edges and the window
-    comparators. Pump current is constant between events, so the filter's two states follow their
-    exact solution: the charge on C1 + C2 grows linearly and the difference v2 - v1 settles with
-    tau = R C1 C2 / (C1 + C2).
+    comparators. Inside its compliance range the pump's current is constant between events, so the
+    filter's two states follow their exact solution: the charge on C1 + C2 grows linearly and the
+    difference v2 - v1 settles with tau = R C1 C2 / (C1 + C2). Past a compliance edge the current
+    fades linearly with v2, and a segment that reaches an edge ends there, so the current follows
+    v2 and the pump never drives it past a rail.
     """
 
     def __init__(self, params, vctrl=None, ring_phase=0.0, temp_c=None):
@@ -55,16 +57,23 @@ class Plant:
         self.limits = params["vctrl_limits_v"]
 
     # FILTER
-    def _advance(self, current, t):
-        """Filter state after t seconds of constant pump current."""
+    def _advance(self, current, t, conductance=0.0):
+        """Filter state after t seconds of pump current, which falls by conductance for each volt that v2 rises."""
+        if conductance:
+            settled, rates, v2_modes, v1_modes = self._modes(current, conductance)
+            return (settled + sum(a * math.exp(s * t) for a, s in zip(v2_modes, rates)),
+                    settled + sum(a * math.exp(s * t) for a, s in zip(v1_modes, rates)))
         c1, c2 = self.c1, self.c2
         common = (c1 * self.v1 + c2 * self.v2) / (c1 + c2) + current * t / (c1 + c2)
         settled = current * self.tau / c2
         difference = settled + (self.v2 - self.v1 - settled) * math.exp(-t / self.tau)
         return common + c1 / (c1 + c2) * difference, common - c2 / (c1 + c2) * difference
 
-    def _integral(self, current, t):
-        """Integral of v2 over the next t seconds of constant pump current."""
+    def _integral(self, current, t, conductance=0.0):
+        """Integral of v2 over the next t seconds of pump current."""
+        if conductance:
+            settled, rates, v2_modes, _ = self._modes(current, conductance)
+            return settled * t + sum(a * math.expm1(s * t) / s for a, s in zip(v2_modes, rates))
         c1, c2 = self.c1, self.c2
         common = (c1 * self.v1 + c2 * self.v2) / (c1 + c2)
         settled = current * self.tau / c2
@@ -72,18 +81,38 @@ class Plant:
         return (common * t + current * t * t / (2 * (c1 + c2))
                 + c1 / (c1 + c2) * (settled * t + (difference - settled) * self.tau * (1 - math.exp(-t / self.tau))))
 
+    def _modes(self, current, conductance):
+        """Where both states settle, the two rates, and each state's share of either mode.
+
+        A fading pump acts as a conductance to the voltage at which its current would reach zero,
+        so the filter is then a passive RC network with two real, negative rates.
+        """
+        c1, c2, r = self.c1, self.c2, self.r
+        settled = self.v2 + current / conductance
+        a11, a12 = -(conductance + 1 / r) / c2, 1 / (r * c2)
+        a21, a22 = 1 / (r * c1), -1 / (r * c1)
+        half = (a11 + a22) / 2
+        product = conductance / (r * c1 * c2)
+        fast = half - math.sqrt(half * half - product)
+        slow = product / fast  # from the product of the rates, to avoid cancellation
+        u2, u1 = self.v2 - settled, self.v1 - settled
+        gap = fast - slow
+        v2_modes = (((a11 - slow) * u2 + a12 * u1) / gap, -((a11 - fast) * u2 + a12 * u1) / gap)
+        v1_modes = ((a21 * u2 + (a22 - slow) * u1) / gap, -(a21 * u2 + (a22 - fast) * u1) / gap)
+        return settled, (fast, slow), v2_modes, v1_modes
+
     # RING
-    def _cycles(self, current, t):
+    def _cycles(self, current, t, conductance=0.0):
         """Ring cycles in the next t seconds, with the tuning law held at the V2I's limits."""
         low, high = self.limits
         start = self.v2
-        end = self._advance(current, t)[0]
+        end = self._advance(current, t, conductance)[0]
         if low <= start <= high and low <= end <= high and t > 0:
-            return self.f_offset * t + self.gain * self._integral(current, t)
+            return self.f_offset * t + self.gain * self._integral(current, t, conductance)
         steps = 8
         total = 0.0
         for index in range(steps + 1):
-            v = self._advance(current, t * index / steps)[0]
+            v = self._advance(current, t * index / steps, conductance)[0]
             weight = 1 if index in (0, steps) else (4 if index % 2 else 2)
             total += weight * self._frequency(v)
         return total * t / (3 * steps)
@@ -92,34 +121,76 @@ class Plant:
         low, high = self.limits
         return self.f_offset + self.gain * min(max(v, low), high)
 
-    def _time_to(self, cycles, current, horizon):
+    def _time_to(self, cycles, current, horizon, conductance=0.0):
         """Time within the horizon at which the ring completes the given cycles, or None."""
-        if cycles > self._cycles(current, horizon):
+        if cycles > self._cycles(current, horizon, conductance):
             return None
         lower, upper = 0.0, horizon
         t = min(horizon, cycles / max(self._frequency(self.v2), 1.0))
         for _ in range(60):
-            error = self._cycles(current, t) - cycles
+            error = self._cycles(current, t, conductance) - cycles
             if abs(error) < 1e-9:
                 return t
             if error > 0:
                 upper = t
             else:
                 lower = t
-            slope = self._frequency(self._advance(current, t)[0])
+            slope = self._frequency(self._advance(current, t, conductance)[0])
             step = t - error / slope if slope > 0 else (lower + upper) / 2
             t = step if lower < step < upper else (lower + upper) / 2
         return t
 
     # PUMP
-    def _current(self, icp):
+    def _pump(self, icp):
+        """Pump current at v2, its fall for each volt that v2 rises, and the span of v2 where both hold.
+
+        Each side's current is whole inside its compliance edge and fades linearly to nothing at its
+        rail, so within each span the current is linear in v2.
+        """
+        current, conductance = 0.0, 0.0
+        lower, upper = -math.inf, math.inf
         if not (self.up or self.down):
-            return 0.0
+            return current, conductance, lower, upper
         low, high = self.compliance
-        supply = self.params["vdd_v"]
-        up = self.params["pump"]["unit_up_a"] * icp * _fade(self.v2, high, supply)
-        down = self.params["pump"]["unit_dn_a"] * icp * _fade(-self.v2, -low, 0.0)
-        return (up if self.up else 0.0) - (down if self.down else 0.0)
+        supply, v2 = self.params["vdd_v"], self.v2
+        if self.up:
+            unit = self.params["pump"]["unit_up_a"] * icp
+            if v2 <= high:
+                current, upper = unit, high
+            elif v2 < supply:
+                current, conductance = unit * _fade(v2, high, supply), unit / (supply - high)
+                lower, upper = high, supply
+            else:
+                lower = supply
+        if self.down:
+            unit = self.params["pump"]["unit_dn_a"] * icp
+            if v2 >= low:
+                current -= unit
+                lower = max(lower, low)
+            elif v2 > 0.0:
+                current -= unit * _fade(-v2, -low, 0.0)
+                conductance += unit / low
+                lower, upper = max(lower, 0.0), min(upper, low)
+            else:
+                upper = min(upper, 0.0)
+        return current, conductance, lower, upper
+
+    def _edge(self, current, conductance, lower, upper, horizon):
+        """Time and state at which v2 leaves the pump's span, for a segment that ends outside it.
+
+        v2 turns at most once in a segment, so it has left the span if it ends outside, and a visit
+        outside that returns within the segment is not looked for. The segment ends just past the
+        edge, so that the next one starts in the next span.
+        """
+        edge, outward = (upper, 1.0) if self._advance(current, horizon, conductance)[0] > upper else (lower, -1.0)
+        inside, past = 0.0, horizon
+        while past - inside > 1e-15:
+            middle = (inside + past) / 2
+            if outward * (self._advance(current, middle, conductance)[0] - edge) > 0:
+                past = middle
+            else:
+                inside = middle
+        return past, self._advance(current, past, conductance)
 
     def step(self, band, code, icp, n, hold=False, hold_sel=0, cp_en=True, div_rst=False):
         """One reference period; band is the pin level (1: slow band, latch on)."""
@@ -150,16 +221,23 @@ class Plant:
 
         now = start
         while now < end:
-            current = 0.0 if hold else self._current(icp)
             horizon = min([end] + self.pending[:1] + ([self.reset_at] if self.reset_at is not None else [])) - now
+            current, conductance, lower, upper = (0.0, 0.0, -math.inf, math.inf) if hold else self._pump(icp)
             division = None
             if self.released:
-                division = self._time_to(self.next_division - self.ring, current, horizon)
+                division = self._time_to(self.next_division - self.ring, current, horizon, conductance)
             if division is not None:
                 horizon = division
-            cycles = self._cycles(current, horizon)
             if not hold:
-                self.v2, self.v1 = self._advance(current, horizon)
+                state = self._advance(current, horizon, conductance)
+                # The segment ends where v2 leaves the span, and a division found beyond it is found
+                # again in the next segment under the next span's current.
+                if not lower <= state[0] <= upper:
+                    horizon, state = self._edge(current, conductance, lower, upper, horizon)
+                    division = None
+            cycles = self._cycles(current, horizon, conductance)
+            if not hold:
+                self.v2, self.v1 = state
             self.ring += cycles
             now += horizon
 

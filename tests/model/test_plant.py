@@ -109,3 +109,119 @@ def test_window_comparators_with_hysteresis(plan):
         cycle = loop.step(0, CODE, 8, N, cp_en=False, div_rst=True)
         assert (cycle.win_hi, cycle.win_lo) == (hi, lo), v
 
+
+
+# PUMP AT THE RAILS
+def hold_pump(loop, side, cycles, icp=12):
+    """Keeps one side of the pump on for whole reference cycles, with the divider held in reset."""
+    for _ in range(cycles):
+        loop.enabled = False  # no reference edge reaches the PFD, so nothing resets the pulse
+        loop.up, loop.down = side == "up", side == "down"
+        loop.step(0, CODE, icp, N, div_rst=True)
+        assert 0.0 < loop.v2 < loop.params["vdd_v"]
+        assert 0.0 < loop.v1 < loop.params["vdd_v"]
+    return loop.v2, loop.v1
+
+
+def test_long_down_pulse_approaches_ground(plan):
+    # At full current, 100 ns of 180 uA from 0.5 V would take v2 to about -2.7 V. Below 0.45 V the
+    # fading pump is a 2.5 kohm path to ground, so v2 settles near v1 2.5k / (R + 2.5k) while v1
+    # falls slowly through R.
+    loop = plant.Plant(plan, vctrl=0.5)
+    v2, v1 = hold_pump(loop, "down", 5)
+    assert v2 == pytest.approx(0.056967, abs=2e-6)
+    assert v1 == pytest.approx(0.419586, abs=2e-6)
+
+
+def test_long_up_pulse_approaches_supply(plan):
+    loop = plant.Plant(plan, vctrl=1.3)
+    v2, v1 = hold_pump(loop, "up", 5)
+    assert v2 == pytest.approx(1.743033, abs=2e-6)
+    assert v1 == pytest.approx(1.380414, abs=2e-6)
+
+
+def test_pulse_follows_the_filter_equations(plan):
+    # Reference: the two node equations with the faded current, integrated in small steps.
+    filt, pump = plan["filter"], plan["pump"]
+    r, c1, c2 = filt["r_ohm"], filt["c1_f"], filt["c2_f"]
+    low, high = pump["compliance_v"]
+    supply, icp = plan["vdd_v"], 12
+
+    def settle(v2, v1, up, t):
+        steps = 20000
+        dt = t / steps
+
+        def slope(x2, x1):
+            current = (icp * pump["unit_up_a"] * min(1.0, (supply - x2) / (supply - high)) if up
+                       else -icp * pump["unit_dn_a"] * min(1.0, x2 / low))
+            return (current - (x2 - x1) / r) / c2, (x2 - x1) / (r * c1)
+
+        for _ in range(steps):
+            k1 = slope(v2, v1)
+            k2 = slope(v2 + dt / 2 * k1[0], v1 + dt / 2 * k1[1])
+            k3 = slope(v2 + dt / 2 * k2[0], v1 + dt / 2 * k2[1])
+            k4 = slope(v2 + dt * k3[0], v1 + dt * k3[1])
+            v2 += dt / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
+            v1 += dt / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
+        return v2, v1
+
+    for side, v2, v1 in [("down", 0.2, 0.6), ("up", 1.6, 0.9), ("down", 0.5, 0.3)]:
+        loop = plant.Plant(plan, vctrl=v2)
+        loop.v1 = v1
+        expected = settle(v2, v1, side == "up", 2 * loop.period)
+        assert hold_pump(loop, side, 2) == pytest.approx(expected, abs=1e-7), (side, v2, v1)
+
+
+def test_faded_current(plan):
+    pump, supply = plan["pump"], plan["vdd_v"]
+    low, high = pump["compliance_v"]
+    loop = plant.Plant(plan)
+    icp = 10
+
+    loop.up, loop.down = True, False
+    loop.v2 = high + 0.25 * (supply - high)
+    current, conductance, lower, upper = loop._pump(icp)
+    assert current == pytest.approx(0.75 * icp * pump["unit_up_a"])
+    assert conductance == pytest.approx(icp * pump["unit_up_a"] / (supply - high))
+    assert (lower, upper) == (high, supply)
+
+    loop.up, loop.down = False, True
+    loop.v2 = 0.4 * low
+    current, conductance, lower, upper = loop._pump(icp)
+    assert current == pytest.approx(-0.4 * icp * pump["unit_dn_a"])
+    assert conductance == pytest.approx(icp * pump["unit_dn_a"] / low)
+    assert (lower, upper) == (0.0, low)
+
+    # Both sides on near ground: up whole, down faded
+    loop.up = True
+    current, conductance, lower, upper = loop._pump(icp)
+    assert current == pytest.approx(icp * (pump["unit_up_a"] - 0.4 * pump["unit_dn_a"]))
+    assert (lower, upper) == (0.0, low)
+
+    # Inside compliance the current is whole and does not follow v2
+    loop.v2 = (low + high) / 2
+    assert loop._pump(icp) == (icp * (pump["unit_up_a"] - pump["unit_dn_a"]), 0.0, low, high)
+    loop.up = loop.down = False
+    assert loop._pump(icp) == (0.0, 0.0, -math.inf, math.inf)
+
+
+def test_segment_ends_at_compliance_edge(plan):
+    high = plan["pump"]["compliance_v"][1]
+    loop = plant.Plant(plan, vctrl=high - 0.05)
+    loop.up = True
+    current, conductance, lower, upper = loop._pump(12)
+    horizon, (v2, _) = loop._edge(current, conductance, lower, upper, loop.period)
+    assert 0 < horizon < loop.period
+    assert 0 < v2 - high < 1e-6
+    assert horizon == pytest.approx(0.05 * plan["filter"]["c2_f"] / current, rel=0.05)
+
+
+def test_in_range_figures_unchanged(plan):
+    # A 1 ns step keeps v2 inside the pump's compliance, so these are the figures that the plant
+    # gave before the fade was followed through a segment, to the last bit.
+    errors, voltages = run_step(plan, 1e-9, cycles=60)
+    assert max(voltages) < plan["pump"]["compliance_v"][1]
+    assert errors[1] == 8.945378868958765e-10
+    assert errors[59] == -2.4820692936727227e-11
+    assert voltages[1] == 1.196409833878061
+    assert voltages[59] == 1.1518523224677726
