@@ -69,10 +69,11 @@ block-%: netlists
 	signoff sim signoff/pll.toml $* --corner $(CORNER)
 
 # CROSSINGS
-# Each block bench once at the crossings of the specification's ranges, outside CI, from the
-# typical deck that signoff writes. ONLY narrows the run to some blocks or corners.
-crossings: netlists
-	$(TCLSH) scripts/crossings.tcl $(ONLY)
+# Each block bench and the pump and model benches once at the crossings of the specification's
+# ranges, outside CI, from the typical run that signoff writes. ONLY narrows the run to some
+# benches or corners, and JOBS runs that many at once (one by default).
+crossings: netlists venv
+	$(TCLSH) scripts/crossings.tcl $(if $(JOBS),-jobs $(JOBS)) $(ONLY)
 
 # TESTS
 test: venv

@@ -78,6 +78,67 @@ test crossings-empty-deck {an empty deck fails} -body {
     crossing_deck "" ss_cold [dict get $crossings ss_cold]
 } -returnCodes error -match glob -result {no line of the typical deck matches*}
 
+# HEADER SUBSTITUTION
+test crossings-header-ss-cold {the typical header at ss_cold gives exactly the expected lines} -body {
+    expr {[crossing_header [case crossings_header_tt.spice] ss_cold [dict get $crossings ss_cold]]
+          eq [case crossings_header_ss_cold.spice]}
+} -result 1
+
+test crossings-header-corners {each crossing's header names its own files, temperature and supply} -body {
+    set seen {}
+    foreach name {ff_hot tt_rc_high ss_hot_rc_low} {
+        set text [crossing_header [case crossings_header_tt.spice] $name [dict get $crossings $name]]
+        lappend seen [lindex [split $text \n] 0] [regexp -all -inline {_fet_\w+\.spice|corners/[a-z]+} $text] \
+            [regexp -all -inline {_res_\w+\.spice|res_\w+__cap_\w+\.spice} $text] \
+            [lsearch -all -inline [split $text \n] {.temp*}] [lsearch -all -inline [split $text \n] {.param vdd*}]
+    }
+    set seen
+} -result [list \
+    {* ff_hot: ff, 1.71 V, 125 C, res low, cap low} {_fet_ff.spice corners/ff corners/ff} \
+        {_res_low.spice res_low__cap_low.spice res_low__cap_low__lin.spice} {{.temp 125}} {{.param vdd=1.71}} \
+    {* tt_rc_high: tt, 1.8 V, 27 C, res high, cap high} {_fet_tt.spice corners/tt corners/tt} \
+        {_res_high.spice res_high__cap_high.spice res_high__cap_high__lin.spice} {{.temp 27}} {{.param vdd=1.8}} \
+    {* ss_hot_rc_low: ss, 1.71 V, 125 C, res low, cap low} {_fet_ss.spice corners/ss corners/ss} \
+        {_res_low.spice res_low__cap_low.spice res_low__cap_low__lin.spice} {{.temp 125}} {{.param vdd=1.71}}]
+
+test crossings-header-no-vdd {a header without its supply line fails} -body {
+    crossing_header [case crossings_header_no_vdd.spice] ss_cold [dict get $crossings ss_cold]
+} -returnCodes error -match glob -result {no line of the typical header matches *vdd*}
+
+test crossings-header-temp-form {a typical temperature written another way fails} -body {
+    crossing_header [case crossings_header_temp_form.spice] ss_cold [dict get $crossings ss_cold]
+} -returnCodes error -result {a line of the typical corner is not understood: .temp 27.0}
+
+test crossings-header-fet-case {a typical model file in capitals fails} -body {
+    crossing_header [case crossings_header_fet_case.spice] ff_hot [dict get $crossings ff_hot]
+} -returnCodes error -match glob -result {a line of the typical corner is not understood: *parameters_fet_TT.spice}
+
+test crossings-header-twice {a header that includes a corner file twice fails} -body {
+    crossing_header [case crossings_header_twice.spice] ss_cold [dict get $crossings ss_cold]
+} -returnCodes error -match glob -result {more than one line of the typical header matches *corners*}
+
+test crossings-header-deck {a block's deck is not taken for a header} -body {
+    crossing_header [case crossings_typical.sp] ss_cold [dict get $crossings ss_cold]
+} -returnCodes error -match glob -result {no line of the typical header matches *}
+
+test crossings-header-empty {an empty header fails} -body {
+    crossing_header "" ss_cold [dict get $crossings ss_cold]
+} -returnCodes error -match glob -result {no line of the typical header matches*}
+
+# COMMANDS
+test crossings-command {a command bench's command is read from its own entry} -body {
+    set toml [case crossings_benches.toml]
+    list [bench_command $toml pump] [bench_command $toml model]
+} -result {{tclsh bench/pump.tcl} {tclsh bench/model.tcl}}
+
+test crossings-command-deck {a deck bench has no command} -body {
+    bench_command [case crossings_benches.toml] cp
+} -returnCodes error -result {bench cp has no command}
+
+test crossings-command-unknown {an unknown bench fails} -body {
+    bench_command [case crossings_benches.toml] nokit
+} -returnCodes error -result {no bench named nokit}
+
 # FIGURES
 test crossings-figures {measures, trig-targ measures, echoes and repeats are read, ngspice's own lines are not} -body {
     read_figures [case crossings_run.log]
@@ -99,6 +160,36 @@ test crossings-corners {six crossings and the two extremes, each with a kit corn
     set seen
 } -result [list ss_cold ss high ff_hot ff low tt_rc_high tt high ff_cold_rc_high ff high \
     tt_rc_low tt low ss_hot_rc_low ss low ss_hot ss high ff_cold ff low]
+
+# RUN OUTCOME
+proc command_outcome {log status header} {
+    set run [dict create folder $::cases log [file join $::cases $log] environment \
+                 [dict create SIGNOFF_HEADER $header SIGNOFF_NETLIST cells.spice]]
+    lindex [run_problems $run $status] 1
+}
+set kit_file /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
+
+test crossings-outcome-good {a run that exits 0 with figures from decks that include its files has no problems} -body {
+    list [command_outcome crossings_command.log 0 $kit_file] \
+        [dict keys [lindex [run_problems [dict create folder $cases log [file join $cases crossings_command.log] \
+                                              environment {}] 0] 0]]
+} -result {{} {ref_spur_dbc ripple_mv net_charge_fc preset_code cpu_s}}
+
+test crossings-outcome-status {a bench that exits non-zero fails} -body {
+    command_outcome crossings_command.log 1 $kit_file
+} -result {{exited with 1}}
+
+test crossings-outcome-no-figures {a bench that prints no figures fails} -body {
+    command_outcome crossings_command_crash.log 0 $kit_file
+} -result {{no figures}}
+
+test crossings-outcome-nan {a figure printed as nan is a problem} -body {
+    command_outcome crossings_command_nan.log 0 $kit_file
+} -result {{ref_spur_dbc is nan} {ripple_mv is nan}}
+
+test crossings-outcome-header {a bench whose decks never included the crossing's header fails} -body {
+    command_outcome crossings_command.log 0 /nowhere/header.spice
+} -result {{no deck includes the crossing's header and cells}}
 
 # TABLE
 test crossings-span {a repeated figure shows as its range, with a failed value kept in sight} -body {
