@@ -456,6 +456,7 @@ proc finished {csv job run status} {
     }
     record $csv $bench $name [dict get $job kind] $figures
     puts "$bench at $name: [expr {[llength $problems] ? [join $problems {; }] : "done"}]"
+    flush stdout
 }
 
 proc main {argv} {
