@@ -1,9 +1,11 @@
-# Block benches at the crossings
+# Block, pump and model benches at the crossings
 
 CI judges the blocks at tt, ss_hot and ff_cold only. The specification's ranges also allow six
 crossings, and we ran every block bench of pfd, cp, lpf, wincomp, div2, div23, divider,
 scl2cmos and outbuf once at each of them, outside CI. ring_core, bias and v2i are not in this
-run, since they are being redesigned and their crossings are run with the new cut.
+run, since they are being redesigned and their crossings are run with the new cut. The pump bench
+and the model bench, which give the reference spur and every row of the loop model, were later
+run the same way at every crossing.
 
 | Crossing | Transistors | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -28,6 +30,17 @@ the crossing. Any other line that names the typical corner stops the run. ngspic
 copy single-threaded, and the script prints each bench's figures by corner and writes
 `build/crossings/figures.csv`. `make crossings ONLY="cp ff_hot"` narrows it to some blocks or
 corners, and its CSV then holds those alone.
+
+The pump and model benches are command benches and have no deck of their own to copy. For them
+the script takes the header.spice and cells.spice that `signoff sim signoff/pll.toml NAME --corner
+tt` leaves and writes the header with the crossing's model files, `.temp` and `.param vdd`. Each
+of those lines must be found exactly once, and any other line that names the typical corner,
+temperature or supply in any form stops the run. The bench's command from signoff/pll.toml then
+runs in the project's root with its folder under `build/crossings/NAME/CORNER/` and the SIGNOFF_*
+variables of the crossing, as signoff sets them, and with signoff's own ngspice start-up file. The
+benches read the corner's name only for deck titles and the parameter file's label. A run fails
+when the bench exits non-zero, prints no figures or a nan, or leaves no deck that includes the
+crossing's header and cells. `make crossings ONLY="pump model" JOBS=3` runs three at a time.
 
 The same substitution also reruns ss_hot and ff_cold, so that every column below comes from one
 kind of run. At ss_hot it gave the same figures as `signoff sim` for outbuf and wincomp, and its
@@ -107,6 +120,62 @@ N = 8, 10, 12, 14 and 16 with latencies of N - 1 input cycles at 800 MHz.
   ff_hot. The ring's highest frequency at the crossings is not part of this run.
 - outbuf's duty distortion stays within 0.75% and its edges within 87 ps.
 
+## Pump and model benches
+
+Every figure below is from the schematic, from one run of `make crossings ONLY="pump model"
+JOBS=3` with the script of the commit that added the command benches. The tt column is signoff's
+own run of each bench. The model's rows come from its fits of the blocks at the corner and the
+loop model built from them. The jitter row is an estimate from simulated sensitivities and device
+noise. Limits are those of the specification's rows, and the pump's ripple, charge and phase error
+are not judged by any row.
+
+| Bench | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | tt_rc_high | ff_cold_rc_high | tt_rc_low | ss_hot_rc_low |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| pump | reference spur (dBc) | at most -35 | -83.1 | -84.6 | -81.5 | -91.5 | -75.8 | -85.6 | -85.7 | -79.9 | -79.7 |
+| pump | vctrl ripple, peak to peak (mV) | none | 7.17 | 6.28 | 8.72 | 7.26 | 15.44 | 5.58 | 5.38 | 8.97 | 9.04 |
+| pump | net pump charge a reference cycle (fC) | none | 0.094 | -0.131 | 0.737 | 0.724 | -0.001 | 0.104 | 1.340 | 0.031 | 0.105 |
+| pump | phase error in lock (ps) | none | -27.8 | -32.2 | -21.4 | -30.7 | -44.6 | -24.9 | -16.6 | -28.9 | -34.2 |
+| pump | preset code, fast band | none | 28 | 41 | 16 | 45 | 22 | 34 | 26 | 22 | 27 |
+| pump | Kv at the preset (MHz/V) | none | 81.6 | 57.1 | 116.8 | 76.3 | 81.9 | 72.8 | 93.0 | 93.6 | 80.6 |
+| model | least phase margin (deg) | at least 50 | 62.3 | 62.1 | 60.3 | 62.2 | 59.7 | 61.8 | 61.5 | 60.0 | 59.9 |
+| model | least bandwidth (MHz) | at least 1 | 1.81 | 1.33 | 2.50 | 1.84 | 1.66 | 1.62 | 1.98 | 1.93 | 1.74 |
+| model | greatest bandwidth (MHz) | at most 5 | 2.45 | 2.53 | 3.51 | 2.57 | 2.19 | 2.69 | 2.81 | 2.81 | 2.39 |
+| model | jitter, 10 kHz to 25 MHz (ps rms) | at most 12 | **131.8** | **145.5** | **107.0** | **163.4** | **115.2** | **155.8** | **141.3** | **117.8** | **107.5** |
+| model | drift, cycle slips | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| model | drift, loss-of-lock flags | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| model | drift, time error after a code step (ns) | at most 2.5 | 0.006 | 0.645 | 0.774 | 0.617 | 0.418 | 0.441 | 0.005 | 0.434 | 0.388 |
+| model | cold start to lock (us) | at most 20 | 6.96 | 6.96 | 6.96 | 6.96 | 6.96 | 6.96 | 6.96 | 6.96 | 6.96 |
+
+The pump bench's phase error is read at its own preset and pump setting. The specification's
+static phase error row (150 ps) is judged by the loop bench, which was not run here.
+
+The script's pump runs at ss_cold and ff_hot agree with `signoff sim signoff/pll.toml pump --corner
+ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.71`, which are the same two
+points, in every printed digit of every figure (for example -91.5082 and -75.7513 dBc). The
+substituted header also equals signoff's own header for ff_hot line by line, apart from its title
+and the form of `.temp`. The model bench's jitter at ss_hot and ff_cold, 145.5 and 107 ps, is the
+figure recorded for those corners in the pending list of the sign-off.
+
+What holds:
+
+- Every row of the pump and model benches except jitter is met at all six crossings.
+- The reference spur stays at -75.8 dBc or below, at least 40 dB inside the limit. It is worst at
+  ff_hot, where the ripple (15.4 mV peak to peak, about twice that at tt) and the phase error in
+  lock (-44.6 ps) are also the largest.
+- The least phase margin is 59.7 degrees (ff_hot). The bandwidth stays between 1.33 MHz (ss_hot)
+  and 3.51 MHz (ff_cold), both CI corners, so no crossing widens the span. Turning the resistors
+  and capacitors moves the least bandwidth by at most 0.52 MHz against the CI corner with the same
+  transistors.
+- The drift runs hold lock with no slip and no flag at every crossing, with at most 0.62 ns of time
+  error after a code step (ss_cold), against 0.77 ns at ff_cold. Where the code never steps (N = 8 at ff_hot, tt_rc_high,
+  tt_rc_low and ss_hot_rc_low, and both runs at tt and ff_cold_rc_high) the bench reports the peak
+  over the whole ramp instead, which is a few picoseconds.
+- Cold start locks at reference cycle 348 (6.96 us) at every corner. The time is set by the
+  logic's code search, one trial a bit, which takes the same time wherever it ends.
+- The model bench's ring fit gives the fast band's code 63 at the upper window threshold at
+  1.00 GHz at ss_cold and 1.39 GHz at ff_hot, inside the 1.37 and 2.0 GHz that the divider chain
+  covers there with a margin of 1.2.
+
 ## Findings
 
 ### scl2cmos duty at ss_cold
@@ -170,10 +239,26 @@ With hold open the filter leaks 4.76 nA at 1.35 V at ff_hot, 15 times the CI cor
 0.15 mV/us on 31.2 pF, which the pump corrects every reference cycle with about 0.7 ps of phase
 error. No figure fails.
 
+### Jitter at the crossings
+
+The jitter estimate misses its 12 ps at every crossing, as it does at the three CI corners. It
+runs from 107.5 ps (ss_hot_rc_low) to 163.4 ps (ss_cold), against 107 to 145.5 ps at the CI
+corners, and the ring gives over 99.8% of its power everywhere. The cause is the flicker noise of the
+ring's bias and copy devices, which the pending list of the sign-off and the design note on their
+flicker describe. The crossings add one trend: the kit's high resistors raise the jitter by 34 to
+38 ps against the same transistors with low resistors (tt_rc_high 155.8 against tt_rc_low 117.8,
+ss_hot 145.5 against ss_hot_rc_low 107.5, ff_cold_rc_high 141.3 against ff_cold 107). With high
+resistors the bias currents are lower (a pump unit gives 12.8 uA at tt_rc_high against 17.8 uA at
+tt_rc_low) and the ring locks at a higher code (34 against 22). We have not separated the two
+effects. Any fix of the ring's flicker must be judged at ss_cold, the worst case.
+
 ## Not covered
 
-- ring_core, bias and v2i, and so the oscillator's range, the ring's highest frequency at each
-  crossing and the pump reference's V/R tracking of the filter resistor.
-- The loop's bandwidth and phase margin at the passive crossings, which the loop model will give
-  from the filter figures above.
+- The block benches of ring_core, bias and v2i, and the pump reference's V/R tracking of the
+  filter resistor. The model bench fits the ring, the V2I and the pump's current at every
+  crossing, so their figures enter the loop model's rows above, but their own benches were not run.
+- The loop bench, so the lock time, static phase error and power on transistors, and the model's
+  agreement with the transistor loop, at the crossings.
+- The noise bench, which runs the jitter estimate on its own. The model bench calls the same
+  estimate on its own fits.
 - Mismatch. Every run is a single sample at nominal matching.
