@@ -20,10 +20,10 @@ set references {
     ff_cold {process ff vdd 1.89 temp -40 rescap low}
 }
 
-set blocks {pfd cp lpf wincomp div2 div23 divider scl2cmos outbuf}
+set blocks {bias ring_core v2i pfd cp lpf wincomp div2 div23 divider scl2cmos outbuf}
 
 # Command benches of pll.toml, run from the header and cells that signoff writes for them
-set commands {pump model}
+set commands {pump model loop osc}
 
 # STRICT SUBSTITUTION
 # Every rule must match a line of the typical text, exactly once where once is set, and a line

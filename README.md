@@ -109,8 +109,9 @@ and no output bit was unknown after reset (`doc/pll_ctrl.md` lists the cases).
 The open rows, and the parts not built yet (the logic's flow, the ring core's layout and the
 duty-cycle corrector), stand in `signoff/pending` with their reasons. Design failures met on the
 way, with cause and fix, are in `doc/notes/`, and the review of the plan is in
-`doc/design_review.rst`. The block benches were also run at the crossings of the specification's
-ranges, outside CI (`doc/notes/crossings.md`).
+`doc/design_review.rst`. The block, osc, loop, pump and model benches were also run at the six
+crossings of the specification's ranges, outside CI, where every row but jitter holds
+(`doc/notes/crossings.md`).
 
 ![Ring tuning at tt](doc/plots/tuning.png)
 
@@ -208,9 +209,10 @@ the behavioural models in `bench/behavioural/blocks.spice`, which is how the loo
 one block at a time. `tclsh bench/loop.tcl` without signoff closes the loop on the behavioural
 models alone.
 
-`make crossings` runs the block benches of pfd, cp, lpf, wincomp, div2, div23, divider, scl2cmos
-and outbuf at the six crossings of the specification's ranges, outside CI, from the typical decks
-that signoff writes. `doc/notes/crossings.md` holds the figures of its last recorded run.
+`make crossings` runs every block bench and the osc, loop, pump and model benches at the six
+crossings of the specification's ranges and at ss_hot and ff_cold, outside CI, from the typical
+decks and headers that signoff writes (`ONLY="cp ff_hot"` narrows it, `JOBS=3` runs three at
+once). `doc/notes/crossings.md` holds the figures of its recorded runs.
 
 ## Sign-off
 

@@ -1,11 +1,12 @@
-# Block, pump and model benches at the crossings
+# Block and loop benches at the crossings
 
 CI judges the blocks at tt, ss_hot and ff_cold only. The specification's ranges also allow six
 crossings, and we ran every block bench of pfd, cp, lpf, wincomp, div2, div23, divider,
-scl2cmos and outbuf once at each of them, outside CI. ring_core, bias and v2i are not in this
-run, since they are being redesigned and their crossings are run with the new cut. The pump bench
-and the model bench, which give the reference spur and every row of the loop model, were later
-run the same way at every crossing.
+scl2cmos and outbuf once at each of them, outside CI. The pump bench and the model bench, which
+give the reference spur and every row of the loop model, were later run the same way at every
+crossing. Once the ring's second cut was final, the block benches of ring_core, bias and v2i and
+the loop bench followed at every crossing, and the osc bench at the four passive crossings (it
+had already been run at ss_cold and ff_hot, in the ring core's constant-swing note).
 
 | Crossing | Transistors | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -31,7 +32,7 @@ copy single-threaded, and the script prints each bench's figures by corner and w
 `build/crossings/figures.csv`. `make crossings ONLY="cp ff_hot"` narrows it to some blocks or
 corners, and its CSV then holds those alone.
 
-The pump and model benches are command benches and have no deck of their own to copy. For them
+The osc, loop, pump and model benches are command benches and have no deck of their own to copy. For them
 the script takes the header.spice and cells.spice that `signoff sim signoff/pll.toml NAME --corner
 tt` leaves and writes the header with the crossing's model files, `.temp` and `.param vdd`. Each
 of those lines must be found exactly once, and any other line that names the typical corner,
@@ -176,6 +177,84 @@ What holds:
   1.00 GHz at ss_cold and 1.39 GHz at ff_hot, inside the 1.37 and 2.0 GHz that the divider chain
   covers there with a margin of 1.2.
 
+## Ring, bias, V2I and loop benches
+
+Every figure below is from the schematic, from one run of `make crossings ONLY="bias ring_core
+v2i loop" JOBS=4` with the script of the commit that added these benches to it. The tt column is
+signoff's own run of each bench, and ss_hot and ff_cold are rerun through the same substitution.
+The loop bench's lock time and static phase error come from its settling run, in which a fitted
+oscillator and dividers stand in for ring_core, v2i, scl2cmos and the divider chain, and its
+power from the whole top on transistors. The ring_core block bench drives the fine tails from
+fixed currents (20 and 70 uA), so its frequencies are not the range rows, which the osc bench
+judges at the window thresholds.
+
+| Bench | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | tt_rc_high | ff_cold_rc_high | tt_rc_low | ss_hot_rc_low |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| loop | lock time (us) | at most 1.6 | 0.637 | 0.857 | 0.477 | 0.477 | 0.957 | 0.657 | 0.437 | 0.617 | 0.717 |
+| loop | static phase error (ps) | at most 150 | 28.9 | 37.5 | 17.4 | 33.5 | 53.3 | 24.8 | 13.5 | 26.5 | 38.1 |
+| loop | power at 800 MHz in lock (mW) | at most 16 | 5.79 | 5.74 | 6.11 | 4.76 | 6.63 | 5.41 | 5.32 | 6.34 | 6.92 |
+| loop | model against the settling run (% of the step) | at most 20 | 10.3 | 10.8 | 11.1 | 9.7 | 15.4 | 8.0 | 9.1 | 10.2 | 14.6 |
+| loop | model against the ten transistor cycles (% of the step) | none | 16.5 | 22.4 | 11.4 | 27.1 | 25.9 | 14.3 | 12.7 | 13.6 | 21.9 |
+| loop | preset code, fast band | none | 28 | 41 | 16 | 45 | 22 | 34 | 26 | 22 | 27 |
+| loop | Kv at the preset (MHz/V) | none | 82.1 | 57.9 | 117.1 | 77.0 | 82.3 | 73.1 | 94.0 | 93.7 | 80.6 |
+| loop | pump units | none | 8 | 9 | 7 | 9 | 7 | 8 | 8 | 7 | 8 |
+| bias | start-up (ns) | none | 164 | 188 | 123 | 193 | 183 | 163 | 131 | 167 | 195 |
+| bias | ib_ring (uA) | none | 20.2 | 19.0 | 22.2 | 17.1 | 25.9 | 16.9 | 15.3 | 25.3 | 29.5 |
+| bias | pump unit current times filter R (mV) | none | 230.6 | 218.6 | 239.2 | 241.7 | 219.6 | 226.5 | 230.8 | 236.2 | 229.7 |
+| bias | ib_ring with the bias disabled (nA) | none | 0.21 | 4.10 | 0.02 | 0.004 | 100.6 | 0.21 | 0.02 | 0.21 | 4.10 |
+| bias | power (uW) | none | 245 | 223 | 280 | 191 | 308 | 206 | 194 | 308 | 348 |
+| v2i | mean slope (uA/V) | none | 109.6 | 97.3 | 124.5 | 108.7 | 114.2 | 100.8 | 103.5 | 120.3 | 114.3 |
+| v2i | least and largest local slope (uA/V) | none | 89.9, 129.6 | 77.3, 133.5 | 70.0, 127.3 | 80.4, 175.4 | 78.2, 122.9 | 86.2, 133.7 | 93.5, 122.6 | 90.6, 127.6 | 76.4, 133.5 |
+| ring_core | fast band, code 0, 20 uA fine (MHz) | none | 311.3 | 250.7 | 413.1 | 225.9 | 367.1 | 282.8 | 329.7 | 347.0 | 300.4 |
+| ring_core | fast band, code 63, 70 uA fine (MHz) | none | 1233 | 1008 | 1555 | 990 | 1297 | 1143 | 1301 | 1337 | 1143 |
+| ring_core | slow band, code 0, 20 uA fine (MHz) | none | 238.5 | 181.0 | 325.2 | 173.6 | 278.0 | 218.8 | 261.5 | 261.9 | 213.6 |
+| ring_core | slow band, code 63, 70 uA fine (MHz) | none | 930 | 746 | 1199 | 737 | 986 | 862 | 1013 | 1009 | 855 |
+| ring_core | power, fast band, code 44 (mW) | none | 3.89 | 3.53 | 4.52 | 2.89 | 4.13 | 3.89 | 4.50 | 3.90 | 3.54 |
+
+The tt, ss_hot and ff_cold figures of the loop bench are those of the last sign-off run of CI.
+The V2I's output rose with its input at every point of every corner.
+
+What holds:
+
+- The loop locks within 0.96 us at every crossing (ff_hot is the slowest) with at most 53.3 ps of
+  static phase error (ff_hot), and the model follows the settling run within 15.4% of the step.
+  Its power stays below 7 mW everywhere, without the corrector.
+- The pump's current tracks the filter resistor. Their product stays within 218.6 to 241.7 mV,
+  -5.2% to +4.8% of tt, while the unit current itself runs from 12.2 to 18.1 uA.
+- The bias starts within 195 ns at every corner.
+- Turning the resistors from low to high with the same transistors slows the ring by 14 to 20%
+  in the ring_core bench (fast band, codes 0 and 63), through the swing resistor and ib_ring, and
+  the loop takes a higher code (34 at tt_rc_high against 22 at tt_rc_low). The osc bench's range
+  rows at these crossings are in the table that follows.
+
+The osc bench at the four passive crossings, from one run of `make crossings ONLY="osc tt_rc_high
+ff_cold_rc_high tt_rc_low ss_hot_rc_low" JOBS=4` on the schematic, with signoff's own tt run
+beside them:
+
+| Figure | Limit | tt | tt_rc_high | ff_cold_rc_high | tt_rc_low | ss_hot_rc_low |
+|---|---|---|---|---|---|---|
+| Slow band, code 0 at vlo (MHz) | at most 400 | 251.0 | 227.5 | 276.3 | 282.9 | 237.7 |
+| Slow band, code 63 at vhi (MHz) | at least 600 | 965.5 | 876.4 | 1027 | 1083 | 939.3 |
+| Fast band, code 0 at vlo (MHz) | at most 550 | 331.0 | 300.2 | 353.2 | 372.7 | 332.1 |
+| Fast band, code 63 at vhi (MHz) | at least 800 | 1287 | 1171 | 1340 | 1438 | 1264 |
+| Least fine span (code steps) | at least 1.5 | 2.56 | 2.49 | 2.86 | 2.44 | 2.11 |
+| Code step ratio | none | 1.51 | 1.53 | 1.53 | 1.61 | 1.80 |
+| Kv, least and greatest (MHz/V) | none | 60.3, 83.8 | 53.9, 75.2 | 71.1, 95.2 | 68.2, 95.4 | 56.6, 80.1 |
+
+Every range row and the fine span are met at the passive crossings, with the fast band's top at
+1171 MHz or above. The code step ratio reaches 1.80 at ss_hot_rc_low, above the 1.68 at ss_hot.
+
+Findings, none of which fails a row:
+
+- At ff_hot the disabled bias still gives 100.6 nA of ib_ring, 25 times ss_hot's 4.1 nA. We
+  have not traced the path. No row judges the power-down current.
+- At ss_cold the V2I's largest local slope is 175.4 uA/V, against 122.6 to 133.7 uA/V at every
+  other corner, so Kv within the window spreads more there (2.2 to 1 against 1.4 to 1 at tt). The
+  model bench's least phase margin and bandwidths at ss_cold (62.2 degrees, 1.84 to 2.57 MHz)
+  already include it.
+- The model's comparison with the ten transistor cycles, which no row judges, reaches 27.1% at
+  ss_cold and 25.9% at ff_hot against 16.5% at tt.
+
 ## Findings
 
 ### scl2cmos duty at ss_cold
@@ -254,11 +333,6 @@ effects. Any fix of the ring's flicker must be judged at ss_cold, the worst case
 
 ## Not covered
 
-- The block benches of ring_core, bias and v2i, and the pump reference's V/R tracking of the
-  filter resistor. The model bench fits the ring, the V2I and the pump's current at every
-  crossing, so their figures enter the loop model's rows above, but their own benches were not run.
-- The loop bench, so the lock time, static phase error and power on transistors, and the model's
-  agreement with the transistor loop, at the crossings.
-- The noise bench, which runs the jitter estimate on its own. The model bench calls the same
-  estimate on its own fits.
+- The noise bench, which runs the jitter estimate on its own with a parameter file and which no
+  row reads. The model bench runs the same estimate on its own fits at every crossing.
 - Mismatch. Every run is a single sample at nominal matching.
