@@ -38,8 +38,8 @@ loads), at the three corners of the specification (tt at 1.8 V and 27 C, ss_hot 
 comes from one `signoff sim` of its bench on the tree of commit 968fe58, with the second-cut ring
 and the pump rule retuned to it, run one bench at a time outside CI. The osc figures come from
 the same ring one commit earlier on its own branch. The sign-off run of `.ci/run` on a clean
-clone of commit 9f1eae4 with two cores then printed the same figures for every row at every
-corner, and took 68 minutes. Lock time and static phase error come from the loop bench's settling
+clone of commit b04e4b8 with two cores then printed the same figures for every row at every
+corner, and took 61 minutes. Lock time and static phase error come from the loop bench's settling
 run, in which the oscillator and dividers are behavioural stand-ins fitted to transistor runs at
 the corner and every other block is transistors. The other loop and pump figures come from
 transistors, and the loop model's figures follow in their own section. No figure comes from an
@@ -171,12 +171,12 @@ once at N = 8 and four times at N = 16, and at ff_cold once at each.
 
 The jitter estimate misses by a factor of ten. The ring gives over 99.8% of it, through flicker
 noise of the small devices that copy ib_ring into the tail line and the swing reference, whose
-noise reaches every tail together (`doc/noise.md`). The ss_hot figure comes from a later
-`signoff sim signoff/pll.toml model --corner ss_hot` on the same ring, after a fix to the pairing
-of kicked and unkicked crossings at the end of the run. In the sign-off run it gave no figure.
+noise reaches every tail together (`doc/noise.md`). Every jitter figure comes from the sign-off
+run on commit b04e4b8. Before the fix to the pairing of kicked and unkicked crossings at the end
+of the run, ss_hot gave no figure.
 
-The model bench took 569, 346 and 622 s of CPU at tt, ss_hot and ff_cold, about a third of it in
-the jitter estimate and two minutes in the drift runs.
+In that run the model bench took 511, 559 and 537 s of CPU at tt, ss_hot and ff_cold, of which
+144 to 187 s went to the jitter estimate and 102 to 136 s to the two drift runs.
 
 ![Model against transistors at tt](doc/plots/agreement.png)
 

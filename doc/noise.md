@@ -87,7 +87,8 @@ bias and copy devices' flicker.
 At ss_hot the kicks move the kicked copy of the ring ahead, so that its last crossing falls
 just before the stop time and the unkicked copy's partner just after it. `noise::shifts` now
 leaves out a kicked crossing over a quarter period beyond either end of the reference run, and
-the ss_hot row comes from a model bench run after that change. The first-cut ring
+the ss_hot row comes from a model bench run after that change. The sign-off run of `.ci/run` on a
+clean clone of commit b04e4b8 gave the same three rows. The first-cut ring
 gave 61.7, 110.1 and 50.3 ps at tt, ss_hot and ff_cold with the same method.
 
 ![Phase noise by source at tt](plots/phase_noise.png)
