@@ -69,7 +69,7 @@ block-%: netlists
 	signoff sim signoff/pll.toml $* --corner $(CORNER)
 
 # CROSSINGS
-# Each block bench and the pump and model benches once at the crossings of the specification's
+# Each block bench and the osc, loop, pump and model benches once at the crossings of the specification's
 # ranges, outside CI, from the typical run that signoff writes. ONLY narrows the run to some
 # benches or corners, and JOBS runs that many at once (one by default).
 crossings: netlists venv
