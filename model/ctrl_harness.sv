@@ -8,8 +8,9 @@ module ctrl_harness (
     input  logic         reg_wr,
     input  logic [71:0]  plan,       // toggle, win_hi, win_lo, edge count[2:0], four edge delays[15:0] in ps
     output logic [7:0]   reg_rdata,
-    output logic [22:0]  settings,   // band, code, icp, div_prog, hold, hold_sel, cp_en, div_rst, lock
+    output logic [22:0]  settings,   // bias_en, filt_fast, band, code, icp, div_prog, hold, hold_sel, cp_en, div_rst, lock
     output logic         bias_en,
+    output logic         filt_fast,
     output logic         band,
     output logic [5:0]   code,
     output logic [3:0]   icp,
@@ -44,7 +45,7 @@ module ctrl_harness (
     end
 
     assign fb_clk = |pulse;
-    assign settings = {band, code, icp, div_prog, hold, hold_sel, cp_en, div_rst, lock};
+    assign settings = {bias_en, filt_fast, band, code, icp, div_prog, hold, hold_sel, cp_en, div_rst, lock};
 
     pll_ctrl core (.*);
 

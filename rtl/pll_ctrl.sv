@@ -10,6 +10,7 @@ module pll_ctrl (
     input  logic       reg_wr,
     output logic [7:0] reg_rdata,
     output logic       bias_en,
+    output logic       filt_fast,  // 1: ring's coarse bias filter bypassed
     output logic       band,       // 1: slow band, latch on
     output logic [5:0] code,
     output logic [3:0] icp,
@@ -94,7 +95,7 @@ module pll_ctrl (
             3'd1:    reg_rdata = {4'b0000, half_n};
             3'd2:    reg_rdata = {4'b0000, icp};
             3'd3:    reg_rdata = {1'b0, band, code};
-            3'd4:    reg_rdata = {1'b0, state, at_limit, cal_err, lol, lock};
+            3'd4:    reg_rdata = {filt_fast, state, at_limit, cal_err, lol, lock};
             3'd5:    reg_rdata = ramp;
             default: reg_rdata = 8'h00;
         endcase
@@ -196,6 +197,7 @@ module pll_ctrl (
             bit_index <= 3'd5;
             base_code <= 6'd32;
             bias_en <= 1'b0;
+            filt_fast <= 1'b0;
             hold <= 1'b1;
             hold_sel <= TAP_MID;
             cp_en <= 1'b0;
@@ -216,6 +218,7 @@ module pll_ctrl (
                 state <= OFF;
                 released <= 1'b0;
                 bias_en <= 1'b0;
+                filt_fast <= 1'b0;
                 hold <= 1'b1;
                 hold_sel <= TAP_MID;
                 cp_en <= 1'b0;
@@ -223,6 +226,7 @@ module pll_ctrl (
             end else if (state == OFF) begin
                 state <= WAIT;
                 bias_en <= 1'b1;
+                filt_fast <= 1'b1;
                 timer <= '0;
             end else if (state == WAIT) begin
                 if (timer == 10'(START_CYCLES - 1))
@@ -233,7 +237,9 @@ module pll_ctrl (
                 start(search_next ? SEARCH : ACQUIRE);
 
             // HAND-OVER
-            // div_rst, and in the closed states hold and cp_en, change on one reference edge.
+            // div_rst, and in the closed states hold, cp_en and filt_fast, change on one reference
+            // edge. The bias line stays bypassed until the loop runs, so that every search trial
+            // sees a settled ring.
             end else if (!released) begin
                 if (timer == 10'(SETTLE_CYCLES - 1)) begin
                     released <= 1'b1;
@@ -241,6 +247,7 @@ module pll_ctrl (
                     if (state == ACQUIRE || state == MANUAL) begin
                         hold <= 1'b0;
                         cp_en <= 1'b1;
+                        filt_fast <= 1'b0;
                     end
                 end
 
@@ -316,7 +323,7 @@ module pll_ctrl (
         end
 
     // Entry into a searching or closed state: the divider is held for the settling cycles, vctrl
-    // at vmid and the pump off, and a search starts from code 32.
+    // at vmid and the pump off, and a search starts from code 32 with the bias filter bypassed.
     task automatic start(input logic [2:0] next);
         state <= next;
         released <= 1'b0;
@@ -328,6 +335,7 @@ module pll_ctrl (
         if (next == SEARCH) begin
             bit_index <= 3'd5;
             base_code <= 6'd32;
+            filt_fast <= 1'b1;
             cal_err <= 1'b0;
             at_limit <= 1'b0;
         end

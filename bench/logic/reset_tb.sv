@@ -6,7 +6,7 @@ module reset_tb;
     logic [2:0] reg_addr = 3'd0;
     logic [7:0] reg_wdata = 8'd0;
     logic [7:0] reg_rdata;
-    logic       bias_en, band, div_rst, hold, cp_en, lock;
+    logic       bias_en, filt_fast, band, div_rst, hold, cp_en, lock;
     logic [5:0] code;
     logic [3:0] icp, div_prog;
     logic [1:0] hold_sel;
@@ -18,9 +18,9 @@ module reset_tb;
     // UNKNOWN BITS
     // A bit counts once however often it is unknown. The register read port is checked at every
     // address.
-    localparam int WIDTH = 8 + 1 + 1 + 6 + 4 + 4 + 1 + 1 + 2 + 1 + 1;
+    localparam int WIDTH = 8 + 1 + 1 + 1 + 6 + 4 + 4 + 1 + 1 + 2 + 1 + 1;
     logic [WIDTH-1:0] outputs, seen;
-    assign outputs = {reg_rdata, bias_en, band, code, icp, div_prog, div_rst, hold, hold_sel, cp_en, lock};
+    assign outputs = {reg_rdata, bias_en, filt_fast, band, code, icp, div_prog, div_rst, hold, hold_sel, cp_en, lock};
 
     task automatic check();
         for (int bit_index = 0; bit_index < WIDTH; bit_index++)
