@@ -48,6 +48,7 @@ def number(value, scale=1.0):
 
 def drift(args, folder):
     loaded = parameters.load(args.params)
+    parameters.bias_line(loaded)
     temps = loaded["ring"]["temps_c"]
     if temps[0] > -40 or temps[-1] < 125:
         raise RuntimeError(f"the parameter file holds the ring at {temps} C, which does not span -40 to 125 C")
@@ -74,7 +75,7 @@ def drift(args, folder):
 
 
 def cold_start(args, folder):
-    parameters.load(args.params)
+    parameters.bias_line(parameters.load(args.params))
     result = simulate("cold_start", folder, {"CLOSED_PARAMS": str(Path(args.params).resolve())})
     if result["lock_us"] is None:
         print("no lock from reset within the run", file=sys.stderr)

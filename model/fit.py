@@ -20,6 +20,12 @@ COMPLIANCE_SHARE = 0.05   # pump current within 5% of its value at vmid
 MATCH_SHARE = 0.03        # up and down within 3% of each other
 V2I_SLOPE_SHARE = 0.5     # V2I linear while its slope is at least half its slope across the window
 
+# The schematic ring has no filtered coarse bias line yet, so the line's time constants are the
+# plan's until a block run of the ring measures them: the bypass settles the line 8.5 time
+# constants within the 64-cycle wait, and the filter's corner is 2 kHz.
+PLAN_BIAS_LINE = {"fast_tau_s": 0.15e-6, "slow_tau_s": 1 / (2 * math.pi * 2e3),
+                  "source": "plan, lithe-strobe architecture, section Tails and noise; not measured"}
+
 
 # RING
 # Interpolation law over codes: a monotone piecewise cubic (PCHIP) through the codes measured at
@@ -319,6 +325,7 @@ def fit(folder):
         "divider": {"latency_s": latency, "first_latency_s": first, "release_offset_cycles": offset, "ratio": ratio},
     }
     values["pfd"] = pfd(read_table(folder / "pfd.data"), vdd, pfd_icp)
+    values["bias_line"] = dict(PLAN_BIAS_LINE)
     parameters.check(values)
     return values, ring_error
 

@@ -16,8 +16,8 @@ PULSE_PS = 2000  # feedback pulse width in ctrl_harness
 class Record:
     """What one reference cycle gave: the logic's settings and the plant's answer."""
 
-    __slots__ = ("cycle", "band", "code", "icp", "n", "hold", "hold_sel", "cp_en", "div_rst", "lock",
-                 "edges", "errors", "vctrl", "win_hi", "win_lo", "temp_c")
+    __slots__ = ("cycle", "bias_en", "filt_fast", "band", "code", "icp", "n", "hold", "hold_sel", "cp_en",
+                 "div_rst", "lock", "edges", "errors", "vctrl", "win_hi", "win_lo", "temp_c", "line")
 
     def __init__(self, **values):
         for key, value in values.items():
@@ -63,7 +63,7 @@ class Harness:
             await RisingEdge(dut.ref_clk)
         await Timer(self.period_ps // 4, unit="ps")
         dut.rst_n.value = 1
-        self.plant = plant.Plant(self.params, ring_phase=ring_phase, temp_c=temp_c)
+        self.plant = plant.Plant(self.params, ring_phase=ring_phase, temp_c=temp_c, bias_on=False)
         self.cycle = 0
         self.toggle = 0
         self.history = []
@@ -93,7 +93,7 @@ class Harness:
         lock = bool(bus & 1)
         settings = dict(div_rst=bool(bus >> 1 & 1), cp_en=bool(bus >> 2 & 1), hold_sel=bus >> 3 & 3,
                         hold=bool(bus >> 5 & 1), n=2 * (bus >> 6 & 15), icp=bus >> 10 & 15, code=bus >> 14 & 63,
-                        band=bus >> 20 & 1)
+                        band=bus >> 20 & 1, filt_fast=bool(bus >> 21 & 1), bias_en=bool(bus >> 22 & 1))
         if not 8 <= settings["n"] <= 16:
             raise AssertionError(f"div_prog gives N = {settings['n']}, outside 8 to 16")
         cycle = self.plant.step(**settings)
@@ -108,7 +108,7 @@ class Harness:
 
         record = Record(cycle=self.cycle, lock=lock, edges=cycle.fb_edges, errors=cycle.errors,
                         vctrl=cycle.vctrl, win_hi=cycle.win_hi, win_lo=cycle.win_lo,
-                        temp_c=self.plant.temp_c, **settings)
+                        temp_c=self.plant.temp_c, line=cycle.line, **settings)
         if self.keep:
             self.history.append(record)
         self.cycle += 1

@@ -79,6 +79,23 @@ def check(params):
     _number(params["pfd"], "reset_delay_s", "pfd")
 
 
+def bias_line(params):
+    """Time constants of the ring's coarse bias line, with its filter bypassed (filt_fast) and in use.
+
+    Only a plant that starts with the bias off needs them, so they are not in REQUIRED.
+    """
+    line = params.get("bias_line")
+    if not isinstance(line, dict):
+        raise ValueError("model parameters: 'bias_line' is missing, so the ring's bias line cannot be modelled")
+    for key in ("fast_tau_s", "slow_tau_s"):
+        _number(line, key, "bias_line")
+        if line[key] <= 0:
+            raise ValueError(f"model parameters: bias_line.{key} is not positive: {line[key]!r}")
+    if not line["fast_tau_s"] < line["slow_tau_s"]:
+        raise ValueError("model parameters: bias_line.fast_tau_s is not below bias_line.slow_tau_s")
+    return line["fast_tau_s"], line["slow_tau_s"]
+
+
 def _number(table, key, where):
     value = table.get(key)
     if not isinstance(value, (int, float)) or isinstance(value, bool) or not np.isfinite(value):

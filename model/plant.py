@@ -16,6 +16,7 @@ class Cycle:
     win_hi: bool = False
     win_lo: bool = False
     frequency: float = 0.0                        # ring, at the end of the cycle
+    line: float = 1.0                             # coarse bias line's mean share of its final current
 
 
 class Plant:
@@ -28,9 +29,16 @@ class Plant:
     difference v2 - v1 settles with tau = R C1 C2 / (C1 + C2). Past a compliance edge the current
     fades linearly with v2, and a segment that reaches an edge ends there, so the current follows
     v2 and the pump never drives it past a rail.
+
+    The ring's coarse tails follow a bias line that settles first-order towards its final current
+    when bias_en is asserted and towards none when it is not, with bias_line's fast time constant
+    while filt_fast bypasses the filter and its slow one otherwise. The whole ring frequency is
+    scaled by the line's share of its final current, because the V2I's reference comes from the
+    same line. A plant made with bias_on starts settled and needs no time constant until the line
+    moves.
     """
 
-    def __init__(self, params, vctrl=None, ring_phase=0.0, temp_c=None):
+    def __init__(self, params, vctrl=None, ring_phase=0.0, temp_c=None, bias_on=True):
         parameters.check(params)
         self.params = params
         self.period = 1.0 / params["reference_hz"]
@@ -46,6 +54,9 @@ class Plant:
         self.reset_at = None
         self.enabled = False            # cp_en as the last reference edge saw it
         self.win_hi = self.win_lo = False
+        self.line = 1.0 if bias_on else 0.0
+        if not bias_on:
+            parameters.bias_line(params)
 
         filt = params["filter"]
         self.r, self.c1, self.c2 = filt["r_ohm"], filt["c1_f"], filt["c2_f"]
@@ -192,13 +203,30 @@ class Plant:
                 inside = middle
         return past, self._advance(current, past, conductance)
 
-    def step(self, band, code, icp, n, hold=False, hold_sel=0, cp_en=True, div_rst=False):
+    # BIAS LINE
+    def _line(self, bias_en, filt_fast):
+        """The line's mean share over the next period, and its share at the end of it."""
+        target = 1.0 if bias_en else 0.0
+        if self.line == target:
+            return target, target
+        fast, slow = parameters.bias_line(self.params)
+        tau = fast if filt_fast else slow
+        decay = math.exp(-self.period / tau)
+        mean = target + (self.line - target) * tau / self.period * (1.0 - decay)
+        return mean, target + (self.line - target) * decay
+
+    def step(self, band, code, icp, n, hold=False, hold_sel=0, cp_en=True, div_rst=False, bias_en=True,
+             filt_fast=False):
         """One reference period; band is the pin level (1: slow band, latch on)."""
         name = "slow" if band else "fast"
         low_edge, _ = parameters.edges(self.params, name, code, self.temp_c)
-        self.gain = parameters.gain(self.params, name, code, self.temp_c)
-        self.f_offset = low_edge - self.gain * parameters.levels(self.params)[0]
-        cycle = Cycle()
+        gain = parameters.gain(self.params, name, code, self.temp_c)
+        # The line's share is held at its mean over the period, which is exact for the count of a
+        # search trial, where vctrl is held.
+        share, self.line = self._line(bias_en, filt_fast)
+        self.gain = share * gain
+        self.f_offset = share * (low_edge - gain * parameters.levels(self.params)[0])
+        cycle = Cycle(line=share)
         start, end = self.time, self.time + self.period
 
         if hold:

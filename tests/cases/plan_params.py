@@ -1,11 +1,17 @@
 """Writes plan_params.json: the loop model's parameters typed from the plan's typical targets, for tests."""
 
 import json
+import math
 from pathlib import Path
 
 # Plan targets at typical: code 0 at vlo, LSB and Kv; window thresholds at 1.8 V
 BANDS = {"slow": (275e6, 9.8e6, 49e6), "fast": (380e6, 12.7e6, 63e6)}
 VLO, VMID, VHI = 0.737, 1.0, 1.263
+
+# Coarse bias line: the bypass settles it 8.5 time constants within the 64-cycle wait, and the
+# filter's corner is 2 kHz
+FAST_TAU = 0.15e-6
+SLOW_TAU = 1 / (2 * math.pi * 2e3)
 
 
 def params():
@@ -26,6 +32,7 @@ def params():
         "filter": {"r_ohm": 16e3, "c1_f": 30e-12, "c2_f": 1.2e-12},
         "divider": {"latency_s": 2e-9},
         "pfd": {"reset_delay_s": 250e-12},
+        "bias_line": {"fast_tau_s": FAST_TAU, "slow_tau_s": SLOW_TAU},
     }
 
 

@@ -107,6 +107,16 @@ def test_refused_inputs(argv, tmp_path, capsys):
     assert "drift_" not in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("run", [["cold_start"], ["drift", "--n", "16"]])
+def test_refused_without_bias_line(run, tmp_path, capsys):
+    plan = json.loads((CASES / "plan_spread_params.json").read_text())
+    del plan["bias_line"]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(plan))
+    assert closed.main([run[0], "--params", str(path), *run[1:], "--folder", str(tmp_path)]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
 def test_cold_start_plan(tmp_path):
     assert shutil.which("iverilog"), "iverilog is not installed"
     output = subprocess.run([sys.executable, "-m", "model.closed", "cold_start", "--params",
@@ -152,7 +162,7 @@ def test_harness_plays_plan(tmp_path):
 module bench;
   logic ref_clk = 0, rst_n = 0, reg_wr = 0; logic [2:0] reg_addr = 0; logic [7:0] reg_wdata = 0;
   logic [71:0] plan = 0; logic [7:0] reg_rdata; logic [22:0] settings;
-  logic bias_en, band, div_rst, hold, cp_en, lock; logic [5:0] code; logic [3:0] icp, div_prog; logic [1:0] hold_sel;
+  logic bias_en, filt_fast, band, div_rst, hold, cp_en, lock; logic [5:0] code; logic [3:0] icp, div_prog; logic [1:0] hold_sel;
   ctrl_harness dut (.*);
   always @(posedge dut.fb_clk) $display("fb %0t", $time);
   always @(posedge dut.win_hi) $display("hi %0t", $time);

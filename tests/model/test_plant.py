@@ -225,3 +225,59 @@ def test_in_range_figures_unchanged(plan):
     assert errors[59] == -2.4820692936727227e-11
     assert voltages[1] == 1.196409833878061
     assert voltages[59] == 1.1518523224677726
+
+
+# BIAS LINE
+def cold(plan):
+    return plant.Plant(plan, vctrl=plan["window_v"]["vmid"], bias_on=False)
+
+
+def test_line_follows_fast_constant(plan):
+    # 20 ns periods against 150 ns: the first period's mean share is 1 - 7.5 (1 - exp(-2/15))
+    loop = cold(plan)
+    first = loop.step(0, CODE, 8, N, hold=True, div_rst=True, bias_en=True, filt_fast=True)
+    assert first.line == pytest.approx(0.063800, rel=1e-4)
+    for _ in range(63):
+        loop.step(0, CODE, 8, N, hold=True, div_rst=True, bias_en=True, filt_fast=True)
+    assert 1 - loop.line == pytest.approx(math.exp(-64 * 20e-9 / 0.15e-6), rel=1e-9)
+
+
+def test_line_follows_slow_constant(plan):
+    loop = cold(plan)
+    for _ in range(64):
+        loop.step(0, CODE, 8, N, hold=True, div_rst=True, bias_en=True, filt_fast=False)
+    slow = plan["bias_line"]["slow_tau_s"]
+    assert loop.line == pytest.approx(1 - math.exp(-64 * 20e-9 / slow), rel=1e-9)
+    assert 0.01 < loop.line < 0.02
+
+
+def test_line_falls_with_bias_off(plan):
+    loop = plant.Plant(plan, vctrl=1.0)
+    loop.step(0, CODE, 8, N, hold=True, div_rst=True, bias_en=False, filt_fast=True)
+    assert loop.line == pytest.approx(math.exp(-20e-9 / 0.15e-6), rel=1e-9)
+
+
+def test_line_scales_trial_count(plan):
+    # Under hold the ring's cycles in a period are the mean share times the settled ring's.
+    vmid = plan["window_v"]["vmid"]
+    settled, loop = plant.Plant(plan, vctrl=vmid), cold(plan)
+    for _ in range(3):
+        settled.step(0, CODE, 8, N, hold=True, div_rst=True)
+        shares = loop.step(0, CODE, 8, N, hold=True, div_rst=True, bias_en=True, filt_fast=True).line
+    assert settled.ring == pytest.approx(3 * 20e-9 * params.frequency(plan, "fast", CODE, vmid), rel=1e-12)
+    assert shares < 1
+    assert loop.ring < settled.ring / 2
+
+
+def test_line_keys_missing_or_garbled(plan):
+    bare = {key: value for key, value in plan.items() if key != "bias_line"}
+    with pytest.raises(ValueError, match="bias_line"):
+        plant.Plant(bare, bias_on=False)
+    settled = plant.Plant(bare, vctrl=1.0)
+    settled.step(0, CODE, 8, N, cp_en=False)
+    with pytest.raises(ValueError, match="bias_line"):
+        settled.step(0, CODE, 8, N, cp_en=False, bias_en=False)
+    for line in ({"fast_tau_s": 0.15e-6}, {"fast_tau_s": "fast", "slow_tau_s": 80e-6},
+                 {"fast_tau_s": -0.15e-6, "slow_tau_s": 80e-6}, {"fast_tau_s": 80e-6, "slow_tau_s": 0.15e-6}):
+        with pytest.raises(ValueError, match="bias_line"):
+            plant.Plant({**plan, "bias_line": line}, bias_on=False)
