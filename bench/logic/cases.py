@@ -331,3 +331,101 @@ async def manual(dut):
     record = await h.run(2)
     state = status(await h.read(STATUS))["state"]
     report(dut, "manual left restarts the search", state == SEARCH and record.band == 0, f"state {state}")
+
+
+# BIAS FILTER BYPASS
+def spans(history, name):
+    """(first, last) cycles of each run in which the named setting is asserted."""
+    found, first = [], None
+    for record in history:
+        if getattr(record, name) and first is None:
+            first = record.cycle
+        elif not getattr(record, name) and first is not None:
+            found.append((first, record.cycle - 1))
+            first = None
+    if first is not None:
+        found.append((first, None))
+    return found
+
+
+@cocotb.test()
+async def filt_fast(dut):
+    typical = params()
+    h = harness.Harness(dut, typical)
+
+    # From reset: asserted with bias_en, through the search, released on the hand-over edge
+    await start(h, typical, 8, 0.4)
+    await h.run(200)
+    searching = await h.read(STATUS)
+    locked_at, record = await settle(h)
+    locked = await h.read(STATUS)
+    bias = spans(h.history, "bias_en")
+    release = released_at(h.history)
+    bypass = spans(h.history, "filt_fast")
+    trial = next((r for r in h.history if r.hold and not r.div_rst), None)
+    ok = (locked_at is not None and len(bias) == 1 and release is not None
+          and bypass == [(bias[0][0], release - 1)] and trial is not None and trial.line > 0.999
+          and all(r.filt_fast == (r.bias_en and r.hold) for r in h.history))
+    report(dut, "filt_fast from reset", ok, f"bias_en from cycle {bias[0][0] if bias else None}, filt_fast {bypass}, "
+                                            f"hand-over at {release}, line {trial.line if trial else None}, "
+                                            f"lock at cycle {locked_at}")
+    report(dut, "filt_fast in status", searching >> 7 == 1 and status(searching)["state"] == SEARCH
+           and locked >> 7 == 0 and status(locked)["lock"] == 1,
+           f"status {searching:#04x} during the search, {locked:#04x} in lock")
+
+    # A divide write restarts the search with the bypass asserted on the write's edge.
+    await h.write(DIVIDE, 6)
+    written = h.history[-1].cycle
+    bit = (await h.read(STATUS)) >> 7
+    locked_at, record = await settle(h)
+    after = [r for r in h.history if r.cycle >= written]
+    release = released_at(after)
+    bypass = spans(after, "filt_fast")
+    ok = (locked_at is not None and bit == 1 and release is not None and bypass == [(written, release - 1)]
+          and all(r.filt_fast == r.hold for r in after))
+    report(dut, "filt_fast after a divide write", ok, f"write at cycle {written}, filt_fast {bypass}, "
+                                                      f"hand-over at {release}, status bit {bit}, lock at cycle {locked_at}")
+
+    # Without the search the bypass covers the bias wait alone, and a divide write leaves it off.
+    # The loop closes on code 32, which need not lock on this ring, and no lock is asked for.
+    await start(h, typical, 8, 0.4, ctrl=0b01101)
+    await h.run(200)
+    bias = spans(h.history, "bias_en")
+    release = released_at(h.history)
+    first = spans(h.history, "filt_fast")
+    await h.write(DIVIDE, 7)
+    written = h.history[-1].cycle
+    await h.run(80)
+    later = spans([r for r in h.history if r.cycle >= written], "filt_fast")
+    ok = release is not None and len(bias) == 1 and first == [(bias[0][0], release - 1)] and later == []
+    report(dut, "filt_fast without the search", ok, f"filt_fast {first} with the hand-over at {release}, "
+                                                    f"after the divide write {later}")
+
+    # Manual mode runs the loop filtered, and leaving it restarts the search bypassed.
+    await start(h, typical, 8, 0.4)
+    locked_at, record = await settle(h)
+    await h.write(CTRL, 0x1F)
+    entered = h.history[-1].cycle
+    await h.run(100)
+    inside_manual = spans([r for r in h.history if r.cycle >= entered], "filt_fast")
+    await h.write(CTRL, 0x0F)
+    left = h.history[-1].cycle
+    locked_at, record = await settle(h)
+    after = [r for r in h.history if r.cycle >= left]
+    release = released_at(after)
+    ok = (inside_manual == [] and release is not None and spans(after, "filt_fast") == [(left, release - 1)]
+          and locked_at is not None)
+    report(dut, "filt_fast in and out of manual", ok, f"in manual {inside_manual}, after leaving it at cycle {left} "
+                                                      f"{spans(after, 'filt_fast')} with the hand-over at {release}")
+
+    # Clearing run drops the bypass with the bias, and setting it raises both on one edge.
+    await h.write(CTRL, 0x0E)
+    cleared = h.history[-1]
+    await h.run(10)
+    await h.write(CTRL, 0x0F)
+    await h.run(5)
+    again = [r for r in h.history if r.cycle > cleared.cycle]
+    rises = [[first for first, _ in spans(again, name)] for name in ("bias_en", "filt_fast")]
+    ok = not cleared.filt_fast and not cleared.bias_en and rises[0] == rises[1] and len(rises[0]) == 1
+    report(dut, "filt_fast with run cleared and set", ok, f"bias_en {spans(again, 'bias_en')}, "
+                                                         f"filt_fast {spans(again, 'filt_fast')}")

@@ -23,7 +23,7 @@ HARNESS = ROOT / "model" / "ctrl_harness.sv"
 TYPICAL = ROOT / "model" / "typical_params.json"
 PLAN = ROOT / "tests" / "cases" / "plan_params.json"
 SPREAD = ROOT / "tests" / "cases" / "temperature_spread.json"
-GROUPS = ("search", "range_check", "acquisition", "slips", "tracking", "registers", "manual")
+GROUPS = ("search", "range_check", "acquisition", "slips", "tracking", "registers", "manual", "filt_fast")
 
 
 def reset_test(folder, sources=SOURCES):
