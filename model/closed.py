@@ -77,10 +77,20 @@ def drift(args, folder):
 def cold_start(args, folder):
     parameters.bias_line(parameters.load(args.params))
     result = simulate("cold_start", folder, {"CLOSED_PARAMS": str(Path(args.params).resolve())})
+    print("cold start in reference cycles: " + ", ".join(
+        f"{label} {'none' if result.get(key) is None else result[key]}" for key, label in (
+            ("wait", "bias wait"), ("search", "search"), ("check", "range check"), ("hand_over", "hand-over"),
+            ("acquisition", "acquisition"), ("lock_count", "lock count"))))
+    if result.get("hand_over_cycle") is not None:
+        print(f"at the hand-over the ring runs {100 * result['frequency_error']:+.2f}% off N times the reference, "
+              f"the first feedback edge is {number(result['first_error_s'], 1e9)} ns off its reference edge, "
+              f"and the phase error peaks at {number(result['peak_error_s'], 1e9)} ns")
     if result["lock_us"] is None:
-        print("no lock from reset within the run", file=sys.stderr)
+        print(f"no lock from reset within the run (lock flag at cycle {result.get('flag_cycle')}, phase error "
+              f"settled at cycle {result.get('settled_cycle')})", file=sys.stderr)
     else:
-        print(f"cold start at N = 16: lock on code {result['code']} at reference cycle {result['lock_cycle']}")
+        print(f"cold start at N = 16: lock on code {result['code']} at reference cycle {result['locked_cycle']} "
+              f"(lock flag at {result['flag_cycle']}, phase error within 300 ps from {result['settled_cycle']})")
     print(f"cold_start_lock_us = {number(result['lock_us'])}")
 
 

@@ -12,6 +12,10 @@ RAMP_S = 2e-3      # -40 to 125 C, and as long again back
 TAIL_S = 0.4e-3    # held at -40 C after the ramp
 COLD_C, HOT_C = -40.0, 125.0
 LOCK_LIMIT = 4000  # reference cycles from reset release
+LOCKED_TAIL = 200  # reference cycles run on after the lock flag, to find where the phase settled
+BOUND_S = 300e-12  # a feedback edge within this of its reference edge counts as settled
+HELD_EDGES = 20    # settled edges that must follow one another up to the end of the run
+WAIT, SEARCH, CHECK, ACQUIRE = 1, 2, 3, 4  # pll_ctrl's state codes
 
 
 class Watch:
@@ -67,6 +71,62 @@ class Watch:
         return max(peaks) if peaks else None
 
 
+# COLD START
+def settled_at(history, period):
+    """Reference cycle of the first edge of the final run of settled feedback edges, or None.
+
+    The run must hold at least HELD_EDGES edges and last to the end of the history, and a cycle
+    whose feedback edge fell into its neighbour breaks nothing.
+    """
+    first, count = None, 0
+    for record in history:
+        if not record.cp_en or record.hold:
+            first, count = None, 0
+            continue
+        for edge, error in zip(record.edges, record.errors):
+            if abs(error) > BOUND_S:
+                first, count = None, 0
+            else:
+                if first is None:
+                    first = round((record.cycle * period + edge) / period)
+                count += 1
+    return first if count >= HELD_EDGES else None
+
+
+def cold_start_parts(history, period):
+    """Where the cold start's reference cycles go, and the acquisition's start at the hand-over.
+
+    The bias wait, search and range check are the cycles spent in those states. The hand-over
+    covers the settling cycles of the acquisition state up to the edge that releases the loop.
+    From there the acquisition runs to where the phase error settles and the lock count to the
+    lock flag, and the later of the two ends the cold start.
+    """
+    states = [record.state for record in history]
+    hand_over = next((r for r in history if r.cp_en), None)
+    flag = next((r.cycle for r in history if r.lock), None)
+    parts = {"wait": states.count(WAIT), "search": states.count(SEARCH), "check": states.count(CHECK)}
+    if hand_over is None:
+        return {**parts, "locked_cycle": None}
+    entered = next(r.cycle for r in history if r.state == ACQUIRE)
+    settled = settled_at(history, period)
+    before = history[history.index(hand_over) - 1]
+    first_error = next((r.errors[0] for r in history if r.cycle >= hand_over.cycle and r.errors), None)
+    after = [abs(error) for r in history if r.cycle >= hand_over.cycle for error in r.errors]
+    parts.update({
+        "hand_over": hand_over.cycle - entered,
+        "hand_over_cycle": hand_over.cycle,
+        "acquisition": None if settled is None else settled - hand_over.cycle,
+        "lock_count": None if flag is None else flag - hand_over.cycle,
+        "frequency_error": before.frequency / (hand_over.n / period) - 1.0,
+        "first_error_s": first_error,
+        "peak_error_s": max(after, default=None),
+        "flag_cycle": flag,
+        "settled_cycle": settled,
+        "locked_cycle": None if flag is None or settled is None else max(flag, settled),
+    })
+    return parts
+
+
 def write_result(result):
     with open(os.environ["CLOSED_RESULT"], "w") as handle:
         json.dump(result, handle)
@@ -85,10 +145,13 @@ async def cold_start(dut):
     h = harness.Harness(dut, params)
     await h.reset(ring_phase=0.37)
     # Cycle 0 is the first reference edge after the release of rst_n.
-    locked_at = await lock_from_reset(h, 8)
-    code = h.history[-1].code
-    write_result({"lock_cycle": locked_at, "code": code,
-                  "lock_us": None if locked_at is None else locked_at / params["reference_hz"] * 1e6})
+    flagged = await lock_from_reset(h, 8)
+    if flagged is not None:
+        await h.run(LOCKED_TAIL)
+    parts = cold_start_parts(h.history, 1.0 / params["reference_hz"])
+    locked = parts["locked_cycle"]
+    write_result({**parts, "code": h.history[-1].code,
+                  "lock_us": None if locked is None else locked / params["reference_hz"] * 1e6})
 
 
 @cocotb.test()

@@ -17,7 +17,8 @@ class Record:
     """What one reference cycle gave: the logic's settings and the plant's answer."""
 
     __slots__ = ("cycle", "bias_en", "filt_fast", "band", "code", "icp", "n", "hold", "hold_sel", "cp_en",
-                 "div_rst", "lock", "edges", "errors", "vctrl", "win_hi", "win_lo", "temp_c", "line")
+                 "div_rst", "lock", "edges", "errors", "vctrl", "win_hi", "win_lo", "temp_c", "line", "frequency",
+                 "state")
 
     def __init__(self, **values):
         for key, value in values.items():
@@ -108,7 +109,8 @@ class Harness:
 
         record = Record(cycle=self.cycle, lock=lock, edges=cycle.fb_edges, errors=cycle.errors,
                         vctrl=cycle.vctrl, win_hi=cycle.win_hi, win_lo=cycle.win_lo,
-                        temp_c=self.plant.temp_c, line=cycle.line, **settings)
+                        temp_c=self.plant.temp_c, line=cycle.line, frequency=cycle.frequency,
+                        state=int(dut.core.state.value), **settings)
         if self.keep:
             self.history.append(record)
         self.cycle += 1

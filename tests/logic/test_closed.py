@@ -80,6 +80,54 @@ def test_no_step_gives_none():
     assert watch_of([record(k, errors=[1e-9]) for k in range(100)]).peak_after_steps(1000) is None
 
 
+# COLD START
+def start_record(cycle, state, closed=False, error=None, lock=False, frequency=790e6):
+    # An early edge falls at the end of the cycle before its reference edge.
+    edges = [] if error is None else [error if error >= 0 else PERIOD + error]
+    errors = [] if error is None else [error]
+    return Record(cycle=cycle, state=state, lock=lock, edges=edges, errors=errors, code=31, band=0, icp=14, n=16, hold=not closed,
+                  hold_sel=0, cp_en=closed, div_rst=not closed, vctrl=1.0, win_hi=False, win_lo=False, temp_c=27.0,
+                  frequency=frequency)
+
+
+def cold_history(settle, flag, length=150):
+    # 3 cycles of wait, 5 of search, 2 of hand-over, then 1 ns of phase error until settle
+    states = [1] * 3 + [2] * 5 + [4] * 2
+    history = [start_record(k, s) for k, s in enumerate(states)]
+    for k in range(len(states), length):
+        error = 1e-9 if k < settle else 50e-12
+        history.append(start_record(k, 4 if k < flag else 5, closed=True, error=error, lock=k >= flag))
+    return history
+
+
+@pytest.mark.parametrize("settle, flag, locked", [(40, 76, 76), (76, 40, 76)])
+def test_cold_start_parts(settle, flag, locked):
+    from model.closed_runs import cold_start_parts
+    parts = cold_start_parts(cold_history(settle, flag), PERIOD)
+    assert (parts["wait"], parts["search"], parts["check"], parts["hand_over"]) == (3, 5, 0, 2)
+    assert (parts["acquisition"], parts["lock_count"], parts["locked_cycle"]) == (settle - 10, flag - 10, locked)
+    assert parts["frequency_error"] == pytest.approx(790e6 / 800e6 - 1)
+    assert parts["first_error_s"] == pytest.approx(1e-9)
+    assert parts["peak_error_s"] == pytest.approx(1e-9)
+
+
+def test_settled_needs_a_held_run():
+    from model.closed_runs import settled_at
+    history = cold_history(40, 60, length=60)
+    assert settled_at(history, PERIOD) == 40
+    # A late excursion starts the run again, and a run cut short gives nothing.
+    history[50] = start_record(50, 4, closed=True, error=-400e-12)
+    assert settled_at(history, PERIOD) is None
+    assert settled_at(cold_history(40, 60, length=59), PERIOD) is None
+
+
+def test_cold_start_without_hand_over():
+    from model.closed_runs import cold_start_parts
+    history = [start_record(k, 1 if k < 64 else 2) for k in range(300)]
+    parts = cold_start_parts(history, PERIOD)
+    assert parts["locked_cycle"] is None and parts["wait"] == 64
+
+
 # PARAMETER FILES
 def test_scaled_and_spread():
     plan = params.load(CASES / "plan_params.json")
@@ -123,9 +171,13 @@ def test_cold_start_plan(tmp_path):
                              str(CASES / "plan_params.json"), "--folder", str(tmp_path)],
                             cwd=ROOT, capture_output=True, text=True, check=True).stdout
     value = float(output.split("cold_start_lock_us = ")[1].split()[0])
-    # 64 cycles of wait, six trials and the hand-over at 36 cycles each, 64 cycles to lock: 7.0 us
-    assert 6.0 < value < 8.0
+    # 64 cycles of wait, six trials at 36 cycles each, two of hand-over, 66 to the lock flag: 6.96 us
+    assert value == pytest.approx(6.96)
     assert "on code 31" in output
+    assert "bias wait 64, search 216, range check 0, hand-over 2, acquisition " in output
+    acquisition = int(output.split("acquisition ")[1].split(",")[0])
+    assert 20 < acquisition < 66
+    assert "lock count 66" in output
 
 
 # RESET TEST
