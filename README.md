@@ -135,6 +135,9 @@ bands, all 64 codes and N = 8 to 16, with icp from `rtl/pll_icp.sv` run in Icaru
 file the bench runs the jitter estimate (`doc/noise.md`), pll_ctrl's drift run from -40 to 125 C
 and back at N = 8 and at N = 16, whose worst figures it prints, and the cold start at N = 16. The
 logic bench reads `model/typical_params.json`, which `make typical-params` copies from the tt run.
+The plant's ring follows its coarse bias line, bypassed by filt_fast until the hand-over. The
+schematic ring has no filtered line yet, so the fit writes the plan's time constants for it
+(0.15 us bypassed, 80 us through the 2 kHz filter), marked as not measured.
 
 The pump rule's gain table holds the ring's fitted gain at tt, averaged over each group of eight
 codes, and sets icp so that Icp Kv / N equals the plan's 140 uA at 63 MHz/V for N = 16.
@@ -162,7 +165,14 @@ no periodic noise analysis and its devices are silent in transient.
 | Drift cycle slips | 0 | 0 | 0 | 0 | met |
 | Drift lol flags | 0 | 0 | 0 | 0 | met |
 | Drift peak time error (ns) | at most 2.5 | 0.006 | 0.645 | 0.774 | met |
-| Cold start to lock (us) | at most 20 (stretch) | 6.96 | 6.96 | 6.96 | met |
+| Cold start to lock (us) | at most 20 (stretch) | 6.96 | 6.96 | 6.96 | met, set by the lock count |
+
+The cold start is 348 reference cycles: 64 of bias wait, 216 of search and 2 of hand-over, then
+66 to the lock flag. Inside that count the loop's phase error settles within 300 ps after 48
+cycles at tt and 61 at ss_hot, from a ring 1.41% and 1.19% slow at the hand-over, so the fixed
+counts set the figure (`doc/pll_ctrl.md`, section "Cold start"). These come from one `signoff sim`
+of the model bench at tt and one at ss_hot on the tree with filt_fast, which gave every other
+model figure in the table unchanged; the ff_cold figures are from the earlier runs.
 
 The drift figures are the worst of N = 8 and N = 16, and the time error is the peak phase error
 over the whole ramp, which bounds the error after each code step. At tt the ring's drift over

@@ -28,6 +28,8 @@ ring's frequency error and the first feedback edge's phase error at the hand-ove
 
 On tests/cases/plan_params.json the acquisition takes 41 cycles from a ring 1.22% slow and a
 first edge 1.04 ns late, and on model/typical_params.json 48 cycles from 1.41% slow and 1.41 ns
-early (`python -m model.closed cold_start`, model only). Both are shorter than the lock count, so
-the figure stays 6.96 us there. It now moves at a corner where the acquisition outlasts the lock
-count, and the parts show the margin where it does not.
+early (`python -m model.closed cold_start`, model only). In one `signoff sim` of the model bench
+at each corner it took 48 cycles at tt and 61 at ss_hot, where the ring was 1.19% slow and the
+first edge 0.90 ns early. ff_cold was not run. Every one is shorter than the lock count, so the
+figure stays 6.96 us. It now moves at a corner where the acquisition outlasts the lock count, and
+ss_hot is 5 cycles from doing so.
