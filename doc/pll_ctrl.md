@@ -180,21 +180,24 @@ cycles past the lock flag, and lock is taken at the later of the flag and the po
 phase has settled: the first of at least 20 feedback edges in a row, up to the end of the run,
 within 300 ps of their reference edges. Its time goes as follows, in reference cycles:
 
-| Part | Set by | plan_params.json | typical_params.json |
-|---|---|---|---|
-| bias wait | sequencer, 64 cycles | 64 | 64 |
-| search | sequencer, six trials of 36 cycles | 216 | 216 |
-| range check | sequencer, 36 cycles after a result of 0 or 63 | 0 | 0 |
-| hand-over | sequencer, div_rst held for 2 cycles | 2 | 2 |
-| acquisition, hand-over to settled phase | loop, in the plant | 41 | 48 |
-| lock count, hand-over to the lock flag | lock detector, 64 quiet cycles and the synchroniser | 66 | 66 |
-| cold start | | 348, 6.96 us | 348, 6.96 us |
+| Part | Set by | plan_params.json | tt | ss_hot |
+|---|---|---|---|---|
+| bias wait | sequencer, 64 cycles | 64 | 64 | 64 |
+| search | sequencer, six trials of 36 cycles | 216 | 216 | 216 |
+| range check | sequencer, 36 cycles after a result of 0 or 63 | 0 | 0 | 0 |
+| hand-over | sequencer, div_rst held for 2 cycles | 2 | 2 | 2 |
+| acquisition, hand-over to settled phase | loop, in the plant | 41 | 48 | 61 |
+| lock count, hand-over to the lock flag | lock detector, 64 quiet cycles and the synchroniser | 66 | 66 | 66 |
+| cold start | | 348, 6.96 us | 348, 6.96 us | 348, 6.96 us |
+| ring at the hand-over, off N times the reference | | -1.22% | -1.41% | -1.19% |
+| first feedback edge after the hand-over | | 1.04 ns late | 1.41 ns early | 0.90 ns early |
 
-The acquisition starts from the searched code at vmid. On plan_params.json the ring then runs
-1.22% slow of N times the reference, with the first feedback edge 1.04 ns late and a peak phase
-error of 1.40 ns. On typical_params.json it runs 1.41% slow, with the first edge 1.41 ns early.
-These come from `python -m model.closed cold_start` on each file, model only, in under 2 s of CPU.
+The plan_params.json column comes from `python -m model.closed cold_start`, in under 2 s of CPU.
+The tt and ss_hot columns come from one `signoff sim signoff/pll.toml model` at each corner on the
+fitted schematic blocks, with the bias line at the plan's time constants. ff_cold was not run.
+The acquisition starts from the searched code at vmid, and the peak phase error stays within
+1.41 ns in every column.
 
-The lock count is longer than the acquisition on both files, so the flag sets the figure and the
-loop settles about 20 cycles inside the count. The figure follows a corner only where the
+The lock count is longer than the acquisition in every column, so the flag sets the figure. The
+loop settles 5 to 25 cycles inside the count. The figure follows a corner only where the
 acquisition outlasts the count (design note "Cold start: the same 6.96 us at every corner").
