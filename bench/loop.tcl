@@ -36,8 +36,7 @@ puts stderr [format "preset code %d, vctrl %.3f V, Kv %.1f MHz/V" $preset $vctrl
 
 # PUMP SETTING
 # The logic's rule at N = 16 and the preset code, from pll_icp run in Icarus
-set ::env(PYTHONPATH) $spice::root
-set icp [exec [fits::python] -m model.icp --rtl [spice::path rtl/pll_icp.sv] --prog $prog --band 0 --code $preset 2>@ stderr]
+set icp [fits::pump_setting $prog 0 $preset]
 puts stderr "icp $icp from pll_icp"
 
 # LOOP DECK

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-source [file join [file dirname [info script]] lib oscillator.tcl]
+source [file join [file dirname [info script]] lib fits.tcl]
 source [file join [file dirname [info script]] lib fitted.tcl]
 source [file join [file dirname [info script]] lib ripple.tcl]
 
@@ -10,7 +10,6 @@ lassign [oscillator::thresholds $vdd] low middle high
 set target 800e6         ;# output frequency
 set ratio 16             ;# N, fast band
 set prog 8               ;# P = N / 2
-set icp 14               ;# pump units at N = 16
 set reference_period 20e-9
 set first_comparison 40e-9
 set settle 1.2e-6        ;# run after the hand-over
@@ -31,6 +30,11 @@ set curve [dict get $found curve]
 set vctrl [dict get $found vctrl]
 set cpu [dict get $found cpu]
 puts stderr [format "preset code %d, vctrl %.3f V, Kv %.1f MHz/V" $preset $vctrl [expr {[dict get $found gain] / 1e6}]]
+
+# PUMP SETTING
+# The loop's own setting at N = 16 and the preset code
+set icp [fits::pump_setting $prog 0 $preset]
+puts stderr "icp $icp from pll_icp"
 
 # PUMP DECK
 # As in the loop bench's settling run, the oscillator and dividers are the d_osc and d_fdiv
@@ -140,4 +144,5 @@ if {$locked} {
     }
 }
 spice::figure preset_code $preset %d
+spice::figure icp_units $icp %d
 spice::figure cpu_s $cpu %.1f

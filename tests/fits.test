@@ -48,4 +48,23 @@ test fits_run-1 {the fits refuse the behavioural stand-ins} -body {
     fits::run [dict create mode behavioural corner behavioural vdd 1.8 header "" netlist ""]
 } -returnCodes error -match glob -result {*need the corner's transistors*}
 
+# PUMP SETTING
+# The known stand-in gives P + band + code[5].
+test pump_setting-1 {each argument reaches its own input of the rule} -body {
+    set rtl tests/cases/pll_icp_known.sv
+    list [fits::pump_setting 8 0 28 $rtl] [fits::pump_setting 8 1 40 $rtl] [fits::pump_setting 5 0 40 $rtl]
+} -result {8 10 6}
+
+test pump_setting-2 {a rule that does not build fails} -body {
+    fits::pump_setting 8 0 28 tests/cases/pll_icp_garbled.sv
+} -returnCodes error -match glob -result {*}
+
+test pump_setting-3 {a rule that leaves icp unknown fails} -body {
+    fits::pump_setting 8 0 28 tests/cases/pll_icp_unknown.sv
+} -returnCodes error -match glob -result {*}
+
+test pump_setting-4 {a missing rule fails} -body {
+    fits::pump_setting 8 0 28 tests/cases/no_pll_icp.sv
+} -returnCodes error -match glob -result {*}
+
 cleanupTests

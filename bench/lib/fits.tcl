@@ -298,6 +298,18 @@ proc fits::parameters {path {relay 1}} {
     return $path
 }
 
+# PUMP SETTING
+# The logic's rule at one divide ratio, band pin and code, from pll_icp run in Icarus
+proc fits::pump_setting {prog band code {rtl rtl/pll_icp.sv}} {
+    set python [python]
+    set ::env(PYTHONPATH) $spice::root
+    set units [exec $python -m model.icp --rtl [spice::path $rtl] --prog $prog --band $band --code $code 2>@ stderr]
+    if {![string is integer -strict $units]} {
+        error "pll_icp gave no pump setting at P = $prog, band $band, code $code: $units"
+    }
+    return $units
+}
+
 proc fits::python {} {
     set python [file join $spice::root build venv bin python]
     if {![file executable $python]} {
