@@ -22,16 +22,51 @@ xdut VDD VSS clk rst q div2
 * NEXT STAGE
 xload VDDL VSS q rst VDDL VSS out0 mod0 div23
 
+* CORNER PROBES
+* The kit's nfet threshold switch names the process (0 at tt, 15 mV at ss, -15 mV at ff), and a
+* behavioural source reads the simulation temperature. Neither touches the circuit.
+vprocess process 0 {sw_vth0_sky130_fd_pr__nfet_01v8}
+btemperature temperature 0 v=temper
+
 .control
-* Top frequency of this corner, picked from the supply: 1.2 times the ring's fastest
+* RING TOP AT THIS CORNER
+* The fast band's code 63 at vhi from the osc bench on the schematic, the higher of the two
+* passive settings where both are corners. The top frequency is 1.2 times that, since the code
+* search visits the top of each band. Retake the table when the ring changes.
 op
 let vsup = v(VDD)
-let ftop = 1.45e9
-if vsup lt 1.75
-  let ftop = 1.1e9
+let process = v(process)
+let temp = v(temperature)
+let ring = 0
+* tt, 1.8 V, 27 C (1287 MHz at nominal passives, 1438 MHz low)
+if abs(process) lt 1e-4 & abs(vsup - 1.8) lt 5e-3 & abs(temp - 27) lt 0.5
+  let ring = 1438e6
 end
-if vsup gt 1.85
-  let ftop = 1.85e9
+* ss, 1.71 V, 125 C (1037.7 MHz high, 1264 MHz low)
+if abs(process - 0.015) lt 1e-4 & abs(vsup - 1.71) lt 5e-3 & abs(temp - 125) lt 0.5
+  let ring = 1264e6
+end
+* ff, 1.89 V, -40 C (1643.3 MHz low, 1340 MHz high)
+if abs(process + 0.015) lt 1e-4 & abs(vsup - 1.89) lt 5e-3 & abs(temp + 40) lt 0.5
+  let ring = 1643.3e6
+end
+* ss, 1.71 V, -40 C, passives high
+if abs(process - 0.015) lt 1e-4 & abs(vsup - 1.71) lt 5e-3 & abs(temp + 40) lt 0.5
+  let ring = 1000e6
+end
+* ff, 1.71 V, 125 C, passives low
+if abs(process + 0.015) lt 1e-4 & abs(vsup - 1.71) lt 5e-3 & abs(temp - 125) lt 0.5
+  let ring = 1390e6
+end
+
+* At a corner outside the table the run at the top still goes ahead, at 1 GHz, so that the
+* sweep keeps its shape, and its figures print as nan.
+set known = 1
+let ftop = 1.2*ring
+if ring = 0
+  echo "div2 bench: no ring frequency for this corner (process switch $&process V, $&vsup V, $&temp C)"
+  set known = 0
+  let ftop = 1.0e9
 end
 set vsup = "$&vsup"
 set ftop = "$&ftop"
@@ -84,11 +119,23 @@ foreach f $ftop 1.0e9 1.2e9 1.45e9 1.7e9 1.85e9 2.1e9 2.4e9 2.8e9 3.2e9 3.6e9 4.
 end
 let ftop_ghz = $ftop/1e9
 let fmax_ghz = $fmax/1e9
-echo "ftop_ghz = $&ftop_ghz"
-echo "ratio_at_ftop = $ratio_top"
-echo "fmax_ghz = $&fmax_ghz"
-echo "latency_cycles = $latency"
-echo "clk_to_q_ps = $delay"
-echo "power_uw = $power"
+if $known = 1
+  echo "ftop_ghz = $&ftop_ghz"
+  echo "ratio_at_ftop = $ratio_top"
+  echo "latency_cycles = $latency"
+  echo "clk_to_q_ps = $delay"
+  echo "power_uw = $power"
+else
+  echo "ftop_ghz = nan"
+  echo "ratio_at_ftop = nan"
+  echo "latency_cycles = nan"
+  echo "clk_to_q_ps = nan"
+  echo "power_uw = nan"
+end
+if $fmax = 0
+  echo "fmax_ghz = nan"
+else
+  echo "fmax_ghz = $&fmax_ghz"
+end
 .endc
 .end

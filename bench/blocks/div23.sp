@@ -28,16 +28,50 @@ xdut VDD VSS clk rst modin p out modout div23
 xnext VDDL VSS out rst VDDL VSS out1 mod1 div23
 xprev modout VDDL VSS VSS VDDL VDDL prevd sky130_fd_sc_hd__nand2_1
 
+* CORNER PROBES
+* The kit's nfet threshold switch names the process (0 at tt, 15 mV at ss, -15 mV at ff), and a
+* behavioural source reads the simulation temperature. Neither touches the circuit.
+vprocess process 0 {sw_vth0_sky130_fd_pr__nfet_01v8}
+btemperature temperature 0 v=temper
+
 .control
-* Top input frequency of this corner, picked from the supply: half the top of div2
+* RING TOP AT THIS CORNER
+* The same table as the div2 bench's. The cell's top input frequency is 0.6 times the ring's top,
+* half of what div2 must take.
 op
 let vsup = v(VDD)
-let ftop = 0.725e9
-if vsup lt 1.75
-  let ftop = 0.55e9
+let process = v(process)
+let temp = v(temperature)
+let ring = 0
+* tt, 1.8 V, 27 C (1287 MHz at nominal passives, 1438 MHz low)
+if abs(process) lt 1e-4 & abs(vsup - 1.8) lt 5e-3 & abs(temp - 27) lt 0.5
+  let ring = 1438e6
 end
-if vsup gt 1.85
-  let ftop = 0.9e9
+* ss, 1.71 V, 125 C (1037.7 MHz high, 1264 MHz low)
+if abs(process - 0.015) lt 1e-4 & abs(vsup - 1.71) lt 5e-3 & abs(temp - 125) lt 0.5
+  let ring = 1264e6
+end
+* ff, 1.89 V, -40 C (1643.3 MHz low, 1340 MHz high)
+if abs(process + 0.015) lt 1e-4 & abs(vsup - 1.89) lt 5e-3 & abs(temp + 40) lt 0.5
+  let ring = 1643.3e6
+end
+* ss, 1.71 V, -40 C, passives high
+if abs(process - 0.015) lt 1e-4 & abs(vsup - 1.71) lt 5e-3 & abs(temp + 40) lt 0.5
+  let ring = 1000e6
+end
+* ff, 1.71 V, 125 C, passives low
+if abs(process + 0.015) lt 1e-4 & abs(vsup - 1.71) lt 5e-3 & abs(temp - 125) lt 0.5
+  let ring = 1390e6
+end
+
+* At a corner outside the table the run at the top still goes ahead, at 0.5 GHz, so that the
+* sweep keeps its shape, and its figures print as nan.
+set known = 1
+let ftop = 0.6*ring
+if ring = 0
+  echo "div23 bench: no ring frequency for this corner (process switch $&process V, $&vsup V, $&temp C)"
+  set known = 0
+  let ftop = 0.5e9
 end
 set vsup = "$&vsup"
 set ftop = "$&ftop"
@@ -105,13 +139,27 @@ foreach f $ftop 0.55e9 0.725e9 0.9e9 1.1e9 1.3e9 1.5e9 1.8e9 2.1e9
 end
 let ftop_ghz = $ftop/1e9
 let fmax_ghz = $fmax/1e9
-echo "ftop_ghz = $&ftop_ghz"
-echo "ratio_p0 = $ratio_p0"
-echo "ratio_p1 = $ratio_p1"
-echo "modout_high_cycles = $width"
-echo "fmax_ghz = $&fmax_ghz"
-echo "latency_cycles_p1 = $latency"
-echo "clk_to_out_ps = $delay"
-echo "power_uw = $power"
+if $known = 1
+  echo "ftop_ghz = $&ftop_ghz"
+  echo "ratio_p0 = $ratio_p0"
+  echo "ratio_p1 = $ratio_p1"
+  echo "modout_high_cycles = $width"
+  echo "latency_cycles_p1 = $latency"
+  echo "clk_to_out_ps = $delay"
+  echo "power_uw = $power"
+else
+  echo "ftop_ghz = nan"
+  echo "ratio_p0 = nan"
+  echo "ratio_p1 = nan"
+  echo "modout_high_cycles = nan"
+  echo "latency_cycles_p1 = nan"
+  echo "clk_to_out_ps = nan"
+  echo "power_uw = nan"
+end
+if $fmax = 0
+  echo "fmax_ghz = nan"
+else
+  echo "fmax_ghz = $&fmax_ghz"
+end
 .endc
 .end
