@@ -1,6 +1,7 @@
 """Draws the tuning curves, the lock transient and the phase noise by source from the benches' run folders."""
 
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -9,21 +10,44 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+# SPECIFICATION LIMITS
+BAND_EDGES = {  # band: (code 0 at vlo at most, code 63 at vhi at least), MHz
+    "slow": (400, 600),
+    "fast": (550, 800),
+}
+LOCK_WINDOW_NS = 0.3
+LOCK_LIMIT_US = 1.6
+JITTER_BAND_HZ = (10e3, 25e6)
+JITTER_LIMIT_PS = 12
+
 
 def tuning(folder, out):
     rows = list(csv.DictReader(open(Path(folder) / "tuning.csv")))
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for band, colour in (("slow", "tab:blue"), ("fast", "tab:red")):
+    figure, axes = plt.subplots(figsize=(6, 3.8), dpi=100)
+    colours = {"slow": "tab:blue", "fast": "tab:red"}
+    for band, colour in colours.items():
         for threshold, style in (("low", "--"), ("high", "-")):
             points = [(int(row["code"]), float(row[f"f_{threshold}_mhz"])) for row in rows
                       if row["band"] == band and row[f"f_{threshold}_mhz"]]
             axes.plot(*zip(*points), style, color=colour, label=f"{band} band, vctrl at v{'lo' if threshold == 'low' else 'hi'}")
-    axes.axhline(400, color="grey", lw=0.6)
-    axes.axhline(800, color="grey", lw=0.6)
+
+    # Band edges: a bar at each end of the band with the triangle pointing into the allowed side
+    box = {"fc": "white", "ec": "none", "alpha": 0.85, "pad": 1}
+    for band, (low_edge, high_edge) in BAND_EDGES.items():
+        colour = colours[band]
+        axes.plot([-1, 3], [low_edge, low_edge], color=colour, lw=2.5, solid_capstyle="butt")
+        axes.plot([1], [low_edge - 25], "v", color=colour, ms=6)
+        axes.annotate(f"{band}, code 0 at vlo: at most {low_edge}", (4, low_edge), fontsize=6.5,
+                      color=colour, va="center", bbox=box)
+        axes.plot([60, 64], [high_edge, high_edge], color=colour, lw=2.5, solid_capstyle="butt")
+        axes.plot([62], [high_edge + 25], "^", color=colour, ms=6)
+        axes.annotate(f"{band}, code 63 at vhi: at least {high_edge}", (59, high_edge), fontsize=6.5,
+                      color=colour, va="center", ha="right", bbox=box)
+    axes.set_xlim(-2, 65)
     axes.set_xlabel("code")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Ring tuning at tt, schematic, osc bench", fontsize=10)
-    axes.legend(fontsize=7)
+    axes.set_title("Ring tuning at tt, schematic, osc bench (bars: band-edge limits)", fontsize=10)
+    axes.legend(fontsize=7, loc="upper left")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)
@@ -39,31 +63,65 @@ def lock(folder, out):
     top.set_ylabel("vctrl (V)")
     top.set_title("Lock at 800 MHz from a 2 ns phase error, loop bench's settling run at tt\n"
                   "(oscillator and dividers fitted, other blocks on schematic transistors)", fontsize=9)
-    bottom.plot(time, error, ".", ms=3)
-    bottom.axhline(0.3, color="grey", lw=0.6)
-    bottom.axhline(-0.3, color="grey", lw=0.6)
+    bottom.axhspan(-LOCK_WINDOW_NS, LOCK_WINDOW_NS, color="tab:green", alpha=0.15, lw=0,
+                   label=f"lock window, within {1e3 * LOCK_WINDOW_NS:.0f} ps")
+    bottom.plot(time, error, ".", ms=3, label="phase error at each comparison")
     bottom.set_ylabel("phase error (ns)")
     bottom.set_xlabel("time from hand-over (us)")
+    locked = printed_figure(folder, "lock_time_us")
     for axes in (top, bottom):
+        axes.axvline(LOCK_LIMIT_US, color="tab:red", lw=0.9, ls="--")
+        if locked is not None:
+            axes.axvline(locked, color="tab:green", lw=0.9, ls=":")
         axes.grid(alpha=0.3)
+    bottom.plot([], [], color="tab:red", lw=0.9, ls="--", label=f"lock time limit, {LOCK_LIMIT_US} us")
+    if locked is not None:
+        bottom.plot([], [], color="tab:green", lw=0.9, ls=":", label=f"lock time, {locked:.3g} us")
+    bottom.legend(fontsize=7, loc="upper right")
     figure.tight_layout()
     figure.savefig(out)
+
+
+def printed_figure(folder, name):
+    """A figure that the bench printed as name = number in its run folder's command.log, or None."""
+    path = Path(folder) / "command.log"
+    if not path.exists():
+        return None
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", path.read_text())
+    if len(found) != 1:
+        return None
+    try:
+        value = float(found[0])
+    except ValueError:
+        return None
+    return value if value == value else None
 
 
 def phase_noise(folder, out, corner="tt"):
     rows = list(csv.DictReader(open(Path(folder) / "phase_noise.csv")))
     offset = [float(row["offset_hz"]) for row in rows]
-    figure, axes = plt.subplots(figsize=(6, 3.8), dpi=100)
+    jitter = printed_figure(folder, "jitter_rms_ps")
+    figure, axes = plt.subplots(figsize=(7.4, 4.0), dpi=100)
+    low, high = JITTER_BAND_HZ
+    axes.axvspan(low, high, color="tab:green", alpha=0.08, lw=0,
+                 label=f"jitter band, {low / 1e3:.0f} kHz to {high / 1e6:.0f} MHz")
+    for edge in JITTER_BAND_HZ:
+        axes.axvline(edge, color="tab:green", lw=0.8)
+    figure_text = f"{jitter:.1f} ps rms" if jitter is not None else "not printed by the run"
     # The total goes underneath, since the largest source lies on it.
-    axes.semilogx(offset, [float(row["total_dbc_hz"]) for row in rows], color="lightgrey", lw=4, label="total")
+    axes.semilogx(offset, [float(row["total_dbc_hz"]) for row in rows], color="lightgrey", lw=4,
+                  label="total")
     for source, style in (("ring", "-"), ("pump", "--"), ("filter", "-."), ("v2i", ":"), ("reference", (0, (5, 1)))):
         axes.semilogx(offset, [float(row[f"{source}_dbc_hz"]) for row in rows], linestyle=style, lw=1.0, label=source)
     axes.set_xlabel("offset from 800 MHz (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
     axes.set_title(f"Estimated output phase noise by source at {corner}, N = 16, model bench\n"
-                   "(ring ISF from charge kicks and .noise on the schematic, loop model)", fontsize=9)
+                   f"jitter estimate {figure_text} over {low / 1e3:.0f} kHz to {high / 1e6:.0f} MHz, "
+                   f"limit {JITTER_LIMIT_PS} ps\n"
+                   "(ring ISF from charge kicks and .noise on the schematic, loop model)", fontsize=8.5)
     axes.set_ylim(bottom=max(min(float(row["total_dbc_hz"]) for row in rows) - 60, -200))
-    axes.legend(fontsize=7)
+    axes.set_xlim(low / 3, high * 3)
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1))
     axes.grid(alpha=0.3, which="both")
     figure.tight_layout()
     figure.savefig(out)
