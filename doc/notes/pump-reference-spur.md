@@ -10,6 +10,9 @@ charge.
 - The preset search of the loop bench (every eighth code of the fast band, then the nearest code
   at the window's thresholds and middle) gives the code, the vctrl for 800 MHz and the tuning
   curve that the d_osc follows.
+- The pump runs at the loop's own setting, which pll_icp gives at N = 16 and the preset code. The
+  bench runs the RTL in Icarus through the procedure that the loop bench uses, and prints the
+  setting as pump.icp_units.
 - vctrl and C1 start at that vctrl, and the reference meets the first feedback edge, so the loop
   starts at lock, apart from the reference buffer's delay. The pump is enabled one reference
   cycle earlier, and the run goes on for 1.2 us.
@@ -21,18 +24,24 @@ charge.
 
 ## Results
 
-From one run at each corner on the schematic, at N = 16, 800 MHz and icp = 14:
+From one `signoff sim signoff/pll.toml pump` at each corner on the schematic (second-cut ring),
+at N = 16 and 800 MHz, with commit 135dc5c:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Reference spur (dBc, at most -35) | -85.5 | -83.3 | -84.5 |
-| Ripple fundamental (mV) | 0.096 | 0.394 | 0.087 |
-| Ripple peak-to-peak (mV) | 7.10 | 11.46 | 9.46 |
-| Net pump charge a reference cycle (fC) | 0.18 | 2.20 | -0.12 |
-| Static phase error (ps) | -27.2 | -31.0 | -24.4 |
-| Preset code | 37 | 47 | 26 |
-| Kv at lock (MHz/V) | 55.0 | 17.4 | 68.7 |
-| CPU (s) | 48.4 | 49.3 | 62.8 |
+| Reference spur (dBc, at most -35) | -85.2 | -84.4 | -85.9 |
+| Pump setting from pll_icp (units) | 8 | 9 | 7 |
+| Preset code | 28 | 41 | 16 |
+| Kv at lock (MHz/V) | 81.6 | 57.1 | 116.8 |
+| Ripple fundamental (mV) | 0.067 | 0.106 | 0.043 |
+| Ripple peak-to-peak (mV) | 5.25 | 5.41 | 5.29 |
+| Net pump charge a reference cycle (fC) | 0.10 | 0.08 | 0.003 |
+| Static phase error (ps) | -27.8 | -33.8 | -17.4 |
+| CPU (s) | 55.9 | 53.1 | 70.8 |
+
+The bench used to hold icp at 14 units, 1.5 to 2 times the loop's own gain, and gave -83.1,
+-84.6 and -81.5 dBc on the same ring. At the loop's setting the spur is lower at tt and ff_cold
+and within 0.2 dB at ss_hot.
 
 An earlier run loaded the bias's unused ib_dcc output with 60 kohm, as the osc bench does. The
 analog top leaves it open, and the bench now does the same. That moved the spur by at most 1.1 dB
