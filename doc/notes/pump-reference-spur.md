@@ -63,4 +63,12 @@ in place of upb. While UP is idle part of that branch's current then flows into 
 loop must make it up with a longer DN pulse each cycle. In a patched copy the phase error sat
 near -2.26 ns at tt and -2.80 ns at ff_cold and still moved by over 120 ps across the last 9
 comparisons there, and the bench printed nan at tt, ss_hot and ff_cold, so the row failed at
-each. Read as it stands, the tt record has a 70 mV fundamental on vctrl, about -8 dBc.
+each. Read as it stands, the tt record has a 70 mV fundamental on vctrl, about -8 dBc. Those
+runs held icp at 14 units, with branch 1 on.
+
+At pll_icp's setting, branch 1 (icp1) is off at tt (8 units) and ss_hot (9 units) and on at
+ff_cold (7 units). One `signoff sim` of the patched copy at each corner, on commit 741736e, gave
+no figure at ff_cold, where the loop did not settle, so the row still fails. At tt and ss_hot the
+fault raised the spur to -62.2 and -64.0 dBc, with a fundamental of 0.95 and 1.11 mV, and the row
+was met there. The fault is now caught at one corner of three, and it goes unseen by this row if
+a change to the ring moves the ff_cold preset to a code where pll_icp turns branch 1 off.
