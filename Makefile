@@ -47,15 +47,27 @@ osc: netlists
 	signoff sim signoff/pll.toml osc --corner $(CORNER)
 
 # The tuning curves, the lock transient, the model against it and the phase noise at typical, drawn from
-# the three runs' folders. signoff sim exits 1 when a row is missed, which must not stop the plots, so its
-# status is printed and the plots then need the runs' files.
+# the three runs' folders. The three benches run side by side, as many at once as the cores that nproc
+# sees (at most three), and the plots wait for all of them. signoff sim exits 1 when a row is missed,
+# which must not stop the plots, so its status is printed and the plots then need the runs' files.
 SIM := build/signoff
+MAIN_BENCHES := osc loop model
+MAIN_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
+.PHONY: $(addprefix main-,$(MAIN_BENCHES))
+
 main: netlists venv
-	signoff sim signoff/pll.toml osc --corner tt || echo "osc bench: a row is missed or open"
-	signoff sim signoff/pll.toml loop --corner tt || echo "loop bench: a row is missed or open"
-	signoff sim signoff/pll.toml model --corner tt || echo "model bench: a row is missed or open"
+	$(MAKE) --no-print-directory -j$(MAIN_JOBS) $(addprefix main-,$(MAIN_BENCHES))
 	$(PYTHON) scripts/plots.py $(SIM)/pll.sim.osc/spec/osc/tt $(SIM)/pll.sim.loop/spec/loop/tt doc/plots
 	$(PYTHON) scripts/plots.py phase-noise $(SIM)/pll.sim.model/spec/model/tt doc/plots/phase_noise.png
+
+# Each bench's output goes to its own log, printed once the bench ends, so that runs side by side do
+# not interleave.
+$(addprefix main-,$(MAIN_BENCHES)): main-%:
+	@mkdir -p $(SIM)
+	@echo "$* bench at tt started, log in $(SIM)/main-$*.log"
+	@signoff sim signoff/pll.toml $* --corner tt > $(SIM)/main-$*.log 2>&1 \
+	  || echo "$* bench: a row is missed or open" >> $(SIM)/main-$*.log
+	@cat $(SIM)/main-$*.log
 
 model: netlists venv
 	signoff sim signoff/pll.toml model --corner $(CORNER)

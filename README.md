@@ -55,7 +55,7 @@ extracted layout yet.
 | Lock time at 800 MHz (us) | at most 1.6 | 0.637 | 0.857 | 0.477 | loop, settling run | met |
 | Static phase error (ps) | at most 150 | 28.9 | 37.5 | 17.4 | loop, settling run | met |
 | Power at 800 MHz in lock (mW) | at most 16 at tt | 5.79 | 5.74 | 6.11 | loop, transistor run | met at tt, corrector not built |
-| Reference spur (dBc) | at most -35 | -83.1 | -84.6 | -81.5 | pump, in lock | met |
+| Reference spur (dBc) | at most -35 | -85.2 | -84.4 | -85.9 | pump, in lock | met |
 | Least band-edge margin of the ring core alone (%) | at least 0 | 37.2 | 27.6 | 15.0 | ring (ring_core.toml) | met on the schematic |
 
 The ring core alone also keeps 23.7% of margin at ss_cold (ss, 1.71 V, -40 C) and 26.5% at
@@ -99,8 +99,11 @@ The loop bench took 513, 405 and 516 s of CPU at tt, ss_hot and ff_cold.
 
 The reference spur comes from the pump bench. It fits the oscillator at the preset code as the
 loop bench does and holds the loop in lock with the same fitted oscillator and dividers, every
-other block on transistors. The spur is the first sideband that the 50 MHz fundamental of the
-vctrl ripple gives through the fitted Kv (`doc/notes/pump-reference-spur.md`).
+other block on transistors. The pump runs at the loop's own setting from pll_icp, which the bench
+prints as pump.icp_units. The spur is the first sideband that the 50 MHz fundamental of the
+vctrl ripple gives through the fitted Kv (`doc/notes/pump-reference-spur.md`). The spur figures
+come from one `signoff sim` of the pump bench at each corner on commit 135dc5c, at 8, 9 and 7
+units. Before that commit the bench held 14 units, and gave -83.1, -84.6 and -81.5 dBc.
 
 The control logic is judged by the logic bench, which runs pll_ctrl in Icarus through cocotb
 around the loop model's plant with the typical parameter file. In its last run all cases passed
@@ -119,7 +122,10 @@ crossings of the specification's ranges, outside CI, where every row but jitter 
 
 The plots are drawn by `scripts/plots.py` (through `make main`) from the osc, loop and model run
 folders of the runs above at tt. The lock transient is the settling run's, with the oscillator
-and dividers fitted and every other block on transistors.
+and dividers fitted and every other block on transistors. The tuning plot marks the band-edge
+limits at codes 0 and 63, the lock plot the 300 ps lock window, the 1.6 us limit and the measured
+lock time, and the phase-noise plot the 10 kHz to 25 MHz band with the jitter estimate and its
+12 ps limit in its title.
 
 ## Loop model
 
@@ -184,9 +190,28 @@ In that run the model bench took 511, 559 and 537 s of CPU at tt, ss_hot and ff_
 
 ## Running
 
-The main job simulates the ring's tuning curves, the closed loop and the loop model at the typical corner, and
-draws `doc/plots/tuning.png`, `doc/plots/lock.png`, `doc/plots/agreement.png` and
-`doc/plots/phase_noise.png` from those runs, with the model bench at tt:
+### Prerequisites
+
+| Tool | Use |
+|---|---|
+| signoff | every bench run (`signoff sim`) and the sign-off of the specification's rows |
+| sky130A under `$PDK_ROOT` | devices and standard cells (`PDK_ROOT` must be set) |
+| xschem | netlists of the leaf schematics |
+| ngspice 45 | every simulation, single-threaded |
+| Icarus Verilog (iverilog and vvp) | pll_icp's pump setting in the benches, pll_ctrl's bench, reset test and drift runs |
+| Tcl 8.6 with tcllib (tclsh, tcltest) | benches, measurement code and tests |
+| Python 3 with venv | the loop model, the logic bench and the plots; `make venv` installs NumPy, SciPy, matplotlib, cocotb and pytest into `build/venv` |
+
+### Main job
+
+The main job simulates the ring's tuning curves (osc bench), the closed loop (loop bench) and the
+loop model (model bench) at tt, and then draws `doc/plots/tuning.png`, `doc/plots/lock.png`,
+`doc/plots/agreement.png` and `doc/plots/phase_noise.png` from their run folders. The three
+benches run side by side, one core each, as many at once as `nproc` reports (at most three),
+and their output goes to `build/signoff/main-osc.log`, `main-loop.log` and `main-model.log`.
+On a machine shared with other runs, `make main` took 14.4 minutes on two cores
+(`taskset -c 0,1 make main`) and 20.5 minutes on one (`taskset -c 0 make main`), with 5.4 to
+8.0 minutes of CPU for each bench.
 
     make main
 
@@ -228,18 +253,6 @@ make a row fail.
 The limits are the specification's, in `signoff/pll.limits.toml` and `signoff/ring_core.limits.toml`,
 locked copies that the project never edits. The two configurations include them and add the
 cells, the benches and the simulator settings.
-
-## Tools
-
-| Tool | Use |
-|---|---|
-| xschem | netlists of the leaf schematics |
-| ngspice 45 | every simulation, single-threaded |
-| Tcl 8.6 (tclsh, tcltest) | benches, measurement code and tests |
-| signoff | sign-off of the specification's rows |
-| sky130A | devices and standard cells under `$PDK_ROOT` |
-| Icarus Verilog 13 | pll_ctrl's bench, reset test and drift runs |
-| Python 3 with NumPy, SciPy, matplotlib, cocotb and pytest | the loop model, the logic bench and the plots, in `build/venv` (`make venv`) |
 
 ## Layout of the repository
 
