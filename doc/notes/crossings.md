@@ -311,6 +311,30 @@ the ring runs faster than at ss_hot, yet the benches check the ratio at ss_hot's
 still divide far above it (5 and 2.1 GHz), so no block fails, but their ratio_at_ftop figures
 at ff_hot do not test the frequency that they name.
 
+The benches now take the corner from the header's process switch (the kit's nfet threshold
+shift), the supply and the simulation temperature, and look up the fast band's code 63 at vhi
+from the osc bench on the schematic at that corner. Where the corner's transistors also run with
+the other passive setting at a crossing, the higher of the two is taken. div2 is checked at 1.2
+times that frequency and div23 at half of that, and a corner that is not in the table prints nan
+for the figures at the top. The ss_cold and ff_hot rows come from one run of `make crossings
+ONLY="osc ss_cold ff_hot"` (1005.8 and 1384.6 MHz). The tt, ss_hot and ff_cold columns below
+come from one `signoff sim` of each bench at each corner, and ss_cold and ff_hot from one run of
+`make crossings ONLY="div2 div23 ss_cold ff_hot"`, all on the schematic:
+
+| Bench | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| div2 | ring's top at the corner (MHz) | 1438 | 1264 | 1643.3 | 1005.8 | 1384.6 |
+| div2 | frequency the bench takes as the top (GHz) | 1.726 | 1.517 | 1.972 | 1.207 | 1.662 |
+| div2 | ratio at the top | 2 | 2 | 2 | 2 | 2 |
+| div2 | highest frequency that divides (GHz) | 5 | 4 | 5 | 3.6 | 5 |
+| div2 | clock to q at the top (ps) | 197.5 | 248.4 | 163.2 | 242.0 | 188.7 |
+| div23 | frequency the bench takes as the top (GHz) | 0.863 | 0.758 | 0.986 | 0.604 | 0.831 |
+| div23 | ratios at the top, p = 0 and 1 | 2, 3 | 2, 3 | 2, 3 | 2, 3 | 2, 3 |
+| div23 | highest frequency that divides by 2 and 3 (GHz) | 1.8 | 1.3 | 2.1 | 1.1 | 2.1 |
+| div23 | clock to out at the top (ps) | 320.8 | 448.3 | 253.4 | 486.6 | 299.3 |
+
+The table must be taken again when the ring changes.
+
 ### lpf leakage at ff_hot
 
 With hold open the filter leaks 4.76 nA at 1.35 V at ff_hot, 15 times the CI corners' largest
