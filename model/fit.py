@@ -276,6 +276,66 @@ def pfd(table, vdd, icp):
     return {"reset_delay_s": reset_delay(table, vdd), "icp": icp}
 
 
+# PUMP OFFSET
+# The charge that the pump gives the lpf cell in each cycle, against the measured offset of the
+# feedback edge, is a line of one slope for late edges (up wins) and another for early ones. The
+# slopes over the DC units are the gains of the model's up and down currents, and the value at
+# zero, less what those currents give over the reset delay, is the offset charge. Each cycle's window starts 5 ns before its reference edge, when the
+# pump has settled from the comparison before.
+OFFSET_LEAD = 5e-9
+OFFSET_PAIRING = 2e-9   # a feedback edge this far from its reference edge is no comparison
+
+
+def offset_charges(table, vdd, warm_up):
+    """Feedback offset and the pump's charge into the filter of every cycle after the warm-up."""
+    half = vdd / 2
+    time, current = table["time"], table["i(v_pump)"]
+    reference = crossings(time, table["v(reference)"], half, "rise")
+    feedback = crossings(time, table["v(feedback)"], half, "rise")
+    if reference.size < warm_up + 3:
+        raise FitError(f"the offset run gave {reference.size} reference edges, too few after a warm-up of {warm_up}")
+    offsets, charges = [], []
+    for index in range(warm_up, reference.size):
+        edge = reference[index]
+        start = edge - OFFSET_LEAD
+        end = reference[index + 1] - OFFSET_LEAD if index + 1 < reference.size else edge + (edge - reference[index - 1]) - OFFSET_LEAD
+        if end > time[-1]:
+            break
+        near = feedback[np.abs(feedback - edge) < OFFSET_PAIRING]
+        if near.size != 1:
+            raise FitError(f"the offset run's reference edge at {edge * 1e9:.2f} ns has {near.size} feedback edges near it")
+        offsets.append(float(near[0] - edge))
+        charges.append(_integral(time, current, start, end))
+    if len(offsets) < 4:
+        raise FitError(f"the offset run gave {len(offsets)} comparisons, fewer than four")
+    return np.array(offsets), np.array(charges)
+
+
+def _integral(time, values, start, end):
+    inside = (time > start) & (time < end)
+    x = np.concatenate([[start], time[inside], [end]])
+    y = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(end, time, values)]])
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(x)) / 2)
+
+
+def offset(table, vdd, warm_up, icp, pump_values, reset_delay_s):
+    offsets, charges = offset_charges(table, vdd, warm_up)
+    late, early = offsets > 0, offsets < 0
+    if not (np.any(late) and np.any(early)):
+        raise FitError("the offset run needs feedback edges both early and late")
+    design = np.column_stack([np.ones_like(offsets), np.where(late, offsets, 0.0), np.where(early, offsets, 0.0)])
+    (at_zero, up_slope, down_slope), *_ = np.linalg.lstsq(design, charges, rcond=None)
+    if up_slope <= 0 or down_slope <= 0:
+        raise FitError(f"the pump's charge does not rise with the feedback offset ({up_slope:.3g}, {down_slope:.3g} A)")
+    modelled = (up_slope - down_slope) * reset_delay_s
+    residual = charges - design @ np.array([at_zero, up_slope, down_slope])
+    return {"offset_charge_c": float(at_zero - modelled), "offset_icp": icp, "charge_at_zero_c": float(at_zero),
+            "up_gain": float(up_slope / (pump_values["unit_up_a"] * icp)),
+            "down_gain": float(down_slope / (pump_values["unit_dn_a"] * icp)),
+            "offset_fit_rms_c": float(np.sqrt(np.mean(residual ** 2))),
+            "offset_runs": [[float(t), float(q)] for t, q in zip(offsets, charges)]}
+
+
 # PARAMETER FILE
 def fit(folder):
     folder = Path(folder)
@@ -319,6 +379,13 @@ def fit(folder):
         "divider": {"latency_s": latency, "first_latency_s": first, "release_offset_cycles": offset, "ratio": ratio},
     }
     values["pfd"] = pfd(read_table(folder / "pfd.data"), vdd, pfd_icp)
+    if "offset" in settings.get("parts", "").split():
+        try:
+            offset_icp, warm_up = int(settings["offset_icp"]), int(settings["offset_warm_up"])
+        except (KeyError, ValueError) as problem:
+            raise FitError(f"fits.txt lacks or garbles an offset setting: {problem}") from None
+        values["pump"].update(offset(read_table(folder / "offset.data"), vdd, warm_up, offset_icp,
+                                     values["pump"], values["pfd"]["reset_delay_s"]))
     parameters.check(values)
     return values, ring_error
 
@@ -342,6 +409,9 @@ def figures(values, ring_error):
         "divider_latency_ns": values["divider"]["latency_s"] * 1e9,
         "divider_release_offset_cycles": values["divider"]["release_offset_cycles"],
         "pfd_reset_delay_ps": values["pfd"]["reset_delay_s"] * 1e12,
+        **({"pump_offset_charge_fc": pump_values["offset_charge_c"] * 1e15,
+            "pump_up_gain": pump_values["up_gain"], "pump_down_gain": pump_values["down_gain"]}
+           if "offset_charge_c" in pump_values else {}),
     }
 
 

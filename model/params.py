@@ -73,6 +73,8 @@ def check(params):
 
     for key in ("unit_up_a", "unit_dn_a"):
         _number(params["pump"], key, "pump")
+    if "offset_charge_c" in params["pump"]:
+        _number(params["pump"], "offset_charge_c", "pump")
     for key in ("r_ohm", "c1_f", "c2_f"):
         _number(params["filter"], key, "filter")
     _number(params["divider"], "latency_s", "divider")

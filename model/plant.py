@@ -53,6 +53,9 @@ class Plant:
         self.latency = params["divider"]["latency_s"]  # ring edge that ends a division to the feedback edge
         self.release_offset = params["divider"].get("release_offset_cycles", 0)  # first division's length less N
         self.reset_delay = params["pfd"]["reset_delay_s"]
+        self.offset_charge = params["pump"].get("offset_charge_c", 0.0)  # into C2 at each reset
+        self.up_gain = params["pump"].get("up_gain", 1.0)      # charge a second of comparison against the DC unit
+        self.down_gain = params["pump"].get("down_gain", 1.0)
         self.compliance = params["pump"].get("compliance_v", [0.0, params["vdd_v"]])
         self.limits = params["vctrl_limits_v"]
 
@@ -154,7 +157,7 @@ class Plant:
         low, high = self.compliance
         supply, v2 = self.params["vdd_v"], self.v2
         if self.up:
-            unit = self.params["pump"]["unit_up_a"] * icp
+            unit = self.params["pump"]["unit_up_a"] * icp * self.up_gain
             if v2 <= high:
                 current, upper = unit, high
             elif v2 < supply:
@@ -163,7 +166,7 @@ class Plant:
             else:
                 lower = supply
         if self.down:
-            unit = self.params["pump"]["unit_dn_a"] * icp
+            unit = self.params["pump"]["unit_dn_a"] * icp * self.down_gain
             if v2 >= low:
                 current -= unit
                 lower = max(lower, low)
@@ -248,6 +251,7 @@ class Plant:
             if self.reset_at is not None and now >= self.reset_at:
                 self.up = self.down = False
                 self.reset_at = None
+                self.v2 += self.offset_charge / self.c2
             while self.pending and self.pending[0] <= now:
                 edge = self.pending.pop(0)
                 cycle.fb_edges.append(edge - start)

@@ -280,3 +280,60 @@ def test_fit_refuses_a_folder_without_runs(tmp_path):
 def test_fit_command_fails_without_runs(tmp_path, capsys):
     assert fit.main([str(tmp_path), "--out", str(tmp_path / "params.json")]) == 1
     assert not (tmp_path / "params.json").exists()
+
+
+# PUMP OFFSET
+def offset_table(offsets, at_zero, up_current, down_current, warm_up=2, period=20e-9, first=5e-9):
+    """Edges at vdd/2 and a pump current that gives each cycle at_zero plus its comparison's
+    charge, as a 1 ns pulse that starts at the earlier edge."""
+    time = np.arange(0, first + (warm_up + len(offsets)) * period, 5e-12)
+    current = np.zeros_like(time)
+    references = first + period * np.arange(warm_up + len(offsets))
+    lates = np.concatenate([np.zeros(warm_up), offsets])
+    for edge, late in zip(references, lates):
+        charge = at_zero + (up_current * late if late > 0 else down_current * late)
+        start = edge + min(late, 0.0)
+        current[(time >= start) & (time < start + 1e-9)] = charge / 1e-9
+    return {"time": time, "v(reference)": square(time, references, 10e-9),
+            "v(feedback)": square(time, references + lates, 10e-9), "i(v_pump)": current}
+
+
+PUMP = {"unit_up_a": 15e-6, "unit_dn_a": 14.5e-6}
+OFFSETS = np.array([0, -200e-12, 200e-12, -100e-12, 100e-12, 0, -50e-12, 50e-12])
+
+
+def test_offset_charge_known_answer():
+    table = offset_table(OFFSETS, 3e-15, 8 * 15e-6 * 1.1, 8 * 14.5e-6 * 0.95)
+    fitted = fit.offset(table, 1.8, 2, 8, PUMP, 300e-12)
+    assert fitted["charge_at_zero_c"] == pytest.approx(3e-15, abs=0.05e-15)
+    assert fitted["up_gain"] == pytest.approx(1.1, abs=0.01)
+    assert fitted["down_gain"] == pytest.approx(0.95, abs=0.01)
+    modelled = (8 * 15e-6 * 1.1 - 8 * 14.5e-6 * 0.95) * 300e-12
+    assert fitted["offset_charge_c"] == pytest.approx(3e-15 - modelled, abs=0.05e-15)
+    assert len(fitted["offset_runs"]) == len(OFFSETS)
+
+
+def test_offset_slopes_follow_their_side_in_both_orders():
+    up_strong = fit.offset(offset_table(OFFSETS, 0.0, 160e-6, 80e-6), 1.8, 2, 8, PUMP, 300e-12)
+    down_strong = fit.offset(offset_table(OFFSETS, 0.0, 80e-6, 160e-6), 1.8, 2, 8, PUMP, 300e-12)
+    assert up_strong["up_gain"] == pytest.approx(160e-6 / (8 * 15e-6), abs=0.01)
+    assert up_strong["down_gain"] == pytest.approx(80e-6 / (8 * 14.5e-6), abs=0.01)
+    assert down_strong["up_gain"] == pytest.approx(80e-6 / (8 * 15e-6), abs=0.01)
+    assert down_strong["down_gain"] == pytest.approx(160e-6 / (8 * 14.5e-6), abs=0.01)
+    assert up_strong["offset_charge_c"] == pytest.approx(-80e-6 * 300e-12, abs=0.05e-15)
+    assert down_strong["offset_charge_c"] == pytest.approx(80e-6 * 300e-12, abs=0.05e-15)
+
+
+def test_offset_refuses_a_broken_run():
+    with pytest.raises(FitError):
+        fit.offset(offset_table(np.abs(OFFSETS), 0.0, 120e-6, 120e-6), 1.8, 2, 8, PUMP, 300e-12)
+    table = offset_table(OFFSETS, 0.0, 120e-6, 120e-6)
+    table["v(feedback)"] = np.where(table["time"] > 100e-9, 0.0, table["v(feedback)"])
+    with pytest.raises(FitError):
+        fit.offset(table, 1.8, 2, 8, PUMP, 300e-12)
+    table = offset_table(OFFSETS, 0.0, 120e-6, 120e-6)
+    table["i(v_pump)"] = -table["i(v_pump)"]
+    with pytest.raises(FitError):
+        fit.offset(table, 1.8, 2, 8, PUMP, 300e-12)
+    with pytest.raises(FitError):
+        fit.offset(offset_table(OFFSETS[:2], 0.0, 120e-6, 120e-6), 1.8, 2, 8, PUMP, 300e-12)

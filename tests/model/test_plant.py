@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from model import params, plant
+from model import params, plant, step
 
 CASES = Path(__file__).resolve().parents[1] / "cases"
 N = 16
@@ -225,3 +225,34 @@ def test_in_range_figures_unchanged(plan):
     assert errors[59] == -2.4820692936727227e-11
     assert voltages[1] == 1.196409833878061
     assert voltages[59] == 1.1518523224677726
+
+
+# PUMP OFFSET
+def settled_error(plan, cycles=300, icp=9):
+    errors = step.response(plan, "fast", CODE, N, icp, locked_vctrl(plan), 0.3e-9, cycles)
+    return sum(errors[-20:]) / 20
+
+
+def test_offset_charge_sets_the_static_error(plan):
+    plan["pump"]["unit_dn_a"] = plan["pump"]["unit_up_a"]
+    assert abs(settled_error(plan)) < 0.5e-12
+    current = 9 * plan["pump"]["unit_up_a"]
+    for charge in (3e-15, -1.5e-15):
+        plan["pump"]["offset_charge_c"] = charge
+        assert settled_error(plan) == pytest.approx(-charge / current, abs=1e-12)
+
+
+def test_up_gain_moves_the_static_error_with_the_reset_delay(plan):
+    plan["pump"]["unit_dn_a"] = plan["pump"]["unit_up_a"]
+    plan["pump"]["up_gain"] = 1.2
+    delay = plan["pfd"]["reset_delay_s"]
+    # up and down overlap for the reset delay, so 20% more up current acts as 0.2 I d of charge
+    assert settled_error(plan) == pytest.approx(-0.2 * delay, rel=0.05)
+    plan["pump"]["up_gain"], plan["pump"]["down_gain"] = 1.0, 1.2
+    assert settled_error(plan) == pytest.approx(0.2 * delay, rel=0.05)
+
+
+def test_garbled_offset_charge_is_refused(plan):
+    plan["pump"]["offset_charge_c"] = "3 fC"
+    with pytest.raises(ValueError):
+        plant.Plant(plan)
