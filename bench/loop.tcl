@@ -193,20 +193,27 @@ foreach time [dict get $table time] value [dict get $table v(vctrl)] {
 close $handle
 
 # TRANSISTOR RUN
-# Every block on transistors from the open-loop run's trajectory, with the first comparison
-# inside the lock window, for ten reference cycles. Each cycle must hold N output cycles and a
-# phase error inside the window, and each comparison of 100 ps or more must step vctrl the way
-# that corrects it.
-set first_edge [expr {$first_feedback - $transistor_step - $buffer}]
+# Every block on transistors for ten reference cycles, from the lock voltage and a phase step
+# inside the lock window. Each cycle must hold N output cycles and a phase error inside the
+# window, and each comparison of 100 ps or more must step vctrl the way that corrects it.
+# The run starts from its operating point with vctrl and C1 forced at the lock voltage (.ic
+# without uic), so every bias line, filtered ones too, starts settled. The lock voltage is where
+# the fitted curve, scaled to the top, gives the target. At that voltage every edge after the
+# start moves with the ring's period, so the open-loop run's first feedback edge is scaled to it,
+# and the first comparison's miss against the step is printed.
+set lock_vctrl [expr {$vctrl + ($target - $frequency) / ($gain * $scale)}]
+set lock_feedback [expr {$first_feedback * $frequency / $target}]
+set first_edge [expr {$lock_feedback - $transistor_step - $buffer}]
 set reference_delay [expr {fmod($first_edge - $half_rise, $reference_period)}]
 set transistor_handover [expr {$first_edge - $reference_period + 1e-9}]
 set stop [expr {$first_edge + $transistor_cycles * $reference_period + 6e-9}]
-set run [spice::run transistor [loop_deck $context transistor $stop $release $transistor_handover $reference_delay $vctrl]]
+set run [spice::run transistor [loop_deck $context transistor $stop $release $transistor_handover $reference_delay $lock_vctrl]]
 set cpu [expr {$cpu + [dict get $run cpu]}]
 set table [measure::read_table [dict get $run data]]
 lassign [loop_edges $table $transistor_handover [oscillator::rising_edges $context $table v(clk_out)]] \
     transistor_reference transistor_feedback transistor_output
 set transistor_errors [measure::phase_errors $transistor_reference $transistor_feedback]
+set first_error [lindex $transistor_errors 0 1]
 set counts [measure::cycle_counts $transistor_reference $transistor_output]
 set corrections [measure::corrections $transistor_errors [dict get $table time] [dict get $table v(vctrl)] \
                      $correction_error 1e-9 5e-9]
@@ -239,9 +246,10 @@ puts stderr [format "transistor run: %d cycles counted %s, worst phase error %.1
 
 # MODEL AGAINST TRANSISTORS
 # The loop model with this bench's own fits (pump, filter, comparators, divider and PFD from the
-# fit library, and the preset code's tuning curve as the settling run's oscillator has it) runs
-# from the same preset code, vctrl and first phase error as each run, and is compared with it
-# cycle by cycle.
+# fit library, the pump's offset charge at the loop's setting and lock voltage, and the preset
+# code's tuning curve as the settling run's oscillator has it) runs from the same code, vctrl and
+# first phase error as each run, and is compared with it cycle by cycle. The row reads the
+# transistor run, and the settling run's comparison is printed beside it.
 proc write_errors {path errors} {
     set handle [open $path w]
     puts $handle "cycle,error_ns"
@@ -266,15 +274,16 @@ set agreement {}
 if {[dict get $context mode] ne "transistor"} {
     puts stderr "the behavioural loop has no block fits, so the model is not compared"
 } else {
-    set cpu [expr {$cpu + [fits::run $context {pump filter window divider pfd} [dict create preset_vctrl_v $vctrl]]}]
+    set settings [dict create preset_vctrl_v $lock_vctrl offset_icp $icp]
+    set cpu [expr {$cpu + [fits::run $context {pump filter window divider pfd offset} $settings]}]
     if {[catch {fits::parameters [file join $spice::folder model_params.json] 0} problem]} {
         puts stderr $problem
-        lappend agreement "step_error_pct = nan" "transistor_step_error_pct = nan"
+        lappend agreement "step_error_pct = nan" "settling_step_error_pct = nan"
     } else {
         set python [fits::python]
-        foreach {name which} {step_error_pct settling transistor_step_error_pct transistor} {
+        foreach {name which start} [list step_error_pct transistor $lock_vctrl settling_step_error_pct settling $vctrl] {
             lappend agreement [exec $python -m model.step --params [file join $spice::folder model_params.json] \
-                                   --band fast --code $preset --n $ratio --icp $icp --vctrl $vctrl \
+                                   --band fast --code $preset --n $ratio --icp $icp --vctrl $start \
                                    --transistor [file join $spice::folder ${which}_errors.csv] --name $name \
                                    --out [file join $spice::folder model_${which}.csv] 2>@ stderr]
         }
@@ -312,6 +321,9 @@ foreach line $agreement {
 spice::figure pump_units $icp %d
 spice::figure transistor_cycles [llength $counts] %d
 spice::figure transistor_phase_error_max_ps [expr {$worst * 1e12}]
+spice::figure transistor_first_error_ps [expr {[string is double -strict $first_error] ? $first_error * 1e12 : ""}]
+spice::figure transistor_step_miss_ps [expr {[string is double -strict $first_error] ? ($first_error - $transistor_step) * 1e12 : ""}]
+spice::figure lock_vctrl_v $lock_vctrl
 spice::figure transistor_corrections [expr {[llength $corrections] - $wrong}] %d
 spice::figure settling_vctrl_min_v [lindex $swing 0]
 spice::figure settling_vctrl_max_v [lindex $swing 1]

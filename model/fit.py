@@ -276,14 +276,14 @@ def pfd(table, vdd, icp):
     return {"reset_delay_s": reset_delay(table, vdd), "icp": icp}
 
 
-# PUMP OFFSET
+# PUMP CHARGE LAW
 # The charge that the pump gives the lpf cell in each cycle, against the measured offset of the
-# feedback edge, is a line of one slope for late edges (up wins) and another for early ones. The
-# slopes over the DC units are the gains of the model's up and down currents, and the value at
-# zero, less what those currents give over the reset delay, is the offset charge. Each cycle's window starts 5 ns before its reference edge, when the
-# pump has settled from the comparison before.
+# feedback edge, is the law that the plant follows at each reset. Comparisons closer than
+# OFFSET_MERGE are one point, their mean. Each cycle's window starts 5 ns before its reference
+# edge, when the pump has settled from the comparison before.
 OFFSET_LEAD = 5e-9
 OFFSET_PAIRING = 2e-9   # a feedback edge this far from its reference edge is no comparison
+OFFSET_MERGE = 10e-12
 
 
 def offset_charges(table, vdd, warm_up):
@@ -318,22 +318,30 @@ def _integral(time, values, start, end):
     return float(np.sum((y[1:] + y[:-1]) * np.diff(x)) / 2)
 
 
-def offset(table, vdd, warm_up, icp, pump_values, reset_delay_s):
+def pump_offset(table, vdd, warm_up, icp, pump_values, reset_delay_s):
     offsets, charges = offset_charges(table, vdd, warm_up)
-    late, early = offsets > 0, offsets < 0
-    if not (np.any(late) and np.any(early)):
-        raise FitError("the offset run needs feedback edges both early and late")
-    design = np.column_stack([np.ones_like(offsets), np.where(late, offsets, 0.0), np.where(early, offsets, 0.0)])
-    (at_zero, up_slope, down_slope), *_ = np.linalg.lstsq(design, charges, rcond=None)
-    if up_slope <= 0 or down_slope <= 0:
-        raise FitError(f"the pump's charge does not rise with the feedback offset ({up_slope:.3g}, {down_slope:.3g} A)")
-    modelled = (up_slope - down_slope) * reset_delay_s
-    residual = charges - design @ np.array([at_zero, up_slope, down_slope])
-    return {"offset_charge_c": float(at_zero - modelled), "offset_icp": icp, "charge_at_zero_c": float(at_zero),
-            "up_gain": float(up_slope / (pump_values["unit_up_a"] * icp)),
-            "down_gain": float(down_slope / (pump_values["unit_dn_a"] * icp)),
-            "offset_fit_rms_c": float(np.sqrt(np.mean(residual ** 2))),
-            "offset_runs": [[float(t), float(q)] for t, q in zip(offsets, charges)]}
+    order = np.argsort(offsets)
+    points = []
+    for offset, charge in zip(offsets[order], charges[order]):
+        if points and offset - points[-1][0][-1] < OFFSET_MERGE:
+            points[-1][0].append(offset)
+            points[-1][1].append(charge)
+        else:
+            points.append(([offset], [charge]))
+    law_offsets = np.array([np.mean(group) for group, _ in points])
+    law_charges = np.array([np.mean(group) for _, group in points])
+    if np.sum(law_offsets > 0) < 2 or np.sum(law_offsets < 0) < 2:
+        raise FitError("the offset run needs two feedback offsets or more both early and late")
+    late_slope = (law_charges[-1] - law_charges[-2]) / (law_offsets[-1] - law_offsets[-2])
+    early_slope = (law_charges[1] - law_charges[0]) / (law_offsets[1] - law_offsets[0])
+    if late_slope <= 0 or early_slope <= 0 or np.any(np.diff(law_charges) <= 0):
+        raise FitError(f"the pump's charge does not rise with the feedback offset: {np.round(law_charges * 1e15, 2)} fC")
+    at_zero = float(np.interp(0.0, law_offsets, law_charges))
+    modelled = (pump_values["unit_up_a"] - pump_values["unit_dn_a"]) * icp * reset_delay_s
+    return {"charge_law_offsets_s": [float(t) for t in law_offsets], "charge_law_c": [float(q) for q in law_charges],
+            "charge_law_icp": icp, "charge_at_zero_c": at_zero, "offset_charge_c": at_zero - modelled,
+            "late_gain": float(late_slope / (pump_values["unit_up_a"] * icp)),
+            "early_gain": float(early_slope / (pump_values["unit_dn_a"] * icp))}
 
 
 # PARAMETER FILE
@@ -384,7 +392,7 @@ def fit(folder):
             offset_icp, warm_up = int(settings["offset_icp"]), int(settings["offset_warm_up"])
         except (KeyError, ValueError) as problem:
             raise FitError(f"fits.txt lacks or garbles an offset setting: {problem}") from None
-        values["pump"].update(offset(read_table(folder / "offset.data"), vdd, warm_up, offset_icp,
+        values["pump"].update(pump_offset(read_table(folder / "offset.data"), vdd, warm_up, offset_icp,
                                      values["pump"], values["pfd"]["reset_delay_s"]))
     parameters.check(values)
     return values, ring_error
@@ -410,8 +418,8 @@ def figures(values, ring_error):
         "divider_release_offset_cycles": values["divider"]["release_offset_cycles"],
         "pfd_reset_delay_ps": values["pfd"]["reset_delay_s"] * 1e12,
         **({"pump_offset_charge_fc": pump_values["offset_charge_c"] * 1e15,
-            "pump_up_gain": pump_values["up_gain"], "pump_down_gain": pump_values["down_gain"]}
-           if "offset_charge_c" in pump_values else {}),
+            "pump_late_gain": pump_values["late_gain"], "pump_early_gain": pump_values["early_gain"]}
+           if "charge_law_c" in pump_values else {}),
     }
 
 

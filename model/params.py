@@ -73,12 +73,25 @@ def check(params):
 
     for key in ("unit_up_a", "unit_dn_a"):
         _number(params["pump"], key, "pump")
-    if "offset_charge_c" in params["pump"]:
-        _number(params["pump"], "offset_charge_c", "pump")
+    if "charge_law_c" in params["pump"]:
+        _law(params["pump"])
     for key in ("r_ohm", "c1_f", "c2_f"):
         _number(params["filter"], key, "filter")
     _number(params["divider"], "latency_s", "divider")
     _number(params["pfd"], "reset_delay_s", "pfd")
+
+
+def _law(pump):
+    offsets, charges = pump.get("charge_law_offsets_s"), pump.get("charge_law_c")
+    icp = pump.get("charge_law_icp")
+    if not (isinstance(offsets, list) and isinstance(charges, list) and len(offsets) == len(charges) >= 3):
+        raise ValueError("model parameters: pump.charge_law needs three offsets or more, each with a charge")
+    if not all(isinstance(v, (int, float)) and not isinstance(v, bool) and np.isfinite(v) for v in offsets + charges):
+        raise ValueError("model parameters: pump.charge_law holds a value that is not a number")
+    if any(b <= a for a, b in zip(offsets, offsets[1:])):
+        raise ValueError("model parameters: pump.charge_law_offsets_s is not increasing")
+    if not isinstance(icp, int) or isinstance(icp, bool) or icp < 1:
+        raise ValueError(f"model parameters: pump.charge_law_icp is not a pump setting: {icp!r}")
 
 
 def _number(table, key, where):

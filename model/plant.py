@@ -3,6 +3,8 @@
 import math
 from dataclasses import dataclass, field
 
+import numpy as np
+
 from model import params as parameters
 
 HOLD_TAPS = {0: "vmid", 1: "vlo", 2: "vhi"}  # hold_sel as the lpf's mux decodes it
@@ -53,9 +55,11 @@ class Plant:
         self.latency = params["divider"]["latency_s"]  # ring edge that ends a division to the feedback edge
         self.release_offset = params["divider"].get("release_offset_cycles", 0)  # first division's length less N
         self.reset_delay = params["pfd"]["reset_delay_s"]
-        self.offset_charge = params["pump"].get("offset_charge_c", 0.0)  # into C2 at each reset
-        self.up_gain = params["pump"].get("up_gain", 1.0)      # charge a second of comparison against the DC unit
-        self.down_gain = params["pump"].get("down_gain", 1.0)
+        pump = params["pump"]
+        self.charge_law = None
+        if "charge_law_c" in pump:
+            self.charge_law = (pump["charge_law_offsets_s"], pump["charge_law_c"], pump["charge_law_icp"])
+        self.up_since = self.down_since = None
         self.compliance = params["pump"].get("compliance_v", [0.0, params["vdd_v"]])
         self.limits = params["vctrl_limits_v"]
 
@@ -157,7 +161,7 @@ class Plant:
         low, high = self.compliance
         supply, v2 = self.params["vdd_v"], self.v2
         if self.up:
-            unit = self.params["pump"]["unit_up_a"] * icp * self.up_gain
+            unit = self.params["pump"]["unit_up_a"] * icp
             if v2 <= high:
                 current, upper = unit, high
             elif v2 < supply:
@@ -166,7 +170,7 @@ class Plant:
             else:
                 lower = supply
         if self.down:
-            unit = self.params["pump"]["unit_dn_a"] * icp * self.down_gain
+            unit = self.params["pump"]["unit_dn_a"] * icp
             if v2 >= low:
                 current -= unit
                 lower = max(lower, low)
@@ -249,9 +253,10 @@ class Plant:
                 self.ring = self.next_division
                 self.next_division += n
             if self.reset_at is not None and now >= self.reset_at:
+                if self.charge_law is not None:
+                    self.v2 += self._law_correction(icp, now) / self.c2
                 self.up = self.down = False
                 self.reset_at = None
-                self.v2 += self.offset_charge / self.c2
             while self.pending and self.pending[0] <= now:
                 edge = self.pending.pop(0)
                 cycle.fb_edges.append(edge - start)
@@ -274,11 +279,37 @@ class Plant:
 
     def _pfd_edge(self, which, when):
         if which == "up":
+            if not self.up:
+                self.up_since = when
             self.up = True
         else:
+            if not self.down:
+                self.down_since = when
             self.down = True
         if self.up and self.down and self.reset_at is None:
             self.reset_at = when + self.reset_delay
+
+    def _law_correction(self, icp, now):
+        """Charge that the measured law gives this comparison beyond the plant's own DC currents.
+
+        The law holds the pump's charge into the filter against the feedback edge's offset, at the
+        setting it was measured at, and runs on beyond its ends with the slope of its last two
+        points. Within the pump's compliance the plant's own charge is that of its units over the
+        time that each side was on, so the difference goes into C2 at the reset.
+        """
+        offsets, charges, law_icp = self.charge_law
+        if icp != law_icp:
+            raise ValueError(f"the pump's charge law was measured at icp = {law_icp}, not {icp}")
+        late = self.down_since - self.up_since
+        if late <= offsets[0]:
+            charge = charges[0] + (late - offsets[0]) * (charges[1] - charges[0]) / (offsets[1] - offsets[0])
+        elif late >= offsets[-1]:
+            charge = charges[-1] + (late - offsets[-1]) * (charges[-1] - charges[-2]) / (offsets[-1] - offsets[-2])
+        else:
+            charge = float(np.interp(late, offsets, charges))
+        pump = self.params["pump"]
+        own = icp * (pump["unit_up_a"] * (now - self.up_since) - pump["unit_dn_a"] * (now - self.down_since))
+        return charge - own
 
     def _comparators(self):
         window = self.params["window_v"]

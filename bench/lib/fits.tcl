@@ -233,6 +233,63 @@ proc fits::pfd_deck {context name} {
     return [join $lines \n]
 }
 
+# PUMP OFFSET
+# The PFD and the pump at the loop's setting drive the lpf cell, whose vctrl starts at the lock
+# voltage, forced only while the operating point is found. The PFD is enabled just after the
+# first reference edge, as cp_en is in the loop, since a PFD flop that comes out of the
+# operating point set would hold one switch on and pull vctrl far from the lock voltage. One
+# comparison with the edges together follows, and then one a cycle at each feedback offset. The charge of each cycle
+# is the integral of the pump's current through a 0 V source between the pump and the filter.
+# A held vctrl source shares charge with the pump's inner nodes, which the lpf cell's C2 does
+# in the loop, so it must not stand in here.
+namespace eval fits {
+    variable offset_warm_up 2
+    variable offset_steps {0 -200e-12 200e-12 -100e-12 100e-12 0 -50e-12 50e-12}
+}
+
+proc fits::offset_deck {context name icp vctrl} {
+    variable offset_warm_up
+    variable offset_steps
+    set vdd [dict get $context vdd]
+    set period 20e-9
+    set first 5e-9
+    set steps [concat [lrepeat $offset_warm_up 0] $offset_steps]
+    set wave [list 0 0]
+    set index 0
+    foreach late $steps {
+        set edge [expr {$first + $index * $period + $late - 50e-12}]
+        lappend wave [format %.6e $edge] 0 [format %.6e [expr {$edge + 100e-12}]] $vdd \
+            [format %.6e [expr {$edge + $period / 2}]] $vdd [format %.6e [expr {$edge + $period / 2 + 100e-12}]] 0
+        incr index
+    }
+    set stop [expr {$first + [llength $steps] * $period}]
+
+    set lines [list "* pump offset charge" [spice::includes $context]]
+    lappend lines "vdd VDD 0 $vdd" "vdd_logic vdd_logic 0 $vdd"
+    lappend lines "xbias VDD 0 bias_en ib_ring ib_v2i ib_cp ib_cmp ib_buf ib_dcc bias"
+    lappend lines "r_ring_load ib_ring 0 20k" "r_v2i_load ib_v2i 0 60k"
+    lappend lines "r_buf_load ib_buf 0 30k" "r_dcc_load ib_dcc 0 60k"
+    lappend lines [stimulus::reference $context reference [format %.6e [expr {$first - 50e-12}]]]
+    lappend lines "v_feedback feedback_source 0 pwl([join $wave { }])" "r_feedback feedback_source feedback_pin 50" \
+        "x_feedback feedback_pin 0 0 vdd_logic vdd_logic feedback sky130_fd_sc_hd__buf_2"
+    foreach {signal value} [list bias_en 1 hold 0 hold_sel0 0 hold_sel1 0] {
+        lappend lines [stimulus::driver $context $signal $signal [stimulus::level $context $value]]
+    }
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines [stimulus::driver $context icp$bit icp$bit [stimulus::level $context [expr {($icp >> $bit) & 1}]]]
+    }
+    lappend lines [stimulus::driver $context pfd_en pfd_en [stimulus::step $context 0 1 [expr {$first + 1e-9}]]]
+    lappend lines "xpfd VDD 0 reference feedback pfd_en up upb dn dnb pfd"
+    lappend lines "xpump VDD 0 up upb dn dnb icp0 icp1 icp2 icp3 ib_cp pump_out cp" "v_pump pump_out vctrl 0"
+    lappend lines "xfilter VDD 0 vctrl vlo vmid vhi hold hold_sel0 hold_sel1 lpf"
+    lappend lines "xwindow VDD 0 vctrl ib_cmp win_hi win_lo vlo vmid vhi wincomp"
+    lappend lines ".ic v(vctrl)=$vctrl v(xfilter.vc1)=$vctrl"
+    lappend lines ".options klu" ".tran 10p [format %.6e $stop] 0 10p"
+    lappend lines ".control" "run" "set wr_singlescale" "set wr_vecnames"
+    lappend lines "wrdata $name.data v(reference) v(feedback) i(v_pump) v(vctrl)" ".endc" ".end"
+    return [join $lines \n]
+}
+
 # ALL FITS
 # Runs every deck one after another and writes what the model's fit reads into the run folder:
 # ring.csv, the data files and fits.txt, with any further settings given. Returns the CPU time.
@@ -254,6 +311,9 @@ proc fits::run {context {parts {ring pump filter window divider pfd}} {settings 
         if {$part in $parts} {
             lappend decks $part [${part}_deck $context $part]
         }
+    }
+    if {"offset" in $parts} {
+        lappend decks offset [offset_deck $context offset [dict get $settings offset_icp] [dict get $settings preset_vctrl_v]]
     }
     set results [spice::run_all $decks]
     foreach {name text} $decks {
@@ -277,6 +337,10 @@ proc fits::run {context {parts {ring pump filter window divider pfd}} {settings 
     puts $handle "divider_ratio = [expr {2 * $divider_prog}]"
     puts $handle "divider_clock_hz = $divider_clock"
     puts $handle "parts = $parts"
+    if {"offset" in $parts} {
+        variable offset_warm_up
+        puts $handle "offset_warm_up = $offset_warm_up"
+    }
     dict for {name value} $settings {
         puts $handle "$name = $value"
     }

@@ -302,38 +302,41 @@ PUMP = {"unit_up_a": 15e-6, "unit_dn_a": 14.5e-6}
 OFFSETS = np.array([0, -200e-12, 200e-12, -100e-12, 100e-12, 0, -50e-12, 50e-12])
 
 
-def test_offset_charge_known_answer():
-    table = offset_table(OFFSETS, 3e-15, 8 * 15e-6 * 1.1, 8 * 14.5e-6 * 0.95)
-    fitted = fit.offset(table, 1.8, 2, 8, PUMP, 300e-12)
+def test_charge_law_known_answer():
+    up, down = 8 * 15e-6 * 1.1, 8 * 14.5e-6 * 0.95
+    fitted = fit.pump_offset(offset_table(OFFSETS, 3e-15, up, down), 1.8, 2, 8, PUMP, 300e-12)
+    offsets = np.array(fitted["charge_law_offsets_s"])
+    assert offsets == pytest.approx([-200e-12, -100e-12, -50e-12, 0, 50e-12, 100e-12, 200e-12], abs=3e-12)
+    expected = [3e-15 + (up if t > 0 else down) * t for t in offsets]
+    assert fitted["charge_law_c"] == pytest.approx(expected, abs=0.05e-15)
+    assert fitted["charge_law_icp"] == 8
     assert fitted["charge_at_zero_c"] == pytest.approx(3e-15, abs=0.05e-15)
-    assert fitted["up_gain"] == pytest.approx(1.1, abs=0.01)
-    assert fitted["down_gain"] == pytest.approx(0.95, abs=0.01)
-    modelled = (8 * 15e-6 * 1.1 - 8 * 14.5e-6 * 0.95) * 300e-12
-    assert fitted["offset_charge_c"] == pytest.approx(3e-15 - modelled, abs=0.05e-15)
-    assert len(fitted["offset_runs"]) == len(OFFSETS)
+    assert fitted["offset_charge_c"] == pytest.approx(3e-15 - 8 * 0.5e-6 * 300e-12, abs=0.05e-15)
+    assert fitted["late_gain"] == pytest.approx(1.1, abs=0.01)
+    assert fitted["early_gain"] == pytest.approx(0.95, abs=0.01)
 
 
-def test_offset_slopes_follow_their_side_in_both_orders():
-    up_strong = fit.offset(offset_table(OFFSETS, 0.0, 160e-6, 80e-6), 1.8, 2, 8, PUMP, 300e-12)
-    down_strong = fit.offset(offset_table(OFFSETS, 0.0, 80e-6, 160e-6), 1.8, 2, 8, PUMP, 300e-12)
-    assert up_strong["up_gain"] == pytest.approx(160e-6 / (8 * 15e-6), abs=0.01)
-    assert up_strong["down_gain"] == pytest.approx(80e-6 / (8 * 14.5e-6), abs=0.01)
-    assert down_strong["up_gain"] == pytest.approx(80e-6 / (8 * 15e-6), abs=0.01)
-    assert down_strong["down_gain"] == pytest.approx(160e-6 / (8 * 14.5e-6), abs=0.01)
-    assert up_strong["offset_charge_c"] == pytest.approx(-80e-6 * 300e-12, abs=0.05e-15)
-    assert down_strong["offset_charge_c"] == pytest.approx(80e-6 * 300e-12, abs=0.05e-15)
+def test_charge_law_slopes_follow_their_side_in_both_orders():
+    up_strong = fit.pump_offset(offset_table(OFFSETS, 0.0, 160e-6, 80e-6), 1.8, 2, 8, PUMP, 300e-12)
+    down_strong = fit.pump_offset(offset_table(OFFSETS, 0.0, 80e-6, 160e-6), 1.8, 2, 8, PUMP, 300e-12)
+    assert up_strong["late_gain"] == pytest.approx(160e-6 / (8 * 15e-6), abs=0.01)
+    assert up_strong["early_gain"] == pytest.approx(80e-6 / (8 * 14.5e-6), abs=0.01)
+    assert down_strong["late_gain"] == pytest.approx(80e-6 / (8 * 15e-6), abs=0.01)
+    assert down_strong["early_gain"] == pytest.approx(160e-6 / (8 * 14.5e-6), abs=0.01)
+    assert up_strong["charge_law_c"][-1] == pytest.approx(160e-6 * 200e-12, abs=0.05e-15)
+    assert down_strong["charge_law_c"][0] == pytest.approx(-160e-6 * 200e-12, abs=0.05e-15)
 
 
-def test_offset_refuses_a_broken_run():
+def test_charge_law_refuses_a_broken_run():
     with pytest.raises(FitError):
-        fit.offset(offset_table(np.abs(OFFSETS), 0.0, 120e-6, 120e-6), 1.8, 2, 8, PUMP, 300e-12)
+        fit.pump_offset(offset_table(np.abs(OFFSETS), 0.0, 120e-6, 120e-6), 1.8, 2, 8, PUMP, 300e-12)
     table = offset_table(OFFSETS, 0.0, 120e-6, 120e-6)
     table["v(feedback)"] = np.where(table["time"] > 100e-9, 0.0, table["v(feedback)"])
     with pytest.raises(FitError):
-        fit.offset(table, 1.8, 2, 8, PUMP, 300e-12)
+        fit.pump_offset(table, 1.8, 2, 8, PUMP, 300e-12)
     table = offset_table(OFFSETS, 0.0, 120e-6, 120e-6)
     table["i(v_pump)"] = -table["i(v_pump)"]
     with pytest.raises(FitError):
-        fit.offset(table, 1.8, 2, 8, PUMP, 300e-12)
+        fit.pump_offset(table, 1.8, 2, 8, PUMP, 300e-12)
     with pytest.raises(FitError):
-        fit.offset(offset_table(OFFSETS[:2], 0.0, 120e-6, 120e-6), 1.8, 2, 8, PUMP, 300e-12)
+        fit.pump_offset(offset_table(OFFSETS[:2], 0.0, 120e-6, 120e-6), 1.8, 2, 8, PUMP, 300e-12)

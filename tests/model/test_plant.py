@@ -227,32 +227,53 @@ def test_in_range_figures_unchanged(plan):
     assert voltages[59] == 1.1518523224677726
 
 
-# PUMP OFFSET
+# PUMP CHARGE LAW
 def settled_error(plan, cycles=300, icp=9):
     errors = step.response(plan, "fast", CODE, N, icp, locked_vctrl(plan), 0.3e-9, cycles)
     return sum(errors[-20:]) / 20
 
 
-def test_offset_charge_sets_the_static_error(plan):
+def with_law(plan, gain=1.0, extra=0.0, icp=9):
     plan["pump"]["unit_dn_a"] = plan["pump"]["unit_up_a"]
-    assert abs(settled_error(plan)) < 0.5e-12
-    current = 9 * plan["pump"]["unit_up_a"]
-    for charge in (3e-15, -1.5e-15):
-        plan["pump"]["offset_charge_c"] = charge
-        assert settled_error(plan) == pytest.approx(-charge / current, abs=1e-12)
+    current = icp * plan["pump"]["unit_up_a"]
+    offsets = [-400e-12, -100e-12, 0.0, 100e-12, 400e-12]
+    plan["pump"].update({"charge_law_offsets_s": offsets, "charge_law_c": [extra + gain * current * t for t in offsets],
+                         "charge_law_icp": icp})
+    return current
 
 
-def test_up_gain_moves_the_static_error_with_the_reset_delay(plan):
-    plan["pump"]["unit_dn_a"] = plan["pump"]["unit_up_a"]
-    plan["pump"]["up_gain"] = 1.2
-    delay = plan["pfd"]["reset_delay_s"]
-    # up and down overlap for the reset delay, so 20% more up current acts as 0.2 I d of charge
-    assert settled_error(plan) == pytest.approx(-0.2 * delay, rel=0.05)
-    plan["pump"]["up_gain"], plan["pump"]["down_gain"] = 1.0, 1.2
-    assert settled_error(plan) == pytest.approx(0.2 * delay, rel=0.05)
+def test_charge_law_offset_sets_the_static_error(plan):
+    for extra in (3e-15, -1.5e-15):
+        current = with_law(plan, extra=extra)
+        assert settled_error(plan) == pytest.approx(-extra / current, abs=0.5e-12)
 
 
-def test_garbled_offset_charge_is_refused(plan):
-    plan["pump"]["offset_charge_c"] = "3 fC"
+def test_charge_law_of_the_plant_own_currents_changes_nothing(plan):
+    with_law(plan)
+    lawful = step.response(plan, "fast", CODE, N, 9, locked_vctrl(plan), 2e-9, 40)
+    plan["pump"].pop("charge_law_c")
+    own = step.response(plan, "fast", CODE, N, 9, locked_vctrl(plan), 2e-9, 40)
+    assert max(abs(a - b) for a, b in zip(lawful, own)) < 0.1e-12
+
+
+def test_charge_law_gain_speeds_the_response(plan):
+    # a step small enough that v2 stays inside the V2I's linear range
+    with_law(plan)
+    plain = step.response(plan, "fast", CODE, N, 9, locked_vctrl(plan), 0.2e-9, 3)
+    with_law(plan, gain=1.5)
+    strong = step.response(plan, "fast", CODE, N, 9, locked_vctrl(plan), 0.2e-9, 3)
+    assert strong[0] == pytest.approx(plain[0], abs=1e-12)
+    assert (0.2e-9 - strong[2]) / (0.2e-9 - plain[2]) == pytest.approx(1.5, abs=0.1)
+
+
+def test_charge_law_at_another_setting_or_garbled_is_refused(plan):
+    with_law(plan, icp=8)
+    with pytest.raises(ValueError):
+        step.response(plan, "fast", CODE, N, 9, locked_vctrl(plan), 0.3e-9, 5)
+    plan["pump"]["charge_law_offsets_s"] = [0.0, -100e-12, 100e-12, 200e-12, 400e-12]
+    with pytest.raises(ValueError):
+        plant.Plant(plan)
+    with_law(plan)
+    plan["pump"]["charge_law_c"][2] = "3 fC"
     with pytest.raises(ValueError):
         plant.Plant(plan)
