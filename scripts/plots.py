@@ -69,27 +69,35 @@ def phase_noise(folder, out, corner="tt"):
     figure.savefig(out)
 
 
-def agreement(folder, out):
-    path = Path(folder) / "model_settling.csv"
+def agreement(folder, out, corner="tt"):
+    path = Path(folder) / "model_transistor.csv"
     if not path.exists():
         print(f"plots: no {path}, so the model is not drawn against the transistors", file=sys.stderr)
         return
     rows = [row for row in csv.DictReader(open(path)) if row["transistor_ns"]]
     cycle = [int(row["cycle"]) for row in rows]
-    transistor = [float(row["transistor_ns"]) for row in rows]
-    model = [float(row["model_ns"]) for row in rows]
+    transistor = [1e3 * float(row["transistor_ns"]) for row in rows]
+    model = [1e3 * float(row["model_ns"]) for row in rows]
     step = transistor[0]
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True,
+    bound = 0.2 * abs(step)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.4), dpi=100, sharex=True,
                                          gridspec_kw={"height_ratios": [2, 1]})
-    top.plot(cycle, transistor, ".", ms=3, label="settling run (PFD, pump and filter on transistors)")
-    top.plot(cycle, model, "-", lw=0.9, label="loop model, this run's fits")
-    top.set_ylabel("phase error (ns)")
-    top.set_title("Model against transistors after the same 2 ns phase step at tt, loop bench", fontsize=9)
+    top.fill_between(cycle, [m - bound for m in model], [m + bound for m in model], color="tab:orange", alpha=0.15,
+                     lw=0, label="model \u00b120% of the step")
+    top.plot(cycle, transistor, "o", ms=3.5, label="transistor run (every block on transistors)")
+    top.plot(cycle, model, "-", lw=0.9, color="tab:orange", label="loop model, this run's block fits")
+    top.set_ylabel("phase error (ps)")
+    top.set_title(f"Model against transistors after the same {step:.0f} ps phase step at {corner},\n"
+                  "loop bench's transistor run on the schematic", fontsize=9)
     top.legend(fontsize=7)
-    bottom.plot(cycle, [100 * (m - t) / step for m, t in zip(model, transistor)], lw=0.8)
-    bottom.axhline(20, color="grey", lw=0.6)
-    bottom.axhline(-20, color="grey", lw=0.6)
-    bottom.set_ylabel("difference (% of step)")
+    difference = [100 * (m - t) / abs(step) for m, t in zip(model, transistor)]
+    bottom.plot(cycle, difference, ".-", lw=0.8)
+    bottom.axhline(20, color="tab:red", lw=0.8, ls="--", label="limit, 20%")
+    bottom.axhline(-20, color="tab:red", lw=0.8, ls="--")
+    reach = max(25, 5 + max(abs(value) for value in difference))
+    bottom.set_ylim(-reach, reach)
+    bottom.legend(fontsize=7, loc="lower right")
+    bottom.set_ylabel("model less transistors\n(% of step)", fontsize=8)
     bottom.set_xlabel("reference cycle from the first comparison")
     for axes in (top, bottom):
         axes.grid(alpha=0.3)
