@@ -81,8 +81,10 @@ simulated nanosecond, so 4 us would take about two hours):
   time and static phase error come from this run, which lasts 4 us after the hand-over. The
   static phase error is printed only from a window whose phase error drifts by at most a
   quarter of the figure.
-- The transistor run simulates the whole top from the open-loop run's trajectory, starting with
-  the feedback edge 0.2 ns late, for ten reference cycles. Each cycle must hold 16 output cycles
+- The transistor run simulates the whole top for ten reference cycles from its operating point,
+  with vctrl and C1 forced at the lock voltage until the transient starts, and with the feedback
+  edge 0.2 ns late at the first comparison, placed from the open-loop run's trajectory. The
+  bench prints the first comparison's miss against that step. Each cycle must hold 16 output cycles
   and a phase error within 300 ps, and each comparison of 100 ps or more must step vctrl the way
   that corrects it. Power comes from this run, over its last five reference cycles. A loop that
   fails either run prints no lock time, phase error or power.
@@ -119,7 +121,8 @@ crossings of the specification's ranges, outside CI, where every row but jitter 
 
 The plots are drawn by `scripts/plots.py` (through `make main`) from the osc, loop and model run
 folders of the runs above at tt. The lock transient is the settling run's, with the oscillator
-and dividers fitted and every other block on transistors.
+and dividers fitted and every other block on transistors. The agreement plot is the transistor
+run's against the model, from the loop bench run at tt on the tree of commit 78d2fc2.
 
 ## Loop model
 
@@ -139,13 +142,18 @@ logic bench reads `model/typical_params.json`, which `make typical-params` copie
 The pump rule's gain table holds the ring's fitted gain at tt, averaged over each group of eight
 codes, and sets icp so that Icp Kv / N equals the plan's 140 uA at 63 MHz/V for N = 16.
 
-The loop bench fits the same blocks with the same library and runs the model from its settling
-run's 2 ns phase step at the preset code and vctrl, with the preset code's tuning curve as the
-settling run's oscillator has it. loop.step_error_pct is the largest difference between model
-and transistor phase error, cycle by cycle, as a share of the step.
+The loop bench fits the same blocks with the same library, and the pump's charge into the lpf
+cell against the feedback edge's offset at the loop's pump setting, which the plant follows at
+each reset. It runs the model from its transistor run's 0.2 ns phase step at the preset code and
+the lock voltage, with the preset code's tuning curve as the settling run's oscillator has it.
+loop.step_error_pct is the largest difference between model and transistor phase error, cycle by
+cycle, as a share of the step. The same comparison with the settling run is printed beside it
+(`doc/notes/model-pump-charge-law.md`).
 
 Every figure below comes from the model fitted to the schematic, each corner from one
-`signoff sim` of the model or loop bench on the same tree as the results above. The jitter is an
+`signoff sim` of the model or loop bench on the same tree as the results above, but for the two
+comparisons with the loop bench's runs, which come from one loop bench run a corner on the tree
+of commit 78d2fc2. The jitter is an
 estimate from the ring's simulated impulse sensitivity and the devices' .noise, since ngspice has
 no periodic noise analysis and its devices are silent in transient.
 
@@ -154,8 +162,8 @@ no periodic noise analysis and its devices are silent in transient.
 | Least phase margin (deg) | at least 50 | 62.3 | 62.1 | 60.3 | met |
 | Least bandwidth (MHz) | at least 1 | 1.81 | 1.33 | 2.50 | met |
 | Greatest bandwidth (MHz) | at most 5 | 2.45 | 2.53 | 3.51 | met |
-| Model against settling run (% of step) | at most 20 | 10.3 | 10.8 | 11.1 | met |
-| Model against transistor run (% of step) | | 16.5 | 22.4 | 11.4 | |
+| Model against transistor run (% of step) | at most 20 | 3.16 | 2.65 | 2.56 | met |
+| Model against settling run (% of step) | | 4.45 | 6.48 | 2.90 | |
 | R (kohm), C1 (pF), C2 (pF) | | 16.0, 30.0, 1.19 | 19.2, 33.7, 1.33 | 13.4, 26.6, 1.05 | |
 | Pump unit, up and down (uA) | | 14.8, 15.0 | 12.1, 12.2 | 17.9, 18.1 | |
 | Jitter estimate, 10 kHz to 25 MHz (ps rms) | at most 12 | 131.8 | 145.5 | 107 | missed |

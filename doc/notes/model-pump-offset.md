@@ -15,5 +15,6 @@ internal nodes share their charge with an ideal source, where in the loop they s
 C2. The model then slewed away and the comparison read 148%.
 
 The term was taken out again. A fit of it needs the lpf cell on vctrl and the change of its
-charge over a cycle, not a held source. Until then the model has no offset charge, and the
-transistor comparison is printed but is not a row.
+charge over a cycle, not a held source. The model now follows a charge law measured that way, and
+the row reads the transistor comparison (design note "Model: the pump's charge law, and the
+agreement with the transistor run").
