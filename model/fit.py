@@ -358,6 +358,12 @@ def fit(folder):
         pfd_icp = int(settings["pfd_icp"])
     except (KeyError, ValueError) as problem:
         raise FitError(f"fits.txt lacks or garbles a setting: {problem}") from None
+    law = "offset" in settings.get("parts", "").split()
+    if law:
+        try:
+            law_icp, warm_up = int(settings["offset_icp"]), int(settings["offset_warm_up"])
+        except (KeyError, ValueError) as problem:
+            raise FitError(f"fits.txt lacks or garbles a charge-law setting: {problem}") from None
     if len(levels) != 2 or not levels[0] < levels[1]:
         raise FitError("ring_levels_v must be two increasing levels")
 
@@ -387,13 +393,9 @@ def fit(folder):
         "divider": {"latency_s": latency, "first_latency_s": first, "release_offset_cycles": offset, "ratio": ratio},
     }
     values["pfd"] = pfd(read_table(folder / "pfd.data"), vdd, pfd_icp)
-    if "offset" in settings.get("parts", "").split():
-        try:
-            offset_icp, warm_up = int(settings["offset_icp"]), int(settings["offset_warm_up"])
-        except (KeyError, ValueError) as problem:
-            raise FitError(f"fits.txt lacks or garbles an offset setting: {problem}") from None
-        values["pump"].update(pump_offset(read_table(folder / "offset.data"), vdd, warm_up, offset_icp,
-                                     values["pump"], values["pfd"]["reset_delay_s"]))
+    if law:
+        values["pump"].update(pump_offset(read_table(folder / "offset.data"), vdd, warm_up, law_icp,
+                                          values["pump"], values["pfd"]["reset_delay_s"]))
     parameters.check(values)
     return values, ring_error
 

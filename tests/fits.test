@@ -44,6 +44,29 @@ test window_deck-1 {the ramp passes both thresholds both ways within 60 mV} -bod
     list [format %.3f [tcl::mathfunc::min {*}$levels]] [format %.3f [tcl::mathfunc::max {*}$levels]]
 } -result {0.677 1.323}
 
+test offset_deck-1 {feedback edges land at the warm-up and the offsets against the reference's half swing} -body {
+    set deck [fits::offset_deck $context offset 8 0.94]
+    regexp {v_reference reference_source 0 pulse\(0 1.8 (\S+) 100p} $deck -> delay
+    regexp {v_feedback feedback_source 0 pwl\(([^)]*)\)} $deck -> points
+    set lates {}
+    set index 0
+    foreach {time level} [lrange $points 2 end] {
+        if {$level == 0 && $index % 4 == 0} {
+            set cycle [expr {$index / 4}]
+            lappend lates [format %.0f [expr {($time + 50e-12 - ($delay + 50e-12) - $cycle * 20e-9) * 1e12}]]
+        }
+        incr index
+    }
+    set lates
+} -result {0 0 0 -200 200 -100 100 0 -50 50}
+
+test offset_deck-2 {the PFD is enabled after the first reference edge, and vctrl and C1 start at the lock voltage} -body {
+    set deck [fits::offset_deck $context offset 8 0.94]
+    regexp {v_pfd_en pfd_en_source 0 pwl\(0 0 (\S+) 0} $deck -> enable
+    list [format %.1f [expr {$enable * 1e9}]] [regexp {\.ic v\(vctrl\)=0.94 v\(xfilter.vc1\)=0.94} $deck] \
+        [regexp {v_icp3 icp3_source 0 dc 1.8} $deck] [regexp {v_icp0 icp0_source 0 dc 0\M} $deck]
+} -result {6.0 1 1 1}
+
 test fits_run-1 {the fits refuse the behavioural stand-ins} -body {
     fits::run [dict create mode behavioural corner behavioural vdd 1.8 header "" netlist ""]
 } -returnCodes error -match glob -result {*need the corner's transistors*}

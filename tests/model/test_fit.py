@@ -340,3 +340,14 @@ def test_charge_law_refuses_a_broken_run():
         fit.pump_offset(table, 1.8, 2, 8, PUMP, 300e-12)
     with pytest.raises(FitError):
         fit.pump_offset(offset_table(OFFSETS[:2], 0.0, 120e-6, 120e-6), 1.8, 2, 8, PUMP, 300e-12)
+
+
+def test_fit_refuses_a_charge_law_run_without_its_settings(tmp_path):
+    settings = ("vdd_v = 1.8\ntemp_c = 27\nring_levels_v = 0.8 1.0\nring_held_out = 30\npump_icp = 15\n"
+                "divider_ratio = 16\npfd_icp = 14\nparts = pump filter window divider pfd offset\n")
+    (tmp_path / "fits.txt").write_text(settings + "offset_warm_up = 2\n")
+    with pytest.raises(FitError, match="charge-law"):
+        fit.fit(tmp_path)
+    (tmp_path / "fits.txt").write_text(settings + "offset_icp = eight\noffset_warm_up = 2\n")
+    with pytest.raises(FitError, match="charge-law"):
+        fit.fit(tmp_path)
