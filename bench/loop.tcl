@@ -196,11 +196,9 @@ close $handle
 # Every block on transistors for ten reference cycles, from the lock voltage and a phase step
 # inside the lock window. Each cycle must hold N output cycles and a phase error inside the
 # window, and each comparison of 100 ps or more must step vctrl the way that corrects it.
-# The run starts from its operating point with vctrl and C1 forced at the lock voltage (.ic
-# without uic), so every bias line, filtered ones too, starts settled. The lock voltage is where
-# the fitted curve, scaled to the top, gives the target. At that voltage every edge after the
-# start moves with the ring's period, so the open-loop run's first feedback edge is scaled to it,
-# and the first comparison's miss against the step is printed.
+# vctrl and C1 are forced only while the operating point is found (.ic without uic), so a bias
+# line behind a slow filter starts settled. The lock voltage is where the scaled curve gives the
+# target, and the open-loop run's first feedback edge is scaled with the ring's period to it.
 set lock_vctrl [expr {$vctrl + ($target - $frequency) / ($gain * $scale)}]
 set lock_feedback [expr {$first_feedback * $frequency / $target}]
 set first_edge [expr {$lock_feedback - $transistor_step - $buffer}]
@@ -246,7 +244,7 @@ puts stderr [format "transistor run: %d cycles counted %s, worst phase error %.1
 
 # MODEL AGAINST TRANSISTORS
 # The loop model with this bench's own fits (pump, filter, comparators, divider and PFD from the
-# fit library, the pump's offset charge at the loop's setting and lock voltage, and the preset
+# fit library, the pump's charge law at the loop's setting and lock voltage, and the preset
 # code's tuning curve as the settling run's oscillator has it) runs from the same code, vctrl and
 # first phase error as each run, and is compared with it cycle by cycle. The row reads the
 # transistor run, and the settling run's comparison is printed beside it.

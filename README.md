@@ -122,7 +122,7 @@ crossings of the specification's ranges, outside CI, where every row but jitter 
 The plots are drawn by `scripts/plots.py` (through `make main`) from the osc, loop and model run
 folders of the runs above at tt. The lock transient is the settling run's, with the oscillator
 and dividers fitted and every other block on transistors. The agreement plot is the transistor
-run's against the model, from the loop bench run at tt on the tree of commit 78d2fc2.
+run's against the model, from the loop bench run at tt on the tree of commit f2273d8.
 
 ## Loop model
 
@@ -153,7 +153,7 @@ cycle, as a share of the step. The same comparison with the settling run is prin
 Every figure below comes from the model fitted to the schematic, each corner from one
 `signoff sim` of the model or loop bench on the same tree as the results above, but for the two
 comparisons with the loop bench's runs, which come from one loop bench run a corner on the tree
-of commit 78d2fc2. The jitter is an
+of commit f2273d8. The jitter is an
 estimate from the ring's simulated impulse sensitivity and the devices' .noise, since ngspice has
 no periodic noise analysis and its devices are silent in transient.
 

@@ -32,7 +32,8 @@ times the pulse width:
 
 - with the edges together the pump gives 1.6 to 4.1 fC, which the model's unequal units over the
   reset delay explain only in part (the offset charge beyond them is 1.9 to 4.4 fC);
-- within 50 ps of zero the charge rises at 1.1 to 1.3 times the DC current;
+- within 50 ps of zero the charge rises at 1.1 to 1.3 times the DC current of the side that
+  turns on first;
 - between 100 and 200 ps it rises at 0.80 to 0.86 times the DC up current when the feedback edge
   is late, and 0.88 to 0.90 times the DC down current when it is early.
 
@@ -48,7 +49,8 @@ files gives back the lag shown above.
 ## Figures
 
 Each column comes from one `signoff sim signoff/pll.toml loop --corner X` on the schematic, on
-the tree of commit 78d2fc2, three corners run at once. The model figures come from the model
+the tree of commit f2273d8, three corners run at once. A run of each corner on commit 78d2fc2
+gave the same figures. The model figures come from the model
 fitted to the block runs of the same bench. No figure comes from an extracted layout.
 
 | Figure | tt | ss_hot | ff_cold |
@@ -65,7 +67,7 @@ fitted to the block runs of the same bench. No figure comes from an extracted la
 | Model against transistor run, the row (%) | 3.16 | 2.65 | 2.56 |
 | Model against settling run, without the law (%) | 10.3 | 10.8 | 11.1 |
 | Model against settling run, with the law (%) | 4.45 | 6.48 | 2.90 |
-| Loop bench CPU (s) | 378 | 350 | 446 |
+| Loop bench CPU (s) | 381 | 342 | 466 |
 
 The figures without the law come from the same runs' parameter files with the law taken out and
 the model run again. Lock time, static phase error and power are unchanged from the runs before
