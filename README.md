@@ -153,9 +153,9 @@ cycle, as a share of the step. The same comparison with the settling run is prin
 Every figure below comes from the model fitted to the schematic, each corner from one
 `signoff sim` of the model or loop bench on the same tree as the results above, but for the two
 comparisons with the loop bench's runs, which come from one loop bench run a corner on the tree
-of commit f2273d8. The jitter is an
-estimate from the ring's simulated impulse sensitivity and the devices' .noise, since ngspice has
-no periodic noise analysis and its devices are silent in transient.
+of commit f2273d8. The jitter is an estimate from the ring's simulated impulse sensitivity and
+the devices' .noise, since ngspice has no periodic noise analysis and its devices are silent in
+transient.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
