@@ -282,6 +282,74 @@ def pfd(table, vdd, icp):
     return {"reset_delay_s": reset_delay(table, vdd), "icp": icp}
 
 
+# PUMP CHARGE LAW
+# The charge that the pump gives the lpf cell in each cycle, against the measured offset of the
+# feedback edge, is the law that the plant follows at each reset. Comparisons closer than
+# OFFSET_MERGE are one point, their mean. Each cycle's window starts 5 ns before its reference
+# edge, when the pump has settled from the comparison before.
+OFFSET_LEAD = 5e-9
+OFFSET_PAIRING = 2e-9   # a feedback edge this far from its reference edge is no comparison
+OFFSET_MERGE = 10e-12
+
+
+def offset_charges(table, vdd, warm_up):
+    """Feedback offset and the pump's charge into the filter of every cycle after the warm-up."""
+    half = vdd / 2
+    time, current = table["time"], table["i(v_pump)"]
+    reference = crossings(time, table["v(reference)"], half, "rise")
+    feedback = crossings(time, table["v(feedback)"], half, "rise")
+    if reference.size < warm_up + 3:
+        raise FitError(f"the offset run gave {reference.size} reference edges, too few after a warm-up of {warm_up}")
+    offsets, charges = [], []
+    for index in range(warm_up, reference.size):
+        edge = reference[index]
+        start = edge - OFFSET_LEAD
+        end = reference[index + 1] - OFFSET_LEAD if index + 1 < reference.size else edge + (edge - reference[index - 1]) - OFFSET_LEAD
+        if end > time[-1]:
+            break
+        near = feedback[np.abs(feedback - edge) < OFFSET_PAIRING]
+        if near.size != 1:
+            raise FitError(f"the offset run's reference edge at {edge * 1e9:.2f} ns has {near.size} feedback edges near it")
+        offsets.append(float(near[0] - edge))
+        charges.append(_integral(time, current, start, end))
+    if len(offsets) < 4:
+        raise FitError(f"the offset run gave {len(offsets)} comparisons, fewer than four")
+    return np.array(offsets), np.array(charges)
+
+
+def _integral(time, values, start, end):
+    inside = (time > start) & (time < end)
+    x = np.concatenate([[start], time[inside], [end]])
+    y = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(end, time, values)]])
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(x)) / 2)
+
+
+def pump_offset(table, vdd, warm_up, icp, pump_values, reset_delay_s):
+    offsets, charges = offset_charges(table, vdd, warm_up)
+    order = np.argsort(offsets)
+    points = []
+    for offset, charge in zip(offsets[order], charges[order]):
+        if points and offset - points[-1][0][-1] < OFFSET_MERGE:
+            points[-1][0].append(offset)
+            points[-1][1].append(charge)
+        else:
+            points.append(([offset], [charge]))
+    law_offsets = np.array([np.mean(group) for group, _ in points])
+    law_charges = np.array([np.mean(group) for _, group in points])
+    if np.sum(law_offsets > 0) < 2 or np.sum(law_offsets < 0) < 2:
+        raise FitError("the offset run needs two feedback offsets or more both early and late")
+    late_slope = (law_charges[-1] - law_charges[-2]) / (law_offsets[-1] - law_offsets[-2])
+    early_slope = (law_charges[1] - law_charges[0]) / (law_offsets[1] - law_offsets[0])
+    if late_slope <= 0 or early_slope <= 0 or np.any(np.diff(law_charges) <= 0):
+        raise FitError(f"the pump's charge does not rise with the feedback offset: {np.round(law_charges * 1e15, 2)} fC")
+    at_zero = float(np.interp(0.0, law_offsets, law_charges))
+    modelled = (pump_values["unit_up_a"] - pump_values["unit_dn_a"]) * icp * reset_delay_s
+    return {"charge_law_offsets_s": [float(t) for t in law_offsets], "charge_law_c": [float(q) for q in law_charges],
+            "charge_law_icp": icp, "charge_at_zero_c": at_zero, "offset_charge_c": at_zero - modelled,
+            "late_gain": float(late_slope / (pump_values["unit_up_a"] * icp)),
+            "early_gain": float(early_slope / (pump_values["unit_dn_a"] * icp))}
+
+
 # PARAMETER FILE
 def fit(folder):
     folder = Path(folder)
@@ -296,6 +364,12 @@ def fit(folder):
         pfd_icp = int(settings["pfd_icp"])
     except (KeyError, ValueError) as problem:
         raise FitError(f"fits.txt lacks or garbles a setting: {problem}") from None
+    law = "offset" in settings.get("parts", "").split()
+    if law:
+        try:
+            law_icp, warm_up = int(settings["offset_icp"]), int(settings["offset_warm_up"])
+        except (KeyError, ValueError) as problem:
+            raise FitError(f"fits.txt lacks or garbles a charge-law setting: {problem}") from None
     if len(levels) != 2 or not levels[0] < levels[1]:
         raise FitError("ring_levels_v must be two increasing levels")
 
@@ -326,6 +400,9 @@ def fit(folder):
     }
     values["pfd"] = pfd(read_table(folder / "pfd.data"), vdd, pfd_icp)
     values["bias_line"] = dict(PLAN_BIAS_LINE)
+    if law:
+        values["pump"].update(pump_offset(read_table(folder / "offset.data"), vdd, warm_up, law_icp,
+                                          values["pump"], values["pfd"]["reset_delay_s"]))
     parameters.check(values)
     return values, ring_error
 
@@ -349,6 +426,9 @@ def figures(values, ring_error):
         "divider_latency_ns": values["divider"]["latency_s"] * 1e9,
         "divider_release_offset_cycles": values["divider"]["release_offset_cycles"],
         "pfd_reset_delay_ps": values["pfd"]["reset_delay_s"] * 1e12,
+        **({"pump_offset_charge_fc": pump_values["offset_charge_c"] * 1e15,
+            "pump_late_gain": pump_values["late_gain"], "pump_early_gain": pump_values["early_gain"]}
+           if "charge_law_c" in pump_values else {}),
     }
 
 

@@ -73,6 +73,8 @@ def check(params):
 
     for key in ("unit_up_a", "unit_dn_a"):
         _number(params["pump"], key, "pump")
+    if "charge_law_c" in params["pump"]:
+        _law(params["pump"])
     for key in ("r_ohm", "c1_f", "c2_f"):
         _number(params["filter"], key, "filter")
     _number(params["divider"], "latency_s", "divider")
@@ -94,6 +96,19 @@ def bias_line(params):
     if not line["fast_tau_s"] < line["slow_tau_s"]:
         raise ValueError("model parameters: bias_line.fast_tau_s is not below bias_line.slow_tau_s")
     return line["fast_tau_s"], line["slow_tau_s"]
+
+
+def _law(pump):
+    offsets, charges = pump.get("charge_law_offsets_s"), pump.get("charge_law_c")
+    icp = pump.get("charge_law_icp")
+    if not (isinstance(offsets, list) and isinstance(charges, list) and len(offsets) == len(charges) >= 3):
+        raise ValueError("model parameters: pump.charge_law needs three offsets or more, each with a charge")
+    if not all(isinstance(v, (int, float)) and not isinstance(v, bool) and np.isfinite(v) for v in offsets + charges):
+        raise ValueError("model parameters: pump.charge_law holds a value that is not a number")
+    if any(b <= a for a, b in zip(offsets, offsets[1:])):
+        raise ValueError("model parameters: pump.charge_law_offsets_s is not increasing")
+    if not isinstance(icp, int) or isinstance(icp, bool) or icp < 1:
+        raise ValueError(f"model parameters: pump.charge_law_icp is not a pump setting: {icp!r}")
 
 
 def _number(table, key, where):

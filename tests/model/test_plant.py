@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from model import params, plant
+from model import params, plant, step
 
 CASES = Path(__file__).resolve().parents[1] / "cases"
 N = 16
@@ -281,3 +281,54 @@ def test_line_keys_missing_or_garbled(plan):
                  {"fast_tau_s": -0.15e-6, "slow_tau_s": 80e-6}, {"fast_tau_s": 80e-6, "slow_tau_s": 0.15e-6}):
         with pytest.raises(ValueError, match="bias_line"):
             plant.Plant({**plan, "bias_line": line}, bias_on=False)
+
+# PUMP CHARGE LAW
+def settled_error(plan, cycles=300, icp=9):
+    errors = step.response(plan, "fast", CODE, N, icp, locked_vctrl(plan), 0.3e-9, cycles)
+    return sum(errors[-20:]) / 20
+
+
+def with_law(plan, gain=1.0, extra=0.0, icp=9):
+    plan["pump"]["unit_dn_a"] = plan["pump"]["unit_up_a"]
+    current = icp * plan["pump"]["unit_up_a"]
+    offsets = [-400e-12, -100e-12, 0.0, 100e-12, 400e-12]
+    plan["pump"].update({"charge_law_offsets_s": offsets, "charge_law_c": [extra + gain * current * t for t in offsets],
+                         "charge_law_icp": icp})
+    return current
+
+
+def test_charge_law_offset_sets_the_static_error(plan):
+    for extra in (3e-15, -1.5e-15):
+        current = with_law(plan, extra=extra)
+        assert settled_error(plan) == pytest.approx(-extra / current, abs=0.5e-12)
+
+
+def test_charge_law_of_the_plant_own_currents_changes_nothing(plan):
+    with_law(plan)
+    lawful = step.response(plan, "fast", CODE, N, 9, locked_vctrl(plan), 2e-9, 40)
+    plan["pump"].pop("charge_law_c")
+    own = step.response(plan, "fast", CODE, N, 9, locked_vctrl(plan), 2e-9, 40)
+    assert max(abs(a - b) for a, b in zip(lawful, own)) < 0.1e-12
+
+
+def test_charge_law_gain_speeds_the_response(plan):
+    # a step small enough that v2 stays inside the V2I's linear range
+    with_law(plan)
+    plain = step.response(plan, "fast", CODE, N, 9, locked_vctrl(plan), 0.2e-9, 3)
+    with_law(plan, gain=1.5)
+    strong = step.response(plan, "fast", CODE, N, 9, locked_vctrl(plan), 0.2e-9, 3)
+    assert strong[0] == pytest.approx(plain[0], abs=1e-12)
+    assert (0.2e-9 - strong[2]) / (0.2e-9 - plain[2]) == pytest.approx(1.5, abs=0.1)
+
+
+def test_charge_law_at_another_setting_or_garbled_is_refused(plan):
+    with_law(plan, icp=8)
+    with pytest.raises(ValueError):
+        step.response(plan, "fast", CODE, N, 9, locked_vctrl(plan), 0.3e-9, 5)
+    plan["pump"]["charge_law_offsets_s"] = [0.0, -100e-12, 100e-12, 200e-12, 400e-12]
+    with pytest.raises(ValueError):
+        plant.Plant(plan)
+    with_law(plan)
+    plan["pump"]["charge_law_c"][2] = "3 fC"
+    with pytest.raises(ValueError):
+        plant.Plant(plan)
