@@ -160,12 +160,13 @@ the cycle, as white noise should be.
 
 The tails are overstated as well, which the estimate's description does not expect. One cell's
 tail current does not set that cell's delay. The replica holds the load resistance, so more
-current in one cell makes more swing there, and the cell gets slower, not faster. 5 uA more in cell 0's second tail
-(3.3% of it) lowered the ring by 1.35 MHz, where the same relative step on every tail through the
-tail line would raise it by about 3.3%. Only noise common to all tails, through the bias line and
-the replica, moves the frequency one for one. Taken quasi-statically, the tails' 1/f part in the
-base ring would be about 5.8 ps rather than 28.5 ps, and their thermal part, 13.1 ps, would lead.
-The row is judged on the estimate, so the sizes below are chosen against the estimate's figures.
+current in one cell makes more swing there, and the cell gets slower, not faster. 5 uA more in
+cell 0's second tail (3.3% of it) lowered the ring by 1.35 MHz, while 5 uA more into the tail line
+diode, the same relative step on every tail at once, raised it by 24.6 MHz (3.1%). Only noise
+common to all tails, through the bias line and the replica, moves the frequency one for one. Taken
+quasi-statically, the tails' 1/f part in the base ring would be about 5.8 ps rather than 28.5 ps,
+and their thermal part, 13.1 ps, would lead. The row is judged on the estimate, so the sizes below
+are chosen against the estimate's figures.
 
 ## Recommended cell for the third cut
 
