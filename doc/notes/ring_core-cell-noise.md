@@ -122,7 +122,10 @@ Frequency plan, fast band, from the same transient (code 0 at 0.70 V, code 63 at
 | x3, tails 4.8 | 320.4 | 1210.2 | 834.3 |
 | x3, tails 8/4.8 | 344.4 | 1370.3 | 1049.5 |
 
-The ss_hot figure of the base ring matches the osc bench's 1039.2 MHz. With segments at 4.8 um
+In the slow band (latch on) at tt, code 0 at 0.70 V and code 63 at 1.20 V gave 247.9 and
+963.8 MHz for the base ring and 261.9 and 1033.9 MHz for x3 with 8/4.8 um tails, against 275 MHz
+or less and 890 MHz or more. The ss_hot figure of the base ring matches the osc bench's
+1039.2 MHz. With segments at 4.8 um
 the top of the band fails at ss_hot: at code 63 the tail gate reaches 1.40 V at 1.71 V supply,
 while the tail node falls to 0.83 V, so the tails and the tail line's PMOS copy leave saturation.
 At 2.4 um the tail gate is at 1.20 V there, and so it is with 8/4.8 um segments, which keep the
@@ -219,5 +222,5 @@ Two findings for the plan:
 
 No variant went through the osc, ring, model or loop benches, and none was run at ss_hot or
 ff_cold in the noise bench. The band edges above come from single transients of the ring with its
-bias, V2I and scl2cmos, and the slow band was not checked. The quasi-static weights were taken on
+bias, V2I and scl2cmos, and the slow band was checked at tt only, on two of the variants. The quasi-static weights were taken on
 cell 0 of the base ring only, at code 28.
