@@ -79,8 +79,9 @@ changes, and run once through the estimate at tt. "x2" and "x3" scale the input 
 cross pairs and latch pairs in width and the number of tail segments in each tail, the replica's
 tail and the latch tail, so the current of every inverter scales with them at the same swing.
 The tail line diode stays at four segments. "Tails L" changes the length of every tail segment,
-tail line diode and replica tail included, at 4 um width (8 fingers). Power is the ring core's
-own supply in a 60 ns transient with its bias, V2I and scl2cmos at code 28 and 0.954 V.
+tail line diode and replica tail included, at 4 um width (8 fingers). Power is the mean current of the ring core's
+own supply over the last 10 to 20 ns of a 30 to 60 ns transient with its bias, V2I and scl2cmos
+at code 28 and 0.954 V.
 
 | Variant | Sizes | Ring core (mW) | Ring (MHz) | Tails (ps) | Pairs, loads, cross, latch (ps) | Their white level (dBc/Hz) | Replica (ps) | Everything but bias (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -94,8 +95,9 @@ own supply in a 60 ns transient with its bias, V2I and scl2cmos at code 28 and 0
 | x3, tails 8/4.8 | base x3, segments 8/4.8 (16 fingers) | 6.93 | 864.9 | 3.2 | 4.1 | -98.6 | 13.1 | 14.0 |
 | x3, loads 0.3 | x3 with loads 96/0.3, segments 4/2.4 | 6.94 | 689.9 | 5.9 | 6.4 | -95.5 | 12.1 | 15.0 |
 
-The estimate goes with the ring's own frequency squared at a fixed carrier, so runs that came out
-faster than 802 MHz read high by that ratio (0.7 dB at 876 MHz).
+For the same relative frequency noise the estimate should go with the ring's own frequency
+squared, since it takes the jitter at an 800 MHz carrier, so runs that came out faster than
+802 MHz read high by about that ratio (0.7 dB at 876 MHz).
 
 - Width and current at the same swing is the lever for the pairs and loads. x2 took them from
   11.0 to 7.0 ps and x3 to 4.3 ps, more than the 3 dB a doubling would give, because the wire
@@ -122,14 +124,15 @@ Frequency plan, fast band, from the same transient (code 0 at 0.70 V, code 63 at
 | x3, tails 4.8 | 320.4 | 1210.2 | 834.3 |
 | x3, tails 8/4.8 | 344.4 | 1370.3 | 1049.5 |
 
-In the slow band (latch on) at tt, code 0 at 0.70 V and code 63 at 1.20 V gave 247.9 and
-963.8 MHz for the base ring and 261.9 and 1033.9 MHz for x3 with 8/4.8 um tails, against 275 MHz
-or less and 890 MHz or more. The ss_hot figure of the base ring matches the osc bench's
-1039.2 MHz. With segments at 4.8 um
-the top of the band fails at ss_hot: at code 63 the tail gate reaches 1.40 V at 1.71 V supply,
-while the tail node falls to 0.83 V, so the tails and the tail line's PMOS copy leave saturation.
-At 2.4 um the tail gate is at 1.20 V there, and so it is with 8/4.8 um segments, which keep the
-2.4 um device's W/L and overdrive (tail gate 1.00 V at tt, code 28) at four times its area.
+In the slow band (latch on) at tt, code 0 at 0.70 V and code 63 at 1.20 V gave 247.9 and 963.8 MHz
+for the base ring and 261.9 and 1033.9 MHz for x3 with 8/4.8 um tails, against 275 MHz or less and
+890 MHz or more. The ss_hot figure of the base ring matches the osc bench's 1039.2 MHz. The
+tails-2.4 cut on its own loses the top of the band at tt (1170.7 MHz against 1180 MHz), because
+its slower ring is not made up by more current. With segments at 4.8 um the top of the band fails
+at ss_hot: at code 63 the tail gate reaches 1.40 V at 1.71 V supply, while the tail node falls to
+0.83 V, so the tails and the tail line's PMOS copy leave saturation. At 2.4 um the tail gate is at
+1.20 V there, and so it is with 8/4.8 um segments, which keep the 2.4 um device's W/L and
+overdrive (tail gate 1.00 V at tt, code 28) at four times its area.
 
 ## Flicker of the cell devices
 
@@ -139,8 +142,11 @@ quasi-static one, the change of frequency per volt of gate offset. That was meas
 transients of the base ring with a source of +10 mV and -10 mV in series with one gate of cell 0
 (and, for the tails, with 5 uA more tail current), against the frozen ring's weight for the same
 gate by .ac at each frozen phase. The group figures below use each device's gate-referred flicker
-at 1 MHz from the summaries, the cell-0 weights for all four cells, and each device counted as
-independent.
+at 1 MHz from the summaries (the median over the frozen phases, since the model's gate-referred
+flicker of a switching device changes through the cycle), the cell-0 weights for all four cells,
+and each device counted as independent. The quasi-static weight is the odd part of the two
+offsets: for an input device the frequency moved by -160 kHz and +66 kHz, so a quarter of the
+change is quadratic. Repeated runs of the same deck agree to 5 kHz.
 
 | Device of cell 0 | Quasi-static (rad/s per V) | Frozen ring, mean magnitude (rad/s per V) | Estimate over quasi-static (dB) |
 |---|---|---|---|
@@ -149,7 +155,7 @@ independent.
 | Load, inverter 1 | -2.5e9 | 9.2e8 | -8.6 |
 | Load, inverter 2 | -3.6e9 | 5.8e9 | +4.2 |
 | Tail segment, inverter 1 | -5.4e8 | 2.6e8 | -6.2 |
-| Tail, inverter 2 (per A) | -1.69e12 | 9.39e12 | +14.9 |
+| Tail, inverter 2 (rad/s per A of tail current) | -1.69e12 | 9.39e12 | +14.9 |
 
 | Group | Estimate over quasi-static, flicker (dB) | Of which from adding the devices as one source (dB) |
 |---|---|---|
