@@ -145,8 +145,8 @@ gate by .ac at each frozen phase. The group figures below use each device's gate
 at 1 MHz from the summaries (the median over the frozen phases, since the model's gate-referred
 flicker of a switching device changes through the cycle), the cell-0 weights for all four cells,
 and each device counted as independent. The quasi-static weight is the odd part of the two
-offsets: for an input device the frequency moved by -160 kHz and +66 kHz, so a quarter of the
-change is quadratic. Repeated runs of the same deck agree to 5 kHz.
+offsets: for an input device the frequency moved by -160 kHz and +66 kHz, so about 30% of the
+change at +10 mV is quadratic. Repeated runs of the same deck agree to 5 kHz.
 
 | Device of cell 0 | Quasi-static (rad/s per V) | Frozen ring, mean magnitude (rad/s per V) | Estimate over quasi-static (dB) |
 |---|---|---|---|
