@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -e -o pipefail -c
 ROOT := $(CURDIR)
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEMRC := $(ROOT)/xschem/xschemrc
 TCLSH ?= tclsh
 CORNER ?= tt
 
@@ -21,10 +21,13 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	  -o $(ROOT)/build/xschem --netlist_filename $*.spice.tmp $< >/dev/null
-	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  build/xschem/$*.spice.tmp > $@
 	rm -f build/xschem/$*.spice.tmp
 	grep -q '^\.subckt $* ' $@
+
+# ring_core places delay_cell
+build/xschem/ring_core.spice: xschem/delay_cell.sch xschem/delay_cell.sym
 
 # PYTHON
 # The model, the logic bench and the plots run in a virtual environment under build/, made from

@@ -55,7 +55,7 @@ proc loop_deck {context name stop release handover reference_delay vctrl {fitted
     lappend lines "vdd VDD 0 $vdd" "vdd_logic vdd_logic 0 $vdd"
     lappend lines [stimulus::reference $context reference $reference_delay]
     lappend lines "xpll VDD 0 reference clk_out fb_clk vctrl win_hi win_lo bias_en band code0 code1 code2 code3 code4 code5\
-                   icp0 icp1 icp2 icp3 prog0 prog1 prog2 prog3 div_rst hold hold_sel0 hold_sel1 cp_en pll_analog"
+                   icp0 icp1 icp2 icp3 prog0 prog1 prog2 prog3 div_rst hold hold_sel0 hold_sel1 cp_en filt_fast pll_analog"
     lappend lines "c_output clk_out 0 100f"
 
     if {$transistors} {

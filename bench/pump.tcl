@@ -44,8 +44,8 @@ proc pump_deck {context name stop handover reference_delay vctrl models} {
     lappend lines "vdd VDD 0 $vdd" "vdd_logic vdd_logic 0 $vdd"
     lappend lines [stimulus::reference $context reference $reference_delay]
     lappend lines "xbias VDD 0 bias_en ib_ring ib_v2i ib_cp ib_cmp ib_buf ib_dcc bias"
-    lappend lines "xring VDD 0 ib_ring ifine band code0 code1 code2 code3 code4 code5 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring_core"
-    lappend lines "xv2i VDD 0 vctrl ib_v2i ifine v2i"
+    lappend lines "xring VDD 0 ib_ring ib_v2i ifine filt_fast band code0 code1 code2 code3 code4 code5 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vtail ring_core"
+    lappend lines "xv2i VDD 0 vctrl vtail ifine v2i"
     lappend lines "xconvert VDD 0 ph0p ph0n ib_buf clk scl2cmos"
     lappend lines "xdiv2 VDD 0 clk div_rst clk_half div2"
     lappend lines "xdivider VDD 0 clk_half div_rst prog0 prog1 prog2 prog3 fb_clk divider"

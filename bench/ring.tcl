@@ -7,12 +7,13 @@ lassign [oscillator::thresholds [dict get $context vdd]] low - high
 # BAND EDGES
 # One run a band: code 0 at the lower threshold, then code 63 at the upper one. Each code is
 # held for 8 periods of its typical frequency with the first two left out, as in the osc bench.
-# The second code waits 6 ns more for v2i, as in the loop's preset fit.
+# The second code waits 30 ns more, for v2i and for the replica's amplifier, which slews vbp
+# across the whole band.
 proc edge_schedule {band} {
     lassign [dict get $oscillator::estimate $band] base lsb
     set settles {}
     set windows {}
-    foreach code {0 63} extra {0 6e-9} {
+    foreach code {0 63} extra {0 30e-9} {
         set period [expr {1.0 / ($base + $code * $lsb)}]
         lappend settles [expr {$oscillator::settle * $period + $extra}]
         lappend windows [expr {($oscillator::periods - $oscillator::settle) * $period}]
@@ -28,7 +29,7 @@ proc edge_deck {context band low high} {
     for {set bit 0} {$bit < 6} {incr bit} {
         lappend waves [stimulus::pwl_bit $context $steps {0 63} $bit 200e-12]
     }
-    return [oscillator::circuit $context edges_$band "* ring band edges, $band band" $band $control $waves [lindex $ends end]]
+    return [oscillator::circuit $context edges_$band "* ring band edges, $band band" $band $control $waves [lindex $ends end] 1]
 }
 
 set decks {}

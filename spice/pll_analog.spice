@@ -2,15 +2,15 @@
 
 .subckt pll_analog VDD VSS ref clk_out fb_clk vctrl win_hi win_lo bias_en band
 + code0 code1 code2 code3 code4 code5 icp0 icp1 icp2 icp3 prog0 prog1 prog2 prog3
-+ div_rst hold hold_sel0 hold_sel1 cp_en
++ div_rst hold hold_sel0 hold_sel1 cp_en filt_fast
 
 * BIAS
 xbias VDD VSS bias_en ib_ring ib_v2i ib_cp ib_cmp ib_buf ib_dcc bias
 
 * OSCILLATOR
-xring VDD VSS ib_ring ifine band code0 code1 code2 code3 code4 code5
-+ ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring_core
-xv2i VDD VSS vctrl ib_v2i ifine v2i
+xring VDD VSS ib_ring ib_v2i ifine filt_fast band code0 code1 code2 code3 code4 code5
++ ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vtail ring_core
+xv2i VDD VSS vctrl vtail ifine v2i
 xconvert VDD VSS ph0p ph0n ib_buf clk scl2cmos
 
 * FEEDBACK DIVIDER

@@ -23,9 +23,12 @@ rdcc ib_dcc VSS 10k
 
 * RING CORE
 * Frequency is linear in the total tail current, in units of the LSB current (ib_ring).
-.subckt ring_core VDD VSS ib_ring ifine band code0 code1 code2 code3 code4 code5
-+ ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n
+.subckt ring_core VDD VSS ib_ring ib_v2i ifine filt_fast band code0 code1 code2 code3 code4 code5
++ ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vtail
 rring ib_ring VSS 10k
+rv2i ib_v2i VSS 10k
+* vtail carries the V2I's share of the bias, 1 V a 100 uA
+btail vtail VSS v = v(ib_v2i)
 rfine ifine VSS 10k
 bcode code VSS v = (v(code0)>0.9) + 2*(v(code1)>0.9) + 4*(v(code2)>0.9) + 8*(v(code3)>0.9)
 + + 16*(v(code4)>0.9) + 32*(v(code5)>0.9)
@@ -43,9 +46,8 @@ bn3 ph3n VSS v = 1.3 - 0.25*tanh(8*sin(6.283185307*(v(cycles)-0.375)))
 .ends
 
 * V2I
-.subckt v2i VDD VSS vctrl ib_v2i ifine
-rbias ib_v2i VSS 10k
-bfine VDD ifine i = max(0, v(ib_v2i)/10k * (2.25 + 5*(v(vctrl)-0.95)))
+.subckt v2i VDD VSS vctrl vtail ifine
+bfine VDD ifine i = max(0, v(vtail)/10k * (2.25 + 5*(v(vctrl)-0.95)))
 .ends
 
 * SCL TO CMOS

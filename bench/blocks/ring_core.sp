@@ -8,9 +8,12 @@ vss VSS 0 0
 
 * BIAS AND FINE CURRENTS
 iref VDD ib_ring 20u
+iref_v2i VDD ib_v2i 20u
 ifn VDD ifine pwl(0 20u 50n 20u 50.2n 70u 90n 70u 90.2n 20u 124n 20u 124.2n 70u 152n 70u 152.2n 20u 180n 20u 180.2n 70u 208n 70u 208.2n 20u 236n 20u 236.2n 70u 250n 70u 250.2n 45u 434n 45u 434.2n 20u 460n 20u 460.2n 70u 500n 70u 500.2n 20u 534n 20u 534.2n 70u 562n 70u 562.2n 20u 590n 20u 590.2n 70u 618n 70u 618.2n 20u 646n 20u 646.2n 70u)
 
 * BAND AND CODE THROUGH KIT BUFFERS
+* The filter bypass is closed throughout, as in the band search.
+vfilt filt_fast 0 {vdd}
 vband band_in 0 pwl(0 0 434n 0 434.2n {vdd})
 xbband band_in VSS VSS VDD VDD band sky130_fd_sc_hd__buf_2
 vcode0 code0_in 0 pwl(0 0 70n 0 70.2n {vdd} 138n {vdd} 138.2n 0 166n 0 166.2n {vdd} 222n {vdd} 222.2n 0 264n 0 264.2n {vdd} 278n {vdd} 278.2n 0 292n 0 292.2n {vdd} 306n {vdd} 306.2n 0 320n 0 320.2n {vdd} 334n {vdd} 334.2n 0 480n 0 480.2n {vdd} 548n {vdd} 548.2n 0 576n 0 576.2n {vdd} 632n {vdd} 632.2n 0)
@@ -27,7 +30,7 @@ vcode5 code5_in 0 pwl(0 0 138n 0 138.2n {vdd} 250n {vdd} 250.2n 0 334n 0 334.2n 
 xbcode5 code5_in VSS VSS VDD VDD code5 sky130_fd_sc_hd__buf_2
 
 * DEVICE UNDER TEST
-xdut VDD_RING VSS ib_ring ifine band code0 code1 code2 code3 code4 code5 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring_core
+xdut VDD_RING VSS ib_ring ib_v2i ifine filt_fast band code0 code1 code2 code3 code4 code5 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vtail ring_core
 
 * NEXT STAGE ON PH0, DUMMIES ON PH1 TO PH3
 * Each phase sees the input pair of the SCL-to-CMOS converter and 2 fF of wire.

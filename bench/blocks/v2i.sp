@@ -8,17 +8,19 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 
 * BIAS AND CONTROL VOLTAGE
-* ib_v2i comes from a plain source here, as the bias block's PMOS output would give it.
-ib VDD ib_v2i {ibias}
+* vtail comes from a diode of six of the ring core's unit devices, fed as the bias block's
+* PMOS output would feed it.
+ib VDD vtail {ibias}
+xtail vtail vtail VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 mult=6 m=6
 vc vctrl 0 dc {vmid} ac 1
 
 * DEVICE UNDER TEST
-xdut VDD VSS vctrl ib_v2i ifine v2i
+xdut VDD VSS vctrl vtail ifine v2i
 
 * NEXT STAGE
-* The ring core takes ifine in an NMOS diode of twice the minimum length.
+* The ring core takes ifine in a diode of six fine tails.
 vmeas ifine fdiode 0
-xload fdiode fdiode VSS VSS sky130_fd_pr__nfet_01v8 L=0.3 W=8 nf=4 mult=1 m=1
+xload fdiode fdiode VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 mult=6 m=6
 
 .control
 

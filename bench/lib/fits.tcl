@@ -92,9 +92,9 @@ proc fits::pump_deck {context name} {
     lappend lines "xbias VDD 0 bias_en ib_ring ib_v2i ib_cp ib_cmp ib_buf ib_dcc bias"
     lappend lines "r_cmp_load ib_cmp 0 120k" "r_dcc_load ib_dcc 0 60k" "r_buf_load ib_buf 0 30k"
     lappend lines "xpump VDD 0 up upb dn dnb icp0 icp1 icp2 icp3 ib_cp pump_out cp" "v_pump pump_out vctrl 0"
-    lappend lines "xv2i VDD 0 vctrl ib_v2i fine_out v2i" "v_fine fine_out ifine 0"
-    lappend lines "xring VDD 0 ib_ring ifine band code0 code1 code2 code3 code4 code5 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring_core"
-    foreach {signal value} {bias_en 1 band 0 code0 0 code1 0 code2 0 code3 0 code4 0 code5 1} {
+    lappend lines "xv2i VDD 0 vctrl vtail fine_out v2i" "v_fine fine_out ifine 0"
+    lappend lines "xring VDD 0 ib_ring ib_v2i ifine filt_fast band code0 code1 code2 code3 code4 code5 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vtail ring_core"
+    foreach {signal value} {bias_en 1 band 0 filt_fast 0 code0 0 code1 0 code2 0 code3 0 code4 0 code5 1} {
         lappend lines [stimulus::driver $context $signal $signal [stimulus::level $context $value]]
     }
     for {set bit 0} {$bit < 4} {incr bit} {

@@ -19,11 +19,10 @@ proc fitted::models {path controls frequencies ratio delay vdd} {
     lappend lines ".model fitted_pass d_buffer(rise_delay=1e-12 fall_delay=1e-12)"
     lappend lines ".model fitted_edge dac_bridge(out_low=0 out_high=$vdd t_rise=100p t_fall=100p)"
 
-    lappend lines ".subckt v2i VDD VSS vctrl ib_v2i ifine" "r_bias ib_v2i VSS 10k" \
-        "b_control ifine VSS v = v(vctrl)" ".ends"
-    lappend lines ".subckt ring_core VDD VSS ib_ring ifine band code0 code1 code2 code3 code4 code5" \
-        "+ ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n" "r_bias ib_ring VSS 10k" \
-        "a_oscillator ifine ph0p fitted_oscillator"
+    lappend lines ".subckt v2i VDD VSS vctrl vtail ifine" "b_control ifine VSS v = v(vctrl)" ".ends"
+    lappend lines ".subckt ring_core VDD VSS ib_ring ib_v2i ifine filt_fast band code0 code1 code2 code3 code4 code5" \
+        "+ ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vtail" "r_bias ib_ring VSS 10k" "r_v2i ib_v2i VSS 10k" \
+        "r_vtail vtail VSS 1meg" "a_oscillator ifine ph0p fitted_oscillator"
     foreach node {ph0n ph1p ph1n ph2p ph2n ph3p ph3n} {
         lappend lines "r_$node $node VSS 1meg"
     }

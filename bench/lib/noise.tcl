@@ -105,8 +105,8 @@ proc noise::ring_lines {prefix} {
     foreach node {ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n} {
         lappend phases $prefix$node
     }
-    lappend lines "x${prefix}ring VDD 0 ${prefix}ib_ring ${prefix}ifine band code0 code1 code2 code3 code4 code5 [join $phases { }] ring_core"
-    lappend lines "x${prefix}v2i VDD 0 vctrl ${prefix}ib_v2i ${prefix}ifine_v2i v2i"
+    lappend lines "x${prefix}ring VDD 0 ${prefix}ib_ring ${prefix}ib_v2i ${prefix}ifine filt_fast band code0 code1 code2 code3 code4 code5 [join $phases { }] ${prefix}vtail ring_core"
+    lappend lines "x${prefix}v2i VDD 0 vctrl ${prefix}vtail ${prefix}ifine_v2i v2i"
     lappend lines "v_${prefix}ifine ${prefix}ifine_v2i ${prefix}ifine 0"
     lappend lines "x${prefix}convert VDD 0 ${prefix}ph0p ${prefix}ph0n ${prefix}ib_buf ${prefix}clk scl2cmos"
     lappend lines "c_${prefix}divider ${prefix}clk 0 5f"
@@ -116,7 +116,7 @@ proc noise::ring_lines {prefix} {
 proc noise::control_lines {context code vctrl} {
     set lines [list "vdd VDD 0 [dict get $context vdd]" "v_control vctrl 0 dc $vctrl"]
     lappend lines "v_bias_en bias_en 0 [stimulus::level $context 1]"
-    lappend lines "v_band band 0 [stimulus::level $context 0]"
+    lappend lines "v_band band 0 [stimulus::level $context 0]" "v_filt_fast filt_fast 0 [stimulus::level $context 0]"
     for {set bit 0} {$bit < 6} {incr bit} {
         lappend lines "v_code$bit code$bit 0 [stimulus::level $context [expr {($code >> $bit) & 1}]]"
     }
@@ -364,8 +364,8 @@ proc noise::frozen_deck {context name code vctrl ifine samples weights} {
     set lines [list "* ring frozen through the cycle for .noise, [dict get $context corner]" [spice::includes $context]]
     lappend lines {*}[control_lines $context $code $vctrl]
     lappend lines "xbias VDD 0 bias_en ib_ring ib_v2i ib_cp ib_cmp ib_buf ib_dcc bias"
-    lappend lines "r_ib_v2i ib_v2i 0 60k" "r_ib_cp ib_cp 0 60k" "r_ib_dcc ib_dcc 0 60k" "r_ib_cmp ib_cmp 0 120k"
-    lappend lines "xring VDD 0 ib_ring ifine band code0 code1 code2 code3 code4 code5 [join $nodes { }] ring_core"
+    lappend lines "r_ib_cp ib_cp 0 60k" "r_ib_dcc ib_dcc 0 60k" "r_ib_cmp ib_cmp 0 120k"
+    lappend lines "xring VDD 0 ib_ring ib_v2i ifine filt_fast band code0 code1 code2 code3 code4 code5 [join $nodes { }] vtail ring_core"
     lappend lines "i_fine VDD ifine dc [format %.6e $ifine]"
     lappend lines "xconvert VDD 0 ph0p ph0n ib_buf clk scl2cmos" "c_divider clk 0 5f"
     set previous 0
@@ -495,7 +495,10 @@ proc noise::frozen_weights {isf_phases sensitivity frozen_phases delays} {
 # PUMP AND V2I
 # The pump with both switches on, as in the reset pulse of every comparison in lock, and its
 # output held at the lock voltage; the V2I at the lock voltage with its output held at the
-# voltage of the ring's fine input. Each output current is read through its holding source.
+# voltage of the ring's fine input. Each output current is read through its holding source. The
+# V2I's tails sit on the ring core's filtered line, so the V2I deck holds a ring core at its
+# balanced point, its fine diode fed at the lock current, and the line's noise is counted in
+# the V2I's.
 proc noise::bias_lines {} {
     return [list "xbias VDD 0 bias_en ib_ring ib_v2i ib_cp ib_cmp ib_buf ib_dcc bias" \
                 "r_ib_ring ib_ring 0 60k" "r_ib_cmp ib_cmp 0 120k" "r_ib_buf ib_buf 0 60k" "r_ib_dcc ib_dcc 0 60k"]
@@ -519,13 +522,15 @@ proc noise::pump_deck {context name vctrl icp_code} {
     return [join $lines \n]
 }
 
-proc noise::v2i_deck {context name vctrl held} {
+proc noise::v2i_deck {context name code vctrl held ifine} {
     variable sweep
     set lines [list "* V2I output noise at the lock voltage, [dict get $context corner]" [spice::includes $context]]
-    lappend lines "vdd VDD 0 [dict get $context vdd]" "v_bias_en bias_en 0 [stimulus::level $context 1]"
-    lappend lines {*}[bias_lines] "r_ib_cp ib_cp 0 60k"
-    lappend lines "v_control vctrl 0 dc $vctrl"
-    lappend lines "xv2i VDD 0 vctrl ib_v2i held v2i"
+    lappend lines {*}[control_lines $context $code $vctrl]
+    lappend lines "xbias VDD 0 bias_en ib_ring ib_v2i ib_cp ib_cmp ib_buf ib_dcc bias" \
+        "r_ib_cp ib_cp 0 60k" "r_ib_cmp ib_cmp 0 120k" "r_ib_buf ib_buf 0 60k" "r_ib_dcc ib_dcc 0 60k"
+    lappend lines "xring VDD 0 ib_ring ib_v2i ring_fine filt_fast band code0 code1 code2 code3 code4 code5 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vtail ring_core"
+    lappend lines "i_ring_fine VDD ring_fine dc [format %.6e $ifine]"
+    lappend lines "xv2i VDD 0 vctrl vtail held v2i"
     lappend lines "v_hold held 0 dc $held" "h_sense sense 0 v_hold 1" "v_in dummy 0 dc 0 ac 1" "r_dummy dummy 0 1k"
     set low [format %.6f [expr {$vctrl - 0.01}]]
     set high [format %.6f [expr {$vctrl + 0.01}]]
@@ -586,7 +591,7 @@ proc noise::figures {context params_file} {
     # Kicked ring and V2I
     lassign [kick_schedule $period [dict get $free rising]] schedule stop
     set second [spice::run_all [list noise_isf [ring_deck $context noise_isf $code $vctrl $schedule $stop] \
-                                    noise_v2i [v2i_deck $context noise_v2i $vctrl [format %.5f [dict get $free ifine_voltage]]]]]
+                                    noise_v2i [v2i_deck $context noise_v2i $code $vctrl [format %.5f [dict get $free ifine_voltage]] [dict get $free ifine]]]]
     set cpu [expr {$cpu + [dict get $second cpu]}]
     set ring [isf [measure::read_table [dict get $second noise_isf data]] $schedule $period]
     puts stderr [format "ring at code %d, vctrl %s V: %.2f MHz, %d kicks of %.2f fC, largest shift %.3f mrad, linearity %.3f" \

@@ -6,24 +6,27 @@ namespace eval oscillator {
     # Typical code-0 frequency and LSB of each band, from which each code's dwell is set
     variable estimate {slow {249e6 10.8e6} fast {329e6 14.5e6}}
     variable periods 8       ;# typical periods that each code is held
-    variable settle 2        ;# of those, left out after the step for the tails' bias line
+    variable settle 2        ;# of those, left out after the step
+    variable settle_least 4e-9 ;# least time left out, for the replica's amplifier
     variable start 30e-9     ;# bias and ring start-up before the first code
 }
 
 # SCHEDULE
 # Time of each code step and the window measured after it. Each code is held for eight periods of
-# its typical frequency. The frequency is within 0.1% two periods after a nine-code step, so the
-# first two are left out and a code is measured over 5 to 8 periods across the corners.
+# its typical frequency, and the first two, or 4 ns where they are shorter, are left out. A code
+# step moves vbp by a few mV, and the replica's amplifier takes about 6 ns to settle it, so at the
+# top of a band two periods would leave a fifth of the step out of the window.
 proc oscillator::schedule {band codes} {
     variable estimate
     variable periods
     variable settle
+    variable settle_least
     lassign [dict get $estimate $band] base lsb
     set settles {}
     set windows {}
     foreach code $codes {
         set period [expr {1.0 / ($base + $code * $lsb)}]
-        lappend settles [expr {$settle * $period}]
+        lappend settles [expr {max($settle * $period, $settle_least)}]
         lappend windows [expr {($periods - $settle) * $period}]
     }
     return [timeline $settles $windows]
@@ -50,30 +53,32 @@ proc oscillator::timeline {settles windows} {
 # ring_core with v2i, bias, scl2cmos and div2 as its load; vctrl from a source. Bias outputs
 # with no block here are loaded by resistors in place of their diodes. The band and code inputs
 # are ideal sources with 200 ps edges, since kit buffers would add an eighth to the devices of
-# every time point.
+# every time point. A code sweep holds filt_fast asserted, as the band search does, and a run at
+# one code holds it low, as in lock.
 proc oscillator::deck {context name band vctrl codes} {
     lassign [schedule $band $codes] steps starts ends
     set waves {}
     for {set bit 0} {$bit < 6} {incr bit} {
         lappend waves [stimulus::pwl_bit $context $steps $codes $bit 200e-12]
     }
-    return [circuit $context $name "* oscillator sweep, $band band, vctrl $vctrl V" $band "dc $vctrl" $waves [lindex $ends end]]
+    return [circuit $context $name "* oscillator sweep, $band band, vctrl $vctrl V" $band "dc $vctrl" $waves [lindex $ends end] 1]
 }
 
-proc oscillator::circuit {context name title band control code_waves stop} {
+proc oscillator::circuit {context name title band control code_waves stop {filt_fast 0}} {
     set lines [list $title [spice::includes $context]]
     lappend lines "vdd VDD 0 [dict get $context vdd]" "vdd_logic vdd_logic 0 [dict get $context vdd]"
     lappend lines "v_control vctrl 0 $control"
     lappend lines "xbias VDD 0 bias_en ib_ring ib_v2i ib_cp ib_cmp ib_buf ib_dcc bias"
     lappend lines "r_cp_load ib_cp 0 60k" "r_cmp_load ib_cmp 0 120k" "r_dcc_load ib_dcc 0 60k"
-    lappend lines "xring VDD 0 ib_ring ifine band code0 code1 code2 code3 code4 code5 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring_core"
-    lappend lines "xv2i VDD 0 vctrl ib_v2i ifine v2i"
+    lappend lines "xring VDD 0 ib_ring ib_v2i ifine filt_fast band code0 code1 code2 code3 code4 code5 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vtail ring_core"
+    lappend lines "xv2i VDD 0 vctrl vtail ifine v2i"
     lappend lines "xconvert VDD 0 ph0p ph0n ib_buf clk scl2cmos"
     lappend lines "xdiv2 VDD 0 clk div_rst clk_half div2"
     lappend lines "c_divider clk_half 0 5f"
     lappend lines "v_bias_en bias_en 0 [stimulus::level $context 1]"
     lappend lines "v_div_rst div_rst 0 [stimulus::level $context 0]"
     lappend lines "v_band band 0 [stimulus::level $context [expr {$band eq "slow"}]]"
+    lappend lines "v_filt_fast filt_fast 0 [stimulus::level $context $filt_fast]"
     foreach wave $code_waves bit {0 1 2 3 4 5} {
         lappend lines "v_code$bit code$bit 0 $wave"
     }

@@ -34,12 +34,13 @@ proc stimulus::pwl_bit {context times values bit {edge 50e-12}} {
     return "pwl([join $points { }])"
 }
 
-# The logic's outputs that a loop deck holds: bias on, fast band, hold off, and the code, pump
+# The logic's outputs that a loop deck holds: bias on, fast band, hold off, filter bypass open
+# (as in lock), and the code, pump
 # setting and divide ratio given. drivers is the context whose mode picks the drivers, and
 # context gives the levels.
 proc stimulus::held_inputs {context drivers code icp prog} {
     set lines {}
-    foreach {signal value} [list bias_en 1 band 0 hold 0 hold_sel0 0 hold_sel1 0] {
+    foreach {signal value} [list bias_en 1 band 0 hold 0 hold_sel0 0 hold_sel1 0 filt_fast 0] {
         lappend lines [driver $drivers $signal $signal [level $context $value]]
     }
     for {set bit 0} {$bit < 6} {incr bit} {
