@@ -6,7 +6,7 @@ S {}
 E {}
 T {TAILS} -650 -500 0 0 0.2 0.2 {}
 T {The tails sit on the ring core's filtered line, so the reference current reaches ifine only through the filter, and they are the ring's unit device so the fine span in code steps holds over process.} -650 -460 0 0 0.2 0.2 {}
-T {6 units, 20 uA, 0.36 V overdrive for low flicker} -120 180 0 0 0.2 0.2 {}
+T {6 units, 20 uA, 0.45 V overdrive for low flicker} -120 180 0 0 0.2 0.2 {}
 T {6 units, 20 uA} 480 180 0 0 0.2 0.2 {}
 T {DEGENERATED PAIR} -250 -500 0 0 0.2 0.2 {}
 T {The pair is lvt so that its source and tail keep 0.2 V of headroom at vctrl = 0.6 V.} -250 -460 0 0 0.2 0.2 {}
@@ -30,12 +30,12 @@ C {iopin.sym} -650 -980 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -650 -960 0 0 {name=p3 lab=vctrl}
 C {ipin.sym} -650 -940 0 0 {name=p4 lab=vtail}
 C {opin.sym} -650 -920 0 0 {name=p5 lab=ifine}
-C {sky130_fd_pr/nfet_01v8.sym} -200 200 0 0 {name=M2 L=2 W=0.5 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 200 0 0 {name=M2 L=3 W=0.5 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -220 200 0 0 {name=l5 lab=vtail}
 C {lab_pin.sym} -180 170 0 1 {name=l6 lab=s1}
 C {lab_pin.sym} -180 230 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -180 200 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M3 L=2 W=0.5 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M3 L=3 W=0.5 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 200 0 0 {name=l9 lab=vtail}
 C {lab_pin.sym} 420 170 0 1 {name=l10 lab=s2}
 C {lab_pin.sym} 420 230 0 1 {name=l11 lab=VSS}

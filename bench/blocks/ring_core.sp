@@ -7,8 +7,8 @@ vring VDD_RING 0 {vdd}
 vss VSS 0 0
 
 * BIAS AND FINE CURRENTS
-iref VDD ib_ring 20u
-iref_v2i VDD ib_v2i 20u
+iref VDD ib_ring 40u
+iref_v2i VDD ib_v2i 40u
 ifn VDD ifine pwl(0 20u 50n 20u 50.2n 70u 90n 70u 90.2n 20u 124n 20u 124.2n 70u 152n 70u 152.2n 20u 180n 20u 180.2n 70u 208n 70u 208.2n 20u 236n 20u 236.2n 70u 250n 70u 250.2n 45u 434n 45u 434.2n 20u 460n 20u 460.2n 70u 500n 70u 500.2n 20u 534n 20u 534.2n 70u 562n 70u 562.2n 20u 590n 20u 590.2n 70u 618n 70u 618.2n 20u 646n 20u 646.2n 70u)
 
 * BAND AND CODE THROUGH KIT BUFFERS

@@ -22,7 +22,7 @@ xconvert VDD VSS ph0p ph0n ib_buf clk scl2cmos
 
 * UNIT PROBE
 * One unit device on vtail, its drain held near a tail's, reads the unit current over time.
-xprobe probe_drain vtail VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 mult=1 m=1
+xprobe probe_drain vtail VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=0.5 nf=1 mult=1 m=1
 vprobe probe_drain 0 0.9
 
 * CODE 28, THEN 29, 31 AND 32
@@ -53,14 +53,8 @@ echo "units_code28 = $&units"
 
 * START-UP WITH THE BYPASS CLOSED
 * Settled is within a tenth of an LSB of the unit current at 2.0 us.
-let band_high = iunit_closed*(1 + tenth)
-let band_low = iunit_closed*(1 - tenth)
-meas tran t_low when iunit=$&band_low cross=last
-meas tran t_high when iunit=$&band_high cross=last
-let last_out = t_low
-if t_high > t_low
-  let last_out = t_high
-end
+let outside = (abs(iunit/iunit_closed - 1) gt tenth) * (time lt 2.0u)
+let last_out = vecmax(time*outside)
 let settle_us = (last_out - t_en)*1e6
 meas tran vtail_closed find v(vtail) at=2.0u
 echo "vtail_closed_v = $&vtail_closed"
@@ -75,20 +69,24 @@ echo "open_step_mv = $&open_step_mv"
 echo "open_step_lsb = $&open_step_lsb"
 
 * CODE STEPS WITH THE BYPASS OPEN
-meas tran iunit_before avg iunit from=2.55u to=2.6u
+* The lasting shift is the unit current 20 to 90 ns after each step against the 50 ns before it,
+* since the line then keeps it for the filter's 80 us. The peak lasts under a nanosecond.
+meas tran iunit_28 avg iunit from=2.55u to=2.6u
+meas tran iunit_29 avg iunit from=2.62u to=2.69u
+meas tran iunit_31 avg iunit from=2.72u to=2.79u
+meas tran iunit_32 avg iunit from=2.82u to=2.89u
+let shifts = vector(3)
+let shifts[0] = abs(iunit_29/iunit_28 - 1)
+let shifts[1] = abs(iunit_31/iunit_29 - 1)
+let shifts[2] = abs(iunit_32/iunit_31 - 1)
+let code_shift_lsb = vecmax(shifts)/tenth/10
 meas tran iunit_most max iunit from=2.6u to=2.9u
 meas tran iunit_least min iunit from=2.6u to=2.9u
-meas tran vtail_most max v(vtail) from=2.6u to=2.9u
-meas tran vtail_least min v(vtail) from=2.6u to=2.9u
-let kick_up = iunit_most/iunit_before - 1
-let kick_down = 1 - iunit_least/iunit_before
-let kick = kick_up
-if kick_down > kick_up
-  let kick = kick_down
-end
-let code_kick_lsb = kick/tenth/10
-let code_kick_uv = 1e6*(vtail_most - vtail_least)
-echo "code_kick_uv = $&code_kick_uv"
-echo "code_kick_lsb = $&code_kick_lsb"
+let peaks = vector(2)
+let peaks[0] = iunit_most/iunit_28 - 1
+let peaks[1] = 1 - iunit_least/iunit_28
+let code_peak_lsb = vecmax(peaks)/tenth/10
+echo "code_shift_lsb = $&code_shift_lsb"
+echo "code_peak_lsb = $&code_peak_lsb"
 .endc
 .end

@@ -1,6 +1,6 @@
 v2i block bench: ifine against vctrl into a ring-like NMOS diode, slope and input capacitance
 
-.param ibias=20u
+.param ibias=40u
 .param vmid=0.95
 
 * SUPPLY
@@ -8,10 +8,10 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 
 * BIAS AND CONTROL VOLTAGE
-* vtail comes from a diode of six of the ring core's unit devices, fed as the bias block's
+* vtail comes from a diode of twelve of the ring core's unit devices, fed as the bias block's
 * PMOS output would feed it.
 ib VDD vtail {ibias}
-xtail vtail vtail VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 mult=6 m=6
+xtail vtail vtail VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=0.5 nf=1 mult=12 m=12
 vc vctrl 0 dc {vmid} ac 1
 
 * DEVICE UNDER TEST

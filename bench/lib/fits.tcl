@@ -121,7 +121,7 @@ proc fits::filter_deck {context name} {
     set lines [list "* filter impedance" [spice::includes $context]]
     lappend lines "vdd VDD 0 $vdd" "vdd_logic vdd_logic 0 $vdd"
     lappend lines "xbias VDD 0 bias_en ib_ring ib_v2i ib_cp ib_cmp ib_buf ib_dcc bias"
-    lappend lines "r_ring_load ib_ring 0 20k" "r_v2i_load ib_v2i 0 60k" "r_cp_load ib_cp 0 60k"
+    lappend lines "r_ring_load ib_ring 0 20k" "r_v2i_load ib_v2i 0 20k" "r_cp_load ib_cp 0 60k"
     lappend lines "r_buf_load ib_buf 0 30k" "r_dcc_load ib_dcc 0 60k"
     lappend lines "xwindow VDD 0 window_in ib_cmp win_hi win_lo vlo vmid vhi wincomp" "v_window window_in 0 [expr {$vdd / 2}]"
     lappend lines "xfilter VDD 0 vctrl vlo vmid vhi hold hold_sel0 hold_sel1 lpf"
@@ -157,7 +157,7 @@ proc fits::window_deck {context name} {
     set lines [list "* window comparators" [spice::includes $context]]
     lappend lines "vdd VDD 0 $vdd" "vdd_logic vdd_logic 0 $vdd" "v_control vctrl 0 pwl([join $wave { }])"
     lappend lines "xbias VDD 0 bias_en ib_ring ib_v2i ib_cp ib_cmp ib_buf ib_dcc bias"
-    lappend lines "r_ring_load ib_ring 0 20k" "r_v2i_load ib_v2i 0 60k" "r_cp_load ib_cp 0 60k"
+    lappend lines "r_ring_load ib_ring 0 20k" "r_v2i_load ib_v2i 0 20k" "r_cp_load ib_cp 0 60k"
     lappend lines "r_buf_load ib_buf 0 30k" "r_dcc_load ib_dcc 0 60k"
     lappend lines "xwindow VDD 0 vctrl ib_cmp win_hi win_lo vlo vmid vhi wincomp"
     lappend lines "xfilter VDD 0 filter_node vlo vmid vhi hold hold_sel0 hold_sel1 lpf" "v_filter filter_node vctrl 0"
@@ -214,7 +214,7 @@ proc fits::pfd_deck {context name} {
     set lines [list "* pfd reset delay" [spice::includes $context]]
     lappend lines "vdd VDD 0 $vdd" "vdd_logic vdd_logic 0 $vdd" "v_control vctrl 0 [expr {$vdd / 2}]"
     lappend lines "xbias VDD 0 bias_en ib_ring ib_v2i ib_cp ib_cmp ib_buf ib_dcc bias"
-    lappend lines "r_ring_load ib_ring 0 20k" "r_v2i_load ib_v2i 0 60k" "r_cmp_load ib_cmp 0 120k"
+    lappend lines "r_ring_load ib_ring 0 20k" "r_v2i_load ib_v2i 0 20k" "r_cmp_load ib_cmp 0 120k"
     lappend lines "r_buf_load ib_buf 0 30k" "r_dcc_load ib_dcc 0 60k"
     foreach node {reference feedback} {
         lappend lines "v_$node ${node}_source 0 pulse(0 $vdd 5n 100p 100p 9.9n 20n)" \

@@ -501,7 +501,7 @@ proc noise::frozen_weights {isf_phases sensitivity frozen_phases delays} {
 # the V2I's.
 proc noise::bias_lines {} {
     return [list "xbias VDD 0 bias_en ib_ring ib_v2i ib_cp ib_cmp ib_buf ib_dcc bias" \
-                "r_ib_ring ib_ring 0 60k" "r_ib_cmp ib_cmp 0 120k" "r_ib_buf ib_buf 0 60k" "r_ib_dcc ib_dcc 0 60k"]
+                "r_ib_ring ib_ring 0 20k" "r_ib_cmp ib_cmp 0 120k" "r_ib_buf ib_buf 0 60k" "r_ib_dcc ib_dcc 0 60k"]
 }
 
 proc noise::pump_deck {context name vctrl icp_code} {
@@ -509,7 +509,7 @@ proc noise::pump_deck {context name vctrl icp_code} {
     set vdd [dict get $context vdd]
     set lines [list "* pump output noise with up and down on, [dict get $context corner]" [spice::includes $context]]
     lappend lines "vdd VDD 0 $vdd" "v_bias_en bias_en 0 [stimulus::level $context 1]"
-    lappend lines {*}[bias_lines] "r_ib_v2i ib_v2i 0 60k"
+    lappend lines {*}[bias_lines] "r_ib_v2i ib_v2i 0 20k"
     lappend lines "v_up up 0 dc $vdd" "v_upb upb 0 dc 0" "v_dn dn 0 dc $vdd" "v_dnb dnb 0 dc 0"
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend lines "v_icp$bit icp$bit 0 [stimulus::level $context [expr {($icp_code >> $bit) & 1}]]"

@@ -4,18 +4,18 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval oscillator {
     # Typical code-0 frequency and LSB of each band, from which each code's dwell is set
-    variable estimate {slow {249e6 10.8e6} fast {329e6 14.5e6}}
-    variable periods 8       ;# typical periods that each code is held
+    variable estimate {slow {200e6 14.5e6} fast {260e6 18.5e6}}
+    variable periods 5       ;# typical periods that each code is held
     variable settle 2        ;# of those, left out after the step
-    variable settle_least 4e-9 ;# least time left out, for the replica's amplifier
+    variable settle_least 6e-9 ;# least time left out, for the replica's amplifier
     variable start 30e-9     ;# bias and ring start-up before the first code
 }
 
 # SCHEDULE
-# Time of each code step and the window measured after it. Each code is held for eight periods of
-# its typical frequency, and the first two, or 4 ns where they are shorter, are left out. A code
-# step moves vbp by a few mV, and the replica's amplifier takes about 6 ns to settle it, so at the
-# top of a band two periods would leave a fifth of the step out of the window.
+# Time of each code step and the window measured after it. Each code is held for five periods of
+# its typical frequency, and the first two, or 6 ns where they are shorter, are left out. A code
+# step moves vbp by a few mV, and the replica's amplifier takes about 6 ns to settle the glitch
+# of a major carry (31 to 32 read 5 MHz high 4 ns after the step at tt).
 proc oscillator::schedule {band codes} {
     variable estimate
     variable periods
