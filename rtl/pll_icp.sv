@@ -8,13 +8,14 @@ module pll_icp (
 
     // GAIN TABLE
     // Oscillator gain in MHz/V for each group of eight codes, group 7 first: the mean over the
-    // group of the ring's gain at tt, fitted by the model bench on the schematic ring. The loop
+    // group of the ring's gain across the window at tt, from the osc bench's tuning table on the
+    // schematic of the third-cut ring. The loop
     // budget is 140 uA at 63 MHz/V for N = 16, which is UNITS_AT_16 units of 15 uA at BASE_GAIN,
     // and every entry scales the pump by BASE_GAIN / gain. Retune the rows when the ring changes.
     localparam int UNITS_AT_16 = 14;
     localparam int BASE_GAIN = 42;
-    localparam logic [63:0] FAST_GAIN = {8'd63, 8'd66, 8'd69, 8'd72, 8'd77, 8'd81, 8'd86, 8'd91};
-    localparam logic [63:0] SLOW_GAIN = {8'd49, 8'd50, 8'd52, 8'd55, 8'd58, 8'd60, 8'd63, 8'd68};
+    localparam logic [63:0] FAST_GAIN = {8'd88, 8'd93, 8'd98, 8'd103, 8'd107, 8'd111, 8'd114, 8'd117};
+    localparam logic [63:0] SLOW_GAIN = {8'd76, 8'd79, 8'd82, 8'd84, 8'd86, 8'd87, 8'd88, 8'd89};
 
     // PUMP CODE ROM
     // Indexed by {P, band, code group}; rounded to the nearest unit and kept within 1 to 15.

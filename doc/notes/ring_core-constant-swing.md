@@ -27,7 +27,7 @@ DCO with a new Reconfigurable Delay Cell" (Section II.B) and changes its loads a
   The lengths are those of the old floorplan sketch (15 um inside a cell, 40 um to the next cell,
   70 um back to the first).
 
-The schematic is written by `scripts/ring_core_schematic.tcl`, because the DAC repeats its unit
+This cut's schematic was written by a script, since removed, because the DAC repeats its unit
 device 75 times and every tail repeats one segment.
 
 Every figure below is from the schematic.

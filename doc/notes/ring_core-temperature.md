@@ -36,3 +36,9 @@ capacitors, ss at 1.71 V with them high, ff at 1.71 V with them low.
 The worst is -7.0%, the fast band's code 0 at ss and -40 C, within the +-8% that
 "lithe-strobe architecture" (Frequency plan) allows. The cause of the ring's own rise with
 temperature was not isolated.
+
+The third cut's swing is a copy of the unit current itself, so the unit current cancels from
+tail over swing and the res_high_po share no longer compensates anything. It was tried first and
+left the fast band's code 63 at vhi 21.7% faster at ss_cold than at ss_hot in the ring bench; with
+res_xhigh_po alone the same figure is 18.6%. A run at a fixed code and vctrl over temperature has
+not been made on that cut (see the third-cut note).
