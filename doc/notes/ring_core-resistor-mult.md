@@ -12,3 +12,12 @@ carried exactly the current of four separate devices.
 
 The swing resistor is now drawn wider instead: res_high_po_1p41 at 18 um and res_xhigh_po_1p41 at
 0.9 um, 5.8 kOhm together, with about the old share of res_high_po (77%).
+
+## A short res_xhigh_po in the swing divider
+
+The lower part of the swing divider was first 0.86 um of res_xhigh_po_1p41. The loop bench at tt
+then stopped in its model fits: in the pump fit's DC sweep, which holds the ring core with the
+bias, the pump and the V2I, ngspice printed "out of range for ^" in that resistor's body-effect
+source (b.xring.xr3.x0.brbody) at every point, and the bench refuses a log with an error. A
+3.4 um res_xhigh_po_5p73 in its place gave the same. With 5.3 um of res_high_po_1p41 the deck ran
+clean, so the lower part is now that resistor, about a quarter of the divider.

@@ -7,14 +7,16 @@ cut draws the tails as "lithe-strobe architecture", section "Tails and noise", g
 ## Design
 
 The delay cell is its own schematic (`xschem/delay_cell.sch`), placed four times in ring_core.
-Each of its two SCL inverters keeps the second cut's triode loads on vbp, 1 um cross-coupled pair
-and 12 um lvt inputs, and has its own tails:
+Each of its two SCL inverters has twice the second cut's widths and current at the same swing
+(32 um triode loads on vbp, a 2 um cross-coupled pair, 24 um lvt inputs and a 6 um latch pair),
+because the thermal noise of the loads and inputs falls only with width and current. Each has its
+own tails:
 
 | Tail | Device | Gate | Current at tt |
 |---|---|---|---|
-| base | unit 0.5/3 um, mult 12 | vtail | 40 uA |
-| code bit k | unit 0.5/3 um, mult 2^k | vtail | 3.33 uA a unit |
-| fine | 1/2 um | ifine diode (6 devices) | a sixth of ifine |
+| base | unit 0.5/3 um, mult 24 | vtail | 80 uA |
+| code bit k | unit 0.5/3 um, mult 2^(k+1) | vtail | 3.33 uA a unit, two units an LSB |
+| fine | 1/2 um, mult 2 | ifine diode (6 devices) | a third of ifine |
 
 Every code tail is the unit device with mult set to its count, so the kit's width-dependent
 threshold shift is the same in each. One .noise run at tt gave exactly the same output noise for
@@ -29,15 +31,15 @@ quarter goes back to the pair in the fast band and to the latch in the slow band
 at every code and fine current, so the mid nodes carry one tail current in either band.
 
 The coarse tails' line vtail follows two diodes of 12 units each (ib_ring and ib_v2i, 40 uA each
-from the bias) through 14.8 MOhm of res_xhigh_po_0p35 each, 7.4 MOhm together. About 18 pF of
-tail gate sits on the line, most of it the replica's, so the corner is near 1.2 kHz. An lvt
+from the bias) through 14.8 MOhm of res_xhigh_po_0p35 each, 7.4 MOhm together. About 22 pF of
+tail gate sits on the line, so the corner is near 1 kHz. An lvt
 transmission gate across each resistor closes with filt_fast. The V2I's tails are six units each
 on vtail, so only the path from vctrl to ifine is unfiltered.
 
 The swing is 80 uA of units through 5.8 kOhm of res_xhigh_po_1p41 (0.46 V), filtered near 2.3 kHz
 by 13 MOhm and a 5 pF MIM capacitor to VDD, with a PMOS bypass on filt_fast. The replica is one
-side of an inverter at twice the scale, its tails on the same code and lines. Its coarse tails use
-a 0.5/9 um unit with mult 6, nine times a cell's tail area, and its amplifier has a 16/1.5 um pair
+side of an inverter at full scale, its tails on the same code and lines. Its coarse tails use
+a 0.5/9 um device with mult 6 for each LSB, 4.5 times a cell's tail area, and its amplifier has a 16/1.5 um pair
 on 67 uA with 6 pF on vbp (see the replica-loop note). Only the swing reference is filtered, so vbp
 follows ifine at loop rates.
 
