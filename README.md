@@ -61,13 +61,15 @@ extracted layout yet.
 The ring core alone also keeps 23.7% of margin at ss_cold (ss, 1.71 V, -40 C) and 26.5% at
 ff_hot (ff, 1.71 V, 125 C), the two crossings of its own configuration.
 
-The second-cut ring holds its swing constant with triode loads set by a replica half-cell, so
-its frequency is linear in the tail current that one code DAC of unit devices sets, and the slow
-band stays at 0.72 to 0.78 of the fast band at every code (`doc/notes/ring_core-constant-swing.md`).
-Its frequency at a fixed code moves by at most 7% from its 27 C value over -40 to 125 C. The
-largest code step is 1.46 to 1.69 times the smallest in a band, and the oscillator gain at the
-five operating points runs from 0.68 to 1.51 of its tt value, both a little outside the plan's
-targets (listed in `signoff/pending`). The ring core draws 3.05 mW at tt at 800 MHz.
+The figures above come from the second-cut ring. The third-cut ring now in the schematic gives each
+inverter its own base and six code tails of one unit device, steered into VDD when off, on a line
+filtered near 1.2 kHz that filt_fast bypasses at start-up and during the search (an input of the
+analog top that pll_ctrl does not drive yet), and a fine tail on the V2I's fast line; the V2I's own
+tails sit on the filtered line. Its noise bench estimate is 12.1 ps at tt, against 131.8 ps for the
+second cut, and the osc bench meets every range row and the fine span at tt, ss_hot and ff_cold. Its
+figures, what was run and what is still open are in the design note "ring_core: third cut, switched
+tails in every cell behind a filtered line"; the loop, pump and model figures above have not all
+been rerun on it.
 
 The loop bench makes two runs, as the specification allows where one settling run on
 transistors would take over 30 minutes a corner (the whole top costs about 1.8 s of CPU a

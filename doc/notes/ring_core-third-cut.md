@@ -7,16 +7,14 @@ cut draws the tails as "lithe-strobe architecture", section "Tails and noise", g
 ## Design
 
 The delay cell is its own schematic (`xschem/delay_cell.sch`), placed four times in ring_core.
-Each of its two SCL inverters has twice the second cut's widths and current at the same swing
-(32 um triode loads on vbp, a 2 um cross-coupled pair, 24 um lvt inputs and a 6 um latch pair),
-because the thermal noise of the loads and inputs falls only with width and current. Each has its
-own tails:
+Each of its two SCL inverters keeps the second cut's 16 um triode loads on vbp, 1 um
+cross-coupled pair and 12 um lvt inputs, and has its own tails:
 
 | Tail | Device | Gate | Current at tt |
 |---|---|---|---|
-| base | unit 0.5/3 um, mult 24 | vtail | 80 uA |
-| code bit k | unit 0.5/3 um, mult 2^(k+1) | vtail | 3.33 uA a unit, two units an LSB |
-| fine | 1/2 um, mult 2 | ifine diode (6 devices) | a third of ifine |
+| base | unit 0.5/3 um, mult 12 | vtail | 40 uA |
+| code bit k | unit 0.5/3 um, mult 2^k | vtail | 3.33 uA a unit |
+| fine | 1/2 um | ifine diode (6 devices) | a sixth of ifine |
 
 Every code tail is the unit device with mult set to its count, so the kit's width-dependent
 threshold shift is the same in each. One .noise run at tt gave exactly the same output noise for
@@ -31,15 +29,16 @@ quarter goes back to the pair in the fast band and to the latch in the slow band
 at every code and fine current, so the mid nodes carry one tail current in either band.
 
 The coarse tails' line vtail follows two diodes of 12 units each (ib_ring and ib_v2i, 40 uA each
-from the bias) through 14.8 MOhm of res_xhigh_po_0p35 each, 7.4 MOhm together. About 22 pF of
-tail gate sits on the line, so the corner is near 1 kHz. An lvt
+from the bias) through 14.8 MOhm of res_xhigh_po_0p35 each, 7.4 MOhm together. About 18 pF of
+tail gate sits on the line, most of it the replica's, so the corner is near 1.2 kHz. An lvt
 transmission gate across each resistor closes with filt_fast. The V2I's tails are six units each
 on vtail, so only the path from vctrl to ifine is unfiltered.
 
-The swing is 80 uA of units through 5.8 kOhm of res_xhigh_po_1p41 (0.46 V), filtered near 2.3 kHz
+The swing is 80 uA of units through 5.8 kOhm (0.47 V), res_xhigh_po_1p41 but for a quarter of
+res_high_po_1p41 (see the resistor note), filtered near 2.3 kHz
 by 13 MOhm and a 5 pF MIM capacitor to VDD, with a PMOS bypass on filt_fast. The replica is one
-side of an inverter at full scale, its tails on the same code and lines. Its coarse tails use
-a 0.5/9 um device with mult 6 for each LSB, 4.5 times a cell's tail area, and its amplifier has a 16/1.5 um pair
+side of an inverter at twice the scale, its tails on the same code and lines. Its coarse tails use
+a 0.5/9 um unit with mult 6, nine times a cell's tail area, and its amplifier has a 16/1.5 um pair
 on 67 uA with 6 pF on vbp (see the replica-loop note). Only the swing reference is filtered, so vbp
 follows ifine at loop rates.
 
@@ -57,9 +56,21 @@ Every figure is the noise bench's estimate on the schematic
 | 1 | third cut: unit 0.5/2, replica at twice the scale with 0.5/6 mult 6 units, amplifier pair 4/6 on 17 uA | 15.41 | 15.35 | 1.13 | 0.72 | 0.27 | 0.25 | -86.7 | 809.5 |
 | 2 | unit 0.5/3 (0.45 V overdrive), replica unit 0.5/9 mult 6, amplifier pair 8/3 then 16/1.5 on 67 uA, cascode gates on swing_mid | 11.95 | 11.89 | 0.87 | 0.72 | 0.27 | 0.25 | -88.9 | 834.4 |
 | 3 | 2 with 40 uA bias lines, the transmission-gate bypass and the swing resistor all res_xhigh_po | 12.09 | 12.03 | 0.87 | 0.72 | 0.27 | 0.25 | -88.8 | 848.1 |
+| 4 | 3 with twice the cell: loads 32 um, inputs 24 um, cross pair 2 um, latch 6 um, twice the tail units, the replica at the new inverter's scale | 12.70 | 12.63 | 1.10 | 0.64 | 0.34 | 0.21 | -90.7 | 916.3 |
+| 5 | 3 with the lower part of the swing divider in res_high_po_1p41 (the committed schematic) | 15.50 | 15.44 | 1.10 | 0.64 | 0.34 | 0.21 | -88.9 | 832.6 |
 
-Attempt 1 ran on commit 6439188 and attempt 3 is the schematic as committed. Each took about
-190 s of CPU.
+Attempt 1 ran on commit 6439188 and attempt 3 on commit 34ce15d. Each took about 190 s of CPU.
+Attempts 1 to 3 took the pump setting from the second cut's pump table (119.3 uA at code 28), and
+attempts 4 and 5 from the table refit to this ring (74.6 uA). The typical parameter file, from
+which the bench takes its loop, still holds the second cut's Kv, so the loop of attempts 4 and 5
+is about 40% narrower than the plan's and lets more of the ring through. Their figures are not
+comparable with attempts 1 to 3: attempt 5 has the same free-running ring as attempt 3 (-88.9
+against -88.8 dBc/Hz at 1 MHz) and reads 15.50 against 12.09 ps. The parameter file must be
+refit from the model bench on this ring before the jitter figure means anything at the refit
+pump setting.
+Attempt 4 halved the ring's impulse sensitivity and gained 1.9 dB at 1 MHz, but it drew 8.6 mW in
+the ring core, and its filtered line took 1.90 us to settle at ss_hot with a lasting shift of
+0.37 LSB at a code step (one `ring_core_line` run at ss_hot), so it was left out for now.
 
 In the bench's .noise summary at 1 MHz at the first frozen phase of attempt 3, the ring's weighted
 noise comes from the cells' input pairs (26% thermal, 1.5% flicker), the cells' loads (21.7%
@@ -72,8 +83,11 @@ the same swing) for the 6.2 ps target. The 12 ps row is missed by 0.09 ps at tt.
 
 ## Results
 
-Every figure below is from the schematic of the committed third cut. The ring bench
-(`signoff sim signoff/ring_core.toml ring`) at its five corners:
+Every figure below is from the schematic of attempt 3 (commit 34ce15d, the ring bench at tt and
+ff_cold on the same cells one commit later). The committed schematic differs only in the swing
+divider's lower resistor, which makes the ring about 2% slower (830.1 against 845.6 MHz at code 28
+and 0.95 V in a scratch run at tt). The ring bench (`signoff sim signoff/ring_core.toml ring`) at
+its five corners:
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -86,19 +100,20 @@ One `signoff sim signoff/pll.toml osc` at each corner:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Slow band, code 0 at vlo and code 63 at vhi (MHz) | 206.4, 1162.7 | 157.5, 935.8 | OSC_FF_SLOW |
-| Fast band, code 0 at vlo and code 63 at vhi (MHz) | 268.6, 1452.4 | 219.3, 1164.0 | OSC_FF_FAST |
-| Least fine span (code steps) | 2.68 | 2.07 | OSC_FF_SPAN |
-| Code step ratio, slow and fast band | 1.23, 1.49 | 1.78, 2.35 | OSC_FF_RATIO |
-| Kv at 400, 500, 600, 700 and 800 MHz (MHz/V) | 87.9, 86.8, 113.8, 110.4, 108.7 | 72.7, 71.1, 89.3, 85.1, 80.4 | OSC_FF_KV |
-| CPU (s) | 491.9 | 465.3 | OSC_FF_CPU |
+| Slow band, code 0 at vlo and code 63 at vhi (MHz) | 206.4, 1162.7 | 157.5, 935.8 | 259.3, 1448.7 |
+| Fast band, code 0 at vlo and code 63 at vhi (MHz) | 268.6, 1452.4 | 219.3, 1164.0 | 328.6, 1812.1 |
+| Least fine span (code steps) | 2.68 | 2.07 | 2.88 |
+| Code step ratio, slow and fast band | 1.23, 1.49 | 1.78, 2.35 | 1.28, 1.39 |
+| Kv at 400, 500, 600, 700 and 800 MHz (MHz/V) | 87.9, 86.8, 113.8, 110.4, 108.7 | 72.7, 71.1, 89.3, 85.1, 80.4 | 113.0, 111.0, 142.8, 140.8, 139.1 |
+| CPU (s) | 491.9 | 465.3 | 534.3 |
 
 Every range row and the fine span hold with margin at the three corners, and the plan's targets
 hold at tt (fast band 268.6 MHz at code 0 and vlo, 1452.4 MHz at code 63 and vhi) and at ss_hot
 (1164.0 MHz against 960). The slow band runs at 0.72 to 0.80 of the fast band at codes 0 and 63.
 
-The ring core alone draws 2.72 mA at tt at 845.6 MHz (code 28, 0.95 V, fast band), 4.9 mW, from
-a scratch run of the osc bench's circuit with the ring on its own supply. The bias lines add 40 uA
+The ring core alone draws 2.73 mA at tt at 830.1 MHz (code 28, 0.95 V, fast band), 4.9 mW, from
+a scratch run of the osc bench's circuit with the ring on its own supply, on the committed
+schematic. The bias lines add 40 uA
 and the replica's twice-scale inverter and amplifier are included. Each steered-off code tail
 still draws its current into VDD, so the ring draws the same current at every code.
 
@@ -109,11 +124,15 @@ still draws its current into VDD, so the ring draws the same current at every co
   carry's glitch 6 ns after the step there. A scratch run at tt held at codes 31, 32 and 33 gave
   steps of 18.5 and 18.0 MHz, where the osc bench had read 23.6 and 13.6 with a 4 ns wait. A faster
   replica loop, or a longer wait at the price of bench time, is the next step.
-- The osc bench takes 465 to 492 s of CPU a corner against about 300, with five periods a code.
+- The osc bench takes 465 to 534 s of CPU a corner against about 300, with five periods a code.
 - At the ss corner the band edges move by 13 to 21% from -40 to 125 C (ss_cold against ss_hot
   above), which points at more than the plan's +-8% at a fixed code and vctrl. That spread was
   not run at a fixed code. With the unit current cancelling from tail over swing, only a resistor
   or a sink whose current falls with temperature against the units would flatten it.
-- Jitter is 12.09 ps at tt against 12, and ss_hot and ff_cold were not run. The cell must scale.
+- Jitter is 12.09 ps at tt against 12 with the second cut's pump setting, and 15.50 ps with the
+  refit setting against a parameter file that predates this ring; ss_hot and ff_cold were not run.
+  The cell must scale, and the twice-scale cell of attempt 4 needs a faster line and steering first.
+- filt_fast is an input of the analog top (held low in lock by the loop, pump and noise benches),
+  but pll_ctrl does not drive it yet; it must be high from bias enable to the end of the search.
 - The range of the extracted layout is not known yet; the ring is drawn for rows of unit devices
   (0.5/3 um for the cells, 0.5/9 um for the replica) with the MIM capacitor above them.
