@@ -96,16 +96,16 @@ its five corners:
 | Fast band, code 0 and 63 (MHz) | 268.6, 1457.9 | 219.3, 1175.6 | 328.6, 1810.9 | 248.2, 1393.7 | 292.6, 1540.1 |
 | CPU (s) | 28.9 | 28.3 | 34.7 | 29.5 | 31.2 |
 
-One `signoff sim signoff/pll.toml osc` at each corner:
+One `signoff sim signoff/pll.toml osc` at each corner, and one at tt on the committed schematic:
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| Slow band, code 0 at vlo and code 63 at vhi (MHz) | 206.4, 1162.7 | 157.5, 935.8 | 259.3, 1448.7 |
-| Fast band, code 0 at vlo and code 63 at vhi (MHz) | 268.6, 1452.4 | 219.3, 1164.0 | 328.6, 1812.1 |
-| Least fine span (code steps) | 2.68 | 2.07 | 2.88 |
-| Code step ratio, slow and fast band | 1.23, 1.49 | 1.78, 2.35 | 1.28, 1.39 |
-| Kv at 400, 500, 600, 700 and 800 MHz (MHz/V) | 87.9, 86.8, 113.8, 110.4, 108.7 | 72.7, 71.1, 89.3, 85.1, 80.4 | 113.0, 111.0, 142.8, 140.8, 139.1 |
-| CPU (s) | 491.9 | 465.3 | 534.3 |
+| Figure | tt | ss_hot | ff_cold | tt, committed |
+|---|---|---|---|---|
+| Slow band, code 0 at vlo and code 63 at vhi (MHz) | 206.4, 1162.7 | 157.5, 935.8 | 259.3, 1448.7 | 202.6, 1146.2 |
+| Fast band, code 0 at vlo and code 63 at vhi (MHz) | 268.6, 1452.4 | 219.3, 1164.0 | 328.6, 1812.1 | 262.8, 1431.0 |
+| Least fine span (code steps) | 2.68 | 2.07 | 2.88 | 2.66 |
+| Code step ratio, slow and fast band | 1.23, 1.49 | 1.78, 2.35 | 1.28, 1.39 | 1.27, 1.55 |
+| Kv at 400, 500, 600, 700 and 800 MHz (MHz/V) | 87.9, 86.8, 113.8, 110.4, 108.7 | 72.7, 71.1, 89.3, 85.1, 80.4 | 113.0, 111.0, 142.8, 140.8, 139.1 | 85.3, 85.1, 110.9, 109.5, 106.6 |
+| CPU (s) | 491.9 | 465.3 | 534.3 | 483.9 |
 
 Every range row and the fine span hold with margin at the three corners, and the plan's targets
 hold at tt (fast band 268.6 MHz at code 0 and vlo, 1452.4 MHz at code 63 and vhi) and at ss_hot
@@ -117,9 +117,31 @@ schematic. The bias lines add 40 uA
 and the replica's twice-scale inverter and amplifier are included. Each steered-off code tail
 still draws its current into VDD, so the ring draws the same current at every code.
 
+## Loop and pump at tt
+
+pll_icp's gain table now holds the mean gain of each group of eight codes from the osc bench's
+tuning table at tt (88 to 117 MHz/V in the fast band, 76 to 89 MHz/V in the slow band), so Icp Kv
+/ N stays near the plan's 140 uA at 63 MHz/V for N = 16. On the committed schematic:
+
+| Figure | Value |
+|---|---|
+| Preset code, vctrl (V), Kv (MHz/V) | 26, 1.003, 91.1 |
+| Pump setting from pll_icp (units of 15 uA) | 5 |
+| Lock time, settling run (us) | 0.817 |
+| Static phase error, settling run (ps) | 34.3 |
+| Transistor run | 10 reference cycles of 16 counts, worst phase error 198.1 ps, 6 corrections of the right sign |
+| Power in lock, transistor run (mW) | 7.68 |
+| Reference spur, pump bench (dBc) | -81.5 |
+
+The loop figures are one `signoff sim signoff/pll.toml loop --corner tt` (394 s of CPU) and the
+spur one `signoff sim signoff/pll.toml pump --corner tt` (67 s), both on the committed schematic.
+The first loop run, on the cut before the swing divider's change, held the same ten transistor
+cycles (worst 199.3 ps) and then stopped in its pump fit on the resistor fault of the resistor
+note.
+
 ## Still open
 
-- The code step ratio is 1.49 at tt but 2.35 at ss_hot. The steps at ss_hot scatter by about 2 MHz
+- The code step ratio is 1.49 at tt (1.55 on the committed schematic) but 2.35 at ss_hot. The steps at ss_hot scatter by about 2 MHz
   and the step into each multiple of 16 reads low, so the replica's amplifier has not settled the
   carry's glitch 6 ns after the step there. A scratch run at tt held at codes 31, 32 and 33 gave
   steps of 18.5 and 18.0 MHz, where the osc bench had read 23.6 and 13.6 with a 4 ns wait. A faster
