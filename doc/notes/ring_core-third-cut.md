@@ -139,6 +139,19 @@ The first loop run, on the cut before the swing divider's change, held the same 
 cycles (worst 199.3 ps) and then stopped in its pump fit on the resistor fault of the resistor
 note.
 
+## Model bench at tt
+
+One `signoff sim signoff/pll.toml model --corner tt` on the committed schematic (561 s of CPU),
+which fits its own parameters to this ring and takes icp from the refit pll_icp:
+
+| Figure | Value | Limit |
+|---|---|---|
+| Jitter, 10 kHz to 25 MHz, estimate (ps rms) | 12.59 | 12 |
+| Least phase margin (deg) | 62.1 | 50 |
+| Closed-loop bandwidth, least and greatest (MHz) | 1.84, 2.60 | 1 to 5 |
+| Drift run: slips, lock flags, time error (ns) | 0, 0, 0.92 | 0, 0, 2.5 |
+| Cold start (us) | 6.96 | 20 |
+
 ## Still open
 
 - The code step ratio is 1.49 at tt (1.55 on the committed schematic) but 2.35 at ss_hot. The steps at ss_hot scatter by about 2 MHz
@@ -151,8 +164,8 @@ note.
   above), which points at more than the plan's +-8% at a fixed code and vctrl. That spread was
   not run at a fixed code. With the unit current cancelling from tail over swing, only a resistor
   or a sink whose current falls with temperature against the units would flatten it.
-- Jitter is 12.09 ps at tt against 12 with the second cut's pump setting, and 15.50 ps with the
-  refit setting against a parameter file that predates this ring; ss_hot and ff_cold were not run.
+- Jitter is 12.59 ps at tt in the model bench against 12 (12.09 ps in the noise bench with the
+  second cut's pump setting); ss_hot and ff_cold were not run.
   The cell must scale, and the twice-scale cell of attempt 4 needs a faster line and steering first.
 - filt_fast is an input of the analog top (held low in lock by the loop, pump and noise benches),
   but pll_ctrl does not drive it yet; it must be high from bias enable to the end of the search.
