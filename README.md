@@ -65,11 +65,11 @@ The figures above come from the second-cut ring. The third-cut ring now in the s
 inverter its own base and six code tails of one unit device, steered into VDD when off, on a line
 filtered near 1.2 kHz that filt_fast bypasses at start-up and during the search (an input of the
 analog top that pll_ctrl does not drive yet), and a fine tail on the V2I's fast line; the V2I's own
-tails sit on the filtered line. Its noise bench estimate is 12.1 ps at tt, against 131.8 ps for the
-second cut, and the osc bench meets every range row and the fine span at tt, ss_hot and ff_cold. Its
-figures, what was run and what is still open are in the design note "ring_core: third cut, switched
-tails in every cell behind a filtered line"; the loop, pump and model figures above have not all
-been rerun on it.
+tails sit on the filtered line. The model bench's jitter estimate on it is 12.59 ps at tt, against
+131.8 ps for the second cut, the loop bench holds every row at tt, and the osc bench meets every
+range row and the fine span at tt, ss_hot and ff_cold. Its figures, what was run and what is still
+open are in the design note "ring_core: third cut, switched tails in every cell behind a filtered
+line"; the loop, pump and model figures above have not all been rerun on it.
 
 The loop bench makes two runs, as the specification allows where one settling run on
 transistors would take over 30 minutes a corner (the whole top costs about 1.8 s of CPU a
