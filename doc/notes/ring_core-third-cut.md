@@ -58,6 +58,7 @@ Every figure is the noise bench's estimate on the schematic
 | 3 | 2 with 40 uA bias lines, the transmission-gate bypass and the swing resistor all res_xhigh_po | 12.09 | 12.03 | 0.87 | 0.72 | 0.27 | 0.25 | -88.8 | 848.1 |
 | 4 | 3 with twice the cell: loads 32 um, inputs 24 um, cross pair 2 um, latch 6 um, twice the tail units, the replica at the new inverter's scale | 12.70 | 12.63 | 1.10 | 0.64 | 0.34 | 0.21 | -90.7 | 916.3 |
 | 5 | 3 with the lower part of the swing divider in res_high_po_1p41 (the committed schematic) | 15.50 | 15.44 | 1.10 | 0.64 | 0.34 | 0.21 | -88.9 | 832.6 |
+| 5, refit | 5 with a parameter file from the model bench at tt on this ring (code 26) | 12.59 | 12.45 | 1.69 | 0.72 | 0.41 | 0.24 | -89.0 | 807.4 |
 
 Attempt 1 ran on commit 6439188 and attempt 3 on commit 34ce15d. Each took about 190 s of CPU.
 Attempts 1 to 3 took the pump setting from the second cut's pump table (119.3 uA at code 28), and
@@ -65,9 +66,9 @@ attempts 4 and 5 from the table refit to this ring (74.6 uA). The typical parame
 which the bench takes its loop, still holds the second cut's Kv, so the loop of attempts 4 and 5
 is about 40% narrower than the plan's and lets more of the ring through. Their figures are not
 comparable with attempts 1 to 3: attempt 5 has the same free-running ring as attempt 3 (-88.9
-against -88.8 dBc/Hz at 1 MHz) and reads 15.50 against 12.09 ps. The parameter file must be
-refit from the model bench on this ring before the jitter figure means anything at the refit
-pump setting.
+against -88.8 dBc/Hz at 1 MHz) and reads 15.50 against 12.09 ps. With a parameter file made by
+`scripts/typical_params.py` from the model bench's tt run on this ring (kept outside the tree, so
+the logic bench's file is unchanged), the same schematic reads 12.59 ps, as the model bench does.
 Attempt 4 halved the ring's impulse sensitivity and gained 1.9 dB at 1 MHz, but it drew 8.6 mW in
 the ring core, and its filtered line took 1.90 us to settle at ss_hot with a lasting shift of
 0.37 LSB at a code step (one `ring_core_line` run at ss_hot), so it was left out for now.
