@@ -45,6 +45,7 @@ if {[file exists $rtl]} {
 if {[catch {noise::figures $context $params} result]} {
     puts stderr "jitter estimate: $result"
     spice::figure jitter_rms_ps ""
+    noise::print_split {}
     if {[string match "ngspice*" $result]} {
         set failed 1
     }
@@ -56,6 +57,7 @@ if {[catch {noise::figures $context $params} result]} {
     puts stderr [format "jitter estimate: CPU %.1f s" [dict get $result cpu_s]]
     set cpu [expr {$cpu + [dict get $result cpu_s]}]
     spice::figure jitter_rms_ps [dict get $result jitter_rms_ps] %.4g
+    noise::print_split $result
 }
 
 # DRIFT AND COLD START

@@ -30,4 +30,8 @@ foreach name {isf_rms_rad_per_fc isf_dc_rad_per_fc isf_linearity fine_gain_froze
               free_ring_dbc_1mhz ring_frequency_mhz} {
     spice::figure $name [dict get $result $name] %.5g
 }
+set split [noise::print_split $result]
 spice::figure cpu_s [dict get $result cpu_s] %.1f
+if {!$split} {
+    exit 1
+}

@@ -16,6 +16,8 @@ from model import params as parameters
 BOLTZMANN = 1.380649e-23
 BAND = (10e3, 25e6)        # integration band of the jitter row, Hz
 SOURCES = ("ring", "pump", "filter", "v2i", "reference")
+WHITE_FROM = 300e6         # the ring's white level is the mean density at and above this, Hz
+SPLIT_TOLERANCE = 0.02     # the ring's groups in quadrature against the ring's own figure
 
 # The reference is a source outside the IP followed by a kit buffer. No simulator here gives the
 # phase noise of a crystal source, so its floor is assumed, flat, at the 50 MHz input.
@@ -92,17 +94,30 @@ def isf_figures(phases, sensitivity):
     return rms, cycle_mean(phases, sensitivity)
 
 
-def ring_phase_psd(f, frozen_phases, noise_frequencies, white, flicker):
-    """Free-running ring phase noise, single-sided rad^2/Hz, at the offsets f.
+def cycle_levels(f, frozen_phases, noise_frequencies, white, flicker):
+    """Cycle means of the frozen ring's white and flicker densities, in (rad/s)^2/Hz, at the offsets f.
 
-    white holds one density in (rad/s)^2/Hz for each frozen phase, and flicker one row of
-    densities over noise_frequencies for each.
+    white holds one density for each frozen phase, and flicker one row of densities over
+    noise_frequencies for each.
     """
     white_eff = cycle_mean(frozen_phases, white)
     flicker = np.clip(np.asarray(flicker, dtype=float), 0, None)
     amplitude = np.array([np.interp(np.log(f), np.log(noise_frequencies), np.sqrt(row)) for row in flicker])
     flicker_eff = np.array([cycle_mean(frozen_phases, amplitude[:, k]) ** 2 for k in range(len(f))])
+    return white_eff, flicker_eff
+
+
+def ring_phase_psd(f, frozen_phases, noise_frequencies, white, flicker):
+    """Free-running ring phase noise, single-sided rad^2/Hz, at the offsets f."""
+    white_eff, flicker_eff = cycle_levels(f, frozen_phases, noise_frequencies, white, flicker)
     return (white_eff + flicker_eff) / (2 * np.pi * np.asarray(f)) ** 2
+
+
+def ring_phase_parts(f, frozen_phases, noise_frequencies, white, flicker):
+    """White and flicker parts of ring_phase_psd."""
+    white_eff, flicker_eff = cycle_levels(f, frozen_phases, noise_frequencies, white, flicker)
+    scale = (2 * np.pi * np.asarray(f)) ** 2
+    return white_eff / scale, flicker_eff / scale
 
 
 def split_white(frequencies, density, floor_from):
@@ -225,7 +240,7 @@ def check_measured(measured):
         raise ValueError("noise inputs: the V2I's transconductance must be positive")
 
 
-def output_psd(measured, point, offsets, white_from=300e6):
+def output_psd(measured, point, offsets, white_from=WHITE_FROM):
     """Output phase noise of each source, single-sided rad^2/Hz, over the offsets."""
     check_measured(measured)
     f = np.asarray(offsets, dtype=float)
@@ -240,6 +255,7 @@ def output_psd(measured, point, offsets, white_from=300e6):
         white.append(level)
         flicker.append(excess)
     free = ring_phase_psd(f, ring["phases"], frequencies, white, flicker)
+    free_white, free_flicker = ring_phase_parts(f, ring["phases"], frequencies, white, flicker)
 
     def density(part):
         table = measured[part]
@@ -259,7 +275,88 @@ def output_psd(measured, point, offsets, white_from=300e6):
         "v2i": v2i * gain_per_amp**2 / f**2 * np.abs(lp.high_pass(f)) ** 2,
         "reference": reference * np.abs(lp.reference(f)) ** 2,
         "free_ring": free,
+        "free_ring_white": free_white,
+        "free_ring_flicker": free_flicker,
     }
+
+
+# SPLIT BY SOURCE
+# The frozen ring's .noise summaries give each group's share of the weighted density at every
+# frozen phase, at one frequency a decade. A group's density is the whole one times its share,
+# interpolated in log f between the summaries and held beyond them, and it goes through the same
+# free-running ring and loop shaping as the whole. Flicker adds as the cycle mean of its
+# amplitude, not as power, so the groups add to the whole in quadrature only as far as their
+# shares keep one shape through the cycle. The split is given where they come within
+# SPLIT_TOLERANCE of the ring's own figure.
+def check_groups(groups, phases):
+    frequencies = np.asarray(groups.get("frequencies_hz", []), dtype=float)
+    shares = groups.get("shares")
+    if frequencies.ndim != 1 or len(frequencies) < 2 or not np.all(np.isfinite(frequencies)) \
+            or frequencies[0] <= 0 or np.any(np.diff(frequencies) <= 0):
+        raise ValueError("split: the summaries need two frequencies or more, positive and increasing")
+    if not isinstance(shares, dict) or not shares:
+        raise ValueError("split: no group")
+    total = np.zeros((phases, len(frequencies)))
+    for name, table in shares.items():
+        table = np.asarray(table, dtype=float)
+        if table.shape != total.shape:
+            raise ValueError(f"split: {name} needs one share for each summary at each of {phases} frozen phases")
+        if not np.all(np.isfinite(table)) or np.any(table < 0) or np.any(table > 1 + 1e-9):
+            raise ValueError(f"split: a share of {name} is not a number between 0 and 1")
+        total += table
+    if np.any(np.abs(total - 1) > 1e-6):
+        raise ValueError(f"split: the groups' shares add to {total.min():.6g} to {total.max():.6g}, not 1")
+
+
+def group_densities(frequencies, densities, share_frequencies, shares):
+    """Frozen-ring density rows of each group, one row per frozen phase over frequencies."""
+    at = np.log(np.asarray(frequencies, dtype=float))
+    summaries = np.log(np.asarray(share_frequencies, dtype=float))
+    rows = np.asarray(densities, dtype=float)
+    return {name: rows * np.array([np.interp(at, summaries, row) for row in np.asarray(table, dtype=float)])
+            for name, table in shares.items()}
+
+
+def free_ring_parts(f, ring, rows, white_from=WHITE_FROM):
+    """White and flicker parts of the free-running ring's phase noise from frozen-ring density rows."""
+    frequencies = np.asarray(ring["frequencies_hz"], dtype=float)
+    white, flicker = [], []
+    for row in rows:
+        level, excess = split_white(frequencies, row, white_from)
+        white.append(level)
+        flicker.append(excess)
+    return ring_phase_parts(f, ring["phases"], frequencies, white, flicker)
+
+
+def ring_split(measured, point, offsets, carrier, ring_jitter):
+    """Ring jitter of each group, with the groups' quadrature sum and its error against the ring's
+    figure, and the reason where the split does not hold."""
+    ring = measured["ring"]
+    groups = ring["groups"]
+    check_groups(groups, len(ring["phases"]))
+    lp = Loop(point["kv_hz_per_v"], point["icp_a"], point["r_ohm"], point["c1_f"], point["c2_f"],
+              point["n"], point["t_ref_s"])
+    high_pass = np.abs(lp.high_pass(offsets)) ** 2
+    rows = group_densities(ring["frequencies_hz"], ring["density_rad2_per_s2_hz"], groups["frequencies_hz"], groups["shares"])
+    jitter = {}
+    for name, table in rows.items():
+        white, flicker = free_ring_parts(offsets, ring, table)
+        # A group that gives nothing at some offset would read -inf dBc there.
+        psd = np.maximum((white + flicker) * high_pass, 1e-300)
+        jitter[name] = jitter_rms(offsets, dbc(psd), carrier)
+    rss = math.sqrt(sum(value**2 for value in jitter.values()))
+    error = rss / ring_jitter - 1
+    result = {"ring_groups_rss_ps": rss * 1e12, "ring_split_error_pct": 100 * error}
+    if not abs(error) <= SPLIT_TOLERANCE:
+        return result, (f"the groups add to {rss * 1e12:.4g} ps in quadrature against the ring's"
+                        f" {ring_jitter * 1e12:.4g} ps, beyond {100 * SPLIT_TOLERANCE:g}%")
+    result.update({f"ring_{name}_jitter_ps": value * 1e12 for name, value in jitter.items()})
+    return result, None
+
+
+def level_dbc(psd):
+    """L in dBc/Hz of a phase density, or None where there is none."""
+    return float(dbc(psd)) if psd > 0 else None
 
 
 def figures(measured, point, carrier_hz=None, points=241):
@@ -280,7 +377,17 @@ def figures(measured, point, carrier_hz=None, points=241):
         "isf_rms_rad_per_fc": rms * 1e-15,
         "isf_dc_rad_per_fc": dc * 1e-15,
         "free_ring_dbc_1mhz": float(dbc(np.interp(1e6, offsets, psd["free_ring"]))),
+        "free_ring_white_dbc_1mhz": level_dbc(np.interp(1e6, offsets, psd["free_ring_white"])),
+        "free_ring_flicker_dbc_1mhz": level_dbc(np.interp(1e6, offsets, psd["free_ring_flicker"])),
     }
+    if "groups" in measured["ring"]:
+        try:
+            split, problem = ring_split(measured, point, offsets, carrier, jitter["ring"])
+        except ValueError as error:
+            split, problem = {}, str(error)
+        result.update(split)
+        if problem is not None:
+            result["split_error"] = problem
     return result, table
 
 

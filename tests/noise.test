@@ -277,4 +277,112 @@ test noise-weights-1 {a node late by a quarter period takes ph0p's sensitivity a
     lindex $weights 0
 } -result {-2.0 1.0}
 
+# SPLIT BY SOURCE
+# The case summary holds, at 10 kHz and 1 MHz, a cell device (amplitudes 5 and 4), a bias device
+# (12 and 2), a filter resistor (0 and 2) and a bench load (0 and 1), in units of 1e-12, each with
+# its parts, and an output of 13 and 5.
+set summary_case [file join [file dirname [file normalize [info script]]] cases noise_summary.data]
+set split_table {
+    cell   {xring.x?.xm5}
+    bias   {xbias r_ib_cp}
+    filter {xring.xr1}
+}
+
+proc case_text {} {
+    global summary_case
+    set handle [open $summary_case]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc rounded {values} {
+    lmap value $values {format %.4f $value}
+}
+
+test noise-path-1 {generator paths drop the kit device's letter, and a bench element keeps its name} -body {
+    list [noise::generator_path onoise.m.xring.x3.xm36.msky130_fd_pr__nfet_01v8_lvt] \
+        [noise::generator_path onoise_r.xring.xr4.x0.rbody] [noise::generator_path onoise_r_sum]
+} -result {xring.x3.xm36.msky130_fd_pr__nfet_01v8_lvt xring.xr4.x0.rbody r_sum}
+
+test noise-summary-1 {a summary keeps each device's total and drops its parts} -body {
+    set summary [noise::read_summary $summary_case]
+    list [dict get $summary frequencies] [lsort [dict keys [dict get $summary generators]]] \
+        [dict get $summary generators xbias.xm3.msky130_fd_pr__pfet_01v8]
+} -result {{1.00000000e+04 1.00000000e+06} {r_ib_cp xbias.xm3.msky130_fd_pr__pfet_01v8 xring.x0.xm5.msky130_fd_pr__nfet_01v8_lvt xring.xr1.x0.rbody} {1.20000000e-11 2.00000000e-12}}
+
+test noise-shares-1 {shares are each group's power over the output, per phase and frequency} -body {
+    set split [noise::ring_shares [list $summary_case $summary_case] $split_table]
+    set shares [dict get $split shares]
+    list [dict keys $shares] [llength [dict get $shares cell]] \
+        [rounded [lindex [dict get $shares cell] 1]] [rounded [lindex [dict get $shares bias] 0]] \
+        [rounded [lindex [dict get $shares filter] 0]]
+} -result {{cell bias filter} 2 {0.1479 0.6400} {0.8521 0.2000} {0.0000 0.1600}}
+
+test noise-shares-2 {a generator that no group places fails} -body {
+    noise::ring_shares [list $summary_case] {cell {xring.x?.xm5} bias {xbias} filter {xring.xr1}}
+} -returnCodes error -match glob -result {*no group places the generator r_ib_cp*}
+
+test noise-shares-3 {a generator placed by two groups fails} -body {
+    noise::ring_shares [list $summary_case] {cell {xring.x?.xm5 xbias} bias {xbias r_ib_cp} filter {xring.xr1}}
+} -returnCodes error -match glob -result {*xbias.xm3.* is placed in cell and bias*}
+
+test noise-shares-4 {a pattern that places nothing fails, so a renamed device shows} -body {
+    noise::ring_shares [list $summary_case] {cell {xring.x?.xm5 xring.x?.xm6} bias {xbias r_ib_cp} filter {xring.xr1}}
+} -returnCodes error -match glob -result {*pattern xring.x?.xm6 of cell places no generator*}
+
+test noise-shares-5 {a pattern covers its instance and what lies inside it, not a longer name} -body {
+    noise::ring_shares [list $summary_case] {cell {xring.x?.xm} bias {xbias r_ib_cp} filter {xring.xr1}}
+} -returnCodes error -match glob -result {*no group places the generator xring.x0.xm5.*}
+
+test noise-shares-6 {no summary fails} -body {
+    noise::ring_shares {} $split_table
+} -returnCodes error -match glob -result {*no summary*}
+
+test noise-summary-2 {a garbled value fails} -setup {
+    set path [makeFile [string map {1.20000000e-11 1.2000000x-11} [case_text]] summary_garbled.data]
+} -body {
+    noise::ring_shares [list $path] $split_table
+} -cleanup {
+    removeFile summary_garbled.data
+} -returnCodes error -match glob -result {*not a number*}
+
+test noise-summary-3 {a summary cut short in a row fails} -setup {
+    set lines [split [string trim [case_text]] \n]
+    set path [makeFile [join [list [lindex $lines 0] [lindex $lines 1] [lrange [lindex $lines 2] 0 end-3]] \n] summary_short.data]
+} -body {
+    noise::ring_shares [list $path] $split_table
+} -cleanup {
+    removeFile summary_short.data
+} -returnCodes error -match glob -result {*fields where the header has*}
+
+test noise-summary-4 {a generator lost from a summary fails, since the rest no longer add to the output} -setup {
+    set lines [split [string trim [case_text]] \n]
+    set kept {}
+    foreach line $lines {
+        lappend kept [join [lreplace [regexp -all -inline {\S+} $line] 12 14] " "]
+    }
+    set path [makeFile [join $kept \n] summary_lost.data]
+} -body {
+    noise::read_summary $path
+} -cleanup {
+    removeFile summary_lost.data
+} -returnCodes error -match glob -result {*generators add to*against an output of*}
+
+test noise-summary-5 {a summary without the output density, or no file at all, fails} -setup {
+    set path [makeFile [string map {onoise_spectrum onoise_total} [case_text]] summary_no_total.data]
+} -body {
+    list [catch {noise::read_summary $path} first] $first [catch {noise::read_summary [file join [temporaryDirectory] nothing.data]} second] $second
+} -cleanup {
+    removeFile summary_no_total.data
+} -match glob -result {1 {*no onoise_spectrum*} 1 {*no such file*}}
+
+test noise-summary-6 {a summary from other frequencies than the first fails} -setup {
+    set path [makeFile [string map {1.00000000e+06 1.00000000e+07} [case_text]] summary_frequencies.data]
+} -body {
+    noise::ring_shares [list $summary_case $path] $split_table
+} -cleanup {
+    removeFile summary_frequencies.data
+} -returnCodes error -match glob -result {*other frequencies*}
+
 cleanupTests

@@ -11,8 +11,23 @@ namespace eval noise {
     variable frozen 16         ;# phases of the cycle at which the ring is frozen for .noise
     variable nodes {ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n}
     variable sweep "dec 10 1k 1g"  ;# the white level is read at 300 MHz and above
+    variable summary "dec 1 10k 1g" ;# device summaries of the frozen ring, for the split by source
     variable python [spice::path build/venv/bin/python]
     variable rtl [spice::path rtl/pll_icp.sv]
+
+    # RING GENERATORS BY SOURCE
+    # Every generator in the frozen ring's summaries is placed by its instance path. A pattern
+    # covers the instance and everything inside it, x? is any of the four delay cells, and each
+    # generator must fall in exactly one group.
+    variable groups {
+        bias            {xbias xring.xm17 xring.xm49 xring.xm19}
+        filter_resistors {xring.xr1 xring.xr5 xring.xr4 xring.xm18 xring.xm50 xring.xm21}
+        replica         {xring.xr2 xring.xr3 xring.xm20 xring.xm2[2-9] xring.xm3? xring.xm4[0-8] xring.xm51}
+        tails           {xring.x?.xm[7-9] xring.x?.xm1[1-9] xring.x?.xm2? xring.x?.xm30
+                         xring.x?.xm3[7-9] xring.x?.xm4? xring.x?.xm5[0-6]}
+        switching       {xring.x?.xm[1-6] xring.x?.xm10 xring.x?.xm3[1-6] xring.x?.xm5[7-9]}
+        rest            {xconvert xring.xm[1-9] xring.xm1[0-6] r_ib_cp r_ib_cmp r_ib_dcc r_sum r_dummy}
+    }
 }
 
 # OPERATING POINT
@@ -357,10 +372,12 @@ proc noise::isf {table schedule period} {
 # current in each holding source is weighted by that node's sensitivity at that phase and summed,
 # so that the output is the rate of phase change that the ring's noise gives at that instant, with
 # the correlation between nodes kept. ifine comes from a noiseless source at the V2I's current,
-# since the V2I's own noise is a source of its own.
+# since the V2I's own noise is a source of its own. A second .noise at each decade from 10 kHz to
+# 1 GHz writes every generator's part of that density, for the split by source.
 proc noise::frozen_deck {context name code vctrl ifine samples weights} {
     variable nodes
     variable sweep
+    variable summary
     set lines [list "* ring frozen through the cycle for .noise, [dict get $context corner]" [spice::includes $context]]
     lappend lines {*}[control_lines $context $code $vctrl]
     lappend lines "xbias VDD 0 bias_en ib_ring ib_v2i ib_cp ib_cmp ib_buf ib_dcc bias"
@@ -389,6 +406,7 @@ proc noise::frozen_deck {context name code vctrl ifine samples weights} {
         }
         lappend lines "ac lin 1 1k 1k" "let probe = real(v($previous))" "echo \"probe_$index = \$&probe\"" "destroy all"
         lappend lines "noise v($previous) v_in $sweep" "setplot noise1" "wrdata ${name}_$index.data onoise_spectrum" "destroy all"
+        lappend lines "noise v($previous) v_in $summary 1" "setplot noise1" "wrdata ${name}_summary_$index.data all" "destroy all"
         if {$index == 0} {
             lappend lines "noise v($previous) v_in dec 1 1e6 1e6 1" "setplot noise1" "print all > ${name}_devices.txt" "destroy all"
         }
@@ -422,6 +440,169 @@ proc noise::largest_devices {path count} {
         error "largest_devices: $path lists no device"
     }
     return [lrange [lsort -real -decreasing -index 2 $entries] 0 $count-1]
+}
+
+# SPLIT BY SOURCE
+# Instance path of a generator in a summary: onoise.m.xring.x0.xm5.msky130_fd_pr__nfet_01v8_lvt
+# gives xring.x0.xm5.msky130_fd_pr__nfet_01v8_lvt, and onoise_r_ib_cp gives r_ib_cp.
+proc noise::generator_path {name} {
+    if {[regexp {^onoise[._][a-z]\.(.+)$} $name -> path] || [regexp {^onoise_(.+)$} $name -> path]} {
+        return $path
+    }
+    error "generator_path: '$name' is not a generator of a noise summary"
+}
+
+# Amplitude of each generator at each frequency of a summary, as a dict of frequencies and
+# {path amplitudes}. ngspice lists each device's total and then its parts (name.id, name_thermal
+# and so on), and only the totals are kept. They must add in power to the output density, so a
+# lost or garbled column fails here.
+proc noise::read_summary {path} {
+    set table [measure::read_table $path]
+    if {![dict exists $table onoise_spectrum]} {
+        error "read_summary: $path has no onoise_spectrum"
+    }
+    set names [lmap name [dict keys $table] {
+        expr {[string match onoise* $name] && $name ne "onoise_spectrum" ? $name : [continue]}
+    }]
+    set known [dict create]
+    foreach name $names {
+        dict set known $name 1
+    }
+    set generators [dict create]
+    foreach name $names {
+        if {[regexp {^(.+)[._][^._]+$} $name -> parent] && [dict exists $known $parent]} {
+            continue
+        }
+        set values [dict get $table $name]
+        foreach value $values {
+            if {!($value >= 0)} {
+                error "read_summary: $path gives $name an amplitude of $value"
+            }
+        }
+        dict set generators [generator_path $name] $values
+    }
+    if {[dict size $generators] == 0} {
+        error "read_summary: $path lists no generator"
+    }
+    set index 0
+    foreach total [dict get $table onoise_spectrum] {
+        set sum 0.0
+        foreach values [dict values $generators] {
+            set sum [expr {$sum + [lindex $values $index] ** 2}]
+        }
+        if {!($total > 0) || abs($sum / $total ** 2 - 1) > 1e-4} {
+            error "read_summary: in $path the generators add to [expr {sqrt($sum)}] at\
+                   [lindex [dict get $table frequency] $index] Hz against an output of $total"
+        }
+        incr index
+    }
+    return [dict create frequencies [dict get $table frequency] generators $generators]
+}
+
+# Group of an instance path from a table of {group patterns}. A path that no group places, or
+# that two groups place, fails, so that a renamed device cannot drop out of the split.
+proc noise::group_of {path table} {
+    set found {}
+    foreach {group patterns} $table {
+        foreach pattern $patterns {
+            if {[string match $pattern $path] || [string match $pattern.* $path]} {
+                lappend found $group $pattern
+                break
+            }
+        }
+    }
+    if {[llength $found] == 0} {
+        error "group_of: no group places the generator $path"
+    }
+    if {[llength $found] > 2} {
+        error "group_of: the generator $path is placed in [join [dict keys $found] { and }]"
+    }
+    return $found
+}
+
+# Share of each group in the weighted density at each frozen phase and summary frequency, as a
+# dict of frequencies and {group {row per phase}}. Every pattern of the table must place a
+# generator, so that a stale entry shows.
+proc noise::ring_shares {paths table} {
+    if {[llength $paths] == 0} {
+        error "ring_shares: no summary to split"
+    }
+    set frequencies {}
+    set used [dict create]
+    set places [dict create]
+    set shares [dict create]
+    foreach {group patterns} $table {
+        dict set shares $group {}
+    }
+    foreach path $paths {
+        set summary [read_summary $path]
+        if {$frequencies eq {}} {
+            set frequencies [dict get $summary frequencies]
+        } elseif {$frequencies ne [dict get $summary frequencies]} {
+            error "ring_shares: $path has other frequencies than the summaries before it"
+        }
+        set count [llength $frequencies]
+        set power [dict create]
+        foreach {group patterns} $table {
+            dict set power $group [lrepeat $count 0.0]
+        }
+        set total [lrepeat $count 0.0]
+        dict for {generator values} [dict get $summary generators] {
+            if {![dict exists $places $generator]} {
+                lassign [group_of $generator $table] group pattern
+                dict set places $generator $group
+                dict set used $pattern 1
+            }
+            set group [dict get $places $generator]
+            set sums [dict get $power $group]
+            set index 0
+            foreach value $values {
+                set square [expr {$value * $value}]
+                lset sums $index [expr {[lindex $sums $index] + $square}]
+                lset total $index [expr {[lindex $total $index] + $square}]
+                incr index
+            }
+            dict set power $group $sums
+        }
+        dict for {group sums} $power {
+            dict lappend shares $group [lmap sum $sums whole $total {expr {$sum / $whole}}]
+        }
+    }
+    foreach {group patterns} $table {
+        foreach pattern $patterns {
+            if {![dict exists $used $pattern]} {
+                error "ring_shares: the pattern $pattern of $group places no generator"
+            }
+        }
+    }
+    return [dict create frequencies $frequencies shares $shares]
+}
+
+proc noise::shares_json {split} {
+    set rows {}
+    dict for {group values} [dict get $split shares] {
+        lappend rows "\"$group\": \[[join [lmap row $values {json_list $row}] ,]\]"
+    }
+    return "\{\"frequencies_hz\": [json_list [dict get $split frequencies]], \"shares\": \{[join $rows {, }]\}\}"
+}
+
+# Figures of the split by source, printed by the noise and model benches. Where the split failed,
+# its figures print as nan and the reason goes to stderr. Returns 1 where the split held.
+proc noise::print_split {result} {
+    variable groups
+    set names [lmap {group patterns} $groups {string cat ring_ $group _jitter_ps}]
+    lappend names ring_groups_rss_ps ring_split_error_pct
+    foreach name $names {
+        spice::figure $name [expr {[dict exists $result $name] ? [dict get $result $name] : ""}] %.4g
+    }
+    foreach name {free_ring_white_dbc_1mhz free_ring_flicker_dbc_1mhz} {
+        spice::figure $name [expr {[dict exists $result $name] ? [dict get $result $name] : ""}] %.5g
+    }
+    if {[dict exists $result split_error]} {
+        puts stderr "split by source: [dict get $result split_error]"
+        return 0
+    }
+    return 1
 }
 
 # Voltages of the eight phases at each frozen phase, over the last period of the free-running
@@ -565,6 +746,7 @@ proc noise::json_list {values} {
 # Decks and files carry the prefix noise_, so that the procedure can share a run folder.
 proc noise::figures {context params_file} {
     variable frozen
+    variable groups
     variable python
     variable rtl
     variable charge
@@ -615,6 +797,20 @@ proc noise::figures {context params_file} {
     }
     set gm [expr {abs($gm)}]
     set devices [largest_devices [file join $spice::folder noise_frozen_devices.txt] 5]
+
+    # Split by source. A split that fails leaves every other figure standing.
+    set paths {}
+    for {set k 0} {$k < $frozen} {incr k} {
+        lappend paths [file join $spice::folder noise_frozen_summary_$k.data]
+    }
+    set groups_json ""
+    set begun [clock microseconds]
+    if {[catch {ring_shares $paths $groups} split]} {
+        set split_error $split
+    } else {
+        set groups_json ", \"groups\": [shares_json $split]"
+    }
+    puts stderr [format "split by source: %d summaries read in %.1f s" $frozen [expr {([clock microseconds] - $begun) * 1e-6}]]
     puts stderr "largest ring noise at 1 MHz, first frozen phase: [join [lmap entry $devices {format {%s %s %.0f%%} {*}[lrange $entry 0 1] [expr {100 * [lindex $entry 2]}]}] {, }]"
 
     # Sensitivity check: Hz per ampere into the fine input, from the frozen ring and from the
@@ -636,12 +832,15 @@ proc noise::figures {context params_file} {
     puts $handle "\{\"isf\": \{\"phases\": [json_list [dict get $ring phases]],\
         \"sensitivity_rad_per_c\": [json_list [dict get $ring sensitivity]]\},\
         \"ring\": \{\"frequencies_hz\": [json_list $frequencies], \"phases\": [json_list $frozen_phases],\
-        \"density_rad2_per_s2_hz\": \[[join $rows ,]\], \"frequency_hz\": [expr {1.0 / $period}]\},\
+        \"density_rad2_per_s2_hz\": \[[join $rows ,]\], \"frequency_hz\": [expr {1.0 / $period}]$groups_json\},\
         \"pump\": \{\"frequencies_hz\": [json_list $pump_frequencies], \"density_a2_per_hz\": [json_list $pump_density], \"duty\": $duty\},\
         \"v2i\": \{\"frequencies_hz\": [json_list $v2i_frequencies], \"density_a2_per_hz\": [json_list $v2i_density], \"gm_a_per_v\": $gm\}\}"
     close $handle
     set output [exec $python -m model.noise figures $params_file $measured [file join $spice::folder phase_noise.csv] --rtl $rtl 2>@1]
     set result [flat_json $output]
+    if {[info exists split_error]} {
+        dict set result split_error $split_error
+    }
     dict set result ring_frequency_mhz [expr {1e-6 / $period}]
     dict set result isf_linearity [dict get $ring linearity]
     dict set result fine_gain_frozen_hz_per_ua [expr {1e-6 * $frozen_gain}]

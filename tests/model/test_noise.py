@@ -220,6 +220,85 @@ def test_damaged_inputs_fail(plan, damage):
         noise.figures(measured, noise.operating_point(plan, rule()))
 
 
+# SPLIT BY SOURCE
+
+def with_groups(shares, frequencies=(1e4, 1e9)):
+    measured = measured_example()
+    measured["ring"]["groups"] = {"frequencies_hz": list(frequencies), "shares": shares}
+    return measured
+
+
+def constant(share, phases=4, frequencies=2):
+    return [[share] * frequencies for _ in range(phases)]
+
+
+def test_group_shares_are_interpolated_in_log_frequency():
+    # 0.2 at 10 kHz and 0.6 at 1 MHz give 0.4 at 100 kHz, and the share is held beyond 1 MHz.
+    frequencies = [1e3, 1e4, 1e5, 1e6, 1e8]
+    densities = [[10.0, 20.0, 30.0, 40.0, 50.0], [1.0, 2.0, 3.0, 4.0, 5.0]]
+    shares = {"tails": [[0.2, 0.6], [0.6, 0.2]], "bias": [[0.8, 0.4], [0.4, 0.8]]}
+    rows = noise.group_densities(frequencies, densities, [1e4, 1e6], shares)
+    assert rows["tails"][0] == pytest.approx([2.0, 4.0, 12.0, 24.0, 30.0], rel=1e-12)
+    assert rows["tails"][1] == pytest.approx([0.6, 1.2, 1.2, 0.8, 1.0], rel=1e-12)
+    assert rows["tails"] + rows["bias"] == pytest.approx(np.array(densities), rel=1e-12)
+
+
+def test_constant_shares_split_the_ring_in_quadrature(plan):
+    point = noise.operating_point(plan, rule())
+    whole, _ = noise.figures(measured_example(), point)
+    result, _ = noise.figures(with_groups({"tails": constant(0.36), "bias": constant(0.64)}), point)
+    assert "split_error" not in result
+    assert result["ring_tails_jitter_ps"] == pytest.approx(0.6 * whole["ring_jitter_ps"], rel=1e-9)
+    assert result["ring_bias_jitter_ps"] == pytest.approx(0.8 * whole["ring_jitter_ps"], rel=1e-9)
+    assert result["ring_groups_rss_ps"] == pytest.approx(whole["ring_jitter_ps"], rel=1e-9)
+    assert abs(result["ring_split_error_pct"]) < 1e-6
+    assert result["jitter_rms_ps"] == whole["jitter_rms_ps"]
+
+
+def test_white_and_flicker_parts_add_to_the_free_ring_level(plan):
+    result, _ = noise.figures(measured_example(), noise.operating_point(plan, rule()))
+    parts = 10 ** (result["free_ring_white_dbc_1mhz"] / 10) + 10 ** (result["free_ring_flicker_dbc_1mhz"] / 10)
+    assert 10 * math.log10(parts) == pytest.approx(result["free_ring_dbc_1mhz"], abs=1e-9)
+    # The white level of each row is 1e3 (rad/s)^2/Hz, the mean density at 1 GHz. The level at
+    # 1 MHz is read between the points of the offset grid, which costs a few thousandths of a dB.
+    white = 10 * math.log10(1e3 / (2 * math.pi * 1e6) ** 2 / 2)
+    assert result["free_ring_white_dbc_1mhz"] == pytest.approx(white, abs=0.01)
+
+
+def test_groups_that_do_not_add_in_quadrature_give_no_split(plan):
+    # Each group holds all the noise at half of the frozen phases, so each keeps half the cycle's
+    # mean flicker amplitude and the two add to half the ring's flicker power.
+    shares = {"tails": [[1.0, 1.0], [1.0, 1.0], [0.0, 0.0], [0.0, 0.0]],
+              "bias": [[0.0, 0.0], [0.0, 0.0], [1.0, 1.0], [1.0, 1.0]]}
+    result, _ = noise.figures(with_groups(shares), noise.operating_point(plan, rule()))
+    assert result["ring_split_error_pct"] == pytest.approx(100 * (math.sqrt(0.5) - 1), abs=1.0)
+    assert "beyond 2%" in result["split_error"]
+    assert "ring_tails_jitter_ps" not in result and "ring_bias_jitter_ps" not in result
+
+
+@pytest.mark.parametrize("damage", ["sum", "shape", "nan", "negative", "frequencies", "empty"])
+def test_damaged_shares_fail_the_split_only(plan, damage):
+    shares = {"tails": constant(0.36), "bias": constant(0.64)}
+    frequencies = (1e4, 1e9)
+    if damage == "sum":
+        shares["bias"] = constant(0.5)
+    elif damage == "shape":
+        shares["bias"] = constant(0.64, phases=3)
+    elif damage == "nan":
+        shares["bias"][2][1] = float("nan")
+    elif damage == "negative":
+        shares = {"tails": constant(1.2), "bias": constant(-0.2)}
+    elif damage == "frequencies":
+        frequencies = (1e9, 1e4)
+    elif damage == "empty":
+        shares = {}
+    point = noise.operating_point(plan, rule())
+    result, _ = noise.figures(with_groups(shares, frequencies), point)
+    assert result["split_error"].startswith("split:")
+    assert not [name for name in result if name.startswith("ring_") and name != "ring_jitter_ps" and name != "ring_share"]
+    assert result["jitter_rms_ps"] == noise.figures(measured_example(), point)[0]["jitter_rms_ps"]
+
+
 def test_command_line_writes_the_table(tmp_path, capsys):
     measured = tmp_path / "measured.json"
     measured.write_text(json.dumps(measured_example()))
