@@ -18,9 +18,11 @@ namespace eval noise {
     # RING GENERATORS BY SOURCE
     # Every generator in the frozen ring's summaries is placed by its instance path. A pattern
     # covers the instance and everything inside it, x? is any of the four delay cells, and each
-    # generator must fall in exactly one group.
+    # generator must fall in exactly one group. The fine line's diode is not behind the filter,
+    # so it has a group of its own beside the V2I.
     variable groups {
-        bias             {xbias xring.xm41 xring.xm44 xring.xm47}
+        bias             {xbias xring.xm41 xring.xm44}
+        fine_line        {xring.xm47}
         filter_resistors {xring.xr1 xring.xr5 xring.xr4 xring.xm42 xring.xm43 xring.xm45 xring.xm46 xring.xm49}
         replica          {xring.xr2 xring.xr3 xring.xm48 xring.xm5? xring.xm6? xring.xm7[0-7]}
         tails            {xring.x?.xm[7-9] xring.x?.xm1[1-9] xring.x?.xm2? xring.x?.xm30
