@@ -37,16 +37,64 @@ values, for work on the estimate itself.
   gives the density of that sum, so noise that reaches several nodes together adds coherently.
 - The white level is the mean density at and above 300 MHz, and flicker is the excess below.
   White noise is averaged over the cycle. Flicker adds as the cycle mean of its amplitude, which
-  takes each source as moving the phase the same way through the cycle. That holds for the bias
-  and tail devices, which dominate, and overstates the switching pairs.
+  takes each source as moving the phase the same way through the cycle. That holds for noise
+  common to every cell and overstates a cell's own devices (see below).
 - As a check, an ac probe into the fine input of the frozen ring gives its frequency per ampere,
   which is compared with the frequency step of a transient with vctrl 20 mV higher through the
   V2I's transconductance.
 - A .noise summary at 1 MHz at the first frozen phase names the largest device generators.
+- The free ring's level at 1 MHz is printed with its white and flicker parts.
 
 At tt, 40 single kicks in place of 28 moved the jitter by 3% and the fine-input sensitivity by 3%,
 and 32 frozen phases in place of 16 moved neither by more than 0.3%, so the sampling is not what
 keeps the frozen ring's sensitivity below the transient's.
+
+## Split by source
+
+At every frozen phase a second .noise, at one frequency a decade from 10 kHz to 1 GHz, lists each
+generator's part of the weighted density. Each generator is placed in a group by its instance
+path, through one table in the bench library (`noise::groups`), which follows the ring's device
+names:
+
+| Group | Figure | Devices |
+|---|---|---|
+| Bias line and copies behind the filter | ring_bias_jitter_ps | the bias cell, and the ib_ring and ib_v2i diodes of the ring core |
+| Fine line | ring_fine_line_jitter_ps | the fine line's diode in the ring core, which is not behind the filter |
+| Filter resistors | ring_filter_resistors_jitter_ps | the resistors of the tail line and of the swing reference, with their filt_fast bypass switches |
+| Swing reference and replica | ring_replica_jitter_ps | the swing divider and its sink, the replica half-cell with its tails and switches, the amplifier and the capacitor on vbp |
+| Cell tails | ring_tails_jitter_ps | in each cell the base, code and fine tails, the code and steering switches, the cascodes, the share device and the share switch |
+| Switching pairs, loads, cross pairs and latch | ring_switching_jitter_ps | in each cell the input pairs, the loads, the cross pairs, the latch pair, its band switch and its pull-up |
+| scl2cmos and the rest | ring_rest_jitter_ps | scl2cmos, the ring core's code, band and filt_fast drivers, and the deck's own loads |
+
+A group's share of the density is interpolated in log frequency between the summaries at every
+phase, and the group's density goes through the same free-running ring and loop model as the
+whole, which gives its own ring jitter. Flicker adds as the cycle mean of its amplitude, not as
+power, so the groups add to the ring's figure only as far as their shares keep one shape through
+the cycle. ring_groups_rss_ps is their sum in quadrature and ring_split_error_pct its error
+against ring_jitter_ps. Beyond 2% the group figures print as nan.
+
+A generator that no group places, or that two groups place, a table entry that places nothing,
+and a summary whose generators do not add up to its output density all fail the split in the
+same way. The noise bench then exits non-zero, and the model bench prints the reason and keeps
+its other figures. jitter_rms_ps does not depend on the split.
+
+The split adds about 6 s of ngspice CPU to the frozen deck (11.0 s without the summaries and
+17.0 s with them, the deck run alone at tt) and about 2.3 s to read the 16 summaries (12 MB), so
+about 8 s to the noise bench's 190 s at tt. The model bench pays the same at every corner, and
+again under the filter fault.
+
+### Flicker of a cell's own devices
+
+The flicker treatment reads high for the devices of one cell. On the second-cut ring,
+transients with a small offset on single gates of one cell were set against the frozen ring's
+weights for the same gates (design note "ring_core: noise of the delay cell", section "Flicker
+of the cell devices"). The estimate put the switching pairs' flicker about 28 dB above its
+quasi-static effect, the loads' about 7 dB above and a single cell's tail about 14 dB above.
+One cell's extra tail current slows the ring, because the replica holds the load resistance and
+that cell's swing grows, while a current common to every tail speeds it. Only noise common to
+all cells (the bias line, the swing reference and the replica) moves the frequency one for one.
+The method is kept as it is, so the cell tails' and switching pairs' lines below read high on
+their flicker.
 
 ## Loop
 
@@ -55,7 +103,7 @@ keeps the frozen ring's sensitivity below the transient's.
 | ring | free-running phase noise | 1 / (1 + G) |
 | pump | .noise of cp with up and down on, held at the lock voltage, times the on time (PFD reset delay over the reference period) | Z 2 pi Kv / s / (1 + G) |
 | filter | 4kTR of the filter resistor at the parameter file's temperature | C1 / (C1 + C2 + s R C1 C2) 2 pi Kv / s / (1 + G) |
-| v2i | .noise of v2i at the lock voltage, its output held at the ring's fine input, through Kv over its transconductance | 2 pi / s / (1 + G) |
+| v2i | .noise of v2i at the lock voltage, its tails on the filtered line of a ring core at its balanced point, its output held at the ring's fine input, through Kv over its transconductance | 2 pi / s / (1 + G) |
 | reference | assumed -150 dBc/Hz flat at 50 MHz | N G / (1 + G) |
 
 G is the open loop of `model/loop.py`, with half a reference period of sampling delay. The
@@ -65,10 +113,77 @@ kit buffer on the reference path is taken to add nothing above it.
 
 ## Results
 
-The model bench runs the estimate at each corner on the parameter file that it has just fitted
-there. The figures below come from one `signoff sim signoff/pll.toml model --corner CORNER` at each
-corner on the second-cut ring (constant swing, one code DAC), on the schematic and through the
-loop model, with pll_icp's setting at N = 16 in the fast band.
+### Third-cut ring
+
+The figures below come from one `PARAMS=model/typical_params.json signoff sim signoff/pll.toml
+noise --corner CORNER` at each corner, on the schematic of the third-cut ring (switched tails in
+every cell behind a filtered line) at commit 1b9808d, which holds the ring core's branch up to
+its commit 54efcfc. The runs were made two at a time outside CI. They are estimates from the
+schematic's ISF and .noise through the loop model.
+
+The noise bench takes its operating point from the typical parameter file at every corner: code
+28 at 0.954 V, Kv of 76.3 MHz/V as fitted on the second-cut ring at tt, and the 5 pump units
+(74.6 uA) that pll_icp gives there. pll_icp has been refitted to the third-cut ring's gain,
+about 103 MHz/V at these codes, so the loop runs at about 1.4 MHz of bandwidth instead of about
+1.9 MHz and keeps more of the ring's noise. The ring runs at 848, 693 and 1042 MHz at tt, ss_hot
+and ff_cold, and the jitter is taken at an 800 MHz carrier. The model bench, which fits Kv and the
+operating point at each corner and whose figure the row reads, was not run on this ring for the
+table.
+
+| Source | Budget (ps) | tt (ps) | ss_hot (ps) | ff_cold (ps) |
+|---|---|---|---|---|
+| Bias line and copies behind the filter | 1 | 0.35 | 0.27 | 0.46 |
+| Filter resistors | 1.5 | 0.004 | 0.003 | 0.006 |
+| Swing reference and replica | 2 | 10.10 | 8.75 | 11.43 |
+| Cell tails | 3 | 8.19 | 7.20 | 9.29 |
+| Switching pairs, loads, cross pairs and latch | 4 | 8.53 | 8.26 | 9.53 |
+| V2I and the fine line's diode | 2 | 1.77 | 1.62 | 2.01 |
+| of which the V2I | | 1.10 | 1.18 | 1.06 |
+| of which the fine line's diode | | 1.38 | 1.12 | 1.71 |
+| Pump, loop filter and reference | 1.5 | 0.75 | 0.75 | 0.77 |
+| scl2cmos and the rest | | 0.11 | 0.14 | 0.08 |
+| Ring, its groups in quadrature | | 15.62 | 14.07 | 17.63 |
+| Ring (ring_jitter_ps) | | 15.68 | 14.11 | 17.68 |
+| Split error (%) | within 2 | -0.37 | -0.26 | -0.28 |
+| Total (jitter_rms_ps) | 6.2 | 15.73 | 14.18 | 17.73 |
+
+Lines that hold two sources add them in quadrature. The specification's limit is 12 ps.
+
+| Free ring at 1 MHz (dBc/Hz) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| White | -93.5 | -93.3 | -93.1 |
+| Flicker | -90.6 | -92.0 | -89.3 |
+| Total | -88.8 | -89.6 | -87.8 |
+
+The filter has taken the old copy chain out. The bias line, its copies and the filter resistors
+lie far inside their lines at every corner. What is left is the cell and the replica, which miss
+their lines by two to five times:
+
+- The replica and its amplifier lead at every corner. At tt and 1 MHz the replica's load alone
+  gives about a fifth of the ring's weighted noise, averaged over the frozen phases, and the
+  amplifier pair about 8%. Their noise reaches every cell through vbp.
+- The cell tails' noise comes from the second inverter of each cell, its conducting code segments,
+  base tail and fine tail. The first inverter's tails sit below its cascodes and give little.
+- In the switching group the second inverter's loads lead. At tt they give about a quarter of
+  the ring's weighted noise at 1 MHz and about half of it at 1 GHz, where the white level is read.
+- The free ring's white level of -93.5 dBc/Hz at tt is 6.5 dB above the -100 dBc/Hz that the plan
+  asks of the whole ring.
+- The fine line's diode is on the fast path from vctrl to ifine, like the V2I, and together they
+  sit at the V2I's 2 ps.
+
+The lines of the cell tails and of the switching group include their flicker as this method
+counts it, which reads high (see "Flicker of a cell's own devices").
+
+The total does not depend on the split. On the first third-cut merge (commit 6c8e364) the noise
+bench gave 15.41 ps at tt before the split was added, and 15.41 ps with it on the same ring, with
+every other figure the same. The noise bench took 179, 201 and 164 s of CPU at tt, ss_hot and
+ff_cold, the summaries included.
+
+### Second-cut ring
+
+One `signoff sim signoff/pll.toml model --corner CORNER` at each corner on the second-cut ring
+(constant swing, one code DAC), on the schematic and through the loop model, with the pump rule of
+that time at N = 16 in the fast band, gave these figures:
 
 | Corner | Code | vctrl (V) | Icp (uA) | Ring frequency (MHz) | Jitter (ps rms) | Ring (ps) | V2I (ps) | Pump (ps) | Filter (ps) | Reference (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -76,8 +191,7 @@ loop model, with pll_icp's setting at N = 16 in the fast band.
 | ss_hot | 41 | 0.926 | 109.4 | 803.9 | 145.5 | 145.48 | 3.51 | 0.89 | 0.28 | 0.22 |
 | ff_cold | 16 | 1.001 | 125.9 | 802.5 | 107.0 | 106.95 | 3.86 | 0.61 | 0.29 | 0.29 |
 
-The specification's limit is 12 ps, so every corner misses, by the ring's flicker noise. The
-largest generators in the ring's weighted noise at 1 MHz at tt are the flicker noise of the small
+Every corner missed, by the ring's flicker noise. The largest generators in the ring's weighted noise at 1 MHz at tt are the flicker noise of the small
 devices that copy ib_ring into the tail line and into the swing reference (ring_core's XM2, XM1
 and XM34) and the replica's tail segments. Frequency goes as tail current over swing, and both
 are copies of ib_ring, so noise common to both paths cancels, but the noise of a device in one
