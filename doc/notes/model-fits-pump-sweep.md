@@ -12,7 +12,7 @@ The noise bench's decks (operating points, transients and .noise) run on the sam
 three corners, so the estimate's own decks are not affected.
 
 Cause and fix: not found yet. The deck and its log are in the run folder
-(`build/signoff/model_tt/spec/model/tt/pump.sp`). The sweep starts from vctrl at 0.1 V with
-filt_fast low, which leaves the 14.8 MOhm line resistors and the 13 MOhm swing resistor between
-the diodes and their gates, and a start from the operating point at mid-supply is the first thing
-to try. Until it is fixed, the model bench gives no figure on the third cut, at any corner.
+(`build/signoff/model_tt/spec/model/tt/pump.sp`). The sweep starts at vctrl = 0.1 V with filt_fast
+low, so the tail line and the swing reference sit behind their 14.8 and 13 MOhm resistors, and a
+sweep started from the operating point at mid-supply is the first thing to try. Until then the
+model bench gives no figure at tt on the third cut. The other corners were not run.
