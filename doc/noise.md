@@ -79,9 +79,10 @@ same way. The noise bench then exits non-zero, and the model bench prints the re
 its other figures. jitter_rms_ps does not depend on the split.
 
 The split adds about 6 s of ngspice CPU to the frozen deck (11.0 s without the summaries and
-17.0 s with them, the deck run alone at tt) and about 2.3 s to read the 16 summaries (12 MB), so
-about 8 s to the noise bench's 190 s at tt. The model bench pays the same at every corner, and
-again under the filter fault.
+17.0 s with them, the deck run alone on one thread at tt on the first third-cut merge) and 2.3 to
+3.1 s to read the 16 summaries (12 MB in the run folder), so about 9 s to the noise bench's 190 s,
+or 5%. The model bench pays the same at each corner, and again under the filter fault, which adds
+about a minute of CPU to the sign-off run.
 
 ### Flicker of a cell's own devices
 
