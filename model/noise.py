@@ -289,7 +289,12 @@ def output_psd(measured, point, offsets, white_from=WHITE_FROM):
 # shares keep one shape through the cycle. The split is given where they come within
 # SPLIT_TOLERANCE of the ring's own figure.
 def check_groups(groups, phases):
-    frequencies = np.asarray(groups.get("frequencies_hz", []), dtype=float)
+    if not isinstance(groups, dict):
+        raise ValueError("split: the groups are not a table of frequencies and shares")
+    try:
+        frequencies = np.asarray(groups.get("frequencies_hz", []), dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("split: a summary frequency is not a number") from None
     shares = groups.get("shares")
     if frequencies.ndim != 1 or len(frequencies) < 2 or not np.all(np.isfinite(frequencies)) \
             or frequencies[0] <= 0 or np.any(np.diff(frequencies) <= 0):
@@ -298,7 +303,10 @@ def check_groups(groups, phases):
         raise ValueError("split: no group")
     total = np.zeros((phases, len(frequencies)))
     for name, table in shares.items():
-        table = np.asarray(table, dtype=float)
+        try:
+            table = np.asarray(table, dtype=float)
+        except (TypeError, ValueError):
+            raise ValueError(f"split: the shares of {name} are not a table of numbers") from None
         if table.shape != total.shape:
             raise ValueError(f"split: {name} needs one share for each summary at each of {phases} frozen phases")
         if not np.all(np.isfinite(table)) or np.any(table < 0) or np.any(table > 1 + 1e-9):

@@ -276,7 +276,7 @@ def test_groups_that_do_not_add_in_quadrature_give_no_split(plan):
     assert "ring_tails_jitter_ps" not in result and "ring_bias_jitter_ps" not in result
 
 
-@pytest.mark.parametrize("damage", ["sum", "shape", "nan", "negative", "frequencies", "empty"])
+@pytest.mark.parametrize("damage", ["sum", "shape", "nan", "negative", "frequencies", "empty", "ragged", "text"])
 def test_damaged_shares_fail_the_split_only(plan, damage):
     shares = {"tails": constant(0.36), "bias": constant(0.64)}
     frequencies = (1e4, 1e9)
@@ -292,6 +292,10 @@ def test_damaged_shares_fail_the_split_only(plan, damage):
         frequencies = (1e9, 1e4)
     elif damage == "empty":
         shares = {}
+    elif damage == "ragged":
+        shares["bias"][1] = [0.64]
+    elif damage == "text":
+        shares["bias"][0][0] = "0.64x"
     point = noise.operating_point(plan, rule())
     result, _ = noise.figures(with_groups(shares, frequencies), point)
     assert result["split_error"].startswith("split:")
