@@ -175,9 +175,9 @@ their lines by two to five times:
 The lines of the cell tails and of the switching group include their flicker as this method
 counts it, which reads high (see "Flicker of a cell's own devices").
 
-The total does not depend on the split. On the first third-cut merge (commit 6c8e364) the noise
-bench gave 15.41 ps at tt before the split was added, and 15.41 ps with it on the same ring, with
-every other figure the same. The noise bench took 179, 201 and 164 s of CPU at tt, ss_hot and
+The total does not depend on the split. On the first third-cut merge the noise bench gave
+15.41 ps at tt both before the split was added (commit 6c8e364) and with it (commit 9dd88e5), and
+every other figure was the same. The noise bench took 179, 201 and 164 s of CPU at tt, ss_hot and
 ff_cold, the summaries included.
 
 ### Second-cut ring
