@@ -125,7 +125,7 @@ schematic's ISF and .noise through the loop model.
 The noise bench takes its operating point from the typical parameter file at every corner: code
 28 at 0.954 V, Kv of 76.3 MHz/V as fitted on the second-cut ring at tt, and the 5 pump units
 (74.6 uA) that pll_icp gives there. pll_icp has been refitted to the third-cut ring's gain,
-about 103 MHz/V at these codes, so the loop runs at about 1.4 MHz of bandwidth instead of about
+107 MHz/V for codes 24 to 31, so the loop runs at about 1.4 MHz of bandwidth instead of about
 1.9 MHz and keeps more of the ring's noise. The ring runs at 848, 693 and 1042 MHz at tt, ss_hot
 and ff_cold, and the jitter is taken at an 800 MHz carrier. The model bench, which fits Kv and the
 operating point at each corner and whose figure the row reads, was not run on this ring for the
@@ -158,7 +158,7 @@ Lines that hold two sources add them in quadrature. The specification's limit is
 
 The filter has taken the old copy chain out. The bias line, its copies and the filter resistors
 lie far inside their lines at every corner. What is left is the cell and the replica, which miss
-their lines by two to five times:
+their lines by two to six times:
 
 - The replica and its amplifier lead at every corner. At tt and 1 MHz the replica's load alone
   gives about a fifth of the ring's weighted noise, averaged over the frozen phases, and the
@@ -170,7 +170,7 @@ their lines by two to five times:
 - The free ring's white level of -93.5 dBc/Hz at tt is 6.5 dB above the -100 dBc/Hz that the plan
   asks of the whole ring.
 - The fine line's diode is on the fast path from vctrl to ifine, like the V2I, and together they
-  sit at the V2I's 2 ps.
+  sit near the V2I's 2 ps (2.01 ps at ff_cold).
 
 The lines of the cell tails and of the switching group include their flicker as this method
 counts it, which reads high (see "Flicker of a cell's own devices").
