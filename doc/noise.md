@@ -118,43 +118,43 @@ kit buffer on the reference path is taken to add nothing above it.
 
 The figures below come from one `PARAMS=model/typical_params.json signoff sim signoff/pll.toml
 noise --corner CORNER` at each corner, on the schematic of the third-cut ring (switched tails in
-every cell behind a filtered line) at commit 1b9808d, which holds the ring core's branch up to
-its commit 54efcfc. The runs were made two at a time outside CI. They are estimates from the
+every cell behind a filtered line) at commit 07b7376, which holds the ring core's branch up to
+its commit 4534cf9. The runs were made two at a time outside CI. They are estimates from the
 schematic's ISF and .noise through the loop model.
 
 The noise bench takes its operating point from the typical parameter file at every corner: code
 28 at 0.954 V, Kv of 76.3 MHz/V as fitted on the second-cut ring at tt, and the 5 pump units
 (74.6 uA) that pll_icp gives there. pll_icp has been refitted to the third-cut ring's gain,
 107 MHz/V for codes 24 to 31, so the loop runs at about 1.4 MHz of bandwidth instead of about
-1.9 MHz and keeps more of the ring's noise. The ring runs at 848, 693 and 1042 MHz at tt, ss_hot
+1.9 MHz and keeps more of the ring's noise. The ring runs at 833, 677 and 1023 MHz at tt, ss_hot
 and ff_cold, and the jitter is taken at an 800 MHz carrier. The model bench, which fits Kv and the
 operating point at each corner and whose figure the row reads, was not run on this ring for the
 table.
 
 | Source | Budget (ps) | tt (ps) | ss_hot (ps) | ff_cold (ps) |
 |---|---|---|---|---|
-| Bias line and copies behind the filter | 1 | 0.35 | 0.27 | 0.46 |
+| Bias line and copies behind the filter | 1 | 0.34 | 0.26 | 0.45 |
 | Filter resistors | 1.5 | 0.004 | 0.003 | 0.006 |
-| Swing reference and replica | 2 | 10.10 | 8.75 | 11.43 |
-| Cell tails | 3 | 8.19 | 7.20 | 9.29 |
-| Switching pairs, loads, cross pairs and latch | 4 | 8.53 | 8.26 | 9.53 |
-| V2I and the fine line's diode | 2 | 1.77 | 1.62 | 2.01 |
-| of which the V2I | | 1.10 | 1.18 | 1.06 |
-| of which the fine line's diode | | 1.38 | 1.12 | 1.71 |
+| Swing reference and replica | 2 | 10.09 | 8.68 | 11.11 |
+| Cell tails | 3 | 7.90 | 6.92 | 9.07 |
+| Switching pairs, loads, cross pairs and latch | 4 | 8.39 | 7.92 | 9.20 |
+| V2I and the fine line's diode | 2 | 1.75 | 1.60 | 1.96 |
+| of which the V2I |  | 1.10 | 1.18 | 1.06 |
+| of which the fine line's diode |  | 1.36 | 1.08 | 1.65 |
 | Pump, loop filter and reference | 1.5 | 0.75 | 0.75 | 0.77 |
-| scl2cmos and the rest | | 0.11 | 0.14 | 0.08 |
-| Ring, its groups in quadrature | | 15.62 | 14.07 | 17.63 |
-| Ring (ring_jitter_ps) | | 15.68 | 14.11 | 17.68 |
-| Split error (%) | within 2 | -0.37 | -0.26 | -0.28 |
-| Total (jitter_rms_ps) | 6.2 | 15.73 | 14.18 | 17.73 |
+| scl2cmos and the rest |  | 0.10 | 0.13 | 0.08 |
+| Ring, its groups in quadrature |  | 15.38 | 13.69 | 17.13 |
+| Ring (ring_jitter_ps) |  | 15.44 | 13.73 | 17.21 |
+| Split error (%) | within 2 | -0.37 | -0.30 | -0.48 |
+| Total (jitter_rms_ps) | 6.2 | 15.50 | 13.80 | 17.26 |
 
 Lines that hold two sources add them in quadrature. The specification's limit is 12 ps.
 
 | Free ring at 1 MHz (dBc/Hz) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| White | -93.5 | -93.3 | -93.1 |
-| Flicker | -90.6 | -92.0 | -89.3 |
-| Total | -88.8 | -89.6 | -87.8 |
+| White | -93.7 | -93.7 | -93.4 |
+| Flicker | -90.6 | -92.1 | -89.5 |
+| Total | -88.9 | -89.9 | -88.0 |
 
 The filter has taken the old copy chain out. The bias line, its copies and the filter resistors
 lie far inside their lines at every corner. What is left is the cell and the replica, which miss
@@ -167,17 +167,17 @@ their lines by two to six times:
   base tail and fine tail. The first inverter's tails sit below its cascodes and give little.
 - In the switching group the second inverter's loads lead. At tt they give about a quarter of
   the ring's weighted noise at 1 MHz and about half of it at 1 GHz, where the white level is read.
-- The free ring's white level of -93.5 dBc/Hz at tt is 6.5 dB above the -100 dBc/Hz that the plan
+- The free ring's white level of -93.7 dBc/Hz at tt is 6.3 dB above the -100 dBc/Hz that the plan
   asks of the whole ring.
 - The fine line's diode is on the fast path from vctrl to ifine, like the V2I, and together they
-  sit near the V2I's 2 ps (2.01 ps at ff_cold).
+  sit near the V2I's 2 ps (1.96 ps at ff_cold).
 
 The lines of the cell tails and of the switching group include their flicker as this method
 counts it, which reads high (see "Flicker of a cell's own devices").
 
 The total does not depend on the split. On the first third-cut merge the noise bench gave
 15.41 ps at tt both before the split was added (commit 6c8e364) and with it (commit 9dd88e5), and
-every other figure was the same. The noise bench took 179, 201 and 164 s of CPU at tt, ss_hot and
+every other figure was the same. The noise bench took 189, 224 and 167 s of CPU at tt, ss_hot and
 ff_cold, the summaries included.
 
 ### Second-cut ring
