@@ -119,7 +119,7 @@ kit buffer on the reference path is taken to add nothing above it.
 The figures below come from one `PARAMS=model/typical_params.json signoff sim signoff/pll.toml
 noise --corner CORNER` at each corner, on the schematic of the third-cut ring (switched tails in
 every cell behind a filtered line) at commit 07b7376, which holds the ring core's branch up to
-its commit 4534cf9. The runs were made two at a time outside CI. They are estimates from the
+its commit 4534cf9 (its later commits change only notes). The runs were made two at a time outside CI. They are estimates from the
 schematic's ISF and .noise through the loop model.
 
 The noise bench takes its operating point from the typical parameter file at every corner: code
