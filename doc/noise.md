@@ -128,8 +128,8 @@ The noise bench takes its operating point from the typical parameter file at eve
 107 MHz/V for codes 24 to 31, so the loop runs at about 1.4 MHz of bandwidth instead of about
 1.9 MHz and keeps more of the ring's noise. The ring runs at 833, 677 and 1023 MHz at tt, ss_hot
 and ff_cold, and the jitter is taken at an 800 MHz carrier. The model bench, which fits Kv and the
-operating point at each corner and whose figure the row reads, was not run on this ring for the
-table.
+operating point at each corner and whose figure the row reads, was run on this ring at tt only
+(below).
 
 | Source | Budget (ps) | tt (ps) | ss_hot (ps) | ff_cold (ps) |
 |---|---|---|---|---|
@@ -174,6 +174,15 @@ their lines by two to six times:
 
 The lines of the cell tails and of the switching group include their flicker as this method
 counts it, which reads high (see "Flicker of a cell's own devices").
+
+One `signoff sim signoff/pll.toml model --corner tt` on the same schematic fits the operating
+point on this ring (code 26 at 1.066 V, the ring at 807 MHz, 5 pump units) and gave 12.59 ps
+against the row's 12 ps. By source it gave 0.22 ps for the bias line and copies, 0.003 ps for
+the filter resistors, 8.06 ps for the swing reference and replica, 6.41 ps for the cell tails,
+6.82 ps for the switching pairs, loads, cross pairs and latch, 1.69 ps for the V2I and 1.20 ps for
+the fine line's diode, with the groups 0.35% under the ring's 12.45 ps in quadrature. The free
+ring at 1 MHz gave -93.8 dBc/Hz white and -90.7 dBc/Hz flicker. ss_hot and ff_cold were not run
+in the model bench.
 
 The total does not depend on the split. On the first third-cut merge the noise bench gave
 15.41 ps at tt both before the split was added (commit 6c8e364) and with it (commit 9dd88e5), and
