@@ -199,6 +199,13 @@ noise reaches every tail together (`doc/noise.md`). Every jitter figure comes fr
 run on commit b04e4b8. Before the fix to the pairing of kicked and unkicked crossings at the end
 of the run, ss_hot gave no figure.
 
+A third cut of the ring, with its own steered binary tails in every cell behind a filtered bias
+line as the plan now draws them, gave 12.59, 13.66 and 10.68 ps at tt, ss_hot and ff_cold from
+one model bench run a corner on the schematic. It is held back from the design, because the
+model's ring fit reads it before its replica has settled a large code step at ss_hot, and the
+misread gain gives a phase margin of 49.2 deg there, and because its benches would take CI to its time bound
+(`doc/notes/ring_core-third-cut-parked.md`).
+
 In that run the model bench took 511, 559 and 537 s of CPU at tt, ss_hot and ff_cold, of which
 144 to 187 s went to the jitter estimate and 102 to 136 s to the two drift runs.
 
