@@ -7,7 +7,7 @@ binary code tails of one unit device, steered into VDD when off, on a coarse lin
 transmission gate on filt_fast across it. The V2I's tails sit on vtail, the replica runs at twice
 an inverter's scale on the same code, and only the swing reference is filtered. The delay cell
 is its own schematic, placed four times. The cut and its design notes are kept on the branch
-recorded in the history at commit de8247a (`doc/notes/ring_core-third-cut.md` there), and the
+recorded in the history at commit de8247a and, with the replica fix below, be34df5 (`doc/notes/ring_core-third-cut.md` there), and the
 schematic of the design is still the second cut.
 
 The cut takes the jitter estimate from 131.8 ps to 12.6 ps at tt, but it was not merged, because
@@ -53,6 +53,28 @@ The fault is the circuit's, since the logic's search steps the code by up to 32 
 fix is a replica loop that settles a large step without ringing (more amplifier current, less
 capacitance on vbp or a damping compensation), kept quiet enough for the jitter budget. A longer
 settle in the fit decks alone would cost about 200 s of CPU a model bench run.
+
+## Replica step fixed on the branch
+
+On the cut's branch the replica's amplifier then got twice the tail current (133 uA at tt), a
+smaller capacitor on vbp (about 4.2 pF) and one square of res_high_po_1p41 in series with it,
+whose zero damps the loop (schematic at commit b3d338d, `doc/notes/ring_core-replica-step.md`
+there). The fit decks' reading after a 12-code step at ss_hot went from 8.63% to 0.04% off the
+settled frequency. One `signoff sim` of the model bench a corner on that schematic gave:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Least phase margin (deg) | 62.1 | 63.5 | 60.5 |
+| Least and greatest bandwidth (MHz) | 1.81, 2.61 | 1.34, 1.96 | 2.30, 3.34 |
+| Jitter estimate (ps rms) | 12.85 | 14.14 | 10.62 |
+| Ring fit error at the held-out code (%) | 0.07 | 0.25 | |
+
+The loop bench at tt and ss_hot gave 0.737 and 0.797 us of lock, 31.2 and 40.9 ps of static
+phase error and 17.7 and 10.7% against the transistor run, and the ring bench kept 36.3 to
+52.9% of band-edge margin at its five corners. The loop bench at ff_cold, the pump bench and the
+osc bench at tt and ff_cold were not run on that schematic, and none of these runs was made on
+the merged tree. The jitter row is still missed at tt and ss_hot, and the agreement at tt rose
+to 17.7% because the loop bench's five-point preset curve has a knee near the new lock voltage.
 
 ## Time
 
