@@ -62,5 +62,6 @@ of its settled frequency 7 to 9 ns after a 12-code step.
 
 The third cut's schematic with 40 units, 6 pF and one square was run once through
 `signoff sim signoff/pll.toml model --corner ss_hot` (commit 8843ec8): ring_fit_error_pct 0.21,
-phase_margin_min_deg 63.4, bandwidth_min_mhz 1.30. The final circuit's runs are in the third-cut
-note.
+phase_margin_min_deg 63.4, bandwidth_min_mhz 1.30 and a jitter estimate of 14.17 ps. The same
+bench on the final circuit (commit b3d338d) gave 0.25, 63.5, 1.34 and 14.14 ps, and its runs at
+the other corners are in the third-cut note.

@@ -39,8 +39,8 @@ res_high_po_1p41 (see the resistor note), filtered near 2.3 kHz
 by 13 MOhm and a 5 pF MIM capacitor to VDD, with a PMOS bypass on filt_fast. The replica is one
 side of an inverter at twice the scale, its tails on the same code and lines. Its coarse tails use
 a 0.5/9 um unit with mult 6, nine times a cell's tail area, and its amplifier has a 16/1.5 um pair
-on 67 uA with 6 pF on vbp (see the replica-loop note). Only the swing reference is filtered, so vbp
-follows ifine at loop rates.
+on 133 uA with 4.2 pF on vbp through one square of res_high_po (see the replica-loop and
+replica-step notes). Only the swing reference is filtered, so vbp follows ifine at loop rates.
 
 ring_core now has 313 transistors (237 in the second cut), 59 of them in each cell.
 
@@ -153,10 +153,59 @@ which fits its own parameters to this ring and takes icp from the refit pll_icp:
 | Drift run: slips, lock flags, time error (ns) | 0, 0, 0.92 | 0, 0, 2.5 |
 | Cold start (us) | 6.96 | 20 |
 
+## Replica loop for large code steps
+
+The model bench at ss_hot first read the ring's tuning table with a 3.09% error, because its fit
+decks step the code by up to 15 and the replica loop rang for about 10 ns after such a step. The
+amplifier now runs on 40 units and its vbp capacitor (4.2 pF) sits behind one square of
+res_high_po, which damps the loop (the replica-step note has the cause and each attempt). On this
+schematic (commit b3d338d), one run of each bench at each corner shown:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Ring fit error, model bench (%) | 0.07 | 0.25 | 0.05 |
+| Least phase margin (deg) | 62.1 | 63.5 | 60.5 |
+| Closed-loop bandwidth, least and greatest (MHz) | 1.81, 2.61 | 1.34, 1.96 | 2.30, 3.34 |
+| Jitter estimate (ps rms) | 12.85 | 14.14 | 10.62 |
+| Ring, V2I, pump, filter and reference (ps rms) | 12.72, 1.58, 0.72, 0.41, 0.24 | 14.07, 1.05, 0.90, 0.41, 0.22 | 10.46, 1.67, 0.61, 0.37, 0.27 |
+| Jitter estimate's code and vctrl (V) | 26, 1.038 | 37, 0.907 | 18, 1.073 |
+| Drift run: slips, lock flags, time error (ns) | 0, 0, 0.90 | 0, 0, 1.01 | 0, 0, 0.93 |
+| Cold start (us) | 6.96 | 6.96 | 6.96 |
+| Model bench CPU (s) | 579.2 | 544.9 | 630.6 |
+| Band edge margin, ring bench (%) | 49.1 | 42.7 | |
+| Ring bench CPU (s) | 28.5 | 28.2 | |
+
+The model figures are from `signoff sim signoff/pll.toml model` and the ring figures from
+`signoff sim signoff/ring_core.toml ring`, both on the schematic. Every row of the model bench
+holds at the three corners except jitter (at most 12 ps, missed at tt and ss_hot) and the
+stretched jitter (at most 9 ps, missed at all three). ff_cold and ss_hot had not been run through
+the model bench on this branch before. The jitter at tt was 12.59 ps on the previous schematic,
+at code 26 and 1.066 V. The noise bench at tt with the plan's parameter file, which holds the code
+and vctrl fixed, gives 16.08 ps on this schematic against 16.03 ps on the previous one (-88.69
+against -88.62 dBc/Hz for the free ring at 1 MHz), so the amplifier and resistor add little, and
+most of the 0.26 ps comes from the operating point that the model bench's fit picks.
+
+One `signoff sim signoff/pll.toml osc --corner ss_hot` on this schematic (466.8 s of CPU):
+
+| Figure | ss_hot |
+|---|---|
+| Slow band, code 0 at vlo and code 63 at vhi (MHz) | 155.2, 919.5 |
+| Fast band, code 0 at vlo and code 63 at vhi (MHz) | 215.1, 1141.9 |
+| Least fine span (code steps) | 2.21 |
+| Code step ratio, slow and fast band | 1.54, 1.98 |
+| Kv at 400, 500, 600, 700 and 800 MHz (MHz/V) | 69.3, 68.2, 86.0, 81.6, 75.5 |
+
+The fast band's code step ratio at ss_hot fell from 2.35 (attempt 3) to 1.98, so the one-code
+steps now settle better as well, but it is still above the plan's 1.5. The loop and pump benches
+were not rerun on this schematic. The bench times are where they were before the change (the
+model bench took 561 s at tt on the previous schematic and 579 s now, the osc bench 465 s at
+ss_hot on attempt 3 and 467 s now).
+
 ## Still open
 
-- The code step ratio is 1.49 at tt (1.55 on the committed schematic) but 2.35 at ss_hot. The steps at ss_hot scatter by about 2 MHz
-  and the step into each multiple of 16 reads low, so the replica's amplifier has not settled the
+- The code step ratio is 1.49 at tt (1.55 on the third cut as first committed) and 1.98 at ss_hot
+  with the damped replica loop (2.35 before). The steps at ss_hot scattered by about 2 MHz
+  and the step into each multiple of 16 read low, so the replica's amplifier had not settled the
   carry's glitch 6 ns after the step there. A scratch run at tt held at codes 31, 32 and 33 gave
   steps of 18.5 and 18.0 MHz, where the osc bench had read 23.6 and 13.6 with a 4 ns wait. A faster
   replica loop, or a longer wait at the price of bench time, is the next step.
@@ -165,8 +214,8 @@ which fits its own parameters to this ring and takes icp from the refit pll_icp:
   above), which points at more than the plan's +-8% at a fixed code and vctrl. That spread was
   not run at a fixed code. With the unit current cancelling from tail over swing, only a resistor
   or a sink whose current falls with temperature against the units would flatten it.
-- Jitter is 12.59 ps at tt in the model bench against 12 (12.09 ps in the noise bench with the
-  second cut's pump setting); ss_hot and ff_cold were not run.
+- Jitter is 12.85 ps at tt, 14.14 ps at ss_hot and 10.62 ps at ff_cold in the model bench
+  against 12 (12.09 ps in the noise bench with the second cut's pump setting).
   The cell must scale, and the twice-scale cell of attempt 4 needs a faster line and steering first.
 - filt_fast is an input of the analog top (held low in lock by the loop, pump and noise benches),
   but pll_ctrl does not drive it yet; it must be high from bias enable to the end of the search.
