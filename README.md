@@ -65,9 +65,10 @@ The figures above come from the second-cut ring. The third-cut ring now in the s
 inverter its own base and six code tails of one unit device, steered into VDD when off, on a line
 filtered near 1.2 kHz that filt_fast bypasses at start-up and during the search (an input of the
 analog top that pll_ctrl does not drive yet), and a fine tail on the V2I's fast line; the V2I's own
-tails sit on the filtered line. The model bench's jitter estimate on it is 12.85 ps at tt, 14.14 ps at
-ss_hot and 10.62 ps at ff_cold, against 131.8 ps for the second cut at tt, the loop bench holds every row at tt, and the osc bench meets every
-range row and the fine span at tt, ss_hot and ff_cold. Its figures, what was run and what is still
+tails sit on the filtered line. The model bench's jitter estimate on it is 12.85 ps at tt,
+14.14 ps at ss_hot and 10.62 ps at ff_cold, against 131.8 ps for the second cut at tt, the loop
+bench holds every row at tt, and the osc bench meets every range row and the fine span at tt,
+ss_hot and ff_cold. Its figures, what was run and what is still
 open are in the design note "ring_core: third cut, switched tails in every cell behind a filtered
 line"; the loop, pump and model figures above have not all been rerun on it.
 
