@@ -1,7 +1,9 @@
 # ring_core: the replica loop rang after a large code step
 
-The model bench at ss_hot read the ring's tuning table wrongly (ring_fit_error_pct 3.09 against
-0.12 at tt), and its loop then missed the phase margin and bandwidth rows. Its ring decks step
+The model bench at ss_hot, run on this cut merged with newer loop, logic and pump changes, read
+the ring's tuning table wrongly (ring_fit_error_pct 3.09 against 0.12 at tt), and its loop then
+missed the phase margin and bandwidth rows (49.2 degrees and 0.49 MHz). The osc bench at ss_hot
+on the same tree read Kv from 66.8 to 85.6 MHz/V, so the ring itself was not at fault. Its ring decks step
 through codes 0, 12, 24, 30, 36, 48 and 63 in one transient and read each code over three
 periods from 6 ns after the step. After such a step the replica's amplifier slewed vbp and then
 rang for about 10 ns, so the window caught the ring well off its settled frequency. The osc
@@ -13,14 +15,14 @@ A 12-code step doubles the replica's tail current at code 0. The replica's outpu
 0.4 V, the amplifier's pair switches fully, and the 67 uA tail slews the 6 pF on vbp at about
 11 mV/ns. While the output is low the load runs near saturation, so the replica's gain from vbp
 is several times its small-signal value at the settled point and its output pole moves down to
-the loop's crossing. The loop then overshoots by about 7 mV of vbp, and the ring ran at 594 MHz against a
-settled 487 MHz 8 ns after a step from code 0 to 12.
+the loop's crossing. The loop then overshoots by about 7 mV of vbp, and the ring ran at 594 MHz
+against a settled 487 MHz 8 ns after a step from code 0 to 12.
 
 More current or less capacitance alone made the slew faster but the ringing worse, since both
 raise the crossing towards the replica's pole. A resistor in series with the capacitor puts a
 zero below the crossing, and the loop then settles like a single pole. The resistor's noise
-reaches vbp mainly above the loop's crossing. It is included in the model bench's jitter
-estimate below.
+reaches vbp mainly above the loop's crossing. The noise bench at tt with the plan's parameter
+file gives 16.08 ps with the fix against 16.03 ps without it.
 
 ## Fix
 
