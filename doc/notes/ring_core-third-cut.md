@@ -196,8 +196,28 @@ One `signoff sim signoff/pll.toml osc --corner ss_hot` on this schematic (466.8 
 | Kv at 400, 500, 600, 700 and 800 MHz (MHz/V) | 69.3, 68.2, 86.0, 81.6, 75.5 |
 
 The fast band's code step ratio at ss_hot fell from 2.35 (attempt 3) to 1.98, so the one-code
-steps now settle better as well, but it is still above the plan's 1.5. The loop and pump benches
-were not rerun on this schematic. The bench times are where they were before the change (the
+steps now settle better as well, but it is still above the plan's 1.5. The pump bench was not
+rerun on this schematic. One `signoff sim signoff/pll.toml loop` at tt and at ss_hot on it:
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| Preset code, vctrl (V), Kv (MHz/V) | 26, 0.981, 128.4 | 37, 0.891, 96.4 |
+| Pump setting from pll_icp (units) | 5 | 6 |
+| Lock time, settling run (us) | 0.737 | 0.797 |
+| Static phase error, settling run (ps) | 31.2 | 40.9 |
+| Model agreement (%) | 17.7 | 10.7 |
+| Transistor run, worst phase error (ps) | 198.5 | 199.8 |
+| Power in lock, transistor run (mW) | 7.78 | 6.86 |
+| CPU (s) | 389.6 | 352.0 |
+
+Every row of the loop bench holds at both corners. The model agreement at tt went from 5.6% on
+the previous schematic to 17.7% (limit 20). The preset's Kv is the slope of the bench's
+five-point tuning curve, which has a knee at 1.0 V, and the preset moved from 1.003 V (91.1 MHz/V,
+the segment above) to 0.981 V (128.4 MHz/V, the segment below) because the ring now runs 0.4%
+faster at a given code and vctrl. The ring's own Kv did not change: in a scratch transient at tt
+with code 26 held and vctrl stepped from 0.93 to 1.05 V in 30 mV steps, the previous and the new
+schematic read 117.1, 111.2, 106.1, 104.2 and 118.6, 110.8, 106.7, 105.0 MHz/V. A finer preset
+curve would make the figure steadier. The bench times are where they were before the change (the
 model bench took 561 s at tt on the previous schematic and 579 s now, the osc bench 465 s at
 ss_hot on attempt 3 and 467 s now).
 
