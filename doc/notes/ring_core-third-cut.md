@@ -172,11 +172,18 @@ schematic (commit b3d338d), one run of each bench at each corner shown:
 | Drift run: slips, lock flags, time error (ns) | 0, 0, 0.90 | 0, 0, 1.01 | 0, 0, 0.93 |
 | Cold start (us) | 6.96 | 6.96 | 6.96 |
 | Model bench CPU (s) | 579.2 | 544.9 | 630.6 |
-| Band edge margin, ring bench (%) | 49.1 | 42.7 | |
-| Ring bench CPU (s) | 28.5 | 28.2 | |
 
-The model figures are from `signoff sim signoff/pll.toml model` and the ring figures from
-`signoff sim signoff/ring_core.toml ring`, both on the schematic. Every row of the model bench
+The figures above are from `signoff sim signoff/pll.toml model` and the ring figures below from
+`signoff sim signoff/ring_core.toml ring`, both on the schematic. The ring bench on the same
+schematic at its five corners:
+
+| Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Band edge margin (%) | 49.1 | 42.7 | 36.3 | 52.9 | 45.0 |
+| Slow band, code 0 and 63 (MHz) | 203.5, 1147.4 | 155.2, 919.0 | 254.8, 1428.4 | 188.3, 1096.5 | 219.9, 1205.6 |
+| Fast band, code 0 and 63 (MHz) | 264.2, 1432.6 | 215.1, 1142.0 | 322.8, 1785.5 | 245.3, 1376.0 | 287.2, 1500.4 |
+| CPU (s) | 28.5 | 28.2 | 29.8 | 27.9 | 26.8 |
+ Every row of the model bench
 holds at the three corners except jitter (at most 12 ps, missed at tt and ss_hot) and the
 stretched jitter (at most 9 ps, missed at all three). ff_cold and ss_hot had not been run through
 the model bench on this branch before. The jitter at tt was 12.59 ps on the previous schematic,
