@@ -184,13 +184,14 @@ schematic at its five corners:
 | Fast band, code 0 and 63 (MHz) | 264.2, 1432.6 | 215.1, 1142.0 | 322.8, 1785.5 | 245.3, 1376.0 | 287.2, 1500.4 |
 | CPU (s) | 28.5 | 28.2 | 29.8 | 27.9 | 26.8 |
 
-Every row of the model bench holds at the three corners except jitter (at most 12 ps, missed at tt and ss_hot) and the
-stretched jitter (at most 9 ps, missed at all three). ff_cold and ss_hot had not been run through
-the model bench on this branch before. The jitter at tt was 12.59 ps on the previous schematic,
-at code 26 and 1.066 V. The noise bench at tt with the plan's parameter file, which holds the code
-and vctrl fixed, gives 16.08 ps on this schematic against 16.03 ps on the previous one (-88.69
-against -88.62 dBc/Hz for the free ring at 1 MHz), so the amplifier and resistor add little. The rest
-of the 0.26 ps at tt is most likely the model bench's different operating point.
+Every row of the model bench holds at the three corners except jitter (at most 12 ps, missed at tt
+and ss_hot) and the stretched jitter (at most 9 ps, missed at all three). ff_cold and ss_hot had
+not been run through the model bench on this branch before. The jitter at tt was 12.59 ps on the
+previous schematic, at code 26 and 1.066 V. The noise bench at tt with the plan's parameter file,
+which holds the code and vctrl fixed, gives 16.08 ps on this schematic against 16.03 ps on the
+previous one (-88.69 against -88.62 dBc/Hz for the free ring at 1 MHz), so the amplifier and
+resistor add little. The rest of the 0.26 ps at tt is most likely the model bench's different
+operating point.
 
 One `signoff sim signoff/pll.toml osc --corner ss_hot` on this schematic (466.8 s of CPU):
 
