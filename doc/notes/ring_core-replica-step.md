@@ -3,11 +3,11 @@
 The model bench at ss_hot, run on this cut merged with newer loop, logic and pump changes, read the
 ring's tuning table wrongly (ring_fit_error_pct 3.09 against 0.12 at tt), and its loop then missed
 the phase margin and bandwidth rows (49.2 degrees and 0.49 MHz). The osc bench at ss_hot on the
-same tree read Kv from 66.8 to 85.6 MHz/V, so the ring itself was not at fault. Its ring decks step
-through codes 0, 12, 24, 30, 36, 48 and 63 in one transient and read each code over three periods
-from 6 ns after the step. After such a step the replica's amplifier slewed vbp and then rang for
-about 10 ns, so the window caught the ring well off its settled frequency. The osc bench steps one
-code at a time and did not show it.
+same tree read Kv from 66.8 to 85.6 MHz/V, so the ring itself was not at fault. The model bench's
+ring decks step through codes 0, 12, 24, 30, 36, 48 and 63 in one transient and read each code over
+three periods from 6 ns after the step. After such a step the replica's amplifier slewed vbp and
+then rang for about 10 ns, so the window caught the ring well off its settled frequency. The osc
+bench steps one code at a time and did not show it.
 
 ## Cause
 
