@@ -201,10 +201,12 @@ of the run, ss_hot gave no figure.
 
 A third cut of the ring, with its own steered binary tails in every cell behind a filtered bias
 line as the plan now draws them, gave 12.59, 13.66 and 10.68 ps at tt, ss_hot and ff_cold from
-one model bench run a corner on the schematic. It is held back from the design, because the
-model's ring fit reads it before its replica has settled a large code step at ss_hot, and the
-misread gain gives a phase margin of 49.2 deg there, and because its benches would take CI to its time bound
-(`doc/notes/ring_core-third-cut-parked.md`).
+one model bench run a corner on the schematic, merged with this tree. It is held back from the
+design. In that run the model's ring fit read it before its replica had settled a large code
+step at ss_hot, which gave a phase margin of 49.2 deg there. A damped replica loop on the cut's
+branch mends that (63.5 deg, and 12.85, 14.14 and 10.62 ps), but it still misses the jitter row,
+was not run on the merged tree at every bench and corner, and its benches would take CI to its
+time bound (`doc/notes/ring_core-third-cut-parked.md`).
 
 In that run the model bench took 511, 559 and 537 s of CPU at tt, ss_hot and ff_cold, of which
 144 to 187 s went to the jitter estimate and 102 to 136 s to the two drift runs.
