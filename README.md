@@ -39,7 +39,9 @@ comes from one `signoff sim` of its bench on the tree of commit 968fe58, with th
 and the pump rule retuned to it, run one bench at a time outside CI. The osc figures come from
 the same ring one commit earlier on its own branch. The sign-off run of `.ci/run` on a clean
 clone of commit b04e4b8 with two cores then printed the same figures for every row at every
-corner, and took 61 minutes. Lock time and static phase error come from the loop bench's settling
+corner, and took 61 minutes. The latest sign-off run, on a clean clone of commit 404d274 with two
+cores and an empty HOME, printed the same figures but for the reference spur at pll_icp's setting
+and the model's agreement against the transistor run, which stand below, and took 60 minutes. Lock time and static phase error come from the loop bench's settling
 run, in which the oscillator and dividers are behavioural stand-ins fitted to transistor runs at
 the corner and every other block is transistors. The other loop and pump figures come from
 transistors, and the loop model's figures follow in their own section. No figure comes from an
