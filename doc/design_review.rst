@@ -182,3 +182,82 @@ that will carry the test. A second reading of the plan added case S1.
      - Belongs in the datasheet
      - Supply pushing is reported in the datasheet.
      - Not yet built (datasheet).
+   * - L9
+     - The code DAC, fixed units and fine current are summed and copied through small mirrors
+       into one tail line for every tail, so the flicker of each copy moves all tails together:
+       131.8, 145.5 and 107.0 ps of jitter at tt, ss_hot and ff_cold.
+     - Misses a row
+     - Per-cell steered binary tails of one unit device on a coarse line behind a kit RC near
+       2 kHz with a filt_fast bypass, the fine line fast from the V2I, the V2I's tails and the
+       replica's coarse tails on the filtered line.
+     - Run: the model bench's jitter at every corner with its split by source. The third cut
+       that carries the fix gave 12.59, 13.66 and 10.68 ps and is held back from the design
+       (design note on the third cut held back); the schematic is still the second cut.
+   * - L10
+     - loop.step_error_pct was read against the settling run, whose oscillator is the model's own
+       curve. Against the transistor run it read 16.5, 22.4 and 11.4% at tt, ss_hot and ff_cold.
+     - Misses a row
+     - The row reads the ten-cycle transistor run. The model follows the pump's charge into the
+       lpf cell against the feedback edge's offset, fitted at the loop's pump setting.
+     - Run: the loop bench at three corners (step_error_pct, and settling_step_error_pct beside
+       it), with tests of the charge-law fit and the plant.
+   * - L11
+     - The pump bench held icp at 14 units, where pll_icp gives 8, 9 and 7 at the preset codes.
+     - Wrong figure
+     - The pump bench takes icp from pll_icp at N = 16 and its preset code, through the procedure
+       that the loop bench uses.
+     - Run: the pump bench prints pump.icp_units and the reference spur at three corners.
+   * - L12
+     - ring_core.sch was written by a script from a size table.
+     - Misleads a reader
+     - A hand-drawn delay cell placed four times in ring_core.sch, with the reason for each size.
+     - Carried by the third cut, which is held back, so the script stays with the second cut.
+   * - L13
+     - .ci/run took 61 minutes on two cores against the 30 aimed at.
+     - Risks the CI time
+     - Benches within their CPU budgets (osc 5, model 6 and loop 10 minutes a corner).
+     - Run: the CI time on two cores, recorded with the open items. Not met yet.
+   * - L14
+     - A white level of -96 dBc/Hz at 1 MHz gives 5.9 ps through this loop, not 3 ps.
+     - Misleads the budget
+     - The plan's budget takes -100 dBc/Hz for the ring.
+     - Run: the model bench prints the free ring's white and flicker levels at 1 MHz with the
+       third cut's split by source; the second cut's bench does not split them.
+   * - L15
+     - The cold start read 6.96 us at every corner.
+     - Misleads a reader
+     - The cold-start run goes on past the lock flag and reports where its cycles go and when
+       the phase settles, and lock is the later of the flag and that point.
+     - Run: the model bench's cold start, and the parts in the pll_ctrl document, section "Cold
+       start".
+   * - T1
+     - Behind a filter the replica freezes the load gate at loop rates, so Kv at crossover falls
+       to a fraction of its static value.
+     - Blocks the design
+     - The load bias stays fast, the replica carries its own fine tail, and only the swing
+       reference and the replica's coarse tails are filtered.
+     - Carried by the third cut (held back): its loop bench's agreement of 16.2, 4.2 and 14.6%
+       against the transistor run.
+   * - T2
+     - A 10 kHz corner leaves 3.8 to 5.2 ps of the old chain, and the filter resistor had no
+       budget line.
+     - Misses a row
+     - A corner near 2 kHz with at least 10 pF, the resistor as its own line, and enough current
+       behind filt_fast to settle within the bias wait.
+     - Carried by the third cut (held back): 0.22 ps from the bias line and under 0.01 ps from
+       the resistors at tt; its ring_core_line block bench settles the line in 0.63 and 0.84 us
+       at tt and ss_hot against 1.28 us.
+   * - T3
+     - The V2I's reference came straight from the bias cell into a fast path.
+     - Misses a row
+     - The V2I takes its tails from the filtered line.
+     - Carried by the third cut (held back): the V2I line of the split, 1.20 ps at tt with the
+       fine line.
+   * - T4
+     - The loop bench's ten transistor cycles cost 360 s, and a start from presets leaves the
+       filtered lines 80 us from settled.
+     - Risks the CI time
+     - The transistor run starts from its operating point with vctrl and C1 forced at the lock
+       voltage.
+     - Run: the loop bench prints transistor_first_error_ps and transistor_step_miss_ps at three
+       corners, and its CPU time.

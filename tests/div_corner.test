@@ -12,16 +12,16 @@ proc read_text {path} {
     return $text
 }
 
-# The corner probes and the control lines up to the choice of the top frequency, cut from a
+# The corner include and the control lines up to the choice of the top frequency, cut from a
 # block deck and run on the kit's process switches alone, with the supply and temperature given.
 proc top_frequency {deck parameters vdd temp} {
     set text [read_text [file join $::blocks $deck]]
-    set probes_at [string first "* CORNER PROBES" $text]
+    set probes_at [string first "* CORNER\n" $text]
     set control_at [string first ".control\n" $text]
     set chosen {set ftop = "$&ftop"}
     set end [string first $chosen $text]
     if {$probes_at < 0 || $control_at < $probes_at || $end < $control_at} {
-        error "$deck has no corner probes ahead of its top frequency"
+        error "$deck has no corner include ahead of its top frequency"
     }
     set lines [list "div corner test" ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 process_mc_factor=1 mismatch_factor=1"]
     lappend lines ".param corner_factor=1"
@@ -35,6 +35,7 @@ proc top_frequency {deck parameters vdd temp} {
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
+    set ::env(ROOT) [file normalize [file join $::here ..]]
     set log [exec ngspice -b $path 2>@1]
     if {![regexp -line {^top = (\S+)} $log -> top] || ![regexp -line {^known = (\S+)} $log -> known]} {
         error "no top frequency from $deck: $log"

@@ -22,42 +22,17 @@ xdut VDD VSS clk rst q div2
 * NEXT STAGE
 xload VDDL VSS q rst VDDL VSS out0 mod0 div23
 
-* CORNER PROBES
-* The kit's nfet threshold switch names the process (0 at tt, 15 mV at ss, -15 mV at ff), and a
-* behavioural source reads the simulation temperature. Neither touches the circuit.
-vprocess process 0 {sw_vth0_sky130_fd_pr__nfet_01v8}
-btemperature temperature 0 v=temper
+* CORNER
+.include $ROOT/bench/blocks/ring_top.spice
 
 .control
-* RING TOP AT THIS CORNER
-* The fast band's code 63 at vhi from the osc bench on the schematic, the higher of the two
-* passive settings where both are corners. The top frequency is 1.2 times that, since the code
-* search visits the top of each band. Retake the table when the ring changes.
+* TOP FREQUENCY
+* 1.2 times the ring's top, since the code search visits the top of each band
 op
 let vsup = v(VDD)
 let process = v(process)
 let temp = v(temperature)
-let ring = 0
-* tt, 1.8 V, 27 C (1287 MHz at nominal passives, 1438 MHz low)
-if abs(process) lt 1e-4 & abs(vsup - 1.8) lt 5e-3 & abs(temp - 27) lt 0.5
-  let ring = 1438e6
-end
-* ss, 1.71 V, 125 C (1037.7 MHz high, 1264 MHz low)
-if abs(process - 0.015) lt 1e-4 & abs(vsup - 1.71) lt 5e-3 & abs(temp - 125) lt 0.5
-  let ring = 1264e6
-end
-* ff, 1.89 V, -40 C (1643.3 MHz low, 1340 MHz high)
-if abs(process + 0.015) lt 1e-4 & abs(vsup - 1.89) lt 5e-3 & abs(temp + 40) lt 0.5
-  let ring = 1643.3e6
-end
-* ss, 1.71 V, -40 C, passives high (1005.8 MHz)
-if abs(process - 0.015) lt 1e-4 & abs(vsup - 1.71) lt 5e-3 & abs(temp + 40) lt 0.5
-  let ring = 1005.8e6
-end
-* ff, 1.71 V, 125 C, passives low (1384.6 MHz)
-if abs(process + 0.015) lt 1e-4 & abs(vsup - 1.71) lt 5e-3 & abs(temp - 125) lt 0.5
-  let ring = 1384.6e6
-end
+let ring = v(ring_top)
 
 * At a corner outside the table the run at the top still goes ahead, at 1 GHz, so that the
 * sweep keeps its shape, and its figures print as nan.

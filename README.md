@@ -39,7 +39,9 @@ comes from one `signoff sim` of its bench on the tree of commit 968fe58, with th
 and the pump rule retuned to it, run one bench at a time outside CI. The osc figures come from
 the same ring one commit earlier on its own branch. The sign-off run of `.ci/run` on a clean
 clone of commit b04e4b8 with two cores then printed the same figures for every row at every
-corner, and took 61 minutes. Lock time and static phase error come from the loop bench's settling
+corner, and took 61 minutes. The latest sign-off run, on a clean clone of commit 404d274 with two
+cores and an empty HOME, printed the same figures but for the reference spur at pll_icp's setting
+and the model's agreement against the transistor run, which stand below, and took 60 minutes. Lock time and static phase error come from the loop bench's settling
 run, in which the oscillator and dividers are behavioural stand-ins fitted to transistor runs at
 the corner and every other block is transistors. The other loop and pump figures come from
 transistors, and the loop model's figures follow in their own section. No figure comes from an
@@ -201,6 +203,15 @@ noise of the small devices that copy ib_ring into the tail line and the swing re
 noise reaches every tail together (`doc/noise.md`). Every jitter figure comes from the sign-off
 run on commit b04e4b8. Before the fix to the pairing of kicked and unkicked crossings at the end
 of the run, ss_hot gave no figure.
+
+A third cut of the ring, with its own steered binary tails in every cell behind a filtered bias
+line as the plan now draws them, gave 12.59, 13.66 and 10.68 ps at tt, ss_hot and ff_cold from
+one model bench run a corner on the schematic, merged with this tree. It is held back from the
+design. In that run the model's ring fit read it before its replica had settled a large code
+step at ss_hot, which gave a phase margin of 49.2 deg there. A damped replica loop on the cut's
+branch mends that (63.5 deg, and 12.85, 14.14 and 10.62 ps), but it still misses the jitter row,
+was not run on the merged tree at every bench and corner, and its benches would take CI to its
+time bound (`doc/notes/ring_core-third-cut-parked.md`).
 
 In that run the model bench took 511, 559 and 537 s of CPU at tt, ss_hot and ff_cold, of which
 144 to 187 s went to the jitter estimate and 102 to 136 s to the two drift runs.
