@@ -20,11 +20,14 @@ COMPLIANCE_SHARE = 0.05   # pump current within 5% of its value at vmid
 MATCH_SHARE = 0.03        # up and down within 3% of each other
 V2I_SLOPE_SHARE = 0.5     # V2I linear while its slope is at least half its slope across the window
 
-# The schematic ring has no filtered coarse bias line yet, so the line's time constants are the
-# plan's until a block run of the ring measures them: the bypass settles the line 8.5 time
-# constants within the 64-cycle wait, and the filter's corner is 2 kHz.
-PLAN_BIAS_LINE = {"fast_tau_s": 0.15e-6, "slow_tau_s": 1 / (2 * math.pi * 2e3),
-                  "source": "plan, lithe-strobe architecture, section Tails and noise; not measured"}
+# The ring's coarse tail line. With filt_fast asserted it settles from bias enable to a tenth of
+# an LSB (0.24% of the unit current, about six time constants) in 0.64 us at tt and 0.84 us at
+# ss_hot, in the ring_core_line block bench on the schematic, so the slower corner sets the fast
+# time constant. Open, the line sits behind 7.4 MOhm on about 17 pF of tail gate.
+LINE_SETTLE_S = 0.84e-6
+LINE_SETTLE_SHARE = 0.1 / 42.4
+BIAS_LINE = {"fast_tau_s": LINE_SETTLE_S / math.log(1 / LINE_SETTLE_SHARE), "slow_tau_s": 7.4e6 * 17e-12,
+             "source": "ring_core_line block bench at ss_hot and the filter's resistor and gate capacitance, schematic"}
 
 
 # RING
@@ -399,7 +402,7 @@ def fit(folder):
         "divider": {"latency_s": latency, "first_latency_s": first, "release_offset_cycles": offset, "ratio": ratio},
     }
     values["pfd"] = pfd(read_table(folder / "pfd.data"), vdd, pfd_icp)
-    values["bias_line"] = dict(PLAN_BIAS_LINE)
+    values["bias_line"] = dict(BIAS_LINE)
     if law:
         values["pump"].update(pump_offset(read_table(folder / "offset.data"), vdd, warm_up, law_icp,
                                           values["pump"], values["pfd"]["reset_delay_s"]))

@@ -149,9 +149,9 @@ bands, all 64 codes and N = 8 to 16, with icp from `rtl/pll_icp.sv` run in Icaru
 file the bench runs the jitter estimate (`doc/noise.md`), pll_ctrl's drift run from -40 to 125 C
 and back at N = 8 and at N = 16, whose worst figures it prints, and the cold start at N = 16. The
 logic bench reads `model/typical_params.json`, which `make typical-params` copies from the tt run.
-The plant's ring follows its coarse bias line, bypassed by filt_fast until the hand-over. The
-schematic ring has no filtered line yet, so the fit writes the plan's time constants for it
-(0.15 us bypassed, 80 us through the 2 kHz filter), marked as not measured.
+The plant's ring follows its coarse bias line, bypassed by filt_fast until the hand-over. The fit
+writes the line's time constants as measured on the schematic: 0.14 us bypassed, from the
+ring_core_line block bench at ss_hot, and 126 us through the filter (7.4 MOhm on about 17 pF).
 
 The pump rule's gain table holds the ring's fitted gain at tt, averaged over each group of eight
 codes, and sets icp so that Icp Kv / N equals the plan's 140 uA at 63 MHz/V for N = 16.

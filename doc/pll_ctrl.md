@@ -122,10 +122,11 @@ pll_ctrl in Icarus through cocotb around the loop plant of model/plant.py, with 
 filter and divider from model/typical_params.json when the model bench has written it and from
 the plan's parameters (tests/cases/plan_params.json) until then. The plant's ring follows its
 coarse bias line, which settles on the file's bias_line time constants (fast_tau_s while
-filt_fast is asserted, slow_tau_s otherwise) and starts from nothing at reset. The schematic ring
-has no filtered line yet, so both files hold the plan's values, 0.15 us and 80 us (a 2 kHz
-corner), and the fit writes the same into every parameter file of the model bench until a block
-run of the ring measures them. Every figure below comes from the model with
+filt_fast is asserted, slow_tau_s otherwise) and starts from nothing at reset. The model bench's fit writes
+0.14 us and 126 us into every parameter file: the first from the line's settling in the
+ring_core_line block bench at ss_hot (0.84 us to a tenth of an LSB, about six time constants),
+the second from the filter's 7.4 MOhm on about 17 pF of tail gate. The plan's file keeps the
+plan's 0.15 us and 80 us. Every figure below comes from the model with
 model/typical_params.json, none from the schematic or a layout.
 
 | Cases | Check | Result |
