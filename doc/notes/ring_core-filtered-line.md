@@ -11,17 +11,17 @@ at 2.1 us, and the code steps to 29, 31 and 32 at 2.6, 2.7 and 2.8 us. A unit de
 its drain held at 0.9 V reads the unit current throughout. A tenth of an LSB is a tenth of the unit
 current over the units in the tail (about 42.4 at code 28 with the fine tail), 0.24% of it.
 
-| Figure | tt | ss_hot | Limit |
-|---|---|---|---|
-| Settling from bias enable to within 0.1 LSB, bypass closed (us) | 0.63 | 0.84 | 1.28 |
-| Step of vtail when filt_fast opens (mV) | -0.02 | +0.10 | |
-| The same, in LSB | -0.009 | +0.018 | 0.1 |
-| Largest lasting shift after a code step (LSB) | 0.006 | 0.008 | 0.1 |
-| Peak during a code step, under 1 ns (LSB) | 0.35 | 0.15 | |
-| vtail with the bypass closed (V) | 0.998 | 1.048 | |
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Settling from bias enable to within 0.1 LSB, bypass closed (us) | 0.64 | 0.84 | 0.47 | 1.28 |
+| Step of vtail when filt_fast opens (mV) | -0.02 | +0.10 | -0.10 | |
+| The same, in LSB | -0.018 | +0.014 | -0.033 | 0.1 |
+| Largest lasting shift after a code step (LSB) | 0.006 | 0.008 | 0.006 | 0.1 |
+| Peak during a code step, under 1 ns (LSB) | 0.29 | 0.12 | 0.60 | |
+| vtail with the bypass closed (V) | 0.998 | 1.048 | 0.963 | |
 
 Each column is one `signoff sim signoff/pll.toml ring_core_line` on the schematic of the third
-cut. The lasting shift is what the line keeps for the filter's time constant after a step, and it
+cut as merged with the loop and logic (commit b2b13ae). The lasting shift is what the line keeps for the filter's time constant after a step, and it
 is the figure that moves the ring. The peak is the short dip of the unit current while the
 steering pairs change over, and it moves the phase by a few femtoseconds.
 
