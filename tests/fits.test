@@ -67,6 +67,44 @@ test offset_deck-2 {the PFD is enabled after the first reference edge, and vctrl
         [regexp {v_icp3 icp3_source 0 dc 1.8} $deck] [regexp {v_icp0 icp0_source 0 dc 0\M} $deck]
 } -result {6.0 1 1 1}
 
+test pump_deck-1 {the pump and the V2I sweep the same points, the pump without the ring core} -body {
+    set pump [fits::pump_deck $context pump]
+    set fine [fits::fine_deck $context fine]
+    list [regexp -all -line {^dc v_control 0.1 1.700 0.025$} $pump] [regexp -all -line {^dc v_control 0.1 1.700 0.025$} $fine] \
+        [regexp {ring_core} $pump] [regexp {\mcp$} $fine] [regexp -line {^wrdata pump_down.data i\(v_pump\)$} $pump] \
+        [regexp -line {^wrdata fine.data i\(v_fine\)$} $fine]
+} -result {2 1 0 0 1 1}
+
+# SWEEPS JOINED
+set sweeps [makeDirectory sweeps]
+proc copy_case {name} {
+    set path [file join $::sweeps $name]
+    file copy -force [file join $::here cases $name] $path
+    return $path
+}
+
+test join_sweeps-1 {the fine current lands beside the pump's current, row by row} -body {
+    set path [copy_case pump_sweep_up.data]
+    fits::join_sweeps $path [copy_case fine_sweep.data]
+    set table [measure::read_table $path]
+    list [dict keys $table] [lindex [dict get $table i(v_pump)] 2] [lindex [dict get $table i(v_fine)] 2]
+} -result {{v-sweep i(v_pump) i(v_fine)} 2.2276600000e-04 3.7000000000e-10}
+
+test join_sweeps-2 {a sweep at other points is refused, in both orders} -body {
+    list [catch {fits::join_sweeps [copy_case pump_sweep_up.data] [copy_case fine_sweep_shifted.data]}] \
+        [catch {fits::join_sweeps [copy_case fine_sweep_shifted.data] [copy_case pump_sweep_up.data]}]
+} -result {1 1}
+
+test join_sweeps-3 {a column already in the table is refused} -body {
+    fits::join_sweeps [copy_case fine_sweep.data] [copy_case fine_sweep.data]
+} -returnCodes error -match glob -result {*i(v_fine) is in both*}
+
+test join_sweeps-4 {a missing or garbled file fails} -body {
+    set path [copy_case pump_sweep_up.data]
+    set garbled [makeFile " v-sweep i(v_fine)\n 1.0e-01 3.5e-10\n 1.25e-01 x\n" fine_garbled.data]
+    list [catch {fits::join_sweeps $path [file join $::sweeps no_such.data]}] [catch {fits::join_sweeps $path $garbled}]
+} -result {1 1}
+
 test fits_run-1 {the fits refuse the behavioural stand-ins} -body {
     fits::run [dict create mode behavioural corner behavioural vdd 1.8 header "" netlist ""]
 } -returnCodes error -match glob -result {*need the corner's transistors*}

@@ -81,36 +81,81 @@ proc fits::ring_table {context results plan path} {
 }
 
 # PUMP AND V2I
-# The pump with its bias, one switch pair held on, in a DC sweep of vctrl; the V2I's fine current
-# into the ring's tail in the same sweep. Bias outputs with no block here get resistors.
+# The pump with its bias, one switch pair held on, in a DC sweep of vctrl, and the V2I's fine
+# current into the ring's tail in a sweep of its own. Bias outputs with no block here get
+# resistors. The two are separate runs because the pump's DC needs gmin stepping at every point
+# of the sweep, which costs six times as much with the ring core in the matrix. join_sweeps then
+# puts the fine current beside the pump's current in each of the pump's files.
+proc fits::pump_sweep {context} {
+    set stop [format %.3f [expr {[dict get $context vdd] - 0.1}]]
+    return "dc v_control 0.1 $stop 0.025"
+}
+
 proc fits::pump_deck {context name} {
     variable icp
     set vdd [dict get $context vdd]
-    set lines [list "* pump current and v2i over vctrl" [spice::includes $context]]
+    set lines [list "* pump current over vctrl" [spice::includes $context]]
     lappend lines ".param up_on=1"
     lappend lines "vdd VDD 0 $vdd" "vdd_logic vdd_logic 0 $vdd" "v_control vctrl 0 [expr {$vdd / 2}]"
     lappend lines "xbias VDD 0 bias_en ib_ring ib_v2i ib_cp ib_cmp ib_buf ib_dcc bias"
+    lappend lines "r_ring_load ib_ring 0 20k" "r_v2i_load ib_v2i 0 20k"
     lappend lines "r_cmp_load ib_cmp 0 120k" "r_dcc_load ib_dcc 0 60k" "r_buf_load ib_buf 0 30k"
     lappend lines "xpump VDD 0 up upb dn dnb icp0 icp1 icp2 icp3 ib_cp pump_out cp" "v_pump pump_out vctrl 0"
-    lappend lines "xv2i VDD 0 vctrl vtail fine_out v2i" "v_fine fine_out ifine 0"
-    lappend lines "xring VDD 0 ib_ring ib_v2i ifine filt_fast band code0 code1 code2 code3 code4 code5 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vtail ring_core"
-    foreach {signal value} {bias_en 1 band 0 filt_fast 0 code0 0 code1 0 code2 0 code3 0 code4 0 code5 1} {
-        lappend lines [stimulus::driver $context $signal $signal [stimulus::level $context $value]]
-    }
+    lappend lines [stimulus::driver $context bias_en bias_en [stimulus::level $context 1]]
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend lines [stimulus::driver $context icp$bit icp$bit [stimulus::level $context [expr {($icp >> $bit) & 1}]]]
     }
     foreach {signal level} {up {up_on} upb {1-up_on} dn {1-up_on} dnb {up_on}} {
         lappend lines [stimulus::driver $context $signal $signal "dc {$level*$vdd}"]
     }
-    set step 0.025
-    set stop [format %.3f [expr {$vdd - 0.1}]]
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames"
-    lappend lines "dc v_control 0.1 $stop $step" "wrdata ${name}_up.data i(v_pump) i(v_fine)"
+    lappend lines [pump_sweep $context] "wrdata ${name}_up.data i(v_pump)"
     lappend lines "alterparam up_on=0" "reset"
-    lappend lines "dc v_control 0.1 $stop $step" "wrdata ${name}_down.data i(v_pump) i(v_fine)"
+    lappend lines [pump_sweep $context] "wrdata ${name}_down.data i(v_pump)"
     lappend lines ".endc" ".end"
     return [join $lines \n]
+}
+
+proc fits::fine_deck {context name} {
+    set vdd [dict get $context vdd]
+    set lines [list "* v2i fine current over vctrl" [spice::includes $context]]
+    lappend lines "vdd VDD 0 $vdd" "vdd_logic vdd_logic 0 $vdd" "v_control vctrl 0 [expr {$vdd / 2}]"
+    lappend lines "xbias VDD 0 bias_en ib_ring ib_v2i ib_cp ib_cmp ib_buf ib_dcc bias"
+    lappend lines "r_cp_load ib_cp 0 60k" "r_cmp_load ib_cmp 0 120k" "r_dcc_load ib_dcc 0 60k" "r_buf_load ib_buf 0 30k"
+    lappend lines "xv2i VDD 0 vctrl vtail fine_out v2i" "v_fine fine_out ifine 0"
+    lappend lines "xring VDD 0 ib_ring ib_v2i ifine filt_fast band code0 code1 code2 code3 code4 code5 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vtail ring_core"
+    foreach {signal value} {bias_en 1 band 0 filt_fast 0 code0 0 code1 0 code2 0 code3 0 code4 0 code5 1} {
+        lappend lines [stimulus::driver $context $signal $signal [stimulus::level $context $value]]
+    }
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames"
+    lappend lines [pump_sweep $context] "wrdata $name.data i(v_fine)"
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Columns of extra after those of the table at path, which must share its first column exactly
+proc fits::join_sweeps {path extra} {
+    set table [measure::read_table $path]
+    set more [measure::read_table $extra]
+    set first [lindex [dict keys $table] 0]
+    if {[lindex [dict keys $more] 0] ne $first || [dict get $more $first] ne [dict get $table $first]} {
+        error "join_sweeps: $extra does not sweep $first at the points of $path"
+    }
+    set names [dict keys $table]
+    foreach name [lrange [dict keys $more] 1 end] {
+        if {$name in $names} {
+            error "join_sweeps: $name is in both $path and $extra"
+        }
+        dict set table $name [dict get $more $name]
+        lappend names $name
+    }
+    set handle [open $path w]
+    puts $handle [join $names " "]
+    set count [llength [dict get $table $first]]
+    for {set index 0} {$index < $count} {incr index} {
+        puts $handle [join [lmap name $names {lindex [dict get $table $name] $index}] " "]
+    }
+    close $handle
 }
 
 # FILTER
@@ -312,6 +357,9 @@ proc fits::run {context {parts {ring pump filter window divider pfd}} {settings 
             lappend decks $part [${part}_deck $context $part]
         }
     }
+    if {"pump" in $parts} {
+        lappend decks fine [fine_deck $context fine]
+    }
     if {"offset" in $parts} {
         lappend decks offset [offset_deck $context offset [dict get $settings offset_icp] [dict get $settings preset_vctrl_v]]
     }
@@ -323,6 +371,11 @@ proc fits::run {context {parts {ring pump filter window divider pfd}} {settings 
     }
     if {"ring" in $parts} {
         ring_table $context $results $plan [file join $spice::folder ring.csv]
+    }
+    if {"pump" in $parts} {
+        foreach direction {up down} {
+            join_sweeps [file join $spice::folder pump_$direction.data] [dict get $results fine data]
+        }
     }
 
     lassign [oscillator::thresholds [dict get $context vdd]] low - high
