@@ -1,0 +1,29 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. bench lib oscillator.tcl]
+
+proc nanoseconds {values} {
+    lmap value $values {format %.3f [expr {$value * 1e9}]}
+}
+
+# SCHEDULE
+# Slow band estimate: 200 MHz at code 0 and 14.5 MHz a code, so code 0 is held 25 ns with 10 ns
+# left out, and code 40 (780 MHz) for 6 ns and three periods. The fast band runs at 1 GHz at
+# code 40.
+test schedule-1 {each code waits two periods or 6 ns and is read for three periods} -body {
+    lassign [oscillator::schedule slow {0 40}] steps starts ends
+    list [nanoseconds $steps] [nanoseconds $starts] [nanoseconds $ends]
+} -result {{12.000 37.000} {22.000 43.000} {37.000 46.846}}
+
+test schedule-2 {the fit holds each level 6 ns and then 16 periods} -body {
+    lassign [oscillator::fit_schedule fast 40 {0.8 1.0}] steps starts ends
+    list [nanoseconds $steps] [nanoseconds $starts] [nanoseconds $ends]
+} -result {{12.000 34.000} {18.000 40.000} {34.000 56.000}}
+
+test schedule-3 {a band with no estimate fails} -body {
+    oscillator::schedule middle {0 1}
+} -returnCodes error -match glob -result {*middle*}
+
+cleanupTests
