@@ -17,10 +17,15 @@ test schedule-1 {each code waits two periods or 6 ns and is read for three perio
     list [nanoseconds $steps] [nanoseconds $starts] [nanoseconds $ends]
 } -result {{12.000 37.000} {22.000 43.000} {37.000 46.846}}
 
-test schedule-2 {the fit holds each level 6 ns and then 16 periods} -body {
+test schedule-2 {the preset's fit starts at 30 ns and holds each level 6 ns and then 16 periods} -body {
     lassign [oscillator::fit_schedule fast 40 {0.8 1.0}] steps starts ends
     list [nanoseconds $steps] [nanoseconds $starts] [nanoseconds $ends]
-} -result {{12.000 34.000} {18.000 40.000} {34.000 56.000}}
+} -result {{30.000 52.000} {36.000 58.000} {52.000 74.000}}
+
+test schedule-4 {a given start moves every step and window alike} -body {
+    lassign [oscillator::schedule slow {0 40} 30e-9] steps starts ends
+    list [nanoseconds $steps] [nanoseconds $starts] [nanoseconds $ends]
+} -result {{30.000 55.000} {40.000 61.000} {55.000 64.846}}
 
 test schedule-3 {a band with no estimate fails} -body {
     oscillator::schedule middle {0 1}

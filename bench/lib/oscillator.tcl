@@ -9,8 +9,11 @@ namespace eval oscillator {
     variable settle 2        ;# of those, left out after the step
     variable settle_least 6e-9 ;# least time left out, for the replica's amplifier
     # Start-up before the first code. The ring starts from its operating point, and its period
-    # is within 0.05% of the settled one from its first cycle at tt and ss_hot.
+    # is within 0.05% of the settled one from its first cycle at tt and ss_hot. The preset search
+    # keeps its 30 ns, so that the loop and pump benches, which place their runs from its
+    # readings to the picosecond, read the same points of the 20 ps grid as before.
     variable start 12e-9
+    variable preset_start 30e-9
 }
 
 # SCHEDULE
@@ -18,7 +21,7 @@ namespace eval oscillator {
 # its typical frequency, and the first two, or 6 ns where they are shorter, are left out. A code
 # step moves vbp by a few mV, and the replica's amplifier takes about 6 ns to settle the glitch
 # of a major carry (31 to 32 read 5 MHz high 4 ns after the step at tt).
-proc oscillator::schedule {band codes} {
+proc oscillator::schedule {band codes {begin ""}} {
     variable estimate
     variable periods
     variable settle
@@ -31,17 +34,17 @@ proc oscillator::schedule {band codes} {
         lappend settles [expr {max($settle * $period, $settle_least)}]
         lappend windows [expr {($periods - $settle) * $period}]
     }
-    return [timeline $settles $windows]
+    return [timeline $settles $windows $begin]
 }
 
-# Steps, window starts and window ends of a run that starts at start and holds each step for its
-# settling time and then its window.
-proc oscillator::timeline {settles windows} {
+# Steps, window starts and window ends of a run that starts at begin (start unless given) and
+# holds each step for its settling time and then its window.
+proc oscillator::timeline {settles windows {begin ""}} {
     variable start
     set steps {}
     set starts {}
     set ends {}
-    set time $start
+    set time [expr {$begin eq "" ? $start : $begin}]
     foreach settling $settles window $windows {
         lappend steps $time
         lappend starts [expr {$time + $settling}]
@@ -57,8 +60,8 @@ proc oscillator::timeline {settles windows} {
 # are ideal sources with 200 ps edges, since kit buffers would add an eighth to the devices of
 # every time point. A code sweep holds filt_fast asserted, as the band search does, and a run at
 # one code holds it low, as in lock.
-proc oscillator::deck {context name band vctrl codes} {
-    lassign [schedule $band $codes] steps starts ends
+proc oscillator::deck {context name band vctrl codes {begin ""}} {
+    lassign [schedule $band $codes $begin] steps starts ends
     set waves {}
     for {set bit 0} {$bit < 6} {incr bit} {
         lappend waves [stimulus::pwl_bit $context $steps $codes $bit 200e-12]
@@ -99,9 +102,10 @@ proc oscillator::circuit {context name title band control code_waves stop {filt_
 # 16 periods of the typical estimate.
 proc oscillator::fit_schedule {band code levels} {
     variable estimate
+    variable preset_start
     lassign [dict get $estimate $band] base lsb
     set window [expr {16.0 / ($base + $code * $lsb)}]
-    return [timeline [lrepeat [llength $levels] 6e-9] [lrepeat [llength $levels] $window]]
+    return [timeline [lrepeat [llength $levels] 6e-9] [lrepeat [llength $levels] $window] $preset_start]
 }
 
 proc oscillator::fit_deck {context name band code levels} {
@@ -124,8 +128,8 @@ proc oscillator::fit_frequencies {context result band code levels} {
 # FREQUENCIES
 # Frequency of each code from one run of the deck above; an empty entry where a code did not
 # oscillate.
-proc oscillator::frequencies {context result band codes} {
-    return [window_frequencies $context $result [schedule $band $codes]]
+proc oscillator::frequencies {context result band codes {begin ""}} {
+    return [window_frequencies $context $result [schedule $band $codes $begin]]
 }
 
 proc oscillator::window_frequencies {context result schedule} {
@@ -161,17 +165,18 @@ proc oscillator::thresholds {vdd} {
 # target falls outside that code's window, the next code towards it is tried. Returns the code,
 # its tuning curve, the vctrl that gives the target, the gain there and the CPU time.
 proc oscillator::preset {context band target levels} {
+    variable preset_start
     lassign [thresholds [dict get $context vdd]] low middle high
     set coarse {}
     for {set code 0} {$code < 64} {incr code 8} {
         lappend coarse $code
     }
     lappend coarse 63
-    set run [spice::run coarse [deck $context coarse $band $middle $coarse]]
+    set run [spice::run coarse [deck $context coarse $band $middle $coarse $preset_start]]
     set cpu [dict get $run cpu]
     set found {}
     set measured {}
-    foreach code $coarse frequency [frequencies $context $run $band $coarse] {
+    foreach code $coarse frequency [frequencies $context $run $band $coarse $preset_start] {
         if {$frequency ne ""} {
             lappend found $code
             lappend measured $frequency
