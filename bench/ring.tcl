@@ -8,7 +8,9 @@ lassign [oscillator::thresholds [dict get $context vdd]] low - high
 # One run a band: code 0 at the lower threshold, then code 63 at the upper one. Each code is
 # held for 8 periods of its typical frequency with the first two left out, as in the osc bench.
 # The second code waits 30 ns more, for v2i and for the replica's amplifier, which slews vbp
-# across the whole band.
+# across the whole band. The run keeps 30 ns of start-up before code 0, where the osc bench has
+# 12 ns, because the code-63 reading after the slew depends on where in the ring's cycle the step
+# lands (0.19% apart at ss_hot between the two start-ups).
 proc edge_schedule {band} {
     lassign [dict get $oscillator::estimate $band] base lsb
     set settles {}
@@ -18,7 +20,7 @@ proc edge_schedule {band} {
         lappend settles [expr {$oscillator::settle * $period + $extra}]
         lappend windows [expr {($oscillator::periods - $oscillator::settle) * $period}]
     }
-    return [oscillator::timeline $settles $windows]
+    return [oscillator::timeline $settles $windows 30e-9]
 }
 
 proc edge_deck {context band low high} {
