@@ -6,7 +6,7 @@ lassign [oscillator::thresholds [dict get $context vdd]] low - high
 
 # BAND EDGES
 # One run a band: code 0 at the lower threshold, then code 63 at the upper one. Each code is
-# held for 8 periods of its typical frequency with the first two left out, as in the osc bench.
+# held for 5 periods of its typical frequency with the first two left out, as in the osc bench.
 # The second code waits 30 ns more, for v2i and for the replica's amplifier, which slews vbp
 # across the whole band. The run keeps 30 ns of start-up before code 0, where the osc bench has
 # 12 ns, because the code-63 reading after the slew depends on where in the ring's cycle the step
