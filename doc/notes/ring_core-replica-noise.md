@@ -5,30 +5,31 @@ the replica's noise is common to all four cells. On the third cut it was the lar
 jitter estimate (8.06 ps of 12.45 ps at tt in the model bench). Within the replica the load came
 first, then the 32-unit code tail and the amplifier pair. We scaled the replica's half-cell, with
 its tails and switches, so that the swing is unchanged while its own noise falls as a share of its
-current. The amplifier pair was kept as it was, because a larger pair peaks the replica loop (see
-below).
+current. The committed schematic (attempt 9) has the replica at twelve times an inverter. The
+amplifier pair was kept as it was, because a larger pair peaks the replica loop (see below).
 
 ## Design
 
-| Device | Third cut | Attempt 7 | Attempt 8 |
-|---|---|---|---|
-| Replica scale, in inverters | 2 | 8 | 16 |
-| Load M50, pfet_01v8 | 32/0.15 | 128/0.15 | 256/0.15 |
-| Held input M51, nfet_01v8_lvt | 24/0.15 | 96/0.15 | 192/0.15 |
-| Coarse tail unit (M52, M54 to M59) | 0.5/9, mult 6 | 0.5/4.5, mult 12 | 0.5/3.19, mult 17 |
-| Fine tail M53, 1/2 | mult 2 | mult 8 | mult 16 |
-| Steering and dummy switches M60 to M71 | twice the cells' | eight times the cells' | eight times the cells' |
-| Amplifier pair M72, M73 | 16/1.5 | 16/1.5 | 16/1.5 |
+| Device | Third cut | Attempt 7 | Attempt 8 | Attempt 9 |
+|---|---|---|---|---|
+| Replica scale, in inverters | 2 | 8 | 16 | 12 |
+| Load M50, pfet_01v8 | 32/0.15 | 128/0.15 | 256/0.15 | 192/0.15 |
+| Held input M51, nfet_01v8_lvt | 24/0.15 | 96/0.15 | 192/0.15 | 144/0.15 |
+| Coarse tail unit (M52, M54 to M59) | 0.5/9, mult 6 | 0.5/4.5, mult 12 | 0.5/3.19, mult 17 | 0.5/3.75, mult 15 |
+| Fine tail M53, 1/2 | mult 2 | mult 8 | mult 16 | mult 12 |
+| Steering and dummy switches M60 to M71 | twice the cells' | eight times the cells' | eight times the cells' | eight times the cells' |
+| Amplifier pair M72, M73 | 16/1.5 | 16/1.5 | 16/1.5 | 16/1.5 |
+| Commit | b2b13ae | ad9c7b6 | 6e77625 | 8d861b7 |
 
 The replica unit keeps the cell unit's width (0.5 um) and W/L, so the coarse tails stay at the
 cell unit's overdrive on vtail. Its total gate area stays at nine times one cell's tails (2025
-um² at 2 and 8 times the scale, 2032 um² at 16), so the filtered line's capacitance and corner do
-not move, as "lithe-strobe architecture", section "Tails and noise", and design review T1 ask.
+um² at 2 and 8 times the scale, 2109 um² at 12, 2032 um² at 16), so the filtered line's
+capacitance and corner do not move, as "lithe-strobe architecture", section "Tails and noise", and design review T1 ask.
 Only the swing reference is filtered, and vbp still follows ifine at loop rates.
 
-At 16 times the scale the steering switches stay at eight times the cells' widths, so the code
-drivers carry no more load than at attempt 7. The replica's switches then drop twice the cells'
-voltage (about 30 mV at the top bit).
+At 12 and 16 times the scale the steering switches stay at eight times the cells' widths, so the
+code drivers carry no more load than at attempt 7. The replica's switches then drop 1.5 and 2
+times the cells' voltage (up to about 30 mV at the top bit).
 
 ## Screening in the noise bench
 
@@ -48,6 +49,10 @@ parameter file (code 32 at 0.953 V, 90 uA of pump current). Figures are in ps rm
 | w2 | replica x16 on 0.5/3 units, amplifier pair 32/3 | 18.77 | 10.10 | 9.86 | 12.40 | -87.0 | 225 |
 | w3 | replica x16 on 0.5/3 units, amplifier pair 24/2.25 | 13.36 | | | | -91.1 | 273 |
 | p | replica x16 on 0.5/3 units | 13.40 | 6.12 | 8.13 | 8.53 | -92.5 | 244 |
+| a8 | replica x16 on 0.5/3.19 units (attempt 8) | 13.37 | 6.09 | 8.08 | 8.53 | -92.5 | 262 |
+| s1 | replica x12 on 0.5/3.75 units (attempt 9) | 13.40 | 6.39 | 8.11 | 8.42 | -92.3 | 190 |
+| s2 | v1 with the amplifier pair at 24/2.25 and the mirror at 8/0.5 | 18.93 | | | | -86.9 | 202 |
+| x1 | v1 with R6 as two squares in parallel (mult=2) | 13.77 | 7.15 | 8.14 | 8.50 | -91.8 | 230 |
 
 The blank groups are runs whose split missed by more than 2%, where the model prints none.
 
@@ -67,12 +72,13 @@ amplifier's mirror node:
 - A larger pair lowered the peak's frequency and raised it (v2, w1, v3, a7, w2).
 - A larger replica with the same pair raised its frequency and lowered it (v1, p).
 - A mirror of half the length (m1) moved it above 1 GHz, but moved the ring by 1% and gave
-  nothing.
+  nothing. With the larger pair as well (s2) it peaked 14 times the flat level at 800 MHz.
 
 The peak is the replica loop's second crossing, through the replica's output pole and the mirror
 pole. Two halves of R6 in parallel (mult=2) left every figure of v1 unchanged to the last digit,
 so that resistor is not in the path, or its mult was not taken. Neither was looked into further.
-A larger pair therefore needs a faster mirror and a lower-impedance replica together.
+The amplifier's pair can grow only once its loop is compensated for the larger gate, which was
+not tried.
 
 ## Results
 
@@ -127,13 +133,15 @@ One `signoff sim signoff/ring_core.toml ring --corner CORNER` at each corner, on
 | Band edge margin, third cut (%) | 49.1 | 42.7 | 36.3 | 52.9 | 45.0 |
 | Band edge margin, attempt 7 (%) | 49.5 | 43.1 | 37.3 | 54.3 | 44.7 |
 | Band edge margin, attempt 8 (%) | 49.3 | 42.6 | 37.1 | 54.5 | 44.2 |
-| Slow band, code 0 and 63, attempt 8 (MHz) | 202.7, 1130.0 | 156.3, 917.8 | 251.7, 1389.9 | 182.1, 1034.5 | 223.1, 1211.7 |
-| Fast band, code 0 and 63, attempt 8 (MHz) | 263.1, 1408.8 | 217.2, 1140.7 | 318.7, 1734.4 | 235.9, 1294.9 | 291.4, 1508.6 |
-| CPU, attempt 7 and 8 (s) | 37.0, 46.3 | 43.2, 30.5 | 36.6, 33.7 | 37.9, 34.8 | 36.6, 40.4 |
+| Band edge margin, attempt 9 (%) | 49.4 | 43.2 | 37.4 | 54.4 | 44.5 |
+| Slow band, code 0 and 63, attempt 9 (MHz) | 202.2, 1129.0 | 156.4, 921.4 | 250.6, 1383.4 | 182.3, 1040.6 | 222.1, 1209.1 |
+| Fast band, code 0 and 63, attempt 9 (MHz) | 262.3, 1407.6 | 217.2, 1145.9 | 317.2, 1725.7 | 236.3, 1301.4 | 290.1, 1505.1 |
+| CPU, attempts 7, 8 and 9 (s) | 37.0, 46.3, 36.0 | 43.2, 30.5, 27.7 | 36.6, 33.7, 29.4 | 37.9, 34.8, 30.7 | 36.6, 40.4, 32.0 |
 
-Every band edge holds at the five corners. The top of each band fell by 1.5 to 3% at tt, ss_hot
-and ff_cold and by 6% at ss_cold (1376.0 to 1294.9 MHz in the fast band), while code 0 did not
-move. The replica's tails now differ from the cells' in length and Vds, which is the likely cause,
+Every band edge holds at the five corners in each attempt. The top of each band fell by up to 3%
+at tt, ss_hot and ff_cold and by up to 6% at ss_cold (1376.0 to 1294.9 MHz in the fast band in
+attempt 8, 1301.4 MHz in attempt 9). Code 0 moved by less than 2%, but by 3.7% at ss_cold (245.3
+to 236.3 MHz in the fast band). The replica's tails now differ from the cells' in length and Vds, which is the likely cause,
 but it was not looked into.
 
 ### Tail line and power
