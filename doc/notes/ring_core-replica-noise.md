@@ -88,41 +88,51 @@ replica group.
 
 ### Model bench
 
-One `signoff sim signoff/pll.toml model --corner CORNER` at each corner shown, on the schematic.
-The third cut's columns are from the third-cut note (commit b3d338d). Its split by source at tt,
-8.06 ps for the replica, 6.82 ps for the switching group and 6.41 ps for the cell tails, was made
-on the schematic before the damped replica loop.
+One `signoff sim signoff/pll.toml model --corner CORNER` for each row, on the schematic. The third
+cut's rows are from the third-cut note (commit b3d338d), whose split by source at tt (8.06 ps for
+the replica, 6.82 ps for the switching group, 6.41 ps for the cell tails) was made on the
+schematic before the damped replica loop. Figures are in ps rms.
 
-| Figure | tt, third cut | ss_hot, third cut | tt, attempt 7 | ss_hot, attempt 7 | tt, attempt 8 | ss_hot, attempt 8 | ff_cold, attempt 8 |
-|---|---|---|---|---|---|---|---|
-| Jitter estimate (ps rms) | 12.85 | 14.14 | 10.99 | 12.11 | 10.71 | 11.44 | 9.19 |
-| Ring (ps) | 12.72 | 14.07 | 10.87 | 12.02 | 10.59 | 11.34 | 9.02 |
-| V2I, pump, filter and reference (ps) | 1.58, 0.72, 0.41, 0.24 | 1.05, 0.90, 0.41, 0.22 | 1.33, 0.72, 0.40, 0.24 | 1.06, 0.89, 0.40, 0.21 | 1.35, 0.71, 0.40, 0.24 | 1.17, 0.89, 0.40, 0.21 | 1.58, 0.60, 0.37, 0.27 |
-| Swing reference and replica (ps) | | | 5.69 | 5.56 | 4.74 | 4.53 | 4.01 |
-| Cell tails (ps) | | | 6.41 | 6.79 | 6.38 | 6.71 | 5.42 |
-| Switching pairs, loads, cross pairs and latch (ps) | | | 6.85 | 8.28 | 6.92 | 7.92 | 5.80 |
-| Fine line's diode (ps) | | | 1.11 | 0.94 | 1.13 | 0.98 | 1.20 |
-| Bias line and copies, filter resistors (ps) | | | 0.23, 0.003 | 0.30, 0.003 | 0.23, 0.003 | 0.29, 0.003 | 0.15, 0.002 |
-| scl2cmos and the rest (ps) | | | 0.21 | 0.20 | 0.13 | 0.16 | 0.08 |
-| Split error (%) | | | 1.45 | 0.66 | 0.09 | 0.31 | -0.43 |
-| Free ring's white level at 1 MHz (dBc/Hz) | | | -92.06 | -90.92 | -92.77 | -91.94 | -93.83 |
-| Code and vctrl (V) | 26, 1.038 | 37, 0.907 | 27, 0.967 | 37, 0.919 | 27, 0.973 | 37, 0.974 | 19, 1.034 |
-| Ring fit error (%) | 0.07 | 0.25 | 0.09 | 0.11 | 0.05 | 0.05 | 0.07 |
-| Least phase margin (deg) | 62.1 | 63.5 | 62.1 | 63.4 | 62.1 | 63.4 | 60.5 |
-| Closed-loop bandwidth, least and greatest (MHz) | 1.81, 2.61 | 1.34, 1.96 | 1.80, 2.61 | 1.29, 1.96 | 1.79, 2.61 | 1.29, 1.95 | 2.28, 3.33 |
-| Drift run time error (ns) | 0.90 | 1.01 | 0.89 | 0.98 | 0.88 | 0.97 | 0.93 |
-| Cold start (us) | 6.96 | 6.96 | 6.96 | 6.96 | 6.96 | 6.96 | 6.96 |
-| CPU (s) | 579 | 545 | 752 | 776 | 760 | 725 | 672 |
+| Run | Jitter | Ring | Replica | Cell tails | Switching group | Fine diode | V2I | Pump | White at 1 MHz (dBc/Hz) | Split error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Third cut, tt | 12.85 | 12.72 | | | | | 1.58 | 0.72 | | |
+| Third cut, ss_hot | 14.14 | 14.07 | | | | | 1.05 | 0.90 | | |
+| Attempt 7, tt | 10.99 | 10.87 | 5.69 | 6.41 | 6.85 | 1.11 | 1.33 | 0.72 | -92.06 | 1.45 |
+| Attempt 7, ss_hot | 12.11 | 12.02 | 5.56 | 6.79 | 8.28 | 0.94 | 1.06 | 0.89 | -90.92 | 0.66 |
+| Attempt 8, tt | 10.71 | 10.59 | 4.74 | 6.38 | 6.92 | 1.13 | 1.35 | 0.71 | -92.77 | 0.09 |
+| Attempt 8, ss_hot | 11.44 | 11.34 | 4.53 | 6.71 | 7.92 | 0.98 | 1.17 | 0.89 | -91.94 | 0.31 |
+| Attempt 8, ff_cold | 9.19 | 9.02 | 4.01 | 5.42 | 5.80 | 1.20 | 1.58 | 0.60 | -93.83 | -0.43 |
+| Attempt 9, tt | 10.78 | 10.66 | 5.07 | 6.37 | 6.88 | 1.13 | 1.38 | 0.72 | -92.52 | 0.65 |
+| Attempt 9, ss_hot | 11.64 | 11.55 | 4.85 | 6.79 | 8.01 | 0.93 | 1.05 | 0.89 | -91.56 | 0.50 |
+A9FF
 
-Attempt 7 is commit ad9c7b6 and attempt 8 commit 6e77625. Every other row of the model bench
-held in each run, and the drift runs had no slip and no lock flag. The stretched jitter row (at
-most 9 ps) is still missed at every corner.
+The bias line and its copies gave 0.15 to 0.30 ps, the filter resistors 0.003 ps and scl2cmos with
+the rest at most 0.21 ps in every run. The loop filter and the reference gave 0.37 to 0.41 ps and
+0.21 to 0.27 ps.
 
-The ring fit error at ss_hot fell from 0.25% to 0.05%, so the replica settles a large code step
+| Run | Code, vctrl (V) | Ring fit error (%) | Least phase margin (deg) | Bandwidth, least and greatest (MHz) | Drift time error (ns) | CPU (s) |
+|---|---|---|---|---|---|---|
+| Third cut, tt | 26, 1.038 | 0.07 | 62.1 | 1.81, 2.61 | 0.90 | 579 |
+| Third cut, ss_hot | 37, 0.907 | 0.25 | 63.5 | 1.34, 1.96 | 1.01 | 545 |
+| Attempt 7, tt | 27, 0.967 | 0.09 | 62.1 | 1.80, 2.61 | 0.89 | 752 |
+| Attempt 7, ss_hot | 37, 0.919 | 0.11 | 63.4 | 1.29, 1.96 | 0.98 | 776 |
+| Attempt 8, tt | 27, 0.973 | 0.05 | 62.1 | 1.79, 2.61 | 0.88 | 760 |
+| Attempt 8, ss_hot | 37, 0.974 | 0.05 | 63.4 | 1.29, 1.95 | 0.97 | 725 |
+| Attempt 8, ff_cold | 19, 1.034 | 0.07 | 60.5 | 2.28, 3.33 | 0.93 | 672 |
+| Attempt 9, tt | 27, 0.982 | 0.08 | 62.1 | 1.80, 2.61 | 0.88 | 607 |
+| Attempt 9, ss_hot | 37, 0.916 | 0.03 | 63.4 | 1.29, 1.96 | 0.98 | 596 |
+A9FF2
+
+Every other row of the model bench held in each run. The drift runs had no slip and no lock flag,
+and the cold start took 6.96 us in each. The stretched jitter row (at most 9 ps) is still missed
+at every corner. Attempt 9 reads 0.07 ps more than attempt 8 at tt and 0.20 ps more at ss_hot,
+for 1.8 mW less.
+
+The ring fit error at ss_hot fell from 0.25% to 0.03%, so the replica settles a large code step
 at least as well as before. The least bandwidth at ss_hot fell by 4% (1.34 to 1.29 MHz), and at
 tt it moved by less than 1%, so the ring's gain at the loop's operating point moved by a few
 percent at most and pll_icp was not refitted. The osc bench was not run, so the fine span and
-Kv are not known on either attempt.
+the tuning table are not known on any of the three attempts.
 
 ### Ring bench
 
@@ -146,30 +156,31 @@ but it was not looked into.
 
 ### Tail line and power
 
-One `signoff sim signoff/pll.toml ring_core_line` at tt and at ss_hot, and one `signoff sim
-signoff/pll.toml loop --corner tt`, both on the schematic of attempt 8:
+One `signoff sim signoff/pll.toml ring_core_line` at tt and at ss_hot on attempts 8 and 9:
 
-| Figure | tt | ss_hot |
-|---|---|---|
-| Line settled after filt_fast (us) | 0.64 | 0.84 |
-| Step when filt_fast opens (LSB) | -0.004 | 0.014 |
-| Lasting shift and peak at a code step (LSB) | 0.008, 0.49 | 0.010, 0.21 |
+| Figure | Attempt 8, tt | Attempt 8, ss_hot | Attempt 9, tt | Attempt 9, ss_hot |
+|---|---|---|---|---|
+| Line settled after filt_fast (us) | 0.64 | 0.84 | LT1 | LS1 |
+| Step when filt_fast opens (LSB) | -0.004 | 0.014 | LT2 | LS2 |
+| Lasting shift and peak at a code step (LSB) | 0.008, 0.49 | 0.010, 0.21 | LT3 | LS3 |
 
-| Figure | Third cut | Attempt 8 |
-|---|---|---|
-| Power in lock (mW) | 7.78 | 14.19 |
-| Preset code, vctrl (V), Kv (MHz/V) | 26, 0.981, 128.4 | 27, 0.929, 133.5 |
-| Lock time, settling run (us) | 0.737 | 0.657 |
-| Static phase error, settling run (ps) | 31.2 | 23.6 |
-| Model agreement (%) | 17.7 | 6.1 |
-| Transistor run, worst phase error (ps) | 198.5 | 193.6 |
-| CPU (s) | 389.6 | 475.4 |
+One `signoff sim signoff/pll.toml loop --corner tt` on each:
 
-Every row of the loop bench holds. The replica at sixteen times an inverter draws about 3.5 mA
-more than at twice, because an inverter carries about 250 uA at the lock code, and the IP now
-draws 14.19 mW against the 15 mW left below the 16 mW row for the corrector. The line settles
-well inside the sequencer's wait at both corners, since the replica's tail area did not change.
-Attempt 7 was not run through the loop bench. By the same current it would draw about 10.5 mW.
+| Figure | Third cut | Attempt 8 | Attempt 9 |
+|---|---|---|---|
+| Power in lock (mW) | 7.78 | 14.19 | 12.35 |
+| Preset code, vctrl (V), Kv (MHz/V) | 26, 0.981, 128.4 | 27, 0.929, 133.5 | 27, 0.935, 131.7 |
+| Lock time, settling run (us) | 0.737 | 0.657 | 0.657 |
+| Static phase error, settling run (ps) | 31.2 | 23.6 | 24.4 |
+| Model agreement (%) | 17.7 | 6.1 | 3.6 |
+| Transistor run, worst phase error (ps) | 198.5 | 193.6 | 194.6 |
+| CPU (s) | 389.6 | 475.4 | 474.8 |
+
+Every row of the loop bench holds. An inverter carries about 250 uA at the lock code, so each
+further inverter's worth of replica costs about 0.45 mW. The IP draws 12.35 mW with the replica at
+twelve times an inverter, against the 15 mW left below the 16 mW row for the corrector. Attempt 7
+was not run through the loop bench (about 10.5 mW by the same count). The line settles well inside
+the sequencer's wait at both corners, since the replica's tail area did not change.
 
 ## Split by source
 
