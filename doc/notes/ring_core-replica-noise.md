@@ -56,7 +56,9 @@ parameter file (code 32 at 0.953 V, 90 uA of pump current). Figures are in ps rm
 
 The blank groups are runs whose split missed by more than 2%, where the model prints none.
 
-In v1 the replica's load gave 7.0% of the ring's weighted noise at 1 MHz (20.4% in the base run),
+Shares of single devices are the mean over the 16 frozen phases of each device's share in the
+bench's .noise summaries at 1 MHz, with the four cells' devices added together. In v1 the
+replica's load gave 7.0% of the ring's weighted noise at 1 MHz (20.4% in the base run),
 its 32-unit code tail 3.8% (7.7%) and the amplifier pair 11.2% (8.2%). The cells' second-inverter
 loads (32%) and 32-unit code tail (22%) now lead.
 
@@ -83,8 +85,9 @@ not tried.
 ## Results
 
 The split by source below is not printed by the benches on this tree (see "Split by source").
-The figures were made from each run's own files with the bench's procedure and R6 placed in the
-replica group.
+The groups were taken from each run's own files with the bench's `noise::ring_shares` and
+`python -m model.noise figures`, run by hand outside the tree with R6 added to the replica group.
+Their jitter and every other figure are the bench's own.
 
 ### Model bench
 
@@ -160,9 +163,9 @@ One `signoff sim signoff/pll.toml ring_core_line` at tt and at ss_hot on attempt
 
 | Figure | Attempt 8, tt | Attempt 8, ss_hot | Attempt 9, tt | Attempt 9, ss_hot |
 |---|---|---|---|---|
-| Line settled after filt_fast (us) | 0.64 | 0.84 | LT1 | LS1 |
-| Step when filt_fast opens (LSB) | -0.004 | 0.014 | LT2 | LS2 |
-| Lasting shift and peak at a code step (LSB) | 0.008, 0.49 | 0.010, 0.21 | LT3 | LS3 |
+| Line settled after filt_fast (us) | 0.64 | 0.84 | 0.65 | 0.86 |
+| Step when filt_fast opens (LSB) | -0.004 | 0.014 | -0.006 | 0.013 |
+| Lasting shift and peak at a code step (LSB) | 0.008, 0.49 | 0.010, 0.21 | 0.007, 0.46 | 0.009, 0.19 |
 
 One `signoff sim signoff/pll.toml loop --corner tt` on each:
 
@@ -191,4 +194,16 @@ replica. The total and every other figure are not affected.
 
 ## Still open
 
-STILL_OPEN
+- The stretched jitter row (at most 9 ps) is missed at every corner. The replica now gives 4.8 to
+  5.1 ps, and the cells' own devices lead: the second inverter's loads and its 32-unit code tail
+  gave 34% and 23% of the ring's weighted noise at 1 MHz in the noise bench of attempt 8. The cell
+  itself must scale for more.
+- The amplifier pair is the largest part of what is left in the replica (about 12% of the ring's
+  weighted noise at 1 MHz at tt). A larger pair peaks the replica loop between 300 MHz and 1 GHz,
+  which the estimate takes as white noise. The amplifier's compensation must change before the
+  pair can grow.
+- The noise and model benches need R6 (`xring.xr6`) in the replica group of the split by source.
+- The osc and pump benches were not run on attempts 7 to 9, so the fine span, the code step ratio
+  and the tuning table are not known on them, and ss_cold and ff_hot were run in the ring bench
+  only.
+- The top of each band fell by up to 6% at ss_cold, and its cause was not found.
