@@ -107,7 +107,7 @@ schematic before the damped replica loop. Figures are in ps rms.
 | Attempt 8, ff_cold | 9.19 | 9.02 | 4.01 | 5.42 | 5.80 | 1.20 | 1.58 | 0.60 | -93.83 | -0.43 |
 | Attempt 9, tt | 10.78 | 10.66 | 5.07 | 6.37 | 6.88 | 1.13 | 1.38 | 0.72 | -92.52 | 0.65 |
 | Attempt 9, ss_hot | 11.64 | 11.55 | 4.85 | 6.79 | 8.01 | 0.93 | 1.05 | 0.89 | -91.56 | 0.50 |
-A9FF
+| Attempt 9, ff_cold | 9.20 | 9.02 | 4.14 | 5.39 | 5.76 | 1.22 | 1.64 | 0.61 | -93.74 | -0.36 |
 
 The bias line and its copies gave 0.15 to 0.30 ps, the filter resistors 0.003 ps and scl2cmos with
 the rest at most 0.21 ps in every run. The loop filter and the reference gave 0.37 to 0.41 ps and
@@ -124,7 +124,7 @@ the rest at most 0.21 ps in every run. The loop filter and the reference gave 0.
 | Attempt 8, ff_cold | 19, 1.034 | 0.07 | 60.5 | 2.28, 3.33 | 0.93 | 672 |
 | Attempt 9, tt | 27, 0.982 | 0.08 | 62.1 | 1.80, 2.61 | 0.88 | 607 |
 | Attempt 9, ss_hot | 37, 0.916 | 0.03 | 63.4 | 1.29, 1.96 | 0.98 | 596 |
-A9FF2
+| Attempt 9, ff_cold | 19, 1.062 | 0.05 | 60.5 | 2.28, 3.33 | 0.93 | 601 |
 
 Every other row of the model bench held in each run. The drift runs had no slip and no lock flag,
 and the cold start took 6.96 us in each. The stretched jitter row (at most 9 ps) is still missed
