@@ -21,11 +21,12 @@ amplifier pair was kept as it was, because a larger pair peaks the replica loop 
 | Amplifier pair M72, M73 | 16/1.5 | 16/1.5 | 16/1.5 | 16/1.5 |
 | Commit | b2b13ae | ad9c7b6 | 6e77625 | 8d861b7 |
 
-The replica unit keeps the cell unit's width (0.5 um) and W/L, so the coarse tails stay at the
-cell unit's overdrive on vtail. Its total gate area stays at nine times one cell's tails (2025
-um² at 2 and 8 times the scale, 2109 um² at 12, 2032 um² at 16), so the filtered line's
-capacitance and corner do not move, as "lithe-strobe architecture", section "Tails and noise", and design review T1 ask.
-Only the swing reference is filtered, and vbp still follows ifine at loop rates.
+The replica unit keeps the cell unit's width (0.5 um), and its W/L is the cell unit's times the
+scale (to within 0.1% at 16), so the coarse tails stay at the cell unit's overdrive on vtail.
+Their total gate area stays at nine times one cell's tails (2025 um² at 2 and 8 times the scale,
+2109 um² at 12, 2032 um² at 16), so the filtered line's capacitance and corner do not move, as
+"lithe-strobe architecture", section "Tails and noise", and design review T1 ask. Only the swing
+reference is filtered, and vbp still follows ifine at loop rates.
 
 At 12 and 16 times the scale the steering switches stay at eight times the cells' widths, so the
 code drivers carry no more load than at attempt 7. The replica's switches then drop 1.5 and 2
@@ -134,8 +135,19 @@ for 1.8 mW less.
 The ring fit error at ss_hot fell from 0.25% to 0.03%, so the replica settles a large code step
 at least as well as before. The least bandwidth at ss_hot fell by 4% (1.34 to 1.29 MHz), and at
 tt it moved by less than 1%, so the ring's gain at the loop's operating point moved by a few
-percent at most and pll_icp was not refitted. The osc bench was not run, so the fine span and
-the tuning table are not known on any of the three attempts.
+percent at most and pll_icp was not refitted. One `signoff sim signoff/pll.toml osc --corner tt`
+on attempt 9 (494.8 s of CPU) agrees:
+
+| Figure | Third cut, committed | Attempt 9 |
+|---|---|---|
+| Fast band, code 0 at vlo and code 63 at vhi (MHz) | 262.8, 1431.0 | 262.3, 1409.5 |
+| Slow band, code 0 at vlo and code 63 at vhi (MHz) | 202.6, 1146.2 | 202.2, 1130.1 |
+| Least fine span (code steps) | 2.66 | 2.87 |
+| Code step ratio | 1.55 | 1.46 |
+| Kv, least and greatest (MHz/V) | 85.1, 110.9 | 84.8, 111.1 |
+
+The third cut's column is its one osc run at tt on the committed schematic, before the damped
+replica loop.
 
 ### Ring bench
 
@@ -154,8 +166,8 @@ One `signoff sim signoff/ring_core.toml ring --corner CORNER` at each corner, on
 Every band edge holds at the five corners in each attempt. The top of each band fell by up to 3%
 at tt, ss_hot and ff_cold and by up to 6% at ss_cold (1376.0 to 1294.9 MHz in the fast band in
 attempt 8, 1301.4 MHz in attempt 9). Code 0 moved by less than 2%, but by 3.7% at ss_cold (245.3
-to 236.3 MHz in the fast band). The replica's tails now differ from the cells' in length and Vds, which is the likely cause,
-but it was not looked into.
+to 236.3 MHz in the fast band). The replica's tails now differ from the cells' in length and
+Vds, which is the likely cause, but it was not looked into.
 
 ### Tail line and power
 
@@ -203,7 +215,6 @@ replica. The total and every other figure are not affected.
   which the estimate takes as white noise. The amplifier's compensation must change before the
   pair can grow.
 - The noise and model benches need R6 (`xring.xr6`) in the replica group of the split by source.
-- The osc and pump benches were not run on attempts 7 to 9, so the fine span, the code step ratio
-  and the tuning table are not known on them, and ss_cold and ff_hot were run in the ring bench
-  only.
+- The osc bench was run at tt only, on attempt 9, and the pump bench not at all. ss_cold and
+  ff_hot were run in the ring bench only.
 - The top of each band fell by up to 6% at ss_cold, and its cause was not found.
