@@ -41,7 +41,7 @@ parameter file (code 32 at 0.953 V, 90 uA of pump current). Figures are in ps rm
 | Run | Change from the third cut | Jitter | Replica | Tails | Switching | White at 1 MHz (dBc/Hz) | CPU (s) |
 |---|---|---|---|---|---|---|---|
 | base | none (commit b2b13ae) | 16.08 | 10.40 | 8.31 | 8.90 | -89.8 | 192 |
-| a7 | replica x8, amplifier pair 32/3 | 25.73 | 14.78 | 12.89 | 16.58 | -84.2 | 179 |
+| a7 | replica x8, amplifier pair 32/3 (first netlist of attempt 7) | 25.73 | 14.78 | 12.89 | 16.58 | -84.2 | 179 |
 | v2 | amplifier pair 32/3 alone | 16.95 | 10.63 | 8.58 | 10.11 | -88.3 | 201 |
 | v3 | replica x8, amplifier pair 32/1.5 | 14.06 | | | | -90.2 | 206 |
 | w1 | replica x8, amplifier pair 24/2.25 | 14.62 | | | | -89.6 | 262 |
@@ -55,7 +55,8 @@ parameter file (code 32 at 0.953 V, 90 uA of pump current). Figures are in ps rm
 | s2 | v1 with the amplifier pair at 24/2.25 and the mirror at 8/0.5 | 18.93 | | | | -86.9 | 202 |
 | x1 | v1 with R6 as two squares in parallel (mult=2) | 13.77 | 7.15 | 8.14 | 8.50 | -91.8 | 230 |
 
-The blank groups are runs whose split missed by more than 2%, where the model prints none.
+The groups come from the split redone with R6 in the replica group (see "Results"). The blank
+ones are runs whose split missed by more than 2%, where the model prints none.
 
 Shares of single devices are the mean over the 16 frozen phases of each device's share in the
 bench's .noise summaries at 1 MHz, with the four cells' devices added together. In v1 the
@@ -77,7 +78,7 @@ amplifier's mirror node:
 - A mirror of half the length (m1) moved it above 1 GHz, but moved the ring by 1% and gave
   nothing. With the larger pair as well (s2) it peaked 14 times the flat level at 800 MHz.
 
-The peak is the replica loop's second crossing, through the replica's output pole and the mirror
+The peak is most likely the replica loop's second crossing, through the replica's output pole and the mirror
 pole. Two halves of R6 in parallel (mult=2) left every figure of v1 unchanged to the last digit,
 so that resistor is not in the path, or its mult was not taken. Neither was looked into further.
 The amplifier's pair can grow only once its loop is compensated for the larger gate, which was
@@ -143,7 +144,7 @@ on attempt 9 (494.8 s of CPU) agrees:
 | Fast band, code 0 at vlo and code 63 at vhi (MHz) | 262.8, 1431.0 | 262.3, 1409.5 |
 | Slow band, code 0 at vlo and code 63 at vhi (MHz) | 202.6, 1146.2 | 202.2, 1130.1 |
 | Least fine span (code steps) | 2.66 | 2.87 |
-| Code step ratio | 1.55 | 1.46 |
+| Code step ratio, worse band | 1.55 | 1.46 |
 | Kv, least and greatest (MHz/V) | 85.1, 110.9 | 84.8, 111.1 |
 
 The third cut's column is its one osc run at tt on the committed schematic, before the damped
