@@ -82,3 +82,18 @@ On the merged tree the osc bench took 484 to 561 s of CPU a corner, the loop ben
 and the model bench 579 to 640 s, against 417 to 479, 335 to 441 and 511 to 559 s with the
 second cut. With the filter fault, which reruns the model bench at every corner, that puts the
 whole CI at about 75 minutes on two cores, the bound of the specification's CI time.
+
+## Merged
+
+The cut was then merged with the replica fix, and its replica was raised to twelve times an
+inverter for noise (design note "ring_core: replica noise"). The bench cuts of the design note on
+bench time took back part of the time. The merged tree needed four more repairs, each run once:
+
+- The jitter split placed no group on the vbp capacitor's series resistor, which the replica fix
+  had added, so the split printed nan. The resistor now sits in the replica group.
+- The ring-top table of the div2 and div23 block benches was retaken on this ring.
+- The plant's bias-line time constants come from the ring_core_line block bench and the
+  filter's drawn values, in place of the plan's.
+- The pump fault still fails the spur row, now at ss_hot, where pll_icp's 6 units switch on the
+  faulty branch. There the loop settles 4.5 ns off and the bench gives no spur. At tt and ff_cold,
+  at 5 units, the spur rose from -84.5 to -64.1 and -58.9 dBc.
