@@ -190,9 +190,9 @@ that will carry the test. A second reading of the plan added case S1.
      - Per-cell steered binary tails of one unit device on a coarse line behind a kit RC near
        2 kHz with a filt_fast bypass, the fine line fast from the V2I, the V2I's tails and the
        replica's coarse tails on the filtered line.
-     - Run: the model bench's jitter at every corner with its split by source. The third cut
-       that carries the fix gave 12.59, 13.66 and 10.68 ps and is held back from the design
-       (design note on the third cut held back); the schematic is still the second cut.
+     - Run: the model bench's jitter at every corner with its split by source: 10.83, 11.65 and
+       9.16 ps on the third cut with its replica at twelve times an inverter (the jitter
+       estimate's document, section "Ring in the design").
    * - L10
      - loop.step_error_pct was read against the settling run, whose oscillator is the model's own
        curve. Against the transistor run it read 16.5, 22.4 and 11.4% at tt, ss_hot and ff_cold.
@@ -211,18 +211,20 @@ that will carry the test. A second reading of the plan added case S1.
      - ring_core.sch was written by a script from a size table.
      - Misleads a reader
      - A hand-drawn delay cell placed four times in ring_core.sch, with the reason for each size.
-     - Carried by the third cut, which is held back, so the script stays with the second cut.
+     - Done in the third cut: xschem/delay_cell.sch placed four times, and the script is gone.
    * - L13
      - .ci/run took 61 minutes on two cores against the 30 aimed at.
      - Risks the CI time
      - Benches within their CPU budgets (osc 5, model 6 and loop 10 minutes a corner).
-     - Run: the CI time on two cores, recorded with the open items. Not met yet.
+     - Run: the CI time on two cores, recorded with the open items, and the bench profile in
+       the design note on bench time. Not met yet.
    * - L14
      - A white level of -96 dBc/Hz at 1 MHz gives 5.9 ps through this loop, not 3 ps.
      - Misleads the budget
      - The plan's budget takes -100 dBc/Hz for the ring.
-     - Run: the model bench prints the free ring's white and flicker levels at 1 MHz with the
-       third cut's split by source; the second cut's bench does not split them.
+     - Run: the model bench prints the free ring's white and flicker levels at 1 MHz with its
+       split by source: white -92.5, -91.6 and -93.8 dBc/Hz at tt, ss_hot and ff_cold, above the
+       plan's -100, so the stretch row is missed.
    * - L15
      - The cold start read 6.96 us at every corner.
      - Misleads a reader
@@ -236,23 +238,22 @@ that will carry the test. A second reading of the plan added case S1.
      - Blocks the design
      - The load bias stays fast, the replica carries its own fine tail, and only the swing
        reference and the replica's coarse tails are filtered.
-     - Carried by the third cut (held back): its loop bench's agreement of 16.2, 4.2 and 14.6%
-       against the transistor run.
+     - Run: the loop bench's agreement against the transistor run, 3.6, 10.1 and 10.1% at tt,
+       ss_hot and ff_cold on the third cut.
    * - T2
      - A 10 kHz corner leaves 3.8 to 5.2 ps of the old chain, and the filter resistor had no
        budget line.
      - Misses a row
      - A corner near 2 kHz with at least 10 pF, the resistor as its own line, and enough current
        behind filt_fast to settle within the bias wait.
-     - Carried by the third cut (held back): 0.22 ps from the bias line and under 0.01 ps from
-       the resistors at tt; its ring_core_line block bench settles the line in 0.63 and 0.84 us
-       at tt and ss_hot against 1.28 us.
+     - Run: the model bench's split, 0.14 to 0.29 ps from the bias line and under 0.01 ps from
+       the resistors; the ring_core_line block bench settles the line in 0.64, 0.84 and 0.47 us
+       at tt, ss_hot and ff_cold against 1.28 us.
    * - T3
      - The V2I's reference came straight from the bias cell into a fast path.
      - Misses a row
      - The V2I takes its tails from the filtered line.
-     - Carried by the third cut (held back): the V2I line of the split, 1.20 ps at tt with the
-       fine line.
+     - Run: the model bench's split, 1.41 to 2.04 ps for the V2I with the fine line's diode.
    * - T4
      - The loop bench's ten transistor cycles cost 360 s, and a start from presets leaves the
        filtered lines 80 us from settled.

@@ -34,45 +34,36 @@ ref_clk ──► pfd ──up/dn──► cp ──► vctrl ─┬─► lpf (
 
 Every figure below is from the schematic (xschem netlists with junction areas and estimated wire
 loads), at the three corners of the specification (tt at 1.8 V and 27 C, ss_hot at 1.71 V and
-125 C with resistors and capacitors high, ff_cold at 1.89 V and -40 C with them low). Each corner
-comes from one `signoff sim` of its bench on the tree of commit 968fe58, with the second-cut ring
-and the pump rule retuned to it, run one bench at a time outside CI. The osc figures come from
-the same ring one commit earlier on its own branch. The sign-off run of `.ci/run` on a clean
-clone of commit b04e4b8 with two cores then printed the same figures for every row at every
-corner, and took 61 minutes. The latest sign-off run, on a clean clone of commit 404d274 with two
-cores and an empty HOME, printed the same figures but for the reference spur at pll_icp's setting
-and the model's agreement against the transistor run, which stand below, and took 60 minutes. Lock time and static phase error come from the loop bench's settling
-run, in which the oscillator and dividers are behavioural stand-ins fitted to transistor runs at
-the corner and every other block is transistors. The other loop and pump figures come from
-transistors, and the loop model's figures follow in their own section. No figure comes from an
-extracted layout yet.
+125 C with resistors and capacitors high, ff_cold at 1.89 V and -40 C with them low). The ring is
+the third cut: every inverter of the four delay cells has its own base tail and six binary code
+tails of one unit device, steered into VDD when off, on a coarse line filtered near 1.3 kHz that
+filt_fast bypasses from bias enable to the hand-over, with the fine tails on the V2I's fast line
+and a replica at twelve times an inverter. Each corner comes from one `signoff sim` of its bench
+on the tree of commit 2d900aa, run outside CI, three to six at a time. Lock time and static phase
+error come from the loop bench's settling run, in which the oscillator and dividers are
+behavioural stand-ins fitted to transistor runs at the corner and every other block is
+transistors. The other loop and pump figures come from transistors, and the loop model's figures
+follow in their own section. No figure comes from an extracted layout yet.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| Slow band, code 0 at vlo (MHz) | at most 400 | 251.0 | 188.9 | 340.2 | osc | met |
-| Slow band, code 63 at vhi (MHz) | at least 600 | 965.5 | 765.7 | 1260.3 | osc | met |
-| Fast band, code 0 at vlo (MHz) | at most 550 | 331.0 | 265.6 | 434.9 | osc | met |
-| Fast band, code 63 at vhi (MHz) | at least 800 | 1287.0 | 1037.7 | 1643.3 | osc | met |
-| Least fine span (code steps) | at least 1.5 | 2.56 | 2.06 | 2.66 | osc | met |
-| Lock time at 800 MHz (us) | at most 1.6 | 0.637 | 0.857 | 0.477 | loop, settling run | met |
-| Static phase error (ps) | at most 150 | 28.9 | 37.5 | 17.4 | loop, settling run | met |
-| Power at 800 MHz in lock (mW) | at most 16 at tt | 5.79 | 5.74 | 6.11 | loop, transistor run | met at tt, corrector not built |
-| Reference spur (dBc) | at most -35 | -85.2 | -84.4 | -85.9 | pump, in lock | met |
-| Least band-edge margin of the ring core alone (%) | at least 0 | 37.2 | 27.6 | 15.0 | ring (ring_core.toml) | met on the schematic |
+| Slow band, code 0 at vlo (MHz) | at most 400 | 202.3 | 156.4 | OSC_FF_SLOW_LOW | osc | met |
+| Slow band, code 63 at vhi (MHz) | at least 600 | 1130.5 | 921.4 | OSC_FF_SLOW_HIGH | osc | met |
+| Fast band, code 0 at vlo (MHz) | at most 550 | 262.3 | 217.2 | OSC_FF_FAST_LOW | osc | met |
+| Fast band, code 63 at vhi (MHz) | at least 800 | 1409.5 | 1147.4 | OSC_FF_FAST_HIGH | osc | met |
+| Least fine span (code steps) | at least 1.5 | 2.82 | 2.29 | OSC_FF_FINE | osc | met |
+| Lock time at 800 MHz (us) | at most 1.6 | 0.657 | 0.857 | 0.537 | loop, settling run | met |
+| Static phase error (ps) | at most 150 | 24.4 | 37.8 | 17.4 | loop, settling run | met |
+| Power at 800 MHz in lock (mW) | at most 16 at tt | 12.35 | 10.93 | 14.36 | loop, transistor run | met at tt, corrector not built |
+| Reference spur (dBc) | at most -35 | -84.5 | -84.3 | -84.6 | pump, in lock | met |
+| Least band-edge margin of the ring core alone (%) | at least 0 | 49.4 | 43.2 | 37.4 | ring (ring_core.toml) | met on the schematic |
 
-The ring core alone also keeps 23.7% of margin at ss_cold (ss, 1.71 V, -40 C) and 26.5% at
-ff_hot (ff, 1.71 V, 125 C), the two crossings of its own configuration.
-
-The figures above come from the second-cut ring. The third-cut ring now in the schematic gives each
-inverter its own base and six code tails of one unit device, steered into VDD when off, on a line
-filtered near 1.2 kHz that filt_fast bypasses at start-up and during the search (an input of the
-analog top that pll_ctrl does not drive yet), and a fine tail on the V2I's fast line; the V2I's own
-tails sit on the filtered line. The model bench's jitter estimate on it is 12.85 ps at tt,
-14.14 ps at ss_hot and 10.62 ps at ff_cold, against 131.8 ps for the second cut at tt, the loop
-bench holds every row at tt, and the osc bench meets every range row and the fine span at tt,
-ss_hot and ff_cold. Its figures, what was run and what is still
-open are in the design note "ring_core: third cut, switched tails in every cell behind a filtered
-line"; the loop, pump and model figures above have not all been rerun on it.
+The ring core alone also keeps 54.4% of margin at ss_cold (ss, 1.71 V, -40 C) and 44.5% at
+ff_hot (ff, 1.71 V, 125 C), the two crossings of its own configuration. The osc bench prints a
+code step ratio of 1.54, 1.75 and OSC_FF_CSR and Kv over the window of 84.9 to 111.2, 67.2 to
+84.6 and OSC_FF_KV MHz/V at tt, ss_hot and ff_cold. The design notes on the third cut and on the
+replica's noise hold the attempts and the figures of each step, and the design note on the cut
+held back from the design the repairs that its merge needed.
 
 The loop bench makes two runs, as the specification allows where one settling run on
 transistors would take over 30 minutes a corner (the whole top costs about 1.8 s of CPU a
@@ -98,19 +89,18 @@ Lock time counts from the hand-over, when the pump is enabled, to the start of t
 at least 20 reference cycles with 16 output cycles each and a phase error within 300 ps. The
 preset code is found by a sweep of every eighth code of the fast band and a five-level run of
 the nearest code, and the pump setting is the one that pll_icp gives at N = 16 and that code
-(8, 9 and 7 units at codes 28, 41 and 16, with 82, 58 and 117 MHz/V of oscillator gain). Power
-is the IP's own supply, every analog block included and the duty-cycle corrector, which is not
-built yet, left out. The transistor runs held 16 output cycles in each of their ten reference
-cycles with at most 201 ps of phase error, every judged comparison stepping vctrl the right way.
-The loop bench took 513, 405 and 516 s of CPU at tt, ss_hot and ff_cold.
+(5, 6 and 5 units at codes 27, 37 and 19, with 131.7, 98.3 and 160.0 MHz/V of oscillator gain).
+Power is the IP's own supply, every analog block included and the duty-cycle corrector, which is
+not built yet, left out. The transistor runs held 16 output cycles in each of their ten reference
+cycles with at most 195 ps of phase error, every judged comparison stepping vctrl the right way.
+The loop bench took 450, 382 and 464 s of CPU at tt, ss_hot and ff_cold.
 
 The reference spur comes from the pump bench. It fits the oscillator at the preset code as the
 loop bench does and holds the loop in lock with the same fitted oscillator and dividers, every
 other block on transistors. The pump runs at the loop's own setting from pll_icp, which the bench
 prints as pump.icp_units. The spur is the first sideband that the 50 MHz fundamental of the
 vctrl ripple gives through the fitted Kv (`doc/notes/pump-reference-spur.md`). The spur figures
-come from one `signoff sim` of the pump bench at each corner on commit 135dc5c, at 8, 9 and 7
-units. Before that commit the bench held 14 units, and gave -83.1, -84.6 and -81.5 dBc.
+come from one `signoff sim` of the pump bench at each corner on commit 2d900aa.
 
 The control logic is judged by the logic bench, which runs pll_ctrl in Icarus through cocotb
 around the loop model's plant with the typical parameter file. In its last run all cases passed
@@ -120,8 +110,9 @@ The open rows, and the parts not built yet (the logic's flow, the ring core's la
 duty-cycle corrector), stand in `signoff/pending` with their reasons. Design failures met on the
 way, with cause and fix, are in `doc/notes/`, and the review of the plan is in
 `doc/design_review.rst`. The block, osc, loop, pump and model benches were also run at the six
-crossings of the specification's ranges, outside CI, where every row but jitter holds
-(`doc/notes/crossings.md`).
+crossings of the specification's ranges, outside CI, on the second-cut ring, where every row but
+jitter held (`doc/notes/crossings.md`). On the third cut only the osc bench ran at two of them
+(tt and ss_hot with low passives), for the div benches' ring-top table.
 
 ![Ring tuning at tt](doc/plots/tuning.png)
 
@@ -132,8 +123,8 @@ folders of the runs above at tt. The lock transient is the settling run's, with 
 and dividers fitted and every other block on transistors. The tuning plot marks the band-edge
 limits at codes 0 and 63, the lock plot the 300 ps lock window, the 1.6 us limit and the measured
 lock time, and the phase-noise plot the 10 kHz to 25 MHz band with the jitter estimate and its
-12 ps limit in its title. The agreement plot is the transistor
-run's against the model, with the 20% bound, from the loop bench run at tt on the tree of commit f2273d8.
+12 ps limit in its title. The agreement plot is the transistor run's against the model, with the
+20% bound, from the same loop bench run. All four come from `make main` on commit 2d900aa.
 
 ## Loop model
 
@@ -165,56 +156,43 @@ cycle, as a share of the step. The same comparison with the settling run is prin
 (`doc/notes/model-pump-charge-law.md`).
 
 Every figure below comes from the model fitted to the schematic, each corner from one
-`signoff sim` of the model or loop bench on the same tree as the results above, but for the two
-comparisons with the loop bench's runs, which come from one loop bench run a corner on the tree
-of commit f2273d8. The jitter is an estimate from the ring's simulated impulse sensitivity and
-the devices' .noise, since ngspice has no periodic noise analysis and its devices are silent in
-transient.
+`signoff sim` of the model or loop bench on the same tree as the results above. The jitter is an
+estimate from the ring's simulated impulse sensitivity and the devices' .noise, since ngspice has
+no periodic noise analysis and its devices are silent in transient.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
-| Least phase margin (deg) | at least 50 | 62.3 | 62.1 | 60.3 | met |
-| Least bandwidth (MHz) | at least 1 | 1.81 | 1.33 | 2.50 | met |
-| Greatest bandwidth (MHz) | at most 5 | 2.45 | 2.53 | 3.51 | met |
-| Model against transistor run (% of step) | at most 20 | 3.16 | 2.65 | 2.56 | met |
-| Model against settling run (% of step) | | 4.45 | 6.48 | 2.90 | |
+| Least phase margin (deg) | at least 50 | 62.1 | 63.5 | 60.5 | met |
+| Least bandwidth (MHz) | at least 1 | 1.78 | 1.34 | 2.30 | met |
+| Greatest bandwidth (MHz) | at most 5 | 2.61 | 1.96 | 3.33 | met |
+| Model against transistor run (% of step) | at most 20 | 3.59 | 10.14 | 10.08 | met |
+| Model against settling run (% of step) | | 4.74 | 4.36 | 7.04 | |
 | R (kohm), C1 (pF), C2 (pF) | | 16.0, 30.0, 1.19 | 19.2, 33.7, 1.33 | 13.4, 26.6, 1.05 | |
 | Pump unit, up and down (uA) | | 14.8, 15.0 | 12.1, 12.2 | 17.9, 18.1 | |
-| Jitter estimate, 10 kHz to 25 MHz (ps rms) | at most 12 | 131.8 | 145.5 | 107 | missed |
+| Jitter estimate, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 10.83 | 11.65 | 9.16 | met, stretch missed |
 | Drift cycle slips | 0 | 0 | 0 | 0 | met |
 | Drift lol flags | 0 | 0 | 0 | 0 | met |
-| Drift peak time error (ns) | at most 2.5 | 0.006 | 0.645 | 0.774 | met |
-| Cold start to lock (us) | at most 20 (stretch) | 6.96 | 6.96 | 6.96 | met, set by the lock count |
+| Drift peak time error (ns) | at most 2.5 | 0.885 | 0.984 | 0.926 | met |
+| Cold start to lock (us) | at most 20 (stretch) | 6.96 | 7.00 | 6.96 | met |
 
-The cold start is 348 reference cycles: 64 of bias wait, 216 of search and 2 of hand-over, then
-66 to the lock flag. Inside that count the loop's phase error settles within 300 ps after 48
-cycles at tt and 61 at ss_hot, from a ring 1.41% and 1.19% slow at the hand-over, so the fixed
-counts set the figure (`doc/pll_ctrl.md`, section "Cold start"). These come from one `signoff sim`
-of the model bench at tt and one at ss_hot on the tree with filt_fast, which gave every other
-model figure in the table unchanged; the ff_cold figures are from the earlier runs.
+The cold start is 348 reference cycles at tt and ff_cold and 350 at ss_hot: 64 of bias wait, 216
+of search and 2 of hand-over, then 66 to the lock flag. Inside that count the loop's phase error
+settles within 300 ps after 56, 68 and 41 cycles at tt, ss_hot and ff_cold, from a ring 2.02%,
+1.37% and 2.99% slow at the hand-over. At ss_hot the acquisition outlasts the lock count by two
+cycles, which sets the figure there, and at the other corners the fixed counts set it
+(`doc/pll_ctrl.md`, section "Cold start").
 
 The drift figures are the worst of N = 8 and N = 16, and the time error is the peak phase error
-over the whole ramp, which bounds the error after each code step. At tt the ring's drift over
-temperature stays inside the window, so the code never steps. At ss_hot the ramp stepped the code
-once at N = 8 and four times at N = 16, and at ff_cold once at each.
+over the whole ramp, which bounds the error after each code step. The ramp stepped the code 6
+and 8 times at tt, 6 and 9 at ss_hot and 3 and 6 at ff_cold, at N = 8 and 16. The ring's
+frequency at a fixed code falls with temperature, by up to 11% from 27 to 125 C in the model's
+fits, which is more than the plan's 8% (`signoff/pending`, ring_tempco).
 
-The jitter estimate misses by a factor of ten. The ring gives over 99.8% of it, through flicker
-noise of the small devices that copy ib_ring into the tail line and the swing reference, whose
-noise reaches every tail together (`doc/noise.md`). Every jitter figure comes from the sign-off
-run on commit b04e4b8. Before the fix to the pairing of kicked and unkicked crossings at the end
-of the run, ss_hot gave no figure.
-
-A third cut of the ring, with its own steered binary tails in every cell behind a filtered bias
-line as the plan now draws them, gave 12.59, 13.66 and 10.68 ps at tt, ss_hot and ff_cold from
-one model bench run a corner on the schematic, merged with this tree. It is held back from the
-design. In that run the model's ring fit read it before its replica had settled a large code
-step at ss_hot, which gave a phase margin of 49.2 deg there. A damped replica loop on the cut's
-branch mends that (63.5 deg, and 12.85, 14.14 and 10.62 ps), but it still misses the jitter row,
-was not run on the merged tree at every bench and corner, and its benches would take CI to its
-time bound (`doc/notes/ring_core-third-cut-parked.md`).
-
-In that run the model bench took 511, 559 and 537 s of CPU at tt, ss_hot and ff_cold, of which
-144 to 187 s went to the jitter estimate and 102 to 136 s to the two drift runs.
+The ring gives nearly all of the jitter. By source at each corner, the cells' switching pairs and
+loads (6.9, 8.0 and 5.7 ps) and tails (6.4, 6.8 and 5.4 ps) lead, ahead of the replica and its
+amplifier (5.1, 4.9 and 4.1 ps), and every other source is under 2 ps (`doc/noise.md`, section
+"Ring in the design"). The model bench took 551, 548 and 579 s of CPU at tt, ss_hot and ff_cold,
+of which about 115 s went to the two drift runs.
 
 ![Model against transistors at tt](doc/plots/agreement.png)
 

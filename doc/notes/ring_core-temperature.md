@@ -42,3 +42,23 @@ tail over swing and the res_high_po share no longer compensates anything. It was
 left the fast band's code 63 at vhi 21.7% faster at ss_cold than at ss_hot in the ring bench; with
 res_xhigh_po alone the same figure is 18.6%. A run at a fixed code and vctrl over temperature has
 not been made on that cut (see the third-cut note).
+
+## Third cut in the model bench
+
+The model bench measures the ring at codes 0, 32 and 63 at -40 and 125 C beside its 27 C table,
+at the corner's process, supply and passives and at both window thresholds, and the drift runs
+scale the ring by those ratios. On the third cut with its replica at twelve times an inverter
+(one model bench run a corner on commit 2d900aa) the ring runs slower when hot:
+
+| Corner | -40 C against 27 C | 125 C against 27 C |
+|---|---|---|
+| tt | +2.7 to +5.9% | -5.5 to -9.7% |
+| ss_hot | +2.2 to +6.7% | -6.1 to -11.0% |
+| ff_cold | +2.9 to +5.6% | -3.8 to -7.9% |
+
+The hot side misses the plan's +-8% at tt and ss_hot, worst in the slow band at code 0 and vhi.
+With the replica at twice an inverter (commit b2b13ae) the same runs gave up to +8.6% and
+-12.4%. The drift rows hold on these fits. The sign has turned from the scratch sweeps above,
+which ran at vmid on an earlier cut, and the cause has not been isolated. The next thing to try
+is a run at a fixed code with the swing reference and the replica's tail current printed over
+temperature.

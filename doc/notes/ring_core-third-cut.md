@@ -242,10 +242,9 @@ ss_hot on attempt 3 and 467 s now).
   above), which points at more than the plan's +-8% at a fixed code and vctrl. That spread was
   not run at a fixed code. With the unit current cancelling from tail over swing, only a resistor
   or a sink whose current falls with temperature against the units would flatten it.
-- Jitter is 12.85 ps at tt, 14.14 ps at ss_hot and 10.62 ps at ff_cold in the model bench
-  against 12 (12.09 ps in the noise bench with the second cut's pump setting).
-  The cell must scale, and the twice-scale cell of attempt 4 needs a faster line and steering first.
-- filt_fast is an input of the analog top (held low in lock by the loop, pump and noise benches),
-  but pll_ctrl does not drive it yet; it must be high from bias enable to the end of the search.
+- The replica then grew to twelve times an inverter (design note "ring_core: replica noise"),
+  which takes the jitter to 10.83, 11.65 and 9.16 ps at tt, ss_hot and ff_cold in the model bench
+  and the power to 12.35 mW at tt. The stretch row of 9 ps needs the cell to scale.
+- pll_ctrl now drives filt_fast, from bias enable to the hand-over (pll_ctrl document).
 - The range of the extracted layout is not known yet; the ring is drawn for rows of unit devices
-  (0.5/3 um for the cells, 0.5/9 um for the replica) with the MIM capacitor above them.
+  (0.5/3 um for the cells, 0.5/3.75 um for the replica) with the MIM capacitor above them.
