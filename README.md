@@ -47,11 +47,11 @@ follow in their own section. No figure comes from an extracted layout yet.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| Slow band, code 0 at vlo (MHz) | at most 400 | 202.3 | 156.4 | OSC_FF_SLOW_LOW | osc | met |
-| Slow band, code 63 at vhi (MHz) | at least 600 | 1130.5 | 921.4 | OSC_FF_SLOW_HIGH | osc | met |
-| Fast band, code 0 at vlo (MHz) | at most 550 | 262.3 | 217.2 | OSC_FF_FAST_LOW | osc | met |
-| Fast band, code 63 at vhi (MHz) | at least 800 | 1409.5 | 1147.4 | OSC_FF_FAST_HIGH | osc | met |
-| Least fine span (code steps) | at least 1.5 | 2.82 | 2.29 | OSC_FF_FINE | osc | met |
+| Slow band, code 0 at vlo (MHz) | at most 400 | 202.3 | 156.4 | 250.6 | osc | met |
+| Slow band, code 63 at vhi (MHz) | at least 600 | 1130.5 | 921.4 | 1385.5 | osc | met |
+| Fast band, code 0 at vlo (MHz) | at most 550 | 262.3 | 217.2 | 317.3 | osc | met |
+| Fast band, code 63 at vhi (MHz) | at least 800 | 1409.5 | 1147.4 | 1727.5 | osc | met |
+| Least fine span (code steps) | at least 1.5 | 2.82 | 2.29 | 3.03 | osc | met |
 | Lock time at 800 MHz (us) | at most 1.6 | 0.657 | 0.857 | 0.537 | loop, settling run | met |
 | Static phase error (ps) | at most 150 | 24.4 | 37.8 | 17.4 | loop, settling run | met |
 | Power at 800 MHz in lock (mW) | at most 16 at tt | 12.35 | 10.93 | 14.36 | loop, transistor run | met at tt, corrector not built |
@@ -60,8 +60,8 @@ follow in their own section. No figure comes from an extracted layout yet.
 
 The ring core alone also keeps 54.4% of margin at ss_cold (ss, 1.71 V, -40 C) and 44.5% at
 ff_hot (ff, 1.71 V, 125 C), the two crossings of its own configuration. The osc bench prints a
-code step ratio of 1.54, 1.75 and OSC_FF_CSR and Kv over the window of 84.9 to 111.2, 67.2 to
-84.6 and OSC_FF_KV MHz/V at tt, ss_hot and ff_cold. The design notes on the third cut and on the
+code step ratio of 1.54, 1.75 and 1.45 and Kv over the window of 84.9 to 111.2, 67.2 to
+84.6 and 108.7 to 139.6 MHz/V at tt, ss_hot and ff_cold. The design notes on the third cut and on the
 replica's noise hold the attempts and the figures of each step, and the design note on the cut
 held back from the design the repairs that its merge needed.
 
