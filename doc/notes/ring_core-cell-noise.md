@@ -74,7 +74,7 @@ The bench's white level is low. The frozen ring's density falls by about 4 dB fr
 
 ## Scaling the cell
 
-Every variant was netlisted from a scratch copy of `scripts/ring_core_schematic.tcl` with size
+Every variant was netlisted from a scratch copy of `scripts/ring_core_schematic.tcl` (the second cut's schematic script, removed with the third cut) with size
 changes, and run once through the estimate at tt. "x2" and "x3" scale the input pairs, loads,
 cross pairs and latch pairs in width and the number of tail segments in each tail, the replica's
 tail and the latch tail, so the current of every inverter scales with them at the same swing.
