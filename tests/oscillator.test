@@ -1,0 +1,34 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. bench lib oscillator.tcl]
+
+proc nanoseconds {values} {
+    lmap value $values {format %.3f [expr {$value * 1e9}]}
+}
+
+# SCHEDULE
+# Slow band estimate: 200 MHz at code 0 and 14.5 MHz a code, so code 0 is held 25 ns with 10 ns
+# left out, and code 40 (780 MHz) for 6 ns and three periods. The fast band runs at 1 GHz at
+# code 40.
+test schedule-1 {each code waits two periods or 6 ns and is read for three periods} -body {
+    lassign [oscillator::schedule slow {0 40}] steps starts ends
+    list [nanoseconds $steps] [nanoseconds $starts] [nanoseconds $ends]
+} -result {{12.000 37.000} {22.000 43.000} {37.000 46.846}}
+
+test schedule-2 {the preset's fit starts at 30 ns and holds each level 6 ns and then 16 periods} -body {
+    lassign [oscillator::fit_schedule fast 40 {0.8 1.0}] steps starts ends
+    list [nanoseconds $steps] [nanoseconds $starts] [nanoseconds $ends]
+} -result {{30.000 52.000} {36.000 58.000} {52.000 74.000}}
+
+test schedule-4 {a given start moves every step and window alike} -body {
+    lassign [oscillator::schedule slow {0 40} 30e-9] steps starts ends
+    list [nanoseconds $steps] [nanoseconds $starts] [nanoseconds $ends]
+} -result {{30.000 55.000} {40.000 61.000} {55.000 64.846}}
+
+test schedule-3 {a band with no estimate fails} -body {
+    oscillator::schedule middle {0 1}
+} -returnCodes error -match glob -result {*middle*}
+
+cleanupTests
