@@ -39,7 +39,9 @@ the third cut: every inverter of the four delay cells has its own base tail and 
 tails of one unit device, steered into VDD when off, on a coarse line filtered near 1.3 kHz that
 filt_fast bypasses from bias enable to the hand-over, with the fine tails on the V2I's fast line
 and a replica at twelve times an inverter. Each corner comes from one `signoff sim` of its bench
-on the tree of commit 2d900aa, run outside CI, three to six at a time. Lock time and static phase
+on the tree of commit 2d900aa, run outside CI, three to six at a time. The sign-off run of
+`.ci/run` on a clean clone of commit 64d294c, on two cores with an empty HOME, then printed the
+same figure for every row at every corner and took 79 minutes. Lock time and static phase
 error come from the loop bench's settling run, in which the oscillator and dividers are
 behavioural stand-ins fitted to transistor runs at the corner and every other block is
 transistors. The other loop and pump figures come from transistors, and the loop model's figures
@@ -219,9 +221,10 @@ loop model (model bench) at tt, and then draws `doc/plots/tuning.png`, `doc/plot
 `doc/plots/agreement.png` and `doc/plots/phase_noise.png` from their run folders. The three
 benches run side by side, one core each, as many at once as `nproc` reports (at most three),
 and their output goes to `build/signoff/main-osc.log`, `main-loop.log` and `main-model.log`.
-On a machine shared with other runs, `make main` took 14.4 minutes on two cores
-(`taskset -c 0,1 make main`) and 20.5 minutes on one (`taskset -c 0 make main`), with 5.4 to
-8.0 minutes of CPU for each bench.
+On the second-cut ring, on a machine shared with other runs, `make main` took 14.4 minutes on
+two cores (`taskset -c 0,1 make main`) and 20.5 minutes on one (`taskset -c 0 make main`). On the
+third cut its benches take 7.5 to 11 minutes of CPU each (the sign-off run of commit 64d294c), so
+expect about 18 minutes on two cores; that was not timed.
 
     make main
 
