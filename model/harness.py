@@ -94,8 +94,10 @@ class Harness:
             await RisingEdge(dut.ref_clk)
             await Timer(1, unit="ps")
         now = get_sim_time(unit="ps") - 1
-        if self.last_edge is not None and now != self.last_edge + self.period_ps or not dut.ref_clk.value:
+        if self.last_edge is not None and now != self.last_edge + self.period_ps:
             raise AssertionError(f"reference edge at {now} ps, not one period after {self.last_edge} ps")
+        if not dut.ref_clk.value:
+            raise AssertionError(f"ref_clk is low 1 ps after the reference edge at {now} ps")
         self.last_edge = now
 
         # Settings bus, lock in bit 0
