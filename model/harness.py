@@ -4,6 +4,7 @@ import math
 
 import cocotb
 from cocotb.clock import Clock
+from cocotb.handle import Immediate
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
@@ -28,15 +29,19 @@ class Record:
 class Harness:
     """Drives ref_clk of ctrl_harness, steps the plant after each rising edge and plays back its answer.
 
-    The logic's outputs are read in the read-only phase of the rising edge, so the plant sees them
-    as they stand after that edge. The feedback edges, rounded to 1 ps, and the comparator levels
-    then go to ctrl_harness in one plan, 1 ps after the edge.
+    The logic's outputs are read 1 ps after the rising edge, so the plant sees them as they stand
+    after that edge. Every output of pll_ctrl leaves a flop on that edge, so nothing else moves
+    them in that picosecond. The feedback edges, rounded to 1 ps, and the comparator levels then
+    go to ctrl_harness in one plan, at the same time.
     """
 
     def __init__(self, dut, params):
         self.dut = dut
         self.params = params
         self.period_ps = round(1e12 / params["reference_hz"])
+        self.next_sample = Timer(self.period_ps, unit="ps")
+        self.settings_bus = dut.settings
+        self.state_register = dut.core.state
         self.clock = None
         self.plant = None
         self.cycle = 0
@@ -59,7 +64,7 @@ class Harness:
         dut.reg_wdata.value = 0
         dut.reg_wr.value = 0
         if self.clock is None:
-            self.clock = cocotb.start_soon(Clock(dut.ref_clk, self.period_ps, unit="ps").start(start_high=False))
+            self.clock = cocotb.start_soon(Clock(dut.ref_clk, self.period_ps, unit="ps", impl="gpi").start(start_high=False))
         for _ in range(cycles):
             await RisingEdge(dut.ref_clk)
         await Timer(self.period_ps // 4, unit="ps")
@@ -82,15 +87,21 @@ class Harness:
 
     async def _one(self):
         dut = self.dut
-        await RisingEdge(dut.ref_clk)
-        await ReadOnly()
-        now = get_sim_time(unit="ps")
+        # From the sample of the cycle before, the next one is a whole period on.
+        if self.last_edge is not None and get_sim_time(unit="ps") == self.last_edge + 1:
+            await self.next_sample
+        else:
+            await RisingEdge(dut.ref_clk)
+            await Timer(1, unit="ps")
+        now = get_sim_time(unit="ps") - 1
         if self.last_edge is not None and now != self.last_edge + self.period_ps:
             raise AssertionError(f"reference edge at {now} ps, not one period after {self.last_edge} ps")
+        if not dut.ref_clk.value:
+            raise AssertionError(f"ref_clk is low 1 ps after the reference edge at {now} ps")
         self.last_edge = now
 
         # Settings bus, lock in bit 0
-        bus = int(dut.settings.value)
+        bus = int(self.settings_bus.value)
         lock = bool(bus & 1)
         settings = dict(div_rst=bool(bus >> 1 & 1), cp_en=bool(bus >> 2 & 1), hold_sel=bus >> 3 & 3,
                         hold=bool(bus >> 5 & 1), n=2 * (bus >> 6 & 15), icp=bus >> 10 & 15, code=bus >> 14 & 63,
@@ -110,15 +121,14 @@ class Harness:
         record = Record(cycle=self.cycle, lock=lock, edges=cycle.fb_edges, errors=cycle.errors,
                         vctrl=cycle.vctrl, win_hi=cycle.win_hi, win_lo=cycle.win_lo,
                         temp_c=self.plant.temp_c, line=cycle.line, frequency=cycle.frequency,
-                        state=int(dut.core.state.value), **settings)
+                        state=int(self.state_register.value), **settings)
         if self.keep:
             self.history.append(record)
         self.cycle += 1
         if self.on_cycle is not None:
             self.on_cycle(record)
 
-        await Timer(1, unit="ps")
-        dut.plan.value = plan
+        dut.plan.value = Immediate(plan)
         if self.end_write:
             dut.reg_wr.value = 0
             self.end_write = False

@@ -130,14 +130,23 @@ def levels(params):
     return params["window_v"]["vlo"], params["window_v"]["vhi"]
 
 
-def edges(params, band, code, temp_c=None):
-    """Frequency at the two ring levels for one band and code, at temp_c (default: the corner's)."""
+def tables(params):
+    """The ring's tables as arrays, for a caller that reads the tuning law every cycle."""
+    ring = params["ring"]
+    return {(band, edge): np.asarray(ring[band][edge], dtype=float) for band in BANDS for edge in ("vlo_hz", "vhi_hz")}
+
+
+def edges(params, band, code, temp_c=None, arrays=None):
+    """Frequency at the two ring levels for one band and code, at temp_c (default: the corner's).
+
+    arrays, from tables(), must hold the same tables as params.
+    """
     ring = params["ring"]
     temp = params["temp_c"] if temp_c is None else temp_c
     temps = ring["temps_c"]
     row = []
     for edge in ("vlo_hz", "vhi_hz"):
-        table = np.asarray(ring[band][edge], dtype=float)[:, code]
+        table = (np.asarray(ring[band][edge], dtype=float) if arrays is None else arrays[band, edge])[:, code]
         row.append(float(np.interp(temp, temps, table)))
     return row[0], row[1]
 

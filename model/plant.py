@@ -57,8 +57,9 @@ class Plant:
         self.enabled = False            # cp_en as the last reference edge saw it
         self.win_hi = self.win_lo = False
         self.line = 1.0 if bias_on else 0.0
-        if not bias_on:
-            parameters.bias_line(params)
+        self.line_taus = None if bias_on else parameters.bias_line(params)
+        self.tables = parameters.tables(params)
+        self.levels = parameters.levels(params)
 
         filt = params["filter"]
         self.r, self.c1, self.c2 = filt["r_ohm"], filt["c1_f"], filt["c2_f"]
@@ -139,9 +140,12 @@ class Plant:
         low, high = self.limits
         return self.f_offset + self.gain * min(max(v, low), high)
 
-    def _time_to(self, cycles, current, horizon, conductance=0.0):
-        """Time within the horizon at which the ring completes the given cycles, or None."""
-        if cycles > self._cycles(current, horizon, conductance):
+    def _time_to(self, cycles, total, current, horizon, conductance=0.0):
+        """Time within the horizon at which the ring completes the given cycles, or None.
+
+        total is the ring's cycles over the whole horizon, from _cycles().
+        """
+        if cycles > total:
             return None
         lower, upper = 0.0, horizon
         t = min(horizon, cycles / max(self._frequency(self.v2), 1.0))
@@ -216,7 +220,9 @@ class Plant:
         target = 1.0 if bias_en else 0.0
         if self.line == target:
             return target, target
-        fast, slow = parameters.bias_line(self.params)
+        if self.line_taus is None:
+            self.line_taus = parameters.bias_line(self.params)
+        fast, slow = self.line_taus
         tau = fast if filt_fast else slow
         decay = math.exp(-self.period / tau)
         mean = target + (self.line - target) * tau / self.period * (1.0 - decay)
@@ -226,13 +232,14 @@ class Plant:
              filt_fast=False):
         """One reference period; band is the pin level (1: slow band, latch on)."""
         name = "slow" if band else "fast"
-        low_edge, _ = parameters.edges(self.params, name, code, self.temp_c)
-        gain = parameters.gain(self.params, name, code, self.temp_c)
+        low_edge, high_edge = parameters.edges(self.params, name, code, self.temp_c, self.tables)
+        bottom, top = self.levels
+        gain = (high_edge - low_edge) / (top - bottom)
         # The line's share is held at its mean over the period, which is exact for the count of a
         # search trial, where vctrl is held.
         share, self.line = self._line(bias_en, filt_fast)
         self.gain = share * gain
-        self.f_offset = share * (low_edge - gain * parameters.levels(self.params)[0])
+        self.f_offset = share * (low_edge - gain * bottom)
         cycle = Cycle(line=share)
         start, end = self.time, self.time + self.period
 
@@ -258,9 +265,10 @@ class Plant:
         while now < end:
             horizon = min([end] + self.pending[:1] + ([self.reset_at] if self.reset_at is not None else [])) - now
             current, conductance, lower, upper = (0.0, 0.0, -math.inf, math.inf) if hold else self._pump(icp)
+            cycles = self._cycles(current, horizon, conductance)
             division = None
             if self.released:
-                division = self._time_to(self.next_division - self.ring, current, horizon, conductance)
+                division = self._time_to(self.next_division - self.ring, cycles, current, horizon, conductance)
             if division is not None:
                 horizon = division
             if not hold:
@@ -270,10 +278,12 @@ class Plant:
                 if not lower <= state[0] <= upper:
                     horizon, state = self._edge(current, conductance, lower, upper, horizon)
                     division = None
-            cycles = self._cycles(current, horizon, conductance)
+                    cycles = self._cycles(current, horizon, conductance)
+            # A division sets the ring's count itself.
+            if division is None:
+                self.ring += cycles
             if not hold:
                 self.v2, self.v1 = state
-            self.ring += cycles
             now += horizon
 
             if division is not None:

@@ -142,27 +142,25 @@ proc noise::control_lines {context code vctrl} {
 
 # Kicked ring (a_) and unkicked ring (b_) in one transient, so that both share every time step.
 # The scl2cmos of each loads ph0 as in the IP, and its divider input stands as a capacitor. With no
-# kicks the deck holds the unkicked ring alone, for its period and operating point.
+# kicks the deck holds the unkicked ring alone, for its period and operating point. Only ph0 of
+# each ring is saved in the kicked run, because the sensitivity reads nothing else from it.
 proc noise::ring_deck {context name code vctrl schedule stop} {
     variable step
     variable nodes
     set lines [list "* ring impulse sensitivity at code $code, vctrl $vctrl V, [dict get $context corner]" [spice::includes $context]]
     lappend lines {*}[control_lines $context $code $vctrl]
     set high [expr {[dict get $context vdd] - 0.2}]
-    set saved {}
-    foreach node $nodes {
-        lappend saved v(b_$node)
-    }
     if {[llength $schedule] > 0} {
         lappend lines {*}[ring_lines a_]
         lappend lines "i_kick 0 a_ph0p [kick_wave $schedule]"
         lappend lines ".ic v(a_ph0p)=$high v(a_ph0n)=0.9 v(b_ph0p)=$high v(b_ph0n)=0.9"
-        lappend saved v(a_ph0p) v(a_ph0n)
+        set saved {v(b_ph0p) v(b_ph0n) v(a_ph0p) v(a_ph0n)}
     } else {
         lappend lines ".ic v(b_ph0p)=$high v(b_ph0n)=0.9"
+        set saved [lmap node $nodes {string cat v(b_ $node )}]
+        lappend saved v(b_ifine) i(v_b_ifine)
     }
     lappend lines {*}[ring_lines b_]
-    lappend saved v(b_ifine) i(v_b_ifine)
     lappend lines ".save [join $saved { }]"
     lappend lines ".options klu"
     lappend lines ".tran [format %.3e $step] [format %.7e $stop] 0 [format %.3e $step]"

@@ -39,6 +39,14 @@ def test_temperature_interpolation(plan):
     assert params.frequency(plan, "fast", 0, plan["window_v"]["vlo"], 150.0) == pytest.approx(2 * cold)
 
 
+def test_edges_from_tables_are_exact():
+    spread = params.load(CASES / "plan_spread_params.json")
+    arrays = params.tables(spread)
+    for band, code, temp in (("fast", 0, -40.0), ("slow", 63, 27.0), ("fast", 31, 80.5), ("slow", 5, 150.0)):
+        assert params.edges(spread, band, code, temp, arrays) == params.edges(spread, band, code, temp)
+    assert params.edges(spread, "fast", 31, 80.5, arrays) != params.edges(spread, "slow", 31, 80.5, arrays)
+
+
 def test_bad_band_and_code(plan):
     with pytest.raises(ValueError):
         params.frequency(plan, "medium", 0, 1.0)

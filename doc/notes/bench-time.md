@@ -224,3 +224,115 @@ No figure moved by more than these, and no row changed its verdict.
   the model's figures at ss_hot repeatable, at about 20,000 points for 10 ns more after each of
   the 40 large steps, more than the start-up cut saved. It would also move those figures, so it
   needs its own runs at every corner.
+
+## Drift runs and the kicked ring
+
+After the cuts above the model bench still took 604 to 653 s of CPU a corner in the sign-off run
+of `.ci/run`. The two drift runs of the loop model were the part that could be made cheaper
+without touching any deck, since they are Python around pll_ctrl in Icarus and every reference
+cycle of their 220,000 crossed from the simulator into Python several times.
+
+### Where a drift run's time went
+
+One drift run at N = 8 on tests/cases/plan_spread_params.json was profiled with cocotb's own
+profiler (COCOTB_ENABLE_PROFILING). The profiler doubles the run's time, so the seconds below only
+rank the costs. Without the profiler the same run took 64.3 s of CPU before and 42.5 to 47.1 s
+after, with one to two other runs beside it.
+
+| Cost | Before (profiled s) | After (profiled s) |
+|---|---|---|
+| Plant, one reference cycle (`Plant.step` and below) | 42.2 | 22.8 |
+| cocotb scheduler, triggers, clock and writes, the harness and the drift watch | 59.7 | 25.3 |
+| Whole run under the profiler | 101.9 | 48.1 |
+
+Before, each reference cycle made eight callbacks from Icarus into Python: two timers of cocotb's
+Python clock, the rising edge, the read-only phase, the 1 ps timer for the plan, and one
+read-write phase for each deposited write (the clock's two and the plan). The plant converted the
+ring's tables from the parameter file's lists to arrays twice a cycle (1.76 million calls of
+`numpy.asarray`). It also took the bias line's time constants through the parameter check every
+cycle, because the line settles to one rounding step below its final share and never equals it.
+Each segment of a cycle counted the ring's cycles twice, once in the search for a division and
+once for the count, and a division's count was thrown away.
+
+### Changes
+
+- `params.tables` converts the ring's tables once, the plant keeps the result, and `params.edges`
+  takes it. The plant reads both edges once a cycle and forms the gain from them as
+  `params.gain` does.
+- The plant keeps the bias line's time constants after the first read.
+- A segment's ring cycles are counted once. The search for a division takes that count, and a
+  segment cut at a compliance edge is counted again over its new length.
+- The harness drives ref_clk from cocotb's GPI clock, which toggles from C. It reads pll_ctrl's
+  outputs 1 ps after the rising edge, from one timer a period long, and writes the plan at once
+  (`Immediate`) in the same callback. Every output of pll_ctrl leaves a flop on the rising edge,
+  so the values 1 ps later are the ones that the read-only phase saw. A cycle now makes one
+  callback into Python.
+
+The drift results were compared byte for byte. The drift runs' JSON files at N = 8 and 16 and
+the cold start's are identical before and after, on tests/cases/plan_spread_params.json and on
+the model_params.json of the model bench at tt, and so are the printed figures.
+
+### The kicked ring
+
+The kicked two-ring transient (noise_isf) is read only at ph0 of each copy, through the crossings
+of the unkicked and the kicked ring and the time of its last point. Its last window is the period
+before the stop time, four periods after the last kick's slot, as for every other kick, so nothing
+is simulated past what is read, and the 10 ns before the first kick are the start-up that the kick
+schedule counts from. The deck saved twelve vectors, eight of which were never read (ph1 to ph3 of
+the unkicked ring, its fine input's voltage and current). It now saves the four that are read.
+The kicks, the time step, the stop time and the method are unchanged.
+
+Both decks were run by hand on the noise_isf deck of a model bench at tt (code 27, vctrl
+0.9834 V), under signoff's own start-up file and with one thread. The time and the four vectors
+that are read are identical to the twelfth digit in 28,495 rows, so the sensitivity, the
+linearity and the jitter do not change. The data file fell from 7.4 MB to 2.9 MB.
+
+| noise_isf | Twelve vectors (s) | Four vectors (s) |
+|---|---|---|
+| first pair, with two model benches running | 228.5 | 211.9 |
+| second pair, side by side with a model bench | 318.3 | 281.7 |
+
+The same deck took 228 to 318 s from one run to the next on the shared machine, and in both pairs
+the deck with four vectors was the cheaper one, by 7% and 11%.
+
+### CPU and figures at tt
+
+Each column is one `signoff sim signoff/pll.toml model --corner tt` on the schematic. The runs
+before (commit cc39249) and after the drift changes (commit 2d033eb) ran side by side. The run
+with the kicked ring's cut as well (the deck of commit 1d7dd71) ran later, beside the two noise_isf
+runs of the second pair.
+The fits are the same decks in all three runs and took 248 to 312 s, so the seconds of the ngspice
+parts show the scatter of the shared machine more than any cut. The third run shares its machine
+with two more ngspice runs, and its kicked-ring cut is read from the pairs above.
+
+| Part | CPU before (s) | After the drift changes (s) | After both cuts (s) |
+|---|---|---|---|
+| fits | 248.0 | 262.0 | 311.8 |
+| jitter estimate | 257.4 | 245.3 | 332.4 |
+| drift at N = 8 | 58.6 | 36.9 | 31.7 |
+| drift at N = 16 | 54.6 | 30.9 | 29.2 |
+| cold start | 1.2 | 1.3 | 1.3 |
+| bench (cpu_s) | 619.8 | 576.4 | 706.3 |
+| whole `signoff sim`, user and system | 630.5 | 585.6 | 716.7 |
+
+Every figure that the model bench prints is the same in the three runs to the last printed
+digit, and so are the jitter model's inputs (noise_inputs.json) and the drift and cold-start
+results. Some of the figures:
+
+| Figure | Before and after |
+|---|---|
+| ring_fit_error_pct | 0.100056 |
+| phase_margin_min_deg | 62.1285 |
+| bandwidth_min_mhz, bandwidth_max_mhz | 1.78279, 2.60603 |
+| jitter_rms_ps | 10.83 |
+| free_ring_white_dbc_1mhz, free_ring_flicker_dbc_1mhz | -92.49, -94.728 |
+| drift_cycle_slips, drift_lol_flags | 0, 0 |
+| drift_time_error_ns | 0.8848 (0.535 at N = 16) |
+| cold_start_lock_us | 6.96 |
+
+The drift runs fell by about 45 s of CPU a bench run, about 40%, and the kicked ring's cut is
+worth another 15 to 35 s at 7 to 11% of that deck. In CI the model bench runs once a corner in the
+spec check and again at each corner under the filter fault, six runs in all, so that is roughly
+360 to 480 s of CPU, or 3 to 4 minutes on two cores, off the 79 minutes of the sign-off run. This
+is an estimate from the runs above, since `.ci/run` was not run. The ring decks of the fits and the
+kicked transient remain most of the bench, and their steps, kicks and codes were left as they are.
