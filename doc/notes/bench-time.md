@@ -336,3 +336,26 @@ spec check and again at each corner under the filter fault, six runs in all, so 
 360 to 480 s of CPU, or 3 to 4 minutes on two cores, off the 79 minutes of the sign-off run. This
 is an estimate from the runs above, since `.ci/run` was not run. The ring decks of the fits and the
 kicked transient remain most of the bench, and their steps, kicks and codes were left as they are.
+
+### The three corners
+
+The cuts above were then taken into the design (commit 967334f) and the model bench was run once
+at each corner on the schematic, with `signoff sim signoff/pll.toml model --corner C`. The tt run
+had the machine to itself but for one other engineer's runs. The ss_hot and ff_cold runs ran side
+by side, pinned to cores 0 and 1, beside up to three runs of another engineer on cores 4 to 7.
+Each is set against the same corner of the sign-off run of `.ci/run` on 64d294c, which shared its
+two cores with that run's other benches and the machine with scratch runs of the temperature study.
+
+| Part (CPU s) | tt, 64d294c | tt, 967334f | ss_hot, 64d294c | ss_hot, 967334f | ff_cold, 64d294c | ff_cold, 967334f |
+|---|---|---|---|---|---|---|
+| fits | 273.5 | 198.2 | 238.7 | 192.4 | 243.5 | 220.4 |
+| jitter estimate | 263.9 | 169.1 | 257.0 | 170.2 | 238.9 | 173.7 |
+| drift at N = 8 | 57.0 | 28.4 | 55.6 | 28.4 | 57.5 | 28.2 |
+| drift at N = 16 | 57.3 | 28.7 | 57.1 | 28.6 | 62.2 | 28.1 |
+| bench (cpu_s) | 653.0 | 425.4 | 609.5 | 420.6 | 603.8 | 451.4 |
+
+Every one of the 36 figures that the bench prints is the same at each corner in both runs, to the
+last printed digit. The drift runs take half their CPU. The fits run the same decks in both, so
+their 10 to 28% and the jitter estimate's 27 to 36% come mostly from the load on the machine
+during the sign-off run on 64d294c, which therefore overstates what `.ci/run` needs on two cores
+of its own.
