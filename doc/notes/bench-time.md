@@ -341,8 +341,8 @@ kicked transient remain most of the bench, and their steps, kicks and codes were
 
 The cuts above were then taken into the design (commit 967334f) and the model bench was run once
 at each corner on the schematic, with `signoff sim signoff/pll.toml model --corner C`. The tt run
-had the machine to itself but for one other engineer's runs. The ss_hot and ff_cold runs ran side
-by side, pinned to cores 0 and 1, beside up to three runs of another engineer on cores 4 to 7.
+shared the machine with up to three other simulations. The ss_hot and ff_cold runs ran side by
+side, pinned to cores 0 and 1, beside up to three other simulations on cores 4 to 7.
 Each is set against the same corner of the sign-off run of `.ci/run` on 64d294c, which shared its
 two cores with that run's other benches and the machine with scratch runs of the temperature study.
 
