@@ -3,12 +3,12 @@
 The osc bench prints the code step ratio as the largest step between adjacent codes over the
 smallest, at each window threshold, and the worse of the two bands. On the third cut it read
 1.54, 1.75 and 1.45 at tt, ss_hot and ff_cold in the sign-off run of `.ci/run` on 64d294c,
-against 1.5 in the frequency plan of "lithe-strobe architecture". Always the fast band is the
-worse one.
+against 1.5 in the frequency plan of "lithe-strobe architecture". The fast band is the worse
+one at every corner.
 
 We split each of that run's twelve tuning tables (two bands, two thresholds, three corners) into
-a smooth law and a reading scatter with a cubic least-squares fit of frequency over code, made by
-hand on the tables and not part of any bench. The smooth ratio is the fit's largest step over its
+a smooth law and a reading scatter with a cubic least-squares fit of frequency over code, made on the
+tables outside the benches. The smooth ratio is the fit's largest step over its
 smallest, and the scatter is the rms of the readings about the fit.
 
 | Corner | Fast band, vlo: read, smooth | Fast band, vhi: read, smooth | Scatter, fast band (MHz) | Mean step, fast band (MHz) |
@@ -20,14 +20,13 @@ smallest, and the scatter is the rms of the readings about the fit.
 The slow band reads 1.23 to 1.40 with smooth ratios of 1.17 to 1.27.
 
 - The steps shrink smoothly towards the top codes, from 16.4 MHz at code 0 to about 12 MHz at code
-  63 in the fast band at ss_hot, because frequency rises less than in proportion to the tail
-  current where the pairs' capacitance and the latch's share grow. At ss_hot this law alone is at
-  the plan's 1.5.
+  63 in the fast band at ss_hot, since frequency rises less than in proportion to the tail
+  current at the top codes (the cause was not split further). At ss_hot this law alone is at the
+  plan's 1.5.
 - The readings scatter by 0.3 to 0.6 MHz, a fortieth to a twentieth of a step, most at ss_hot and
-  at the top codes, where each window is three periods of under 1 ns and the replica settles a
-  step more slowly. The smallest read steps (9.4 MHz from code 56 to 57 at ss_hot, a one-bit
+  at the top codes, where each window is three periods of under 1 ns. The smallest read steps (9.4 MHz from code 56 to 57 at ss_hot, a one-bit
   step) are scatter, not carries.
 
 So the ratio above 1.5 at tt is the reading's. At ss_hot the law itself reaches 1.5, and reading
-it within 0.1 would take windows about four times longer at the top codes. The figure stays
+it to within 0.1 would need much longer windows at the top codes than the bench's time allows. The figure stays
 printed and listed with the ring's tuning law.
