@@ -221,10 +221,10 @@ loop model (model bench) at tt, and then draws `doc/plots/tuning.png`, `doc/plot
 `doc/plots/agreement.png` and `doc/plots/phase_noise.png` from their run folders. The three
 benches run side by side, one core each, as many at once as `nproc` reports (at most three),
 and their output goes to `build/signoff/main-osc.log`, `main-loop.log` and `main-model.log`.
-On the second-cut ring, on a machine shared with other runs, `make main` took 14.4 minutes on
-two cores (`taskset -c 0,1 make main`) and 20.5 minutes on one (`taskset -c 0 make main`). On the
-third cut its benches take 7.5 to 11 minutes of CPU each (the sign-off run of commit 64d294c), so
-expect about 18 minutes on two cores; that was not timed.
+On commit 8c026d0, `taskset -c 0,1 make main` on a fresh clone with an empty HOME took 14.4
+minutes on two cores, while up to three other simulations ran on other cores of the machine. The
+osc, loop and model benches took 446, 396 and 438 s of CPU, and the four plots came out byte for
+byte as committed. It was not timed on one core.
 
     make main
 
