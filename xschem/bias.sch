@@ -41,12 +41,12 @@ T {CASCODE BIAS} 950 -800 0 0 0.2 0.2 {}
 T {W/L of 1/4 unit sets vcp} 1080 -670 0 0 0.2 0.2 {}
 T {about 1 uA from the core} 1080 -370 0 0 0.2 0.2 {}
 T {OUTPUTS} 1350 -800 0 0 0.2 0.2 {}
-T {ib_ring and ib_v2i take equal parts of the beta multiplier and Vgs/R currents, 40 uA each, so that the ring core's filtered line charges within the start-up wait. The sum rises about 13% from -40 to 125 C at tt.} 1350 -980 0 0 0.2 0.2 {}
-T {10 units with mult 2, beta multiplier} 1480 -670 0 0 0.2 0.2 {}
-T {10 units with mult 2, Vgs/R} 1480 -470 0 0 0.2 0.2 {}
+T {ib_ring and ib_v2i take 13 units of the beta multiplier and 7 of Vgs/R each, 40 uA at tt, so that the ring core's filtered line charges within the start-up wait. The larger beta multiplier share makes them rise about 23% from -40 to 125 C at tt (13% with equal parts), which offsets the ring cells' own slowing when hot, since the swing reference takes most of its current from a resistor.} 1350 -980 0 0 0.2 0.2 {}
+T {13 units with mult 2, beta multiplier} 1480 -670 0 0 0.2 0.2 {}
+T {7 units with mult 2, Vgs/R} 1480 -470 0 0 0.2 0.2 {}
 T {cascode, mult 2} 1480 -270 0 0 0.2 0.2 {}
-T {10 units with mult 2, beta multiplier} 1880 -670 0 0 0.2 0.2 {}
-T {10 units with mult 2, Vgs/R} 1880 -470 0 0 0.2 0.2 {}
+T {13 units with mult 2, beta multiplier} 1880 -670 0 0 0.2 0.2 {}
+T {7 units with mult 2, Vgs/R} 1880 -470 0 0 0.2 0.2 {}
 T {cascode, mult 2} 1880 -270 0 0 0.2 0.2 {}
 T {15 units, Vgs/R only: 15 uA sets the pump unit} 2280 -670 0 0 0.2 0.2 {}
 T {cascode} 2280 -470 0 0 0.2 0.2 {}
@@ -216,12 +216,12 @@ C {lab_pin.sym} 980 -350 0 0 {name=l109 lab=nb}
 C {lab_pin.sym} 1020 -380 0 1 {name=l110 lab=vcp}
 C {lab_pin.sym} 1020 -320 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 1020 -350 0 1 {name=l112 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -650 0 0 {name=M27 L=2 W=20 nf=10 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -650 0 0 {name=M27 L=2 W=26 nf=13 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 -650 0 0 {name=l113 lab=pg}
 C {lab_pin.sym} 1420 -620 0 1 {name=l114 lab=ar}
 C {lab_pin.sym} 1420 -680 0 1 {name=l115 lab=VDD}
 C {lab_pin.sym} 1420 -650 0 1 {name=l116 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -450 0 0 {name=M28 L=2 W=20 nf=10 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -450 0 0 {name=M28 L=2 W=14 nf=7 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 -450 0 0 {name=l117 lab=pc}
 C {lab_pin.sym} 1420 -420 0 1 {name=l118 lab=ar}
 C {lab_pin.sym} 1420 -480 0 1 {name=l119 lab=VDD}
@@ -231,12 +231,12 @@ C {lab_pin.sym} 1380 -250 0 0 {name=l121 lab=vcp}
 C {lab_pin.sym} 1420 -220 0 1 {name=l122 lab=ib_ring}
 C {lab_pin.sym} 1420 -280 0 1 {name=l123 lab=ar}
 C {lab_pin.sym} 1420 -250 0 1 {name=l124 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -650 0 0 {name=M30 L=2 W=20 nf=10 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -650 0 0 {name=M30 L=2 W=26 nf=13 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1780 -650 0 0 {name=l125 lab=pg}
 C {lab_pin.sym} 1820 -620 0 1 {name=l126 lab=av}
 C {lab_pin.sym} 1820 -680 0 1 {name=l127 lab=VDD}
 C {lab_pin.sym} 1820 -650 0 1 {name=l128 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -450 0 0 {name=M31 L=2 W=20 nf=10 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -450 0 0 {name=M31 L=2 W=14 nf=7 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1780 -450 0 0 {name=l129 lab=pc}
 C {lab_pin.sym} 1820 -420 0 1 {name=l130 lab=av}
 C {lab_pin.sym} 1820 -480 0 1 {name=l131 lab=VDD}
