@@ -61,7 +61,7 @@ names:
 | Bias line and copies behind the filter | ring_bias_jitter_ps | the bias cell, and the ib_ring and ib_v2i diodes of the ring core |
 | Fine line | ring_fine_line_jitter_ps | the fine line's diode in the ring core, which is not behind the filter |
 | Filter resistors | ring_filter_resistors_jitter_ps | the resistors of the tail line and of the swing reference, with their filt_fast bypass switches |
-| Swing reference and replica | ring_replica_jitter_ps | the swing divider and its sink, the replica half-cell with its tails and switches, the amplifier, and the capacitor on vbp with its series resistor |
+| Swing reference and replica | ring_replica_jitter_ps | the swing divider, its resistor to VSS and its sink, the replica half-cell with its tails and switches, the amplifier, and the capacitor on vbp with its series resistor |
 | Cell tails | ring_tails_jitter_ps | in each cell the base, code and fine tails, the code and steering switches, the cascodes, the share device and the share switch |
 | Switching pairs, loads, cross pairs and latch | ring_switching_jitter_ps | in each cell the input pairs, the loads, the cross pairs, the latch pair, its band switch and its pull-up |
 | scl2cmos and the rest | ring_rest_jitter_ps | scl2cmos, the ring core's code, band and filt_fast drivers, and the deck's own loads |
