@@ -21,3 +21,10 @@ bias, the pump and the V2I, ngspice printed "out of range for ^" in that resisto
 source (b.xring.xr3.x0.brbody) at every point, and the bench refuses a log with an error. A
 3.4 um res_xhigh_po_5p73 in its place gave the same. With 5.3 um of res_high_po_1p41 the deck ran
 clean, so the lower part is now that resistor, about a quarter of the divider.
+
+Passing that sweep is not enough. In the temperature study's attempt 2, R3 as 0.983 um of
+res_xhigh_po_1p41 ran clean through the pump fit at tt and ss_hot, and then stopped the model
+bench's jitter estimate with the same error in b.xring.xr3.x0.brbody, in the DC solutions of its
+noise decks, after a singular-matrix warning at swing_mid. swing_mid then carries only the two
+voltage-dependent resistor bodies and the cascode gates. R3 stays on res_high_po ("ring_core:
+frequency over temperature", section "Attempt 3").
