@@ -21,10 +21,10 @@ MATCH_SHARE = 0.03        # up and down within 3% of each other
 V2I_SLOPE_SHARE = 0.5     # V2I linear while its slope is at least half its slope across the window
 
 # The ring's coarse tail line. With filt_fast asserted it settles from bias enable to a tenth of
-# an LSB (0.24% of the unit current, about six time constants) in 0.64 us at tt and 0.84 us at
+# an LSB (0.24% of the unit current, about six time constants) in 0.68 us at tt and 0.88 us at
 # ss_hot, in the ring_core_line block bench on the schematic, so the slower corner sets the fast
 # time constant. Open, the line sits behind 7.4 MOhm on about 17 pF of tail gate.
-LINE_SETTLE_S = 0.84e-6
+LINE_SETTLE_S = 0.88e-6
 LINE_SETTLE_SHARE = 0.1 / 42.4
 BIAS_LINE = {"fast_tau_s": LINE_SETTLE_S / math.log(1 / LINE_SETTLE_SHARE), "slow_tau_s": 7.4e6 * 17e-12,
              "source": "ring_core_line block bench at ss_hot and the filter's resistor and gate capacitance, schematic"}

@@ -38,8 +38,11 @@ loads), at the three corners of the specification (tt at 1.8 V and 27 C, ss_hot 
 the third cut: every inverter of the four delay cells has its own base tail and six binary code
 tails of one unit device, steered into VDD when off, on a coarse line filtered near 1.3 kHz that
 filt_fast bypasses from bias enable to the hand-over, with the fine tails on the V2I's fast line
-and a replica at twelve times an inverter. Each corner comes from one `signoff sim` of its bench
-on the tree of commit 2d900aa, run outside CI, three to six at a time. The sign-off run of
+and a replica at twelve times an inverter. Three quarters of the swing reference's current comes
+from a resistor to VSS, and the ring's bias mirrors take 13 of their 20 units from the beta
+multiplier's branch, which holds the frequency at a fixed code within 6.5% of 27 C from -40 to
+125 C. Each corner comes from one `signoff sim` of its bench on the tree of commit 5479ca6, run
+outside CI, up to three at a time. The sign-off run of
 `.ci/run` on a clean clone of commit 64d294c, on two cores with an empty HOME, then printed the
 same figure for every row at every corner and took 79 minutes. Lock time and static phase
 error come from the loop bench's settling run, in which the oscillator and dividers are
@@ -49,23 +52,27 @@ follow in their own section. No figure comes from an extracted layout yet.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| Slow band, code 0 at vlo (MHz) | at most 400 | 202.3 | 156.4 | 250.6 | osc | met |
-| Slow band, code 63 at vhi (MHz) | at least 600 | 1130.5 | 921.4 | 1385.5 | osc | met |
-| Fast band, code 0 at vlo (MHz) | at most 550 | 262.3 | 217.2 | 317.3 | osc | met |
-| Fast band, code 63 at vhi (MHz) | at least 800 | 1409.5 | 1147.4 | 1727.5 | osc | met |
-| Least fine span (code steps) | at least 1.5 | 2.82 | 2.29 | 3.03 | osc | met |
-| Lock time at 800 MHz (us) | at most 1.6 | 0.657 | 0.857 | 0.537 | loop, settling run | met |
-| Static phase error (ps) | at most 150 | 24.4 | 37.8 | 17.4 | loop, settling run | met |
-| Power at 800 MHz in lock (mW) | at most 16 at tt | 12.35 | 10.93 | 14.36 | loop, transistor run | met at tt, corrector not built |
-| Reference spur (dBc) | at most -35 | -84.5 | -84.3 | -84.6 | pump, in lock | met |
-| Least band-edge margin of the ring core alone (%) | at least 0 | 49.4 | 43.2 | 37.4 | ring (ring_core.toml) | met on the schematic |
+| Slow band, code 0 at vlo (MHz) | at most 400 | 201.9 | 170.8 | 226.3 | osc | met |
+| Slow band, code 63 at vhi (MHz) | at least 600 | 1128.5 | 998.0 | 1279.1 | osc | met |
+| Fast band, code 0 at vlo (MHz) | at most 550 | 261.8 | 237.8 | 286.6 | osc | met |
+| Fast band, code 63 at vhi (MHz) | at least 800 | 1407.8 | 1221.4 | 1604.0 | osc | met |
+| Least fine span (code steps) | at least 1.5 | 2.62 | 2.33 | 3.11 | osc | met |
+| Lock time at 800 MHz (us) | at most 1.6 | 0.657 | 1.057 | 0.717 | loop, settling run | met |
+| Static phase error (ps) | at most 150 | 25.6 | 47.7 | 24.6 | loop, settling run | met |
+| Power at 800 MHz in lock (mW) | at most 16 at tt | 12.39 | 11.41 | 14.12 | loop, transistor run | met at tt, corrector not built |
+| Reference spur (dBc) | at most -35 | -84.5 | -80.1 | -84.3 | pump, in lock | met |
+| Least band-edge margin of the ring core alone (%) | at least 0 | 49.5 | 52.6 | 43.4 | ring (ring_core.toml) | met on the schematic |
 
-The ring core alone also keeps 54.4% of margin at ss_cold (ss, 1.71 V, -40 C) and 44.5% at
+The ring core alone also keeps 55.7% of margin at ss_cold (ss, 1.71 V, -40 C) and 37.5% at
 ff_hot (ff, 1.71 V, 125 C), the two crossings of its own configuration. The osc bench prints a
-code step ratio of 1.54, 1.75 and 1.45 and Kv over the window of 84.9 to 111.2, 67.2 to
-84.6 and 108.7 to 139.6 MHz/V at tt, ss_hot and ff_cold. The design notes on the third cut and on the
-replica's noise hold the attempts and the figures of each step, and the design note on the cut
-held back from the design the repairs that its merge needed.
+code step ratio of 1.55, 1.83 and 1.36 and Kv over the window of 84.8 to 110.6, 74.3 to
+91.0 and 101.1 to 128.7 MHz/V at tt, ss_hot and ff_cold. The design notes on the third cut and on the
+replica's noise hold the attempts and the figures of each step, the design note on the cut
+held back from the design the repairs that its merge needed, and the ring core's temperature note
+the three attempts at its temperature coefficient with their costs. The swing now follows the
+supply below about 2 kHz, so at tt the ring moves by -2.9% per 100 mV at code 0 of the slow band
+and -1.2% at code 63 of the fast band, against -0.6% and +0.5% before (scratch runs at a fixed
+code and vctrl).
 
 The loop bench makes two runs, as the specification allows where one settling run on
 transistors would take over 30 minutes a corner (the whole top costs about 1.8 s of CPU a
@@ -91,18 +98,18 @@ Lock time counts from the hand-over, when the pump is enabled, to the start of t
 at least 20 reference cycles with 16 output cycles each and a phase error within 300 ps. The
 preset code is found by a sweep of every eighth code of the fast band and a five-level run of
 the nearest code, and the pump setting is the one that pll_icp gives at N = 16 and that code
-(5, 6 and 5 units at codes 27, 37 and 19, with 131.7, 98.3 and 160.0 MHz/V of oscillator gain).
+(5, 6 and 5 units at codes 27, 32 and 22, with 131.1, 77.0 and 111.2 MHz/V of oscillator gain).
 Power is the IP's own supply, every analog block included and the duty-cycle corrector, which is
 not built yet, left out. The transistor runs held 16 output cycles in each of their ten reference
-cycles with at most 195 ps of phase error, every judged comparison stepping vctrl the right way.
-The loop bench took 450, 382 and 464 s of CPU at tt, ss_hot and ff_cold.
+cycles with at most 203 ps of phase error, every judged comparison stepping vctrl the right way.
+The loop bench took 388, 348 and 444 s of CPU at tt, ss_hot and ff_cold.
 
 The reference spur comes from the pump bench. It fits the oscillator at the preset code as the
 loop bench does and holds the loop in lock with the same fitted oscillator and dividers, every
 other block on transistors. The pump runs at the loop's own setting from pll_icp, which the bench
 prints as pump.icp_units. The spur is the first sideband that the 50 MHz fundamental of the
 vctrl ripple gives through the fitted Kv (`doc/notes/pump-reference-spur.md`). The spur figures
-come from one `signoff sim` of the pump bench at each corner on commit 2d900aa.
+come from one `signoff sim` of the pump bench at each corner on commit 5479ca6.
 
 The control logic is judged by the logic bench, which runs pll_ctrl in Icarus through cocotb
 around the loop model's plant with the typical parameter file. In its last run all cases passed
@@ -126,7 +133,8 @@ and dividers fitted and every other block on transistors. The tuning plot marks 
 limits at codes 0 and 63, the lock plot the 300 ps lock window, the 1.6 us limit and the measured
 lock time, and the phase-noise plot the 10 kHz to 25 MHz band with the jitter estimate and its
 12 ps limit in its title. The agreement plot is the transistor run's against the model, with the
-20% bound, from the same loop bench run. All four come from `make main` on commit 2d900aa.
+20% bound, from the same loop bench run. All four were drawn by `scripts/plots.py` from the
+runs at tt on commit 5479ca6.
 
 ## Loop model
 
@@ -143,7 +151,7 @@ file the bench runs the jitter estimate (`doc/noise.md`), pll_ctrl's drift run f
 and back at N = 8 and at N = 16, whose worst figures it prints, and the cold start at N = 16. The
 logic bench reads `model/typical_params.json`, which `make typical-params` copies from the tt run.
 The plant's ring follows its coarse bias line, bypassed by filt_fast until the hand-over. The fit
-writes the line's time constants as measured on the schematic: 0.14 us bypassed, from the
+writes the line's time constants as measured on the schematic: 0.15 us bypassed, from the
 ring_core_line block bench at ss_hot, and 126 us through the filter (7.4 MOhm on about 17 pF).
 
 The pump rule's gain table holds the ring's fitted gain at tt, averaged over each group of eight
@@ -164,37 +172,36 @@ no periodic noise analysis and its devices are silent in transient.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
-| Least phase margin (deg) | at least 50 | 62.1 | 63.5 | 60.5 | met |
-| Least bandwidth (MHz) | at least 1 | 1.78 | 1.34 | 2.30 | met |
-| Greatest bandwidth (MHz) | at most 5 | 2.61 | 1.96 | 3.33 | met |
-| Model against transistor run (% of step) | at most 20 | 3.59 | 10.14 | 10.08 | met |
-| Model against settling run (% of step) | | 4.74 | 4.36 | 7.04 | |
+| Least phase margin (deg) | at least 50 | 62.1 | 63.1 | 60.4 | met |
+| Least bandwidth (MHz) | at least 1 | 1.79 | 1.39 | 2.15 | met |
+| Greatest bandwidth (MHz) | at most 5 | 2.60 | 2.13 | 3.04 | met |
+| Model against transistor run (% of step) | at most 20 | 4.89 | 6.76 | 5.87 | met |
+| Model against settling run (% of step) | | 5.57 | 2.36 | 2.89 | |
 | R (kohm), C1 (pF), C2 (pF) | | 16.0, 30.0, 1.19 | 19.2, 33.7, 1.33 | 13.4, 26.6, 1.05 | |
 | Pump unit, up and down (uA) | | 14.8, 15.0 | 12.1, 12.2 | 17.9, 18.1 | |
-| Jitter estimate, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 10.83 | 11.65 | 9.16 | met, stretch missed |
+| Jitter estimate, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 10.83 | 11.63 | 9.08 | met, stretch missed |
 | Drift cycle slips | 0 | 0 | 0 | 0 | met |
 | Drift lol flags | 0 | 0 | 0 | 0 | met |
-| Drift peak time error (ns) | at most 2.5 | 0.885 | 0.984 | 0.926 | met |
-| Cold start to lock (us) | at most 20 (stretch) | 6.96 | 7.00 | 6.96 | met |
+| Drift peak time error (ns) | at most 2.5 | 0.005 | 1.006 | 0.560 | met |
+| Cold start to lock (us) | at most 20 (stretch) | 6.96 | 6.96 | 6.96 | met |
 
-The cold start is 348 reference cycles at tt and ff_cold and 350 at ss_hot: 64 of bias wait, 216
-of search and 2 of hand-over, then 66 to the lock flag. Inside that count the loop's phase error
-settles within 300 ps after 56, 68 and 41 cycles at tt, ss_hot and ff_cold, from a ring 2.02%,
-1.37% and 2.99% slow at the hand-over. At ss_hot the acquisition outlasts the lock count by two
-cycles, which sets the figure there, and at the other corners the fixed counts set it
-(`doc/pll_ctrl.md`, section "Cold start").
+The cold start is 348 reference cycles at every corner: 64 of bias wait, 216 of search and 2 of
+hand-over, then 66 to the lock flag. Inside that count the loop's phase error settles within
+300 ps after 56, 60 and 37 cycles at tt, ss_hot and ff_cold, from a ring 2.16%, 0.96% and 1.07%
+slow at the hand-over, so the fixed counts set the figure (`doc/pll_ctrl.md`, section "Cold
+start").
 
 The drift figures are the worst of N = 8 and N = 16, and the time error is the peak phase error
-over the whole ramp, which bounds the error after each code step. The ramp stepped the code 6
-and 8 times at tt, 6 and 9 at ss_hot and 3 and 6 at ff_cold, at N = 8 and 16. The ring's
-frequency at a fixed code falls with temperature, by up to 11% from 27 to 125 C in the model's
-fits, which is more than the plan's 8% (`signoff/pending`, ring_tempco).
+over the whole ramp, which bounds the error after each code step. The ring's frequency at a fixed
+code stays within -5.2% and +6.5% of 27 C from -40 to 125 C in the model's fits, inside the
+plan's 8%, so the fine tuning covers most of the ramp: the code stepped once at ss_hot (N = 8)
+and once at ff_cold (N = 16), and never at tt. The logic bench's own cases step it further.
 
 The ring gives nearly all of the jitter. By source at each corner, the cells' switching pairs and
-loads (6.9, 8.0 and 5.7 ps) and tails (6.4, 6.8 and 5.4 ps) lead, ahead of the replica and its
-amplifier (5.1, 4.9 and 4.1 ps), and every other source is under 2 ps (`doc/noise.md`, section
-"Ring in the design"). The model bench took 551, 548 and 579 s of CPU at tt, ss_hot and ff_cold,
-of which about 115 s went to the two drift runs.
+loads (6.9, 8.2 and 5.7 ps) and tails (6.4, 6.8 and 5.3 ps) lead, ahead of the swing reference,
+the replica and its amplifier (5.1, 4.6 and 4.1 ps), and every other source is under 2 ps
+(`doc/noise.md`, section "Ring in the design"). The model bench took 436, 417 and 480 s of CPU at
+tt, ss_hot and ff_cold, of which about 57 s went to the two drift runs.
 
 ![Model against transistors at tt](doc/plots/agreement.png)
 

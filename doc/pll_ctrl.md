@@ -123,8 +123,8 @@ filter and divider from model/typical_params.json when the model bench has writt
 the plan's parameters (tests/cases/plan_params.json) until then. The plant's ring follows its
 coarse bias line, which settles on the file's bias_line time constants (fast_tau_s while
 filt_fast is asserted, slow_tau_s otherwise) and starts from nothing at reset. The model bench's fit writes
-0.14 us and 126 us into every parameter file: the first from the line's settling in the
-ring_core_line block bench at ss_hot (0.84 us to a tenth of an LSB, about six time constants),
+0.15 us and 126 us into every parameter file: the first from the line's settling in the
+ring_core_line block bench at ss_hot (0.88 us to a tenth of an LSB, about six time constants),
 the second from the filter's 7.4 MOhm on about 17 pF of tail gate. The plan's file keeps the
 plan's 0.15 us and 80 us. Every figure below comes from the model with
 model/typical_params.json, none from the schematic or a layout.
@@ -181,23 +181,24 @@ cycles past the lock flag, and lock is taken at the later of the flag and the po
 phase has settled: the first of at least 20 feedback edges in a row, up to the end of the run,
 within 300 ps of their reference edges. Its time goes as follows, in reference cycles:
 
-| Part | Set by | plan_params.json | tt | ss_hot |
-|---|---|---|---|---|
-| bias wait | sequencer, 64 cycles | 64 | 64 | 64 |
-| search | sequencer, six trials of 36 cycles | 216 | 216 | 216 |
-| range check | sequencer, 36 cycles after a result of 0 or 63 | 0 | 0 | 0 |
-| hand-over | sequencer, div_rst held for 2 cycles | 2 | 2 | 2 |
-| acquisition, hand-over to settled phase | loop, in the plant | 41 | 48 | 61 |
-| lock count, hand-over to the lock flag | lock detector, 64 quiet cycles and the synchroniser | 66 | 66 | 66 |
-| cold start | | 348, 6.96 us | 348, 6.96 us | 348, 6.96 us |
-| ring at the hand-over, off N times the reference | | -1.22% | -1.41% | -1.19% |
-| first feedback edge after the hand-over | | 1.04 ns late | 1.41 ns early | 0.90 ns early |
+| Part | Set by | plan_params.json | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| bias wait | sequencer, 64 cycles | 64 | 64 | 64 | 64 |
+| search | sequencer, six trials of 36 cycles | 216 | 216 | 216 | 216 |
+| range check | sequencer, 36 cycles after a result of 0 or 63 | 0 | 0 | 0 | 0 |
+| hand-over | sequencer, div_rst held for 2 cycles | 2 | 2 | 2 | 2 |
+| acquisition, hand-over to settled phase | loop, in the plant | 41 | 56 | 60 | 37 |
+| lock count, hand-over to the lock flag | lock detector, 64 quiet cycles and the synchroniser | 66 | 66 | 66 | 66 |
+| cold start | | 348, 6.96 us | 348, 6.96 us | 348, 6.96 us | 348, 6.96 us |
+| ring at the hand-over, off N times the reference | | -1.22% | -2.16% | -0.96% | -1.07% |
+| first feedback edge after the hand-over | | 1.04 ns late | 1.28 ns early | 1.27 ns early | 1.75 ns early |
 
 The plan_params.json column comes from `python -m model.closed cold_start`, in under 2 s of CPU.
-The tt and ss_hot columns come from one `signoff sim signoff/pll.toml model` at each corner on the
-fitted schematic blocks, with the bias line at the plan's time constants. ff_cold was not run.
-The acquisition starts from the searched code at vmid, and the peak phase error stays within
-1.41 ns in every column.
+The tt, ss_hot and ff_cold columns come from one `signoff sim signoff/pll.toml model` at each
+corner on the fitted schematic blocks of commit 5479ca6, with the bias line's time constants from
+the ring_core_line block bench. The acquisition starts from the searched code at vmid, and the
+peak phase error stays within 2.28 ns in every column (2.28, 1.27 and 1.75 ns at the three
+corners).
 
 The lock count is longer than the acquisition in every column, so the flag sets the figure. The
 loop settles 5 to 25 cycles inside the count. The figure follows a corner only where the
