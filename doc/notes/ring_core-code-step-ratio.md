@@ -28,5 +28,20 @@ The slow band reads 1.23 to 1.40 with smooth ratios of 1.17 to 1.27.
   step) are scatter, not carries.
 
 So the ratio above 1.5 at tt is the reading's. At ss_hot the law itself reaches 1.5, and reading
-it to within 0.1 would need much longer windows at the top codes than the bench's time allows. The figure stays
+it to within 0.1 would need much longer windows at the top codes than the bench's time allows.
+
+## With the temperature fix
+
+The ring core's temperature fix (attempt 3 of the temperature note) takes three quarters of the
+swing reference's current from a resistor to VSS. The same split of the osc bench's tables, from
+one run a corner on commit 5479ca6:
+
+| Corner | Fast band, vlo: read, smooth | Fast band, vhi: read, smooth | Scatter, fast band (MHz) | Mean step, fast band (MHz) |
+|---|---|---|---|---|
+| tt | 1.55, 1.37 | 1.43, 1.39 | 0.34, 0.29 | 17.5, 17.2 |
+| ss_hot | 1.83, 1.59 | 1.71, 1.60 | 0.71, 0.58 | 15.1, 14.8 |
+| ff_cold | 1.30, 1.27 | 1.36, 1.28 | 0.27, 0.30 | 20.0, 19.8 |
+
+The slow band reads 1.22 to 1.51 with smooth ratios of 1.17 to 1.37. At ss_hot the fast band's
+law is now 1.6, above the plan's 1.5, while tt and ff_cold stay under 1.4. The figure stays
 printed and listed with the ring's tuning law.
