@@ -143,11 +143,14 @@ that will carry the test. A second reading of the plan added case S1.
        461 and 566 MHz (ff, 1.71 V, 125 C), and the ring rose 25% from cold to hot.
      - Misses rows at the crossings
      - The swing is a copy of the unit current through a resistor, so the frequency follows the
-       resistor and the load capacitance. Three quarters of that resistor is res_high_po, whose
-       rise with temperature offsets the ring's own.
-     - Run: the osc bench at ss_cold and ff_hot outside CI, and a sweep at fixed codes over
-       temperature at each process, recorded in the ring_core design notes. The ring bench of
-       signoff/ring_core.toml runs at tt, ss_hot, ff_cold and both crossings in CI.
+       resistor and the load capacitance. Three quarters of the swing reference's current comes
+       from a resistor to VSS, and the ring's bias mirrors take more of the beta multiplier's
+       branch, so that tail current over swing rises with temperature as the cell's own delay
+       does.
+     - Run: the model bench's ring fits at -40 and 125 C, within -5.2 and +6.5% of 27 C at tt,
+       ss_hot and ff_cold, and scratch sweeps at fixed codes over temperature at each process, in
+       the ring_core temperature note. The ring bench of signoff/ring_core.toml runs at tt,
+       ss_hot, ff_cold and both crossings in CI.
    * - L3
      - The static phase error at ss_hot was read while the loop still moved (-9.2 ps at 2.74 us,
        -11.7 ps at 2.90 us).
@@ -223,7 +226,7 @@ that will carry the test. A second reading of the plan added case S1.
      - Misleads the budget
      - The plan's budget takes -100 dBc/Hz for the ring.
      - Run: the model bench prints the free ring's white and flicker levels at 1 MHz with its
-       split by source: white -92.5, -91.6 and -93.8 dBc/Hz at tt, ss_hot and ff_cold, above the
+       split by source: white -92.5, -91.3 and -94.3 dBc/Hz at tt, ss_hot and ff_cold, above the
        plan's -100, so the stretch row is missed.
    * - L15
      - The cold start read 6.96 us at every corner.
@@ -238,22 +241,22 @@ that will carry the test. A second reading of the plan added case S1.
      - Blocks the design
      - The load bias stays fast, the replica carries its own fine tail, and only the swing
        reference and the replica's coarse tails are filtered.
-     - Run: the loop bench's agreement against the transistor run, 3.6, 10.1 and 10.1% at tt,
-       ss_hot and ff_cold on the third cut.
+     - Run: the loop bench's agreement against the transistor run, 4.9, 6.8 and 5.9% at tt,
+       ss_hot and ff_cold on the third cut with its temperature fix.
    * - T2
      - A 10 kHz corner leaves 3.8 to 5.2 ps of the old chain, and the filter resistor had no
        budget line.
      - Misses a row
      - A corner near 2 kHz with at least 10 pF, the resistor as its own line, and enough current
        behind filt_fast to settle within the bias wait.
-     - Run: the model bench's split, 0.14 to 0.29 ps from the bias line and under 0.01 ps from
-       the resistors; the ring_core_line block bench settles the line in 0.64, 0.84 and 0.47 us
+     - Run: the model bench's split, 0.20 to 0.33 ps from the bias line and under 0.01 ps from
+       the resistors; the ring_core_line block bench settles the line in 0.68, 0.88 and 0.52 us
        at tt, ss_hot and ff_cold against 1.28 us.
    * - T3
      - The V2I's reference came straight from the bias cell into a fast path.
      - Misses a row
      - The V2I takes its tails from the filtered line.
-     - Run: the model bench's split, 1.41 to 2.04 ps for the V2I with the fine line's diode.
+     - Run: the model bench's split, 1.34 to 2.09 ps for the V2I with the fine line's diode.
    * - T4
      - The loop bench's ten transistor cycles cost 360 s, and a start from presets leaves the
        filtered lines 80 us from settled.

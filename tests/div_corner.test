@@ -49,21 +49,21 @@ proc top_frequency {deck parameters vdd temp} {
 # DIV2
 test div2-tt {1.2 times the ring's top at tt} -body {
     top_frequency div2.sp parameters_fet_tt.spice 1.8 27
-} -result 1.956e+09
+} -result 2.013e+09
 
 test div2-process {ss and ff at the same supply and temperature take their own rows} -body {
     list [top_frequency div2.sp parameters_fet_ss.spice 1.71 125] \
          [top_frequency div2.sp parameters_fet_ff.spice 1.71 125]
-} -result {1.801e+09 1.806e+09}
+} -result {1.975e+09 1.959e+09}
 
 test div2-temperature {ss at 1.71 V takes its row by temperature} -body {
     list [top_frequency div2.sp parameters_fet_ss.spice 1.71 -40] \
          [top_frequency div2.sp parameters_fet_ss.spice 1.71 125]
-} -result {1.562e+09 1.801e+09}
+} -result {1.523e+09 1.975e+09}
 
 test div2-ff-cold {ff at 1.89 V and -40 C} -body {
     top_frequency div2.sp parameters_fet_ff.spice 1.89 -40
-} -result 2.073e+09
+} -result 1.925e+09
 
 test div2-supply {tt transistors at another supply are not a corner of the table} -body {
     top_frequency div2.sp parameters_fet_tt.spice 1.71 27
@@ -84,7 +84,7 @@ test div23-corners {half of div2's top, at each corner of the table} -body {
          [top_frequency div23.sp parameters_fet_ff.spice 1.89 -40] \
          [top_frequency div23.sp parameters_fet_ss.spice 1.71 -40] \
          [top_frequency div23.sp parameters_fet_ff.spice 1.71 125]
-} -result {9.782e+08 9.004e+08 1.036e+09 7.808e+08 9.031e+08}
+} -result {1.006e+09 9.875e+08 9.624e+08 7.617e+08 9.797e+08}
 
 test div23-unknown {a supply outside the table is refused} -body {
     top_frequency div23.sp parameters_fet_ff.spice 1.8 -40

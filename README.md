@@ -166,7 +166,9 @@ cycle, as a share of the step. The same comparison with the settling run is prin
 (`doc/notes/model-pump-charge-law.md`).
 
 Every figure below comes from the model fitted to the schematic, each corner from one
-`signoff sim` of the model or loop bench on the same tree as the results above. The jitter is an
+`signoff sim` of the model bench on commit deac6ff, which takes the bias line's bypassed time
+constant from the ring_core_line bench on this ring, or of the loop bench on the tree of the
+results above, whose schematics are the same. The jitter is an
 estimate from the ring's simulated impulse sensitivity and the devices' .noise, since ngspice has
 no periodic noise analysis and its devices are silent in transient.
 

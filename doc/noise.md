@@ -116,46 +116,53 @@ kit buffer on the reference path is taken to add nothing above it.
 
 ### Ring in the design
 
-The ring in the design is the third cut with its replica at twelve times an inverter (design
-notes "ring_core: third cut, switched tails in every cell behind a filtered line" and
-"ring_core: replica noise"). Each column is one `signoff sim signoff/pll.toml model --corner
-CORNER` on the schematic at commit 2d900aa, which fits its own parameter file at the corner and
-takes icp from pll_icp. The runs were made outside CI, three at a time.
+The ring in the design is the third cut with its replica at twelve times an inverter and the
+temperature fix of its swing reference and bias mirrors (design notes "ring_core: third cut,
+switched tails in every cell behind a filtered line", "ring_core: replica noise" and "ring_core:
+frequency over temperature"). Each column is one `signoff sim signoff/pll.toml model --corner
+CORNER` on the schematic at commit deac6ff, which fits its own parameter file at the corner and
+takes icp from pll_icp. The runs were made
+outside CI, three at a time.
 
 | Source | Budget (ps) | tt (ps) | ss_hot (ps) | ff_cold (ps) |
 |---|---|---|---|---|
-| Bias line and copies behind the filter | 1 | 0.22 | 0.29 | 0.14 |
+| Bias line and copies behind the filter | 1 | 0.28 | 0.33 | 0.20 |
 | Filter resistors | 1.5 | 0.003 | 0.003 | 0.002 |
-| Swing reference and replica | 2 | 5.11 | 4.86 | 4.11 |
-| Cell tails | 3 | 6.38 | 6.80 | 5.39 |
-| Switching pairs, loads, cross pairs and latch | 4 | 6.93 | 8.02 | 5.72 |
-| V2I and the fine line's diode | 2 | 1.79 | 1.41 | 2.04 |
-| of which the V2I | | 1.38 | 1.05 | 1.64 |
-| of which the fine line's diode | | 1.14 | 0.93 | 1.21 |
-| Pump, loop filter and reference | 1.5 | 0.85 | 1.00 | 0.76 |
-| scl2cmos and the rest | | 0.17 | 0.18 | 0.10 |
-| Ring, its groups in quadrature | | 10.78 | 11.62 | 8.95 |
-| Ring (from its own density) | | 10.71 | 11.57 | 8.98 |
-| Split error (%) | within 2 | 0.66 | 0.50 | -0.35 |
-| Total (jitter_rms_ps) | 6.2 | 10.83 | 11.65 | 9.16 |
+| Swing reference and replica | 2 | 5.12 | 4.56 | 4.12 |
+| Cell tails | 3 | 6.39 | 6.77 | 5.26 |
+| Switching pairs, loads, cross pairs and latch | 4 | 6.92 | 8.18 | 5.67 |
+| V2I and the fine line's diode | 2 | 1.83 | 1.34 | 2.09 |
+| of which the V2I | | 1.42 | 0.99 | 1.69 |
+| of which the fine line's diode | | 1.15 | 0.90 | 1.22 |
+| Pump, loop filter and reference | 1.5 | 0.85 | 1.03 | 0.74 |
+| scl2cmos and the rest | | 0.17 | 0.18 | 0.09 |
+| Ring, its groups in quadrature | | 10.78 | 11.60 | 8.85 |
+| Ring (from its own density) | | 10.71 | 11.54 | 8.89 |
+| Split error (%) | within 2 | 0.71 | 0.49 | -0.42 |
+| Total (jitter_rms_ps) | 6.2 | 10.83 | 11.63 | 9.08 |
 
 The specification's limit is 12 ps, met at the three corners, and its stretch of 9 ps is missed
-at every one. The operating point is code 27 at 0.983 V at tt, code 37 at 0.917 V at ss_hot and
-code 19 at 1.059 V at ff_cold, with 74.6, 72.9 and 89.9 uA of pump current, and the ring runs at
-808 MHz. Lines that hold two sources add them in quadrature.
+at every one. The operating point is code 27 at 0.994 V at tt, code 33 at 0.865 V at ss_hot and
+code 22 at 1.119 V at ff_cold, with 74.6, 72.9 and 89.9 uA of pump current, and the ring runs at
+807 to 808 MHz. Lines that hold two sources add them in quadrature.
 
 | Free ring at 1 MHz (dBc/Hz) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| White | -92.5 | -91.6 | -93.8 |
-| Flicker | -94.7 | -99.4 | -93.0 |
+| White | -92.5 | -91.3 | -94.3 |
+| Flicker | -94.7 | -98.2 | -93.5 |
 
 The filter has taken out the copy chain of the second cut, and the larger replica most of the
-swing reference's share. What is left is the cell's own devices, the second inverter's loads and
-its largest code tail first (noise bench in the replica-noise note), and the replica's amplifier
-pair. These lines read high on their
-flicker (see "Flicker of a cell's own devices"), so the estimate is pessimistic for them. The
-free ring's white level sits 6 to 8.5 dB above the plan's -100 dBc/Hz, so the stretch row needs
-the cell to scale in current and width.
+swing reference's share. The swing reference's resistor to VSS, which carries three quarters of
+its current, sits in the replica's group and adds nothing that shows there. What is left is the
+cell's own devices, the second inverter's loads and its largest code tail first (noise bench in
+the replica-noise note), and the replica's amplifier pair. These lines read high on their flicker
+(see "Flicker of a cell's own devices"), so the estimate is pessimistic for them. The free ring's
+white level sits 5.7 to 8.7 dB above the plan's -100 dBc/Hz, so the stretch row needs the cell to
+scale in current and width.
+
+The ring before the temperature fix (commit 2d900aa) gave 10.83, 11.65 and 9.16 ps, with the
+switching pairs and loads at 6.93, 8.02 and 5.72 ps, the tails at 6.38, 6.80 and 5.39 ps and the
+swing reference and replica at 5.11, 4.86 and 4.11 ps.
 
 ### Third cut with the replica at twice an inverter
 
