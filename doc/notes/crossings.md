@@ -255,6 +255,46 @@ Findings, none of which fails a row:
 - The model's comparison with the ten transistor cycles, which no row judges, reaches 27.1% at
   ss_cold and 25.9% at ff_hot against 16.5% at tt.
 
+## Ring with the temperature fix
+
+The third cut with the temperature fix of its swing reference and bias mirrors (commit deac6ff)
+was run at the crossings only in part. The osc bench ran at tt_rc_low and ss_hot_rc_low through
+`make crossings ONLY="osc tt_rc_low ss_hot_rc_low"`, and the block benches of bias, ring_core and
+v2i at every crossing and at the three CI corners through `make crossings ONLY="bias ring_core
+v2i"`, the two side by side.
+
+| Osc bench | tt | tt_rc_low | ss_hot_rc_low |
+|---|---|---|---|
+| Slow band, code 0 at vlo (MHz) | 201.9 | 249.1 | 258.9 |
+| Slow band, code 63 at vhi (MHz) | 1129 | 1360 | 1367 |
+| Fast band, code 0 at vlo (MHz) | 261.8 | 323.8 | 355.0 |
+| Fast band, code 63 at vhi (MHz) | 1408 | 1677 | 1646 |
+| Least fine span (code steps) | 2.62 | 2.80 | 2.24 |
+| Code step ratio | 1.55 | 1.61 | 2.01 |
+| Kv over the window (MHz/V) | 84.8 to 110.6 | 102.9 to 134.4 | 99.8 to 124.5 |
+
+Every band edge and the fine span hold at both, and the two fast-band tops are the ring-top
+table's new rows for tt and ss with low passives (1677.3 and 1645.9 MHz, against 1630.3 and
+1500.6 MHz before the fix). The ring bench gave the table's ss_cold and ff_hot rows (1269.5 and
+1632.9 MHz), and the osc bench at ff_cold its ff_cold row (1604.0 MHz). The div2 bench then
+divided by two at 1.2 times the new top at tt, ss_hot and ff_cold (2.013, 1.975 and 1.925 GHz).
+
+The bias bench starts within 292 ns at every crossing (ss_hot_rc_low the slowest), and its
+compliance figure stays within 1.9%. ib_ring runs from 29.2 uA (ff_cold_rc_high) to 63.0 uA
+(ss_hot_rc_low) against 40.5 uA at tt. The v2i bench's fine current at 0.95 V lies between 44.1
+and 53.3 uA at every corner.
+
+The ring_core block bench, which drives the fine tail from an ideal current of 20, 45 or 70 uA,
+reads a negative fine span at the slow band's code 0 at ss_hot (-0.46 steps) and ss_hot_rc_low
+(-1.03 steps), because its 20 uA reading there lies above its 70 uA one (208.3 against 202.5 MHz
+at ss_hot). Before the fix the same bench read 177.3 and 189.3 MHz there, +0.25 steps (one run at
+ss_hot on commit 64d294c). The osc bench, which tunes through the V2I, reads a least fine span of
+2.33 steps at ss_hot over every code of both bands. The block bench's windows after each current step are three
+periods long, about 15 ns at 200 MHz, and whether the slow band's code 0 had settled in them was
+not checked. No row reads this bench.
+
+The loop, pump and model benches were not run at the crossings on this ring.
+
 ## Findings
 
 ### scl2cmos duty at ss_cold
