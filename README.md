@@ -120,8 +120,10 @@ duty-cycle corrector), stand in `signoff/pending` with their reasons. Design fai
 way, with cause and fix, are in `doc/notes/`, and the review of the plan is in
 `doc/design_review.rst`. The block, osc, loop, pump and model benches were also run at the six
 crossings of the specification's ranges, outside CI, on the second-cut ring, where every row but
-jitter held (`doc/notes/crossings.md`). On the third cut only the osc bench ran at two of them
-(tt and ss_hot with low passives), for the div benches' ring-top table.
+jitter held (`doc/notes/crossings.md`). On the third cut with its temperature fix the osc bench
+ran at tt and ss_hot with low passives, for the div benches' ring-top table, and the block
+benches of bias, ring_core and v2i at every crossing. The ring_core block bench's reading of the
+slow band's code 0 at ss_hot is not explained yet (`signoff/pending`, ring_block_fine_span).
 
 ![Ring tuning at tt](doc/plots/tuning.png)
 
@@ -202,8 +204,9 @@ and once at ff_cold (N = 16), and never at tt. The logic bench's own cases step 
 The ring gives nearly all of the jitter. By source at each corner, the cells' switching pairs and
 loads (6.9, 8.2 and 5.7 ps) and tails (6.4, 6.8 and 5.3 ps) lead, ahead of the swing reference,
 the replica and its amplifier (5.1, 4.6 and 4.1 ps), and every other source is under 2 ps
-(`doc/noise.md`, section "Ring in the design"). The model bench took 436, 417 and 480 s of CPU at
-tt, ss_hot and ff_cold, of which about 57 s went to the two drift runs.
+(`doc/noise.md`, section "Ring in the design"). The model bench took 432, 416 and 543 s of CPU at
+tt, ss_hot and ff_cold on deac6ff (the last sharing its core with another run for part of the
+time), of which about 57 s went to the two drift runs.
 
 ![Model against transistors at tt](doc/plots/agreement.png)
 
