@@ -220,7 +220,8 @@ that will carry the test. A second reading of the plan added case S1.
      - Risks the CI time
      - Benches within their CPU budgets (osc 5, model 6 and loop 10 minutes a corner).
      - Run: the CI time on two cores, recorded with the open items, and the bench profile in
-       the design note on bench time. Not met yet.
+       the design note on bench time: 62 minutes on b6dba16, within 75 but over the 45 and 30
+       aimed at. Not met yet.
    * - L14
      - A white level of -96 dBc/Hz at 1 MHz gives 5.9 ps through this loop, not 3 ps.
      - Misleads the budget

@@ -359,3 +359,22 @@ last printed digit. The drift runs take half their CPU. The fits run the same de
 their 10 to 28% and the jitter estimate's 27 to 36% come mostly from the load on the machine
 during the sign-off run on 64d294c, which therefore overstates what `.ci/run` needs on two cores
 of its own.
+
+### Sign-off run on two cores
+
+`.ci/run` on a clean clone of b6dba16 (the ring with the temperature fix and the cuts above),
+with `taskset -c 0,1`, an empty HOME and no other simulation on the machine, passed in 3729 s
+(62 minutes). The spec check took 2201 s, the three planted faults 1412 s and the ring core's
+configuration 82 s. Every figure of the osc, loop, model and pump benches equalled the runs of
+those benches outside CI to the last printed digit.
+
+| Bench (CPU s) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| osc | 469.8 | 452.4 | 486.6 |
+| loop | 364.7 | 400.2 | 522.1 |
+| model | 458.1 | 427.5 | 491.2 |
+| pump | 59.9 | 56.6 | 70.0 |
+
+The filter fault's three model runs, one after another, are the faults' 1412 s, and the second
+core idles for most of it once the pump and logic faults are done. The 79 minutes of the run on
+64d294c were made beside scratch simulations of the temperature study on the same machine.
