@@ -44,7 +44,7 @@ multiplier's branch, which holds the frequency at a fixed code within 6.5% of 27
 125 C. Each corner comes from one `signoff sim` of its bench on the tree of commit 5479ca6, run
 outside CI, up to three at a time. The sign-off run of
 `.ci/run` on a clean clone of commit b6dba16, on two cores with an empty HOME and nothing else
-running on the machine, then printed the same figure for every figure of those benches at every
+running on the machine, then printed the same value for every figure of those benches at every
 corner and took 62 minutes. Lock time and static phase
 error come from the loop bench's settling run, in which the oscillator and dividers are
 behavioural stand-ins fitted to transistor runs at the corner and every other block is
