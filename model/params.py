@@ -153,7 +153,11 @@ def edges(params, band, code, temp_c=None, arrays=None):
 
 def gain(params, band, code, temp_c=None):
     """Oscillator gain in Hz/V inside the window."""
-    low, high = edges(params, band, code, temp_c)
+    return window_gain(params, *edges(params, band, code, temp_c))
+
+
+def window_gain(params, low, high):
+    """Gain in Hz/V of a code whose frequencies at the two ring levels are low and high."""
     bottom, top = levels(params)
     return (high - low) / (top - bottom)
 

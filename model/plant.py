@@ -233,13 +233,12 @@ class Plant:
         """One reference period; band is the pin level (1: slow band, latch on)."""
         name = "slow" if band else "fast"
         low_edge, high_edge = parameters.edges(self.params, name, code, self.temp_c, self.tables)
-        bottom, top = self.levels
-        gain = (high_edge - low_edge) / (top - bottom)
+        gain = parameters.window_gain(self.params, low_edge, high_edge)
         # The line's share is held at its mean over the period, which is exact for the count of a
         # search trial, where vctrl is held.
         share, self.line = self._line(bias_en, filt_fast)
         self.gain = share * gain
-        self.f_offset = share * (low_edge - gain * bottom)
+        self.f_offset = share * (low_edge - gain * self.levels[0])
         cycle = Cycle(line=share)
         start, end = self.time, self.time + self.period
 
