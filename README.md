@@ -41,10 +41,10 @@ filt_fast bypasses from bias enable to the hand-over, with the fine tails on the
 and a replica at twelve times an inverter. Three quarters of the swing reference's current comes
 from a resistor to VSS, and the ring's bias mirrors take 13 of their 20 units from the beta
 multiplier's branch, which holds the frequency at a fixed code within 6.5% of 27 C from -40 to
-125 C. Each corner comes from one `signoff sim` of its bench on the tree of commit 5479ca6, run
+125 C (the model bench's ring fits on the schematic at the three corners). Each corner comes from one `signoff sim` of its bench on the tree of commit 5479ca6, run
 outside CI, up to three at a time. The sign-off run of
-`.ci/run` on a clean clone of commit b6dba16, on two cores with an empty HOME and nothing else
-running on the machine, then printed the same value for every figure of those benches at every
+`.ci/run` on a clean clone of commit b6dba16, on two cores with an empty HOME and no other
+simulation running on the machine, then printed the same value for every figure of those benches at every
 corner and took 62 minutes. Lock time and static phase
 error come from the loop bench's settling run, in which the oscillator and dividers are
 behavioural stand-ins fitted to transistor runs at the corner and every other block is
@@ -72,8 +72,8 @@ replica's noise hold the attempts and the figures of each step, the design note 
 held back from the design the repairs that its merge needed, and the ring core's temperature note
 the three attempts at its temperature coefficient with their costs. The swing now follows the
 supply below about 2 kHz, so at tt the ring moves by -2.9% per 100 mV at code 0 of the slow band
-and -1.2% at code 63 of the fast band, against -0.6% and +0.5% before (scratch runs at a fixed
-code and vctrl).
+and -1.2% at code 63 of the fast band, against -0.6% and +0.5% before (scratch transients of the
+schematic at a fixed code and vctrl, in the ring core's temperature note).
 
 The loop bench makes two runs, as the specification allows where one settling run on
 transistors would take over 30 minutes a corner (the whole top costs about 1.8 s of CPU a
