@@ -26,8 +26,17 @@ V2I_SLOPE_SHARE = 0.5     # V2I linear while its slope is at least half its slop
 # time constant. Open, the line sits behind 7.4 MOhm on about 17 pF of tail gate.
 LINE_SETTLE_S = 0.88e-6
 LINE_SETTLE_SHARE = 0.1 / 42.4
+#
+# The line follows the bias cell's ib_ring, which rises 23% from -40 to 125 C: 36.8, 40.4 and
+# 45.3 uA at tt in a DC run of the schematic. The same shares are used at every corner, because
+# the fit runs no DC point of the bias over temperature.
+BIAS_CURRENT_TEMPS_C = [-40.0, 27.0, 125.0]
+BIAS_CURRENT_UA = [36.8, 40.4, 45.3]
 BIAS_LINE = {"fast_tau_s": LINE_SETTLE_S / math.log(1 / LINE_SETTLE_SHARE), "slow_tau_s": 7.4e6 * 17e-12,
-             "source": "ring_core_line block bench at ss_hot and the filter's resistor and gate capacitance, schematic"}
+             "current_temps_c": BIAS_CURRENT_TEMPS_C,
+             "current_share": [current / BIAS_CURRENT_UA[1] for current in BIAS_CURRENT_UA],
+             "source": "ring_core_line block bench at ss_hot, the filter's resistor and gate capacitance, and the"
+                       " bias's ib_ring over temperature at tt, schematic"}
 
 
 # RING

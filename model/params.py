@@ -84,7 +84,8 @@ def check(params):
 def bias_line(params):
     """Time constants of the ring's coarse bias line, with its filter bypassed (filt_fast) and in use.
 
-    Only a plant that starts with the bias off needs them, so they are not in REQUIRED.
+    Only a plant whose line moves needs them, so they are not in REQUIRED. The same entry holds the
+    bias cell's current over temperature, which the line follows, and that is checked here too.
     """
     line = params.get("bias_line")
     if not isinstance(line, dict):
@@ -95,7 +96,29 @@ def bias_line(params):
             raise ValueError(f"model parameters: bias_line.{key} is not positive: {line[key]!r}")
     if not line["fast_tau_s"] < line["slow_tau_s"]:
         raise ValueError("model parameters: bias_line.fast_tau_s is not below bias_line.slow_tau_s")
+    _current_law(line)
     return line["fast_tau_s"], line["slow_tau_s"]
+
+
+def bias_current(params, temp_c):
+    """The bias cell's settled current into the line at temp_c, as a share of its current at the
+    corner's temperature: linear between the listed temperatures and held beyond them."""
+    temps, shares = _current_law(params.get("bias_line") or {})
+    return float(np.interp(temp_c, temps, shares) / np.interp(params["temp_c"], temps, shares))
+
+
+def _current_law(line):
+    temps, shares = line.get("current_temps_c"), line.get("current_share")
+    if not (isinstance(temps, list) and isinstance(shares, list) and len(temps) == len(shares) >= 1):
+        raise ValueError("model parameters: bias_line.current_temps_c and current_share must be lists of one "
+                         "length, so the line cannot follow the bias over temperature")
+    if not all(isinstance(v, (int, float)) and not isinstance(v, bool) and np.isfinite(v) for v in temps + shares):
+        raise ValueError("model parameters: bias_line's current law holds a value that is not a number")
+    if any(b <= a for a, b in zip(temps, temps[1:])):
+        raise ValueError("model parameters: bias_line.current_temps_c is not increasing")
+    if any(share <= 0 for share in shares):
+        raise ValueError("model parameters: bias_line.current_share holds a share that is not positive")
+    return temps, shares
 
 
 def _law(pump):

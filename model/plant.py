@@ -18,7 +18,7 @@ class Cycle:
     win_hi: bool = False
     win_lo: bool = False
     frequency: float = 0.0                        # ring, at the end of the cycle
-    line: float = 1.0                             # coarse bias line's mean share of its final current
+    line: float = 1.0                             # coarse bias line's mean share of the bias's current
 
 
 class Plant:
@@ -32,12 +32,14 @@ class Plant:
     fades linearly with v2, and a segment that reaches an edge ends there, so the current follows
     v2 and the pump never drives it past a rail.
 
-    The ring's coarse tails follow a bias line that settles first-order towards its final current
-    when bias_en is asserted and towards none when it is not, with bias_line's fast time constant
-    while filt_fast bypasses the filter and its slow one otherwise. The whole ring frequency is
-    scaled by the line's share of its final current, because the V2I's reference comes from the
-    same line. A plant made with bias_on starts settled and needs no time constant until the line
-    moves.
+    The ring's coarse tails follow a bias line that settles first-order towards the bias cell's
+    current at the present temperature when bias_en is asserted and towards none when it is not,
+    with bias_line's fast time constant while filt_fast bypasses the filter and its slow one
+    otherwise. It does so at all times, so the line lags the bias through a temperature ramp as it
+    does at start-up. The ring's tables hold the ring with its line settled, so the whole ring
+    frequency is scaled by the line's share of the bias's present current, because the V2I's
+    reference comes from the same line. A plant made with bias_on starts settled and needs
+    bias_line only once the line moves, from a change of bias_en or of temperature.
     """
 
     def __init__(self, params, vctrl=None, ring_phase=0.0, temp_c=None, bias_on=True):
@@ -56,8 +58,10 @@ class Plant:
         self.reset_at = None
         self.enabled = False            # cp_en as the last reference edge saw it
         self.win_hi = self.win_lo = False
-        self.line = 1.0 if bias_on else 0.0
         self.line_taus = None if bias_on else parameters.bias_line(params)
+        self.line_temp = self.temp_c    # temperature of the bias current in line_target
+        self.line_target = self._bias(self.temp_c)
+        self.line = self.line_target if bias_on else 0.0  # line's current, a share of the bias's at temp_c
         self.tables = parameters.tables(params)
         self.levels = parameters.levels(params)
 
@@ -215,18 +219,34 @@ class Plant:
         return past, self._advance(current, past, conductance)
 
     # BIAS LINE
+    def _bias(self, temp_c):
+        """The bias's settled current at temp_c as a share of its current at the corner's temperature."""
+        if temp_c == self.params["temp_c"] and self.line_taus is None:
+            return 1.0
+        if self.line_taus is None:
+            self.line_taus = parameters.bias_line(self.params)
+        return parameters.bias_current(self.params, temp_c)
+
     def _line(self, bias_en, filt_fast):
-        """The line's mean share over the next period, and its share at the end of it."""
-        target = 1.0 if bias_en else 0.0
+        """The line's mean share of the bias's current over the next period, and its current at the end of it.
+
+        The bias's current is held at its value at the period's temperature, since the temperature
+        moves far slower than a reference period.
+        """
+        if self.temp_c != self.line_temp:
+            self.line_target = self._bias(self.temp_c)
+            self.line_temp = self.temp_c
+        bias = self.line_target
+        target = bias if bias_en else 0.0
         if self.line == target:
-            return target, target
+            return target / bias, target
         if self.line_taus is None:
             self.line_taus = parameters.bias_line(self.params)
         fast, slow = self.line_taus
         tau = fast if filt_fast else slow
         decay = math.exp(-self.period / tau)
         mean = target + (self.line - target) * tau / self.period * (1.0 - decay)
-        return mean, target + (self.line - target) * decay
+        return mean / bias, target + (self.line - target) * decay
 
     def step(self, band, code, icp, n, hold=False, hold_sel=0, cp_en=True, div_rst=False, bias_en=True,
              filt_fast=False):

@@ -13,6 +13,10 @@ VLO, VMID, VHI = 0.737, 1.0, 1.263
 FAST_TAU = 0.15e-6
 SLOW_TAU = 1 / (2 * math.pi * 2e3)
 
+# The bias's current over temperature, as the fit takes it
+BIAS_TEMPS_C = [-40.0, 27.0, 125.0]
+BIAS_SHARE = [36.8 / 40.4, 1.0, 45.3 / 40.4]
+
 
 def params():
     ring = {"temps_c": [27.0]}
@@ -32,7 +36,8 @@ def params():
         "filter": {"r_ohm": 16e3, "c1_f": 30e-12, "c2_f": 1.2e-12},
         "divider": {"latency_s": 2e-9},
         "pfd": {"reset_delay_s": 250e-12},
-        "bias_line": {"fast_tau_s": FAST_TAU, "slow_tau_s": SLOW_TAU},
+        "bias_line": {"fast_tau_s": FAST_TAU, "slow_tau_s": SLOW_TAU, "current_temps_c": BIAS_TEMPS_C,
+                      "current_share": BIAS_SHARE},
     }
 
 

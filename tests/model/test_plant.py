@@ -282,6 +282,70 @@ def test_line_keys_missing_or_garbled(plan):
         with pytest.raises(ValueError, match="bias_line"):
             plant.Plant({**plan, "bias_line": line}, bias_on=False)
 
+# BIAS LINE OVER TEMPERATURE
+# The plan's law: 36.8, 40.4 and 45.3 uA at -40, 27 and 125 C, and the slow constant of 79.6 us.
+def test_bias_current_law(plan):
+    hot, cold = 45.3 / 40.4, 36.8 / 40.4
+    assert params.bias_current(plan, 27.0) == 1.0
+    assert params.bias_current(plan, 125.0) == pytest.approx(hot, rel=1e-12)
+    assert params.bias_current(plan, 76.0) == pytest.approx((1 + hot) / 2, rel=1e-12)
+    assert params.bias_current(plan, -40.0) == pytest.approx(cold, rel=1e-12)
+    assert params.bias_current(plan, 150.0) == pytest.approx(hot, rel=1e-12)
+    assert params.bias_current({**plan, "temp_c": 125.0}, 27.0) == pytest.approx(1 / hot, rel=1e-12)
+
+
+def test_line_lags_a_temperature_step(plan):
+    # From settled at 27 C to 125 C at once: the line closes on the hot current by exp(-t / tau),
+    # and the ring runs slow by the line's shortfall, since the tables hold it settled.
+    slow, period = plan["bias_line"]["slow_tau_s"], 20e-9
+    hot = 45.3 / 40.4
+    loop = plant.Plant(plan, vctrl=1.0)
+    loop.temp_c = 125.0
+    first = loop.step(0, CODE, 8, N, hold=True, div_rst=True)
+    mean = hot + (1 - hot) * slow / period * (1 - math.exp(-period / slow))
+    assert first.line == pytest.approx(mean / hot, rel=1e-9)
+    assert first.frequency == pytest.approx(mean / hot * params.frequency(plan, "fast", CODE, 1.0), rel=1e-9)
+    for _ in range(999):
+        loop.step(0, CODE, 8, N, hold=True, div_rst=True)
+    assert loop.line == pytest.approx(hot + (1 - hot) * math.exp(-1000 * period / slow), rel=1e-9)
+
+
+@pytest.mark.parametrize("start, direction", [(-40.0, 1.0), (27.0, -1.0)])
+def test_line_lags_a_temperature_ramp(plan, start, direction):
+    # 82.5 C/ms, the drift run's ramp, for five time constants between -40 and 27 C, where the
+    # law is linear: the line trails the bias by rate x tau (1 - exp(-t / tau)), below it while
+    # the temperature rises and above it while it falls.
+    slow, period = plan["bias_line"]["slow_tau_s"], 20e-9
+    rate = direction * 82.5e3
+    slope = (1 - 36.8 / 40.4) / 67.0
+    cycles = 20000
+    loop = plant.Plant(plan, vctrl=1.0, temp_c=start, bias_on=False)
+    loop.line = params.bias_current(plan, start)
+    for index in range(cycles):
+        loop.temp_c = start + rate * index * period
+        last = loop.step(0, CODE, 8, N, hold=True, div_rst=True)
+    elapsed = (cycles - 1) * period
+    bias = params.bias_current(plan, loop.temp_c)
+    lag = rate * slope * slow * (1 - math.exp(-elapsed / slow))
+    assert (bias - loop.line) == pytest.approx(lag, rel=2e-3)
+    assert 1 - last.line == pytest.approx(lag / bias, rel=2e-2)
+    assert 0.005 < abs(lag / bias) < 0.02
+
+
+def test_line_law_missing_or_garbled(plan):
+    bare = {**plan, "bias_line": {key: plan["bias_line"][key] for key in ("fast_tau_s", "slow_tau_s")}}
+    loop = plant.Plant(bare, vctrl=1.0)
+    loop.step(0, CODE, 8, N, cp_en=False)
+    loop.temp_c = 30.0
+    with pytest.raises(ValueError, match="current_temps_c"):
+        loop.step(0, CODE, 8, N, cp_en=False)
+    for temps, shares in (([-40.0, 27.0], [0.9, 1.0, 1.1]), ([27.0, -40.0, 125.0], [1.0, 0.9, 1.1]),
+                          ([-40.0, 27.0, 125.0], [0.9, 0.0, 1.1]), ([-40.0, "hot", 125.0], [0.9, 1.0, 1.1])):
+        line = {**plan["bias_line"], "current_temps_c": temps, "current_share": shares}
+        with pytest.raises(ValueError, match="bias_line"):
+            plant.Plant({**plan, "bias_line": line}, bias_on=False)
+
+
 # PUMP CHARGE LAW
 def settled_error(plan, cycles=300, icp=9):
     errors = step.response(plan, "fast", CODE, N, icp, locked_vctrl(plan), 0.3e-9, cycles)
