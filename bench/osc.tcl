@@ -19,15 +19,16 @@ foreach band {slow fast} {
 set results [spice::run_all $decks]
 
 # TUNING TABLE
+# Each row carries the two levels of vctrl, so that a gain can be taken from the table alone.
 set handle [open [file join $spice::folder tuning.csv] w]
-puts $handle "band,code,f_low_mhz,f_high_mhz"
+puts $handle "band,code,f_low_mhz,f_high_mhz,v_low_v,v_high_v"
 foreach band {slow fast} {
     foreach threshold {low high} {
         set frequency($band,$threshold) [oscillator::frequencies $context [dict get $results ${band}_$threshold] $band $codes]
     }
     foreach code $codes low $frequency($band,low) high $frequency($band,high) {
-        puts $handle [format "%s,%d,%s,%s" $band $code \
-                          [expr {$low eq "" ? "" : $low / 1e6}] [expr {$high eq "" ? "" : $high / 1e6}]]
+        puts $handle [format "%s,%d,%s,%s,%.6f,%.6f" $band $code \
+                          [expr {$low eq "" ? "" : $low / 1e6}] [expr {$high eq "" ? "" : $high / 1e6}] $v_low $v_high]
     }
 }
 close $handle
