@@ -8,7 +8,7 @@ CORNER ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists venv test loop osc model main typical-params crossings clean
+.PHONY: all netlists venv test loop osc model main typical-params icp-table crossings clean
 
 all: netlists
 
@@ -79,6 +79,13 @@ model: netlists venv
 typical-params: netlists venv
 	signoff sim signoff/pll.toml model --corner tt || echo "model bench: a row is missed or open"
 	$(PYTHON) scripts/typical_params.py $(SIM)/pll.sim.model/spec/model/tt model/typical_params.json
+
+# PUMP TABLE
+# pll_icp's gain rows from the osc bench's tuning table at tt. The table must come from the ring as
+# it will be built, so retake it whenever the ring or its extraction changes.
+icp-table: netlists
+	signoff sim signoff/pll.toml osc --corner tt || echo "osc bench: a row is missed or open"
+	$(TCLSH) scripts/icp_table.tcl $(SIM)/pll.sim.osc/spec/osc/tt rtl/pll_icp.sv
 
 block-%: netlists
 	signoff sim signoff/pll.toml $* --corner $(CORNER)

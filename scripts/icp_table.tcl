@@ -1,0 +1,215 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+namespace eval icp_table {
+    variable groups 8
+    variable codes 64
+    variable begin {// GAIN TABLE}
+    variable end {// END OF GAIN TABLE}
+}
+
+# TUNING TABLE
+# The osc bench's tuning.csv: every code of both bands, each with its frequencies at the two
+# levels of vctrl. Lines starting with # are skipped. Returns band -> list of per-code gains in
+# MHz/V, code 0 first.
+proc icp_table::read_tuning {path} {
+    variable codes
+    if {![file isfile $path]} {
+        error "no tuning table at $path"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set lines [lsearch -all -inline -not -regexp $lines {^\s*(#|$)}]
+    if {[llength $lines] == 0} {
+        error "$path is empty"
+    }
+
+    set names [split [string trim [lindex $lines 0]] ,]
+    set columns {}
+    foreach name {band code f_low_mhz f_high_mhz v_low_v v_high_v} {
+        set index [lsearch -exact $names $name]
+        if {$index < 0} {
+            error "$path has no column $name"
+        }
+        dict set columns $name $index
+    }
+
+    set gains {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split [string trim $line] ,]
+        if {[llength $fields] != [llength $names]} {
+            error "$path row $number has [llength $fields] fields, not [llength $names]"
+        }
+        set row {}
+        dict for {name index} $columns {
+            dict set row $name [string trim [lindex $fields $index]]
+        }
+        set band [dict get $row band]
+        set code [dict get $row code]
+        if {$band ni {slow fast}} {
+            error "$path row $number: no band '$band'"
+        }
+        if {![string is integer -strict $code] || $code < 0 || $code >= $codes} {
+            error "$path row $number: '$code' is not a code of 0 to [expr {$codes - 1}]"
+        }
+        foreach name {f_low_mhz f_high_mhz} {
+            if {[dict get $row $name] eq ""} {
+                error "$path row $number: the $band band did not oscillate at code $code"
+            }
+        }
+        foreach name {f_low_mhz f_high_mhz v_low_v v_high_v} {
+            set value [dict get $row $name]
+            if {![string is double -strict $value] || ![finite $value]} {
+                error "$path row $number: $name '$value' is not a number"
+            }
+        }
+        dict with row {
+            if {$v_high_v <= $v_low_v} {
+                error "$path row $number: v_high_v $v_high_v is not above v_low_v $v_low_v"
+            }
+            if {$f_low_mhz <= 0 || $f_high_mhz <= 0} {
+                error "$path row $number: a frequency is not positive"
+            }
+            set gain [expr {($f_high_mhz - $f_low_mhz) / ($v_high_v - $v_low_v)}]
+        }
+        if {[dict exists $gains $band $code]} {
+            error "$path row $number: code $code of the $band band appears twice"
+        }
+        dict set gains $band $code $gain
+    }
+
+    set result {}
+    foreach band {slow fast} {
+        set list {}
+        for {set code 0} {$code < $codes} {incr code} {
+            if {![dict exists $gains $band $code]} {
+                error "$path has no row for code $code of the $band band"
+            }
+            lappend list [dict get $gains $band $code]
+        }
+        dict set result $band $list
+    }
+    return $result
+}
+
+proc icp_table::finite {value} {
+    expr {$value == $value && abs($value) < 1e300}
+}
+
+# GROUP MEANS
+# The mean gain of each group of eight codes, rounded to a whole MHz/V, group 0 first. Each
+# entry must fit the RTL's eight bits and be positive, since the pump divides by it.
+proc icp_table::group_gains {gains} {
+    variable groups
+    variable codes
+    set size [expr {$codes / $groups}]
+    set result {}
+    foreach band {slow fast} {
+        set list [dict get $gains $band]
+        set means {}
+        for {set group 0} {$group < $groups} {incr group} {
+            set sum 0.0
+            foreach gain [lrange $list [expr {$group * $size}] [expr {($group + 1) * $size - 1}]] {
+                set sum [expr {$sum + $gain}]
+            }
+            set mean [expr {round($sum / $size)}]
+            if {$mean < 1 || $mean > 255} {
+                error "the $band band's group $group has a mean gain of $mean MHz/V, outside 1 to 255"
+            }
+            lappend means $mean
+        }
+        dict set result $band $means
+    }
+    return $result
+}
+
+# RTL
+# The concatenation puts its first element in the top byte, so the list goes in from group 7.
+proc icp_table::literal {means} {
+    set bytes {}
+    foreach mean [lreverse $means] {
+        lappend bytes "8'd$mean"
+    }
+    return "{[join $bytes {, }]}"
+}
+
+proc icp_table::block {means source} {
+    variable begin
+    variable end
+    return [join [list \
+        "    $begin" \
+        "    // Generated by scripts/icp_table.tcl from the osc bench's tuning table in $source." \
+        "    // Run make icp-table to retake it rather than edit these rows." \
+        "    localparam logic \[63:0\] FAST_GAIN = [literal [dict get $means fast]];" \
+        "    localparam logic \[63:0\] SLOW_GAIN = [literal [dict get $means slow]];" \
+        "    $end"] \n]
+}
+
+# The text between the two marker lines, markers included, is replaced. Each marker must
+# stand exactly once, so that a file that lost one is refused rather than rewritten in part.
+proc icp_table::rewrite {text block} {
+    variable begin
+    variable end
+    set lines [split $text \n]
+    set first [lsearch -all -regexp $lines "^\\s*[string map {/ \\/} $begin]\\s*$"]
+    set last [lsearch -all -regexp $lines "^\\s*[string map {/ \\/} $end]\\s*$"]
+    if {[llength $first] != 1 || [llength $last] != 1} {
+        error "the RTL must hold one '$begin' line and one '$end' line, not [llength $first] and [llength $last]"
+    }
+    if {$last < $first} {
+        error "'$end' comes before '$begin'"
+    }
+    return [join [concat [lrange $lines 0 [expr {$first - 1}]] [list $block] [lrange $lines [expr {$last + 1}] end]] \n]
+}
+
+proc icp_table::current {text} {
+    set result {}
+    foreach band {fast slow} name {FAST_GAIN SLOW_GAIN} {
+        if {[regexp "$name\\s*=\\s*\\{(\[^\}\]*)\\}" $text -> bytes]} {
+            dict set result $band [lreverse [regexp -all -inline {\d+(?=\s*(?:,|$))} $bytes]]
+        }
+    }
+    return $result
+}
+
+proc icp_table::main {argv} {
+    global root
+    if {[llength $argv] < 1 || [llength $argv] > 2} {
+        error "usage: icp_table.tcl RUN_FOLDER ?RTL?"
+    }
+    lassign $argv folder rtl
+    if {$rtl eq ""} {
+        set rtl [file join $root rtl pll_icp.sv]
+    }
+    set means [group_gains [read_tuning [file join $folder tuning.csv]]]
+
+    set handle [open $rtl]
+    set text [read $handle]
+    close $handle
+    set before [current $text]
+
+    set source [file normalize $folder]
+    if {[string first $root/ $source] == 0} {
+        set source [string range $source [expr {[string length $root] + 1}] end]
+    }
+    set handle [open $rtl w]
+    puts -nonewline $handle [rewrite $text [block $means $source]]
+    close $handle
+
+    foreach band {fast slow} {
+        puts "$band band, group 0 to 7 (MHz/V): [dict get $means $band]"
+        if {[dict exists $before $band] && [dict get $before $band] ne [dict get $means $band]} {
+            puts "    was [dict get $before $band]"
+        }
+    }
+    puts "written to $rtl"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {icp_table::main $argv} problem]} {
+        puts stderr "icp_table: $problem"
+        exit 1
+    }
+}

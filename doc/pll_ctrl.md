@@ -92,12 +92,12 @@ pll_icp holds Icp Kv / N constant over N, band and code. It sets
 icp = round(UNITS_AT_16 × (N / 16) × BASE_GAIN / gain), kept within 1 to 15,
 
 where gain is the ring's Kv in MHz/V for the band and the code's group of eight (FAST_GAIN and
-SLOW_GAIN in the RTL). The anchor is the loop bench's setting at tt, 14 units of 15 uA at N = 16
-against the schematic ring's 45 MHz/V at its preset code (design note "Loop gain at ss_hot"),
-which is close to the plan's product of 140 uA and 63 MHz/V. Until the ring's gain is measured
-over codes, both rows are flat: 45 MHz/V in the fast band and 35 MHz/V in the slow band, 45 MHz/V
-scaled by the plan's band ratio of 49 to 63. icp is then 7, 9, 11, 12 and 14 in the fast band for
-P = 4 to 8, and 9 and 11 in the slow band for P = 4 and 5. Because the searched code follows the
+SLOW_GAIN in the RTL). UNITS_AT_16 is 14 units of 15 uA at a BASE_GAIN of 42 MHz/V, the same
+product as the plan's 140 uA at 63 MHz/V. Each row entry is the mean over its group of the ring's gain
+across the window, taken from the osc bench's tuning table at tt. scripts/icp_table.tcl writes the
+two rows between the GAIN TABLE markers of the RTL, and `make icp-table` runs the osc bench at tt
+and then the script. The rows must be retaken whenever the ring changes, and on the extracted ring
+before sign-off, since Kv follows the extraction ratio. Because the searched code follows the
 corner, gains entered by code group also correct the pump over corners. model/icp.py reads the
 rule from the RTL for the loop model, and its test compares it with Icarus for every input.
 
