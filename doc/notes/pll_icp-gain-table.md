@@ -49,26 +49,32 @@ goes from 5 to 6 units.
 
 One `signoff sim signoff/pll.toml model --corner C` a corner on the schematic, with the retaken
 rows and the plant that carries the bias line's lag through the temperature ramp (commits 84c0a82
-and 26f8a1c). The earlier figures are the rows of "ring_core: frequency over temperature"
-(attempt 3) and, at tt, one model bench run on commit 5373388.
+and 26f8a1c). The earlier figures are those of the README's loop model table (one model bench run
+a corner on commit deac6ff), and at tt one model bench run on commit 5373388.
 
 | Figure | Limit | tt, earlier | tt | ss_hot, earlier | ss_hot | ff_cold, earlier | ff_cold |
 |---|---|---|---|---|---|---|---|
-| Least phase margin (deg) | at least 50 | 62.14 | 62.14 | | 63.15 | 60.4 | 60.45 |
-| Least bandwidth (MHz) | at least 1 | 1.790 | 1.815 | 1.39 | 1.412 | | 2.194 |
-| Greatest bandwidth (MHz) | at most 5 | 2.598 | 2.598 | | 2.127 | 3.04 | 3.040 |
+| Least phase margin (deg) | at least 50 | 62.14 | 62.14 | 63.1 | 63.15 | 60.4 | 60.45 |
+| Least bandwidth (MHz) | at least 1 | 1.790 | 1.815 | 1.39 | 1.412 | 2.15 | 2.194 |
+| Greatest bandwidth (MHz) | at most 5 | 2.598 | 2.598 | 2.13 | 2.127 | 3.04 | 3.040 |
 | Jitter, estimate (ps rms) | at most 12 | 10.83 | 9.81 | 11.63 | 11.63 | 9.08 | 9.08 |
 | Drift slips, flags | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| Drift time error (ns) | at most 2.5 | 0.005 | 0.503 | 1.006 | 0.974 | | 0.560 |
-| Cold start (us) | at most 20 | 6.96 | 6.96 | | 6.96 | | 6.96 |
+| Drift time error (ns) | at most 2.5 | 0.005 | 0.503 | 1.006 | 0.974 | 0.560 | 0.560 |
+| Cold start (us) | at most 20 | 6.96 | 6.96 | 6.96 | 6.96 | 6.96 | 6.96 |
 
-Blank cells were not given in the earlier rows. The jitter at tt falls by 1 ps because the pump
-at the preset code rises from 74.6 to 89.5 uA. At ss_hot (preset code 33) and ff_cold (code 22)
+The jitter at tt falls by 1 ps because the pump at the preset code rises from 74.6 to 89.5 uA.
+At ss_hot (preset code 33) and ff_cold (code 22)
 the jitter point's pump is unchanged. The drift time error at tt rises because of the bias line's
 lag (the note on the coarse bias line through the temperature ramp), not because of the rows.
 
 At tt the pump and loop benches read the same rows. One pump bench run reads -83.4 dBc of
-reference spur at 6 units (-84.5 dBc in attempt 3), and one loop bench run reads a lock time of
-0.557 us (0.657), a static phase error of 26.9 ps (25.6), 12.41 mW (12.39) and 10 transistor
-cycles with a worst phase error of 194.6 ps (194.6), all on the schematic, with attempt 3's
-figures in parentheses.
+reference spur at 6 units, and one loop bench run reads a lock time of 0.557 us, a static phase
+error of 26.9 ps, 12.41 mW and 10 transistor cycles with a worst phase error of 194.6 ps, all on
+the schematic. Attempt 3 of "ring_core: frequency over temperature" read -84.5 dBc, 0.657 us,
+25.6 ps, 12.39 mW and 194.6 ps at tt.
+
+## Open
+
+The rows and every figure above are from the schematic. The table must be retaken with `make
+icp-table` on the extracted ring, and the model bench rerun at tt, ss_hot and ff_cold, before the
+bandwidth and jitter rows can be judged there.
