@@ -28,7 +28,7 @@ C {ipin.sym} -1400 -880 0 0 {name=p21 lab=code2_b}
 C {ipin.sym} -1400 -860 0 0 {name=p22 lab=code3_b}
 C {ipin.sym} -1400 -840 0 0 {name=p23 lab=code4_b}
 C {ipin.sym} -1400 -820 0 0 {name=p24 lab=code5_b}
-T {One delay cell of the ring: two SCL inverters with triode loads on vbp and a small cross-coupled pair, and a latch from the outputs back onto the mid nodes that band switches in for the slow band. Every inverter has its own tails on the filtered line vtail (a base of 12 units and six code tails of 1 to 32 units, all the unit device with mult set to the unit count) and a fine tail on vfine.} -1000 -1350 0 0 0.2 0.2 {}
+T {One delay cell of the ring: two SCL inverters with triode loads on vbp and a small cross-coupled pair, and a latch from the outputs back onto the mid nodes that band switches in for the slow band. Every inverter has its own tails on the filtered line vtail (a base of 12 units and six code tails of 1 to 32 units, all the unit device with mult set to the unit count) and a fine tail on vfine. Each inverter's tails sum into its own node (sum1, sum2) under a cascode of four units on vcas, and the replica's under the same cascode at twelve times, so every tail sits at the same Vds.} -1000 -1350 0 0 0.2 0.2 {}
 T {A code tail that is off is steered into VDD, so it stays in saturation and a code step moves no channel charge through vtail.} -1000 -1310 0 0 0.2 0.2 {}
 T {INVERTER 1, INPUTS TO MID NODES} -1000 -1150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1000 -1000 0 0 {name=M1 L=0.15 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -249,14 +249,20 @@ C {lab_pin.sym} 1120 430 0 1 {name=l142 lab=tail2}
 C {lab_pin.sym} 1080 400 0 0 {name=l143 lab=midn}
 C {lab_pin.sym} 1120 400 0 1 {name=l144 lab=VSS}
 T {lvt input} 1150 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1520 400 0 0 {name=M60 L=0.3 W=6 nf=2 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1540 370 0 1 {name=l243 lab=tail2}
+C {lab_pin.sym} 1540 430 0 1 {name=l244 lab=sum2}
+C {lab_pin.sym} 1500 400 0 0 {name=l245 lab=vcas}
+C {lab_pin.sym} 1540 400 0 1 {name=l246 lab=VSS}
+T {cascode, the first inverter's four divider units as one, gate on vcas: the tails of both inverters and of the replica sit at the same voltage under the same stack, so they carry the same current for the same code (review X2)} 1570 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 650 0 0 {name=M37 L=3 W=0.5 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -980 620 0 1 {name=l145 lab=tail2}
+C {lab_pin.sym} -980 620 0 1 {name=l145 lab=sum2}
 C {lab_pin.sym} -980 680 0 1 {name=l146 lab=VSS}
 C {lab_pin.sym} -1020 650 0 0 {name=l147 lab=vtail}
 C {lab_pin.sym} -980 650 0 1 {name=l148 lab=VSS}
-T {base, 12 units} -950 695 0 0 0.2 0.2 {}
+T {base, 12 units, into sum2 under the cascode as in the first inverter} -950 695 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -580 650 0 0 {name=M38 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -560 620 0 1 {name=l149 lab=tail2}
+C {lab_pin.sym} -560 620 0 1 {name=l149 lab=sum2}
 C {lab_pin.sym} -560 680 0 1 {name=l150 lab=VSS}
 C {lab_pin.sym} -600 650 0 0 {name=l151 lab=vfine}
 C {lab_pin.sym} -560 650 0 1 {name=l152 lab=VSS}
@@ -298,37 +304,37 @@ C {lab_pin.sym} 1920 650 0 0 {name=l175 lab=vtail}
 C {lab_pin.sym} 1960 650 0 1 {name=l176 lab=VSS}
 T {code tail, 32 units} 1990 695 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 900 0 0 {name=M45 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -980 870 0 1 {name=l177 lab=tail2}
+C {lab_pin.sym} -980 870 0 1 {name=l177 lab=sum2}
 C {lab_pin.sym} -980 930 0 1 {name=l178 lab=tail2_0}
 C {lab_pin.sym} -1020 900 0 0 {name=l179 lab=code0}
 C {lab_pin.sym} -980 900 0 1 {name=l180 lab=VSS}
 T {steering} -950 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -580 900 0 0 {name=M46 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -560 870 0 1 {name=l181 lab=tail2}
+C {lab_pin.sym} -560 870 0 1 {name=l181 lab=sum2}
 C {lab_pin.sym} -560 930 0 1 {name=l182 lab=tail2_1}
 C {lab_pin.sym} -600 900 0 0 {name=l183 lab=code1}
 C {lab_pin.sym} -560 900 0 1 {name=l184 lab=VSS}
 T {steering} -530 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -160 900 0 0 {name=M47 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -140 870 0 1 {name=l185 lab=tail2}
+C {lab_pin.sym} -140 870 0 1 {name=l185 lab=sum2}
 C {lab_pin.sym} -140 930 0 1 {name=l186 lab=tail2_2}
 C {lab_pin.sym} -180 900 0 0 {name=l187 lab=code2}
 C {lab_pin.sym} -140 900 0 1 {name=l188 lab=VSS}
 T {steering} -110 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 900 0 0 {name=M48 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 870 0 1 {name=l189 lab=tail2}
+C {lab_pin.sym} 280 870 0 1 {name=l189 lab=sum2}
 C {lab_pin.sym} 280 930 0 1 {name=l190 lab=tail2_3}
 C {lab_pin.sym} 240 900 0 0 {name=l191 lab=code3}
 C {lab_pin.sym} 280 900 0 1 {name=l192 lab=VSS}
 T {steering} 310 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 680 900 0 0 {name=M49 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 870 0 1 {name=l193 lab=tail2}
+C {lab_pin.sym} 700 870 0 1 {name=l193 lab=sum2}
 C {lab_pin.sym} 700 930 0 1 {name=l194 lab=tail2_4}
 C {lab_pin.sym} 660 900 0 0 {name=l195 lab=code4}
 C {lab_pin.sym} 700 900 0 1 {name=l196 lab=VSS}
 T {steering} 730 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 900 0 0 {name=M50 L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 870 0 1 {name=l197 lab=tail2}
+C {lab_pin.sym} 1120 870 0 1 {name=l197 lab=sum2}
 C {lab_pin.sym} 1120 930 0 1 {name=l198 lab=tail2_5}
 C {lab_pin.sym} 1080 900 0 0 {name=l199 lab=code5}
 C {lab_pin.sym} 1120 900 0 1 {name=l200 lab=VSS}
