@@ -79,18 +79,18 @@ C {lab_pin.sym} -560 -720 0 1 {name=l30 lab=sum1}
 C {lab_pin.sym} -600 -750 0 0 {name=l31 lab=vcas}
 C {lab_pin.sym} -560 -750 0 1 {name=l32 lab=VSS}
 T {divider, the latch share; gates on vcas split the sum exactly 3:1} -530 -705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -160 -750 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -160 -750 0 0 {name=M9 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -140 -780 0 1 {name=l33 lab=tail1}
 C {lab_pin.sym} -140 -720 0 1 {name=l34 lab=share}
 C {lab_pin.sym} -180 -750 0 0 {name=l35 lab=band_n}
 C {lab_pin.sym} -140 -750 0 1 {name=l36 lab=VSS}
-T {share back to the pair in the fast band} -110 -705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 -750 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {share back to the pair in the fast band; lvt 4/0.15 so that it drops about 45 mV at ss_hot, code 63 and M8 stays saturated (W=2 plain dropped 170 mV, M8 fell into triode and M7 carried more than its three quarters, so the first inverter's tails sat 6 mV below the second's)} -110 -705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 -750 0 0 {name=M10 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 -780 0 1 {name=l37 lab=latch}
 C {lab_pin.sym} 280 -720 0 1 {name=l38 lab=share}
 C {lab_pin.sym} 240 -750 0 0 {name=l39 lab=band}
 C {lab_pin.sym} 280 -750 0 1 {name=l40 lab=VSS}
-T {share to the latch in the slow band} 310 -705 0 0 0.2 0.2 {}
+T {share to the latch in the slow band; lvt 4/0.15 as M9, so the latch takes 23.8% at ss_hot, code 63 (19.6% with W=2 plain) and 24% at code 0} 310 -705 0 0 0.2 0.2 {}
 T {The slow band takes a quarter of this tail into the latch, so the mid nodes carry one tail current in either band and the latch scales with the code. The divider holds that split at every code and fine current.} -1000 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 -500 0 0 {name=M11 L=3 W=0.5 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -980 -530 0 1 {name=l41 lab=sum1}
