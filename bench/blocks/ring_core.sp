@@ -9,24 +9,24 @@ vss VSS 0 0
 * BIAS AND FINE CURRENTS
 iref VDD ib_ring 40u
 iref_v2i VDD ib_v2i 40u
-ifn VDD ifine pwl(0 20u 50n 20u 50.2n 70u 90n 70u 90.2n 20u 124n 20u 124.2n 70u 152n 70u 152.2n 20u 180n 20u 180.2n 70u 208n 70u 208.2n 20u 236n 20u 236.2n 70u 250n 70u 250.2n 45u 434n 45u 434.2n 20u 460n 20u 460.2n 70u 500n 70u 500.2n 20u 534n 20u 534.2n 70u 562n 70u 562.2n 20u 590n 20u 590.2n 70u 618n 70u 618.2n 20u 646n 20u 646.2n 70u)
+ifn VDD ifine pwl(0 20u 50n 20u 50.2n 70u 90n 70u 90.2n 20u 124n 20u 124.2n 70u 152n 70u 152.2n 20u 180n 20u 180.2n 70u 208n 70u 208.2n 20u 236n 20u 236.2n 70u 250n 70u 250.2n 45u 434n 45u 434.2n 20u 495n 20u 495.2n 70u 545n 70u 545.2n 20u 594n 20u 594.2n 70u 622n 70u 622.2n 20u 650n 20u 650.2n 70u 678n 70u 678.2n 20u 706n 20u 706.2n 70u)
 
 * BAND AND CODE THROUGH KIT BUFFERS
 * The filter bypass is closed throughout, as in the band search.
 vfilt filt_fast 0 {vdd}
 vband band_in 0 pwl(0 0 434n 0 434.2n {vdd})
 xbband band_in VSS VSS VDD VDD band sky130_fd_sc_hd__buf_2
-vcode0 code0_in 0 pwl(0 0 70n 0 70.2n {vdd} 138n {vdd} 138.2n 0 166n 0 166.2n {vdd} 222n {vdd} 222.2n 0 264n 0 264.2n {vdd} 278n {vdd} 278.2n 0 292n 0 292.2n {vdd} 306n {vdd} 306.2n 0 320n 0 320.2n {vdd} 334n {vdd} 334.2n 0 480n 0 480.2n {vdd} 548n {vdd} 548.2n 0 576n 0 576.2n {vdd} 632n {vdd} 632.2n 0)
+vcode0 code0_in 0 pwl(0 0 70n 0 70.2n {vdd} 138n {vdd} 138.2n 0 166n 0 166.2n {vdd} 222n {vdd} 222.2n 0 264n 0 264.2n {vdd} 278n {vdd} 278.2n 0 292n 0 292.2n {vdd} 306n {vdd} 306.2n 0 320n 0 320.2n {vdd} 334n {vdd} 334.2n 0 515n 0 515.2n {vdd} 608n {vdd} 608.2n 0 636n 0 636.2n {vdd} 692n {vdd} 692.2n 0)
 xbcode0 code0_in VSS VSS VDD VDD code0 sky130_fd_sc_hd__buf_2
-vcode1 code1_in 0 pwl(0 0 110n 0 110.2n {vdd} 138n {vdd} 138.2n 0 194n 0 194.2n {vdd} 278n {vdd} 278.2n 0 306n 0 306.2n {vdd} 334n {vdd} 334.2n 0 520n 0 520.2n {vdd} 548n {vdd} 548.2n 0 604n 0 604.2n {vdd})
+vcode1 code1_in 0 pwl(0 0 110n 0 110.2n {vdd} 138n {vdd} 138.2n 0 194n 0 194.2n {vdd} 278n {vdd} 278.2n 0 306n 0 306.2n {vdd} 334n {vdd} 334.2n 0 580n 0 580.2n {vdd} 608n {vdd} 608.2n 0 664n 0 664.2n {vdd})
 xbcode1 code1_in VSS VSS VDD VDD code1 sky130_fd_sc_hd__buf_2
-vcode2 code2_in 0 pwl(0 0 110n 0 110.2n {vdd} 138n {vdd} 138.2n 0 194n 0 194.2n {vdd} 250n {vdd} 250.2n 0 278n 0 278.2n {vdd} 334n {vdd} 334.2n 0 362n 0 362.2n {vdd} 376n {vdd} 376.2n 0 520n 0 520.2n {vdd} 548n {vdd} 548.2n 0 604n 0 604.2n {vdd})
+vcode2 code2_in 0 pwl(0 0 110n 0 110.2n {vdd} 138n {vdd} 138.2n 0 194n 0 194.2n {vdd} 250n {vdd} 250.2n 0 278n 0 278.2n {vdd} 334n {vdd} 334.2n 0 362n 0 362.2n {vdd} 376n {vdd} 376.2n 0 580n 0 580.2n {vdd} 608n {vdd} 608.2n 0 664n 0 664.2n {vdd})
 xbcode2 code2_in VSS VSS VDD VDD code2 sky130_fd_sc_hd__buf_2
-vcode3 code3_in 0 pwl(0 0 110n 0 110.2n {vdd} 138n {vdd} 138.2n 0 194n 0 194.2n {vdd} 334n {vdd} 334.2n 0 348n 0 348.2n {vdd} 376n {vdd} 376.2n 0 520n 0 520.2n {vdd} 548n {vdd} 548.2n 0 604n 0 604.2n {vdd})
+vcode3 code3_in 0 pwl(0 0 110n 0 110.2n {vdd} 138n {vdd} 138.2n 0 194n 0 194.2n {vdd} 334n {vdd} 334.2n 0 348n 0 348.2n {vdd} 376n {vdd} 376.2n 0 580n 0 580.2n {vdd} 608n {vdd} 608.2n 0 664n 0 664.2n {vdd})
 xbcode3 code3_in VSS VSS VDD VDD code3 sky130_fd_sc_hd__buf_2
-vcode4 code4_in 0 pwl(0 0 110n 0 110.2n {vdd} 138n {vdd} 138.2n 0 194n 0 194.2n {vdd} 334n {vdd} 334.2n 0 376n 0 376.2n {vdd} 404n {vdd} 404.2n 0 520n 0 520.2n {vdd} 548n {vdd} 548.2n 0 604n 0 604.2n {vdd})
+vcode4 code4_in 0 pwl(0 0 110n 0 110.2n {vdd} 138n {vdd} 138.2n 0 194n 0 194.2n {vdd} 334n {vdd} 334.2n 0 376n 0 376.2n {vdd} 404n {vdd} 404.2n 0 580n 0 580.2n {vdd} 608n {vdd} 608.2n 0 664n 0 664.2n {vdd})
 xbcode4 code4_in VSS VSS VDD VDD code4 sky130_fd_sc_hd__buf_2
-vcode5 code5_in 0 pwl(0 0 138n 0 138.2n {vdd} 250n {vdd} 250.2n 0 334n 0 334.2n {vdd} 390n {vdd} 390.2n 0 404n 0 404.2n {vdd} 434n {vdd} 434.2n 0 548n 0 548.2n {vdd})
+vcode5 code5_in 0 pwl(0 0 138n 0 138.2n {vdd} 250n {vdd} 250.2n 0 334n 0 334.2n {vdd} 390n {vdd} 390.2n 0 404n 0 404.2n {vdd} 434n {vdd} 434.2n 0 608n 0 608.2n {vdd})
 xbcode5 code5_in VSS VSS VDD VDD code5 sky130_fd_sc_hd__buf_2
 
 * DEVICE UNDER TEST
@@ -66,9 +66,16 @@ cwire3n ph3n VSS 2f
 * START-UP
 * The balanced DC point is metastable and a noiseless simulator keeps it, so ph0 starts unbalanced.
 .ic v(ph0p)=1.6 v(ph0n)=0.9
-.tran 20p 660n 0 20p
+.tran 20p 720n 0 20p
 
 * FREQUENCY OF PH0 IN EACH SEGMENT
+* The slow band's first segment (code 0 at 20 uA) is read from 31 ns after the band switch. The
+* switch, taken with a code step from 32 to 0, nearly stops the ring for about 8 ns while the latch
+* takes the mid nodes and vbp climbs about 0.16 V, and a reading from 6 ns after it counted the
+* restart's short periods, so that code 0 read faster at 20 uA than at 70 uA (review X5,
+* doc/notes/ring_core-slow-band-fine-span.md). Code 1's two segments last 30 and 35 ns, since
+* three periods near 180 MHz with the wait for the first edge overran its 20 uA segment of 20 ns
+* into the step to code 31.
 .meas tran ta_fast_c0_i20 when v(ph0p)=v(ph0n) rise=1 td=36n
 .meas tran tb_fast_c0_i20 when v(ph0p)=v(ph0n) rise=4 td=36n
 .meas tran f_fast_c0_i20_mhz param='3/(tb_fast_c0_i20-ta_fast_c0_i20)/1e6'
@@ -144,47 +151,47 @@ cwire3n ph3n VSS 2f
 .meas tran ta_fast_c16_i45 when v(ph0p)=v(ph0n) rise=1 td=396n
 .meas tran tb_fast_c16_i45 when v(ph0p)=v(ph0n) rise=5 td=396n
 .meas tran f_fast_c16_i45_mhz param='4/(tb_fast_c16_i45-ta_fast_c16_i45)/1e6'
-.meas tran ta_slow_c0_i20 when v(ph0p)=v(ph0n) rise=1 td=440n
-.meas tran tb_slow_c0_i20 when v(ph0p)=v(ph0n) rise=4 td=440n
+.meas tran ta_slow_c0_i20 when v(ph0p)=v(ph0n) rise=1 td=465n
+.meas tran tb_slow_c0_i20 when v(ph0p)=v(ph0n) rise=4 td=465n
 .meas tran f_slow_c0_i20_mhz param='3/(tb_slow_c0_i20-ta_slow_c0_i20)/1e6'
-.meas tran ta_slow_c0_i70 when v(ph0p)=v(ph0n) rise=1 td=466n
-.meas tran tb_slow_c0_i70 when v(ph0p)=v(ph0n) rise=4 td=466n
+.meas tran ta_slow_c0_i70 when v(ph0p)=v(ph0n) rise=1 td=501n
+.meas tran tb_slow_c0_i70 when v(ph0p)=v(ph0n) rise=4 td=501n
 .meas tran f_slow_c0_i70_mhz param='3/(tb_slow_c0_i70-ta_slow_c0_i70)/1e6'
-.meas tran ta_slow_c1_i70 when v(ph0p)=v(ph0n) rise=1 td=486n
-.meas tran tb_slow_c1_i70 when v(ph0p)=v(ph0n) rise=4 td=486n
+.meas tran ta_slow_c1_i70 when v(ph0p)=v(ph0n) rise=1 td=521n
+.meas tran tb_slow_c1_i70 when v(ph0p)=v(ph0n) rise=4 td=521n
 .meas tran f_slow_c1_i70_mhz param='3/(tb_slow_c1_i70-ta_slow_c1_i70)/1e6'
-.meas tran ta_slow_c1_i20 when v(ph0p)=v(ph0n) rise=1 td=506n
-.meas tran tb_slow_c1_i20 when v(ph0p)=v(ph0n) rise=4 td=506n
+.meas tran ta_slow_c1_i20 when v(ph0p)=v(ph0n) rise=1 td=551n
+.meas tran tb_slow_c1_i20 when v(ph0p)=v(ph0n) rise=4 td=551n
 .meas tran f_slow_c1_i20_mhz param='3/(tb_slow_c1_i20-ta_slow_c1_i20)/1e6'
-.meas tran ta_slow_c31_i20 when v(ph0p)=v(ph0n) rise=1 td=526n
-.meas tran tb_slow_c31_i20 when v(ph0p)=v(ph0n) rise=5 td=526n
+.meas tran ta_slow_c31_i20 when v(ph0p)=v(ph0n) rise=1 td=586n
+.meas tran tb_slow_c31_i20 when v(ph0p)=v(ph0n) rise=5 td=586n
 .meas tran f_slow_c31_i20_mhz param='4/(tb_slow_c31_i20-ta_slow_c31_i20)/1e6'
-.meas tran ta_slow_c31_i70 when v(ph0p)=v(ph0n) rise=1 td=540n
-.meas tran tb_slow_c31_i70 when v(ph0p)=v(ph0n) rise=5 td=540n
+.meas tran ta_slow_c31_i70 when v(ph0p)=v(ph0n) rise=1 td=600n
+.meas tran tb_slow_c31_i70 when v(ph0p)=v(ph0n) rise=5 td=600n
 .meas tran f_slow_c31_i70_mhz param='4/(tb_slow_c31_i70-ta_slow_c31_i70)/1e6'
-.meas tran ta_slow_c32_i70 when v(ph0p)=v(ph0n) rise=1 td=554n
-.meas tran tb_slow_c32_i70 when v(ph0p)=v(ph0n) rise=5 td=554n
+.meas tran ta_slow_c32_i70 when v(ph0p)=v(ph0n) rise=1 td=614n
+.meas tran tb_slow_c32_i70 when v(ph0p)=v(ph0n) rise=5 td=614n
 .meas tran f_slow_c32_i70_mhz param='4/(tb_slow_c32_i70-ta_slow_c32_i70)/1e6'
-.meas tran ta_slow_c32_i20 when v(ph0p)=v(ph0n) rise=1 td=568n
-.meas tran tb_slow_c32_i20 when v(ph0p)=v(ph0n) rise=5 td=568n
+.meas tran ta_slow_c32_i20 when v(ph0p)=v(ph0n) rise=1 td=628n
+.meas tran tb_slow_c32_i20 when v(ph0p)=v(ph0n) rise=5 td=628n
 .meas tran f_slow_c32_i20_mhz param='4/(tb_slow_c32_i20-ta_slow_c32_i20)/1e6'
-.meas tran ta_slow_c33_i20 when v(ph0p)=v(ph0n) rise=1 td=582n
-.meas tran tb_slow_c33_i20 when v(ph0p)=v(ph0n) rise=5 td=582n
+.meas tran ta_slow_c33_i20 when v(ph0p)=v(ph0n) rise=1 td=642n
+.meas tran tb_slow_c33_i20 when v(ph0p)=v(ph0n) rise=5 td=642n
 .meas tran f_slow_c33_i20_mhz param='4/(tb_slow_c33_i20-ta_slow_c33_i20)/1e6'
-.meas tran ta_slow_c33_i70 when v(ph0p)=v(ph0n) rise=1 td=596n
-.meas tran tb_slow_c33_i70 when v(ph0p)=v(ph0n) rise=5 td=596n
+.meas tran ta_slow_c33_i70 when v(ph0p)=v(ph0n) rise=1 td=656n
+.meas tran tb_slow_c33_i70 when v(ph0p)=v(ph0n) rise=5 td=656n
 .meas tran f_slow_c33_i70_mhz param='4/(tb_slow_c33_i70-ta_slow_c33_i70)/1e6'
-.meas tran ta_slow_c63_i70 when v(ph0p)=v(ph0n) rise=1 td=610n
-.meas tran tb_slow_c63_i70 when v(ph0p)=v(ph0n) rise=5 td=610n
+.meas tran ta_slow_c63_i70 when v(ph0p)=v(ph0n) rise=1 td=670n
+.meas tran tb_slow_c63_i70 when v(ph0p)=v(ph0n) rise=5 td=670n
 .meas tran f_slow_c63_i70_mhz param='4/(tb_slow_c63_i70-ta_slow_c63_i70)/1e6'
-.meas tran ta_slow_c63_i20 when v(ph0p)=v(ph0n) rise=1 td=624n
-.meas tran tb_slow_c63_i20 when v(ph0p)=v(ph0n) rise=5 td=624n
+.meas tran ta_slow_c63_i20 when v(ph0p)=v(ph0n) rise=1 td=684n
+.meas tran tb_slow_c63_i20 when v(ph0p)=v(ph0n) rise=5 td=684n
 .meas tran f_slow_c63_i20_mhz param='4/(tb_slow_c63_i20-ta_slow_c63_i20)/1e6'
-.meas tran ta_slow_c62_i20 when v(ph0p)=v(ph0n) rise=1 td=638n
-.meas tran tb_slow_c62_i20 when v(ph0p)=v(ph0n) rise=5 td=638n
+.meas tran ta_slow_c62_i20 when v(ph0p)=v(ph0n) rise=1 td=698n
+.meas tran tb_slow_c62_i20 when v(ph0p)=v(ph0n) rise=5 td=698n
 .meas tran f_slow_c62_i20_mhz param='4/(tb_slow_c62_i20-ta_slow_c62_i20)/1e6'
-.meas tran ta_slow_c62_i70 when v(ph0p)=v(ph0n) rise=1 td=652n
-.meas tran tb_slow_c62_i70 when v(ph0p)=v(ph0n) rise=5 td=652n
+.meas tran ta_slow_c62_i70 when v(ph0p)=v(ph0n) rise=1 td=712n
+.meas tran tb_slow_c62_i70 when v(ph0p)=v(ph0n) rise=5 td=712n
 .meas tran f_slow_c62_i70_mhz param='4/(tb_slow_c62_i70-ta_slow_c62_i70)/1e6'
 
 * FINE SPAN IN CODE STEPS
@@ -239,6 +246,60 @@ cwire3n ph3n VSS 2f
 .meas tran ph0_swing_fast_c32_v param='ph0_high_fast_c32-ph0_low_fast_c32'
 .meas tran ph0_cm_fast_c63_v param='(ph0_high_fast_c63+ph0_low_fast_c63)/2'
 .meas tran ph0_swing_fast_c63_v param='ph0_high_fast_c63-ph0_low_fast_c63'
+
+* SWING OF EACH INVERTER AND OF THE REPLICA AT CODES 0 AND 63 OF EACH BAND (review X2)
+* Cell 0's first inverter (its mid nodes) and second inverter (ph0), against the replica, whose
+* output the amplifier holds at swing_ref. swing is VDD less the low level, the swing that the
+* replica sets; pp is the peak-to-peak of one side, less where the node does not settle in a half
+* period. Codes 0 at 20 uA and 63 at 70 uA of ifine.
+.meas tran inv1_high_fast_c0 max v(xdut.x0.midp) from=40n to=50n
+.meas tran inv1_low_fast_c0 min v(xdut.x0.midp) from=40n to=50n
+.meas tran inv2_high_fast_c0 max v(ph0p) from=40n to=50n
+.meas tran inv2_low_fast_c0 min v(ph0p) from=40n to=50n
+.meas tran replica_out_fast_c0 avg v(xdut.replica_out) from=40n to=50n
+.meas tran swing_inv1_fast_c0_v param='vdd-inv1_low_fast_c0'
+.meas tran swing_inv2_fast_c0_v param='vdd-inv2_low_fast_c0'
+.meas tran swing_replica_fast_c0_v param='vdd-replica_out_fast_c0'
+.meas tran pp_inv1_fast_c0_v param='inv1_high_fast_c0-inv1_low_fast_c0'
+.meas tran pp_inv2_fast_c0_v param='inv2_high_fast_c0-inv2_low_fast_c0'
+.meas tran swing_inv1_over_replica_fast_c0 param='swing_inv1_fast_c0_v/swing_replica_fast_c0_v'
+.meas tran swing_inv2_over_replica_fast_c0 param='swing_inv2_fast_c0_v/swing_replica_fast_c0_v'
+.meas tran inv1_high_fast_c63 max v(xdut.x0.midp) from=202n to=214n
+.meas tran inv1_low_fast_c63 min v(xdut.x0.midp) from=202n to=214n
+.meas tran inv2_high_fast_c63 max v(ph0p) from=202n to=214n
+.meas tran inv2_low_fast_c63 min v(ph0p) from=202n to=214n
+.meas tran replica_out_fast_c63 avg v(xdut.replica_out) from=202n to=214n
+.meas tran swing_inv1_fast_c63_v param='vdd-inv1_low_fast_c63'
+.meas tran swing_inv2_fast_c63_v param='vdd-inv2_low_fast_c63'
+.meas tran swing_replica_fast_c63_v param='vdd-replica_out_fast_c63'
+.meas tran pp_inv1_fast_c63_v param='inv1_high_fast_c63-inv1_low_fast_c63'
+.meas tran pp_inv2_fast_c63_v param='inv2_high_fast_c63-inv2_low_fast_c63'
+.meas tran swing_inv1_over_replica_fast_c63 param='swing_inv1_fast_c63_v/swing_replica_fast_c63_v'
+.meas tran swing_inv2_over_replica_fast_c63 param='swing_inv2_fast_c63_v/swing_replica_fast_c63_v'
+.meas tran inv1_high_slow_c0 max v(xdut.x0.midp) from=471n to=495n
+.meas tran inv1_low_slow_c0 min v(xdut.x0.midp) from=471n to=495n
+.meas tran inv2_high_slow_c0 max v(ph0p) from=471n to=495n
+.meas tran inv2_low_slow_c0 min v(ph0p) from=471n to=495n
+.meas tran replica_out_slow_c0 avg v(xdut.replica_out) from=471n to=495n
+.meas tran swing_inv1_slow_c0_v param='vdd-inv1_low_slow_c0'
+.meas tran swing_inv2_slow_c0_v param='vdd-inv2_low_slow_c0'
+.meas tran swing_replica_slow_c0_v param='vdd-replica_out_slow_c0'
+.meas tran pp_inv1_slow_c0_v param='inv1_high_slow_c0-inv1_low_slow_c0'
+.meas tran pp_inv2_slow_c0_v param='inv2_high_slow_c0-inv2_low_slow_c0'
+.meas tran swing_inv1_over_replica_slow_c0 param='swing_inv1_slow_c0_v/swing_replica_slow_c0_v'
+.meas tran swing_inv2_over_replica_slow_c0 param='swing_inv2_slow_c0_v/swing_replica_slow_c0_v'
+.meas tran inv1_high_slow_c63 max v(xdut.x0.midp) from=672n to=684n
+.meas tran inv1_low_slow_c63 min v(xdut.x0.midp) from=672n to=684n
+.meas tran inv2_high_slow_c63 max v(ph0p) from=672n to=684n
+.meas tran inv2_low_slow_c63 min v(ph0p) from=672n to=684n
+.meas tran replica_out_slow_c63 avg v(xdut.replica_out) from=672n to=684n
+.meas tran swing_inv1_slow_c63_v param='vdd-inv1_low_slow_c63'
+.meas tran swing_inv2_slow_c63_v param='vdd-inv2_low_slow_c63'
+.meas tran swing_replica_slow_c63_v param='vdd-replica_out_slow_c63'
+.meas tran pp_inv1_slow_c63_v param='inv1_high_slow_c63-inv1_low_slow_c63'
+.meas tran pp_inv2_slow_c63_v param='inv2_high_slow_c63-inv2_low_slow_c63'
+.meas tran swing_inv1_over_replica_slow_c63 param='swing_inv1_slow_c63_v/swing_replica_slow_c63_v'
+.meas tran swing_inv2_over_replica_slow_c63 param='swing_inv2_slow_c63_v/swing_replica_slow_c63_v'
 
 * SUPPLY CURRENT NEAR 800 MHZ
 .meas tran iring_fast_c40 avg i(vring) from=354n to=362n
