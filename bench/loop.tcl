@@ -82,7 +82,9 @@ proc loop_deck {context name stop release handover reference_delay vctrl {fitted
     } else {
         lappend lines ".save v(reference) v(fb_clk) v(vctrl)"
         lappend lines ".tran 20p [format %.7e $stop] 0 500p"
-        lappend lines ".control" "set numdgt=10" "run" "eprvcd xpll.clk > $name.vcd"
+        # Fifteen digits: at an XSPICE edge the solver can take steps under 1e-16 s, which ten
+        # digits print as one time twice (tt on the ring with one tail stack, review X2)
+        lappend lines ".control" "set numdgt=15" "run" "eprvcd xpll.clk > $name.vcd"
         lappend lines "set wr_singlescale" "set wr_vecnames"
         lappend lines "wrdata $name.data v(reference) v(fb_clk) v(vctrl)" ".endc" ".end"
     }
