@@ -13,17 +13,18 @@ vsup VDD 0 {vdd}
 vss VSS 0 0
 iref VDD ib_ring 40u
 iref_v2i VDD ib_v2i 40u
-ifn VDD ifine 70u
+ifn VDD ifine {ifn}
 vfilt filt_fast 0 {vdd}
 
 * CODE AND BAND, SET BY EACH POINT BELOW
-vc0 code0 0 {vdd}
-vc1 code1 0 {vdd}
-vc2 code2 0 {vdd}
-vc3 code3 0 {vdd}
-vc4 code4 0 {vdd}
-vc5 code5 0 {vdd}
-vband band 0 0
+.param c0=1 c1=1 c2=1 c3=1 c4=1 c5=1 bnd=0 ifn=70u
+vc0 code0 0 {vdd*c0}
+vc1 code1 0 {vdd*c1}
+vc2 code2 0 {vdd*c2}
+vc3 code3 0 {vdd*c3}
+vc4 code4 0 {vdd*c4}
+vc5 code5 0 {vdd*c5}
+vband band 0 {vdd*bnd}
 
 * RING HELD SWITCHED
 vh ph3n 0 {vdd}
@@ -31,18 +32,17 @@ vl ph3p 0 {vdd-0.45}
 xdut VDD VSS ib_ring ib_v2i ifine filt_fast band code0 code1 code2 code3 code4 code5 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vtail ring_core
 
 .control
-op
-let vddv = v(vdd)
 
 * fast_c63_i70
-alter vc0 dc = $&vddv
-alter vc1 dc = $&vddv
-alter vc2 dc = $&vddv
-alter vc3 dc = $&vddv
-alter vc4 dc = $&vddv
-alter vc5 dc = $&vddv
-alter vband dc = 0
-alter ifn dc = 70u
+alterparam c0=1
+alterparam c1=1
+alterparam c2=1
+alterparam c3=1
+alterparam c4=1
+alterparam c5=1
+alterparam bnd=0
+alterparam ifn=70u
+reset
 op
 let swing_inv1 = abs(v(xdut.x1.midp)-v(xdut.x1.midn))
 let swing_inv2 = abs(v(ph1p)-v(ph1n))
@@ -87,14 +87,15 @@ echo "headroom_inv2_load_fast_c63_i70_mv = $&hr"
 let hr = (abs(@m.xdut.xm50.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm50.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
 echo "headroom_replica_load_fast_c63_i70_mv = $&hr"
 * fast_c0_i20
-alter vc0 dc = 0
-alter vc1 dc = 0
-alter vc2 dc = 0
-alter vc3 dc = 0
-alter vc4 dc = 0
-alter vc5 dc = 0
-alter vband dc = 0
-alter ifn dc = 20u
+alterparam c0=0
+alterparam c1=0
+alterparam c2=0
+alterparam c3=0
+alterparam c4=0
+alterparam c5=0
+alterparam bnd=0
+alterparam ifn=20u
+reset
 op
 let swing_inv1 = abs(v(xdut.x1.midp)-v(xdut.x1.midn))
 let swing_inv2 = abs(v(ph1p)-v(ph1n))
@@ -113,14 +114,15 @@ echo "held_pair_inv1_fast_c0_i20_ua = $&i1"
 echo "held_pair_inv2_fast_c0_i20_ua = $&i2"
 echo "held_replica_per_inverter_fast_c0_i20_ua = $&ir"
 * slow_c0_i20
-alter vc0 dc = 0
-alter vc1 dc = 0
-alter vc2 dc = 0
-alter vc3 dc = 0
-alter vc4 dc = 0
-alter vc5 dc = 0
-alter vband dc = $&vddv
-alter ifn dc = 20u
+alterparam c0=0
+alterparam c1=0
+alterparam c2=0
+alterparam c3=0
+alterparam c4=0
+alterparam c5=0
+alterparam bnd=1
+alterparam ifn=20u
+reset
 op
 let swing_inv1 = abs(v(xdut.x1.midp)-v(xdut.x1.midn))
 let swing_inv2 = abs(v(ph1p)-v(ph1n))
@@ -167,14 +169,15 @@ echo "headroom_replica_load_slow_c0_i20_mv = $&hr"
 let sh = @m.xdut.x1.xm8.msky130_fd_pr__nfet_01v8_lvt[id]/(@m.xdut.x1.xm7.msky130_fd_pr__nfet_01v8_lvt[id]+@m.xdut.x1.xm8.msky130_fd_pr__nfet_01v8_lvt[id])*100
 echo "latch_share_slow_c0_i20_pct = $&sh"
 * slow_c0_i70
-alter vc0 dc = 0
-alter vc1 dc = 0
-alter vc2 dc = 0
-alter vc3 dc = 0
-alter vc4 dc = 0
-alter vc5 dc = 0
-alter vband dc = $&vddv
-alter ifn dc = 70u
+alterparam c0=0
+alterparam c1=0
+alterparam c2=0
+alterparam c3=0
+alterparam c4=0
+alterparam c5=0
+alterparam bnd=1
+alterparam ifn=70u
+reset
 op
 let swing_inv1 = abs(v(xdut.x1.midp)-v(xdut.x1.midn))
 let swing_inv2 = abs(v(ph1p)-v(ph1n))
@@ -221,14 +224,15 @@ echo "headroom_replica_load_slow_c0_i70_mv = $&hr"
 let sh = @m.xdut.x1.xm8.msky130_fd_pr__nfet_01v8_lvt[id]/(@m.xdut.x1.xm7.msky130_fd_pr__nfet_01v8_lvt[id]+@m.xdut.x1.xm8.msky130_fd_pr__nfet_01v8_lvt[id])*100
 echo "latch_share_slow_c0_i70_pct = $&sh"
 * slow_c63_i70
-alter vc0 dc = $&vddv
-alter vc1 dc = $&vddv
-alter vc2 dc = $&vddv
-alter vc3 dc = $&vddv
-alter vc4 dc = $&vddv
-alter vc5 dc = $&vddv
-alter vband dc = $&vddv
-alter ifn dc = 70u
+alterparam c0=1
+alterparam c1=1
+alterparam c2=1
+alterparam c3=1
+alterparam c4=1
+alterparam c5=1
+alterparam bnd=1
+alterparam ifn=70u
+reset
 op
 let swing_inv1 = abs(v(xdut.x1.midp)-v(xdut.x1.midn))
 let swing_inv2 = abs(v(ph1p)-v(ph1n))
