@@ -8,7 +8,7 @@ CORNER ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists venv test loop osc model main typical-params crossings clean
+.PHONY: all netlists layout venv test loop osc model main typical-params crossings clean
 
 all: netlists
 
@@ -28,6 +28,17 @@ build/xschem/%.spice: xschem/%.sch
 
 # ring_core places delay_cell
 build/xschem/ring_core.spice: xschem/delay_cell.sch xschem/delay_cell.sym
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/delay_cell.mag
+
+build/layout/delay_cell.mag: layout/delay_cell.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/delay_cell.tcl > build/layout/delay_cell.log 2>&1 \
+	  || { tail -n 20 build/layout/delay_cell.log; exit 1; }
+	grep -q '^drc 0$$' build/layout/delay_cell.log || { grep '^drc' build/layout/delay_cell.log; exit 1; }
 
 # PYTHON
 # The model, the logic bench and the plots run in a virtual environment under build/, made from
