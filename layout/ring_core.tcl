@@ -1,0 +1,630 @@
+set out [file normalize build/layout]
+cd $out
+file delete -force ring_core.mag
+drc off
+snap internal
+load delay_cell
+load ring_core
+
+# DRAWING PRIMITIVES
+proc q {v} { expr {round($v * 200.0) / 200.0} }
+proc r {layer x0 y0 x1 y1} {
+    set a [q [expr {min($x0, $x1)}]]; set b [q [expr {min($y0, $y1)}]]
+    set c [q [expr {max($x0, $x1)}]]; set d [q [expr {max($y0, $y1)}]]
+    box ${a}um ${b}um ${c}um ${d}um
+    paint $layer
+}
+proc sq {layer x y size} {
+    set h [expr {$size / 2.0}]
+    r $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+proc h {layer y x0 x1 {w 0.3}} {
+    r $layer [expr {min($x0, $x1) - $w / 2}] [expr {$y - $w / 2}] [expr {max($x0, $x1) + $w / 2}] [expr {$y + $w / 2}]
+}
+proc v {layer x y0 y1 {w 0.3}} {
+    r $layer [expr {$x - $w / 2}] [expr {min($y0, $y1) - $w / 2}] [expr {$x + $w / 2}] [expr {max($y0, $y1) + $w / 2}]
+}
+
+# via stack between two metals, with landing pads wide enough for every enclosure rule
+proc via {x y from to} {
+    set layers {m1 m2 m3 m4 m5}
+    set cuts {via1 0.26 via2 0.28 via3 0.32 via4 1.18}
+    set pads {0.32 0.38 0.5 1.6}
+    set i0 [lsearch $layers $from]; set i1 [lsearch $layers $to]
+    if {$i0 > $i1} { lassign [list $i0 $i1] i1 i0 }
+    for {set i $i0} {$i < $i1} {incr i} {
+        set pad [lindex $pads $i]
+        sq [lindex $layers $i] $x $y $pad
+        sq [lindex $layers [expr {$i + 1}]] $x $y $pad
+        sq [lindex $cuts [expr {2 * $i}]] $x $y [lindex $cuts [expr {2 * $i + 1}]]
+    }
+}
+
+proc pin {name layer x0 y0 x1 y1} {
+    r $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+}
+
+# MOS DEVICES
+# Each size is generated once and placed by its centre. nfets take their gate contacts on top
+# and their ring's metal at the bottom, pfets the other way round, so that supply stripes run
+# straight out through the ring to the rail. Fingers under 0.3 um interleave their gate
+# contacts top and bottom, so those take their supply through a bar instead.
+proc mos {name type x y w l nf} {
+    global made G
+    set n [string match nfet* $type]
+    set inter [expr {$l < 0.3 && $nf > 1}]
+    if {$inter} {
+        set opts [expr {$n ? {viagb 100} : {viagt 100}}]
+    } else {
+        set opts [expr {$n ? {topc 1 botc 0 viagb 100} : {topc 0 botc 1 viagt 100}}]
+    }
+    set key "$type $w $l $nf"
+    if {![info exists made($key)]} {
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__$type scratch w $w l $l nf $nf {*}$opts
+        set made($key) [instance list celldef scratch]
+        select cell scratch
+        delete
+    }
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $made($key) child 0 0 parent ${x}um ${y}um
+    identify $name
+
+    set pitch [expr {$inter ? $l + 0.33 : $l + 0.29}]
+    set xs {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend xs [expr {$x + ($i - $nf / 2.0) * $pitch}] }
+    set ph [expr {max(0.145, ($l - 0.04) / 2.0)}]
+    set off [expr {$n ? 0.16 : 0.205}]
+    if {$inter} {
+        set sy0 [expr {$y - $w / 2.0}]; set sy1 [expr {$y + $w / 2.0}]
+        set top [list [expr {$sy1 + $off}] [expr {$sy1 + $off + 0.23}]]
+        set bot [list [expr {$sy0 - $off - 0.23}] [expr {$sy0 - $off}]]
+        set ry0 [expr {$sy0 - $off - 0.23 - 0.48}]; set ry1 [expr {$sy1 + $off + 0.23 + 0.48}]
+    } elseif {$n} {
+        set sy0 [expr {$y - $w / 2.0 - 0.155}]; set sy1 [expr {$sy0 + $w}]
+        set top [list [expr {$sy1 + 0.16}] [expr {$sy1 + 0.39}]]
+        set bot {}
+        set ry0 [expr {$sy0 - 0.56}]; set ry1 [expr {$sy1 + 0.87}]
+    } else {
+        set sy0 [expr {$y - $w / 2.0 + 0.18}]; set sy1 [expr {$sy0 + $w}]
+        set top {}
+        set bot [list [expr {$sy0 - 0.435}] [expr {$sy0 - 0.205}]]
+        set ry0 [expr {$sy0 - 0.92}]; set ry1 [expr {$sy1 + 0.56}]
+    }
+    set G($name) [dict create n $n inter $inter xs $xs sy0 $sy0 sy1 $sy1 top $top bot $bot ph $ph \
+        rx0 [expr {[lindex $xs 0] - 0.655}] rx1 [expr {[lindex $xs end] + 0.655}] ry0 $ry0 ry1 $ry1]
+}
+proc g {name key} { dict get $::G($name) $key }
+
+proc stripes {name kind} {
+    set out {}
+    set i 0
+    foreach x [g $name xs] { if {$i % 2 == $kind} { lappend out $x }; incr i }
+    return $out
+}
+
+# ROWS AND CHANNELS
+# A row holds devices of one type between its rail and its channel: nfets have the VSS rail
+# below and the channel above, pfets the VDD rail above and the channel below. Each device is
+# {name type w l nf even odd gate}, even and odd naming the nets of its even and odd stripes.
+# Every signal terminal drops on metal3 to a metal2 track of its net in the channel; a net met
+# in more than one channel, or leaving the block of rows, also gets a metal4 spine.
+set drops {}
+proc drop {net x y from} {
+    if {$from ne "m3"} { via $x $y $from m3 }
+    lappend ::drops [list $net $x $y]
+}
+
+# drop positions a row would have, to keep the two rows of a shared channel apart
+proc plan {n x0 devices {column 0}} {
+    set gap 2.6
+    set supply [expr {$n ? "VSS" : "VDD"}]
+    set x $x0
+    set out {}
+    foreach d $devices {
+        lassign $d name type w l nf even odd gate
+        set inter [expr {$l < 0.3 && $nf > 1}]
+        set pitch [expr {$inter ? $l + 0.33 : $l + 0.29}]
+        set half [expr {$nf * $pitch / 2.0 + 0.655}]
+        if {$inter} { set x [expr {$x + 1.0}] }
+        set xc [expr {$column ? $x0 + ([lsearch -exact $devices $d] + 0.5) * $column : $x + $half}]
+        set rx0 [expr {$xc - $half}]; set rx1 [expr {$xc + $half}]
+        if {$even ne $supply || $inter} { lappend out [list $even [expr {$rx0 - ($inter ? 1.3 : 0.5)}]] }
+        if {$odd ne $supply || $inter} { lappend out [list $odd [expr {$rx1 + 0.5}]] }
+        if {$gate ne $supply} { lappend out [list $gate [expr {$inter ? $rx0 - 0.45 : $xc}]] }
+        set x [expr {$xc + $half + $gap}]
+    }
+    return $out
+}
+
+proc row {n y0 x0 devices {column 0}} {
+    set gap 2.6
+    set x $x0
+    set supply [expr {$n ? "VSS" : "VDD"}]
+    set rail [expr {$n ? $y0 - 1.2 : $y0 + 1.2}]
+    set top -1e9; set bottom 1e9
+    foreach d $devices {
+        lassign $d name type w l nf even odd gate
+        set inter [expr {$l < 0.3 && $nf > 1}]
+        set pitch [expr {$inter ? $l + 0.33 : $l + 0.29}]
+        set half [expr {$nf * $pitch / 2.0 + 0.655}]
+        if {$inter} { set x [expr {$x + 1.0}] }
+        set xc [expr {$column ? $x0 + ([lsearch -exact $devices $d] + 0.5) * $column : $x + $half}]
+        if {$n} {
+            set yc [expr {$y0 + $w / 2.0 + ($inter ? 0.0 : 0.155)}]
+        } else {
+            set yc [expr {$y0 - $w / 2.0 - ($inter ? 0.0 : 0.18)}]
+        }
+        if {$inter} { set yc [expr {$n ? $y0 + $w / 2.0 + 0.5 : $y0 - $w / 2.0 - 0.5}] }
+        mos $name $type $xc $yc $w $l $nf
+        set x [expr {$xc + $half + $gap}]
+        set top [expr {max($top, [g $name ry1])}]
+        set bottom [expr {min($bottom, [g $name ry0])}]
+
+        # ring to rail
+        if {$n} {
+            r m1 [expr {[g $name rx0] + 0.11}] [expr {[g $name ry0] + 0.2}] [expr {[g $name rx1] - 0.11}] $rail
+        } else {
+            r m1 [expr {[g $name rx0] + 0.11}] [expr {[g $name ry1] - 0.2}] [expr {[g $name rx1] - 0.11}] $rail
+        }
+
+        # stripes
+        foreach kind {0 1} net [list $even $odd] {
+            set xs [stripes $name $kind]
+            if {$net eq $supply && !$inter} {
+                foreach s $xs {
+                    if {$n} { r m1 [expr {$s - 0.115}] $rail [expr {$s + 0.115}] [g $name sy0] } \
+                    else { r m1 [expr {$s - 0.115}] [g $name sy1] [expr {$s + 0.115}] $rail }
+                }
+                continue
+            }
+            set sy0 [g $name sy0]; set sy1 [g $name sy1]
+            if {$sy1 - $sy0 < 0.66} {
+                set yb [expr {($sy0 + $sy1) / 2.0}]
+            } elseif {$kind == 0} {
+                set yb [expr {$sy0 + 0.2}]
+            } else {
+                set yb [expr {$sy1 - 0.2}]
+            }
+            set xd [expr {$kind == 0 ? [g $name rx0] - ($inter ? 1.3 : 0.5) : [g $name rx1] + 0.5}]
+            h m2 $yb [lindex $xs 0] [lindex $xs end] 0.32
+            h m2 $yb $xd [expr {$kind == 0 ? [lindex $xs 0] : [lindex $xs end]}] 0.32
+            foreach s $xs { via $s $yb m1 m2 }
+            if {$net eq $supply} {
+                via $xd $yb m1 m2
+                v m1 $xd $yb $rail 0.4
+            } else {
+                drop $net $xd $yb m2
+            }
+        }
+
+        # gate
+        set xs [g $name xs]; set ph [g $name ph]
+        set f0 [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0 - $ph}]
+        set f1 [expr {([lindex $xs end] + [lindex $xs end-1]) / 2.0 + $ph}]
+        if {$inter} {
+            set xj [expr {[g $name rx0] - 0.45}]
+            foreach p [list [g $name top] [g $name bot]] { r m1 [expr {$xj - 0.1}] [lindex $p 0] $f1 [lindex $p 1] }
+            r m1 [expr {$xj - 0.1}] [lindex [g $name bot] 0] [expr {$xj + 0.1}] [lindex [g $name top] 1]
+            set pad [expr {$n ? [g $name top] : [g $name bot]}]
+            set xg $xj
+        } else {
+            set pad [expr {$n ? [g $name top] : [g $name bot]}]
+            r m1 $f0 [lindex $pad 0] $f1 [lindex $pad 1]
+            set xg [expr {($f0 + $f1) / 2.0}]
+        }
+        # the via's landing pad is taller than the contact row, so it sits off the stripes
+        set yg [expr {([lindex $pad 0] + [lindex $pad 1]) / 2.0 + ($n ? 0.05 : -0.05)}]
+        if {$gate eq $supply} {
+            # a dummy's gate joins its first stripe, which is on the rail
+            set s [lindex $xs 0]
+            r m1 [expr {$s - 0.115}] [lindex $pad 0] [expr {$f0 + 0.1}] [lindex $pad 1]
+            if {$n} { r m1 [expr {$s - 0.115}] [g $name sy1] [expr {$s + 0.115}] [lindex $pad 1] } \
+            else { r m1 [expr {$s - 0.115}] [lindex $pad 0] [expr {$s + 0.115}] [g $name sy0] }
+        } else {
+            drop $gate $xg $yg m1
+        }
+    }
+
+    # rail
+    set x1 [expr {$x - $gap}]
+    if {$n} { r m1 [expr {$x0 - 1.5}] [expr {$rail - 1.0}] [expr {$x1 + 1.5}] $rail } \
+    else { r m1 [expr {$x0 - 1.5}] $rail [expr {$x1 + 1.5}] [expr {$rail + 1.0}] }
+    lappend ::rails [list $supply [expr {$n ? $rail - 0.5 : $rail + 0.5}] [expr {$x1 + 1.5}]]
+    return [list $bottom $top]
+}
+
+# CHANNELS AND SPINES
+# Drops are collected per channel and packed onto metal2 tracks, left to right. Nets in more
+# than one channel, and nets that leave the rows, run on metal4 spines right of the rows.
+set channels {}
+proc close_channel {y0 dir} {
+    lappend ::channels [list $y0 $dir $::drops]
+    set ::drops {}
+}
+
+proc route_channels {} {
+    global channels spine spine_y
+    set count [dict create]
+    foreach c $channels {
+        set seen {}
+        foreach d [lindex $c 2] { set net [lindex $d 0]; if {$net ni $seen} { lappend seen $net; dict incr count $net } }
+    }
+    foreach c $channels {
+        lassign $c y0 dir ds
+        set xs [dict create]
+        foreach d $ds { dict lappend xs [lindex $d 0] [lindex $d 1] }
+        set spans {}
+        dict for {net list} $xs {
+            set lo [tcl::mathfunc::min {*}$list]; set hi [tcl::mathfunc::max {*}$list]
+            if {[info exists spine($net)]} { set hi [expr {max($hi, $spine($net))}]; set lo [expr {min($lo, $spine($net))}] }
+            lappend spans [list $net $lo $hi]
+        }
+        set ends {}
+        foreach s [lsort -real -index 1 $spans] {
+            lassign $s net lo hi
+            set k 0
+            while {$k < [llength $ends] && [lindex $ends $k] > $lo - 1.0} { incr k }
+            if {$k == [llength $ends]} { lappend ends $hi } else { lset ends $k $hi }
+            set yt [expr {$y0 + $dir * (0.7 + 0.8 * $k)}]
+            h m2 $yt $lo $hi 0.3
+            set px {}
+            foreach d [lsort -real -index 1 $ds] {
+                lassign $d n x y
+                if {$n ne $net} continue
+                v m3 $x $y $yt 0.3
+                via $x $yt m2 m3
+                if {$px ne {} && $x - $px < 1.0} { h m3 $yt $px $x 0.5; h m2 $yt $px $x 0.38 }
+                set px $x
+            }
+            if {[info exists spine($net)]} {
+                via $spine($net) $yt m2 m4
+                lappend spine_y($net) $yt
+            }
+        }
+        puts "channel at [format %.2f $y0]: [llength $ends] tracks"
+    }
+}
+
+# REPLICA TAIL ARRAY
+# 1125 units of W=0.5 L=3.75 under vtail, in rows of 34 fingers that share their sources.
+# Each drain stripe serves two fingers of one group. Groups are dealt to the stripes in
+# largest-deficit order along a serpentine, so every group spreads evenly over the array,
+# and the outermost stripe of each row is a dummy drain on VSS. Rows come in pairs, the upper
+# one flipped and shifted half a pitch, around a channel of metal3 tracks that both fill.
+set tail_groups {replica_5 240 replica_4 120 replica_sum 90 replica_3 60 replica_2 30 replica_1 15 replica_0 7 VSS 8}
+proc tail_array {x0 y0 nrows} {
+    global tail_groups made
+    set stripes 17
+    set active [expr {$stripes - 2}]
+    set total 0
+    foreach {g c} $tail_groups { set placed($g) 0; incr total $c }
+    set deal {}
+    for {set s 1} {$s <= $total} {incr s} {
+        set best ""
+        foreach {g c} $tail_groups {
+            set deficit [expr {$c * $s / double($total) - $placed($g)}]
+            if {$best eq "" || $deficit > $most + 1e-9} { set best $g; set most $deficit }
+        }
+        lappend deal $best
+        incr placed($best)
+    }
+
+    set pitch 4.04
+    set nf [expr {2 * $stripes}]
+    foreach side {top bottom} opts {{topc 1 botc 0} {topc 0 botc 1}} {
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8 scratch w 0.5 l 3.75 nf $nf guard 0 {*}$opts
+        set def($side) [instance list celldef scratch]
+        select cell scratch
+        delete
+    }
+    set nets {replica_sum replica_0 replica_1 replica_2 replica_3 replica_4 replica_5 vtail}
+    set width [expr {$nf * $pitch}]
+    set tracks {}
+    for {set r 0} {$r < $nrows} {incr r} {
+        set pair [expr {$r / 2}]
+        set upper [expr {$r % 2}]
+        set base [expr {$y0 + $pair * 12.0}]
+        set xs0 [expr {$x0 + ($upper ? $pitch / 2.0 : 0.0)}]
+        set xc [expr {$xs0 + $width / 2.0}]
+        if {$upper} {
+            set sy0 [expr {$base + 9.4}]; set sy1 [expr {$sy0 + 0.5}]
+            set yc [expr {$sy0 + 0.095}]
+            set rail [expr {$base + 11.5}]
+            set pad [list [expr {$sy0 - 0.39}] [expr {$sy0 - 0.16}]]
+        } else {
+            set sy0 [expr {$base + 1.2}]; set sy1 [expr {$sy0 + 0.5}]
+            set yc [expr {$sy0 + 0.405}]
+            set rail [expr {$base + 0.5}]
+            set pad [list [expr {$sy1 + 0.16}] [expr {$sy1 + 0.39}]]
+        }
+        box ${xc}um ${yc}um ${xc}um ${yc}um
+        getcell $def([expr {$upper ? "bottom" : "top"}]) child 0 0 parent ${xc}um ${yc}um
+        identify tail$r
+
+        # shared tap strip and rail
+        set ty [expr {$upper ? $base + 12.0 : $base}]
+        set xe [expr {$x0 + $width + $pitch}]
+        if {$r == 0 || $upper} {
+            r psubdiff [expr {$x0 - 1.0}] [expr {$ty - 0.205}] $xe [expr {$ty + 0.205}]
+            r psubdiffcont [expr {$x0 - 0.8}] [expr {$ty - 0.085}] [expr {$xe - 0.2}] [expr {$ty + 0.085}]
+            r locali [expr {$x0 - 0.9}] [expr {$ty - 0.165}] [expr {$xe - 0.1}] [expr {$ty + 0.165}]
+            r mcon [expr {$x0 - 0.8}] [expr {$ty - 0.085}] [expr {$xe - 0.2}] [expr {$ty + 0.085}]
+            r m1 [expr {$x0 - 1.0}] [expr {$ty - 0.5}] $xe [expr {$ty + 0.5}]
+            lappend ::rails [list VSS $ty $xe]
+        }
+
+        # gate bar, joined across the channel at the left end
+        r m1 [expr {$x0 - 0.5}] [lindex $pad 0] [expr {$xs0 + $width - 0.2}] [lindex $pad 1]
+        if {$upper} { r m1 [expr {$x0 - 0.5}] [expr {$base + 1.9}] [expr {$x0 + 0.5}] [lindex $pad 1] }
+
+        # stripes: sources and dummies to the rail, drains dropped to the channel
+        set slots [lrange $deal [expr {$r * $active}] [expr {$r * $active + $active - 1}]]
+        if {$r % 2} { set slots [lreverse $slots] }
+        set slots [concat VSS $slots VSS]
+        for {set i 0} {$i <= $nf} {incr i} {
+            set x [expr {$xs0 + $i * $pitch}]
+            set net [expr {$i % 2 ? [lindex $slots [expr {$i / 2}]] : "VSS"}]
+            if {$net eq "VSS"} {
+                if {$upper} { r m1 [expr {$x - 0.115}] $sy1 [expr {$x + 0.115}] $rail } \
+                else { r m1 [expr {$x - 0.115}] $rail [expr {$x + 0.115}] $sy0 }
+                continue
+            }
+            set yv [expr {($sy0 + $sy1) / 2.0}]
+            set k [lsearch $nets $net]
+            set yt [expr {$base + 2.8 + 0.8 * $k}]
+            via $x $yv m1 m2
+            v m2 $x $yv $yt 0.26
+            via $x $yt m2 m3
+        }
+        if {!$upper} {
+            set k [lsearch $nets vtail]
+            set yt [expr {$base + 2.8 + 0.8 * $k}]
+            via $x0 $yt m1 m3
+            foreach net $nets {
+                set yt [expr {$base + 2.8 + 0.8 * [lsearch $nets $net]}]
+                lappend tracks [list $net $yt [expr {$x0 - 0.3}] [expr {$x0 + $width + $pitch}]]
+            }
+        }
+    }
+    return $tracks
+}
+
+# RESISTORS AND CAPACITOR
+# Terminals leave on metal2 across the ring, whose metal sits at the bottom and drops to VSS.
+proc resistor {name type x y l nx snake bottom top} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type scratch l $l nx $nx snake $snake viagb 100
+    set def [instance list celldef scratch]
+    select cell scratch
+    delete
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $def child 0 0 parent ${x}um ${y}um
+    identify $name
+    set ring [expr {$y - $l / 2.0 - ($snake ? 1.905 : 2.645)}]
+    if {$snake} {
+        # both ends of an even snake sit at the bottom, on local interconnect alone
+        set yh [expr {$y - $l / 2.0 - 0.26}]
+        set dx [expr {($nx - 1) / 2.0 * 0.83}]
+        foreach xh [list [expr {$x - $dx}] [expr {$x + $dx}]] net [list $bottom $top] {
+            r mcon [expr {$xh - 0.085}] [expr {$yh - 0.9}] [expr {$xh + 0.085}] [expr {$yh + 0.9}]
+            r m1 [expr {$xh - 0.16}] [expr {$yh - 1.0}] [expr {$xh + 0.16}] [expr {$yh + 1.0}]
+            via $xh [expr {$yh + 0.5}] m1 m2
+            v m2 $xh [expr {$yh + 0.5}] [expr {$ring - 1.0}] 0.32
+            drop $net $xh [expr {$ring - 1.0}] m2
+        }
+        set half [expr {$dx + 0.825}]
+    } else {
+        set yh [expr {$l / 2.0 + 0.9975}]
+        set half [expr {[string match *0p35 $type] ? 0.825 : 1.355}]
+        via $x [expr {$y - $yh}] m1 m2
+        v m2 $x [expr {$y - $yh}] [expr {$ring - 1.0}] 0.32
+        drop $bottom $x [expr {$ring - 1.0}] m2
+        set xo [expr {$x - $half - 0.8}]
+        via $x [expr {$y + $yh}] m1 m2
+        h m2 [expr {$y + $yh}] $x $xo 0.32
+        v m2 $xo [expr {$y + $yh}] [expr {$ring - 1.0}] 0.32
+        drop $top $xo [expr {$ring - 1.0}] m2
+    }
+    h m1 $ring [expr {$x + $half - 0.3}] [expr {$x + $half + 0.8}] 0.23
+    drop VSS [expr {$x + $half + 0.8}] $ring m1
+}
+
+# DEVICE ROWS
+# Rows stack upwards from the bottom edge, below the ring's quad. Track counts per channel are
+# printed; each channel is given room for them.
+set rails {}
+set X0 4.0
+proc dummy {name type w l} { list $name $type $w $l 1 [expr {[string match n* $type] ? "VSS" : "VDD"}] \
+    [expr {[string match n* $type] ? "VSS" : "VDD"}] [expr {[string match n* $type] ? "VSS" : "VDD"}] }
+
+# code buffers, band and filt_fast inverters
+set ndev {}; set pdev {}
+foreach i {0 1 2 3 4 5} {
+    set m [expr {6 * $i}]
+    lappend ndev [list XM[expr {$m + 2}] nfet_01v8 0.42 1 1 VSS code${i}_b code$i] \
+        [list XM[expr {$m + 4}] nfet_01v8 1 0.15 1 VSS code${i}_x code$i] \
+        [list XM[expr {$m + 6}] nfet_01v8 0.42 1 1 VSS code${i}_on code${i}_x]
+    lappend pdev [list XM[expr {$m + 1}] pfet_01v8 2 0.15 1 VDD code${i}_b code$i] \
+        [list XM[expr {$m + 3}] pfet_01v8 0.42 1 1 VDD code${i}_x code$i] \
+        [list XM[expr {$m + 5}] pfet_01v8 2 0.15 1 VDD code${i}_on code${i}_x]
+}
+lappend ndev {XM38 nfet_01v8 0.5 0.15 1 VSS band_n band} {XM40 nfet_01v8 0.5 0.15 1 VSS filt_fast_b filt_fast}
+lappend pdev {XM37 pfet_01v8 1 0.15 1 VDD band_n band} {XM39 pfet_01v8 1 0.15 1 VDD filt_fast_b filt_fast}
+# an nfet row, its channel of the given number of tracks, and optionally a pfet row above it
+proc stack {y ndev tracks {pdev {}} {column 0}} {
+    lassign [row 1 $y $::X0 $ndev $column] bottom top
+    set y0 [expr {$top + 0.3}]
+    set yc [expr {$y0 + 0.9 + 0.8 * $tracks}]
+    if {$pdev eq {}} {
+        close_channel $y0 1
+        return [expr {$yc + 2.6}]
+    }
+    set wmax 0; set inter 0
+    foreach d $pdev {
+        set wmax [expr {max($wmax, [lindex $d 2])}]
+        if {[lindex $d 3] < 0.3 && [lindex $d 4] > 1} { set inter 1 }
+    }
+    set yp [expr {$yc + $wmax + 1.5 + ($inter ? 0.7 : 0.0)}]
+    set below [plan 1 $::X0 $ndev $column]
+    for {set shift 0.0} {$shift < 80} {set shift [expr {$shift + 0.1}]} {
+        set clash 0
+        foreach a [plan 0 [expr {$::X0 + $shift}] $pdev $column] {
+            foreach b $below {
+                set dx [expr {abs([lindex $a 1] - [lindex $b 1])}]
+                if {$dx < 0.85 && [lindex $a 0] ne [lindex $b 0]} { set clash 1 }
+            }
+        }
+        if {!$clash} break
+    }
+    row 0 $yp [expr {$::X0 + $shift}] $pdev $column
+    close_channel $y0 1
+    return [expr {$yp + 4.6}]
+}
+
+set y [stack 6.0 $ndev 23 $pdev 5.6]
+
+# replica switches, dummies at the ends
+set sw [list [dummy DUMSW0 nfet_01v8 2 0.15]]
+foreach k {0 1 2 3 4 5} {
+    set nf [expr {1 << $k}]
+    lappend sw [list XM[expr {60 + $k}] nfet_01v8 2 0.15 $nf replica_$k replica_sum code${k}_on] \
+        [list XM[expr {66 + $k}] nfet_01v8 2 0.15 $nf replica_$k VDD code${k}_b]
+}
+lappend sw [dummy DUMSW1 nfet_01v8 2 0.15]
+set y [stack $y $sw 21]
+
+# replica cascode, 48 units of W=6 nf=2 as two rows of fingers
+set cas [list [dummy DUMCAS0 nfet_01v8_lvt 3 0.3] \
+    {XM78A nfet_01v8_lvt 3 0.3 48 replica_sum replica_tail swing_mid} \
+    {XM78B nfet_01v8_lvt 3 0.3 48 replica_sum replica_tail swing_mid} \
+    [dummy DUMCAS1 nfet_01v8_lvt 3 0.3]]
+set y [stack $y $cas 4]
+
+# replica pair: input device under its load
+set y [stack $y {{XM51 nfet_01v8_lvt 2 0.15 72 replica_tail replica_out VDD}} 6 \
+    {{XM50 pfet_01v8 2 0.15 96 VDD replica_out vbp}}]
+
+# replica tails
+set y [expr {$y + 1.5}]
+set tail_tracks [tail_array [expr {$X0 + 1.0}] $y 38]
+set y [expr {$y + 19 * 12.0 + 3.0}]
+
+# amplifier, line switches, fine mirror and the replica's fine tail
+set y [stack $y {
+    {XM72 nfet_01v8 4 1.5 4 amp_tail amp_mirror replica_out}
+    {XM73 nfet_01v8 4 1.5 4 amp_tail vbp swing_ref}
+    {XM42 nfet_01v8_lvt 2 0.15 2 ib_ring vtail filt_fast}
+    {XM45 nfet_01v8_lvt 2 0.15 2 ib_v2i vtail filt_fast}
+    {XM53 nfet_01v8 1 2 12 VSS replica_sum ifine}
+    {XM47 nfet_01v8 1 2 6 VSS ifine ifine}
+} 14 {
+    {XM74 pfet_01v8_lvt 4 1 2 VDD amp_mirror amp_mirror}
+    {XM75 pfet_01v8_lvt 4 1 2 VDD vbp amp_mirror}
+    {XM43 pfet_01v8_lvt 2 0.35 2 ib_ring vtail filt_fast_b}
+    {XM46 pfet_01v8_lvt 2 0.35 2 ib_v2i vtail filt_fast_b}
+    {XM49 pfet_01v8 2 0.15 1 swing_top swing_ref filt_fast_b}
+    {XM77 pfet_01v8 18 14 2 VDD VDD vbp_zero}
+}]
+
+# bias mirrors and vtail loads, dummies at the ends
+set y [stack $y [list [dummy DUMB0 nfet_01v8 0.5 3] \
+    {XM41 nfet_01v8 0.5 3 12 VSS ib_ring ib_ring} \
+    {XM44 nfet_01v8 0.5 3 12 VSS ib_v2i ib_v2i} \
+    {XM48 nfet_01v8 0.5 3 6 VSS swing_top vtail} \
+    [dummy DUMB1 nfet_01v8 0.5 3] \
+    {XM54B nfet_01v8 0.5 3.75 1 VSS replica_0 vtail}] 6]
+lassign [row 1 $y $X0 [list [dummy DUMA0 nfet_01v8 0.5 3] \
+    {XM76 nfet_01v8 0.5 3 40 VSS amp_tail vtail} [dummy DUMA1 nfet_01v8 0.5 3]]] bottom top
+
+# resistors and the swing reference capacitor over the last channel
+set y0 [expr {$top + 0.3}]
+set yr [expr {$y0 + 0.9 + 0.8 * 12 + 3.5}]
+resistor XR1 res_xhigh_po_0p35 [expr {$X0 + 10}] [expr {$yr + 52}] 100 20 1 vtail ib_ring
+resistor XR5 res_xhigh_po_0p35 [expr {$X0 + 30}] [expr {$yr + 52}] 100 20 1 vtail ib_v2i
+resistor XR4 res_xhigh_po_0p35 [expr {$X0 + 50}] [expr {$yr + 52}] 100 18 1 swing_ref swing_top
+resistor XR2 res_xhigh_po_1p41 [expr {$X0 + 66}] [expr {$yr + 5}] 2.9 1 0 swing_mid VDD
+resistor XR3 res_high_po_1p41 [expr {$X0 + 72}] [expr {$yr + 5}] 5.3 1 0 swing_top swing_mid
+resistor XR7 res_xhigh_po_0p35 [expr {$X0 + 78}] [expr {$yr + 5}] 2.95 1 0 swing_top VSS
+resistor XR6 res_high_po_1p41 [expr {$X0 + 84}] [expr {$yr + 5}] 1.41 1 0 vbp_zero vbp
+
+# swing reference capacitor: top plates (swing_ref) joined under it, bottom plates (VDD) over it
+set xm [expr {$X0 + 124.0}]; set ym [expr {$yr + 106.0 - 27.5}]
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch w 25 l 25 nx 2 ny 2
+set def [instance list celldef scratch]
+select cell scratch
+delete
+box ${xm}um ${ym}um ${xm}um ${ym}um
+getcell $def child 0 0 parent ${xm}um ${ym}um
+identify XC1
+foreach xs {-14.76 13.3} { r m4 [expr {$xm + $xs - 0.26}] [expr {$ym - 28.75}] [expr {$xm + $xs + 0.26}] [expr {$ym - 26.0}] }
+r m4 [expr {$xm - 15.02}] [expr {$ym - 28.75}] [expr {$xm + 13.56}] [expr {$ym - 28.25}]
+drop swing_ref [expr {$xm - 8.0}] [expr {$ym - 28.5}] m4
+foreach xs {-0.86 27.2} { r m4 [expr {$xm + $xs - 0.26}] [expr {$ym + 26.0}] [expr {$xm + $xs + 0.26}] [expr {$ym + 27.5}] }
+r m4 [expr {$xm - 1.12}] [expr {$ym + 27.0}] [expr {$xm + 27.46}] [expr {$ym + 28.0}]
+set mim_vdd [list [expr {$xm + 13.0}] [expr {$ym + 28.0}]]
+close_channel $y0 1
+set ydev [expr {$yr + 107.0}]
+
+# SPINES
+set ports_in {ib_ring ib_v2i ifine filt_fast band code0 code1 code2 code3 code4 code5 vtail}
+set bus {VSS vbp vtail ifine swing_mid VSS band band_n code0_on code0_b code1_on code1_b code2_on code2_b
+    code3_on code3_b code4_on code4_b code5_on code5_b VDD}
+set count [dict create]
+foreach c $channels {
+    set seen {}
+    foreach d [lindex $c 2] { set net [lindex $d 0]; if {$net ni $seen} { lappend seen $net; dict incr count $net } }
+}
+set nets {VSS VDD}
+dict for {net k} $count { if {$k > 1 || $net in $ports_in || $net in $bus} { if {$net ni $nets} { lappend nets $net } } }
+foreach t $tail_tracks { if {[lindex $t 0] ni $nets} { lappend nets [lindex $t 0] } }
+set xs0 0
+foreach rail $rails { set xs0 [expr {max($xs0, [lindex $rail 2])}] }
+foreach t $tail_tracks { set xs0 [expr {max($xs0, [lindex $t 3])}] }
+set x [expr {$xs0 + 3.0}]
+foreach net $nets {
+    set w [expr {$net in {VSS VDD} ? 4.0 : 0.4}]
+    set spine($net) [expr {$x + $w / 2.0}]
+    set spine_w($net) $w
+    set spine_y($net) {}
+    set x [expr {$x + $w + 1.0}]
+}
+set xspines $x
+route_channels
+
+foreach t $tail_tracks {
+    lassign $t net yt x0 x1
+    h m3 $yt $x0 $spine($net) 0.3
+    via $spine($net) $yt m3 m4
+    lappend spine_y($net) $yt
+}
+foreach rail $rails {
+    lassign $rail net yt x1
+    r m1 [expr {$x1 - 0.5}] [expr {$yt - 0.5}] [expr {$spine($net) + 1.5}] [expr {$yt + 0.5}]
+    foreach dx {-1.2 0 1.2} { via [expr {$spine($net) + $dx}] $yt m1 m4 }
+    lappend spine_y($net) $yt
+}
+foreach net $ports_in { lappend spine_y($net) 0.0 }
+
+# SPINE METAL
+foreach net $nets {
+    if {[llength $spine_y($net)] == 0} continue
+    set lo [tcl::mathfunc::min {*}$spine_y($net)]; set hi [tcl::mathfunc::max {*}$spine_y($net)]
+    r m4 [expr {$spine($net) - $spine_w($net) / 2}] [expr {$lo - 0.3}] [expr {$spine($net) + $spine_w($net) / 2}] [expr {$hi + 0.3}]
+}
+
+# CHECK AND WRITE
+select top cell
+drc on
+drc check
+drc catchup
+puts "drc [drc listall count total]"
+foreach {why boxes} [drc listall why] { puts "  $why: [llength $boxes] at [lindex $boxes 0]" }
+cellname delete (UNNAMED)
+writeall force
+gds write ring_core.gds
+quit -noprompt
