@@ -3,7 +3,23 @@ cd $out
 file delete -force ring_core.mag
 drc off
 snap internal
+units microns
+
+# cell outline and pins, in the cell's own um
+# The cell is read from its GDS, which holds its devices exactly. Its .mag files store the
+# generated devices on a coarser grid once a second session rewrites them.
+gds read delay_cell.gds
 load delay_cell
+select top cell
+set cell_box [box values]
+foreach port {inp inn outp outn VDD VSS vbp vtail vfine vcas band band_n code0 code1 code2 code3 code4 code5
+        code0_b code1_b code2_b code3_b code4_b code5_b} {
+    findlabel $port
+    lassign [box values] x0 y0 x1 y1
+    set cell_pin($port) [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}] [expr {$x1 - $x0}]]
+}
+findlabel outp
+set corner [lindex [box values] 2]
 load ring_core
 
 # DRAWING PRIMITIVES
@@ -289,16 +305,15 @@ proc route_channels {} {
 }
 
 # REPLICA TAIL ARRAY
-# 1125 units of W=0.5 L=3.75 under vtail, in rows of 34 fingers that share their sources.
-# Each drain stripe serves two fingers of one group. Groups are dealt to the stripes in
-# largest-deficit order along a serpentine, so every group spreads evenly over the array,
-# and the outermost stripe of each row is a dummy drain on VSS. Rows come in pairs, the upper
-# one flipped and shifted half a pitch, around a channel of metal3 tracks that both fill.
-set tail_groups {replica_5 240 replica_4 120 replica_sum 90 replica_3 60 replica_2 30 replica_1 15 replica_0 7 VSS 8}
+# 1125 units of W=0.5 L=3.75 under vtail, in rows of up to 34 fingers that share their
+# sources. Each drain stripe serves two fingers of one group. Groups are dealt to the stripes
+# in largest-deficit order along a serpentine, so every group spreads evenly over the array.
+# The two outer fingers at each end of a row are dummies with gate, drain and source on VSS.
+# Rows come in pairs, the upper one flipped and shifted half a pitch, around a channel of
+# metal3 tracks that both fill. The fifteenth unit of replica_0 is drawn apart (XM54B).
+set tail_groups {replica_5 240 replica_4 120 replica_sum 90 replica_3 60 replica_2 30 replica_1 15 replica_0 7}
 proc tail_array {x0 y0 nrows} {
-    global tail_groups made
-    set stripes 17
-    set active [expr {$stripes - 2}]
+    global tail_groups
     set total 0
     foreach {g c} $tail_groups { set placed($g) 0; incr total $c }
     set deal {}
@@ -313,18 +328,18 @@ proc tail_array {x0 y0 nrows} {
     }
 
     set pitch 4.04
-    set nf [expr {2 * $stripes}]
-    foreach side {top bottom} opts {{topc 1 botc 0} {topc 0 botc 1}} {
-        box 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__nfet_01v8 scratch w 0.5 l 3.75 nf $nf guard 0 {*}$opts
-        set def($side) [instance list celldef scratch]
-        select cell scratch
-        delete
-    }
+    set full 15
     set nets {replica_sum replica_0 replica_1 replica_2 replica_3 replica_4 replica_5 vtail}
-    set width [expr {$nf * $pitch}]
     set tracks {}
+    set start 0
     for {set r 0} {$r < $nrows} {incr r} {
+        set active [expr {min($full, $total - $start)}]
+        set slots [lrange $deal $start [expr {$start + $active - 1}]]
+        incr start $active
+        if {$r % 2} { set slots [lreverse $slots] }
+        set slots [concat VSS $slots VSS]
+        set nf [expr {2 * ($active + 2)}]
+        set width [expr {$nf * $pitch}]
         set pair [expr {$r / 2}]
         set upper [expr {$r % 2}]
         set base [expr {$y0 + $pair * 12.0}]
@@ -341,13 +356,22 @@ proc tail_array {x0 y0 nrows} {
             set rail [expr {$base + 0.5}]
             set pad [list [expr {$sy1 + 0.16}] [expr {$sy1 + 0.39}]]
         }
+        set key "$upper $nf"
+        if {![info exists ::made($key)]} {
+            box 0 0 0 0
+            set opts [expr {$upper ? {topc 0 botc 1} : {topc 1 botc 0}}]
+            magic::gencell sky130::sky130_fd_pr__nfet_01v8 scratch w 0.5 l 3.75 nf $nf guard 0 {*}$opts
+            set ::made($key) [instance list celldef scratch]
+            select cell scratch
+            delete
+        }
         box ${xc}um ${yc}um ${xc}um ${yc}um
-        getcell $def([expr {$upper ? "bottom" : "top"}]) child 0 0 parent ${xc}um ${yc}um
+        getcell $::made($key) child 0 0 parent ${xc}um ${yc}um
         identify tail$r
 
         # shared tap strip and rail
         set ty [expr {$upper ? $base + 12.0 : $base}]
-        set xe [expr {$x0 + $width + $pitch}]
+        set xe [expr {$x0 + $full * 2 * $pitch + 5 * $pitch}]
         if {$r == 0 || $upper} {
             r psubdiff [expr {$x0 - 1.0}] [expr {$ty - 0.205}] $xe [expr {$ty + 0.205}]
             r psubdiffcont [expr {$x0 - 0.8}] [expr {$ty - 0.085}] [expr {$xe - 0.2}] [expr {$ty + 0.085}]
@@ -357,14 +381,24 @@ proc tail_array {x0 y0 nrows} {
             lappend ::rails [list VSS $ty $xe]
         }
 
-        # gate bar, joined across the channel at the left end
-        r m1 [expr {$x0 - 0.5}] [lindex $pad 0] [expr {$xs0 + $width - 0.2}] [lindex $pad 1]
-        if {$upper} { r m1 [expr {$x0 - 0.5}] [expr {$base + 1.9}] [expr {$x0 + 0.5}] [lindex $pad 1] }
+        # gate bar over the active fingers, raised on metal2 over the dummies to the joint
+        set xs2 [expr {$xs0 + 2 * $pitch}]
+        set xsn [expr {$xs0 + ($nf - 2) * $pitch}]
+        r m1 [expr {$xs2 + 0.165}] [lindex $pad 0] [expr {$xsn - 0.165}] [lindex $pad 1]
+        set yg [expr {([lindex $pad 0] + [lindex $pad 1]) / 2.0}]
+        via [expr {$xs2 + 0.4}] $yg m1 m2
+        h m2 $yg [expr {$x0 - 1.5}] [expr {$xs2 + 0.4}] 0.32
+        via [expr {$x0 - 1.5}] $yg m1 m2
+        if {$upper} { r m1 [expr {$x0 - 2.0}] [expr {$base + 1.9}] [expr {$x0 - 1.0}] [lindex $pad 1] }
+        set xse [expr {$xs0 + $nf * $pitch}]
+        foreach {xa xb xt} [list [expr {$xs0 - 0.115}] [expr {$xs2 - 0.165}] $xs0 \
+                [expr {$xsn + 0.165}] [expr {$xse + 0.115}] $xse] {
+            r m1 $xa [lindex $pad 0] $xb [lindex $pad 1]
+            if {$upper} { r m1 [expr {$xt - 0.115}] [lindex $pad 0] [expr {$xt + 0.115}] $sy0 } \
+            else { r m1 [expr {$xt - 0.115}] $sy1 [expr {$xt + 0.115}] [lindex $pad 1] }
+        }
 
         # stripes: sources and dummies to the rail, drains dropped to the channel
-        set slots [lrange $deal [expr {$r * $active}] [expr {$r * $active + $active - 1}]]
-        if {$r % 2} { set slots [lreverse $slots] }
-        set slots [concat VSS $slots VSS]
         for {set i 0} {$i <= $nf} {incr i} {
             set x [expr {$xs0 + $i * $pitch}]
             set net [expr {$i % 2 ? [lindex $slots [expr {$i / 2}]] : "VSS"}]
@@ -374,19 +408,17 @@ proc tail_array {x0 y0 nrows} {
                 continue
             }
             set yv [expr {($sy0 + $sy1) / 2.0}]
-            set k [lsearch $nets $net]
-            set yt [expr {$base + 2.8 + 0.8 * $k}]
+            set yt [expr {$base + 2.8 + 0.8 * [lsearch $nets $net]}]
             via $x $yv m1 m2
             v m2 $x $yv $yt 0.26
             via $x $yt m2 m3
         }
         if {!$upper} {
-            set k [lsearch $nets vtail]
-            set yt [expr {$base + 2.8 + 0.8 * $k}]
-            via $x0 $yt m1 m3
+            set yt [expr {$base + 2.8 + 0.8 * [lsearch $nets vtail]}]
+            via [expr {$x0 - 1.5}] $yt m1 m3
             foreach net $nets {
                 set yt [expr {$base + 2.8 + 0.8 * [lsearch $nets $net]}]
-                lappend tracks [list $net $yt [expr {$x0 - 0.3}] [expr {$x0 + $width + $pitch}]]
+                lappend tracks [list $net $yt [expr {$x0 - 1.8}] $xe]
             }
         }
     }
@@ -552,7 +584,7 @@ resistor XR7 res_xhigh_po_0p35 [expr {$X0 + 78}] [expr {$yr + 5}] 2.95 1 0 swing
 resistor XR6 res_high_po_1p41 [expr {$X0 + 84}] [expr {$yr + 5}] 1.41 1 0 vbp_zero vbp
 
 # swing reference capacitor: top plates (swing_ref) joined under it, bottom plates (VDD) over it
-set xm [expr {$X0 + 124.0}]; set ym [expr {$yr + 106.0 - 27.5}]
+set xm [expr {$X0 + 122.5}]; set ym [expr {$yr + 106.0 - 27.5}]
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch w 25 l 25 nx 2 ny 2
 set def [instance list celldef scratch]
@@ -608,7 +640,246 @@ foreach rail $rails {
     foreach dx {-1.2 0 1.2} { via [expr {$spine($net) + $dx}] $yt m1 m4 }
     lappend spine_y($net) $yt
 }
-foreach net $ports_in { lappend spine_y($net) 0.0 }
+foreach net $ports_in { lappend spine_y($net) 0.3 }
+
+# QUAD
+# The four cells sit around a cross-shaped channel, with their bottom-right corners (as drawn)
+# facing its centre: x0 as drawn at top left, x1 mirrored left-right at top right, x2 mirrored
+# both ways at bottom right and x3 mirrored top-bottom at bottom left. Each cell's outputs on
+# its right edge and inputs on its bottom edge then face the channel at equal distances from
+# the corner, so the four stage links are images of one another under the quad's mirror and
+# rotation and come out of equal length and shape. A cell's other pins are on its top edge,
+# which faces out to the bus ring.
+lassign $cell_box bx0 by0 bx1 by1
+set gap 6.0
+set margin [expr {max($bx1 - $corner, -$by0)}]
+set height [expr {$by1}]
+set width [expr {$corner - $bx0}]
+set ring {VSS 4.0 vbp 0.4 vtail 0.4 ifine 0.4 swing_mid 0.4 VSS 0.6 band 0.4 band_n 0.4
+    code0_on 0.4 code0_b 0.4 code1_on 0.4 code1_b 0.4 code2_on 0.4 code2_b 0.4 code3_on 0.4 code3_b 0.4
+    code4_on 0.4 code4_b 0.4 code5_on 0.4 code5_b 0.4 VDD 4.0}
+set depth 3.0
+set offsets {}
+foreach {net w} $ring {
+    lappend offsets [expr {$depth + $w / 2.0}]
+    if {![info exists track($net)]} { set track($net) [expr {$depth + $w / 2.0}] }
+    set depth [expr {$depth + $w + 0.6}]
+}
+set cx [expr {($xs0 + $xspines) / 2.0 + 1.5}]
+set cy [expr {$ydev + $depth + 2.0 + $height + $gap}]
+set qx0 [expr {$cx - $gap - $width}]; set qx1 [expr {$cx + $gap + $width}]
+set qy0 [expr {$cy - $gap - $height}]; set qy1 [expr {$cy + $gap + $height}]
+
+foreach inst {x0 x1 x2 x3} orient {0 h 180 v} sx {-1 1 1 -1} sy {1 1 -1 -1} {
+    set px [expr {$cx + $sx * $gap}]; set py [expr {$cy + $sy * $gap}]
+    box ${px}um ${py}um ${px}um ${py}um
+    getcell delay_cell $orient child ${corner}um 0um parent ${px}um ${py}um
+    identify $inst
+    set sign($inst) [list $sx $sy]
+}
+proc at {inst port} {
+    lassign $::sign($inst) sx sy
+    lassign $::cell_pin($port) px py
+    list [expr {$::cx + $sx * ($::gap + $::corner - $px)}] [expr {$::cy + $sy * ($::gap + $py)}]
+}
+
+# bus ring on metal2
+foreach {net w} $ring d $offsets {
+    set a [expr {$qx0 - $d}]; set b [expr {$qy0 - $d}]; set c [expr {$qx1 + $d}]; set e [expr {$qy1 + $d}]
+    h m2 $b $a $c $w; h m2 $e $a $c $w
+    v m2 $a $b $e $w; v m2 $c $b $e $w
+    lappend ring_y($net) $b
+}
+
+# cell pins to the ring on metal4
+set map {VDD VDD VSS VSS vbp vbp vtail vtail vfine ifine vcas swing_mid band band band_n band_n}
+foreach k {0 1 2 3 4 5} { lappend map code$k code${k}_on code${k}_b code${k}_b }
+foreach inst {x0 x1 x2 x3} {
+    lassign $sign($inst) sx sy
+    foreach {port net} $map {
+        lassign [at $inst $port] x y
+        set w [expr {max(0.4, [lindex $cell_pin($port) 2])}]
+        set d $track($net)
+        set yt [expr {$sy > 0 ? $qy1 + $d : $qy0 - $d}]
+        r m4 [expr {$x - $w / 2}] $y [expr {$x + $w / 2}] $yt
+        set n [expr {max(1, int(($w - 0.2) / 0.8))}]
+        for {set i 0} {$i < $n} {incr i} { via [expr {$x + ($i - ($n - 1) / 2.0) * 0.8}] $yt m2 m4 }
+    }
+}
+
+# spines into the bottom of the ring
+foreach {net w} $ring d $offsets {
+    if {![info exists spine($net)] || [info exists joined($net)]} continue
+    set joined($net) 1
+    set yt [expr {$qy0 - $d}]
+    foreach dx [expr {$net in {VSS VDD} ? {-1.2 0 1.2} : {0}}] { via [expr {$spine($net) + $dx}] $yt m2 m4 }
+    lappend spine_y($net) $yt
+}
+lassign $mim_vdd x y
+set yt [expr {$qy0 - [lindex $offsets end]}]
+r m4 [expr {$x - 1.0}] $y [expr {$x + 1.0}] $yt
+foreach dx {-0.6 0.6} { via [expr {$x + $dx}] $yt m2 m4 }
+
+# STAGE LINKS
+# The link from x0 to x1 is drawn in coordinates about the quad's centre, and the other three
+# are its images: x1 to x2 by the mirror about the rising diagonal, x2 to x3 by rotation
+# through 180 degrees and x3 to x0 by the mirror about the falling diagonal. Horizontal runs
+# are on metal3 and vertical runs on metal4. The cell puts outp and inp at the same distance
+# from its corner, so the pair must cross once in each link that joins p to p. x3 to x0
+# joins p to n, the ring's inversion, and takes a dummy crossover of the same metal instead.
+# Each wire is {net-kind list-of-pieces}; a piece is {role x0 y0 x1 y1}, where a run follows
+# the direction's metal, a jog stays on its run's metal and a bridge takes the other one.
+set ep [lindex $cell_pin(outp) 1]; set en [lindex $cell_pin(outn) 1]
+set xover 10.0
+proc link_pieces {real} {
+    global gap ep en xover
+    set g $gap
+    set ay {p 2.4 n 1.5}
+    set ax {p -3.5 n -4.4}
+    set d 0.9
+    set X $xover
+    set out {}
+    foreach w {p n} e [list $ep $en] {
+        set xa [dict get $ax $w]
+        set y3 [dict get $ay $w]
+        set pieces [list [list run [expr {-$g + 0.8}] [expr {$g + $e}] $xa [expr {$g + $e}]] \
+            [list run $xa [expr {$g + $e}] $xa $y3]]
+        if {$real} {
+            set eend [expr {$w eq "p" ? $ep : $en}]
+            set yend [expr {$w eq "p" ? 1.5 : 2.4}]
+            if {$w eq "n"} {
+                lappend pieces [list run $xa $y3 $X $y3] [list jog $X $y3 $X $yend] [list run $X $yend [expr {$g + $eend}] $yend]
+            } else {
+                lappend pieces [list run $xa $y3 [expr {$X - $d}] $y3] \
+                    [list bridge [expr {$X - $d}] $y3 [expr {$X + $d}] $y3] \
+                    [list bridge [expr {$X + $d}] $y3 [expr {$X + $d}] $yend] \
+                    [list run [expr {$X + $d}] $yend [expr {$g + $eend}] $yend]
+            }
+        } else {
+            set eend [expr {$w eq "p" ? $en : $ep}]
+            set yend $y3
+            if {$w eq "n"} {
+                lappend pieces [list run $xa $y3 [expr {$g + $eend}] $y3]
+            } else {
+                lappend pieces [list run $xa $y3 [expr {$X - $d}] $y3] \
+                    [list bridge [expr {$X - $d}] $y3 [expr {$X + $d}] $y3] \
+                    [list run [expr {$X + $d}] $y3 [expr {$g + $eend}] $y3]
+            }
+        }
+        lappend pieces [list run [expr {$g + $eend}] $yend [expr {$g + $eend}] [expr {$g - 0.8}]]
+        lappend out $w $pieces
+    }
+    return $out
+}
+
+# draw one link under the map (x, y) -> (a x + b y, c x + d y) about the centre
+proc draw_link {pieces a b c d} {
+    global cx cy
+    set vias {}
+    foreach {w list} $pieces {
+        set main [expr {$b == 0 ? "m3" : "m4"}]
+        set other [expr {$main eq "m3" ? "m4" : "m3"}]
+        set prev {}
+        set first 1
+        foreach piece $list {
+            lassign $piece role x0 y0 x1 y1
+            set u0 [expr {$cx + $a * $x0 + $b * $y0}]; set v0 [expr {$cy + $c * $x0 + $d * $y0}]
+            set u1 [expr {$cx + $a * $x1 + $b * $y1}]; set v1 [expr {$cy + $c * $x1 + $d * $y1}]
+            set horizontal [expr {abs($v1 - $v0) < 1e-6}]
+            switch $role {
+                run { set layer [expr {$horizontal ? "m3" : "m4"}] }
+                jog { set layer $main }
+                bridge { set layer $other }
+            }
+            if {$horizontal} { h $layer $v0 $u0 $u1 0.3 } else { v $layer $u0 $v0 $v1 0.3 }
+            if {$prev ne {} && $prev ne $layer} { via $u0 $v0 m3 m4 }
+            if {$first && $layer eq "m4"} { via $u0 $v0 m3 m4 }
+            set first 0
+            set prev $layer
+            set last [list $u1 $v1 $layer]
+        }
+        lassign $last u v layer
+        if {$layer eq "m4"} { via $u $v m3 m4 }
+    }
+}
+set straight [link_pieces 1]
+set inverting [link_pieces 0]
+draw_link $straight 1 0 0 1
+draw_link $straight 0 1 1 0
+draw_link $straight -1 0 0 -1
+draw_link $inverting 0 -1 -1 0
+
+# cell pins reached on metal3 from just outside their edge
+foreach inst {x0 x1 x2 x3} {
+    lassign $sign($inst) sx sy
+    foreach port {inp inn} {
+        lassign [at $inst $port] x y
+        v m3 $x $y [expr {$y - $sy * 1.0}] 0.3
+    }
+    foreach port {outp outn} {
+        lassign [at $inst $port] x y
+        h m3 $y $x [expr {$x - $sx * 1.0}] 0.3
+    }
+}
+
+# PHASE OUTPUTS
+# Each phase leaves from the end of its link at the next cell's inputs, straight along the
+# horizontal arm: ph0 and ph1 to the right edge, ph2 and ph3 to the left. The pairs cross the
+# bus ring on metal4 over a metal3 plate on VSS, and end on metal4 pins at the block's edge.
+set depth_out [expr {$depth + 3.0}]
+set edge_l [expr {$qx0 - $depth_out}]; set edge_r [expr {$qx1 + $depth_out}]
+set taps [list ph0p [expr {$gap + $ep}] 1.5 1 ph0n [expr {$gap + $en}] 2.4 1 \
+    ph1p [expr {$gap + $ep}] -3.5 1 ph1n [expr {$gap + $en}] -4.4 1 \
+    ph2p [expr {$gap + $ep}] 1.5 -1 ph2n [expr {$gap + $en}] 2.4 -1 \
+    ph3n [expr {$gap + $ep}] -3.5 -1 ph3p [expr {$gap + $en}] -4.4 -1]
+foreach {net x y side} $taps {
+    set x0 [expr {$cx + $side * $x}]; set yt [expr {$cy + $side * $y}]
+    set xr [expr {$side > 0 ? $qx1 + 1.5 : $qx0 - 1.5}]
+    set xe [expr {$side > 0 ? $edge_r : $edge_l}]
+    h m3 $yt $x0 $xr 0.3
+    via $xr $yt m3 m4
+    h m4 $yt $xr $xe 0.3
+    r m4 [expr {min($xe, $xe - $side * 0.6)}] [expr {$yt - 0.15}] [expr {max($xe, $xe - $side * 0.6)}] [expr {$yt + 0.15}]
+    pin $net m4 [expr {min($xe, $xe - $side * 0.6)}] [expr {$yt - 0.15}] [expr {max($xe, $xe - $side * 0.6)}] [expr {$yt + 0.15}]
+}
+foreach side {1 -1} {
+    set xa [expr {$side > 0 ? $qx1 + 2.5 : $qx0 - 2.5}]
+    set xb [expr {$side > 0 ? $qx1 + $depth + 0.5 : $qx0 - $depth - 0.5}]
+    r m3 $xa [expr {$cy - 6.0}] $xb [expr {$cy + 6.0}]
+    set vss0 [expr {$side > 0 ? $qx1 + [lindex $offsets 0] : $qx0 - [lindex $offsets 0]}]
+    set vss1 [expr {$side > 0 ? $qx1 + [lindex $offsets 5] : $qx0 - [lindex $offsets 5]}]
+    foreach xv [list $vss0 $vss1] { foreach dy {-5.2 0 5.2} { via $xv [expr {$cy + $dy}] m2 m3 } }
+}
+
+# GUARD RING
+# A substrate ring on VSS around the quad, inside the bus, tied to the inner VSS track.
+set gx0 [expr {$qx0 - 1.2}]; set gy0 [expr {$qy0 - 1.2}]; set gx1 [expr {$qx1 + 1.2}]; set gy1 [expr {$qy1 + 1.2}]
+foreach {a b c d} [list $gx0 $gy0 $gx1 [expr {$gy0 + 0.41}] $gx0 [expr {$gy1 - 0.41}] $gx1 $gy1 \
+        $gx0 $gy0 [expr {$gx0 + 0.41}] $gy1 [expr {$gx1 - 0.41}] $gy0 $gx1 $gy1] {
+    r psubdiff $a $b $c $d
+}
+foreach {a b c d} [list [expr {$gx0 + 0.12}] [expr {$gy0 + 0.12}] [expr {$gx1 - 0.12}] [expr {$gy0 + 0.29}] \
+        [expr {$gx0 + 0.12}] [expr {$gy1 - 0.29}] [expr {$gx1 - 0.12}] [expr {$gy1 - 0.12}] \
+        [expr {$gx0 + 0.12}] [expr {$gy0 + 0.12}] [expr {$gx0 + 0.29}] [expr {$gy1 - 0.12}] \
+        [expr {$gx1 - 0.29}] [expr {$gy0 + 0.12}] [expr {$gx1 - 0.12}] [expr {$gy1 - 0.12}]] {
+    r psubdiffcont $a $b $c $d
+    r locali [expr {$a - 0.08}] [expr {$b - 0.08}] [expr {$c + 0.08}] [expr {$d + 0.08}]
+    r mcon $a $b $c $d
+    r m1 [expr {$a - 0.1}] [expr {$b - 0.1}] [expr {$c + 0.1}] [expr {$d + 0.1}]
+}
+foreach x [list [expr {$gx0 + 0.205}] [expr {$gx1 - 0.205}]] {
+    foreach y [list [expr {$qy0 + 20}] [expr {$cy + 20}] [expr {$qy1 - 20}]] {
+        set xt [expr {$x < $cx ? $qx0 - [lindex $offsets 0] : $qx1 + [lindex $offsets 0]}]
+        h m1 $y $x $xt 0.6
+        via $xt $y m1 m2
+    }
+}
+
+# PORTS
+foreach net $ports_in { pin $net m4 [expr {$spine($net) - 0.2}] 0 [expr {$spine($net) + 0.2}] 0.5 }
+foreach net {VSS VDD} d [list [lindex $offsets 0] [lindex $offsets end]] {
+    pin $net m2 [expr {$qx0 - $d - 1.0}] [expr {$cy - 0.5}] [expr {$qx0 - $d + 1.0}] [expr {$cy + 0.5}]
+}
 
 # SPINE METAL
 foreach net $nets {
