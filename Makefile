@@ -8,7 +8,7 @@ CORNER ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layout venv test loop osc model main typical-params crossings clean
+.PHONY: all netlists layout layout-png venv test loop osc model main typical-params crossings clean
 
 all: netlists
 
@@ -39,6 +39,20 @@ build/layout/delay_cell.mag: layout/delay_cell.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/delay_cell.tcl > build/layout/delay_cell.log 2>&1 \
 	  || { tail -n 20 build/layout/delay_cell.log; exit 1; }
 	grep -q '^drc 0$$' build/layout/delay_cell.log || { grep '^drc' build/layout/delay_cell.log; exit 1; }
+
+# The ring core reads the cell's GDS and writes its own GDS and .mag beside it.
+layout: build/layout/ring_core.gds
+
+build/layout/ring_core.gds: layout/ring_core.tcl build/layout/delay_cell.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring_core.tcl > build/layout/ring_core.log 2>&1 \
+	  || { tail -n 20 build/layout/ring_core.log; exit 1; }
+	grep -q '^drc 0$$' build/layout/ring_core.log || { grep -A20 '^drc' build/layout/ring_core.log; exit 1; }
+
+# The layout picture is drawn from the GDS with KLayout's Python module ($(PYTHON_EXE)).
+layout-png: doc/plots/ring_core_layout.png
+
+doc/plots/ring_core_layout.png: scripts/layout_png.py build/layout/ring_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/ring_core.gds $@
 
 # PYTHON
 # The model, the logic bench and the plots run in a virtual environment under build/, made from
