@@ -6,8 +6,7 @@ snap internal
 units microns
 
 # cell outline and pins, in the cell's own um
-# The cell is read from its GDS, which holds its devices exactly. Its .mag files store the
-# generated devices on a coarser grid once a second session rewrites them.
+# The cell is read from its GDS, which holds its devices exactly.
 gds read delay_cell.gds
 load delay_cell
 select top cell
@@ -431,6 +430,7 @@ proc resistor {name type x y l nx snake bottom top} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$type scratch l $l nx $nx snake $snake viagb 100
     set def [instance list celldef scratch]
+    lappend ::made(resistors) $def
     select cell scratch
     delete
     box ${x}um ${y}um ${x}um ${y}um
@@ -588,6 +588,7 @@ set xm [expr {$X0 + 122.5}]; set ym [expr {$yr + 106.0 - 27.5}]
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch w 25 l 25 nx 2 ny 2
 set def [instance list celldef scratch]
+lappend made(capacitor) $def
 select cell scratch
 delete
 box ${xm}um ${ym}um ${xm}um ${ym}um
@@ -651,7 +652,7 @@ foreach net $ports_in { lappend spine_y($net) 0.3 }
 # rotation and come out of equal length and shape. A cell's other pins are on its top edge,
 # which faces out to the bus ring.
 lassign $cell_box bx0 by0 bx1 by1
-set gap 6.0
+set gap 8.0
 set margin [expr {max($bx1 - $corner, -$by0)}]
 set height [expr {$by1}]
 set width [expr {$corner - $bx0}]
@@ -731,11 +732,12 @@ foreach dx {-0.6 0.6} { via [expr {$x + $dx}] $yt m2 m4 }
 # the direction's metal, a jog stays on its run's metal and a bridge takes the other one.
 set ep [lindex $cell_pin(outp) 1]; set en [lindex $cell_pin(outn) 1]
 set xover 10.0
+set pitch 1.8 ;# the pair's wires, as far apart as the cell's pins
 proc link_pieces {real} {
-    global gap ep en xover
+    global gap ep en xover pitch
     set g $gap
-    set ay {p 2.4 n 1.5}
-    set ax {p -3.5 n -4.4}
+    set ay [list p [expr {1.5 + $pitch}] n 1.5]
+    set ax [list p [expr {-$g + 2.0 + $pitch}] n [expr {-$g + 2.0}]]
     set d 0.9
     set X $xover
     set out {}
@@ -746,7 +748,7 @@ proc link_pieces {real} {
             [list run $xa [expr {$g + $e}] $xa $y3]]
         if {$real} {
             set eend [expr {$w eq "p" ? $ep : $en}]
-            set yend [expr {$w eq "p" ? 1.5 : 2.4}]
+            set yend [expr {$w eq "p" ? 1.5 : 1.5 + $pitch}]
             if {$w eq "n"} {
                 lappend pieces [list run $xa $y3 $X $y3] [list jog $X $y3 $X $yend] [list run $X $yend [expr {$g + $eend}] $yend]
             } else {
@@ -828,13 +830,15 @@ foreach inst {x0 x1 x2 x3} {
 # bus ring on metal4 over a metal3 plate on VSS, and end on metal4 pins at the block's edge.
 set depth_out [expr {$depth + 3.0}]
 set edge_l [expr {$qx0 - $depth_out}]; set edge_r [expr {$qx1 + $depth_out}]
-set taps [list ph0p [expr {$gap + $ep}] 1.5 1 ph0n [expr {$gap + $en}] 2.4 1 \
-    ph1p [expr {$gap + $ep}] -3.5 1 ph1n [expr {$gap + $en}] -4.4 1 \
-    ph2p [expr {$gap + $ep}] 1.5 -1 ph2n [expr {$gap + $en}] 2.4 -1 \
-    ph3n [expr {$gap + $ep}] -3.5 -1 ph3p [expr {$gap + $en}] -4.4 -1]
+set upper [expr {1.5 + $pitch}]
+set side_p [expr {-$gap + 2.0 + $pitch}]; set side_n [expr {-$gap + 2.0}]
+set taps [list ph0p [expr {$gap + $ep}] 1.5 1 ph0n [expr {$gap + $en}] $upper 1 \
+    ph1p [expr {$gap + $ep}] $side_p 1 ph1n [expr {$gap + $en}] $side_n 1 \
+    ph2p [expr {$gap + $ep}] 1.5 -1 ph2n [expr {$gap + $en}] $upper -1 \
+    ph3n [expr {$gap + $ep}] $side_p -1 ph3p [expr {$gap + $en}] $side_n -1]
 foreach {net x y side} $taps {
     set x0 [expr {$cx + $side * $x}]; set yt [expr {$cy + $side * $y}]
-    set xr [expr {$side > 0 ? $qx1 + 1.5 : $qx0 - 1.5}]
+    set xr [expr {$cx + $side * ($gap + $ep + 3.0)}]
     set xe [expr {$side > 0 ? $edge_r : $edge_l}]
     h m3 $yt $x0 $xr 0.3
     via $xr $yt m3 m4
@@ -845,10 +849,10 @@ foreach {net x y side} $taps {
 foreach side {1 -1} {
     set xa [expr {$side > 0 ? $qx1 + 2.5 : $qx0 - 2.5}]
     set xb [expr {$side > 0 ? $qx1 + $depth + 0.5 : $qx0 - $depth - 0.5}]
-    r m3 $xa [expr {$cy - 6.0}] $xb [expr {$cy + 6.0}]
+    r m3 $xa [expr {$cy - 7.5}] $xb [expr {$cy + 7.5}]
     set vss0 [expr {$side > 0 ? $qx1 + [lindex $offsets 0] : $qx0 - [lindex $offsets 0]}]
     set vss1 [expr {$side > 0 ? $qx1 + [lindex $offsets 5] : $qx0 - [lindex $offsets 5]}]
-    foreach xv [list $vss0 $vss1] { foreach dy {-5.2 0 5.2} { via $xv [expr {$cy + $dy}] m2 m3 } }
+    foreach xv [list $vss0 $vss1] { foreach dy {-6.8 0 6.8} { via $xv [expr {$cy + $dy}] m2 m3 } }
 }
 
 # GUARD RING
@@ -895,7 +899,11 @@ drc check
 drc catchup
 puts "drc [drc listall count total]"
 foreach {why boxes} [drc listall why] { puts "  $why: [llength $boxes] at [lindex $boxes 0]" }
+# Only this block's own cells are written: a rewrite of the delay cell's generated devices
+# from this session stores them on a coarser grid and breaks them for the next reader.
 cellname delete (UNNAMED)
-writeall force
+set own [list ring_core]
+foreach key [array names made] { lappend own {*}$made($key) }
+writeall force {*}$own
 gds write ring_core.gds
 quit -noprompt
