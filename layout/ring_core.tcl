@@ -208,8 +208,15 @@ proc row {n y0 x0 devices {column 0}} {
             h m2 $yb $xd [expr {$kind == 0 ? [lindex $xs 0] : [lindex $xs end]}] 0.32
             foreach s $xs { via $s $yb m1 m2 }
             if {$net eq $supply} {
+                # full-scale current: metal3 straps from the bar to the rail every few fingers
                 via $xd $yb m1 m2
                 v m1 $xd $yb $rail 0.4
+                for {set i 0} {$i < [llength $xs]} {incr i 4} {
+                    set xt [expr {[lindex $xs $i] + 0.2}]
+                    via $xt $yb m2 m3
+                    v m3 $xt $yb [expr {$n ? $rail - 1.0 : $rail + 1.0}] 0.6
+                    via $xt [expr {$n ? $rail - 1.0 : $rail + 1.0}] m1 m3
+                }
             } else {
                 drop $net $xd $yb m2
             }
@@ -245,9 +252,9 @@ proc row {n y0 x0 devices {column 0}} {
 
     # rail
     set x1 [expr {$x - $gap}]
-    if {$n} { r m1 [expr {$x0 - 1.5}] [expr {$rail - 1.0}] [expr {$x1 + 1.5}] $rail } \
-    else { r m1 [expr {$x0 - 1.5}] $rail [expr {$x1 + 1.5}] [expr {$rail + 1.0}] }
-    lappend ::rails [list $supply [expr {$n ? $rail - 0.5 : $rail + 0.5}] [expr {$x1 + 1.5}]]
+    if {$n} { r m1 [expr {$x0 - 1.5}] [expr {$rail - 2.0}] [expr {$x1 + 1.5}] $rail } \
+    else { r m1 [expr {$x0 - 1.5}] $rail [expr {$x1 + 1.5}] [expr {$rail + 2.0}] }
+    lappend ::rails [list $supply [expr {$n ? $rail - 1.0 : $rail + 1.0}] [expr {$x1 + 1.5}] 2.0]
     return [list $bottom $top]
 }
 
@@ -377,7 +384,7 @@ proc tail_array {x0 y0 nrows} {
             r locali [expr {$x0 - 0.9}] [expr {$ty - 0.165}] [expr {$xe - 0.1}] [expr {$ty + 0.165}]
             r mcon [expr {$x0 - 0.8}] [expr {$ty - 0.085}] [expr {$xe - 0.2}] [expr {$ty + 0.085}]
             r m1 [expr {$x0 - 1.0}] [expr {$ty - 0.5}] $xe [expr {$ty + 0.5}]
-            lappend ::rails [list VSS $ty $xe]
+            lappend ::rails [list VSS $ty $xe 1.0]
         }
 
         # gate bar over the active fingers, raised on metal2 over the dummies to the joint
@@ -493,7 +500,7 @@ proc stack {y ndev tracks {pdev {}} {column 0}} {
     set yc [expr {$y0 + 0.9 + 0.8 * $tracks}]
     if {$pdev eq {}} {
         close_channel $y0 1
-        return [expr {$yc + 2.6}]
+        return [expr {$yc + 3.6}]
     }
     set wmax 0; set inter 0
     foreach d $pdev {
@@ -514,7 +521,7 @@ proc stack {y ndev tracks {pdev {}} {column 0}} {
     }
     row 0 $yp [expr {$::X0 + $shift}] $pdev $column
     close_channel $y0 1
-    return [expr {$yp + 4.6}]
+    return [expr {$yp + 7.0}]
 }
 
 set y [stack 6.0 $ndev 23 $pdev 5.6]
@@ -543,7 +550,7 @@ set y [stack $y {{XM51 nfet_01v8_lvt 2 0.15 72 replica_tail replica_out VDD}} 6 
 # replica tails
 set y [expr {$y + 1.5}]
 set tail_tracks [tail_array [expr {$X0 + 1.0}] $y 38]
-set y [expr {$y + 19 * 12.0 + 3.0}]
+set y [expr {$y + 19 * 12.0 + 4.5}]
 
 # amplifier, line switches, fine mirror and the replica's fine tail
 set y [stack $y {
@@ -635,10 +642,21 @@ foreach t $tail_tracks {
     via $spine($net) $yt m3 m4
     lappend spine_y($net) $yt
 }
+set joined_rails {}
 foreach rail $rails {
-    lassign $rail net yt x1
-    r m1 [expr {$x1 - 0.5}] [expr {$yt - 0.5}] [expr {$spine($net) + 1.5}] [expr {$yt + 0.5}]
-    foreach dx {-1.2 0 1.2} { via [expr {$spine($net) + $dx}] $yt m1 m4 }
+    lassign $rail net yt x1 height
+    # rails that touch share one set of vias
+    set near 0
+    foreach j $joined_rails {
+        lassign $j other y h
+        if {$other eq $net && abs($y - $yt) < ($h + $height) / 2.0} { set near 1 }
+    }
+    if {$near} continue
+    lappend joined_rails [list $net $yt $height]
+    r m1 [expr {$x1 - 0.5}] [expr {$yt - $height / 2}] [expr {$spine($net) + 1.5}] [expr {$yt + $height / 2}]
+    foreach dx {-1.2 0 1.2} {
+        foreach dy [expr {$height > 1.0 ? {-0.45 0.45} : {0}}] { via [expr {$spine($net) + $dx}] [expr {$yt + $dy}] m1 m4 }
+    }
     lappend spine_y($net) $yt
 }
 foreach net $ports_in { lappend spine_y($net) 0.3 }
