@@ -124,20 +124,19 @@ set rows [list \
         [list $dummy_load {cross VDD midp midn lift} {cross VDD midn midp lift} \
         {cross VDD outp outn lift} {cross VDD outn outp lift} $dummy_load] \
         [pair ABBA $R $S] [list $dummy_load]]] \
-    [list p up [list $dummy_cas {cas sum1 tail1 vcas} {cas sum1 tail1 vcas} {cas sum1 share vcas} \
-        {cas sum1 tail1 vcas} $dummy_cas {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} \
-        {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} $dummy_cas]] \
+    [list p up [list {sw2 share tail1 band_n} {sw2 share latch band} $dummy_cas {cas sum1 tail1 vcas} \
+        {cas sum1 tail1 vcas} {cas sum1 share vcas} {cas sum1 tail1 vcas} $dummy_cas \
+        {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} $dummy_cas]] \
     [list p up [concat [list {fine VSS sum2 vfine}] [switches 2]]]]
 set rows [concat $rows [tail_rows 2]]
-lappend rows [list p up [concat [list {fine VSS sum1 vfine} {sw2 share tail1 band_n} \
-    {sw2 share latch band}] [switches 1]]]
+lappend rows [list p up [concat [list {fine VSS sum1 vfine}] [switches 1]]]
 set rows [concat $rows [tail_rows 1]]
 set nrow [llength $rows]
 set fast_nets {outn outp midp midn}
 
 # PLACEMENT IN X
 # The supply spines hold the left edge (VSS 0 to 2 um, VDD 2.8 to 4.8 um) and rows start at
-# 6 um, but the pair and load rows are pushed against the right edge to keep the outputs
+# 6 um, but the pair, load and cascode rows are pushed against the right edge to keep the outputs
 # short. A two-finger unit joins its alternate gate contacts through a link on its right,
 # where a lifted gate also rises.
 set gap 0.55
@@ -182,7 +181,7 @@ proc place_row {r x} {
     }
 }
 for {set r 0} {$r < $nrow} {incr r} {
-    place_row $r [expr {$r < 2 ? $W - 1.0 - [row_width $r] : 6.0}]
+    place_row $r [expr {$r < 3 ? $W - 1.0 - [row_width $r] : 6.0}]
 }
 proc nets_of {pins} {
     set nets {}
