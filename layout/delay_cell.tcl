@@ -262,8 +262,13 @@ proc pack {items reserved} {
     foreach item [concat [lsearch -all -inline -not -glob $items */1*] $upper] {
         lassign $item net x1 x2
         if {[string match */1 $net] && !$floor} { set floor [llength $slots] }
-        for {set s $floor} {[clash $slots $s $x1 $x2]} {incr s} {}
-        while {[llength $slots] <= $s} { lappend slots {} }
+        set wide [expr {$net in {VDD VSS}}]
+        for {set s $floor} {[clash $slots $s $x1 $x2] || ($wide && [clash $slots [expr {$s + 1}] $x1 $x2])} {incr s} {}
+        while {[llength $slots] <= $s + $wide} { lappend slots {} }
+        if {$wide} {
+            lappend item wide
+            lset slots [expr {$s + 1}] [concat [lindex $slots [expr {$s + 1}]] [list [list - $x1 $x2]]]
+        }
         lset slots $s [concat [lindex $slots $s] [list $item]]
         dict set result $net $s
     }
@@ -458,8 +463,6 @@ set H [expr {ceil($top_edge + 0.5)}]
 if {[risers_clash]} { error "the load row's risers meet the pair row's" }
 
 # DEVICES, TAPS AND HOOK-UP
-set supply_width 0.6
-proc track_width {net} { expr {$net in {VDD VSS} ? $::supply_width : 0.4} }
 proc stack {x y from to} {
     set sizes {mcon 0.17 via1 0.26 via2 0.28 via3 0.32}
     set pads {m1 metal1 m2 metal2 m3 metal3}
@@ -477,14 +480,27 @@ proc draw_tracks {plan layer ycommand} {
     set slots [lindex $plan 0]
     foreach slot [lindex $plan 2] {
         foreach item $slot {
-            lassign $item net x1 x2
+            lassign $item net x1 x2 wide
             if {$net eq "-"} continue
-            set y [{*}$ycommand [dict get $slots $net]]
-            set h [expr {[track_width $net] / 2}]
-            rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+            set s [dict get $slots $net]
+            set y [{*}$ycommand $s]
+            set y2 [expr {$wide eq "wide" ? [{*}$ycommand [expr {$s + 1}]] : $y}]
+            rect $layer $x1 [expr {min($y, $y2) - 0.2}] $x2 [expr {max($y, $y2) + 0.2}]
             if {[info exists ::spine($net)]} {
-                stack [lindex $::spine($net) 0] $y [expr {$layer eq "metal2" ? "m2" : "m3"}] m4
+                set from [expr {$layer eq "metal2" ? "m2" : "m3"}]
+                set xs [lindex $::spine($net) 0]
+                stack $xs $y $from m4
                 lappend ::spine_y($net) $y
+                if {$wide eq "wide"} {
+                    # supply tracks carry up to 1.5 mA into their spine, so the via3 is an array
+                    set ym [expr {($y + $y2) / 2.0}]
+                    foreach pad [expr {$from eq "m2" ? {metal2 metal3} : {metal3}}] {
+                        rect $pad [expr {$xs - 0.65}] [expr {$ym - 0.65}] [expr {$xs + 0.65}] [expr {$ym + 0.65}]
+                    }
+                    if {$from eq "m2"} { rect via2 [expr {$xs - 0.55}] [expr {$ym - 0.55}] [expr {$xs + 0.55}] [expr {$ym + 0.55}] }
+                    rect via3 [expr {$xs - 0.55}] [expr {$ym - 0.55}] [expr {$xs + 0.55}] [expr {$ym + 0.55}]
+                    lappend ::spine_y($net) $y2
+                }
             }
         }
     }
