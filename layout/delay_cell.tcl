@@ -25,6 +25,7 @@ proc cut {layer x y size} {
 array set kinds {
     in    {nfet_01v8_lvt 3 0.15 2}
     latch {nfet_01v8_lvt 3 0.15 1}
+    band  {nfet_01v8_lvt 4 0.15 1}
     load  {pfet_01v8 4 0.15 2}
     cross {pfet_01v8 1 0.15 1}
     keep  {pfet_01v8 0.42 4 1}
@@ -124,7 +125,7 @@ set rows [list \
         [list $dummy_load {cross VDD midp midn lift} {cross VDD midn midp lift} \
         {cross VDD outp outn lift} {cross VDD outn outp lift} $dummy_load] \
         [pair ABBA $R $S] [list $dummy_load]]] \
-    [list p up [list {sw2 share tail1 band_n} {sw2 share latch band} $dummy_cas {cas sum1 tail1 vcas} \
+    [list p up [list {band share tail1 band_n} {band share latch band} $dummy_cas {cas sum1 tail1 vcas} \
         {cas sum1 tail1 vcas} {cas sum1 share vcas} {cas sum1 tail1 vcas} $dummy_cas \
         {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} $dummy_cas]] \
     [list p up [concat [list {fine VSS sum2 vfine}] [switches 2]]]]
