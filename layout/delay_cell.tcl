@@ -20,8 +20,9 @@ proc cut {layer x y size} {
 
 # DEVICE KINDS
 # kind: generator, finger width, length, fingers. Devices of several fingers are drawn as
-# repeated kinds and merged by LVS (nf 4 and 8 as two-finger units, W=4 and W=8 switches as
-# W=2 units).
+# repeated units that LVS merges. The pairs (12/0.15) and loads (16/0.15) are drawn as two
+# two-finger units each, with 3 and 4 um fingers where the schematic has 2 um, to shorten the
+# ring's nets; the W=4 and W=8 switches are W=2 units.
 array set kinds {
     in    {nfet_01v8_lvt 3 0.15 2}
     latch {nfet_01v8_lvt 3 0.15 1}
@@ -195,8 +196,8 @@ proc nets_of {pins} {
 # the devices and a drain channel (metal3 tracks, strips raised on metal2); a row drawn down
 # stacks the same the other way up, above the drain channel below it. Tracks sit 0.9 um
 # apart. The pair row's channels have fixed tracks so that its pins are known before the
-# spines: inp and inn take the lowest gate tracks, and outn and outp, which run to the
-# right edge, the first two tracks of the ring's nets.
+# spines: inp and inn take the lowest gate tracks, and the ring's nets the drain tracks
+# nearest the pairs, with outn and outp running on to the right edge.
 set pin_pitch 0.9
 set bottom_gates {VSS inn - inp}
 set bottom_drains {outn midp outp midn VSS tail1 latch tail2}
@@ -231,9 +232,9 @@ set x_inn [expr {$W - [drain_y 0 0]}]
 set x_inp [expr {$W - [drain_y 0 2]}]
 
 # TRACKS
-# Left-edge packing of each channel; a track reaches its pins and its net's spine. The
-# ring's nets take every other track from the pair row's fixed ones, each with a guard (-)
-# beside it that only guards may share, to keep their coupling low.
+# Left-edge packing of each channel; a track reaches its pins and its net's spine. Supply
+# tracks take two tracks' room, and the load row's copies of the ring's nets are packed
+# last, nearest the loads.
 proc interval {net pins extra} {
     set xs $extra
     foreach pin $pins { if {[lindex $pin 0] eq $net} { lappend xs [lindex $pin 1] } }
@@ -630,10 +631,18 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Pin list (edge, layer, offset of the pin's centre in um):
-#   inp, inn     bottom edge, metal3, from the right edge as printed below
-#   outp, outn   right edge, metal3, from the bottom edge, equal to inp and inn
-#   every other  top edge, metal4, from the left edge as printed below
+# Pin list of the 78 x 188 um cell, as this script prints it (offsets of pin centres in um):
+#   outp     right edge    metal3  10.91 from the bottom edge
+#   outn     right edge    metal3   9.11 from the bottom edge
+#   inp      bottom edge   metal3  10.91 from the right edge
+#   inn      bottom edge   metal3   9.11 from the right edge
+#   VSS      top edge      metal4   1.0 from the left edge, 2 um wide
+#   VDD      top edge      metal4   3.8, 2 um wide
+#   vfine 7.0, code0 9.0, code0_b 10.5, code1 11.5, code1_b 13.0, code2 14.0, code2_b 15.5,
+#   code3 16.5, code3_b 18.0, code4 20.5, code4_b 22.0, code5 28.0, code5_b 29.5, vtail 42.5,
+#   band 47.0, band_n 52.0, vbp 59.5, vcas 65.0: top edge, metal4, 0.5 um wide
+# Ring pins sit at equal offsets from the bottom-right corner, so that the four mirrored
+# copies take equal stage-to-stage wires.
 foreach net {outp outn} {
     set y [drain_y 0 [dict get [lindex $drain_plan(0) 0] $net]]
     pin $net metal3 [expr {$W - 0.4}] [expr {$y - 0.2}] $W [expr {$y + 0.2}]
