@@ -20,11 +20,13 @@ proc cut {layer x y size} {
 
 # DEVICE KINDS
 # kind: generator, finger width, length, fingers. Devices of several fingers are drawn as
-# repeated kinds and merged by LVS (nf 4 and 8 as two-finger units, W=4 and W=8 switches as
-# W=2 units).
+# repeated units that LVS merges. The pairs (12/0.15) and loads (16/0.15) are drawn as two
+# two-finger units each, with 3 and 4 um fingers where the schematic has 2 um, to shorten the
+# ring's nets; the W=4 and W=8 switches are W=2 units.
 array set kinds {
     in    {nfet_01v8_lvt 3 0.15 2}
     latch {nfet_01v8_lvt 3 0.15 1}
+    band  {nfet_01v8_lvt 4 0.15 1}
     load  {pfet_01v8 4 0.15 2}
     cross {pfet_01v8 1 0.15 1}
     keep  {pfet_01v8 0.42 4 1}
@@ -124,20 +126,19 @@ set rows [list \
         [list $dummy_load {cross VDD midp midn lift} {cross VDD midn midp lift} \
         {cross VDD outp outn lift} {cross VDD outn outp lift} $dummy_load] \
         [pair ABBA $R $S] [list $dummy_load]]] \
-    [list p up [list $dummy_cas {cas sum1 tail1 vcas} {cas sum1 tail1 vcas} {cas sum1 share vcas} \
-        {cas sum1 tail1 vcas} $dummy_cas {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} \
-        {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} $dummy_cas]] \
+    [list p up [list {band share tail1 band_n} {band share latch band} $dummy_cas {cas sum1 tail1 vcas} \
+        {cas sum1 tail1 vcas} {cas sum1 share vcas} {cas sum1 tail1 vcas} $dummy_cas \
+        {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} $dummy_cas]] \
     [list p up [concat [list {fine VSS sum2 vfine}] [switches 2]]]]
 set rows [concat $rows [tail_rows 2]]
-lappend rows [list p up [concat [list {fine VSS sum1 vfine} {sw2 share tail1 band_n} \
-    {sw2 share latch band}] [switches 1]]]
+lappend rows [list p up [concat [list {fine VSS sum1 vfine}] [switches 1]]]
 set rows [concat $rows [tail_rows 1]]
 set nrow [llength $rows]
 set fast_nets {outn outp midp midn}
 
 # PLACEMENT IN X
 # The supply spines hold the left edge (VSS 0 to 2 um, VDD 2.8 to 4.8 um) and rows start at
-# 6 um, but the pair and load rows are pushed against the right edge to keep the outputs
+# 6 um, but the pair, load and cascode rows are pushed against the right edge to keep the outputs
 # short. A two-finger unit joins its alternate gate contacts through a link on its right,
 # where a lifted gate also rises.
 set gap 0.55
@@ -182,7 +183,7 @@ proc place_row {r x} {
     }
 }
 for {set r 0} {$r < $nrow} {incr r} {
-    place_row $r [expr {$r < 2 ? $W - 1.0 - [row_width $r] : 6.0}]
+    place_row $r [expr {$r < 3 ? $W - 1.0 - [row_width $r] : 6.0}]
 }
 proc nets_of {pins} {
     set nets {}
@@ -195,8 +196,8 @@ proc nets_of {pins} {
 # the devices and a drain channel (metal3 tracks, strips raised on metal2); a row drawn down
 # stacks the same the other way up, above the drain channel below it. Tracks sit 0.9 um
 # apart. The pair row's channels have fixed tracks so that its pins are known before the
-# spines: inp and inn take the lowest gate tracks, and outn and outp, which run to the
-# right edge, the first two tracks of the ring's nets.
+# spines: inp and inn take the lowest gate tracks, and the ring's nets the drain tracks
+# nearest the pairs, with outn and outp running on to the right edge.
 set pin_pitch 0.9
 set bottom_gates {VSS inn - inp}
 set bottom_drains {outn midp outp midn VSS tail1 latch tail2}
@@ -231,9 +232,9 @@ set x_inn [expr {$W - [drain_y 0 0]}]
 set x_inp [expr {$W - [drain_y 0 2]}]
 
 # TRACKS
-# Left-edge packing of each channel; a track reaches its pins and its net's spine. The
-# ring's nets take every other track from the pair row's fixed ones, each with a guard (-)
-# beside it that only guards may share, to keep their coupling low.
+# Left-edge packing of each channel; a track reaches its pins and its net's spine. Supply
+# tracks take two tracks' room, and the load row's copies of the ring's nets are packed
+# last, nearest the loads.
 proc interval {net pins extra} {
     set xs $extra
     foreach pin $pins { if {[lindex $pin 0] eq $net} { lappend xs [lindex $pin 1] } }
@@ -263,8 +264,13 @@ proc pack {items reserved} {
     foreach item [concat [lsearch -all -inline -not -glob $items */1*] $upper] {
         lassign $item net x1 x2
         if {[string match */1 $net] && !$floor} { set floor [llength $slots] }
-        for {set s $floor} {[clash $slots $s $x1 $x2]} {incr s} {}
-        while {[llength $slots] <= $s} { lappend slots {} }
+        set wide [expr {$net in {VDD VSS}}]
+        for {set s $floor} {[clash $slots $s $x1 $x2] || ($wide && [clash $slots [expr {$s + 1}] $x1 $x2])} {incr s} {}
+        while {[llength $slots] <= $s + $wide} { lappend slots {} }
+        if {$wide} {
+            lappend item wide
+            lset slots [expr {$s + 1}] [concat [lindex $slots [expr {$s + 1}]] [list [list - $x1 $x2]]]
+        }
         lset slots $s [concat [lindex $slots $s] [list $item]]
         dict set result $net $s
     }
@@ -459,8 +465,6 @@ set H [expr {ceil($top_edge + 0.5)}]
 if {[risers_clash]} { error "the load row's risers meet the pair row's" }
 
 # DEVICES, TAPS AND HOOK-UP
-set supply_width 0.6
-proc track_width {net} { expr {$net in {VDD VSS} ? $::supply_width : 0.4} }
 proc stack {x y from to} {
     set sizes {mcon 0.17 via1 0.26 via2 0.28 via3 0.32}
     set pads {m1 metal1 m2 metal2 m3 metal3}
@@ -478,14 +482,27 @@ proc draw_tracks {plan layer ycommand} {
     set slots [lindex $plan 0]
     foreach slot [lindex $plan 2] {
         foreach item $slot {
-            lassign $item net x1 x2
+            lassign $item net x1 x2 wide
             if {$net eq "-"} continue
-            set y [{*}$ycommand [dict get $slots $net]]
-            set h [expr {[track_width $net] / 2}]
-            rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+            set s [dict get $slots $net]
+            set y [{*}$ycommand $s]
+            set y2 [expr {$wide eq "wide" ? [{*}$ycommand [expr {$s + 1}]] : $y}]
+            rect $layer $x1 [expr {min($y, $y2) - 0.2}] $x2 [expr {max($y, $y2) + 0.2}]
             if {[info exists ::spine($net)]} {
-                stack [lindex $::spine($net) 0] $y [expr {$layer eq "metal2" ? "m2" : "m3"}] m4
+                set from [expr {$layer eq "metal2" ? "m2" : "m3"}]
+                set xs [lindex $::spine($net) 0]
+                stack $xs $y $from m4
                 lappend ::spine_y($net) $y
+                if {$wide eq "wide"} {
+                    # supply tracks carry up to 1.5 mA into their spine, so the via3 is an array
+                    set ym [expr {($y + $y2) / 2.0}]
+                    foreach pad [expr {$from eq "m2" ? {metal2 metal3} : {metal3}}] {
+                        rect $pad [expr {$xs - 0.65}] [expr {$ym - 0.65}] [expr {$xs + 0.65}] [expr {$ym + 0.65}]
+                    }
+                    if {$from eq "m2"} { rect via2 [expr {$xs - 0.55}] [expr {$ym - 0.55}] [expr {$xs + 0.55}] [expr {$ym + 0.55}] }
+                    rect via3 [expr {$xs - 0.55}] [expr {$ym - 0.55}] [expr {$xs + 0.55}] [expr {$ym + 0.55}]
+                    lappend ::spine_y($net) $y2
+                }
             }
         }
     }
@@ -614,10 +631,18 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Pin list (edge, layer, offset of the pin's centre in um):
-#   inp, inn     bottom edge, metal3, from the right edge as printed below
-#   outp, outn   right edge, metal3, from the bottom edge, equal to inp and inn
-#   every other  top edge, metal4, from the left edge as printed below
+# Pin list of the 78 x 188 um cell, as this script prints it (offsets of pin centres in um):
+#   outp     right edge    metal3  10.91 from the bottom edge
+#   outn     right edge    metal3   9.11 from the bottom edge
+#   inp      bottom edge   metal3  10.91 from the right edge
+#   inn      bottom edge   metal3   9.11 from the right edge
+#   VSS      top edge      metal4   1.0 from the left edge, 2 um wide
+#   VDD      top edge      metal4   3.8, 2 um wide
+#   vfine 7.0, code0 9.0, code0_b 10.5, code1 11.5, code1_b 13.0, code2 14.0, code2_b 15.5,
+#   code3 16.5, code3_b 18.0, code4 20.5, code4_b 22.0, code5 28.0, code5_b 29.5, vtail 42.5,
+#   band 47.0, band_n 52.0, vbp 59.5, vcas 65.0: top edge, metal4, 0.5 um wide
+# Ring pins sit at equal offsets from the bottom-right corner, so that the four mirrored
+# copies take equal stage-to-stage wires.
 foreach net {outp outn} {
     set y [drain_y 0 [dict get [lindex $drain_plan(0) 0] $net]]
     pin $net metal3 [expr {$W - 0.4}] [expr {$y - 0.2}] $W [expr {$y + 0.2}]
