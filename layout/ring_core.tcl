@@ -619,7 +619,9 @@ foreach c $channels {
     set seen {}
     foreach d [lindex $c 2] { set net [lindex $d 0]; if {$net ni $seen} { lappend seen $net; dict incr count $net } }
 }
-set nets {VSS VDD}
+set nets {}
+foreach net $bus { if {$net ni $nets} { lappend nets $net } }
+set bus_nets $nets
 dict for {net k} $count { if {$k > 1 || $net in $ports_in || $net in $bus} { if {$net ni $nets} { lappend nets $net } } }
 foreach t $tail_tracks { if {[lindex $t 0] ni $nets} { lappend nets [lindex $t 0] } }
 set xs0 0
@@ -632,7 +634,9 @@ foreach net $nets {
     set spine_w($net) $w
     set spine_y($net) {}
     set x [expr {$x + $w + 1.0}]
+    if {$net eq [lindex $bus_nets end]} { set bus_x1 $x }
 }
+set bus_x0 [expr {$xs0 + 3.0}]
 set xspines $x
 route_channels
 
@@ -684,7 +688,7 @@ foreach {net w} $ring {
     if {![info exists track($net)]} { set track($net) [expr {$depth + $w / 2.0}] }
     set depth [expr {$depth + $w + 0.6}]
 }
-set cx [expr {($xs0 + $xspines) / 2.0 + 1.5}]
+set cx [expr {($bus_x0 + $bus_x1) / 2.0}]
 set cy [expr {$ydev + $depth + 2.0 + $height + $gap}]
 set qx0 [expr {$cx - $gap - $width}]; set qx1 [expr {$cx + $gap + $width}]
 set qy0 [expr {$cy - $gap - $height}]; set qy1 [expr {$cy + $gap + $height}]
@@ -727,10 +731,16 @@ foreach inst {x0 x1 x2 x3} {
 }
 
 # spines into the bottom of the ring
-foreach {net w} $ring d $offsets {
-    if {![info exists spine($net)] || [info exists joined($net)]} continue
-    set joined($net) 1
-    set yt [expr {$qy0 - $d}]
+# The cells' pins cover all but the middle of each bottom cell's edge, where the bus nets'
+# spines, placed first and centred under the quad, rise straight to their tracks.
+set reach 0
+foreach port [array names cell_pin] {
+    if {$port in {inp inn outp outn}} continue
+    set reach [expr {max($reach, [lindex $cell_pin($port) 0] + [lindex $cell_pin($port) 2] / 2)}]
+}
+if {$bus_x0 < $qx0 + $reach + 1.0 || $bus_x1 > $qx1 - $reach - 1.0} { puts "bus spines do not fit between the pins" }
+foreach net $bus_nets {
+    set yt [expr {$qy0 - $track($net)}]
     foreach dx [expr {$net in {VSS VDD} ? {-1.2 0 1.2} : {0}}] { via [expr {$spine($net) + $dx}] $yt m2 m4 }
     lappend spine_y($net) $yt
 }
