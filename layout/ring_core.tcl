@@ -262,8 +262,8 @@ proc row {n y0 x0 devices {column 0}} {
 # Drops are collected per channel and packed onto metal2 tracks, left to right. Nets in more
 # than one channel, and nets that leave the rows, run on metal4 spines right of the rows.
 set channels {}
-proc close_channel {y0 dir} {
-    lappend ::channels [list $y0 $dir $::drops]
+proc close_channel {y0 dir room} {
+    lappend ::channels [list $y0 $dir $::drops $room]
     set ::drops {}
 }
 
@@ -275,7 +275,7 @@ proc route_channels {} {
         foreach d [lindex $c 2] { set net [lindex $d 0]; if {$net ni $seen} { lappend seen $net; dict incr count $net } }
     }
     foreach c $channels {
-        lassign $c y0 dir ds
+        lassign $c y0 dir ds room
         set xs [dict create]
         foreach d $ds { dict lappend xs [lindex $d 0] [lindex $d 1] }
         set spans {}
@@ -307,6 +307,7 @@ proc route_channels {} {
             }
         }
         puts "channel at [format %.2f $y0]: [llength $ends] tracks"
+        if {[llength $ends] > $room} { error "channel at $y0 needs [llength $ends] tracks, has room for $room" }
     }
 }
 
@@ -499,7 +500,7 @@ proc stack {y ndev tracks {pdev {}} {column 0}} {
     set y0 [expr {$top + 0.3}]
     set yc [expr {$y0 + 0.9 + 0.8 * $tracks}]
     if {$pdev eq {}} {
-        close_channel $y0 1
+        close_channel $y0 1 $tracks
         return [expr {$yc + 3.6}]
     }
     set wmax 0; set inter 0
@@ -520,7 +521,7 @@ proc stack {y ndev tracks {pdev {}} {column 0}} {
         if {!$clash} break
     }
     row 0 $yp [expr {$::X0 + $shift}] $pdev $column
-    close_channel $y0 1
+    close_channel $y0 1 $tracks
     return [expr {$yp + 7.0}]
 }
 
@@ -607,7 +608,7 @@ drop swing_ref [expr {$xm - 8.0}] [expr {$ym - 28.5}] m4
 foreach xs {-0.86 27.2} { r m4 [expr {$xm + $xs - 0.26}] [expr {$ym + 26.0}] [expr {$xm + $xs + 0.26}] [expr {$ym + 27.5}] }
 r m4 [expr {$xm - 1.12}] [expr {$ym + 27.0}] [expr {$xm + 27.46}] [expr {$ym + 28.0}]
 set mim_vdd [list [expr {$xm + 13.0}] [expr {$ym + 28.0}]]
-close_channel $y0 1
+close_channel $y0 1 12
 set ydev [expr {$yr + 107.0}]
 
 # SPINES
@@ -738,7 +739,7 @@ foreach port [array names cell_pin] {
     if {$port in {inp inn outp outn}} continue
     set reach [expr {max($reach, [lindex $cell_pin($port) 0] + [lindex $cell_pin($port) 2] / 2)}]
 }
-if {$bus_x0 < $qx0 + $reach + 1.0 || $bus_x1 > $qx1 - $reach - 1.0} { puts "bus spines do not fit between the pins" }
+if {$bus_x0 < $qx0 + $reach + 1.0 || $bus_x1 > $qx1 - $reach - 1.0} { error "bus spines do not fit between the pins" }
 foreach net $bus_nets {
     set yt [expr {$qy0 - $track($net)}]
     foreach dx [expr {$net in {VSS VDD} ? {-1.2 0 1.2} : {0}}] { via [expr {$spine($net) + $dx}] $yt m2 m4 }
