@@ -8,7 +8,7 @@ CORNER ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layout layout-png venv test loop osc model main typical-params icp-table crossings clean
+.PHONY: all netlists layout extract layout-png venv test loop osc model main typical-params icp-table crossings clean
 
 all: netlists
 
@@ -29,10 +29,19 @@ build/xschem/%.spice: xschem/%.sch
 # ring_core places delay_cell
 build/xschem/ring_core.spice: xschem/delay_cell.sch xschem/delay_cell.sym
 
+# LAYOUT SCHEMATIC
+# The drawn ring core is matched against its schematic less the wire-load estimates (Cwire), which
+# its layout replaces. pll.toml keeps simulating the schematic with them until the extracted ring
+# holds the range.
+build/lvs/ring_core.spice: build/xschem/ring_core.spice
+	@mkdir -p build/lvs
+	sed '/^Cwire/d' $< > $@
+	grep -q '^\.subckt delay_cell ' $@
+
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/delay_cell.mag
+layout: build/layout/delay_cell.mag build/lvs/ring_core.spice
 
 build/layout/delay_cell.mag: layout/delay_cell.tcl
 	@mkdir -p build/layout
@@ -47,6 +56,16 @@ build/layout/ring_core.gds: layout/ring_core.tcl build/layout/delay_cell.mag
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring_core.tcl > build/layout/ring_core.log 2>&1 \
 	  || { tail -n 20 build/layout/ring_core.log; exit 1; }
 	grep -q '^drc 0$$' build/layout/ring_core.log || { grep -A20 '^drc' build/layout/ring_core.log; exit 1; }
+
+# EXTRACTION
+# signoff's extraction of the ring core keeps every finger and unit as a device of its own (about
+# 3,000), which slows each simulation several times over, so parallel devices are merged into one
+# of m units before the benches read it. Capacitors and resistors pass as extracted.
+extract: build/extracted/ring_core_merged.spice
+
+build/extracted/ring_core_merged.spice: build/layout/ring_core.gds build/lvs/ring_core.spice scripts/merge_parallel.tcl
+	signoff extract signoff/ring_core.toml ring_core
+	$(TCLSH) scripts/merge_parallel.tcl build/extracted/ring_core.spice $@
 
 # The layout picture is drawn from the GDS with KLayout's Python module ($(PYTHON_EXE)).
 layout-png: doc/plots/ring_core_layout.png

@@ -2,6 +2,21 @@
 source [file join [file dirname [info script]] lib oscillator.tcl]
 
 set context [spice::context ring]
+
+# SURROUNDING BLOCKS
+# signoff hands over the ring core alone, drawn and extracted. The bias, v2i, scl2cmos and div2 that
+# feed and load it are not drawn, so their schematics are read from the netlist build.
+if {[dict get $context mode] eq "transistor"} {
+    set blocks {}
+    foreach block {bias v2i scl2cmos div2} {
+        set file [spice::path build/xschem/$block.spice]
+        if {![file readable $file]} {
+            error "$file is missing: run make netlists"
+        }
+        lappend blocks $file
+    }
+    dict set context blocks $blocks
+}
 lassign [oscillator::thresholds [dict get $context vdd]] low - high
 
 # BAND EDGES
@@ -10,13 +25,17 @@ lassign [oscillator::thresholds [dict get $context vdd]] low - high
 # The second code waits 30 ns more, for v2i and for the replica's amplifier, which slews vbp
 # across the whole band. The run keeps 30 ns of start-up before code 0, where the osc bench has
 # 12 ns, because the code-63 reading after the slew depends on where in the ring's cycle the step
-# lands (0.19% apart at ss_hot between the two start-ups).
+# lands (0.19% apart at ss_hot between the two start-ups). Periods are taken at 0.45 of the
+# schematic's estimate, the slowest that the kit's extracted rings run, so that an extracted ring
+# still shows three whole periods in every window.
+set slowest 0.45
+
 proc edge_schedule {band} {
     lassign [dict get $oscillator::estimate $band] base lsb
     set settles {}
     set windows {}
     foreach code {0 63} extra {0 30e-9} {
-        set period [expr {1.0 / ($base + $code * $lsb)}]
+        set period [expr {1.0 / ($::slowest * ($base + $code * $lsb))}]
         lappend settles [expr {$oscillator::settle * $period + $extra}]
         lappend windows [expr {($oscillator::periods - $oscillator::settle) * $period}]
     }

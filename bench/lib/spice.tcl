@@ -30,8 +30,8 @@ proc spice::path {file} {
 }
 
 # MODELS AND CELLS
-# The kit header and the netlist from signoff, with the divider above them, or the behavioural
-# models alone. Files in ahead come before the netlist, so their subcircuits win.
+# The kit header and the netlist from signoff, then any schematics that the context names as
+# blocks, with the divider above them, or the behavioural models alone. Files in ahead come before the netlist, so their subcircuits win.
 proc spice::includes {context {ahead {}}} {
     set lines {}
     if {[dict get $context mode] eq "transistor"} {
@@ -43,6 +43,11 @@ proc spice::includes {context {ahead {}}} {
             lappend lines ".include \"$file\""
         }
         lappend lines ".include \"[dict get $context netlist]\""
+        if {[dict exists $context blocks]} {
+            foreach file [dict get $context blocks] {
+                lappend lines ".include \"$file\""
+            }
+        }
         lappend lines ".include \"[path spice/divider.spice]\""
     } else {
         lappend lines ".param vdd=[dict get $context vdd]"
