@@ -19,17 +19,17 @@ proc cut {layer x y size} {
 }
 
 # DEVICE KINDS
-# kind: generator, finger width, length, fingers. Devices of several fingers are drawn as
-# repeated units that LVS merges. The pairs (12/0.15) and loads (16/0.15) are drawn as two
-# two-finger units each, with 3 and 4 um fingers where the schematic has 2 um, to shorten the
-# ring's nets; the W=4 and W=8 switches are W=2 units.
+# kind: generator, finger width, length, fingers. The W=4 and W=8 switches are W=2 units
+# that LVS merges.
 array set kinds {
-    in    {nfet_01v8_lvt 3 0.15 2}
+    pair  {nfet_01v8_lvt 2 0.15 6}
+    load  {pfet_01v8 2 0.15 8}
     latch {nfet_01v8_lvt 3 0.15 1}
-    band  {nfet_01v8_lvt 4 0.15 1}
-    load  {pfet_01v8 4 0.15 2}
     cross {pfet_01v8 1 0.15 1}
     keep  {pfet_01v8 0.42 4 1}
+    end_n {nfet_01v8_lvt 2 0.15 1}
+    end_p {pfet_01v8 2 0.15 1}
+    band  {nfet_01v8_lvt 4 0.15 1}
     cas   {nfet_01v8_lvt 3 0.3 2}
     sw05  {nfet_01v8 0.5 0.15 1}
     sw1   {nfet_01v8 1 0.15 1}
@@ -46,22 +46,14 @@ proc geometry {kind} {
     list $device $w $l $nf $pitch $width $alternate $link
 }
 
-# ROWS
-# Each row is {well mode units} and a unit is {kind source drain gate ?lift?}. Two-finger
-# units put the source on both sides. A row drawn up has its gate channel below and its
-# drain channel above. The load row is drawn down onto the pair row's drain channel, so
-# that the ring's four nets (outn, outp, midp, midn) live in that one channel and need no
-# spine. Gates marked lift rise into that channel too. Rows are listed from the bottom up.
-set dummy_in   {in VSS VSS VSS}
-set dummy_load {load VDD VDD VDD}
+# BIAS ROWS
+# The rows above the core hold the band switches, cascodes, code switches and tails. Each row
+# is {well mode units} and a unit is {kind source drain gate}. Two-finger units put the
+# source on both sides. A row has its gate channel below and its drain channel above. Rows
+# are listed from the bottom up.
 set dummy_cas  {cas VSS VSS VSS}
 set dummy_unit {unit VSS VSS VSS}
 
-proc pair {pattern a b} {
-    set units {}
-    foreach c [split $pattern ""] { lappend units [expr {$c eq "A" ? $a : $b}] }
-    return $units
-}
 proc switches {index} {
     set units {}
     foreach k {0 1 2 3 4 5} kind {sw05 sw05 sw1 sw2 sw2 sw2} n {1 1 1 1 2 4} {
@@ -111,21 +103,7 @@ proc tail_rows {index} {
 }
 
 
-set A {in tail1 midn inp}
-set B {in tail1 midp inn}
-set C {in tail2 outn midp lift}
-set D {in tail2 outp midn lift}
-set P {load VDD midn vbp}
-set Q {load VDD midp vbp}
-set R {load VDD outn vbp}
-set S {load VDD outp vbp}
 set rows [list \
-    [list p up [concat [list $dummy_in] [pair ABBA $A $B] [list $dummy_in {latch latch midn outp lift} \
-        {latch latch midp outn lift} $dummy_in] [pair ABBA $C $D] [list $dummy_in]]] \
-    [list n down [concat [list {keep VDD latch band} $dummy_load] [pair ABBA $P $Q] \
-        [list $dummy_load {cross VDD midp midn lift} {cross VDD midn midp lift} \
-        {cross VDD outp outn lift} {cross VDD outn outp lift} $dummy_load] \
-        [pair ABBA $R $S] [list $dummy_load]]] \
     [list p up [list {band share tail1 band_n} {band share latch band} $dummy_cas {cas sum1 tail1 vcas} \
         {cas sum1 tail1 vcas} {cas sum1 share vcas} {cas sum1 tail1 vcas} $dummy_cas \
         {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} $dummy_cas]] \
@@ -134,17 +112,13 @@ set rows [concat $rows [tail_rows 2]]
 lappend rows [list p up [concat [list {fine VSS sum1 vfine}] [switches 1]]]
 set rows [concat $rows [tail_rows 1]]
 set nrow [llength $rows]
-set fast_nets {outn outp midp midn}
 
 # PLACEMENT IN X
 # The supply spines hold the left edge (VSS 0 to 2 um, VDD 2.8 to 4.8 um) and rows start at
-# 6 um, but the pair, load and cascode rows are pushed against the right edge to keep the outputs
-# short. A two-finger unit joins its alternate gate contacts through a link on its right,
-# where a lifted gate also rises.
+# 6 um, but the cascode row is pushed against the right edge, above the core.
 set gap 0.55
 proc unit_span {unit} {
     lassign [geometry [lindex $unit 0]] device w l nf pitch width alternate link
-    if {[lindex $unit 4] eq "lift"} { set link 0.45 }
     expr {$width + $link + $::gap}
 }
 proc row_width {r} {
@@ -157,33 +131,26 @@ for {set r 0} {$r < $nrow} {incr r} { set right [expr {max($right, 6.0 + [row_wi
 set W [expr {ceil($right + 1.0)}]
 
 proc place_row {r x} {
-    global strips gates lifts wmax placed_units
+    global strips gates wmax placed_units
     set placed_units($r) {}
     set strips($r) {}
     set gates($r) {}
-    set lifts($r) {}
     set wmax($r) 0
     foreach unit [lindex $::rows $r 2] {
-        lassign $unit kind source drain gate lift
+        lassign $unit kind source drain gate
         lassign [geometry $kind] device w l nf pitch width alternate link
         lappend placed_units($r) [list $x $unit]
         set nets [expr {$nf == 1 ? [list $source $drain] : [list $source $drain $source]}]
         for {set i 0} {$i <= $nf} {incr i} {
             lappend strips($r) [list [lindex $nets $i] [expr {$x + 0.145 + $i * $pitch}]]
         }
-        if {$lift eq "lift"} {
-            lappend lifts($r) [list $gate [expr {$x + $width + 0.3}]]
-        } elseif {[lindex $::rows $r 1] eq "down"} {
-            lappend gates($r) [list $gate [expr {$alternate ? $x + 0.145 + 1.5 * $pitch : $x + $width / 2.0}]]
-        } else {
-            lappend gates($r) [list $gate [expr {$alternate ? $x + 0.145 + $pitch / 2.0 : $x + $width / 2.0}]]
-        }
+        lappend gates($r) [list $gate [expr {$alternate ? $x + 0.145 + $pitch / 2.0 : $x + $width / 2.0}]]
         set wmax($r) [expr {max($wmax($r), $w)}]
         set x [expr {$x + [unit_span $unit]}]
     }
 }
 for {set r 0} {$r < $nrow} {incr r} {
-    place_row $r [expr {$r < 3 ? $W - 1.0 - [row_width $r] : 6.0}]
+    place_row $r [expr {$r == 0 ? $W - 1.0 - [row_width $r] : 6.0}]
 }
 proc nets_of {pins} {
     set nets {}
@@ -191,56 +158,114 @@ proc nets_of {pins} {
     return $nets
 }
 
+# CORE
+# The two inverters, the latch, the cross-coupled pairs and the keeper form one core in the
+# bottom right corner, with the nfet row below, the pfet row above and the ring's four nets
+# on metal3 tracks between them. Pair sources fall to the tail straps below the nfets and
+# load sources rise to the VDD strap above the pfets, so no supply or bias line passes the
+# ring's tracks. Pairs and loads are single devices of the schematic's fingers (6 x 2 um and
+# 8 x 2 um) with the ring net on the inner strips. The two halves of each pair and load sit
+# side by side rather than interdigitated, because an ABBA pattern doubles the drain straps
+# and the tracks that join them; dummies close both rows.
+array set level {
+    ptap 0.5 inn 1.5 inp 2.3 tail2 3.2 latch 4.0 tail1 4.8 ndiff 5.6
+    outn 9.11 midp 10.01 outp 10.91 midn 11.81 pdiff 13.17 vdd 16.6 ntap 17.3
+}
+set tracks {outn midp outp midn}
+set n_strap [expr {$level(ndiff) + 2.0 + 0.275 + 0.45}]
+set p_strap [expr {$level(pdiff) - 0.32 - 0.45}]
+set core_top 18.5
+
+# Core items: {name kind row link-side}. Each row is laid out left to right with the
+# schematic's gap, and the nfet groups are centred under their pfet groups.
+set p_items {
+    {keep keep p -} {end_pl end_p p -} {P load p right} {Q load p right}
+    {X1 cross p right} {X2 cross p right} {latch_gap - p 4.2} {X3 cross p right}
+    {X4 cross p right} {R load p right} {S load p right} {end_pr end_p p -}
+}
+proc item_width {kind side} {
+    if {$kind eq "-"} { return $side }
+    lassign [geometry $kind] device w l nf pitch width
+    expr {$width + ($side in {left right} ? 0.45 : 0.0)}
+}
+proc lay_out {items x} {
+    set result {}
+    foreach item $items {
+        lassign $item name kind row side
+        set body [expr {$side eq "left" ? $x + 0.45 : $x}]
+        dict set result $name $body
+        set x [expr {$x + [item_width $kind $side] + $::gap}]
+    }
+    list $result [expr {$x - $::gap}]
+}
+set p_total [lindex [lay_out $p_items 0.0] 1]
+set core_left [expr {$W - 1.0 - $p_total}]
+set core_x [lindex [lay_out $p_items $core_left] 0]
+proc span_of {items} {
+    expr {[lindex [lay_out $items 0.0] 1]}
+}
+proc centre {names} {
+    set x1 [dict get $::core_x [lindex $names 0]]
+    lassign [lindex $::p_items [lsearch -index 0 $::p_items [lindex $names end]]] name kind
+    set x2 [expr {[dict get $::core_x [lindex $names end]] + [item_width $kind right]}]
+    expr {($x1 + $x2) / 2.0}
+}
+set n_groups [list \
+    [list {P Q} {{A pair n right} {B pair n right}}] \
+    [list {latch_gap} {{LN latch n right} {LP latch n right}}] \
+    [list {R S} {{C pair n left} {D pair n left}}]]
+foreach group $n_groups {
+    lassign $group above items
+    if {$above eq "latch_gap"} {
+        set middle [expr {[dict get $core_x latch_gap] + 2.1}]
+    } else {
+        set middle [centre $above]
+    }
+    set laid [lay_out $items [expr {$middle - [span_of $items] / 2.0}]]
+    set core_x [dict merge $core_x [lindex $laid 0]]
+}
+dict set core_x end_nl [expr {[dict get $core_x A] - $gap - 0.73}]
+dict set core_x end_nr [expr {[dict get $core_x D] + [item_width pair right] + $gap - 0.45}]
+
+# Spines of the core's nets run left of the core, clear of the ring's tracks.
+set x_spine [expr {floor($core_left) - 1.0}]
+foreach net {tail1 latch tail2} {
+    set spine($net) [list $x_spine 0.5]
+    set spine_rows($net) {0 0}
+    set x_spine [expr {$x_spine - 1.0}]
+}
+lassign [geometry keep] - - - - - keep_width
+set spine(band) [list [expr {[dict get $core_x keep] + $keep_width / 2.0}] 0.5]
+set x_vbp [expr {[dict get $core_x P] + 0.145 + 3 * 0.48}]
+set spine(vbp) [list $x_vbp 0.5]
+
 # VERTICAL PLAN
-# A row drawn up stacks a gate channel (metal2 tracks, gates dropped on metal1), a tap strip,
-# the devices and a drain channel (metal3 tracks, strips raised on metal2); a row drawn down
-# stacks the same the other way up, above the drain channel below it. Tracks sit 0.9 um
-# apart. The pair row's channels have fixed tracks so that its pins are known before the
-# spines: inp and inn take the lowest gate tracks, and the ring's nets the drain tracks
-# nearest the pairs, with outn and outp running on to the right edge.
+# Each row above the core stacks a gate channel (metal2 tracks, gates dropped on metal1), a
+# tap strip, the devices and a drain channel (metal3 tracks, strips raised on metal2).
+# Tracks sit 0.9 um apart.
 set pin_pitch 0.9
-set bottom_gates {VSS inn - inp}
-set bottom_drains {outn midp outp midn VSS tail1 latch tail2}
 proc plan_heights {counts} {
-    global y_tap y_diff y_drain y_gate wmax pin_pitch rows
-    set y 0.5
+    global y_tap y_diff y_drain y_gate wmax pin_pitch
+    set y $::core_top
     foreach {r ng ns} $counts {
-        if {[lindex $rows $r 1] eq "up"} {
-            set y_gate($r) $y
-            set y_tap($r) [expr {$y + $ng * $pin_pitch + 0.15}]
-            set y_diff($r) [expr {$y_tap($r) + 0.41 + 0.65}]
-            set y_drain($r) [expr {$y_diff($r) + $wmax($r) + 0.6}]
-            set y [expr {$y_drain($r) + $ns * $pin_pitch + 0.3}]
-        } else {
-            set y_diff($r) $y
-            set y_tap($r) [expr {$y_diff($r) + $wmax($r) + 0.65}]
-            set y_gate($r) [expr {$y_tap($r) + 0.41 + 0.15}]
-            set y [expr {$y_gate($r) + $ng * $pin_pitch + 0.3}]
-        }
+        set y_gate($r) $y
+        set y_tap($r) [expr {$y + $ng * $pin_pitch + 0.15}]
+        set y_diff($r) [expr {$y_tap($r) + 0.41 + 0.65}]
+        set y_drain($r) [expr {$y_diff($r) + $wmax($r) + 0.6}]
+        set y [expr {$y_drain($r) + $ns * $pin_pitch + 0.3}]
     }
     return $y
 }
-proc gate_y {r slot} {
-    if {[lindex $::rows $r 1] eq "up"} {
-        return [expr {$::y_tap($r) - 0.6 - $slot * $::pin_pitch}]
-    }
-    expr {$::y_gate($r) + 0.45 + $slot * $::pin_pitch}
-}
+proc gate_y {r slot} { expr {$::y_tap($r) - 0.6 - $slot * $::pin_pitch} }
 proc drain_y {r slot} { expr {$::y_drain($r) + 0.2 + $slot * $::pin_pitch} }
-plan_heights [list 0 [llength $bottom_gates] 0]
-set x_inn [expr {$W - [drain_y 0 0]}]
-set x_inp [expr {$W - [drain_y 0 2]}]
 
 # TRACKS
 # Left-edge packing of each channel; a track reaches its pins and its net's spine. Supply
-# tracks take two tracks' room, and the load row's copies of the ring's nets are packed
-# last, nearest the loads.
-proc interval {net pins extra} {
-    set xs $extra
+# tracks take two tracks' room.
+proc interval {net pins} {
+    set xs {}
     foreach pin $pins { if {[lindex $pin 0] eq $net} { lappend xs [lindex $pin 1] } }
     if {[info exists ::spine($net)]} { lappend xs [lindex $::spine($net) 0] }
-    set base [regsub {/1$} $net {}]
-    if {[info exists ::jumper_x($base)] && $base in $::fast_nets} { lappend xs $::jumper_x($base) }
     list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]
 }
 proc clash {slots s x1 x2} {
@@ -249,23 +274,13 @@ proc clash {slots s x1 x2} {
     }
     return 0
 }
-proc pack {items reserved} {
-    set slots $reserved
+proc pack {items} {
+    set slots {}
     set result {}
-    for {set s 0} {$s < [llength $slots]} {incr s} {
-        foreach item [lindex $slots $s] { dict set result [lindex $item 0] $s }
-    }
-    set upper {}
-    set items [lsort -real -index 1 $items]
-    foreach net $::fast_nets {
-        foreach item $items { if {[lindex $item 0] eq "$net/1"} { lappend upper $item } }
-    }
-    set floor 0
-    foreach item [concat [lsearch -all -inline -not -glob $items */1*] $upper] {
+    foreach item [lsort -real -index 1 $items] {
         lassign $item net x1 x2
-        if {[string match */1 $net] && !$floor} { set floor [llength $slots] }
         set wide [expr {$net in {VDD VSS}}]
-        for {set s $floor} {[clash $slots $s $x1 $x2] || ($wide && [clash $slots [expr {$s + 1}] $x1 $x2])} {incr s} {}
+        for {set s 0} {[clash $slots $s $x1 $x2] || ($wide && [clash $slots [expr {$s + 1}] $x1 $x2])} {incr s} {}
         while {[llength $slots] <= $s + $wide} { lappend slots {} }
         if {$wide} {
             lappend item wide
@@ -276,128 +291,28 @@ proc pack {items reserved} {
     }
     list $result [llength $slots] $slots
 }
-proc fixed {nets pins extras} {
-    set slots {}
-    foreach net $nets {
-        lappend slots [expr {$net eq "-" ? {} : [list [interval $net $pins [dict get $extras $net]]]}]
-    }
-    return $slots
-}
-
-# Channels: gate channel g$r holds gates($r); drain channel d$r holds the strips and lifted
-# gates of row r and of the row drawn down onto it.
-proc channel_net {r net} {
-    expr {[lindex $::rows $r 1] eq "down" && $net in $::fast_nets ? "$net/1" : $net}
-}
-proc channel_pins {r} {
-    set pins [concat $::strips($r) $::lifts($r)]
-    set above [expr {$r + 1}]
-    if {$above < $::nrow && [lindex $::rows $above 1] eq "down"} {
-        foreach pin [concat $::strips($above) $::lifts($above)] {
-            lappend pins [list [channel_net $above [lindex $pin 0]] [lindex $pin 1]]
-        }
-    }
-    return $pins
-}
-proc plan_drains {r} {
-    set pins [channel_pins $r]
+proc plan_channel {pins} {
     set items {}
-    set reserved {}
-    if {$r == 0} {
-        set reserved [fixed $::bottom_drains $pins [list outn $::W midp {} outp $::W midn {} \
-            VSS {} tail1 {} latch {} tail2 {}]]
-    }
-    foreach net [nets_of $pins] {
-        if {$r == 0 && $net in $::bottom_drains} continue
-        lappend items [interval $net $pins {}]
-    }
-    pack $items $reserved
-}
-
-# The load row reaches its own copies (net/1) of the ring's nets, above the pair row's, so
-# that risers from below and above never meet; each copy is joined to its net by a metal2
-# jumper where both tracks run and no riser passes.
-proc risers {r slots} {
-    set list {}
-    foreach pin [concat $::strips($r) $::lifts($r)] {
-        set net [channel_net $r [lindex $pin 0]]
-        set y [drain_y 0 [dict get $slots $net]]
-        if {$r == 0} {
-            lappend list [list $net [lindex $pin 1] $::y_diff(0) [expr {$y + 0.2}]]
-        } else {
-            lappend list [list $net [lindex $pin 1] [expr {$y - 0.2}] [expr {$::y_diff(1) + $::wmax(1)}]]
-        }
-    }
-    return $list
-}
-proc meet {a b} {
-    lassign $a net0 x0 low0 high0
-    lassign $b net1 x1 low1 high1
-    set same [expr {[regsub {/1$} $net0 {}] eq [regsub {/1$} $net1 {}]}]
-    expr {abs($x0 - $x1) < 0.45 && !($same && abs($x0 - $x1) < 0.01)
-        && $low0 < $high1 + 0.14 && $low1 < $high0 + 0.14}
-}
-proc risers_clash {} {
-    set slots [lindex [plan_drains 0] 0]
-    foreach up [risers 0 $slots] {
-        foreach down [risers 1 $slots] { if {[meet $up $down]} { return 1 } }
-    }
-    return 0
-}
-proc jumpers {plan} {
-    set slots [lindex $plan 0]
-    set all [concat [risers 0 $slots] [risers 1 $slots]]
-    set candidates [list [expr {$::W - 0.7}] [expr {$::W - 1.2}]]
-    foreach riser $all {
-        set x [lindex $riser 1]
-        lappend candidates $x [expr {$x - 0.46}] [expr {$x + 0.46}]
-    }
-    set list {}
-    foreach net $::fast_nets {
-        set ya [drain_y 0 [dict get $slots $net]]
-        set yb [drain_y 0 [dict get $slots $net/1]]
-        foreach item [concat {*}[lindex $plan 2]] {
-            if {[lindex $item 0] eq $net} { lassign $item - a1 a2 }
-            if {[lindex $item 0] eq "$net/1"} { lassign $item - b1 b2 }
-        }
-        set best ""
-        foreach x $candidates {
-            if {$x > $::W - 0.6} continue
-            set jumper [list $net $x [expr {$ya - 0.2}] [expr {$yb + 0.2}]]
-            set free 1
-            foreach other [concat $all $list] { if {[meet $jumper $other]} { set free 0; break } }
-            if {!$free} continue
-            set cost 0.0
-            foreach {x1 x2} [list $a1 $a2 $b1 $b2] {
-                set cost [expr {$cost + max(0.0, $x1 + 0.4 - $x) + max(0.0, $x - $x2 + 0.4)}]
-            }
-            if {$best eq "" || $cost < $least} { set best $x; set least $cost }
-        }
-        if {$best eq ""} { error "no room for the $net jumper" }
-        lappend list [list $net $best [expr {$ya - 0.2}] [expr {$yb + 0.2}]]
-    }
-    return $list
+    foreach net [nets_of $pins] { lappend items [interval $net $pins] }
+    pack $items
 }
 
 # SPINES
 # A net met in more than one channel, or a port, gets a metal4 spine; ports run theirs to
-# the top edge. Spines sit near the mean of their pins, 1 um apart where their rows overlap,
-# and clear of the inp and inn pins under the pair row.
+# the top edge. Spines sit near the mean of their pins, 1 um apart where their rows overlap.
 set ports {VDD VSS vbp vtail vfine vcas band band_n code0 code1 code2 code3 code4 code5
     code0_b code1_b code2_b code3_b code4_b code5_b}
 for {set r 0} {$r < $nrow} {incr r} {
     set row_of(g$r) $r
+    set row_of(d$r) $r
     foreach net [nets_of $gates($r)] { lappend span($net) g$r }
-    if {[lindex $rows $r 1] eq "up"} {
-        set row_of(d$r) $r
-        foreach net [nets_of [channel_pins $r]] { lappend span($net) d$r }
-    }
+    foreach net [nets_of $strips($r)] { lappend span($net) d$r }
 }
 proc mean_x {net} {
     set sum 0.0
     set n 0
     foreach r [array names ::strips] {
-        foreach pin [concat $::strips($r) $::gates($r) $::lifts($r)] {
+        foreach pin [concat $::strips($r) $::gates($r)] {
             if {[lindex $pin 0] eq $net} { set sum [expr {$sum + [lindex $pin 1]}]; incr n }
         }
     }
@@ -405,10 +320,9 @@ proc mean_x {net} {
 }
 array set spine {VSS {1.0 2.0} VDD {3.8 2.0}}
 set top_row [expr {$nrow - 1}]
-set spine_rows(VSS) [list 0 $top_row]
-set spine_rows(VDD) [list 0 $top_row]
+foreach net {VSS VDD vbp band} { set spine_rows($net) [list 0 $top_row] }
 foreach net [lsort [array names span]] {
-    if {$net in {VDD VSS inp inn} || ([llength $span($net)] < 2 && $net ni $ports)} continue
+    if {[info exists spine($net)] || ([llength $span($net)] < 2 && $net ni $ports)} continue
     set rs {}
     foreach c $span($net) { lappend rs $row_of($c) }
     set lo [tcl::mathfunc::min {*}$rs]
@@ -417,7 +331,6 @@ foreach net [lsort [array names span]] {
     for {set step 0} {$step < 400} {incr step} {
         set x [expr {$start + ($step % 2 ? 1 : -1) * ($step + 1) / 2 * 0.5}]
         if {$x < 6.0 || $x > $W - 1.5} continue
-        if {$lo == 0 && (abs($x - $x_inp) < 1.0 || abs($x - $x_inn) < 1.0)} continue
         set free 1
         foreach other [array names spine] {
             lassign $spine($other) xo wo
@@ -431,38 +344,13 @@ foreach net [lsort [array names span]] {
 }
 
 # CHANNEL PLANS
-# The jumpers and the tracks that reach them are planned again until they agree.
-proc plan_channels {} {
-    global gate_plan drain_plan rows nrow gates bottom_gates x_inn x_inp
-    set counts {}
-    for {set r 0} {$r < $nrow} {incr r} {
-        if {$r == 0} {
-            set gate_plan(0) [pack {} [fixed $bottom_gates $gates(0) [list VSS {} inn $x_inn inp $x_inp]]]
-        } else {
-            set items {}
-            foreach net [nets_of $gates($r)] { lappend items [interval $net $gates($r) {}] }
-            set gate_plan($r) [pack $items {}]
-        }
-        if {[lindex $rows $r 1] eq "up"} { set drain_plan($r) [plan_drains $r] }
-        lappend counts $r [lindex $gate_plan($r) 1] \
-            [expr {[lindex $rows $r 1] eq "up" ? [lindex $drain_plan($r) 1] : 0}]
-    }
-    plan_heights $counts
+set counts {}
+for {set r 0} {$r < $nrow} {incr r} {
+    set gate_plan($r) [plan_channel $gates($r)]
+    set drain_plan($r) [plan_channel $strips($r)]
+    lappend counts $r [lindex $gate_plan($r) 1] [lindex $drain_plan($r) 1]
 }
-for {set pass 0} {1} {incr pass} {
-    set top_edge [plan_channels]
-    set jumper_list [jumpers $drain_plan(0)]
-    set moved 0
-    foreach jumper $jumper_list {
-        lassign $jumper net x
-        if {![info exists jumper_x($net)] || $jumper_x($net) != $x} { set moved 1 }
-        set jumper_x($net) $x
-    }
-    if {!$moved} break
-    if {$pass > 5} { error "the jumpers do not settle" }
-}
-set H [expr {ceil($top_edge + 0.5)}]
-if {[risers_clash]} { error "the load row's risers meet the pair row's" }
+set H [expr {ceil([plan_heights $counts] + 0.5)}]
 
 # DEVICES, TAPS AND HOOK-UP
 proc stack {x y from to} {
@@ -509,75 +397,49 @@ proc draw_tracks {plan layer ycommand} {
 }
 set n 0
 for {set r 0} {$r < $nrow} {incr r} {
-    lassign [lindex $rows $r] well mode
-    set up [expr {$mode eq "up"}]
+    set well [lindex $rows $r 0]
     lassign [lindex $placed_units($r) end] x_last unit_last
     set row_end [expr {$x_last + [unit_span $unit_last] + 0.2}]
-    set owner [expr {$up ? $r : $r - 1}]
-    set drain_slots [lindex $drain_plan($owner) 0]
+    set drain_slots [lindex $drain_plan($r) 0]
     set gate_slots [lindex $gate_plan($r) 0]
 
     # tap strip and its supply
     set ty $y_tap($r)
-    if {$well eq "p"} {
-        rect psubdiff 0.3 $ty $row_end [expr {$ty + 0.41}]
-        rect locali 0.4 [expr {$ty + 0.12}] [expr {$row_end - 0.1}] [expr {$ty + 0.29}]
-        rect psubdiffcont 0.5 [expr {$ty + 0.12}] [expr {$row_end - 0.2}] [expr {$ty + 0.29}]
-        stack 1.0 [expr {$ty + 0.205}] li m4
-    } else {
-        set y1 [expr {$up ? $ty - 0.25 : $y_diff($r) - 0.55}]
-        set y2 [expr {$up ? $y_diff($r) + $wmax($r) + 0.55 : $ty + 0.66}]
-        rect nwell 3.0 $y1 [expr {$row_end + 0.3}] $y2
-        rect nsubdiff 3.3 $ty $row_end [expr {$ty + 0.41}]
-        rect locali 3.4 [expr {$ty + 0.12}] [expr {$row_end - 0.1}] [expr {$ty + 0.29}]
-        rect nsubdiffcont 3.5 [expr {$ty + 0.12}] [expr {$row_end - 0.2}] [expr {$ty + 0.29}]
-        stack 3.8 [expr {$ty + 0.205}] li m4
-    }
+    rect psubdiff 0.3 $ty $row_end [expr {$ty + 0.41}]
+    rect locali 0.4 [expr {$ty + 0.12}] [expr {$row_end - 0.1}] [expr {$ty + 0.29}]
+    rect psubdiffcont 0.5 [expr {$ty + 0.12}] [expr {$row_end - 0.2}] [expr {$ty + 0.29}]
+    stack 1.0 [expr {$ty + 0.205}] li m4
 
     # tracks
     draw_tracks $gate_plan($r) metal2 [list gate_y $r]
-    if {$up} { draw_tracks $drain_plan($r) metal3 [list drain_y $r] }
-    if {$r == 0} {
-        foreach jumper $jumper_list {
-            lassign $jumper net xj y1 y2
-            rect metal2 [expr {$xj - 0.14}] $y1 [expr {$xj + 0.14}] $y2
-            cut via2 $xj [expr {$y1 + 0.2}] 0.28
-            cut via2 $xj [expr {$y2 - 0.2}] 0.28
-        }
-    }
+    draw_tracks $drain_plan($r) metal3 [list drain_y $r]
 
     # devices
     foreach entry $placed_units($r) {
         lassign $entry x unit
-        lassign $unit kind source drain gate lift
+        lassign $unit kind source drain gate
         lassign [geometry $kind] device w l nf pitch width alternate link
-        set pfet [string match pfet* $device]
         set yd $y_diff($r)
-        set x0 [grid [expr {$x - ($pfet ? 0.18 : 0)}]]
-        set y0 [grid [expr {$yd - ($pfet ? 0.5 : 0.44)}]]
-        box values $x0 $y0 $x0 $y0
-        set top [expr {$nf == 1 && (($up && $lift eq "lift") || (!$up && $lift ne "lift")) ? 1 : 0}]
-        magic::gencell sky130::sky130_fd_pr__$device d$n w $w l $l nf $nf m 1 guard 0 topc $top
+        box values [grid $x] [grid [expr {$yd - 0.44}]] [grid $x] [grid [expr {$yd - 0.44}]]
+        magic::gencell sky130::sky130_fd_pr__$device d$n w $w l $l nf $nf m 1 guard 0 topc 0
         incr n
 
         # source and drain strips taken to their tracks
         set nets [expr {$nf == 1 ? [list $source $drain] : [list $source $drain $source]}]
         for {set i 0} {$i <= $nf} {incr i} {
             set xs [expr {$x + 0.145 + $i * $pitch}]
-            set yt [drain_y $owner [dict get $drain_slots [channel_net $r [lindex $nets $i]]]]
-            set yv [expr {$up ? max($yd + $w / 2.0, $yd + $w - 0.2) : min($yd + $w / 2.0, $yd + 0.2)}]
-            set ye [expr {$up ? $yt + 0.2 : $yt - 0.2}]
+            set yt [drain_y $r [dict get $drain_slots [lindex $nets $i]]]
+            set yv [expr {max($yd + $w / 2.0, $yd + $w - 0.2)}]
             rect metal1 [expr {$xs - 0.13}] [expr {$yv - 0.2}] [expr {$xs + 0.13}] [expr {$yv + 0.2}]
-            rect metal2 [expr {$xs - 0.13}] [expr {min($yv - 0.2, $ye)}] [expr {$xs + 0.13}] [expr {max($yv + 0.2, $ye)}]
+            rect metal2 [expr {$xs - 0.13}] [expr {$yv - 0.2}] [expr {$xs + 0.13}] [expr {$yt + 0.2}]
             rect metal2 [expr {$xs - 0.14}] [expr {$yt - 0.2}] [expr {$xs + 0.14}] [expr {$yt + 0.2}]
             cut via1 $xs $yv 0.26
             cut via2 $xs $yt 0.28
         }
 
-        # gate contacts joined, then dropped to the gate channel or lifted to the drain channel
-        set offset [expr {$pfet ? 0.32 : 0.275}]
-        set yp [expr {$yd - $offset}]
-        set yq [expr {$yd + $w + $offset}]
+        # gate contacts joined, then dropped to the gate channel
+        set yp [expr {$yd - 0.275}]
+        set yq [expr {$yd + $w + 0.275}]
         set xr [expr {$x + $width}]
         set f0 [expr {$x + 0.145 + $pitch / 2.0}]
         if {$alternate} {
@@ -587,33 +449,293 @@ for {set r 0} {$r < $nrow} {incr r} {
         } elseif {$nf == 2} {
             rect metal1 [expr {$f0 - 0.145}] [expr {$yp - 0.115}] [expr {$f0 + $pitch + 0.145}] [expr {$yp + 0.115}]
         }
-        if {$top} {
-            # the bottom contact is left unused; widened to the metal1 minimum area
-            set xc [expr {$x + $width / 2.0}]
-            rect metal1 [expr {$xc - 0.145}] [expr {$yp - 0.215}] [expr {$xc + 0.145}] [expr {$yp + 0.115}]
-        }
-        if {$lift eq "lift"} {
-            set yg [expr {$up ? $yq : $yp}]
-            set xg [expr {$xr + 0.3}]
-            if {!$alternate} {
-                rect metal1 [expr {$x + $width / 2.0 - 0.145}] [expr {$yg - 0.115}] [expr {$xr + 0.45}] [expr {$yg + 0.115}]
-            }
-            set yt [drain_y $owner [dict get $drain_slots [channel_net $r $gate]]]
-            set ye [expr {$up ? $yt + 0.2 : $yt - 0.2}]
-            rect metal1 [expr {$xr + 0.15}] [expr {$yg - 0.2}] [expr {$xr + 0.45}] [expr {$yg + 0.2}]
-            rect metal2 [expr {$xg - 0.13}] [expr {min($yg - 0.2, $ye)}] [expr {$xg + 0.13}] [expr {max($yg + 0.2, $ye)}]
-            rect metal2 [expr {$xg - 0.14}] [expr {$yt - 0.2}] [expr {$xg + 0.14}] [expr {$yt + 0.2}]
-            cut via1 $xg $yg 0.26
-            cut via2 $xg $yt 0.28
-        } else {
-            set xd [lindex [lsearch -inline -index 1 -real $gates($r) [expr {$alternate ? ($up ? $f0 : $f0 + $pitch) : $x + $width / 2.0}]] 1]
-            set yg [expr {$up ? $yp : $yq}]
-            set yt [gate_y $r [dict get $gate_slots $gate]]
-            set ye [expr {$up ? $yt - 0.19 : $yt + 0.19}]
-            rect metal1 [expr {$xd - 0.13}] [expr {min($yg, $ye)}] [expr {$xd + 0.13}] [expr {max($yg, $ye)}]
-            cut via1 $xd $yt 0.26
-        }
+        set xd [lindex [lsearch -inline -index 1 -real $gates($r) [expr {$alternate ? $f0 : $x + $width / 2.0}]] 1]
+        set yt [gate_y $r [dict get $gate_slots $gate]]
+        rect metal1 [expr {$xd - 0.13}] [expr {$yt - 0.19}] [expr {$xd + 0.13}] $yp
+        cut via1 $xd $yt 0.26
     }
+}
+
+# CORE DRAWING
+foreach item $p_items { dict set core_kind [lindex $item 0] [lindex $item 1] }
+foreach group $n_groups { foreach item [lindex $group 1] { dict set core_kind [lindex $item 0] [lindex $item 1] } }
+dict set core_kind end_nl end_n
+dict set core_kind end_nr end_n
+proc device_of {name} {
+    set kind [dict get $::core_kind $name]
+    concat [list [dict get $::core_x $name]] [geometry $kind]
+}
+proc strip_x {name i} {
+    lassign [device_of $name] x device w l nf pitch
+    expr {$x + 0.145 + $i * $pitch}
+}
+# A device with its gate contact on top only is generated lower by the missing bottom
+# contact's room, so it is placed higher by the same amount.
+proc place {name yd topc botc} {
+    lassign [device_of $name] x device w l nf
+    set pfet [string match pfet* $device]
+    set lift [expr {$topc && !$botc ? ($pfet ? 0.19 : 0.31) : 0.0}]
+    set x0 [grid [expr {$x - ($pfet ? 0.18 : 0)}]]
+    set y0 [grid [expr {$yd - ($pfet ? 0.5 : 0.44) + $lift}]]
+    box values $x0 $y0 $x0 $y0
+    magic::gencell sky130::sky130_fd_pr__$device c$name w $w l $l nf $nf m 1 guard 0 topc $topc botc $botc
+}
+proc pad1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    cut via1 $x $y 0.26
+}
+proc wire2 {x y1 y2} {
+    rect metal2 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.2}]
+}
+proc hstrap {layer y height x1 x2} {
+    set h [expr {$height / 2.0}]
+    rect $layer [expr {$x1 - 0.13}] [expr {$y - $h}] [expr {$x2 + 0.13}] [expr {$y + $h}]
+}
+
+# Gate contacts of a multi-finger device alternate between bottom (even fingers) and top
+# (odd fingers); both bars meet in a link on one side.
+proc gate_loop {name yd side} {
+    lassign [device_of $name] x device w l nf pitch width
+    set offset [expr {[string match pfet* $device] ? 0.32 : 0.275}]
+    set yp [expr {$yd - $offset}]
+    set yq [expr {$yd + $w + $offset}]
+    set f0 [expr {$x + 0.145 + $pitch / 2.0}]
+    set xr [expr {$x + $width}]
+    if {$side eq "right"} {
+        rect metal1 [expr {$f0 - 0.145}] [expr {$yp - 0.115}] [expr {$xr + 0.45}] [expr {$yp + 0.115}]
+        rect metal1 [expr {$f0 + $pitch - 0.145}] [expr {$yq - 0.115}] [expr {$xr + 0.45}] [expr {$yq + 0.115}]
+        rect metal1 [expr {$xr + 0.15}] [expr {$yp - 0.115}] [expr {$xr + 0.45}] [expr {$yq + 0.115}]
+        set xl [expr {$xr + 0.3}]
+    } else {
+        set last [expr {$f0 + ($nf - 1) * $pitch}]
+        rect metal1 [expr {$x - 0.45}] [expr {$yp - 0.115}] [expr {$last - $pitch + 0.145}] [expr {$yp + 0.115}]
+        rect metal1 [expr {$x - 0.45}] [expr {$yq - 0.115}] [expr {$last + 0.145}] [expr {$yq + 0.115}]
+        rect metal1 [expr {$x - 0.45}] [expr {$yp - 0.115}] [expr {$x - 0.15}] [expr {$yq + 0.115}]
+        set xl [expr {$x - 0.3}]
+    }
+    list $xl $yp $yq
+}
+
+# Single-finger gate taken sideways to a via on its right
+proc gate_side {name yd contact} {
+    lassign [device_of $name] x device w l nf pitch width
+    set offset [expr {[string match pfet* $device] ? 0.32 : 0.275}]
+    set yg [expr {$contact eq "top" ? $yd + $w + $offset : $yd - $offset}]
+    set xr [expr {$x + $width}]
+    rect metal1 [expr {$x + $width / 2.0 - 0.145}] [expr {$yg - 0.115}] [expr {$xr + 0.45}] [expr {$yg + 0.115}]
+    rect metal1 [expr {$xr + 0.15}] [expr {$yg - 0.2}] [expr {$xr + 0.45}] [expr {$yg + 0.2}]
+    cut via1 [expr {$xr + 0.3}] $yg 0.26
+    list [expr {$xr + 0.3}] $yg
+}
+
+# RING TRACKS
+# An nfet riser climbs to its net's track and a pfet riser drops to its own, so two risers of
+# different nets closer than 0.6 um must not overlap in height.
+set risers {}
+proc free {side x net} {
+    set t [lsearch $::tracks $net]
+    foreach other $::risers {
+        lassign $other side2 x2 net2
+        set t2 [lsearch $::tracks $net2]
+        if {abs($x - $x2) >= 0.6 || (abs($x - $x2) < 0.01 && $net eq $net2)} continue
+        if {$side eq $side2} { return 0 }
+        set reach_n [expr {$side eq "n" ? $t : $t2}]
+        set reach_p [expr {$side eq "n" ? $t2 : $t}]
+        if {$reach_p <= $reach_n} { return 0 }
+    }
+    return 1
+}
+proc riser {side x y net} {
+    if {![free $side $x $net]} { error "the $net riser at [format %.3f $x] meets another" }
+    lappend ::risers [list $side $x $net]
+    set yt $::level($net)
+    wire2 $x $y $yt
+    rect metal2 [expr {$x - 0.14}] [expr {$yt - 0.2}] [expr {$x + 0.14}] [expr {$yt + 0.2}]
+    cut via2 $x $yt 0.28
+    lappend ::reach($net) $x
+}
+proc strap_riser {side name strips y net} {
+    foreach i $strips {
+        set x [strip_x $name $i]
+        if {[free $side $x $net]} { riser $side $x $y $net; return }
+    }
+    error "no free riser for $name among [lmap i $strips {format %.3f [strip_x $name $i]}], risers [lsort -real -index 1 $::risers]"
+}
+
+# TAPS
+set right_end [expr {[strip_x end_pr 1] + 0.5}]
+set ty $level(ptap)
+rect psubdiff 0.3 $ty $right_end [expr {$ty + 0.41}]
+rect locali 0.4 [expr {$ty + 0.12}] [expr {$right_end - 0.1}] [expr {$ty + 0.29}]
+rect psubdiffcont 0.5 [expr {$ty + 0.12}] [expr {$right_end - 0.2}] [expr {$ty + 0.29}]
+stack 1.0 [expr {$ty + 0.205}] li m4
+set ty $level(ntap)
+rect nwell 3.0 [expr {$level(pdiff) - 0.55}] [expr {$right_end + 0.3}] [expr {$ty + 0.66}]
+rect nsubdiff 3.3 $ty $right_end [expr {$ty + 0.41}]
+rect locali 3.4 [expr {$ty + 0.12}] [expr {$right_end - 0.1}] [expr {$ty + 0.29}]
+rect nsubdiffcont 3.5 [expr {$ty + 0.12}] [expr {$right_end - 0.2}] [expr {$ty + 0.29}]
+
+# NFET ROW
+set yd $level(ndiff)
+foreach name {end_nl end_nr} {
+    place $name $yd 1 0
+    lassign [device_of $name] x
+    rect metal1 [expr {$x + 0.015}] [expr {$yd + 1.0}] [expr {$x + 0.715}] [expr {$yd + 2.39}]
+    foreach i {0 1} {
+        set xs [strip_x $name $i]
+        rect metal1 [expr {$xs - 0.13}] [expr {$level(ptap) + 0.05}] [expr {$xs + 0.13}] [expr {$yd + 0.4}]
+        cut mcon $xs [expr {$level(ptap) + 0.205}] 0.17
+    }
+}
+set inputs {}
+foreach {name tail drain gate side} {
+    A tail1 midn inp right  B tail1 midp inn right  C tail2 outn midp left  D tail2 outp midn left
+} {
+    place $name $yd 1 1
+    lassign [gate_loop $name $yd $side] xl yp yq
+    foreach i {0 2 4 6} {
+        set xs [strip_x $name $i]
+        pad1 $xs [expr {$yd + 0.2}]
+        wire2 $xs [expr {$yd + 0.2}] $level($tail)
+        lappend strap_x($tail) $xs
+    }
+    foreach i {1 3 5} {
+        set xs [strip_x $name $i]
+        pad1 $xs [expr {$yd + 1.8}]
+        wire2 $xs [expr {$yd + 1.8}] $n_strap
+    }
+    hstrap metal2 $n_strap 0.4 [strip_x $name 1] [strip_x $name 5]
+    if {$gate in {inp inn}} {
+        rect metal1 [expr {$xl - 0.15}] [expr {$level($gate) - 0.2}] [expr {$xl + 0.15}] $yp
+        cut via1 $xl $level($gate) 0.26
+        lappend inputs $gate $xl
+    } else {
+        rect metal1 [expr {$xl - 0.15}] [expr {$yq - 0.2}] [expr {$xl + 0.15}] [expr {$yq + 0.2}]
+        cut via1 $xl $yq 0.26
+        riser n $xl $yq $gate
+    }
+}
+foreach {name drain gate} {LN midn outp LP midp outn} {
+    place $name $yd 1 0
+    set xs [strip_x $name 0]
+    pad1 $xs [expr {$yd + 2.7}]
+    riser n $xs [expr {$yd + 2.7}] $drain
+    set xs [strip_x $name 1]
+    pad1 $xs [expr {$yd + 0.2}]
+    wire2 $xs [expr {$yd + 0.2}] $level(latch)
+    lappend strap_x(latch) $xs
+    lassign [gate_side $name $yd top] xg yg
+    riser n $xg $yg $gate
+}
+
+# PFET ROW
+set yd $level(pdiff)
+set vdd_x {}
+foreach name {end_pl end_pr} {
+    place $name $yd 1 0
+    lassign [device_of $name] x
+    rect metal1 [expr {$x + 0.015}] [expr {$yd + 1.0}] [expr {$x + 0.715}] [expr {$yd + 2.435}]
+    foreach i {0 1} {
+        set xs [strip_x $name $i]
+        pad1 $xs [expr {$yd + 1.8}]
+        lappend vdd_x $xs [expr {$yd + 1.8}]
+    }
+}
+foreach {name drain gate} {X1 midp midn X2 midn midp X3 outp outn X4 outn outp} {
+    place $name $yd 0 1
+    set xs [strip_x $name 1]
+    pad1 $xs [expr {$yd + 0.8}]
+    lappend vdd_x $xs [expr {$yd + 0.8}]
+    lassign [gate_side $name $yd bottom] xg yg
+    riser p $xg $yg $gate
+    set xs [strip_x $name 0]
+    pad1 $xs [expr {$yd + 0.2}]
+    riser p $xs [expr {$yd + 0.2}] $drain
+}
+foreach {name drain} {P midn Q midp R outn S outp} {
+    place $name $yd 1 1
+    lassign [gate_loop $name $yd right] xl yp yq
+    foreach i {0 2 4 6 8} {
+        set xs [strip_x $name $i]
+        pad1 $xs [expr {$yd + 1.8}]
+        lappend vdd_x $xs [expr {$yd + 1.8}]
+    }
+    foreach i {1 3 5 7} {
+        set xs [strip_x $name $i]
+        pad1 $xs [expr {$yd + 0.2}]
+        wire2 $xs [expr {$yd + 0.2}] $p_strap
+    }
+    hstrap metal2 $p_strap 0.4 [strip_x $name 1] [strip_x $name 7]
+}
+set y_vbp [expr {$yd + 2.32}]
+rect metal1 [expr {[strip_x P 1] + 0.095}] [expr {$y_vbp - 0.115}] [expr {[strip_x S 8] + 0.6}] [expr {$y_vbp + 0.115}]
+rect metal1 [expr {$x_vbp - 0.13}] [expr {$y_vbp - 0.115}] [expr {$x_vbp + 0.13}] [expr {$y_vbp + 0.3}]
+stack $x_vbp [expr {$y_vbp + 0.1}] m1 m4
+lappend spine_y(vbp) [expr {$y_vbp + 0.1}]
+
+# The pfet risers go first, then every pair and load picks the drain strip nearest its middle
+# that is clear of them.
+foreach {name side y net order} [list \
+    P p $p_strap midn {3 5 1 7}  Q p $p_strap midp {3 1 5 7}  R p $p_strap outn {3 5 1 7}  S p $p_strap outp {3 5 1 7} \
+    A n $n_strap midn {3 1 5}  B n $n_strap midp {3 5 1}  C n $n_strap outn {3 1 5}  D n $n_strap outp {3 1 5}] {
+    strap_riser $side $name $order $y $net
+}
+
+# keeper: VDD, latch, band
+place keep $yd 1 0
+foreach i {0 1} { pad1 [strip_x keep $i] [expr {$yd + 0.21}] }
+lappend vdd_x [strip_x keep 0] [expr {$yd + 0.21}]
+set xs [strip_x keep 1]
+wire2 $xs [expr {$yd + 0.21}] $p_strap
+set x_latch [lindex $spine(latch) 0]
+hstrap metal2 $p_strap 0.4 [expr {$x_latch - 0.07}] $xs
+stack $x_latch $p_strap m2 m4
+lappend spine_y(latch) $p_strap
+set xg [lindex $spine(band) 0]
+set yg [expr {$yd + 0.42 + 0.32}]
+rect metal1 [expr {$xg - 0.13}] [expr {$yg - 0.2}] [expr {$xg + 0.13}] [expr {$yg + 0.2}]
+stack $xg $yg m1 m4
+lappend spine_y(band) $yg
+
+# VDD strap over the load sources, joined to the n-tap along its length
+set y1 [expr {$level(vdd) - 0.5}]
+set x2 [tcl::mathfunc::max {*}[dict keys $vdd_x]]
+rect metal2 2.8 $y1 [expr {$x2 + 0.13}] [expr {$level(ntap) + 0.4}]
+dict for {xs ys} $vdd_x { wire2 $xs $ys $y1 }
+for {set x [expr {$core_left + 2.0}]} {$x < $right_end - 0.5} {set x [expr {$x + 3.0}]} {
+    cut mcon $x [expr {$level(ntap) + 0.205}] 0.17
+    rect metal1 [expr {$x - 0.13}] [expr {$level(ntap) + 0.005}] [expr {$x + 0.13}] [expr {$level(ntap) + 0.405}]
+    cut via1 $x [expr {$level(ntap) + 0.205}] 0.26
+}
+# the strap carries the core's whole current into the spine, so the vias are arrays
+set ym $level(vdd)
+foreach pad {metal2 metal3} { rect $pad 3.15 [expr {$ym - 0.65}] 4.45 [expr {$ym + 0.65}] }
+rect via2 3.25 [expr {$ym - 0.55}] 4.35 [expr {$ym + 0.55}]
+rect via3 3.25 [expr {$ym - 0.55}] 4.35 [expr {$ym + 0.55}]
+lappend spine_y(VDD) $ym
+
+# TAIL AND INPUT STRAPS
+foreach net {tail1 latch tail2} {
+    set xs [lindex $spine($net) 0]
+    hstrap metal2 $level($net) 0.6 $xs [tcl::mathfunc::max {*}$strap_x($net)]
+    foreach pad {metal2 metal3} { rect $pad [expr {$xs - 0.3}] [expr {$level($net) - 0.3}] [expr {$xs + 0.3}] [expr {$level($net) + 0.3}] }
+    cut via2 $xs $level($net) 0.28
+    cut via3 $xs $level($net) 0.32
+    lappend spine_y($net) $level($net)
+}
+set x_pin(outp) [expr {$W - $level(outp)}]
+set x_pin(outn) [expr {$W - $level(outn)}]
+foreach {net xl} $inputs {
+    set xp $x_pin([expr {$net eq "inp" ? "outp" : "outn"}])
+    hstrap metal2 $level($net) 0.4 [expr {min($xl, $xp)}] [expr {max($xl, $xp)}]
+    rect metal3 [expr {$xp - 0.2}] 0 [expr {$xp + 0.2}] [expr {$level($net) + 0.2}]
+    cut metal2 $xp $level($net) 0.4
+    stack $xp $level($net) m2 m3
+    set x_input($net) $xp
+}
+foreach net $tracks {
+    set x2 [expr {$net in {outp outn} ? $W : [tcl::mathfunc::max {*}$reach($net)] + 0.3}]
+    rect metal3 [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.3}] [expr {$level($net) - 0.2}] $x2 [expr {$level($net) + 0.2}]
 }
 
 # SPINES AND PINS
@@ -644,15 +766,12 @@ proc pin {name layer x1 y1 x2 y2} {
 # Ring pins sit at equal offsets from the bottom-right corner, so that the four mirrored
 # copies take equal stage-to-stage wires.
 foreach net {outp outn} {
-    set y [drain_y 0 [dict get [lindex $drain_plan(0) 0] $net]]
+    set y $level($net)
     pin $net metal3 [expr {$W - 0.4}] [expr {$y - 0.2}] $W [expr {$y + 0.2}]
     puts "pin $net right metal3 [format %.3f $y] from the bottom"
 }
 foreach net {inp inn} {
-    set x [expr {$net eq "inp" ? $x_inp : $x_inn}]
-    set y [gate_y 0 [dict get [lindex $gate_plan(0) 0] $net]]
-    rect metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] [expr {$y + 0.2}]
-    stack $x $y m2 m3
+    set x $x_input($net)
     pin $net metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.4
     puts "pin $net bottom metal3 [format %.3f [expr {$W - $x}]] from the right"
 }
