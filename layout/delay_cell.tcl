@@ -166,7 +166,9 @@ proc nets_of {pins} {
 # ring's tracks. Pairs and loads are single devices of the schematic's fingers (6 x 2 um and
 # 8 x 2 um) with the ring net on the inner strips. The two halves of each pair and load sit
 # side by side rather than interdigitated, because an ABBA pattern doubles the drain straps
-# and the tracks that join them; dummies close both rows.
+# and the tracks that join them; dummies close both rows. Metal1 covers only a third of each
+# pair and load strip (the ring net's at the end it leaves by, the source's in the middle) to
+# cut the coupling between the strips.
 array set level {
     ptap 0.5 inn 1.5 inp 2.3 tail2 3.2 latch 4.0 tail1 4.8 ndiff 5.6
     outn 9.11 midp 10.01 outp 10.91 midn 11.81 pdiff 13.17 vdd 16.6 ntap 17.3
@@ -180,11 +182,10 @@ set core_top 18.5
 # schematic's gap, and the nfet groups are centred under their pfet groups.
 set p_items {
     {keep keep p -} {end_pl end_p p -} {P load p right} {Q load p right}
-    {X1 cross p right} {X2 cross p right} {latch_gap - p 4.2} {X3 cross p right}
+    {X1 cross p right} {X2 cross p right} {X3 cross p right}
     {X4 cross p right} {R load p right} {S load p right} {end_pr end_p p -}
 }
 proc item_width {kind side} {
-    if {$kind eq "-"} { return $side }
     lassign [geometry $kind] device w l nf pitch width
     expr {$width + ($side in {left right} ? 0.45 : 0.0)}
 }
@@ -212,18 +213,19 @@ proc centre {names} {
 }
 set n_groups [list \
     [list {P Q} {{A pair n right} {B pair n right}}] \
-    [list {latch_gap} {{LN latch n right} {LP latch n right}}] \
     [list {R S} {{C pair n left} {D pair n left}}]]
 foreach group $n_groups {
     lassign $group above items
-    if {$above eq "latch_gap"} {
-        set middle [expr {[dict get $core_x latch_gap] + 2.1}]
-    } else {
-        set middle [centre $above]
-    }
+    set middle [centre $above]
     set laid [lay_out $items [expr {$middle - [span_of $items] / 2.0}]]
     set core_x [dict merge $core_x [lindex $laid 0]]
 }
+
+# The latch sits under the crosses. LN's drain strip lies exactly under X2's, so both rise on
+# one midn riser, and the other latch risers fall between the crosses' own.
+lappend n_groups [list {} {{LN latch n left} {LP latch n right}}]
+set laid [lay_out [lindex $n_groups end 1] [expr {[dict get $core_x X2] - 0.45}]]
+set core_x [dict merge $core_x [lindex $laid 0]]
 dict set core_x end_nl [expr {[dict get $core_x A] - $gap - 0.73}]
 dict set core_x end_nr [expr {[dict get $core_x D] + [item_width pair right] + $gap - 0.45}]
 
@@ -471,14 +473,14 @@ proc strip_x {name i} {
 }
 # A device with its gate contact on top only is generated lower by the missing bottom
 # contact's room, so it is placed higher by the same amount.
-proc place {name yd topc botc} {
+proc place {name yd topc botc {cover {}}} {
     lassign [device_of $name] x device w l nf
     set pfet [string match pfet* $device]
     set lift [expr {$topc && !$botc ? ($pfet ? 0.19 : 0.31) : 0.0}]
     set x0 [grid [expr {$x - ($pfet ? 0.18 : 0)}]]
     set y0 [grid [expr {$yd - ($pfet ? 0.5 : 0.44) + $lift}]]
     box values $x0 $y0 $x0 $y0
-    magic::gencell sky130::sky130_fd_pr__$device c$name w $w l $l nf $nf m 1 guard 0 topc $topc botc $botc
+    magic::gencell sky130::sky130_fd_pr__$device c$name w $w l $l nf $nf m 1 guard 0 topc $topc botc $botc {*}$cover
 }
 proc pad1 {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
@@ -516,16 +518,17 @@ proc gate_loop {name yd side} {
     list $xl $yp $yq
 }
 
-# Single-finger gate taken sideways to a via on its right
-proc gate_side {name yd contact} {
+# Single-finger gate taken sideways to a via on one side
+proc gate_side {name yd contact side} {
     lassign [device_of $name] x device w l nf pitch width
     set offset [expr {[string match pfet* $device] ? 0.32 : 0.275}]
     set yg [expr {$contact eq "top" ? $yd + $w + $offset : $yd - $offset}]
-    set xr [expr {$x + $width}]
-    rect metal1 [expr {$x + $width / 2.0 - 0.145}] [expr {$yg - 0.115}] [expr {$xr + 0.45}] [expr {$yg + 0.115}]
-    rect metal1 [expr {$xr + 0.15}] [expr {$yg - 0.2}] [expr {$xr + 0.45}] [expr {$yg + 0.2}]
-    cut via1 [expr {$xr + 0.3}] $yg 0.26
-    list [expr {$xr + 0.3}] $yg
+    set xc [expr {$x + $width / 2.0}]
+    set xl [expr {$side eq "right" ? $x + $width + 0.3 : $x - 0.3}]
+    rect metal1 [expr {min($xc, $xl) - 0.145}] [expr {$yg - 0.115}] [expr {max($xc, $xl) + 0.145}] [expr {$yg + 0.115}]
+    rect metal1 [expr {$xl - 0.15}] [expr {$yg - 0.2}] [expr {$xl + 0.15}] [expr {$yg + 0.2}]
+    cut via1 $xl $yg 0.26
+    list $xl $yg
 }
 
 # RING TRACKS
@@ -537,8 +540,9 @@ proc free {side x net} {
     foreach other $::risers {
         lassign $other side2 x2 net2
         set t2 [lsearch $::tracks $net2]
-        if {abs($x - $x2) >= 0.6 || (abs($x - $x2) < 0.01 && $net eq $net2)} continue
-        if {$side eq $side2} { return 0 }
+        if {abs($x - $x2) >= 0.6 || abs($x - $x2) < 0.01 && $net eq $net2} continue
+        if {$net eq $net2} { if {abs($x - $x2) < 0.42} { return 0 } else continue }
+        if {$side eq $side2} { if {abs($x - $x2) < 0.42} { return 0 } else continue }
         set reach_n [expr {$side eq "n" ? $t : $t2}]
         set reach_p [expr {$side eq "n" ? $t2 : $t}]
         if {$reach_p <= $reach_n} { return 0 }
@@ -546,7 +550,7 @@ proc free {side x net} {
     return 1
 }
 proc riser {side x y net} {
-    if {![free $side $x $net]} { error "the $net riser at [format %.3f $x] meets another" }
+    if {![free $side $x $net]} { error "the $net riser at [format %.3f $x] meets another: [lsort -real -index 1 $::risers]" }
     lappend ::risers [list $side $x $net]
     set yt $::level($net)
     wire2 $x $y $yt
@@ -591,12 +595,12 @@ set inputs {}
 foreach {name tail drain gate side} {
     A tail1 midn inp right  B tail1 midp inn right  C tail2 outn midp left  D tail2 outp midn left
 } {
-    place $name $yd 1 1
+    place $name $yd 1 1 {viasrc -30 viadrn 30}
     lassign [gate_loop $name $yd $side] xl yp yq
     foreach i {0 2 4 6} {
         set xs [strip_x $name $i]
-        pad1 $xs [expr {$yd + 0.2}]
-        wire2 $xs [expr {$yd + 0.2}] $level($tail)
+        pad1 $xs [expr {$yd + 1.0}]
+        wire2 $xs [expr {$yd + 1.0}] $level($tail)
         lappend strap_x($tail) $xs
     }
     foreach i {1 3 5} {
@@ -615,16 +619,16 @@ foreach {name tail drain gate side} {
         riser n $xl $yq $gate
     }
 }
-foreach {name drain gate} {LN midn outp LP midp outn} {
+foreach {name drain gate side inner} {LN midn outp left 0 LP midp outn right 1} {
     place $name $yd 1 0
-    set xs [strip_x $name 0]
+    set xs [strip_x $name $inner]
     pad1 $xs [expr {$yd + 2.7}]
     riser n $xs [expr {$yd + 2.7}] $drain
-    set xs [strip_x $name 1]
+    set xs [strip_x $name [expr {1 - $inner}]]
     pad1 $xs [expr {$yd + 0.2}]
     wire2 $xs [expr {$yd + 0.2}] $level(latch)
     lappend strap_x(latch) $xs
-    lassign [gate_side $name $yd top] xg yg
+    lassign [gate_side $name $yd top $side] xg yg
     riser n $xg $yg $gate
 }
 
@@ -646,14 +650,14 @@ foreach {name drain gate} {X1 midp midn X2 midn midp X3 outp outn X4 outn outp} 
     set xs [strip_x $name 1]
     pad1 $xs [expr {$yd + 0.8}]
     lappend vdd_x $xs [expr {$yd + 0.8}]
-    lassign [gate_side $name $yd bottom] xg yg
+    lassign [gate_side $name $yd bottom right] xg yg
     riser p $xg $yg $gate
     set xs [strip_x $name 0]
     pad1 $xs [expr {$yd + 0.2}]
     riser p $xs [expr {$yd + 0.2}] $drain
 }
 foreach {name drain} {P midn Q midp R outn S outp} {
-    place $name $yd 1 1
+    place $name $yd 1 1 {viasrc 30 viadrn -30}
     lassign [gate_loop $name $yd right] xl yp yq
     foreach i {0 2 4 6 8} {
         set xs [strip_x $name $i]
@@ -662,8 +666,8 @@ foreach {name drain} {P midn Q midp R outn S outp} {
     }
     foreach i {1 3 5 7} {
         set xs [strip_x $name $i]
-        pad1 $xs [expr {$yd + 0.2}]
-        wire2 $xs [expr {$yd + 0.2}] $p_strap
+        pad1 $xs [expr {$yd + 1.0}]
+        wire2 $xs [expr {$yd + 1.0}] $p_strap
     }
     hstrap metal2 $p_strap 0.4 [strip_x $name 1] [strip_x $name 7]
 }
@@ -673,11 +677,12 @@ rect metal1 [expr {$x_vbp - 0.13}] [expr {$y_vbp - 0.115}] [expr {$x_vbp + 0.13}
 stack $x_vbp [expr {$y_vbp + 0.1}] m1 m4
 lappend spine_y(vbp) [expr {$y_vbp + 0.1}]
 
-# The pfet risers go first, then every pair and load picks the drain strip nearest its middle
-# that is clear of them.
+# The pfet risers go first, then every pair and load picks the first drain strip in its list
+# that is clear of them. The first inverter's devices rise from their right-hand strips, which
+# keeps midp and midn short.
 foreach {name side y net order} [list \
-    P p $p_strap midn {3 5 1 7}  Q p $p_strap midp {3 1 5 7}  R p $p_strap outn {3 5 1 7}  S p $p_strap outp {3 5 1 7} \
-    A n $n_strap midn {3 1 5}  B n $n_strap midp {3 5 1}  C n $n_strap outn {3 1 5}  D n $n_strap outp {3 1 5}] {
+    P p $p_strap midn {7 5 3 1}  Q p $p_strap midp {7 5 3 1}  R p $p_strap outn {3 5 1 7}  S p $p_strap outp {3 5 1 7} \
+    A n $n_strap midn {5 3 1}  B n $n_strap midp {5 3 1}  C n $n_strap outn {3 1 5}  D n $n_strap outp {3 1 5}] {
     strap_riser $side $name $order $y $net
 }
 
@@ -735,7 +740,7 @@ foreach {net xl} $inputs {
 }
 foreach net $tracks {
     set x2 [expr {$net in {outp outn} ? $W : [tcl::mathfunc::max {*}$reach($net)] + 0.3}]
-    rect metal3 [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.3}] [expr {$level($net) - 0.2}] $x2 [expr {$level($net) + 0.2}]
+    rect metal3 [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.3}] [expr {$level($net) - 0.17}] $x2 [expr {$level($net) + 0.17}]
 }
 
 # SPINES AND PINS
