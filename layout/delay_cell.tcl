@@ -171,11 +171,11 @@ proc nets_of {pins} {
 # cut the coupling between the strips.
 array set level {
     ptap 0.5 inn 1.5 inp 2.3 tail2 3.2 latch 4.0 tail1 4.8 ndiff 5.6
-    outn 9.11 midp 10.01 outp 10.91 midn 11.81 pdiff 13.17 vdd 16.6 ntap 17.3
+    outn 9.11 midp 10.01 outp 10.91 midn 12.05 pdiff 13.17 vdd 16.6 ntap 17.3
 }
 set tracks {outn midp outp midn}
 set n_strap [expr {$level(ndiff) + 2.0 + 0.275 + 0.45}]
-set p_strap [expr {$level(pdiff) - 0.32 - 0.45}]
+set p_strap [expr {$level(pdiff) - 0.32 - 0.25}]
 set core_top 18.5
 
 # Core items: {name kind row link-side}. Each row is laid out left to right with the
