@@ -67,74 +67,74 @@ C {lab_pin.sym} 1120 -970 0 1 {name=l22 lab=tail1}
 C {lab_pin.sym} 1080 -1000 0 0 {name=l23 lab=inn}
 C {lab_pin.sym} 1120 -1000 0 1 {name=l24 lab=VSS}
 T {lvt input} 1150 -955 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 -750 0 0 {name=M7 L=0.3 W=6 nf=2 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 -750 0 0 {name=M7 L=0.3 W=7.2 nf=2 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -980 -780 0 1 {name=l25 lab=tail1}
 C {lab_pin.sym} -980 -720 0 1 {name=l26 lab=sum1}
 C {lab_pin.sym} -1020 -750 0 0 {name=l27 lab=vcas}
 C {lab_pin.sym} -980 -750 0 1 {name=l28 lab=VSS}
-T {divider, three quarters of the tail to the pair} -950 -705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -580 -750 0 0 {name=M8 L=0.3 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {divider, three quarters of the tail to the pair; units 7.2/0.3, 1.2 times the first cut's, for the 1.2 times wider tails} -950 -705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -580 -750 0 0 {name=M8 L=0.3 W=7.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -560 -780 0 1 {name=l29 lab=share}
 C {lab_pin.sym} -560 -720 0 1 {name=l30 lab=sum1}
 C {lab_pin.sym} -600 -750 0 0 {name=l31 lab=vcas}
 C {lab_pin.sym} -560 -750 0 1 {name=l32 lab=VSS}
 T {divider, the latch share; gates on vcas split the sum exactly 3:1} -530 -705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -160 -750 0 0 {name=M9 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -160 -750 0 0 {name=M9 L=0.15 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -140 -780 0 1 {name=l33 lab=tail1}
 C {lab_pin.sym} -140 -720 0 1 {name=l34 lab=share}
 C {lab_pin.sym} -180 -750 0 0 {name=l35 lab=band_n}
 C {lab_pin.sym} -140 -750 0 1 {name=l36 lab=VSS}
-T {share back to the pair in the fast band; lvt 4/0.15 so that it drops about 45 mV at ss_hot, code 63 and M8 stays saturated (W=2 plain dropped 170 mV, M8 fell into triode and M7 carried more than its three quarters, so the first inverter's tails sat 6 mV below the second's)} -110 -705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 -750 0 0 {name=M10 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {share back to the pair in the fast band; lvt 7/0.15 so that M8 keeps 20 mV of Vds over Vdsat at ss_hot, code 63 (4 um left it 5 mV once the tail carried 1.2 times the current, and W=2 plain put M8 in triode, so M7 carried more than its three quarters)} -110 -705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 -750 0 0 {name=M10 L=0.15 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 -780 0 1 {name=l37 lab=latch}
 C {lab_pin.sym} 280 -720 0 1 {name=l38 lab=share}
 C {lab_pin.sym} 240 -750 0 0 {name=l39 lab=band}
 C {lab_pin.sym} 280 -750 0 1 {name=l40 lab=VSS}
-T {share to the latch in the slow band; lvt 4/0.15 as M9, so the latch takes 23.8% at ss_hot, code 63 (19.6% with W=2 plain) and 24% at code 0} 310 -705 0 0 0.2 0.2 {}
+T {share to the latch in the slow band; lvt 7/0.15 as M9, so the latch takes a quarter of the tail at every code} 310 -705 0 0 0.2 0.2 {}
 T {The slow band takes a quarter of this tail into the latch, so the mid nodes carry one tail current in either band and the latch scales with the code. The divider holds that split at every code and fine current.} -1000 -650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1000 -500 0 0 {name=M11 L=3 W=0.5 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 -500 0 0 {name=M11 L=3 W=0.6 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -980 -530 0 1 {name=l41 lab=sum1}
 C {lab_pin.sym} -980 -470 0 1 {name=l42 lab=VSS}
 C {lab_pin.sym} -1020 -500 0 0 {name=l43 lab=vtail}
 C {lab_pin.sym} -980 -500 0 1 {name=l44 lab=VSS}
-T {base, 12 units: unit 0.5/3 at 3.33 uA, 0.45 V overdrive for low flicker} -950 -455 0 0 0.2 0.2 {}
+T {base, 12 units: unit 0.6/3, 1.2 times the mirror's 0.5/3, so 4 uA at the mirror's 0.45 V overdrive (review X1)} -950 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -580 -500 0 0 {name=M12 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -560 -530 0 1 {name=l45 lab=sum1}
 C {lab_pin.sym} -560 -470 0 1 {name=l46 lab=VSS}
 C {lab_pin.sym} -600 -500 0 0 {name=l47 lab=vfine}
 C {lab_pin.sym} -560 -500 0 1 {name=l48 lab=VSS}
-T {fine tail, a sixth of ifine} -530 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -160 -500 0 0 {name=M13 L=3 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {fine tail, a fifth of ifine} -530 -455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -160 -500 0 0 {name=M13 L=3 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -140 -530 0 1 {name=l49 lab=tail1_0}
 C {lab_pin.sym} -140 -470 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} -180 -500 0 0 {name=l51 lab=vtail}
 C {lab_pin.sym} -140 -500 0 1 {name=l52 lab=VSS}
 T {code tail, 1 unit} -110 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 -500 0 0 {name=M14 L=3 W=0.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 -500 0 0 {name=M14 L=3 W=0.6 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -530 0 1 {name=l53 lab=tail1_1}
 C {lab_pin.sym} 280 -470 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 240 -500 0 0 {name=l55 lab=vtail}
 C {lab_pin.sym} 280 -500 0 1 {name=l56 lab=VSS}
 T {code tail, 2 units} 310 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 -500 0 0 {name=M15 L=3 W=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 -500 0 0 {name=M15 L=3 W=0.6 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 -530 0 1 {name=l57 lab=tail1_2}
 C {lab_pin.sym} 700 -470 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 660 -500 0 0 {name=l59 lab=vtail}
 C {lab_pin.sym} 700 -500 0 1 {name=l60 lab=VSS}
 T {code tail, 4 units} 730 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -500 0 0 {name=M16 L=3 W=0.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -500 0 0 {name=M16 L=3 W=0.6 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -530 0 1 {name=l61 lab=tail1_3}
 C {lab_pin.sym} 1120 -470 0 1 {name=l62 lab=VSS}
 C {lab_pin.sym} 1080 -500 0 0 {name=l63 lab=vtail}
 C {lab_pin.sym} 1120 -500 0 1 {name=l64 lab=VSS}
 T {code tail, 8 units} 1150 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 -500 0 0 {name=M17 L=3 W=0.5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 -500 0 0 {name=M17 L=3 W=0.6 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 -530 0 1 {name=l65 lab=tail1_4}
 C {lab_pin.sym} 1540 -470 0 1 {name=l66 lab=VSS}
 C {lab_pin.sym} 1500 -500 0 0 {name=l67 lab=vtail}
 C {lab_pin.sym} 1540 -500 0 1 {name=l68 lab=VSS}
 T {code tail, 16 units} 1570 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1940 -500 0 0 {name=M18 L=3 W=0.5 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 -500 0 0 {name=M18 L=3 W=0.6 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1960 -530 0 1 {name=l69 lab=tail1_5}
 C {lab_pin.sym} 1960 -470 0 1 {name=l70 lab=VSS}
 C {lab_pin.sym} 1920 -500 0 0 {name=l71 lab=vtail}
@@ -249,13 +249,13 @@ C {lab_pin.sym} 1120 430 0 1 {name=l142 lab=tail2}
 C {lab_pin.sym} 1080 400 0 0 {name=l143 lab=midn}
 C {lab_pin.sym} 1120 400 0 1 {name=l144 lab=VSS}
 T {lvt input} 1150 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1520 400 0 0 {name=M60 L=0.3 W=6 nf=2 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1520 400 0 0 {name=M60 L=0.3 W=7.2 nf=2 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1540 370 0 1 {name=l243 lab=tail2}
 C {lab_pin.sym} 1540 430 0 1 {name=l244 lab=sum2}
 C {lab_pin.sym} 1500 400 0 0 {name=l245 lab=vcas}
 C {lab_pin.sym} 1540 400 0 1 {name=l246 lab=VSS}
 T {cascode, the first inverter's four divider units as one, gate on vcas: the tails of both inverters and of the replica sit at the same voltage under the same stack, so they carry the same current for the same code (review X2)} 1570 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1000 650 0 0 {name=M37 L=3 W=0.5 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 650 0 0 {name=M37 L=3 W=0.6 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -980 620 0 1 {name=l145 lab=sum2}
 C {lab_pin.sym} -980 680 0 1 {name=l146 lab=VSS}
 C {lab_pin.sym} -1020 650 0 0 {name=l147 lab=vtail}
@@ -267,37 +267,37 @@ C {lab_pin.sym} -560 680 0 1 {name=l150 lab=VSS}
 C {lab_pin.sym} -600 650 0 0 {name=l151 lab=vfine}
 C {lab_pin.sym} -560 650 0 1 {name=l152 lab=VSS}
 T {fine tail} -530 695 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -160 650 0 0 {name=M39 L=3 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -160 650 0 0 {name=M39 L=3 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -140 620 0 1 {name=l153 lab=tail2_0}
 C {lab_pin.sym} -140 680 0 1 {name=l154 lab=VSS}
 C {lab_pin.sym} -180 650 0 0 {name=l155 lab=vtail}
 C {lab_pin.sym} -140 650 0 1 {name=l156 lab=VSS}
 T {code tail, 1 unit} -110 695 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 650 0 0 {name=M40 L=3 W=0.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 650 0 0 {name=M40 L=3 W=0.6 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 620 0 1 {name=l157 lab=tail2_1}
 C {lab_pin.sym} 280 680 0 1 {name=l158 lab=VSS}
 C {lab_pin.sym} 240 650 0 0 {name=l159 lab=vtail}
 C {lab_pin.sym} 280 650 0 1 {name=l160 lab=VSS}
 T {code tail, 2 units} 310 695 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 650 0 0 {name=M41 L=3 W=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 650 0 0 {name=M41 L=3 W=0.6 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 620 0 1 {name=l161 lab=tail2_2}
 C {lab_pin.sym} 700 680 0 1 {name=l162 lab=VSS}
 C {lab_pin.sym} 660 650 0 0 {name=l163 lab=vtail}
 C {lab_pin.sym} 700 650 0 1 {name=l164 lab=VSS}
 T {code tail, 4 units} 730 695 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 650 0 0 {name=M42 L=3 W=0.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 650 0 0 {name=M42 L=3 W=0.6 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 620 0 1 {name=l165 lab=tail2_3}
 C {lab_pin.sym} 1120 680 0 1 {name=l166 lab=VSS}
 C {lab_pin.sym} 1080 650 0 0 {name=l167 lab=vtail}
 C {lab_pin.sym} 1120 650 0 1 {name=l168 lab=VSS}
 T {code tail, 8 units} 1150 695 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 650 0 0 {name=M43 L=3 W=0.5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 650 0 0 {name=M43 L=3 W=0.6 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 620 0 1 {name=l169 lab=tail2_4}
 C {lab_pin.sym} 1540 680 0 1 {name=l170 lab=VSS}
 C {lab_pin.sym} 1500 650 0 0 {name=l171 lab=vtail}
 C {lab_pin.sym} 1540 650 0 1 {name=l172 lab=VSS}
 T {code tail, 16 units} 1570 695 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1940 650 0 0 {name=M44 L=3 W=0.5 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 650 0 0 {name=M44 L=3 W=0.6 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1960 620 0 1 {name=l173 lab=tail2_5}
 C {lab_pin.sym} 1960 680 0 1 {name=l174 lab=VSS}
 C {lab_pin.sym} 1920 650 0 0 {name=l175 lab=vtail}
