@@ -19,8 +19,8 @@ proc cut {layer x y size} {
 }
 
 # DEVICE KINDS
-# kind: generator, finger width, length, fingers. The W=4 and W=8 switches are W=2 units
-# that LVS merges.
+# kind: generator, finger width, length, fingers. The W=4 and W=8 code switches are W=2
+# units and the W=7 band switches W=3.5 units, which LVS merges.
 array set kinds {
     pair  {nfet_01v8_lvt 2 0.15 6}
     load  {pfet_01v8 2 0.15 8}
@@ -29,12 +29,12 @@ array set kinds {
     keep  {pfet_01v8 0.42 4 1}
     end_n {nfet_01v8_lvt 2 0.15 1}
     end_p {pfet_01v8 2 0.15 1}
-    band  {nfet_01v8_lvt 4 0.15 1}
-    cas   {nfet_01v8_lvt 3 0.3 2}
+    band  {nfet_01v8_lvt 3.5 0.15 1}
+    cas   {nfet_01v8_lvt 3.6 0.3 2}
     sw05  {nfet_01v8 0.5 0.15 1}
     sw1   {nfet_01v8 1 0.15 1}
     sw2   {nfet_01v8 2 0.15 1}
-    unit  {nfet_01v8 0.5 3 1}
+    unit  {nfet_01v8 0.6 3 1}
     fine  {nfet_01v8 1 2 1}
 }
 proc geometry {kind} {
@@ -104,7 +104,7 @@ proc tail_rows {index} {
 
 
 set rows [list \
-    [list p up [list {band share tail1 band_n} {band share latch band} $dummy_cas {cas sum1 tail1 vcas} \
+    [list p up [list {band share tail1 band_n} {band share tail1 band_n} {band share latch band} {band share latch band} $dummy_cas {cas sum1 tail1 vcas} \
         {cas sum1 tail1 vcas} {cas sum1 share vcas} {cas sum1 tail1 vcas} $dummy_cas \
         {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} $dummy_cas]] \
     [list p up [concat [list {fine VSS sum2 vfine}] [switches 2]]]]
@@ -758,7 +758,7 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Pin list of the 78 x 188 um cell, as this script prints it (offsets of pin centres in um):
+# Pin list of the 78 x 179 um cell, as this script prints it (offsets of pin centres in um):
 #   outp     right edge    metal3  10.91 from the bottom edge
 #   outn     right edge    metal3   9.11 from the bottom edge
 #   inp      bottom edge   metal3  10.91 from the right edge
@@ -766,8 +766,8 @@ proc pin {name layer x1 y1 x2 y2} {
 #   VSS      top edge      metal4   1.0 from the left edge, 2 um wide
 #   VDD      top edge      metal4   3.8, 2 um wide
 #   vfine 7.0, code0 9.0, code0_b 10.5, code1 11.5, code1_b 13.0, code2 14.0, code2_b 15.5,
-#   code3 16.5, code3_b 18.0, code4 20.5, code4_b 22.0, code5 28.0, code5_b 29.5, vtail 42.5,
-#   band 47.0, band_n 52.0, vbp 59.5, vcas 65.0: top edge, metal4, 0.5 um wide
+#   code3 16.5, code3_b 18.0, code4 20.5, code4_b 22.0, code5 28.0, code5_b 29.5, vtail 41.5,
+#   band 44.71, vbp 50.415, band_n 51.5, vcas 65.0: top edge, metal4, 0.5 um wide
 # Ring pins sit at equal offsets from the bottom-right corner, so that the four mirrored
 # copies take equal stage-to-stage wires.
 foreach net {outp outn} {
