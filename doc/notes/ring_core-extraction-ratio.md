@@ -1,10 +1,14 @@
 # ring_core: extraction ratio of the drawn delay cell
 
-The delay cell drawn by its layout script (commit 954de32, 78 x 188 um) was extracted with `signoff extract` and put in place of the four schematic cells of the ring core's netlist. The stage-to-stage wires are not drawn yet, so every phase gets an estimate instead of the schematic's wire loads: 4 fF to VSS on each wire and 2 fF across each pair. The four cells are mirrored about a central cross, so the four wires are equal. Each one runs about 35 um of 0.4 um metal3 (the pin offsets of 9 to 11 um, plus two crossings of the channel), which is 3 fF at 0.08 fF/um, rounded up. The pair runs side by side at 0.5 um spacing. The figures below therefore come from the extracted cell with estimated top-level wires, not from a drawn ring core.
+The delay cell is extracted with `signoff extract` and put in place of the four schematic cells of the ring core's netlist. The stage-to-stage wires are not drawn yet, so every phase gets an estimate instead of the schematic's wire loads: 4 fF to VSS on each wire and 2 fF across each pair. The four cells are mirrored about a central cross, so the four wires are equal. Each one runs about 35 um of 0.4 um metal3 (the pin offsets of 9 to 11 um, plus two crossings of the channel), which is 3 fF at 0.08 fF/um, rounded up. The pair runs side by side at 0.5 um spacing. The figures below therefore come from the extracted cell with estimated top-level wires, not from a drawn ring core. The top level's own extraction on hand was flat and drawn around the first cut, so it gave no better figure for these wires.
 
-Both sides ran the ring bench's band edges (code 0 at vlo and code 63 at vhi of each band) in scratch configurations outside CI, on the schematic after the "X2 sizes" merge. The bench's windows were lengthened to ten typical periods, because the extracted ring at code 63 was still settling inside the normal windows and printed no value.
+Both sides run the ring bench's band edges (code 0 at vlo and code 63 at vhi of each band) in scratch configurations outside CI. The bench's windows are lengthened to ten typical periods, because the extracted ring at code 63 was still settling inside the normal windows and printed no value.
 
-## Ratio
+## Attempt 1: the first cut
+
+The first cut (layout commit 954de32, 78 x 188 um) drew the pairs and loads as rows of two-finger units and ran the ring's nets in one channel shared with the supply and tail tracks. It was measured on the schematic after the "X2 sizes" merge.
+
+### Ratio
 
 | Band, code | ss_hot schematic (MHz) | ss_hot extracted (MHz) | Ratio | ss_cold schematic (MHz) | ss_cold extracted (MHz) | Ratio |
 |---|---|---|---|---|---|---|
@@ -15,7 +19,7 @@ Both sides ran the ring bench's band edges (code 0 at vlo and code 63 at vhi of 
 
 The fast band's top reaches 737 MHz at ss_hot and 769 MHz at ss_cold. Both are below the 880 MHz that finding X1 of the design review asks for, and below the range row's 800 MHz, so the ring must be resized as X1 describes. Code 0 loses more than code 63 (a ratio of 0.48 to 0.53 against 0.62), so the range of each band widens while its top falls.
 
-## Wiring capacitance by net
+### Wiring capacitance by net
 
 Totals of the extracted cell's capacitors on each net, in fF. They include the coupling between the source and drain strips inside the generator devices (about 2 fF on each ring net), which the schematic leaves out.
 
@@ -31,8 +35,69 @@ Totals of the extracted cell's capacitors on each net, in fF. They include the c
 
 The schematic carries 1.5 fF on midp and midn with 0.75 fF across, and the wire loads of the ring core's phases, against 17 to 23 fF here. In scratch runs of the schematic at ss_hot (before the "X2 sizes" merge), 8 fF to VSS and 2.5 fF across on every ring net gave a fast top of 1024 MHz, 12 fF and 4 fF gave 900 MHz with the slow band's code 0 not oscillating, and 20 fF and 7 fF stopped the slow band at both codes. The extra capacitance on the tail and latch nets, alone, did not slow the ring.
 
-## Layout steps
+### Layout steps
 
 - A first cut routed every row in its own channels and joined them by metal4 spines. It put about 33 fF on each ring net, and the slow band did not oscillate at ss_hot. The long spines of midp, midn, outp and outn over other rows' tracks caused most of it.
-- The load row is now drawn upside down onto the pair row's drain channel. The ring's nets then live in that one channel with short risers, the gates that they drive rise into it, and they need no spine. The pairs and loads became ABBA arrays of two taller units a device, which shortened those tracks by a third.
+- The load row was then drawn upside down onto the pair row's drain channel. The ring's nets lived in that one channel with short risers, the gates that they drive rose into it, and they needed no spine. The pairs and loads became ABBA arrays of two taller units a device, which shortened those tracks by a third.
 - The band switches moved beside the cascodes, which took tail1 and latch off a spine that crossed the second inverter's tail array.
+
+## Attempt 2: one compact core
+
+The second cut keeps the bias rows of the first and redraws the high-speed part as one core in the bottom right corner of a 78 x 179 um cell. The nfet row (pairs, latch) lies below, the pfet row (loads, cross-coupled pairs, keeper) above, and the four ring nets run on metal3 tracks between them. Pair sources fall to the tail1, latch and tail2 straps under the nfets, and load sources rise to a VDD strap over the pfets that also ties the n-tap. The straps reach their spines left of the core, so no supply, bias or tail line runs along or over a ring track.
+
+- The pairs are single 6 x 2 um devices and the loads single 8 x 2 um devices, as in the schematic, with the ring net on the inner strips and the sources outward. The two halves of each pair and load sit side by side with dummies at the row ends. An interdigitated pattern would need two drain straps per device and longer tracks, so short nets were chosen over common-centroid matching.
+- The latch sits under the crosses, and LN's drain shares X2's riser to midn.
+- Metal1 covers a third of each pair and load strip (the ring net's at the end it leaves by, the source's in the middle), which cuts the coupling between the strips.
+- From the bottom the tracks are outn (9.11 um), midp (10.01 um), outp (10.91 um) and midn (12.05 um), so no net runs beside its partner. The ring pins keep their offsets. The bias pins on the top edge moved, as listed in the layout script.
+
+### Wiring capacitance by net
+
+Totals of the extracted cell's capacitors on each net, in fF, at layout commit 3b53354, counted as in attempt 1.
+
+| Net | Total | To VDD and VSS | To its partner | To the other ring nets | To other nets |
+|---|---|---|---|---|---|
+| midp | 11.6 | 4.4 | 1.1 | 2.4 | 3.7 |
+| midn | 12.7 | 5.1 | 1.1 | 2.5 | 3.9 |
+| outp | 9.6 | 3.5 | 1.2 | 2.9 | 2.0 |
+| outn | 8.8 | 3.6 | 1.2 | 2.0 | 1.9 |
+| latch | 20.1 | 3.4 | | 1.2 | 15.5 |
+| tail1 | 26.1 | 4.0 | | 2.1 | 20.0 |
+| tail2 | 28.1 | 5.9 | | 3.5 | 18.7 |
+
+The outputs meet the aim of 8 to 10 fF, while midp and midn stay 2 to 3 fF above it. Their tracks run 15 to 20 um, from the first inverter to the second pair's gates, and most of the rest is coupling inside the devices to the gates and tails. The tail and latch nets carry more than before because their straps run side by side under the core, which the ring does not notice.
+
+### Ratio
+
+Run 2a used layout commit ac6339b, whose core is the one above, on the schematic before the resize merge. That is the schematic of attempt 1, so its schematic columns are attempt 1's.
+
+| Band, code | ss_hot schematic (MHz) | ss_hot extracted (MHz) | Ratio | ss_cold schematic (MHz) | ss_cold extracted (MHz) | Ratio |
+|---|---|---|---|---|---|---|
+| Slow, 0 | 164.3 | 130.2 | 0.79 | 171.5 | 129.3 | 0.75 |
+| Slow, 63 | 901.2 | 719.4 | 0.80 | 936.2 | 746.6 | 0.80 |
+| Fast, 0 | 238.4 | 179.3 | 0.75 | 229.5 | 164.4 | 0.72 |
+| Fast, 63 | 1182.5 | 933.9 | 0.79 | 1247.8 | 972.0 | 0.78 |
+
+Run 2b used layout commit 3b53354 on the schematic after the resize merge (review X1: 1.2 times the tail current, wider cascodes and band switches), with both sides run again.
+
+| Band, code | ss_hot schematic (MHz) | ss_hot extracted (MHz) | Ratio | ss_cold schematic (MHz) | ss_cold extracted (MHz) | Ratio |
+|---|---|---|---|---|---|---|
+| Slow, 0 | 202.1 | 158.6 | 0.78 | 213.4 | 158.6 | 0.74 |
+| Slow, 63 | 1046.0 | 835.4 | 0.80 | 1115.7 | 888.1 | 0.80 |
+| Fast, 0 | 290.6 | 216.3 | 0.74 | 282.0 | 199.7 | 0.71 |
+| Fast, 63 | 1358.0 | 1077.4 | 0.79 | 1461.8 | 1143.0 | 0.78 |
+
+The ratio at code 63 rose from 0.62 to 0.79, and at code 0 from about 0.5 to 0.71 to 0.79.
+
+| Top of band, extracted | ss_hot (MHz) | ss_cold (MHz) |
+|---|---|---|
+| Fast, run 2a (schematic before the resize) | 933.9 | 972.0 |
+| Slow, run 2a | 719.4 | 746.6 |
+| Fast, run 2b (schematic after the resize) | 1077.4 | 1143.0 |
+| Slow, run 2b | 835.4 | 888.1 |
+
+The fast band's top clears the range row's 800 MHz and the 880 MHz of finding X1 at both corners, even before the resize. The stage-to-stage wires are still the estimate, so these tops hold only while the drawn wires stay within 4 fF and 2 fF.
+
+### Layout steps
+
+- Devices generated with a gate contact on top only come out lower than those with contacts at both ends, by 0.31 um for an nfet and 0.19 um for a pfet. In the first try this left the latch gates unconnected and the keeper's strips short of their vias. The script now places such devices higher by the same amount.
+- The first compact core (commit fa6cf95) left a gap in the pfet row above the latch and drew metal1 over every strip. It put 11.3 to 15.9 fF on the ring nets and reached 882 MHz at the fast band's top at ss_hot (917 MHz at ss_cold) on the schematic before the resize. Moving the latch under the crosses and cutting the strip metal1 to a third gave the figures above.
