@@ -47,10 +47,10 @@ proc geometry {kind} {
 }
 
 # BIAS ROWS
-# The rows above the core hold the band switches, cascodes, code switches and tails. Each row
-# is {well mode units} and a unit is {kind source drain gate}. Two-finger units put the
-# source on both sides. A row has its gate channel below and its drain channel above. Rows
-# are listed from the bottom up.
+# The rows above the core hold the band switches, cascodes, code switches and tails. A row is
+# a list of units {kind source drain gate}, and two-finger units put the source on both sides.
+# A row has its gate channel below and its drain channel above. Rows are listed from the
+# bottom up.
 set dummy_cas  {cas VSS VSS VSS}
 set dummy_unit {unit VSS VSS VSS}
 
@@ -97,19 +97,19 @@ proc tail_rows {index} {
             lappend units [list unit VSS $drain vtail]
         }
         lappend units $::dummy_unit
-        lappend rows [list p up $units]
+        lappend rows $units
     }
     return $rows
 }
 
 
 set rows [list \
-    [list p up [list {band share tail1 band_n} {band share tail1 band_n} {band share latch band} {band share latch band} $dummy_cas {cas sum1 tail1 vcas} \
+    [list {band share tail1 band_n} {band share tail1 band_n} {band share latch band} {band share latch band} $dummy_cas {cas sum1 tail1 vcas} \
         {cas sum1 tail1 vcas} {cas sum1 share vcas} {cas sum1 tail1 vcas} $dummy_cas \
-        {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} $dummy_cas]] \
-    [list p up [concat [list {fine VSS sum2 vfine}] [switches 2]]]]
+        {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} {cas sum2 tail2 vcas} $dummy_cas] \
+    [concat [list {fine VSS sum2 vfine}] [switches 2]]]
 set rows [concat $rows [tail_rows 2]]
-lappend rows [list p up [concat [list {fine VSS sum1 vfine}] [switches 1]]]
+lappend rows [concat [list {fine VSS sum1 vfine}] [switches 1]]
 set rows [concat $rows [tail_rows 1]]
 set nrow [llength $rows]
 
@@ -123,7 +123,7 @@ proc unit_span {unit} {
 }
 proc row_width {r} {
     set x 0
-    foreach unit [lindex $::rows $r 2] { set x [expr {$x + [unit_span $unit]}] }
+    foreach unit [lindex $::rows $r] { set x [expr {$x + [unit_span $unit]}] }
     return $x
 }
 set right 0
@@ -136,7 +136,7 @@ proc place_row {r x} {
     set strips($r) {}
     set gates($r) {}
     set wmax($r) 0
-    foreach unit [lindex $::rows $r 2] {
+    foreach unit [lindex $::rows $r] {
         lassign $unit kind source drain gate
         lassign [geometry $kind] device w l nf pitch width alternate link
         lappend placed_units($r) [list $x $unit]
@@ -399,7 +399,6 @@ proc draw_tracks {plan layer ycommand} {
 }
 set n 0
 for {set r 0} {$r < $nrow} {incr r} {
-    set well [lindex $rows $r 0]
     lassign [lindex $placed_units($r) end] x_last unit_last
     set row_end [expr {$x_last + [unit_span $unit_last] + 0.2}]
     set drain_slots [lindex $drain_plan($r) 0]

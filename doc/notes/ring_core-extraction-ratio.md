@@ -86,7 +86,7 @@ Run 2b used layout commit 3b53354 on the schematic after the resize merge (revie
 | Fast, 0 | 290.6 | 216.3 | 0.74 | 282.0 | 199.7 | 0.71 |
 | Fast, 63 | 1358.0 | 1077.4 | 0.79 | 1461.8 | 1143.0 | 0.78 |
 
-The ratio at code 63 rose from 0.62 to 0.79, and at code 0 from about 0.5 to 0.71 to 0.79.
+At code 63 the ratio rose from 0.62 to between 0.78 and 0.80, and at code 0 from between 0.48 and 0.53 to between 0.71 and 0.79.
 
 | Top of band, extracted | ss_hot (MHz) | ss_cold (MHz) |
 |---|---|---|
@@ -99,5 +99,5 @@ The fast band's top clears the range row's 800 MHz and the 880 MHz of finding X1
 
 ### Layout steps
 
-- Devices generated with a gate contact on top only come out lower than those with contacts at both ends, by 0.31 um for an nfet and 0.19 um for a pfet. In the first try this left the latch gates unconnected and the keeper's strips short of their vias. The script now places such devices higher by the same amount.
+- Devices generated with a gate contact on top only come out lower than those with contacts at both ends, by 0.31 um for an nfet and 0.19 um for a pfet. In the first try this left the latch gates unconnected and the keeper's strip vias against its gate contact. The script now places such devices higher by the same amount.
 - The first compact core (commit fa6cf95) left a gap in the pfet row above the latch and drew metal1 over every strip. It put 11.3 to 15.9 fF on the ring nets and reached 882 MHz at the fast band's top at ss_hot (917 MHz at ss_cold) on the schematic before the resize. Moving the latch under the crosses and cutting the strip metal1 to a third gave the figures above.
