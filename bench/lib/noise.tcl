@@ -24,9 +24,9 @@ namespace eval noise {
         bias             {xbias xring.xm41 xring.xm44}
         fine_line        {xring.xm47}
         filter_resistors {xring.xr1 xring.xr5 xring.xr4 xring.xm42 xring.xm43 xring.xm45 xring.xm46 xring.xm49}
-        replica          {xring.xr2 xring.xr3 xring.xr6 xring.xr7 xring.xm48 xring.xm5? xring.xm6? xring.xm7[0-7]}
+        replica          {xring.xr2 xring.xr3 xring.xr6 xring.xr7 xring.xm48 xring.xm5? xring.xm6? xring.xm7[0-8]}
         tails            {xring.x?.xm[7-9] xring.x?.xm1[1-9] xring.x?.xm2? xring.x?.xm30
-                          xring.x?.xm3[7-9] xring.x?.xm4? xring.x?.xm5[0-6]}
+                          xring.x?.xm3[7-9] xring.x?.xm4? xring.x?.xm5[0-6] xring.x?.xm60}
         switching        {xring.x?.xm[1-6] xring.x?.xm10 xring.x?.xm3[1-6] xring.x?.xm5[7-9]}
         rest             {xconvert xring.xm[1-9] xring.xm[1-3]? xring.xm40 r_ib_cp r_ib_cmp r_ib_dcc r_sum r_dummy}
     }
