@@ -29,10 +29,19 @@ build/xschem/%.spice: xschem/%.sch
 # ring_core places delay_cell
 build/xschem/ring_core.spice: xschem/delay_cell.sch xschem/delay_cell.sym
 
+# LAYOUT SCHEMATIC
+# The drawn ring core is matched against its schematic less the wire-load estimates (Cwire), which
+# its layout replaces. pll.toml keeps simulating the schematic with them until the extracted ring
+# holds the range.
+build/lvs/ring_core.spice: build/xschem/ring_core.spice
+	@mkdir -p build/lvs
+	sed '/^Cwire/d' $< > $@
+	grep -q '^\.subckt delay_cell ' $@
+
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/delay_cell.mag
+layout: build/layout/delay_cell.mag build/lvs/ring_core.spice
 
 build/layout/delay_cell.mag: layout/delay_cell.tcl
 	@mkdir -p build/layout

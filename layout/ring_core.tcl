@@ -312,7 +312,7 @@ proc route_channels {} {
 }
 
 # REPLICA TAIL ARRAY
-# 1125 units of W=0.5 L=3.75 under vtail, in rows of up to 34 fingers that share their
+# 1125 units of W=0.6 L=3.73 under vtail, in rows of up to 34 fingers that share their
 # sources. Each drain stripe serves two fingers of one group. Groups are dealt to the stripes
 # in largest-deficit order along a serpentine, so every group spreads evenly over the array.
 # The two outer fingers at each end of a row are dummies with gate, drain and source on VSS.
@@ -334,7 +334,7 @@ proc tail_array {x0 y0 nrows} {
         incr placed($best)
     }
 
-    set pitch 4.04
+    set pitch 4.02
     set full 15
     set nets {replica_sum replica_0 replica_1 replica_2 replica_3 replica_4 replica_5 vtail}
     set tracks {}
@@ -353,13 +353,13 @@ proc tail_array {x0 y0 nrows} {
         set xs0 [expr {$x0 + ($upper ? $pitch / 2.0 : 0.0)}]
         set xc [expr {$xs0 + $width / 2.0}]
         if {$upper} {
-            set sy0 [expr {$base + 9.4}]; set sy1 [expr {$sy0 + 0.5}]
-            set yc [expr {$sy0 + 0.095}]
+            set sy0 [expr {$base + 9.3}]; set sy1 [expr {$sy0 + 0.6}]
+            set yc [expr {$sy0 + 0.145}]
             set rail [expr {$base + 11.5}]
             set pad [list [expr {$sy0 - 0.39}] [expr {$sy0 - 0.16}]]
         } else {
-            set sy0 [expr {$base + 1.2}]; set sy1 [expr {$sy0 + 0.5}]
-            set yc [expr {$sy0 + 0.405}]
+            set sy0 [expr {$base + 1.2}]; set sy1 [expr {$sy0 + 0.6}]
+            set yc [expr {$sy0 + 0.455}]
             set rail [expr {$base + 0.5}]
             set pad [list [expr {$sy1 + 0.16}] [expr {$sy1 + 0.39}]]
         }
@@ -367,7 +367,7 @@ proc tail_array {x0 y0 nrows} {
         if {![info exists ::made($key)]} {
             box 0 0 0 0
             set opts [expr {$upper ? {topc 0 botc 1} : {topc 1 botc 0}}]
-            magic::gencell sky130::sky130_fd_pr__nfet_01v8 scratch w 0.5 l 3.75 nf $nf guard 0 {*}$opts
+            magic::gencell sky130::sky130_fd_pr__nfet_01v8 scratch w 0.6 l 3.73 nf $nf guard 0 {*}$opts
             set ::made($key) [instance list celldef scratch]
             select cell scratch
             delete
@@ -537,11 +537,11 @@ foreach k {0 1 2 3 4 5} {
 lappend sw [dummy DUMSW1 nfet_01v8 2 0.15]
 set y [stack $y $sw 21]
 
-# replica cascode, 48 units of W=6 nf=2 as two rows of fingers
-set cas [list [dummy DUMCAS0 nfet_01v8_lvt 3 0.3] \
-    {XM78A nfet_01v8_lvt 3 0.3 48 replica_sum replica_tail swing_mid} \
-    {XM78B nfet_01v8_lvt 3 0.3 48 replica_sum replica_tail swing_mid} \
-    [dummy DUMCAS1 nfet_01v8_lvt 3 0.3]]
+# replica cascode, 48 units of W=7.2 nf=2 as two rows of fingers
+set cas [list [dummy DUMCAS0 nfet_01v8_lvt 3.6 0.3] \
+    {XM78A nfet_01v8_lvt 3.6 0.3 48 replica_sum replica_tail swing_mid} \
+    {XM78B nfet_01v8_lvt 3.6 0.3 48 replica_sum replica_tail swing_mid} \
+    [dummy DUMCAS1 nfet_01v8_lvt 3.6 0.3]]
 set y [stack $y $cas 4]
 
 # replica pair: input device under its load
@@ -560,7 +560,7 @@ set y [stack $y {
     {XM42 nfet_01v8_lvt 2 0.15 2 ib_ring vtail filt_fast}
     {XM45 nfet_01v8_lvt 2 0.15 2 ib_v2i vtail filt_fast}
     {XM53 nfet_01v8 1 2 12 VSS replica_sum ifine}
-    {XM47 nfet_01v8 1 2 6 VSS ifine ifine}
+    {XM47 nfet_01v8 1 2 5 VSS ifine ifine}
 } 14 {
     {XM74 pfet_01v8_lvt 4 1 2 VDD amp_mirror amp_mirror}
     {XM75 pfet_01v8_lvt 4 1 2 VDD vbp amp_mirror}
@@ -576,7 +576,7 @@ set y [stack $y [list [dummy DUMB0 nfet_01v8 0.5 3] \
     {XM44 nfet_01v8 0.5 3 12 VSS ib_v2i ib_v2i} \
     {XM48 nfet_01v8 0.5 3 6 VSS swing_top vtail} \
     [dummy DUMB1 nfet_01v8 0.5 3] \
-    {XM54B nfet_01v8 0.5 3.75 1 VSS replica_0 vtail}] 6]
+    {XM54B nfet_01v8 0.6 3.73 1 VSS replica_0 vtail}] 6]
 lassign [row 1 $y $X0 [list [dummy DUMA0 nfet_01v8 0.5 3] \
     {XM76 nfet_01v8 0.5 3 40 VSS amp_tail vtail} [dummy DUMA1 nfet_01v8 0.5 3]]] bottom top
 
@@ -759,14 +759,18 @@ foreach dx {-0.6 0.6} { via [expr {$x + $dx}] $yt m2 m4 }
 # joins p to n, the ring's inversion, and takes a dummy crossover of the same metal instead.
 # Each wire is {net-kind list-of-pieces}; a piece is {role x0 y0 x1 y1}, where a run follows
 # the direction's metal, a jog stays on its run's metal and a bridge takes the other one.
+# Runs along an arm keep close to the cells' edges and the descents keep close to the centre,
+# which leaves each wire 6 um over the Manhattan distance between its pins.
 set ep [lindex $cell_pin(outp) 1]; set en [lindex $cell_pin(outn) 1]
 set xover 10.0
 set pitch 1.8 ;# the pair's wires, as far apart as the cell's pins
+set low [expr {$gap - 1.7 - $pitch}] ;# lower run along the arm, clear of the input stubs
+set inner 1.5 ;# the descent nearest the centre
 proc link_pieces {real} {
-    global gap ep en xover pitch
+    global gap ep en xover pitch low inner
     set g $gap
-    set ay [list p [expr {1.5 + $pitch}] n 1.5]
-    set ax [list p [expr {-$g + 2.0 + $pitch}] n [expr {-$g + 2.0}]]
+    set ay [list p [expr {$low + $pitch}] n $low]
+    set ax [list p [expr {-$inner}] n [expr {-$inner - $pitch}]]
     set d 0.9
     set X $xover
     set out {}
@@ -777,7 +781,7 @@ proc link_pieces {real} {
             [list run $xa [expr {$g + $e}] $xa $y3]]
         if {$real} {
             set eend [expr {$w eq "p" ? $ep : $en}]
-            set yend [expr {$w eq "p" ? 1.5 : 1.5 + $pitch}]
+            set yend [expr {$w eq "p" ? $low : $low + $pitch}]
             if {$w eq "n"} {
                 lappend pieces [list run $xa $y3 $X $y3] [list jog $X $y3 $X $yend] [list run $X $yend [expr {$g + $eend}] $yend]
             } else {
@@ -854,34 +858,16 @@ foreach inst {x0 x1 x2 x3} {
 }
 
 # PHASE OUTPUTS
-# Each phase leaves from the end of its link at the next cell's inputs, straight along the
-# horizontal arm: ph0 and ph1 to the right edge, ph2 and ph3 to the left. The pairs cross the
-# bus ring on metal4 over a metal3 plate on VSS, and end on metal4 pins at the block's edge.
-set depth_out [expr {$depth + 3.0}]
-set edge_l [expr {$qx0 - $depth_out}]; set edge_r [expr {$qx1 + $depth_out}]
-set upper [expr {1.5 + $pitch}]
-set side_p [expr {-$gap + 2.0 + $pitch}]; set side_n [expr {-$gap + 2.0}]
-set taps [list ph0p [expr {$gap + $ep}] 1.5 1 ph0n [expr {$gap + $en}] $upper 1 \
-    ph1p [expr {$gap + $ep}] $side_p 1 ph1n [expr {$gap + $en}] $side_n 1 \
-    ph2p [expr {$gap + $ep}] 1.5 -1 ph2n [expr {$gap + $en}] $upper -1 \
-    ph3n [expr {$gap + $ep}] $side_p -1 ph3p [expr {$gap + $en}] $side_n -1]
+# Each phase is labelled on the metal4 end of its link at the next cell's inputs, inside the
+# quad's channel, so the level above takes it straight up on metal5 and no run out to the
+# block's edge loads the ring.
+set taps [list ph0p [expr {$gap + $ep}] $low 1 ph0n [expr {$gap + $en}] [expr {$low + $pitch}] 1 \
+    ph1p [expr {$gap + $ep}] [expr {-$inner}] 1 ph1n [expr {$gap + $en}] [expr {-$inner - $pitch}] 1 \
+    ph2p [expr {$gap + $ep}] $low -1 ph2n [expr {$gap + $en}] [expr {$low + $pitch}] -1 \
+    ph3n [expr {$gap + $ep}] [expr {-$inner}] -1 ph3p [expr {$gap + $en}] [expr {-$inner - $pitch}] -1]
 foreach {net x y side} $taps {
-    set x0 [expr {$cx + $side * $x}]; set yt [expr {$cy + $side * $y}]
-    set xr [expr {$cx + $side * ($gap + $ep + 3.0)}]
-    set xe [expr {$side > 0 ? $edge_r : $edge_l}]
-    h m3 $yt $x0 $xr 0.3
-    via $xr $yt m3 m4
-    h m4 $yt $xr $xe 0.3
-    r m4 [expr {min($xe, $xe - $side * 0.6)}] [expr {$yt - 0.15}] [expr {max($xe, $xe - $side * 0.6)}] [expr {$yt + 0.15}]
-    pin $net m4 [expr {min($xe, $xe - $side * 0.6)}] [expr {$yt - 0.15}] [expr {max($xe, $xe - $side * 0.6)}] [expr {$yt + 0.15}]
-}
-foreach side {1 -1} {
-    set xa [expr {$side > 0 ? $qx1 + 2.5 : $qx0 - 2.5}]
-    set xb [expr {$side > 0 ? $qx1 + $depth + 0.5 : $qx0 - $depth - 0.5}]
-    r m3 $xa [expr {$cy - 7.5}] $xb [expr {$cy + 7.5}]
-    set vss0 [expr {$side > 0 ? $qx1 + [lindex $offsets 0] : $qx0 - [lindex $offsets 0]}]
-    set vss1 [expr {$side > 0 ? $qx1 + [lindex $offsets 5] : $qx0 - [lindex $offsets 5]}]
-    foreach xv [list $vss0 $vss1] { foreach dy {-6.8 0 6.8} { via $xv [expr {$cy + $dy}] m2 m3 } }
+    set xt [expr {$cx + $side * $x}]; set yt [expr {$cy + $side * $y}]
+    pin $net m4 [expr {$xt - 0.15}] [expr {$yt - 0.15}] [expr {$xt + 0.15}] [expr {$yt + 0.15}]
 }
 
 # GUARD RING
