@@ -760,7 +760,7 @@ foreach dx {-0.6 0.6} { via [expr {$x + $dx}] $yt m2 m4 }
 # Each wire is {net-kind list-of-pieces}; a piece is {role x0 y0 x1 y1}, where a run follows
 # the direction's metal, a jog stays on its run's metal and a bridge takes the other one.
 # Runs along an arm keep close to the cells' edges and the descents keep close to the centre,
-# which leaves each wire 6 um over the Manhattan distance between its pins.
+# which leaves each wire about 7 um longer than the Manhattan distance between its pins.
 set ep [lindex $cell_pin(outp) 1]; set en [lindex $cell_pin(outn) 1]
 set xover 10.0
 set pitch 1.8 ;# the pair's wires, as far apart as the cell's pins
