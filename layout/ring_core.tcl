@@ -858,16 +858,20 @@ foreach inst {x0 x1 x2 x3} {
 }
 
 # PHASE OUTPUTS
-# Each phase is labelled on the metal4 end of its link at the next cell's inputs, inside the
-# quad's channel, so the level above takes it straight up on metal5 and no run out to the
-# block's edge loads the ring.
-set taps [list ph0p [expr {$gap + $ep}] $low 1 ph0n [expr {$gap + $en}] [expr {$low + $pitch}] 1 \
-    ph1p [expr {$gap + $ep}] [expr {-$inner}] 1 ph1n [expr {$gap + $en}] [expr {-$inner - $pitch}] 1 \
-    ph2p [expr {$gap + $ep}] $low -1 ph2n [expr {$gap + $en}] [expr {$low + $pitch}] -1 \
-    ph3n [expr {$gap + $ep}] [expr {-$inner}] -1 ph3p [expr {$gap + $en}] [expr {-$inner - $pitch}] -1]
-foreach {net x y side} $taps {
-    set xt [expr {$cx + $side * $x}]; set yt [expr {$cy + $side * $y}]
-    pin $net m4 [expr {$xt - 0.15}] [expr {$yt - 0.15}] [expr {$xt + 0.15}] [expr {$yt + 0.15}]
+# Each phase rises to a metal5 pin on the run of its link that ends at the next cell's inputs,
+# inside the quad's channel, so no run out to the block's edge loads the ring. The pins are
+# placed in the link's own coordinates and mapped as the links are, and the two of a pair
+# stand 3.3 um apart along the arm, which metal5's spacing needs.
+set tap_points {12.4 4.5 15.7 6.3}
+foreach map {{1 0 0 1} {0 1 1 0} {-1 0 0 -1} {0 -1 -1 0}} names {{ph0p ph0n} {ph1p ph1n} {ph2p ph2n} {ph3p ph3n}} {
+    lassign $map a b c d
+    foreach {x y} $tap_points net $names {
+        set u [expr {$cx + $a * $x + $b * $y}]; set v [expr {$cy + $c * $x + $d * $y}]
+        via $u $v [expr {$b == 0 ? "m3" : "m4"}] m5
+        # metal5's minimum area takes a pad 2.5 um long across the arm
+        set du [expr {abs($a) * 0.8 + abs($b) * 1.25}]; set dv [expr {abs($c) * 0.8 + abs($d) * 1.25}]
+        pin $net m5 [expr {$u - $du}] [expr {$v - $dv}] [expr {$u + $du}] [expr {$v + $dv}]
+    }
 }
 
 # GUARD RING
