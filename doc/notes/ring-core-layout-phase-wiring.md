@@ -4,7 +4,7 @@ The first cut of the ring core put about 18 fF of top-level wiring on every phas
 
 ## Cause
 
-- Each phase pair ran about 100 um from its tap out to a pin at the block's left or right edge, on metal4 at a 1.8 um pitch, over a metal3 plate on VSS that shielded the bus ring below. The plate added its area capacitance to every phase, and the long parallel run added about 5 fF across each pair.
+- Each phase pair ran about 100 um from its tap out to a pin at the block's left or right edge, on metal4 at a 1.8 um pitch, over a metal3 plate on VSS where they crossed the bus ring. The plate added its area capacitance to every phase, and the long parallel run added about 5 fF across each pair.
 - In each stage link the runs along the cross-shaped channel lay near the centre (1.5 and 3.3 um from it) and the descents near the cells' edges, so every wire went down almost to the centre and back up to the next cell's inputs.
 
 ## Fix
@@ -29,4 +29,4 @@ Capacitance only, from `signoff extract` of the ring core at layout commit cc406
 
 The same extraction with the first cut's phase wiring gave ph0p 33.2 fF in total, of which 18.0 fF was top level (8.6 fF to VSS and 6.8 fF to ph0n). The metal5 pins and their via stacks add about 0.6 fF to each phase, against labels on the links' metal4. ph3 joins each cell's outputs to the opposite inputs and takes the dummy crossover, so it sits 0.2 to 0.5 fF under the other three. The rest of the top-level load, about 0.5 fF, couples to the neighbouring phases where the links cross and to the cells' bias and tail nets.
 
-The block is 287.7 by 945.7 um (0.272 mm²). DRC, LVS, PEX and the crossed-ph1 fault test passed in `signoff run` on the ring core's scratch configuration.
+The block is 287.7 by 945.7 um (0.272 mm²). DRC, LVS, PEX and the crossed-ph1 fault test passed in `signoff run` on the ring core alone.
