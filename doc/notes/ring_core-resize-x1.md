@@ -34,11 +34,12 @@ Ring bench on the wire-load estimate, in MHz (slow code 0 at vlo, slow code 63 a
 | 0 | | ss_cold | 115.2 | not read | 159.8 | 919.8 | |
 | 1 | tails 0.6/3 and replica 0.6/3.75, cascodes 7.2/0.3, band switches 5/0.15, ifine diode 5 | ss_hot | 140.3 | 785.0 | 205.5 | 1031.4 | 1.023 |
 | 2 | 1 with band switches 7/0.15 | ss_cold | 143.7 | 806.3 | 199.9 | 1090.2 | 1.023 |
-| 3 | 2 with the replica unit 0.6/3.73 (c62c735) | ss_hot | 141.7 | 795.8 | 209.2 | 1047.7 | 1.006 |
+| 3 | 2 with the replica unit 0.6/3.73 (c62c735) | ss_hot | 141.7 | 788.6 | 209.2 | 1040.6 | 1.006 |
+| 3 | | ss_cold | 144.4 | 813.2 | 201.2 | 1098.8 | |
 
 Attempt 1 left the band switches' share unit M8 with 4.8 mV over Vdsat, and attempt 2 restored 20 mV. Both left the cells' swing 2.3% above the replica's, because the replica's 0.6/3.75 unit carried 0.5 to 0.7% less than the cell's 0.6/3 one at every code (at 0.5 um width it carried 0.3% more). The loads sit in saturation at code 63, so that small current difference shows as a large swing difference. A length of 3.73 brings the replica within 0.2% of the cells' current and the swing ratio to 1.003 to 1.008 at ss_hot and 0.998 at tt.
 
-The row for attempt 3 comes from the osc bench on the wire-load estimate (scratch configuration), which reads the band edges the same way as the ring bench.
+On the estimate the fast band's top rises by 16.2% at ss_hot and 19.5% at ss_cold, to 18% and 25% over 880 MHz. Applied to the first extracted cell, the same gain would give about 857 MHz at ss_hot and 919 MHz at ss_cold, so the resize meets X1 on the first cell's wiring at ss_cold but not at ss_hot, where it still clears the 800 MHz row. The ss_hot margin rests on the redrawn cell reaching the estimate's wiring.
 
 ## Headroom
 
