@@ -62,15 +62,15 @@ Schematic netlists as signed off (their own wire loads, not the estimate) unless
 
 | Figure (bench) | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| Fast band, code 63 at vhi (MHz) (osc) | | 1367.4 | | |
+| Fast band, code 63 at vhi (MHz) (osc) | 1624.5 | 1367.4 | | |
 | Fast band, code 63 at vhi (MHz) (osc, estimate) | | 1047.7 | | |
-| Slow band, code 0 at vlo (MHz) (osc) | | 202.1 | | |
-| Fast band, code 0 at vlo (MHz) (osc) | | 290.6 | | |
-| Least fine span (code steps) (osc) | | 2.05 | | |
+| Slow band, code 0 at vlo (MHz) (osc) | 240.6 | 202.1 | | |
+| Fast band, code 0 at vlo (MHz) (osc) | 318.7 | 290.6 | | |
+| Least fine span (code steps) (osc) | 2.54 | 2.05 | | |
 | Least fine span (code steps) (osc, estimate) | | 1.89 | | |
-| Code step ratio, printed (osc) | | 2.19 | | |
+| Code step ratio, printed (osc) | 1.67 | 2.19 | | |
 | Code step ratio, printed (osc, estimate) | | 2.54 | | |
-| Kv from 400 to 800 MHz (MHz/V) (osc) | | 77.2 to 103.4 | | |
+| Kv from 400 to 800 MHz (MHz/V) (osc) | 95.5 to 130.8 | 77.2 to 103.4 | | |
 | Power at 800 MHz (mW) (loop) | 14.22 | | | |
 | Least phase margin (deg) (model) | 61.0 | 62.1 | 60.0 | |
 | Least and greatest bandwidth (MHz) (model) | 1.86, 3.20 | 1.32, 2.52 | 2.35, 3.76 | |
@@ -78,7 +78,7 @@ Schematic netlists as signed off (their own wire loads, not the estimate) unless
 | Cold start (us) (model) | 6.96 | 6.98 | 6.96 | |
 | Jitter estimate (ps rms) (model) | 9.58 | 11.45 | 8.28 | |
 
-Power rises from 12.42 to 14.22 mW at tt, which leaves 1.78 mW under the 16 mW row for the duty-cycle corrector. The code step ratio stays at the X2 stack's 2.2 on the bare schematic; the carry glitch of the X2 note causes it, and the resize does not change it.
+Power rises from 12.42 to 14.22 mW at tt, which leaves 1.78 mW under the 16 mW row for the duty-cycle corrector. The code step ratio stays at the X2 stack's 2.2 at ss_hot, where the carry glitch of the X2 note causes it, but rises from 1.55 to 1.67 at tt and to 2.54 at ss_hot on the wire-load estimate; it is printed, not a row, and was not chased here. Kv rises by about 20% with the fine current, so the pump table of pll_icp, fitted to the old ring, gives a loop about 20% wider; the model's bandwidths stay within 1 to 5 MHz.
 
 ## Jitter by source
 
