@@ -63,8 +63,8 @@ build/layout/ring_core.gds: layout/ring_core.tcl build/layout/delay_cell.mag
 # of m units before the benches read it. Capacitors and resistors pass as extracted.
 extract: build/extracted/ring_core_merged.spice
 
-build/extracted/ring_core_merged.spice: build/layout/ring_core.gds build/lvs/ring_core.spice scripts/merge_parallel.tcl
-	signoff extract signoff/ring_core.toml ring_core
+build/extracted/ring_core_merged.spice: build/layout/ring_core.gds build/lvs/ring_core.spice layout/extract.toml scripts/merge_parallel.tcl
+	signoff extract layout/extract.toml ring_core
 	$(TCLSH) scripts/merge_parallel.tcl build/extracted/ring_core.spice $@
 
 # The layout picture is drawn from the GDS with KLayout's Python module ($(PYTHON_EXE)).

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it and read only the
 specification and the plan. They worked concrete cases through it and reported faults that they
-could show. The table keeps each finding with its failing case, its severity, the fix taken into
+could show. The third-cut ring was read again before it was drawn (cases X1 to X5). The table keeps each finding with its failing case, its severity, the fix taken into
 the plan, and the test or run that covers it now. "Not yet built" names the part of the design
 that will carry the test. A second reading of the plan added case S1.
 
@@ -136,8 +136,8 @@ that will carry the test. A second reading of the plan added case S1.
      - Wire loads count the coupling between anti-phase neighbours, and the top at ss_hot is
        at least 960 MHz on that schematic.
      - Run: the osc bench's fast_band_max_mhz at ss_hot, and the ring bench of
-       signoff/ring_core.toml (band_edge_margin_pct) on the schematic until the ring is
-       drawn.
+       signoff/ring_core.toml (band_edge_margin_pct) on the extracted ring core, whose fast top
+       at ss_hot is 1054.5 MHz.
    * - L8
      - At the crossings the fast band's top was 686 MHz (ss, 1.71 V, -40 C) and the bottoms
        461 and 566 MHz (ff, 1.71 V, 125 C), and the ring rose 25% from cold to hot.
@@ -266,3 +266,52 @@ that will carry the test. A second reading of the plan added case S1.
        voltage.
      - Run: the loop bench prints transistor_first_error_ps and transistor_step_miss_ps at three
        corners, and its CPU time.
+   * - X1
+     - The fast band's top at ss_hot was 1221.4 MHz on the schematic, so an extracted ring at the
+       kit's 0.45 to 0.8 of its schematic falls under 800 MHz, and the stack had no headroom left
+       for more current.
+     - Misses a row after layout
+     - The four cells were drawn and extracted first. The first cut ran at 0.62 of its schematic
+       (fast top 737 MHz at ss_hot), so the cell's core was redrawn around short ring nets (8.8
+       to 12.7 fF of wiring each, from 16.5 to 23.4) and every tail, cascode and band switch was
+       widened 1.2 times at the same overdrive, which keeps the bit-5 tail's 48 mV over Vdsat at
+       ss_hot and code 63.
+     - Run: signoff/ring_core.toml's extracted_band_edges on the drawn ring core, 31.8% at
+       ss_hot and 40.3% at ss_cold, the fast top at 1054.5 and 1122.6 MHz (the ring core's note
+       on the extraction ratio, and its note on the resize).
+   * - X2
+     - The first inverter's tails sat under the latch share's cascode and the second inverter's
+       and the replica's did not, so the first inverter's swing was 8.8% under the replica's at
+       ss_hot and code 63.
+     - Risks Kv and the code law
+     - Both inverters and the replica take the same cascode, and the share's band switches are
+       lvt, so the share unit stays saturated.
+     - Run: the ring_core block bench prints each inverter's swing and the replica's, and the
+       held-ring bench their headroom; the first inverter's swing is within 0.6% of the
+       replica's (the ring core's note on one tail stack).
+   * - X3
+     - pll_icp's gain table was typed from the schematic, so an extracted ring narrows the loop
+       by its extraction ratio.
+     - Risks the bandwidth and jitter rows
+     - scripts/icp_table.tcl writes the table from the osc bench's tuning table at tt
+       (make icp-table), and the file says so.
+     - Test: tests/icp_table.test. Run: the table retaken on the resized schematic. It is not
+       yet retaken on the extracted ring, because signoff/pll.toml still simulates the
+       schematic (signoff/pending, layout).
+   * - X4
+     - The plant applied the coarse line's 126 us only at start-up, not during the temperature
+       ramp.
+     - Lesser
+     - The plant's coarse line follows the bias cell's current over temperature through its
+       first-order filter at all times.
+     - Test: tests/model/test_plant.py (a step and the ramp both ways). Run: the model bench's
+       drift figures at three corners.
+   * - X5
+     - The ring_core block bench read the slow band's code 0 at ss_hot faster at 20 uA of fine
+       current than at 70 uA.
+     - Lesser
+     - The bench read its window 6 ns after the band switch and a code step, while the ring
+       restarted, and its code-1 window ran into the next step. The windows were moved; the
+       circuit was not at fault.
+     - Run: the block bench reads +2.84 steps there (the ring core's note on the slow band's
+       fine span).

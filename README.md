@@ -12,8 +12,9 @@ transistor runs at that corner and every other block on transistors, and ten ref
 the whole transistor top then hold lock. The control logic, pll_ctrl, searches the code at
 start-up and tracks drift, and its bench closes the loop around the loop model's plant. The loop
 model, fitted to block runs at each corner, gives the loop dynamics, the jitter estimate, the drift
-and the cold start. The layout of the ring core, the logic's flow and the corrector are not built
-yet; `signoff/pending` lists them.
+and the cold start. The ring core is drawn in Magic and judged on its extracted netlist in a
+configuration of its own, while the loop's benches still simulate its schematic. The logic's flow
+and the corrector are not built yet; `signoff/pending` lists them.
 
 ## Block diagram
 
@@ -139,6 +140,51 @@ lock time, and the phase-noise plot the 10 kHz to 25 MHz band with the jitter es
 20% bound, from the same loop bench run. All four were drawn by `scripts/plots.py` from the
 runs at tt on commit 5479ca6.
 
+## Ring core layout
+
+The ring core is the one drawn block. `layout/delay_cell.tcl` draws the delay cell (78 by 179 um)
+from the kit's device generators, and `layout/ring_core.tcl` places it four times, mirrored
+around a cross-shaped channel, with the code buffers, bias mirrors, line resistors, swing
+reference, MIM capacitor and replica below the quad. Both scripts run in Magic through
+`make layout`, which stops unless Magic's own DRC count is zero.
+
+- Each cell keeps its ring nets (midp, midn, outp, outn) in one compact core of pairs, loads,
+  cross-coupled devices and latch, with every supply, bias and code line kept off them. The
+  extracted ring nets carry 8.8 to 12.7 fF of wiring each.
+- Every inverter's base and six code tails sit in five rows of 15 units, dealt so that each
+  code's centroid is the array's centre, with dummies at the row ends. The replica's tails are
+  interleaved by group in the same way.
+- Each stage link runs from the cell's outputs on its right edge to the next cell's inputs on its
+  bottom edge, and the four links are mirror images of one another (4.7 to 5.3 fF of top-level
+  wiring a phase). The phase pins lie on the links, on metal5, inside the quad.
+- A substrate guard ring on VSS surrounds the four cells, and every device row has its own tap
+  strip.
+
+The layout is matched against the schematic less its wire-load capacitors, which the layout
+replaces (`build/lvs/ring_core.spice`). signoff's extraction keeps every finger and unit as a
+device (about 3,000), so `make extract` merges parallel devices into one of m units
+(`scripts/merge_parallel.tcl`), and the benches read that netlist. The ring core's area is
+272,080 um2 (signoff's ring_core.area_um2, 287.7 by 945.7 um). The rows of top-level devices
+below the quad are not packed yet, which leaves about 60 by 385 um beside the quad and 70 by
+560 um beside the rows empty.
+
+One `signoff run signoff/ring_core.toml` on commit 83ac380 with the extraction's configuration
+added, outside CI, gave these figures from the extracted ring core, fed and loaded by the
+schematics of bias, v2i, scl2cmos and div2:
+
+| Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Slow band, code 0 at vlo (MHz) | at most 400 | 188.9 | 163.9 | 198.4 | 168.4 | 231.7 |
+| Slow band, code 63 at vhi (MHz) | at least 600 | 962.4 | 817.5 | 1093.8 | 871.1 | 1101.7 |
+| Fast band, code 0 at vlo (MHz) | at most 550 | 241.7 | 226.2 | 249.5 | 214.5 | 304.9 |
+| Fast band, code 63 at vhi (MHz) | at least 800 | 1239.7 | 1054.5 | 1398.4 | 1122.6 | 1423.0 |
+| Least band-edge margin (%) | at least 0 | 52.8 | 31.8 | 50.4 | 40.3 | 42.1 |
+
+The extracted ring runs at 0.74 to 0.81 of its schematic with wire-load estimates
+(`doc/notes/ring_core-extraction-ratio.md`, which also keeps the first cut at 0.62).
+
+![Ring core layout](doc/plots/ring_core_layout.png)
+
 ## Loop model
 
 The model bench (`bench/model.tcl`) simulates the blocks at its corner and fits the loop model to
@@ -222,6 +268,7 @@ time), of which about 57 s went to the two drift runs.
 | signoff | every bench run (`signoff sim`) and the sign-off of the specification's rows |
 | sky130A under `$PDK_ROOT` | devices and standard cells (`PDK_ROOT` must be set) |
 | xschem | netlists of the leaf schematics |
+| Magic | the ring core's layout, drawn from the kit's device generators |
 | ngspice 45 | every simulation, single-threaded |
 | Icarus Verilog (iverilog and vvp) | pll_icp's pump setting in the benches, pll_ctrl's bench, reset test and drift runs |
 | Tcl 8.6 with tcllib (tclsh, tcltest) | benches, measurement code and tests |
@@ -240,6 +287,12 @@ osc, loop and model benches took 446, 396 and 438 s of CPU, and the four plots c
 byte as committed. It was not timed on one core.
 
     make main
+
+The layout of the ring core, its merged extraction, and the layout picture (drawn from the GDS
+by `scripts/layout_png.py` with KLayout's Python module in `$PYTHON_EXE`):
+
+    make layout extract
+    make layout-png
 
 The tests of the measurement code and the model:
 
@@ -274,7 +327,8 @@ judged alone. The last line of a run is its verdict, and only SIGNOFF PASS is si
 OPEN means that everything that failed stands on the list of open items, `signoff/pending`, which
 CI prints. The planted faults in `tests/faults/` (a pump switch on the wrong phase, the lock
 detector's count sampled on the wrong edge, the filter resistor a tenth of its length) must each
-make a row fail.
+make a row fail, and the ring core's (ph1's pins crossed in the layout script) must fail its
+LVS.
 
 The limits are the specification's, in `signoff/pll.limits.toml` and `signoff/ring_core.limits.toml`,
 locked copies that the project never edits. The two configurations include them and add the
@@ -287,6 +341,7 @@ cells, the benches and the simulator settings.
 | `xschem/` | one leaf schematic a block |
 | `spice/` | the divider chain and the analog top, SPICE above the leaves |
 | `rtl/` | pll_ctrl and its pump rule pll_icp, SystemVerilog |
+| `layout/` | the Magic Tcl scripts of the delay cell and the ring core, and the extraction's configuration |
 | `model/` | the loop model: fits, tuning law, transfer functions, the plant, the typical parameter file, and the harness that closes it around pll_ctrl |
 | `bench/` | the loop, oscillator, pump and ring benches, their libraries, one deck a block in `bench/blocks/`, and the logic bench in `bench/logic/` |
 | `bench/behavioural/` | behavioural stand-ins with the blocks' ports |

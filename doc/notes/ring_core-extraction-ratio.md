@@ -101,3 +101,40 @@ The fast band's top clears the range row's 800 MHz and the 880 MHz of finding X1
 
 - Devices generated with a gate contact on top only come out lower than those with contacts at both ends, by 0.31 um for an nfet and 0.19 um for a pfet. In the first try this left the latch gates unconnected and the keeper's strip vias against its gate contact. The script now places such devices higher by the same amount.
 - The first compact core (commit fa6cf95) left a gap in the pfet row above the latch and drew metal1 over every strip. It put 11.3 to 15.9 fF on the ring nets and reached 882 MHz at the fast band's top at ss_hot (917 MHz at ss_cold) on the schematic before the resize. Moving the latch under the crosses and cutting the strip metal1 to a third gave the figures above.
+
+## The drawn ring core
+
+The ring core's second cut (the compact cell, the resized schematic and the top level's short
+phase wiring) was run through one `signoff run signoff/ring_core.toml` outside CI, on the merge of
+branch top into main (commit 83ac380 with the extraction's configuration added). Its ring bench
+reads the extracted ring core, with its parallel devices merged, fed and loaded by the
+schematics of bias, v2i, scl2cmos and div2. The schematic column is the ring bench on the same
+schematic with its wire-load estimates (the ring core's note on the resize, commit c62c735).
+
+| Corner | Edge | Schematic (MHz) | Extracted (MHz) | Ratio |
+|---|---|---|---|---|
+| tt | slow 0 / slow 63 | 240.6 / 1235.0 | 188.9 / 962.4 | 0.79 / 0.78 |
+| tt | fast 0 / fast 63 | 318.6 / 1612.6 | 241.7 / 1239.7 | 0.76 / 0.77 |
+| ss_hot | slow 0 / slow 63 | 202.1 / 1045.5 | 163.9 / 817.5 | 0.81 / 0.78 |
+| ss_hot | fast 0 / fast 63 | 290.6 / 1357.7 | 226.2 / 1054.5 | 0.78 / 0.78 |
+| ff_cold | slow 0 / slow 63 | 265.8 / 1412.3 | 198.4 / 1093.8 | 0.75 / 0.77 |
+| ff_cold | fast 0 / fast 63 | 337.3 / 1838.7 | 249.5 / 1398.4 | 0.74 / 0.76 |
+| ss_cold | slow 0 / slow 63 | 213.4 / 1115.4 | 168.4 / 871.1 | 0.79 / 0.78 |
+| ss_cold | fast 0 / fast 63 | 282.1 / 1461.3 | 214.5 / 1122.6 | 0.76 / 0.77 |
+| ff_hot | slow 0 / slow 63 | 292.3 / 1401.4 | 231.7 / 1101.7 | 0.79 / 0.79 |
+| ff_hot | fast 0 / fast 63 | 395.6 / 1819.7 | 304.9 / 1423.0 | 0.77 / 0.78 |
+
+The least band-edge margin on the extracted ring core is 52.8, 31.8, 50.4, 40.3 and 42.1% at
+tt, ss_hot, ff_cold, ss_cold and ff_hot, so extracted_band_edges is met at all five corners. The
+fast band's top at ss_hot and ss_cold, 1054.5 and 1122.6 MHz, clears the 880 MHz of finding X1.
+Because the schematic's wire loads (1.5 fF on the mid nodes, 4 to 7 fF a phase) are lighter than
+the drawn ones, the ratio against the bare schematic is lower than the 0.76 to 0.81 shown here.
+
+Each phase carries 18.5 to 20.4 fF in the extraction, of which 4.7 to 5.3 fF is top-level wiring
+(2.5 to 2.8 fF to VSS and 1.8 to 2.0 fF to its partner) and the rest the cells' own pins (the
+ring core's note on its phase wiring). The phase pins lie on the stage links inside the quad, so
+the wire from them to the converters belongs to the level above.
+
+Not run on the extracted ring yet: the osc bench's Kv and fine span over every code, the jitter
+estimate by source, the loop and the pump, because signoff/pll.toml still simulates the
+schematic (signoff/pending, layout).
