@@ -36,43 +36,44 @@ ref_clk ──► pfd ──up/dn──► cp ──► vctrl ─┬─► lpf (
 Every figure below is from the schematic (xschem netlists with junction areas and estimated wire
 loads), at the three corners of the specification (tt at 1.8 V and 27 C, ss_hot at 1.71 V and
 125 C with resistors and capacitors high, ff_cold at 1.89 V and -40 C with them low). The ring is
-the third cut: every inverter of the four delay cells has its own base tail and six binary code
-tails of one unit device, steered into VDD when off, on a coarse line filtered near 1.3 kHz that
-filt_fast bypasses from bias enable to the hand-over, with the fine tails on the V2I's fast line
-and a replica at twelve times an inverter. Three quarters of the swing reference's current comes
-from a resistor to VSS, and the ring's bias mirrors take 13 of their 20 units from the beta
-multiplier's branch, which holds the frequency at a fixed code within 6.5% of 27 C from -40 to
-125 C (the model bench's ring fits on the schematic at the three corners). Each corner comes from one `signoff sim` of its bench on the tree of commit 5479ca6, run
-outside CI, up to three at a time. The sign-off run of
-`.ci/run` on a clean clone of commit b6dba16, on two cores with an empty HOME and no other
-simulation running on the machine, then printed the same value for every figure of those benches at every
-corner and took 62 minutes. Lock time and static phase
-error come from the loop bench's settling run, in which the oscillator and dividers are
-behavioural stand-ins fitted to transistor runs at the corner and every other block is
-transistors. The other loop and pump figures come from transistors, and the loop model's figures
-follow in their own section. No figure comes from an extracted layout yet.
+the third cut with one tail stack and resized for its extraction: every inverter of the four
+delay cells has its own base tail and six binary code tails of one unit device (0.6/3), steered
+into VDD when off, under a cascode of its own that also splits the first inverter's latch share,
+on a coarse line filtered near 1.3 kHz that filt_fast bypasses from bias enable to the hand-over,
+with the fine tails on the V2I's fast line and a replica at twelve times an inverter with the
+same stack. Three quarters of the swing reference's current comes from a resistor to VSS, and
+the ring's bias mirrors take 13 of their 20 units from the beta multiplier's branch, which holds
+the frequency at a fixed code within 6.5% of 27 C from -40 to 125 C (the model bench's ring fits
+on the schematic of the third cut at the three corners, before the resize). Each corner comes
+from one `signoff sim` of its bench on commit 83ac380 (osc) and on the same tree with the pump
+table retaken (loop, pump and model, commit dbb8d15), run outside CI, up to nine at a time. Lock
+time and static phase error come from the loop bench's settling run, in which the oscillator and
+dividers are behavioural stand-ins fitted to transistor runs at the corner and every other block
+is transistors. The other loop and pump figures come from transistors, and the loop model's
+figures follow in their own section. The extracted ring core's figures are in the section on
+its layout; these benches do not simulate it yet.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| Slow band, code 0 at vlo (MHz) | at most 400 | 201.9 | 170.8 | 226.3 | osc | met |
-| Slow band, code 63 at vhi (MHz) | at least 600 | 1128.5 | 998.0 | 1279.1 | osc | met |
-| Fast band, code 0 at vlo (MHz) | at most 550 | 261.8 | 237.8 | 286.6 | osc | met |
-| Fast band, code 63 at vhi (MHz) | at least 800 | 1407.8 | 1221.4 | 1604.0 | osc | met |
-| Least fine span (code steps) | at least 1.5 | 2.62 | 2.33 | 3.11 | osc | met |
-| Lock time at 800 MHz (us) | at most 1.6 | 0.657 | 1.057 | 0.717 | loop, settling run | met |
-| Static phase error (ps) | at most 150 | 25.6 | 47.7 | 24.6 | loop, settling run | met |
-| Power at 800 MHz in lock (mW) | at most 16 at tt | 12.39 | 11.41 | 14.12 | loop, transistor run | met at tt, corrector not built |
-| Reference spur (dBc) | at most -35 | -84.5 | -80.1 | -84.3 | pump, in lock | met |
-| Least band-edge margin of the ring core alone (%) | at least 0 | 49.5 | 52.6 | 43.4 | ring (ring_core.toml) | met on the schematic |
+| Slow band, code 0 at vlo (MHz) | at most 400 | 240.6 | 202.1 | 265.8 | osc | met |
+| Slow band, code 63 at vhi (MHz) | at least 600 | 1244.4 | 1054.3 | 1422.4 | osc | met |
+| Fast band, code 0 at vlo (MHz) | at most 550 | 318.7 | 290.6 | 337.3 | osc | met |
+| Fast band, code 63 at vhi (MHz) | at least 800 | 1624.5 | 1367.4 | 1851.6 | osc | met |
+| Least fine span (code steps) | at least 1.5 | 2.54 | 2.05 | 2.94 | osc | met |
+| Lock time at 800 MHz (us) | at most 1.6 | 0.597 | 0.957 | 0.637 | loop, settling run | met |
+| Static phase error (ps) | at most 150 | 21.5 | 46.6 | 25.4 | loop, settling run | met |
+| Power at 800 MHz in lock (mW) | at most 16 at tt | 14.22 | 13.04 | 16.05 | loop, transistor run | met at tt, corrector not built |
+| Reference spur (dBc) | at most -35 | -84.2 | -80.2 | -82.0 | pump, in lock | met |
 
-The ring core alone also keeps 55.7% of margin at ss_cold (ss, 1.71 V, -40 C) and 37.5% at
-ff_hot (ff, 1.71 V, 125 C), the two crossings of its own configuration. The osc bench prints a
-code step ratio of 1.55, 1.83 and 1.36 and Kv over the window of 84.8 to 110.6, 74.3 to
-91.0 and 101.1 to 128.7 MHz/V at tt, ss_hot and ff_cold. The design notes on the third cut and on the
+The osc bench prints a code step ratio of 1.67, 2.19 and 1.47 and Kv over the window of 95.5 to
+130.8, 77.2 to 103.4 and 117.3 to 155.2 MHz/V at tt, ss_hot and ff_cold. At ss_hot the readings
+after the carries at codes 32, 48 and 56 come out 3 to 4 MHz low, because a code step there costs
+the ring up to 1.65 ns of phase (`signoff/pending`, carry_glitch). The design notes on one tail
+stack and on the resize hold the figures of those two steps. The design notes on the third cut and on the
 replica's noise hold the attempts and the figures of each step, the design note on the cut
 held back from the design the repairs that its merge needed, and the ring core's temperature note
 the three attempts at its temperature coefficient with their costs. The swing now follows the
-supply below about 2 kHz, so at tt the ring moves by -2.9% per 100 mV at code 0 of the slow band
+supply below about 2 kHz, so at tt the ring before the resize moved by -2.9% per 100 mV at code 0 of the slow band
 and -1.2% at code 63 of the fast band, against -0.6% and +0.5% before (scratch transients of the
 schematic at a fixed code and vctrl, in the ring core's temperature note).
 
@@ -100,32 +101,36 @@ Lock time counts from the hand-over, when the pump is enabled, to the start of t
 at least 20 reference cycles with 16 output cycles each and a phase error within 300 ps. The
 preset code is found by a sweep of every eighth code of the fast band and a five-level run of
 the nearest code, and the pump setting is the one that pll_icp gives at N = 16 and that code
-(5, 6 and 5 units at codes 27, 32 and 22, with 131.1, 77.0 and 111.2 MHz/V of oscillator gain).
+(5 units at codes 20, 25 and 16 at tt, ss_hot and ff_cold, with 143.0, 102.9 and 133.9 MHz/V of
+oscillator gain, as the pump bench prints them).
 Power is the IP's own supply, every analog block included and the duty-cycle corrector, which is
 not built yet, left out. The transistor runs held 16 output cycles in each of their ten reference
-cycles with at most 203 ps of phase error, every judged comparison stepping vctrl the right way.
-The loop bench took 388, 348 and 444 s of CPU at tt, ss_hot and ff_cold.
+cycles with at most 204 ps of phase error, every judged comparison stepping vctrl the right way.
+The loop bench took 548, 510 and 622 s of CPU at tt, ss_hot and ff_cold.
 
 The reference spur comes from the pump bench. It fits the oscillator at the preset code as the
 loop bench does and holds the loop in lock with the same fitted oscillator and dividers, every
 other block on transistors. The pump runs at the loop's own setting from pll_icp, which the bench
 prints as pump.icp_units. The spur is the first sideband that the 50 MHz fundamental of the
 vctrl ripple gives through the fitted Kv (`doc/notes/pump-reference-spur.md`). The spur figures
-come from one `signoff sim` of the pump bench at each corner on commit 5479ca6.
+come from one `signoff sim` of the pump bench at each corner on commit dbb8d15.
 
 The control logic is judged by the logic bench, which runs pll_ctrl in Icarus through cocotb
 around the loop model's plant with the typical parameter file. In its last run all cases passed
-and no output bit was unknown after reset (`doc/pll_ctrl.md` lists the cases).
+and no output bit was unknown after reset (`doc/pll_ctrl.md` lists the cases). That file still
+comes from the ring before its resize, because one case fails on the resized ring's
+(`signoff/pending`, typical_params).
 
-The open rows, and the parts not built yet (the logic's flow, the ring core's layout and the
-duty-cycle corrector), stand in `signoff/pending` with their reasons. Design failures met on the
+The open rows, and the parts not built yet (the logic's flow, the duty-cycle corrector and the
+loop's benches on the extracted ring), stand in `signoff/pending` with their reasons. Design failures met on the
 way, with cause and fix, are in `doc/notes/`, and the review of the plan is in
 `doc/design_review.rst`. The block, osc, loop, pump and model benches were also run at the six
 crossings of the specification's ranges, outside CI, on the second-cut ring, where every row but
 jitter held (`doc/notes/crossings.md`). On the third cut with its temperature fix the osc bench
 ran at tt and ss_hot with low passives, for the div benches' ring-top table, and the block
 benches of bias, ring_core and v2i at every crossing. The ring_core block bench's reading of the
-slow band's code 0 at ss_hot is not explained yet (`signoff/pending`, ring_block_fine_span).
+slow band's code 0 at ss_hot was its own window's fault (`doc/notes/ring_core-slow-band-fine-span.md`).
+The crossings have not been run on the resized or the extracted ring.
 
 ![Ring tuning at tt](doc/plots/tuning.png)
 
@@ -138,7 +143,8 @@ limits at codes 0 and 63, the lock plot the 300 ps lock window, the 1.6 us limit
 lock time, and the phase-noise plot the 10 kHz to 25 MHz band with the jitter estimate and its
 12 ps limit in its title. The agreement plot is the transistor run's against the model, with the
 20% bound, from the same loop bench run. All four were drawn by `scripts/plots.py` from the
-runs at tt on commit 5479ca6.
+osc, loop and model runs at tt on commit dbb8d15 (the osc run on 83ac380, whose schematics are
+the same), on the resized schematic.
 
 ## Ring core layout
 
@@ -214,46 +220,46 @@ loop.step_error_pct is the largest difference between model and transistor phase
 cycle, as a share of the step. The same comparison with the settling run is printed beside it
 (`doc/notes/model-pump-charge-law.md`).
 
-Every figure below comes from the model fitted to the schematic, each corner from one
-`signoff sim` of the model bench on commit deac6ff, which takes the bias line's bypassed time
-constant from the ring_core_line bench on this ring, or of the loop bench on the tree of the
-results above, whose schematics are the same. The jitter is an
+Every figure below comes from the model fitted to the schematic of the resized ring, each corner
+from one `signoff sim` of the model bench or of the loop bench on commit dbb8d15, outside CI. The jitter is an
 estimate from the ring's simulated impulse sensitivity and the devices' .noise, since ngspice has
 no periodic noise analysis and its devices are silent in transient.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
-| Least phase margin (deg) | at least 50 | 62.1 | 63.1 | 60.4 | met |
-| Least bandwidth (MHz) | at least 1 | 1.79 | 1.39 | 2.15 | met |
-| Greatest bandwidth (MHz) | at most 5 | 2.60 | 2.13 | 3.04 | met |
-| Model against transistor run (% of step) | at most 20 | 4.89 | 6.76 | 5.87 | met |
-| Model against settling run (% of step) | | 5.57 | 2.36 | 2.89 | |
+| Least phase margin (deg) | at least 50 | 62.1 | 63.2 | 60.3 | met |
+| Least bandwidth (MHz) | at least 1 | 1.66 | 1.24 | 2.10 | met |
+| Greatest bandwidth (MHz) | at most 5 | 2.55 | 1.95 | 3.24 | met |
+| Model against transistor run (% of step) | at most 20 | 6.57 | 6.81 | 4.85 | met |
+| Model against settling run (% of step) | | 3.56 | 12.76 | 3.08 | |
 | R (kohm), C1 (pF), C2 (pF) | | 16.0, 30.0, 1.19 | 19.2, 33.7, 1.33 | 13.4, 26.6, 1.05 | |
 | Pump unit, up and down (uA) | | 14.8, 15.0 | 12.1, 12.2 | 17.9, 18.1 | |
-| Jitter estimate, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 10.83 | 11.63 | 9.08 | met, stretch missed |
+| Jitter estimate, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 9.58 | 11.45 | 8.28 | met, stretch missed |
 | Drift cycle slips | 0 | 0 | 0 | 0 | met |
 | Drift lol flags | 0 | 0 | 0 | 0 | met |
-| Drift peak time error (ns) | at most 2.5 | 0.005 | 1.006 | 0.560 | met |
-| Cold start to lock (us) | at most 20 (stretch) | 6.96 | 6.96 | 6.96 | met |
+| Drift peak time error (ns) | at most 2.5 | 0.926 | 1.015 | 0.635 | met |
+| Cold start to lock (us) | at most 20 (stretch) | 6.96 | 6.98 | 6.96 | met |
 
-The cold start is 348 reference cycles at every corner: 64 of bias wait, 216 of search and 2 of
-hand-over, then 66 to the lock flag. Inside that count the loop's phase error settles within
-300 ps after 56, 60 and 37 cycles at tt, ss_hot and ff_cold, from a ring 2.16%, 0.96% and 1.07%
-slow at the hand-over, so the fixed counts set the figure (`doc/pll_ctrl.md`, section "Cold
+The cold start is 64 reference cycles of bias wait, 216 of search and 2 of hand-over, then the
+acquisition and 66 to the lock flag. The acquisition takes 53, 67 and 36 cycles at tt, ss_hot and
+ff_cold, so the fixed counts set most of the figure (`doc/pll_ctrl.md`, section "Cold
 start").
 
 The drift figures are the worst of N = 8 and N = 16, and the time error is the peak phase error
-over the whole ramp, which bounds the error after each code step. The ring's frequency at a fixed
-code stays within -5.2% and +6.5% of 27 C from -40 to 125 C in the model's fits, inside the
-plan's 8%, so the fine tuning covers most of the ramp: the code stepped once at ss_hot (N = 8)
-and once at ff_cold (N = 16), and never at tt. The logic bench's own cases step it further.
+over the whole ramp, which bounds the error after each code step. The plant's coarse line now
+follows the bias cell's current through its filter during the ramp as well as at start-up
+(`doc/notes/model-bias-line-temperature.md`). On the third cut before the resize the ring's
+frequency at a fixed code stayed within -5.2% and +6.5% of 27 C from -40 to 125 C in the model's
+fits, inside the plan's 8%, so the fine tuning covers most of the ramp. The plant does not carry
+the ring's phase loss at a carry (`signoff/pending`, carry_glitch).
 
-The ring gives nearly all of the jitter. By source at each corner, the cells' switching pairs and
-loads (6.9, 8.2 and 5.7 ps) and tails (6.4, 6.8 and 5.3 ps) lead, ahead of the swing reference,
-the replica and its amplifier (5.1, 4.6 and 4.1 ps), and every other source is under 2 ps
-(`doc/noise.md`, section "Ring in the design"). The model bench took 432, 416 and 543 s of CPU at
-tt, ss_hot and ff_cold on deac6ff (the last sharing its core with another run for part of the
-time), of which about 57 s went to the two drift runs.
+The ring gives nearly all of the jitter. By source at tt and ss_hot on the resized ring (noise
+bench on the model's parameter files of commit c62c735), the cells' switching pairs, loads and
+latch (6.11 and 8.02 ps) and tails with their cascodes (5.59 and 6.62 ps) lead, ahead of the
+swing reference, the replica and its amplifier (4.49 and 4.42 ps), and every other source is
+under 2 ps (`doc/notes/ring_core-resize-x1.md`). The split was not run at ff_cold. The model bench
+took 605, 598 and 638 s of CPU at tt, ss_hot and ff_cold on dbb8d15, nine benches sharing eight
+cores.
 
 ![Model against transistors at tt](doc/plots/agreement.png)
 
