@@ -8,8 +8,11 @@ RTL = Path(__file__).resolve().parents[2] / "rtl" / "pll_icp.sv"
 def test_in_proportion_to_n():
     settings = icp.table(RTL)
     fast = [settings[(prog, 0, 32)] for prog in icp.PROGS]
+    # Every entry is the nearest whole unit to an exact value in proportion to N, and so is the
+    # reference at N = 16, so an entry may stand 0.5 from its own value plus 0.5 * P / 8 of the
+    # reference's rounding.
     for prog, units in zip(icp.PROGS, fast):
-        assert abs(units - fast[-1] * prog / 8) <= 0.5
+        assert abs(units - fast[-1] * prog / 8) <= 0.5 + 0.5 * prog / 8
     assert settings[(8, 0, 0)] in (2 * settings[(4, 0, 0)] - 1, 2 * settings[(4, 0, 0)], 2 * settings[(4, 0, 0)] + 1)
 
 
