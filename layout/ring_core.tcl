@@ -133,6 +133,19 @@ proc drop {net x y from} {
 }
 
 # drop positions a row would have, to keep the two rows of a shared channel apart
+# A device's slot in its row: whether its fingers alternate, its half width and its centre. x
+# moves past the extra space that alternating fingers take.
+proc slot {d xname x0 devices column} {
+    upvar $xname x
+    lassign $d name type w l nf
+    set inter [expr {$l < 0.3 && $nf > 1}]
+    set pitch [expr {$inter ? $l + 0.33 : $l + 0.29}]
+    set half [expr {$nf * $pitch / 2.0 + 0.655}]
+    if {$inter} { set x [expr {$x + 1.0}] }
+    set xc [expr {$column ? $x0 + ([lsearch -exact $devices $d] + 0.5) * $column : $x + $half}]
+    list $inter $half $xc
+}
+
 proc plan {n x0 devices {column 0}} {
     set gap 2.6
     set supply [expr {$n ? "VSS" : "VDD"}]
@@ -140,11 +153,7 @@ proc plan {n x0 devices {column 0}} {
     set out {}
     foreach d $devices {
         lassign $d name type w l nf even odd gate
-        set inter [expr {$l < 0.3 && $nf > 1}]
-        set pitch [expr {$inter ? $l + 0.33 : $l + 0.29}]
-        set half [expr {$nf * $pitch / 2.0 + 0.655}]
-        if {$inter} { set x [expr {$x + 1.0}] }
-        set xc [expr {$column ? $x0 + ([lsearch -exact $devices $d] + 0.5) * $column : $x + $half}]
+        lassign [slot $d x $x0 $devices $column] inter half xc
         set rx0 [expr {$xc - $half}]; set rx1 [expr {$xc + $half}]
         if {$even ne $supply || $inter} { lappend out [list $even [expr {$rx0 - ($inter ? 1.3 : 0.5)}]] }
         if {$odd ne $supply || $inter} { lappend out [list $odd [expr {$rx1 + 0.5}]] }
@@ -162,11 +171,7 @@ proc row {n y0 x0 devices {column 0}} {
     set top -1e9; set bottom 1e9
     foreach d $devices {
         lassign $d name type w l nf even odd gate
-        set inter [expr {$l < 0.3 && $nf > 1}]
-        set pitch [expr {$inter ? $l + 0.33 : $l + 0.29}]
-        set half [expr {$nf * $pitch / 2.0 + 0.655}]
-        if {$inter} { set x [expr {$x + 1.0}] }
-        set xc [expr {$column ? $x0 + ([lsearch -exact $devices $d] + 0.5) * $column : $x + $half}]
+        lassign [slot $d x $x0 $devices $column] inter half xc
         if {$n} {
             set yc [expr {$y0 + $w / 2.0 + ($inter ? 0.0 : 0.155)}]
         } else {
