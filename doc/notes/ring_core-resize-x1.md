@@ -92,7 +92,19 @@ Model bench, N = 16, fast band, in ps rms from 10 kHz to 25 MHz, on c62c735.
 
 Against the X2 stack (10.97, 11.72 and 9.30 ps at tt, ss_hot and ff_cold) the estimate falls by 1.4 ps at tt and 1.0 ps at ff_cold but only 0.27 ps at ss_hot, which keeps 4.6% under the 12 ps row. It falls because the ring carries 1.2 times the current at the same swing and its tails have 1.2 times the gate area at the same overdrive.
 
-The split of the ring's share among its devices stopped on both stacks since X2, because the noise bench's groups did not place the cascodes M60 and M78. They now go with the tails and the replica (caa8e74).
+The split of the ring's share among its devices stopped on both stacks since X2, because the noise bench's groups did not place the cascodes M60 and M78. They now go with the tails and the replica (caa8e74). The noise bench on the model bench's parameter file at ss_hot then splits the ring's 11.34 ps as below (rss of the groups 11.35 ps, split error 0.06%).
+
+| Group | ss_hot (ps) |
+|---|---|
+| Switching pairs, loads and latch | 8.02 |
+| Tails and cascodes | 6.62 |
+| Replica and swing reference | 4.42 |
+| Fine line | 1.09 |
+| Bias | 0.29 |
+| Filter resistors | 0.00 |
+| Rest | 0.10 |
+
+The switching devices lead. They are unchanged by this resize, so the next step in jitter is the cell's own width and current, as the jitter estimate's document says.
 
 ## Ring core alone
 
