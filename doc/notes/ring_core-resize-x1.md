@@ -20,7 +20,7 @@ We took this lever because the others cost the tightest row. A lower swing raise
 
 ## Wire-load estimate
 
-The ring was judged on a scratch copy of its netlist with estimated wiring: midp, midn, outp and outn of every cell get 10 fF to VSS and 3 fF across (in place of the schematic's 1.5 fF and 0.75 fF on the mid nodes), and the stage-to-stage phases keep the top level's 4 fF to VSS and 2 fF across (7 fF and 3.5 fF on ph3). This stands for the second layout attempt, which aims at 8 to 10 fF a ring net. The ring bench ran there with ten typical periods a window, since at ss_cold the slow band's code 63 gave too few edges inside the normal five.
+The ring was judged on a scratch copy of its netlist with estimated wiring: midp, midn, outp and outn of every cell get 10 fF to VSS and 3 fF across (in place of the schematic's 1.5 fF and 0.75 fF on the mid nodes), and the stage-to-stage phases keep the top level's 4 fF to VSS and 2 fF across (7 fF and 3.5 fF on ph3). This stands for the second layout attempt, which aims at 8 to 10 fF a ring net. Attempts 1 to 3 ran the ring bench there with ten typical periods a window, since at ss_cold the slow band's code 63 gave too few edges inside the normal five; attempt 0 ran with five, so that edge was not read.
 
 On the sizes before the change this estimate gives 895.2 MHz at ss_hot and 919.8 MHz at ss_cold for the fast band's top, against 737.0 and 769.2 MHz from the first extracted cell, whose ring nets carry 16.5 to 23.4 fF. The estimate is therefore a target for the redrawn cell, not a reading of the first one.
 
