@@ -62,15 +62,15 @@ Schematic netlists as signed off (their own wire loads, not the estimate) unless
 
 | Figure (bench) | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| Fast band, code 63 at vhi (MHz) (osc) | 1624.5 | 1367.4 | | |
-| Fast band, code 63 at vhi (MHz) (osc, estimate) | | 1047.7 | | |
-| Slow band, code 0 at vlo (MHz) (osc) | 240.6 | 202.1 | | |
-| Fast band, code 0 at vlo (MHz) (osc) | 318.7 | 290.6 | | |
-| Least fine span (code steps) (osc) | 2.54 | 2.05 | | |
-| Least fine span (code steps) (osc, estimate) | | 1.89 | | |
-| Code step ratio, printed (osc) | 1.67 | 2.19 | | |
-| Code step ratio, printed (osc, estimate) | | 2.54 | | |
-| Kv from 400 to 800 MHz (MHz/V) (osc) | 95.5 to 130.8 | 77.2 to 103.4 | | |
+| Fast band, code 63 at vhi (MHz) (osc) | 1624.5 | 1367.4 | 1851.6 | |
+| Fast band, code 63 at vhi (MHz) (osc, estimate) | | 1047.7 | | 1104.9 |
+| Slow band, code 0 at vlo (MHz) (osc) | 240.6 | 202.1 | 265.8 | |
+| Fast band, code 0 at vlo (MHz) (osc) | 318.7 | 290.6 | 337.3 | |
+| Least fine span (code steps) (osc) | 2.54 | 2.05 | 2.94 | |
+| Least fine span (code steps) (osc, estimate) | | 1.89 | | 2.57 |
+| Code step ratio, printed (osc) | 1.67 | 2.19 | 1.47 | |
+| Code step ratio, printed (osc, estimate) | | 2.54 | | 1.88 |
+| Kv from 400 to 800 MHz (MHz/V) (osc) | 95.5 to 130.8 | 77.2 to 103.4 | 117.3 to 155.2 | |
 | Power at 800 MHz (mW) (loop) | 14.22 | | | |
 | Least phase margin (deg) (model) | 61.0 | 62.1 | 60.0 | |
 | Least and greatest bandwidth (MHz) (model) | 1.86, 3.20 | 1.32, 2.52 | 2.35, 3.76 | |
@@ -119,3 +119,9 @@ Least band-edge margin of the ring core's own configuration (ring bench, ring_co
 | ff_hot | 292.3 | 1401.4 | 395.6 | 1819.7 | 26.9 |
 
 The bottoms rise with the tops, so the least margin now lies at ff_hot, where the fast band's code 0 reads 395.6 MHz against its 550 MHz limit.
+
+## Open
+
+- The noise split at tt and ff_cold was not run on c62c735; only ss_hot's is above.
+- The code step ratio, a printed figure, reads 1.67 at tt and 2.19 at ss_hot on the schematic, and 2.54 at ss_hot on the wire-load estimate.
+- The fast band's top at ss_hot reaches 880 MHz only if the redrawn cell keeps its ring nets near the estimate's wiring. On the first extracted cell's wiring it would read about 857 MHz.
