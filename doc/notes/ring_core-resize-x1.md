@@ -92,17 +92,18 @@ Model bench, N = 16, fast band, in ps rms from 10 kHz to 25 MHz, on c62c735.
 
 Against the X2 stack (10.97, 11.72 and 9.30 ps at tt, ss_hot and ff_cold) the estimate falls by 1.4 ps at tt and 1.0 ps at ff_cold but only 0.27 ps at ss_hot, which keeps 4.6% under the 12 ps row. It falls because the ring carries 1.2 times the current at the same swing and its tails have 1.2 times the gate area at the same overdrive.
 
-The split of the ring's share among its devices stopped on both stacks since X2, because the noise bench's groups did not place the cascodes M60 and M78. They now go with the tails and the replica (caa8e74). The noise bench on the model bench's parameter file at ss_hot then splits the ring's 11.34 ps as below (rss of the groups 11.35 ps, split error 0.06%).
+The split of the ring's share among its devices stopped on both stacks since X2, because the noise bench's groups did not place the cascodes M60 and M78. They now go with the tails and the replica (caa8e74). The noise bench on each model bench's parameter file then splits the ring's share as below (split error 0.76% at tt and 0.06% at ss_hot).
 
-| Group | ss_hot (ps) |
-|---|---|
-| Switching pairs, loads and latch | 8.02 |
-| Tails and cascodes | 6.62 |
-| Replica and swing reference | 4.42 |
-| Fine line | 1.09 |
-| Bias | 0.29 |
-| Filter resistors | 0.00 |
-| Rest | 0.10 |
+| Group | tt (ps) | ss_hot (ps) |
+|---|---|---|
+| Switching pairs, loads and latch | 6.11 | 8.02 |
+| Tails and cascodes | 5.59 | 6.62 |
+| Replica and swing reference | 4.49 | 4.42 |
+| Fine line | 1.19 | 1.09 |
+| Bias | 0.20 | 0.29 |
+| Filter resistors | 0.00 | 0.00 |
+| Rest | 0.08 | 0.10 |
+| Groups together (rss) | 9.49 | 11.35 |
 
 The switching devices lead. They are unchanged by this resize, so the next step in jitter is the cell's own width and current, as the jitter estimate's document says.
 
@@ -122,6 +123,6 @@ The bottoms rise with the tops, so the least margin now lies at ff_hot, where th
 
 ## Open
 
-- The noise split at tt and ff_cold was not run on c62c735; only ss_hot's is above.
+- The noise split at ff_cold was not run on c62c735.
 - The code step ratio, a printed figure, reads 1.67 at tt and 2.19 at ss_hot on the schematic, and 2.54 at ss_hot on the wire-load estimate.
 - The fast band's top at ss_hot reaches 880 MHz only if the redrawn cell keeps its ring nets near the estimate's wiring. On the first extracted cell's wiring it would read about 857 MHz.
