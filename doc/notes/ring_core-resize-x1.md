@@ -20,7 +20,7 @@ We took this lever because the others cost the tightest row. A lower swing raise
 
 ## Wire-load estimate
 
-The ring was judged on a scratch copy of its netlist with estimated wiring: midp, midn, outp and outn of every cell get 10 fF to VSS and 3 fF across (in place of the schematic's 1.5 fF and 0.75 fF on the mid nodes), and the stage-to-stage phases keep the top level's 4 fF to VSS and 2 fF across (7 fF and 3.5 fF on ph3). This stands for the second layout attempt, which aims at 8 to 10 fF a ring net. The ring bench ran there with ten typical periods a window, since at ss_cold the slow band's code 63 gave too few edges inside the normal five.
+The ring was judged on a scratch copy of its netlist with estimated wiring: midp, midn, outp and outn of every cell get 10 fF to VSS and 3 fF across (in place of the schematic's 1.5 fF and 0.75 fF on the mid nodes), and the stage-to-stage phases keep the top level's 4 fF to VSS and 2 fF across (7 fF and 3.5 fF on ph3). This stands for the second layout attempt, which aims at 8 to 10 fF a ring net. Attempts 1 to 3 ran the ring bench there with ten typical periods a window, since at ss_cold the slow band's code 63 gave too few edges inside the normal five; attempt 0 ran with five, so that edge was not read.
 
 On the sizes before the change this estimate gives 895.2 MHz at ss_hot and 919.8 MHz at ss_cold for the fast band's top, against 737.0 and 769.2 MHz from the first extracted cell, whose ring nets carry 16.5 to 23.4 fF. The estimate is therefore a target for the redrawn cell, not a reading of the first one.
 
@@ -62,15 +62,15 @@ Schematic netlists as signed off (their own wire loads, not the estimate) unless
 
 | Figure (bench) | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| Fast band, code 63 at vhi (MHz) (osc) | 1624.5 | 1367.4 | | |
-| Fast band, code 63 at vhi (MHz) (osc, estimate) | | 1047.7 | | |
-| Slow band, code 0 at vlo (MHz) (osc) | 240.6 | 202.1 | | |
-| Fast band, code 0 at vlo (MHz) (osc) | 318.7 | 290.6 | | |
-| Least fine span (code steps) (osc) | 2.54 | 2.05 | | |
-| Least fine span (code steps) (osc, estimate) | | 1.89 | | |
-| Code step ratio, printed (osc) | 1.67 | 2.19 | | |
-| Code step ratio, printed (osc, estimate) | | 2.54 | | |
-| Kv from 400 to 800 MHz (MHz/V) (osc) | 95.5 to 130.8 | 77.2 to 103.4 | | |
+| Fast band, code 63 at vhi (MHz) (osc) | 1624.5 | 1367.4 | 1851.6 | |
+| Fast band, code 63 at vhi (MHz) (osc, estimate) | | 1047.7 | | 1104.9 |
+| Slow band, code 0 at vlo (MHz) (osc) | 240.6 | 202.1 | 265.8 | |
+| Fast band, code 0 at vlo (MHz) (osc) | 318.7 | 290.6 | 337.3 | |
+| Least fine span (code steps) (osc) | 2.54 | 2.05 | 2.94 | |
+| Least fine span (code steps) (osc, estimate) | | 1.89 | | 2.57 |
+| Code step ratio, printed (osc) | 1.67 | 2.19 | 1.47 | |
+| Code step ratio, printed (osc, estimate) | | 2.54 | | 1.88 |
+| Kv from 400 to 800 MHz (MHz/V) (osc) | 95.5 to 130.8 | 77.2 to 103.4 | 117.3 to 155.2 | |
 | Power at 800 MHz (mW) (loop) | 14.22 | | | |
 | Least phase margin (deg) (model) | 61.0 | 62.1 | 60.0 | |
 | Least and greatest bandwidth (MHz) (model) | 1.86, 3.20 | 1.32, 2.52 | 2.35, 3.76 | |
@@ -92,7 +92,20 @@ Model bench, N = 16, fast band, in ps rms from 10 kHz to 25 MHz, on c62c735.
 
 Against the X2 stack (10.97, 11.72 and 9.30 ps at tt, ss_hot and ff_cold) the estimate falls by 1.4 ps at tt and 1.0 ps at ff_cold but only 0.27 ps at ss_hot, which keeps 4.6% under the 12 ps row. It falls because the ring carries 1.2 times the current at the same swing and its tails have 1.2 times the gate area at the same overdrive.
 
-The split of the ring's share among its devices stopped on both stacks since X2, because the noise bench's groups did not place the cascodes M60 and M78. They now go with the tails and the replica (caa8e74).
+The split of the ring's share among its devices stopped on both stacks since X2, because the noise bench's groups did not place the cascodes M60 and M78. They now go with the tails and the replica (caa8e74). The noise bench on each model bench's parameter file then splits the ring's share as below (split error 0.76% at tt and 0.06% at ss_hot).
+
+| Group | tt (ps) | ss_hot (ps) |
+|---|---|---|
+| Switching pairs, loads and latch | 6.11 | 8.02 |
+| Tails and cascodes | 5.59 | 6.62 |
+| Replica and swing reference | 4.49 | 4.42 |
+| Fine line | 1.19 | 1.09 |
+| Bias | 0.20 | 0.29 |
+| Filter resistors | 0.00 | 0.00 |
+| Rest | 0.08 | 0.10 |
+| Groups together (rss) | 9.49 | 11.35 |
+
+The switching devices lead. They are unchanged by this resize, so the next step in jitter is the cell's own width and current, as the jitter estimate's document says.
 
 ## Ring core alone
 
@@ -107,3 +120,9 @@ Least band-edge margin of the ring core's own configuration (ring bench, ring_co
 | ff_hot | 292.3 | 1401.4 | 395.6 | 1819.7 | 26.9 |
 
 The bottoms rise with the tops, so the least margin now lies at ff_hot, where the fast band's code 0 reads 395.6 MHz against its 550 MHz limit.
+
+## Open
+
+- The noise split at ff_cold was not run on c62c735.
+- The code step ratio, a printed figure, reads 1.67 at tt and 2.19 at ss_hot on the schematic, and 2.54 at ss_hot on the wire-load estimate.
+- The fast band's top at ss_hot reaches 880 MHz only if the redrawn cell keeps its ring nets near the estimate's wiring. On the first extracted cell's wiring it would read about 857 MHz.
