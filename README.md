@@ -334,7 +334,10 @@ OPEN means that everything that failed stands on the list of open items, `signof
 CI prints. The planted faults in `tests/faults/` (a pump switch on the wrong phase, the lock
 detector's count sampled on the wrong edge, the filter resistor a tenth of its length) must each
 make a row fail, and the ring core's (ph1's pins crossed in the layout script) must fail its
-LVS.
+LVS. On the resized ring the pump fault raises the spur by 17 to 31 dB but stays inside the
+row's -35 dBc, so it is not caught and stands in `signoff/pending` as a listed miss. The sign-off
+run of `.ci/run` on a clean clone of 66e86bd took 73.2 minutes on two cores (taskset -c 0,1)
+with an empty HOME.
 
 The limits are the specification's, in `signoff/pll.limits.toml` and `signoff/ring_core.limits.toml`,
 locked copies that the project never edits. The two configurations include them and add the
