@@ -39,23 +39,25 @@ build/lvs/ring_core.spice: build/xschem/ring_core.spice
 	grep -q '^\.subckt delay_cell ' $@
 
 # LAYOUT
+# Each script runs in Magic with its log beside its output, which must end its DRC at zero.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+define magic_layout
+magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(1).tcl > build/layout/$(1).log 2>&1 \
+  || { tail -n 20 build/layout/$(1).log; exit 1; }
+grep -q '^drc 0$$' build/layout/$(1).log || { grep -A20 '^drc' build/layout/$(1).log; exit 1; }
+endef
 
 layout: build/layout/delay_cell.mag build/lvs/ring_core.spice
 
 build/layout/delay_cell.mag: layout/delay_cell.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/delay_cell.tcl > build/layout/delay_cell.log 2>&1 \
-	  || { tail -n 20 build/layout/delay_cell.log; exit 1; }
-	grep -q '^drc 0$$' build/layout/delay_cell.log || { grep '^drc' build/layout/delay_cell.log; exit 1; }
+	$(call magic_layout,delay_cell)
 
 # The ring core reads the cell's GDS and writes its own GDS and .mag beside it.
 layout: build/layout/ring_core.gds
 
 build/layout/ring_core.gds: layout/ring_core.tcl build/layout/delay_cell.mag
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring_core.tcl > build/layout/ring_core.log 2>&1 \
-	  || { tail -n 20 build/layout/ring_core.log; exit 1; }
-	grep -q '^drc 0$$' build/layout/ring_core.log || { grep -A20 '^drc' build/layout/ring_core.log; exit 1; }
+	$(call magic_layout,ring_core)
 
 # EXTRACTION
 # signoff's extraction of the ring core keeps every finger and unit as a device of its own (about

@@ -31,7 +31,8 @@ proc spice::path {file} {
 
 # MODELS AND CELLS
 # The kit header and the netlist from signoff, then any schematics that the context names as
-# blocks, with the divider above them, or the behavioural models alone. Files in ahead come before the netlist, so their subcircuits win.
+# blocks, with the divider above them, or the behavioural models alone. Files in ahead come before
+# the netlist, so their subcircuits win.
 proc spice::includes {context {ahead {}}} {
     set lines {}
     if {[dict get $context mode] eq "transistor"} {
