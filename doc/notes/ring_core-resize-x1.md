@@ -126,3 +126,13 @@ The bottoms rise with the tops, so the least margin now lies at ff_hot, where th
 - The noise split at ff_cold was not run on c62c735.
 - The code step ratio, a printed figure, reads 1.67 at tt and 2.19 at ss_hot on the schematic, and 2.54 at ss_hot on the wire-load estimate.
 - The fast band's top at ss_hot reaches 880 MHz only if the redrawn cell keeps its ring nets near the estimate's wiring. On the first extracted cell's wiring it would read about 857 MHz.
+
+## The pump fault after the resize
+
+The sign-off run of `.ci/run` on commit 66e86bd no longer caught the planted pump fault (one UP
+steering switch driven by the wrong phase). With it the pump bench reads a reference spur of
+-67.0, -59.8 and -51.6 dBc at tt, ss_hot and ff_cold, against -84.2, -80.2 and -82.0 without it,
+so the fault still shows, but inside the row's -35 dBc. Before the resize the same fault left no
+spur at ss_hot. The resized ring runs the loop at 5 pump units at every corner with a higher Kv,
+and the faulty loop now settles. No fix is made yet: the fault stands in signoff/pending as a
+listed miss until a row or an own test of the pump catches it.
