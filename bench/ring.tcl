@@ -25,10 +25,10 @@ lassign [oscillator::thresholds [dict get $context vdd]] low - high
 # The second code waits 30 ns more, for v2i and for the replica's amplifier, which slews vbp
 # across the whole band. The run keeps 30 ns of start-up before code 0, where the osc bench has
 # 12 ns, because the code-63 reading after the slew depends on where in the ring's cycle the step
-# lands (0.19% apart at ss_hot between the two start-ups). Periods are taken at 0.45 of the
-# schematic's estimate, the slowest that the kit's extracted rings run, so that an extracted ring
-# still shows three whole periods in every window.
-set slowest 0.45
+# lands (0.19% apart at ss_hot between the two start-ups). Periods are taken at 0.6 of the
+# oscillator's estimate (0.45 of the schematic's, the slowest that the kit's extracted rings run),
+# so that an extracted ring still shows three whole periods in every window.
+set slowest 0.6
 
 proc edge_schedule {band} {
     lassign [dict get $oscillator::estimate $band] base lsb

@@ -3,8 +3,10 @@ source [file join [file dirname [info script]] stimulus.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval oscillator {
-    # Typical code-0 frequency and LSB of each band, from which each code's dwell is set
-    variable estimate {slow {200e6 14.5e6} fast {260e6 18.5e6}}
+    # Typical code-0 frequency and LSB of each band, from which each code's dwell is set: the
+    # extracted ring core at ss_hot, 0.75 of the schematic's estimate (200 and 14.5, 260 and
+    # 18.5 MHz) that served before the ring was drawn (the extraction ratio note)
+    variable estimate {slow {150e6 10.875e6} fast {195e6 13.875e6}}
     variable periods 5       ;# typical periods that each code is held
     variable settle 2        ;# of those, left out after the step
     variable settle_least 6e-9 ;# least time left out, for the replica's amplifier
