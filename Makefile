@@ -29,15 +29,6 @@ build/xschem/%.spice: xschem/%.sch
 # ring_core places delay_cell
 build/xschem/ring_core.spice: xschem/delay_cell.sch xschem/delay_cell.sym
 
-# LAYOUT SCHEMATIC
-# The drawn ring core is matched against its schematic less the wire-load estimates (Cwire), which
-# its layout replaces. pll.toml keeps simulating the schematic with them until the extracted ring
-# holds the range.
-build/lvs/ring_core.spice: build/xschem/ring_core.spice
-	@mkdir -p build/lvs
-	sed '/^Cwire/d' $< > $@
-	grep -q '^\.subckt delay_cell ' $@
-
 # LAYOUT
 # Each script runs in Magic with its log beside its output, which must end its DRC at zero.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -47,7 +38,7 @@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(1).tcl > build/layout/$(1).l
 grep -q '^drc 0$$' build/layout/$(1).log || { grep -A20 '^drc' build/layout/$(1).log; exit 1; }
 endef
 
-layout: build/layout/delay_cell.mag build/lvs/ring_core.spice
+layout: build/layout/delay_cell.mag build/xschem/ring_core.spice
 
 build/layout/delay_cell.mag: layout/delay_cell.tcl
 	@mkdir -p build/layout
@@ -65,7 +56,7 @@ build/layout/ring_core.gds: layout/ring_core.tcl build/layout/delay_cell.mag
 # of m units before the benches read it. Capacitors and resistors pass as extracted.
 extract: build/extracted/ring_core_merged.spice
 
-build/extracted/ring_core_merged.spice: build/layout/ring_core.gds build/lvs/ring_core.spice layout/extract.toml scripts/merge_parallel.tcl
+build/extracted/ring_core_merged.spice: build/layout/ring_core.gds build/xschem/ring_core.spice layout/extract.toml scripts/merge_parallel.tcl
 	signoff extract layout/extract.toml ring_core
 	$(TCLSH) scripts/merge_parallel.tcl build/extracted/ring_core.spice $@
 

@@ -394,17 +394,3 @@ C {lab_pin.sym} -140 1580 0 1 {name=l234 lab=latch}
 C {lab_pin.sym} -180 1550 0 0 {name=l235 lab=band}
 C {lab_pin.sym} -140 1550 0 1 {name=l236 lab=VDD}
 T {weak pull-up holds the latch off in the fast band} -110 1595 0 0 0.2 0.2 {}
-T {WIRE LOADS} -1000 1750 0 0 0.3 0.3 {}
-T {From the floorplan sketch: 15 um of met1 for each mid node inside the cell, 0.1 fF/um to ground and 0.05 fF/um to the anti-phase neighbour, which counts twice.} -1000 1790 0 0 0.2 0.2 {}
-C {capa.sym} -1000 1900 0 0 {name=Cwire1 m=1 value=1.5f}
-C {lab_pin.sym} -1000 1870 0 1 {name=l237 lab=midp}
-C {lab_pin.sym} -1000 1930 0 1 {name=l238 lab=VSS}
-T {15 um of met1, to ground} -950 1945 0 0 0.2 0.2 {}
-C {capa.sym} -580 1900 0 0 {name=Cwire2 m=1 value=1.5f}
-C {lab_pin.sym} -580 1870 0 1 {name=l239 lab=midn}
-C {lab_pin.sym} -580 1930 0 1 {name=l240 lab=VSS}
-T {15 um of met1, to ground} -530 1945 0 0 0.2 0.2 {}
-C {capa.sym} -160 1900 0 0 {name=Cwire3 m=1 value=0.75f}
-C {lab_pin.sym} -160 1870 0 1 {name=l241 lab=midp}
-C {lab_pin.sym} -160 1930 0 1 {name=l242 lab=midn}
-T {15 um beside its anti-phase neighbour} -110 1945 0 0 0.2 0.2 {}
