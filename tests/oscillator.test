@@ -9,23 +9,23 @@ proc nanoseconds {values} {
 }
 
 # SCHEDULE
-# Slow band estimate: 200 MHz at code 0 and 14.5 MHz a code, so code 0 is held 25 ns with 10 ns
-# left out, and code 40 (780 MHz) for 6 ns and three periods. The fast band runs at 1 GHz at
-# code 40.
+# Slow band estimate: 150 MHz at code 0 and 10.875 MHz a code, so code 0 is held 33.333 ns with
+# 13.333 ns left out, and code 40 (585 MHz) for 6 ns and three periods. The fast band runs at
+# 750 MHz at code 40.
 test schedule-1 {each code waits two periods or 6 ns and is read for three periods} -body {
     lassign [oscillator::schedule slow {0 40}] steps starts ends
     list [nanoseconds $steps] [nanoseconds $starts] [nanoseconds $ends]
-} -result {{12.000 37.000} {22.000 43.000} {37.000 46.846}}
+} -result {{12.000 45.333} {25.333 51.333} {45.333 56.462}}
 
 test schedule-2 {the preset's fit starts at 30 ns and holds each level 6 ns and then 16 periods} -body {
     lassign [oscillator::fit_schedule fast 40 {0.8 1.0}] steps starts ends
     list [nanoseconds $steps] [nanoseconds $starts] [nanoseconds $ends]
-} -result {{30.000 52.000} {36.000 58.000} {52.000 74.000}}
+} -result {{30.000 57.333} {36.000 63.333} {57.333 84.667}}
 
 test schedule-4 {a given start moves every step and window alike} -body {
     lassign [oscillator::schedule slow {0 40} 30e-9] steps starts ends
     list [nanoseconds $steps] [nanoseconds $starts] [nanoseconds $ends]
-} -result {{30.000 55.000} {40.000 61.000} {55.000 64.846}}
+} -result {{30.000 63.333} {43.333 69.333} {63.333 74.462}}
 
 test schedule-3 {a band with no estimate fails} -body {
     oscillator::schedule middle {0 1}
