@@ -8,7 +8,7 @@ CORNER ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layout extract layout-png venv test loop osc model main typical-params icp-table crossings clean
+.PHONY: all netlists layout extract layout-png venv test check-pump loop osc model main typical-params icp-table crossings clean
 
 all: netlists
 
@@ -143,8 +143,15 @@ block-%: netlists
 crossings: netlists venv
 	$(TCLSH) scripts/crossings.tcl $(if $(JOBS),-jobs $(JOBS)) $(ONLY)
 
+# PUMP STEERING
+# Every branch of the pump's schematic at tt, idle and with UP or DN held. Prints "pump steering
+# fails" for a branch that leaks or misses its units, and exits 2 when it cannot run.
+check-pump: netlists
+	$(TCLSH) scripts/pump_check.tcl build/xschem/cp.spice build/pump_check
+
 # TESTS
-test: venv
+# The tests run the pump check on the built schematic.
+test: venv netlists
 	$(TCLSH) tests/all.tcl
 
 clean:
