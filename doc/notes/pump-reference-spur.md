@@ -72,3 +72,7 @@ no figure at ff_cold, where the loop did not settle, so the row still fails. At 
 fault raised the spur to -62.2 and -64.0 dBc, with a fundamental of 0.95 and 1.11 mV, and the row
 was met there. The fault is now caught at one corner of three, and it goes unseen by this row if
 a change to the ring moves the ff_cold preset to a code where pll_icp turns branch 1 off.
+
+On the resized ring the fault stays inside the row at every corner (note "ring_core: resize for
+the extracted speed", section "The pump fault after the resize"). It is now caught by the pump's
+own steering check instead (note "Pump: steering check").

@@ -135,4 +135,5 @@ steering switch driven by the wrong phase). With it the pump bench reads a refer
 so the fault still shows, but inside the row's -35 dBc. Before the resize the same fault left no
 spur at ss_hot. The resized ring runs the loop at 5 pump units at every corner with a higher Kv,
 and the faulty loop now settles. No fix is made yet: the fault stands in signoff/pending as a
-listed miss until a row or an own test of the pump catches it.
+listed miss until a row or an own test of the pump catches it. The pump's steering check now
+catches it (note "Pump: steering check").
