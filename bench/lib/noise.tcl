@@ -30,6 +30,23 @@ namespace eval noise {
         switching        {xring.x?.xm[1-6] xring.x?.xm10 xring.x?.xm3[1-6] xring.x?.xm5[7-9]}
         rest             {xconvert xring.xm[1-9] xring.xm[1-3]? xring.xm40 r_ib_cp r_ib_cmp r_ib_dcc r_sum r_dummy}
     }
+
+    # EXTRACTED RING CORE BY NETS
+    # The extraction keeps no instance names, so its devices are placed by the nets on their
+    # terminals instead: {drain gate source} for a transistor and {end end} for a resistor, either
+    # way round, since the merge may turn a device. x? is any of the four cells. The extraction
+    # ties each floating wire to node 0 through 1e15 ohm, and that tie goes with the rest.
+    # Everything in the deck outside the ring core is still placed by the table above.
+    variable nets {
+        bias             {{ib_ring ib_ring VSS} {ib_v2i ib_v2i VSS}}
+        fine_line        {{ifine ifine VSS}}
+        filter_resistors {{vtail ib_*} {swing_top swing_ref} {vtail filt_fast* ib_*} {swing_top filt_fast_b swing_ref}}
+        replica          {{VDD swing_mid} {swing_mid swing_top} {VSS swing_top} {vbp vbp_zero} {swing_top vtail VSS}
+                          {replica_* * *} {amp_* * *} {vbp amp_mirror VDD} {VDD vbp_zero VDD}}
+        tails            {{x?_sum? * *} {x?_tail?_? * *} {x?_tail1 band_n x?_share}}
+        switching        {{ph?? * *} {x?_mid? * *} {x?_latch * *}}
+        rest             {{code?_* code* *} {band_n band *} {filt_fast_b filt_fast *} {VSS VSS VSS} {VDD VDD VDD} {* 0}}
+    }
 }
 
 # OPERATING POINT
@@ -578,6 +595,182 @@ proc noise::ring_shares {paths table} {
     return [dict create frequencies $frequencies shares $shares]
 }
 
+# EXTRACTED RING CORE
+# Lines of the ring core's subcircuit in a netlist, with continuation lines joined and comments
+# dropped
+proc noise::ring_core_lines {path} {
+    if {![file isfile $path]} {
+        error "ring_core_lines: no netlist at $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} [string map {"\r" ""} $text] " " text
+    set lines [split $text \n]
+    set first [lsearch -regexp -nocase $lines {^\.subckt\s+ring_core\s}]
+    if {$first < 0} {
+        error "ring_core_lines: $path holds no ring_core subcircuit"
+    }
+    set last [lsearch -start $first -regexp -nocase $lines {^\.ends}]
+    if {$last < 0} {
+        error "ring_core_lines: the ring_core subcircuit in $path has no .ends"
+    }
+    return [lmap line [lrange $lines $first+1 $last-1] {
+        expr {[regexp {^\s*(\*|$)} $line] ? [continue] : [string trim $line]}
+    }]
+}
+
+# Model or subcircuit that an X line calls: the last field before the parameters
+proc noise::called {line} {
+    set fields [regexp -all -inline {\S+} $line]
+    set positional [lmap field $fields {expr {[string match *=* $field] ? [break] : $field}}]
+    if {[llength $positional] < 3} {
+        error "called: too few fields in '$line'"
+    }
+    return [lindex $positional end]
+}
+
+# The extraction is flat, so its subcircuit calls the kit's devices alone, where the schematic
+# calls its delay cells.
+proc noise::extracted {lines} {
+    foreach line $lines {
+        if {[string match -nocase x* $line] && ![string match -nocase sky130_fd_pr__* [called $line]]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Devices of an extracted ring core as {name nets}: a transistor's drain, gate and source, a
+# resistor's two ends. Capacitors make no noise and are left out, and any other element fails.
+proc noise::ring_core_devices {lines} {
+    set devices {}
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        set name [lindex $fields 0]
+        switch -glob -nocase -- $name {
+            x* {
+                set model [called $line]
+                set terminals [lrange $fields 1 [lsearch -exact $fields $model]-1]
+                switch -glob -nocase -- $model {
+                    *fet* {set count 3 ; set least 4}
+                    *res* {set count 2 ; set least 2}
+                    *cap* {continue}
+                    default {error "ring_core_devices: $name calls $model, which the split does not know"}
+                }
+                if {[llength $terminals] < $least} {
+                    error "ring_core_devices: too few terminals in '$line'"
+                }
+                lappend devices [list $name [lrange $terminals 0 $count-1]]
+            }
+            r* {
+                if {[llength $fields] < 4} {
+                    error "ring_core_devices: too few fields in '$line'"
+                }
+                lappend devices [list $name [lrange $fields 1 2]]
+            }
+            c* {}
+            default {
+                error "ring_core_devices: the split does not know the element in '$line'"
+            }
+        }
+    }
+    if {[llength $devices] == 0} {
+        error "ring_core_devices: the ring core holds no device"
+    }
+    return $devices
+}
+
+proc noise::nets_match {rule nets} {
+    if {[llength $rule] != [llength $nets]} {
+        return 0
+    }
+    foreach order [list $nets [lreverse $nets]] {
+        set matched 1
+        foreach pattern $rule net $order {
+            if {![string match -nocase $pattern $net]} {
+                set matched 0
+                break
+            }
+        }
+        if {$matched} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Group of each device from a table of {group rules}, as a dict by device name. A device that no
+# group places, or that two place, fails, as does a rule that places no device.
+proc noise::place_by_nets {devices table} {
+    set used [dict create]
+    set placed [dict create]
+    foreach device $devices {
+        lassign $device name nets
+        set found {}
+        foreach {group rules} $table {
+            foreach rule $rules {
+                if {[nets_match $rule $nets]} {
+                    lappend found $group
+                    dict set used $group $rule 1
+                    break
+                }
+            }
+        }
+        if {[llength $found] == 0} {
+            error "place_by_nets: no rule places $name on [join $nets { }]"
+        }
+        if {[llength $found] > 1} {
+            error "place_by_nets: $name on [join $nets { }] is placed in [join $found { and }]"
+        }
+        dict set placed $name [lindex $found 0]
+    }
+    foreach {group rules} $table {
+        foreach rule $rules {
+            if {![dict exists $used $group $rule]} {
+                error "place_by_nets: the rule {$rule} of $group places no device"
+            }
+        }
+    }
+    return $placed
+}
+
+# Split table for a deck whose ring core (instance xring) is extracted: the schematic table's
+# patterns outside the ring core, and each device of the ring core by name in the group of its
+# nets
+proc noise::extracted_table {table rules devices} {
+    set placed [place_by_nets $devices $rules]
+    foreach group [dict keys $rules] {
+        if {![dict exists $table $group]} {
+            error "extracted_table: the group $group is not in the split table"
+        }
+    }
+    set result {}
+    foreach {group patterns} $table {
+        set kept [lmap pattern $patterns {expr {[string match xring.* $pattern] ? [continue] : $pattern}}]
+        dict for {name where} $placed {
+            if {$where eq $group} {
+                lappend kept xring.[string tolower $name]
+            }
+        }
+        lappend result $group $kept
+    }
+    return $result
+}
+
+# Split table for the ring core in a netlist, with the devices of an extracted core: the
+# schematic table and no devices, or the extraction's table placed by nets
+proc noise::split_table {netlist} {
+    variable groups
+    variable nets
+    set lines [ring_core_lines $netlist]
+    if {![extracted $lines]} {
+        return [list $groups {}]
+    }
+    set devices [ring_core_devices $lines]
+    return [list [extracted_table $groups $nets $devices] $devices]
+}
+
 proc noise::shares_json {split} {
     set rows {}
     dict for {group values} [dict get $split shares] {
@@ -746,7 +939,6 @@ proc noise::json_list {values} {
 # Decks and files carry the prefix noise_, so that the procedure can share a run folder.
 proc noise::figures {context params_file} {
     variable frozen
-    variable groups
     variable python
     variable rtl
     variable charge
@@ -805,13 +997,28 @@ proc noise::figures {context params_file} {
     }
     set groups_json ""
     set begun [clock microseconds]
-    if {[catch {ring_shares $paths $groups} split]} {
+    set core {}
+    if {[catch {
+        lassign [split_table [dict get $context netlist]] table core
+        ring_shares $paths $table
+    } split]} {
         set split_error $split
     } else {
         set groups_json ", \"groups\": [shares_json $split]"
     }
     puts stderr [format "split by source: %d summaries read in %.1f s" $frozen [expr {([clock microseconds] - $begun) * 1e-6}]]
-    puts stderr "largest ring noise at 1 MHz, first frozen phase: [join [lmap entry $devices {format {%s %s %.0f%%} {*}[lrange $entry 0 1] [expr {100 * [lindex $entry 2]}]}] {, }]"
+
+    # An extracted device is named with its nets, since its name alone tells nothing.
+    set terminals [dict create]
+    foreach device $core {
+        dict set terminals xring.[string tolower [lindex $device 0]] " ([join [lindex $device 1] { }])"
+    }
+    set named [lmap entry $devices {
+        lassign $entry device generator share
+        set nets [expr {[dict exists $terminals $device] ? [dict get $terminals $device] : ""}]
+        format {%s%s %s %.0f%%} $device $nets $generator [expr {100 * $share}]
+    }]
+    puts stderr "largest ring noise at 1 MHz, first frozen phase: [join $named {, }]"
 
     # Sensitivity check: Hz per ampere into the fine input, from the frozen ring and from the
     # transient's frequency step through the V2I's transconductance
