@@ -458,7 +458,7 @@ test noise-nets-8 {the schematic keeps its table, and the extraction places the 
 test noise-nets-9 {generators of the extracted ring find their device, and x1 is not x12 or x1021} -body {
     lassign [noise::split_table $extracted_case] table
     lmap path {xring.x17.msky130_fd_pr__nfet_01v8_lvt xring.x1.msky130_fd_pr__nfet_01v8 xring.x12.msky130_fd_pr__nfet_01v8_lvt
-               xring.x1021.x0.rbody xbias.xm3.msky130_fd_pr__pfet_01v8 r_sum} {
+               xring.x1021.x0.rend1 xbias.xm3.msky130_fd_pr__pfet_01v8 r_sum} {
         lindex [noise::group_of $path $table] 0
     }
 } -result {switching bias tails filter_resistors bias rest}
