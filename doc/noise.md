@@ -52,9 +52,9 @@ keeps the frozen ring's sensitivity below the transient's.
 ## Split by source
 
 At every frozen phase a second .noise, at one frequency a decade from 10 kHz to 1 GHz, lists each
-generator's part of the weighted density. Each generator is placed in a group by its instance
-path, through one table in the bench library (`noise::groups`), which follows the ring's device
-names:
+generator's part of the weighted density. On the schematic each generator is placed in a group by
+its instance path, through one table in the bench library (`noise::groups`), which follows the
+ring's device names:
 
 | Group | Figure | Devices |
 |---|---|---|
@@ -66,6 +66,28 @@ names:
 | Switching pairs, loads, cross pairs and latch | ring_switching_jitter_ps | in each cell the input pairs, the loads, the cross pairs, the latch pair, its band switch and its pull-up |
 | scl2cmos and the rest | ring_rest_jitter_ps | scl2cmos, the ring core's code, band and filt_fast drivers, and the deck's own loads |
 
+The extraction of the ring core keeps no instance names (its devices are X0, X1 and so on), so
+where the deck's ring core calls only the kit's devices it is taken as the extraction, and its
+devices are placed by the nets on their terminals through a second table (`noise::nets`). A
+transistor is matched on its drain, gate and source and a resistor on its two ends, either way
+round, because the merge of parallel devices may turn a device. Capacitors, the MIM capacitors
+included, make no noise and are left out. Everything in the deck outside the ring core is still
+placed by path. The rules are:
+
+| Group | Devices of the extracted ring core |
+|---|---|
+| Bias | the diodes on ib_ring and ib_v2i |
+| Fine line | the diode on ifine |
+| Filter resistors | the resistors from vtail to ib_ring and ib_v2i and from swing_top to swing_ref, and the switches across them, gated by filt_fast or filt_fast_b |
+| Replica | the resistors from VDD to swing_mid, swing_mid to swing_top, swing_top to VSS and vbp to vbp_zero, the sink on swing_top gated by vtail, every device with a diffusion on a replica_ or amp_ net, the amplifier's output device (gate amp_mirror, drain vbp) and the capacitor device on vbp_zero |
+| Cell tails | every device with a diffusion on a cell's sum node or on one of its code tails (x?_tail1_k, x?_tail2_k), and the share switch gated by band_n |
+| Switching | every device with a diffusion on a phase, on a cell's midp or midn, or on its latch node |
+| Rest | the code, band and filt_fast inverters, the dummies (every terminal on VSS, or every terminal on VDD), and the extraction's 1e15 ohm tie from a floating wire to node 0 |
+
+On the extraction of 8b167bc the rules place 333 devices: 2 in the bias, 1 on the fine line, 8
+among the filter resistors, 34 in the replica, 176 in the tails, 64 in the switching group and 48
+in the rest. These are the schematic's counts, with the 7 dummies and the tie added to the rest.
+
 A group's share of the density is interpolated in log frequency between the summaries at every
 phase, and the group's density goes through the same free-running ring and loop model as the
 whole, which gives its own ring jitter. Flicker adds as the cycle mean of its amplitude, not as
@@ -75,7 +97,9 @@ against ring_jitter_ps. Beyond 2% the group figures print as nan.
 
 A generator that no group places, or that two groups place, a table entry that places nothing,
 and a summary whose generators do not add up to its output density all fail the split in the
-same way. The noise bench then exits non-zero, and the model bench prints the reason and keeps
+same way. On the extraction a device that no rule places or that two groups place, a rule that
+places no device, an element that the split does not know, and a netlist without the ring core
+fail it too. The noise bench then exits non-zero, and the model bench prints the reason and keeps
 its other figures. jitter_rms_ps does not depend on the split.
 
 The split adds about 6 s of ngspice CPU to the frozen deck (11.0 s without the summaries and
@@ -113,6 +137,40 @@ floor is assumed. -150 dBc/Hz is the floor of a good crystal source with a CMOS 
 kit buffer on the reference path is taken to add nothing above it.
 
 ## Results
+
+### Extracted ring core
+
+Each column below is one `PARAMS=tests/cases/plan_params.json signoff sim signoff/pll.toml noise
+--corner CORNER` at commit b0c5bf0, run outside CI, two at a time. The extracted columns simulate
+the ring core's merged extraction. The schematic column ran the same bench on a copy of pll.toml
+without the ring core's `[[cell]]`, so it simulates the schematic with its wire-load estimates.
+They are estimates from each ring's own ISF and .noise through the loop model.
+
+The typed parameter file holds the operating point at code 32 and 0.953 V at every corner, so
+the rings do not run at 800 MHz, and the columns compare the groups only roughly. The model bench,
+which fits the operating point on the extraction, stopped in its fit at tt on this commit,
+because the slow band did not oscillate at code 32, 0.737 V and 125 C.
+
+| Source | Schematic tt (ps) | Extracted tt (ps) | Extracted ss_hot (ps) |
+|---|---|---|---|
+| Bias line and copies behind the filter | 0.53 | 0.36 | 0.28 |
+| Fine line | 1.73 | 1.38 | 1.10 |
+| Filter resistors | 0.005 | 0.004 | 0.002 |
+| Swing reference and replica | 7.31 | 6.54 | 4.86 |
+| Cell tails | 9.41 | 6.93 | 6.26 |
+| Switching pairs, loads, cross pairs and latch | 9.59 | 7.83 | 7.83 |
+| scl2cmos and the rest | 0.10 | 0.14 | 0.13 |
+| Ring, its groups in quadrature | 15.40 | 12.41 | 11.20 |
+| Ring (ring_jitter_ps) | 15.39 | 12.43 | 11.18 |
+| Split error (%) | 0.05 | -0.14 | 0.21 |
+| Total (jitter_rms_ps) | 15.44 | 12.49 | 11.24 |
+| Ring frequency (MHz) | 1058.9 | 818.3 | 720.9 |
+
+On the extraction the order of the groups is the schematic's: the switching devices lead, then
+the tails and the replica. The largest generators at 1 MHz are the same devices in both, the
+input pair of x1 (thermal, 14 to 15% each) and then the loads on vbp (5 to 6% each). The
+schematic's ring runs 29% faster at this point and its ISF is 31% larger (0.0108 against 0.0083
+rad/fC rms), so its figures do not give the extraction's loss or gain at one frequency.
 
 ### Ring in the design
 
