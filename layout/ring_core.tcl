@@ -487,18 +487,25 @@ proc dummy {name type w l} { list $name $type $w $l 1 [expr {[string match n* $t
     [expr {[string match n* $type] ? "VSS" : "VDD"}] [expr {[string match n* $type] ? "VSS" : "VDD"}] }
 
 # code buffers, band and filt_fast inverters
-set ndev {}; set pdev {}
+# Each bit: code_c and code_y lead to the dummy gate's strong stage, code_x to the on gate's.
+# Bits 0 to 2 take the first pair of rows and bits 3 to 5 the second.
 foreach i {0 1 2 3 4 5} {
+    set half [expr {$i / 3}]
     set m [expr {6 * $i}]
-    lappend ndev [list XM[expr {$m + 2}] nfet_01v8 0.42 1 1 VSS code${i}_b code$i] \
+    set k [expr {80 + 4 * $i}]
+    lappend ndev($half) [list XM[expr {$k + 1}] nfet_01v8 0.5 0.15 1 VSS code${i}_c code$i] \
+        [list XM[expr {$k + 3}] nfet_01v8 1 0.15 1 VSS code${i}_y code${i}_c] \
+        [list XM[expr {$m + 2}] nfet_01v8 2 0.15 2 VSS code${i}_b code${i}_y] \
         [list XM[expr {$m + 4}] nfet_01v8 1 0.15 1 VSS code${i}_x code$i] \
-        [list XM[expr {$m + 6}] nfet_01v8 0.42 1 1 VSS code${i}_on code${i}_x]
-    lappend pdev [list XM[expr {$m + 1}] pfet_01v8 2 0.15 1 VDD code${i}_b code$i] \
-        [list XM[expr {$m + 3}] pfet_01v8 0.42 1 1 VDD code${i}_x code$i] \
-        [list XM[expr {$m + 5}] pfet_01v8 2 0.15 1 VDD code${i}_on code${i}_x]
+        [list XM[expr {$m + 6}] nfet_01v8 2 0.15 2 VSS code${i}_on code${i}_x]
+    lappend pdev($half) [list XM$k pfet_01v8 1 0.15 1 VDD code${i}_c code$i] \
+        [list XM[expr {$k + 2}] pfet_01v8 0.42 0.15 1 VDD code${i}_y code${i}_c] \
+        [list XM[expr {$m + 1}] pfet_01v8 2 0.15 4 VDD code${i}_b code${i}_y] \
+        [list XM[expr {$m + 3}] pfet_01v8 0.42 0.15 1 VDD code${i}_x code$i] \
+        [list XM[expr {$m + 5}] pfet_01v8 2 0.15 4 VDD code${i}_on code${i}_x]
 }
-lappend ndev {XM38 nfet_01v8 0.5 0.15 1 VSS band_n band} {XM40 nfet_01v8 0.5 0.15 1 VSS filt_fast_b filt_fast}
-lappend pdev {XM37 pfet_01v8 1 0.15 1 VDD band_n band} {XM39 pfet_01v8 1 0.15 1 VDD filt_fast_b filt_fast}
+lappend ndev(1) {XM38 nfet_01v8 0.5 0.15 1 VSS band_n band} {XM40 nfet_01v8 0.5 0.15 1 VSS filt_fast_b filt_fast}
+lappend pdev(1) {XM37 pfet_01v8 1 0.15 1 VDD band_n band} {XM39 pfet_01v8 1 0.15 1 VDD filt_fast_b filt_fast}
 # an nfet row, its channel of the given number of tracks, and optionally a pfet row above it
 proc stack {y ndev tracks {pdev {}} {column 0}} {
     lassign [row 1 $y $::X0 $ndev $column] bottom top
@@ -530,7 +537,8 @@ proc stack {y ndev tracks {pdev {}} {column 0}} {
     return [expr {$yp + 7.0}]
 }
 
-set y [stack 6.0 $ndev 23 $pdev 5.6]
+set y [stack 6.0 $ndev(0) 16 $pdev(0) 7.0]
+set y [stack $y $ndev(1) 18 $pdev(1) 7.0]
 
 # replica switches, dummies at the ends
 set sw [list [dummy DUMSW0 nfet_01v8 2 0.15]]
@@ -749,6 +757,13 @@ foreach net $bus_nets {
     set yt [expr {$qy0 - $track($net)}]
     foreach dx [expr {$net in {VSS VDD} ? {-1.2 0 1.2} : {0}}] { via [expr {$spine($net) + $dx}] $yt m2 m4 }
     lappend spine_y($net) $yt
+}
+# the inner VSS ring shields swing_mid from band and ties to the VSS spine as well
+foreach {net w} $ring d $offsets {
+    if {$net ne "VSS" || $d == $track(VSS)} continue
+    set yt [expr {$qy0 - $d}]
+    via $spine(VSS) $yt m2 m4
+    lappend spine_y(VSS) $yt
 }
 lassign $mim_vdd x y
 set yt [expr {$qy0 - [lindex $offsets end]}]

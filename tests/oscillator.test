@@ -10,12 +10,12 @@ proc nanoseconds {values} {
 
 # SCHEDULE
 # Slow band estimate: 150 MHz at code 0 and 10.875 MHz a code, so code 0 is held 33.333 ns with
-# 13.333 ns left out, and code 40 (585 MHz) for 6 ns and three periods. The fast band runs at
+# 13.333 ns left out, and code 40 (585 MHz) for 10 ns and three periods. The fast band runs at
 # 750 MHz at code 40.
-test schedule-1 {each code waits two periods or 6 ns and is read for three periods} -body {
+test schedule-1 {each code waits two periods or 10 ns and is read for three periods} -body {
     lassign [oscillator::schedule slow {0 40}] steps starts ends
     list [nanoseconds $steps] [nanoseconds $starts] [nanoseconds $ends]
-} -result {{12.000 45.333} {25.333 51.333} {45.333 56.462}}
+} -result {{12.000 45.333} {25.333 55.333} {45.333 60.462}}
 
 test schedule-2 {the preset's fit starts at 30 ns and holds each level 6 ns and then 16 periods} -body {
     lassign [oscillator::fit_schedule fast 40 {0.8 1.0}] steps starts ends
@@ -25,7 +25,7 @@ test schedule-2 {the preset's fit starts at 30 ns and holds each level 6 ns and 
 test schedule-4 {a given start moves every step and window alike} -body {
     lassign [oscillator::schedule slow {0 40} 30e-9] steps starts ends
     list [nanoseconds $steps] [nanoseconds $starts] [nanoseconds $ends]
-} -result {{30.000 63.333} {43.333 69.333} {63.333 74.462}}
+} -result {{30.000 63.333} {43.333 73.333} {63.333 78.462}}
 
 test schedule-3 {a band with no estimate fails} -body {
     oscillator::schedule middle {0 1}

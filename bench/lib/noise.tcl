@@ -45,7 +45,7 @@ namespace eval noise {
                           {replica_* * *} {amp_* * *} {vbp amp_mirror VDD} {VDD vbp_zero VDD}}
         tails            {{x?_sum? * *} {x?_tail?_? * *} {x?_tail1 band_n x?_share}}
         switching        {{ph?? * *} {x?_mid? * *} {x?_latch * *}}
-        rest             {{code?_* code* *} {band_n band *} {filt_fast_b filt_fast *} {VSS VSS VSS} {VDD VDD VDD} {* 0}}
+        rest             {{code?_* code* *} {band_n band *} {filt_fast_b filt_fast *} {VSS VSS VSS} {VDD VDD VDD}}
     }
 }
 

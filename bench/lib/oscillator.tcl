@@ -9,7 +9,7 @@ namespace eval oscillator {
     variable estimate {slow {150e6 10.875e6} fast {195e6 13.875e6}}
     variable periods 5       ;# typical periods that each code is held
     variable settle 2        ;# of those, left out after the step
-    variable settle_least 6e-9 ;# least time left out, for the replica's amplifier
+    variable settle_least 10e-9 ;# least time left out, for the replica's amplifier and the fine line
     # Start-up before the first code. The ring starts from its operating point, and its period
     # is within 0.05% of the settled one from its first cycle at tt and ss_hot. The preset search
     # keeps its 30 ns, so that the loop and pump benches, which place their runs from its
@@ -20,9 +20,11 @@ namespace eval oscillator {
 
 # SCHEDULE
 # Time of each code step and the window measured after it. Each code is held for five periods of
-# its typical frequency, and the first two, or 6 ns where they are shorter, are left out. A code
+# its typical frequency, and the first two, or 10 ns where they are shorter, are left out. A code
 # step moves vbp by a few mV, and the replica's amplifier takes about 6 ns to settle the glitch
-# of a major carry (31 to 32 read 5 MHz high 4 ns after the step at tt).
+# of a major carry. On the extracted ring a falling code0_on also kicks the fine line by 50 mV
+# through the wiring beside it, which recovers with a time constant of about 3.5 ns (47 to 48
+# read 8 MHz low 6 ns after the step at tt, 1.3 MHz low after 10 ns).
 proc oscillator::schedule {band codes {begin ""}} {
     variable estimate
     variable periods

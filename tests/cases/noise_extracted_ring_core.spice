@@ -34,5 +34,4 @@ X2593 vbp vbp_zero VSS sky130_fd_pr__res_high_po_1p41 l=1.41
 X364 VSS swing_top VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.95
 C0 ph0p VSS 4.1f
 Cw12 x1_midp x1_midn 0.8f
-Rfloat0 net_75_21_528_69_m2 0 1e15
 .ends ring_core

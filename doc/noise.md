@@ -82,7 +82,7 @@ placed by path. The rules are:
 | Replica | the resistors from VDD to swing_mid, swing_mid to swing_top, swing_top to VSS and vbp to vbp_zero, the sink on swing_top gated by vtail, every device with a diffusion on a replica_ or amp_ net, the amplifier's output device (gate amp_mirror, drain vbp) and the capacitor device on vbp_zero |
 | Cell tails | every device with a diffusion on a cell's sum node or on one of its code tails (x?_tail1_k, x?_tail2_k), and the share switch gated by band_n |
 | Switching | every device with a diffusion on a phase, on a cell's midp or midn, or on its latch node |
-| Rest | the code, band and filt_fast inverters, the dummies (every terminal on VSS, or every terminal on VDD), and the extraction's 1e15 ohm tie from a floating wire to node 0 |
+| Rest | the code, band and filt_fast inverters, and the dummies (every terminal on VSS, or every terminal on VDD) |
 
 On the extraction of 8b167bc the rules place 333 devices: 2 in the bias, 1 on the fine line, 8
 among the filter resistors, 34 in the replica, 176 in the tails, 64 in the switching group and 48
