@@ -14,25 +14,6 @@ namespace eval pump_check {
 }
 
 # DECK
-# The tt corner of the kit's combined models, as in signoff's own header.
-proc pump_check::header {pdk} {
-    set combined [file join $pdk sky130A libs.tech combined]
-    set lines [list ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    foreach file {continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice
-        continuous/parameters_cap_nom.spice continuous/models_global.spice continuous/models_fet.spice
-        continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice
-        continuous/models_capacitors.spice corners/tt.spice corners/tt/specialized_cells.spice
-        rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice} {
-        set path [file join $combined $file]
-        if {![file isfile $path]} {
-            error "the kit has no $file under $combined"
-        }
-        lappend lines ".include \"$path\""
-    }
-    lappend lines ".option seed=1 method=trap" ".temp 27"
-    return [join $lines \n]
-}
-
 # Every input comes through a kit buffer on a supply of its own, as the PFD and the logic drive it.
 proc pump_check::driver {name wave} {
     return [join [list "v_$name ${name}_source 0 $wave" \
@@ -45,7 +26,7 @@ proc pump_check::deck {pdk netlist cells} {
     variable unit
     variable settings
     variable states
-    set lines [list "* pump steering at tt" [header $pdk]]
+    set lines [list "* pump steering at tt" [spice::typical_header $pdk]]
     lappend lines ".include \"$cells\"" ".include \"$netlist\""
 
     # SUPPLIES AND REFERENCE
@@ -176,13 +157,7 @@ proc pump_check::main {argv} {
         error "the kit has no cell netlist at $cells"
     }
 
-    # signoff's start-up file exists only inside its runs, so the folder gets its own
-    file mkdir $folder
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
-    close $handle
-    set ::env(SPICE_USERINIT_DIR) [file normalize $folder]
-    set spice::folder $folder
+    spice::standalone $folder
 
     set result [spice::run pump_check [deck $::env(PDK_ROOT) $netlist $cells]]
     set currents [currents [dict get $result log]]

@@ -126,7 +126,7 @@ test pump_check-deck-levels {UP held takes up high and upb low, with DN idle} -b
 } -result {{alter v_up dc = 1.8} {alter v_upb dc = 0} {alter v_dn dc = 0} {alter v_dnb dc = 1.8}}
 
 test pump_check-nokit {a kit root without the models fails} -body {
-    pump_check::header /nokit
+    spice::typical_header /nokit
 } -returnCodes error -match glob -result {the kit has no continuous/parameters_fet_tt.spice under *}
 
 # WHOLE CHECK

@@ -141,3 +141,36 @@ proc spice::figure {name value {format %.6g}} {
         puts "$name = [format $format $value]"
     }
 }
+
+# TYPICAL HEADER
+# The tt corner of the kit's combined models at 27 C, as in signoff's own header, for a check
+# that runs outside signoff.
+proc spice::typical_header {pdk} {
+    set combined [file join $pdk sky130A libs.tech combined]
+    set lines [list ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    foreach file {continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice
+        continuous/parameters_cap_nom.spice continuous/models_global.spice continuous/models_fet.spice
+        continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice
+        continuous/models_capacitors.spice corners/tt.spice corners/tt/specialized_cells.spice
+        rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice} {
+        set path [file join $combined $file]
+        if {![file isfile $path]} {
+            error "the kit has no $file under $combined"
+        }
+        lappend lines ".include \"$path\""
+    }
+    lappend lines ".option seed=1 method=trap" ".temp 27"
+    return [join $lines \n]
+}
+
+# signoff's start-up file exists only inside its runs, so a check run outside signoff gives its
+# folder one of its own.
+proc spice::standalone {path} {
+    variable folder
+    file mkdir $path
+    set handle [open [file join $path .spiceinit] w]
+    puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    close $handle
+    set ::env(SPICE_USERINIT_DIR) [file normalize $path]
+    set folder $path
+}
