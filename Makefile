@@ -8,7 +8,7 @@ CORNER ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layout extract layout-png venv test check-pump loop osc model main typical-params icp-table crossings clean
+.PHONY: all netlists layout extract layout-png venv test check-pump check-filter loop osc model main typical-params icp-table crossings clean
 
 all: netlists
 
@@ -140,8 +140,15 @@ crossings: netlists venv
 check-pump: netlists
 	$(TCLSH) scripts/pump_check.tcl build/xschem/cp.spice build/pump_check
 
+# LOOP FILTER
+# The lpf cell's impedance at tt, its R, C1 and C2 fitted into a copy of model/typical_params.json,
+# and the loop dynamics of that file over both bands, every code and N. Prints "loop filter fails"
+# where the phase margin or bandwidth misses its row, and exits 2 when it cannot run.
+check-filter: netlists venv
+	$(TCLSH) scripts/filter_check.tcl build/xschem build/filter_check
+
 # TESTS
-# The tests run the pump check on the built schematic.
+# The tests run the pump check and the loop filter check on the built schematics.
 test: venv netlists
 	$(TCLSH) tests/all.tcl
 
