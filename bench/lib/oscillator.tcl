@@ -62,7 +62,9 @@ proc oscillator::timeline {settles windows {begin ""}} {
 # ring_core with v2i, bias, scl2cmos and div2 as its load; vctrl from a source. Bias outputs
 # with no block here are loaded by resistors in place of their diodes. The band and code inputs
 # are ideal sources with 200 ps edges, since kit buffers would add an eighth to the devices of
-# every time point. A code sweep holds filt_fast asserted, as the band search does, and a run at
+# every time point. Each code source has 1 kOhm in series, about a logic driver's output: without
+# it the extracted ring's slow-band sweep at ss_hot stopped with a time step too small at the
+# step from 55 to 56, on the branch of an ideal code source. A code sweep holds filt_fast asserted, as the band search does, and a run at
 # one code holds it low, as in lock.
 proc oscillator::deck {context name band vctrl codes {begin ""}} {
     lassign [schedule $band $codes $begin] steps starts ends
@@ -89,7 +91,7 @@ proc oscillator::circuit {context name title band control code_waves stop {filt_
     lappend lines "v_band band 0 [stimulus::level $context [expr {$band eq "slow"}]]"
     lappend lines "v_filt_fast filt_fast 0 [stimulus::level $context $filt_fast]"
     foreach wave $code_waves bit {0 1 2 3 4 5} {
-        lappend lines "v_code$bit code$bit 0 $wave"
+        lappend lines "v_code$bit code${bit}_source 0 $wave" "r_code$bit code${bit}_source code$bit 1k"
     }
     lappend lines [kick $context ""]
     lappend lines ".save v(clk)"

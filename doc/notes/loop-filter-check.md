@@ -39,10 +39,10 @@ bench's rows judge the filter against each corner's own fitted ring.
 
 ## Results
 
-From `make check-filter` at tt on the schematic, commit 1bd688a. The faulty copy is the same
-commit with `tests/faults/lpf_resistor_length.patch` applied, built with `make netlists venv`.
-The half and twice rows come from the same script on copies of the built netlists with R1 at
-34.135 and 136.54 um.
+From `make check-filter` at tt on the schematic, commit 1bd688a, with pll_icp's gain table taken
+from the schematic. The faulty copy is the same commit with `tests/faults/lpf_resistor_length.patch`
+applied, built with `make netlists venv`. The half and twice rows come from the same script on
+copies of the built netlists with R1 at 34.135 and 136.54 um.
 
 | Filter | R (kohm) | C1 (pF) | C2 (pF) | Least phase margin (deg) | Bandwidth (MHz) | Result |
 |---|---|---|---|---|---|---|
@@ -55,6 +55,12 @@ Every fit is within 0.01% of the impedance. R is not in proportion to length, be
 resistor's ends add about 0.28 kohm at any length. The least margin falls at N = 8, fast band, code 31
 (icp 2, Kv 103.4 MHz/V), except with R doubled, where it falls at N = 8, slow band, code 40
 (icp 4, Kv 81.0 MHz/V), which also gives the greatest bandwidth.
+
+Once the gain table was retaken from the extracted ring core (lower gains, so more pump current
+at each code), the same check on the drawn filter read 61.47 deg and 1.983 to 2.986 MHz, and the
+planted fault 9.97 deg and 1.017 to 1.228 MHz (fails). Both keep the typical parameter file's
+ring, which is still the ring before its resize (open item typical_params), so these margins are
+the check's own and the model bench's rows judge each corner's fitted ring.
 
 ## Planted fault
 
