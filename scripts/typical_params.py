@@ -23,7 +23,7 @@ def main(argv):
                      " (signoff sim signoff/pll.toml model --corner tt); regenerate whenever a block changes",
         "run": str(folder),
         **values,
-        "source": "schematic: block runs of the model bench at tt",
+        "source": "block runs of the model bench at tt: the ring core extracted, every other block a schematic",
     }
     out.write_text(json.dumps(values, indent=1) + "\n")
     return 0

@@ -131,12 +131,12 @@ test filter_check-loop-known {a known table gives its R, C1 and C2 and the known
     set loop [filter_check::loop $folder [impedance_table [file join $folder filter.data] 16000.9 30.0402e-12 1.18697e-12]]
     list [format "%.1f %.4g %.4g" {*}[lmap name {r_ohm c1_f c2_f} {dict get $loop filter $name}]] \
          [format "%.2f %.3f %.3f" {*}[dict values [dict get $loop dynamics]]] \
-         [string match "*dynamics: phase_margin_min_deg 61.472 at N = 8*" [dict get $loop notes]]
+         [string match "*dynamics: phase_margin_min_deg 62.318 at N = 12*" [dict get $loop notes]]
 } -cleanup {
     removeDirectory filter_check_loop
-} -result {{16000.9 3.004e-11 1.187e-12} {61.47 1.983 2.986} 1}
+} -result {{16000.9 3.004e-11 1.187e-12} {62.32 1.784 2.460} 1}
 
-test filter_check-loop-factor {R at half and at twice its value both fail on phase margin, twice also on bandwidth} -body {
+test filter_check-loop-factor {R at half and at twice its value both fail on phase margin} -body {
     set folder [makeDirectory filter_check_factor]
     set results {}
     foreach r {8000 32000} {
@@ -146,7 +146,7 @@ test filter_check-loop-factor {R at half and at twice its value both fail on pha
     set results
 } -cleanup {
     removeDirectory filter_check_factor
-} -match glob -result {{{ least phase margin 4*.* deg, under 50 deg}} {{ least phase margin 4*.* deg, under 50 deg} { greatest bandwidth 5.* MHz, over 5 MHz}}}
+} -match glob -result {{{ least phase margin 4*.* deg, under 50 deg}} {{ least phase margin 4*.* deg, under 50 deg}}}
 
 test filter_check-loop-no-table {a missing impedance table stops the fit} -body {
     set folder [makeDirectory filter_check_none]

@@ -57,10 +57,9 @@ resistor's ends add about 0.28 kohm at any length. The least margin falls at N =
 (icp 4, Kv 81.0 MHz/V), which also gives the greatest bandwidth.
 
 Once the gain table was retaken from the extracted ring core (lower gains, so more pump current
-at each code), the same check on the drawn filter read 61.47 deg and 1.983 to 2.986 MHz, and the
-planted fault 9.97 deg and 1.017 to 1.228 MHz (fails). Both keep the typical parameter file's
-ring, which is still the ring before its resize (open item typical_params), so these margins are
-the check's own and the model bench's rows judge each corner's fitted ring.
+at each code) and the typical parameter file from the model bench at tt on the extracted ring
+core (commit 65234a0), the same check read 62.32 deg and 1.784 to 2.460 MHz on the drawn filter,
+and 9.49 deg and 0.965 to 1.125 MHz with the planted fault, which fails on both.
 
 ## Planted fault
 
