@@ -136,7 +136,7 @@ tracking steps across one; the soft step then toggles between the two codes for 
 cycles, and each toggle on 07c576b costs the ring about 1.6 ns of phase at ss_hot at 31 to 32,
 which the model's plant does not carry, so no bench row sees it. A dump node held near the sum
 nodes at every code (a small standing current into it, or the dump cascode sized and biased from
-the code) is the next thing to try; it needs the osc, model and loop benches again.
+the code) is the next thing to try; it needs the osc, model and loop benches again. The ring core note on the carry glitch records what was tried next.
 
 ## Figures before and after
 
