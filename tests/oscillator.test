@@ -31,4 +31,18 @@ test schedule-3 {a band with no estimate fails} -body {
     oscillator::schedule middle {0 1}
 } -returnCodes error -match glob -result {*middle*}
 
+# PRESET CENTRING
+# Window 0.7 to 1.2 V, so its outer quarters end at 0.825 and 1.075 V.
+test centre-1 {a vctrl in the lowest quarter tries a lower code, one in the highest a higher code} -body {
+    list [oscillator::centre_move 0.74 0.7 1.2] [oscillator::centre_move 1.15 0.7 1.2]
+} -result {-1 1}
+
+test centre-2 {the middle half stays, up to its edges} -body {
+    list [oscillator::centre_move 0.95 0.7 1.2] [oscillator::centre_move 0.825 0.7 1.2] [oscillator::centre_move 1.075 0.7 1.2]
+} -result {0 0 0}
+
+test centre-3 {an empty or reversed window fails} -body {
+    oscillator::centre_move 0.9 1.2 0.7
+} -returnCodes error -match glob -result {*empty*}
+
 cleanupTests

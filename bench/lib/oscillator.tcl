@@ -62,10 +62,9 @@ proc oscillator::timeline {settles windows {begin ""}} {
 # ring_core with v2i, bias, scl2cmos and div2 as its load; vctrl from a source. Bias outputs
 # with no block here are loaded by resistors in place of their diodes. The band and code inputs
 # are ideal sources with 200 ps edges, since kit buffers would add an eighth to the devices of
-# every time point. Each code source has 1 kOhm in series, about a logic driver's output: without
-# it the extracted ring's slow-band sweep at ss_hot stopped with a time step too small at the
-# step from 55 to 56, on the branch of an ideal code source. A code sweep holds filt_fast asserted, as the band search does, and a run at
-# one code holds it low, as in lock.
+# every time point. Each code source has 1 kOhm in series, about a logic driver's output. A code
+# sweep holds filt_fast asserted, as the band search does, and a run at one code holds it low,
+# as in lock.
 proc oscillator::deck {context name band vctrl codes {begin ""}} {
     lassign [schedule $band $codes $begin] steps starts ends
     set waves {}
@@ -95,7 +94,9 @@ proc oscillator::circuit {context name title band control code_waves stop {filt_
     }
     lappend lines [kick $context ""]
     lappend lines ".save v(clk)"
-    lappend lines ".options klu"
+    # At the default reltol the extracted ring's slow-band sweep at ss_hot stopped with a time step
+    # too small at the step from 55 to 56, with or without the code sources' resistors; 5e-4 runs.
+    lappend lines ".options klu reltol=5e-4"
     lappend lines ".tran 20p [format %.7e $stop] 0 20p"
     lappend lines ".control" "set numdgt=10" "run" "set wr_singlescale" "set wr_vecnames"
     lappend lines "wrdata $name.data v(clk)" ".endc" ".end"
@@ -219,5 +220,39 @@ proc oscillator::preset {context band target levels} {
         error "no code of the $band band holds $target Hz inside the window (codes tried: $tried)"
     }
     lassign $result vctrl gain
+
+    # CENTRING
+    # A target in the outer quarter of the window is tried on the next code towards the middle,
+    # which is kept where it holds the target nearer the middle.
+    set move [centre_move $vctrl $low $high]
+    set other [expr {$preset + $move}]
+    if {$move != 0 && $other >= 0 && $other < 64 && $other ni $tried} {
+        lappend tried $other
+        set run [spice::run fit$other [fit_deck $context fit$other $band $other $levels]]
+        set cpu [expr {$cpu + [dict get $run cpu]}]
+        set other_curve [fit_frequencies $context $run $band $other $levels]
+        if {"" ni $other_curve && ![catch {measure::control_for $levels $other_curve $target} other_result]
+            && abs([lindex $other_result 0] - $middle) < abs($vctrl - $middle)} {
+            set preset $other
+            set curve $other_curve
+            lassign $other_result vctrl gain
+        }
+    }
     dict create code $preset curve $curve vctrl $vctrl gain $gain cpu $cpu
+}
+
+# Which way to try the next code: -1 where vctrl lies in the window's lowest quarter (a lower
+# code needs more vctrl for the same frequency), +1 in its highest quarter, 0 in between.
+proc oscillator::centre_move {vctrl low high} {
+    if {!($high > $low)} {
+        error "centre_move: the window $low to $high is empty"
+    }
+    set quarter [expr {($high - $low) / 4.0}]
+    if {$vctrl < $low + $quarter} {
+        return -1
+    }
+    if {$vctrl > $high - $quarter} {
+        return 1
+    }
+    return 0
 }
