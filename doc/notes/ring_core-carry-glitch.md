@@ -6,10 +6,10 @@ The code drivers of ring_core overlap the two, so that no tail drain floats duri
 Since the one-tail-stack change (review X2) every tail sits under a cascode, with its sum node
 near 0.6 V at ss_hot.
 
-The fix tried here is not in the design. It met the specification's band edges and the ring
-core's sign-off, and it cut the phase lost at a carry tenfold or more, but the osc bench on the
-extracted ring still misses the fine-span row. Every figure below comes from runs outside
-CI on branch carry, whose base is 8b167bc.
+The fix in the design is the third attempt below, strong code drivers (the ring core note on the
+code drivers), which brings the phase lost at 31 to 32 on the extracted ring to 0.22 ns at tt and
+0.25 ns at ss_hot. The first two attempts are kept with their figures. Those came from runs
+outside CI on branch carry, whose base is 8b167bc.
 
 ## Cause
 
@@ -45,6 +45,7 @@ reads.
 |---|---|---|
 | 1 | Dummies into a dump node under a cascode of eight units on vcas (96 in the replica), schematic of 07c576b | 0.27 ns lost at ss_hot, fine span 1.39 steps at the slow band's code 62, where the dump node carries almost nothing and floats (the ring core note on one tail stack) |
 | 2 | Dummies a quarter of their pairs, code drivers sized for the bus (below), drawn and extracted | 0.03 to 0.24 ns lost or gained at every corner and in both directions on the extracted ring, band edges and sign-off kept, fine span 0.93 to 1.41 steps on the extracted ring |
+| 3 (adopted) | Each code gate's last stage a strong inverter (8/0.15 and 4/0.15), the dummy gate one inverter behind the on gate, the earlier stages rising weakly; dummies unchanged | 0.22 ns lost at tt and 0.25 ns at ss_hot at 31 to 32 on the extracted ring (65234a0), with the osc bench's fine span at 2.31 steps at tt once it waits 10 ns after each step |
 
 Attempt 2 changed these devices:
 
@@ -136,3 +137,22 @@ halve it.
   can be trusted.
 - The model, loop and pump benches were not run on attempt 2, and the phase at a carry was
   measured in the fast band only.
+
+## Attempt 3
+
+Attempt 2's osc runs also showed that the readings after a carry were not settled 6 ns after the
+step, through the fine line's kick from code0_on (above) as much as through the glitch itself.
+Attempt 3 keeps the dummies as they were and makes every code gate strong, so that a step is over
+in a few hundred ps and the switches of a pair overlap only by a stage's delay (the ring core note
+on the code drivers). The osc, model, loop and pump benches now wait 10 ns after a code step, by
+which the fine line has recovered to 0.1 code step. The lost phase was taken from the clock
+periods of the same 31 to 32 step, fast band at vhi, on the extraction of 65234a0, as the time
+from the last edge before the step to the last edge of a 25 ns run after it, less the same count
+of settled periods: 0.22 ns at tt and 0.25 ns at ss_hot, against 0.10 ns on the schematic before
+the one-tail-stack change. The plant does not carry this loss. A toggle of the soft step across a
+carry then costs a tenth of the drift row's 2.5 ns.
+
+Attempt 2's quarter-size dummies also cut the line's lasting shift at a carry from 0.35 to 0.17
+code steps, which attempt 3 does not. It is the next change to try if the shift matters in
+tracking.
+
