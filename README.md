@@ -166,13 +166,18 @@ reference, MIM capacitor and replica below the quad. Both scripts run in Magic t
 - A substrate guard ring on VSS surrounds the four cells, and every device row has its own tap
   strip.
 
-The layout is matched against the schematic less its wire-load capacitors, which the layout
-replaces (`build/lvs/ring_core.spice`). signoff's extraction keeps every finger and unit as a
-device (about 3,000), so `make extract` merges parallel devices into one of m units
-(`scripts/merge_parallel.tcl`), and the benches read that netlist. The ring core's area is
-272,080 um2 (signoff's ring_core.area_um2, 287.7 by 945.7 um). The rows of top-level devices
-below the quad are not packed yet, which leaves about 60 by 385 um beside the quad and 70 by
-560 um beside the rows empty.
+- Each code bit drives its switches in the four cells and the replica through about 0.4 pF of
+  code line, so the last stage of each gate is a strong inverter and the two switches of a pair
+  are ordered by the stages ahead of it (`doc/notes/ring_core-code-drivers.md`). The driver rows
+  take two pairs of device rows, bits 0 to 2 and bits 3 to 5.
+
+The layout is matched against the schematic as xschem writes it, which has no wire-load
+estimates of its own. signoff's extraction keeps every finger and unit as a device (about
+3,100), so `make extract` merges parallel devices into one of m units
+(`scripts/merge_parallel.tcl`), and the benches of both configurations read that netlist. The
+ring core's area is 279,786 um2 (287.7 by 972.5 um, from the GDS of the final layout; signoff's
+ring_core.area_um2). The rows of top-level devices below the quad are not packed yet, which
+leaves about 60 by 385 um beside the quad and 70 by 580 um beside the rows empty.
 
 One `signoff run signoff/ring_core.toml` on commit 83ac380 with the extraction's configuration
 added, outside CI, gave these figures from the extracted ring core, fed and loaded by the
