@@ -28,14 +28,13 @@ namespace eval noise {
         tails            {xring.x?.xm[7-9] xring.x?.xm1[1-9] xring.x?.xm2? xring.x?.xm30
                           xring.x?.xm3[7-9] xring.x?.xm4? xring.x?.xm5[0-6] xring.x?.xm60}
         switching        {xring.x?.xm[1-6] xring.x?.xm10 xring.x?.xm3[1-6] xring.x?.xm5[7-9]}
-        rest             {xconvert xring.xm[1-9] xring.xm[1-3]? xring.xm40 r_ib_cp r_ib_cmp r_ib_dcc r_sum r_dummy}
+        rest             {xconvert xring.xm[1-9] xring.xm[1-3]? xring.xm40 xring.xm[89]? xring.xm10? r_ib_cp r_ib_cmp r_ib_dcc r_sum r_dummy}
     }
 
     # EXTRACTED RING CORE BY NETS
     # The extraction keeps no instance names, so its devices are placed by the nets on their
     # terminals instead: {drain gate source} for a transistor and {end end} for a resistor, either
-    # way round, since the merge may turn a device. x? is any of the four cells. The extraction
-    # ties each floating wire to node 0 through 1e15 ohm, and that tie goes with the rest.
+    # way round, since the merge may turn a device. x? is any of the four cells.
     # Everything in the deck outside the ring core is still placed by the table above.
     variable nets {
         bias             {{ib_ring ib_ring VSS} {ib_v2i ib_v2i VSS}}

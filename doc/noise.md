@@ -84,9 +84,11 @@ placed by path. The rules are:
 | Switching | every device with a diffusion on a phase, on a cell's midp or midn, or on its latch node |
 | Rest | the code, band and filt_fast inverters, and the dummies (every terminal on VSS, or every terminal on VDD) |
 
-On the extraction of 8b167bc the rules place 333 devices: 2 in the bias, 1 on the fine line, 8
-among the filter resistors, 34 in the replica, 176 in the tails, 64 in the switching group and 48
-in the rest. These are the schematic's counts, with the 7 dummies and the tie added to the rest.
+On the extraction of 4f6c0f3 the rules place 356 devices: 2 in the bias, 1 on the fine line, 8
+among the filter resistors, 34 in the replica, 176 in the tails, 64 in the switching group and 71
+in the rest. These are the schematic's counts, with the 7 dummies added to the rest; the rest
+also holds the 24 devices of the strong code drivers (the ring core's note on its code drivers).
+The shield ring of the code bus is tied to VSS, so no wire floats.
 
 A group's share of the density is interpolated in log frequency between the summaries at every
 phase, and the group's density goes through the same free-running ring and loop model as the
