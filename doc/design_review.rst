@@ -276,9 +276,10 @@ that will carry the test. A second reading of the plan added case S1.
        to 12.7 fF of wiring each, from 16.5 to 23.4) and every tail, cascode and band switch was
        widened 1.2 times at the same overdrive, which keeps the bit-5 tail's 48 mV over Vdsat at
        ss_hot and code 63.
-     - Run: signoff/ring_core.toml's extracted_band_edges on the drawn ring core, 31.8% at
-       ss_hot and 40.3% at ss_cold, the fast top at 1054.5 and 1122.6 MHz (the ring core's note
-       on the extraction ratio, and its note on the resize).
+     - Run: signoff/ring_core.toml's extracted_band_edges on the drawn ring core with its
+       strong code drivers, 33.0% at ss_hot and 41.1% at ss_cold, the fast top at 1064.0 and
+       1128.7 MHz (one signoff run on commit 4f6c0f3, outside CI; the ring core's note on the
+       extraction ratio, and its note on the resize).
    * - X2
      - The first inverter's tails sat under the latch share's cascode and the second inverter's
        and the replica's did not, so the first inverter's swing was 8.8% under the replica's at

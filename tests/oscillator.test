@@ -17,10 +17,10 @@ test schedule-1 {each code waits two periods or 10 ns and is read for three peri
     list [nanoseconds $steps] [nanoseconds $starts] [nanoseconds $ends]
 } -result {{12.000 45.333} {25.333 55.333} {45.333 60.462}}
 
-test schedule-2 {the preset's fit starts at 30 ns and holds each level 6 ns and then 16 periods} -body {
+test schedule-2 {the preset's fit starts at 30 ns and holds each level 30 ns and then 16 periods} -body {
     lassign [oscillator::fit_schedule fast 40 {0.8 1.0}] steps starts ends
     list [nanoseconds $steps] [nanoseconds $starts] [nanoseconds $ends]
-} -result {{30.000 57.333} {36.000 63.333} {57.333 84.667}}
+} -result {{30.000 81.333} {60.000 111.333} {81.333 132.667}}
 
 test schedule-4 {a given start moves every step and window alike} -body {
     lassign [oscillator::schedule slow {0 40} 30e-9] steps starts ends

@@ -105,14 +105,22 @@ proc oscillator::circuit {context name title band control code_waves stop {filt_
 
 # FIT
 # One code held while vctrl steps through the given levels, for the loop's preset and its
-# fitted oscillator. After each step v2i settles for 6 ns, and the level is then measured over
-# 16 periods of the typical estimate.
+# fitted oscillator. After each step the V2I and the fine line settle for fit_settle, and the
+# level is then measured over 16 periods of the typical estimate. On the extracted ring core the
+# ring's frequency follows a step of vctrl about 3 ns late and then with a time constant of about
+# 10 ns: at tt, code 31 of the fast band, the step from 0.737 to 1.0 V was within 0.03% of its
+# settled 810.7 MHz after 35 ns, while 6 ns of settling read 806.8 MHz and the level below
+# 772.1 MHz for a settled 780.5 (doc/notes/loop-fit-settling.md).
+namespace eval oscillator {
+    variable fit_settle 30e-9
+}
 proc oscillator::fit_schedule {band code levels} {
     variable estimate
     variable preset_start
+    variable fit_settle
     lassign [dict get $estimate $band] base lsb
     set window [expr {16.0 / ($base + $code * $lsb)}]
-    return [timeline [lrepeat [llength $levels] 6e-9] [lrepeat [llength $levels] $window] $preset_start]
+    return [timeline [lrepeat [llength $levels] $fit_settle] [lrepeat [llength $levels] $window] $preset_start]
 }
 
 proc oscillator::fit_deck {context name band code levels} {
