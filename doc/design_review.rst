@@ -135,9 +135,10 @@ that will carry the test. A second reading of the plan added case S1.
      - Misses a row after layout
      - Wire loads count the coupling between anti-phase neighbours, and the top at ss_hot is
        at least 960 MHz on that schematic.
-     - Run: the osc bench's fast_band_max_mhz at ss_hot, and the ring bench of
-       signoff/ring_core.toml (band_edge_margin_pct) on the extracted ring core, whose fast top
-       at ss_hot is 1054.5 MHz.
+     - Run: the osc bench's fast_band_max_mhz at ss_hot, on the extracted ring core since
+       signoff/pll.toml names its layout: 1078.7 MHz (one osc bench run on commit c05ba12,
+       outside CI), and the ring bench of signoff/ring_core.toml (band_edge_margin_pct), whose
+       fast top at ss_hot is 1064.0 MHz on commit 4f6c0f3.
    * - L8
      - At the crossings the fast band's top was 686 MHz (ss, 1.71 V, -40 C) and the bottoms
        461 and 566 MHz (ff, 1.71 V, 125 C), and the ring rose 25% from cold to hot.
@@ -296,9 +297,11 @@ that will carry the test. A second reading of the plan added case S1.
      - Risks the bandwidth and jitter rows
      - scripts/icp_table.tcl writes the table from the osc bench's tuning table at tt
        (make icp-table), and the file says so.
-     - Test: tests/icp_table.test. Run: the table retaken on the resized schematic. It is not
-       yet retaken on the extracted ring, because signoff/pll.toml still simulates the
-       schematic (signoff/pending, layout).
+     - Test: tests/icp_table.test. Run: the table retaken from the osc bench on the extracted
+       ring core at tt (commit bb726d4); on it the model bench's phase margin is 62.3, 63.3 and
+       60.3 degrees and its bandwidth 1.78 to 2.45, 1.26 to 1.91 and 2.14 to 3.16 MHz over every
+       band, code and N at tt, ss_hot and ff_cold (one model bench run a corner on commit
+       c05ba12, outside CI).
    * - X4
      - The plant applied the coarse line's 126 us only at start-up, not during the temperature
        ramp.

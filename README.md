@@ -33,49 +33,54 @@ ref_clk ──► pfd ──up/dn──► cp ──► vctrl ─┬─► lpf (
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists with junction areas and estimated wire
-loads), at the three corners of the specification (tt at 1.8 V and 27 C, ss_hot at 1.71 V and
-125 C with resistors and capacitors high, ff_cold at 1.89 V and -40 C with them low). The ring is
-the third cut with one tail stack and resized for its extraction: every inverter of the four
-delay cells has its own base tail and six binary code tails of one unit device (0.6/3), steered
-into VDD when off, under a cascode of its own that also splits the first inverter's latch share,
-on a coarse line filtered near 1.3 kHz that filt_fast bypasses from bias enable to the hand-over,
-with the fine tails on the V2I's fast line and a replica at twelve times an inverter with the
-same stack. Three quarters of the swing reference's current comes from a resistor to VSS, and
-the ring's bias mirrors take 13 of their 20 units from the beta multiplier's branch, which holds
-the frequency at a fixed code within 6.5% of 27 C from -40 to 125 C (the model bench's ring fits
-on the schematic of the third cut at the three corners, before the resize). Each corner comes
-from one `signoff sim` of its bench on commit 83ac380 (osc) and on the same tree with the pump
-table retaken (loop, pump and model, commit dbb8d15), run outside CI, up to nine at a time. Lock
-time and static phase error come from the loop bench's settling run, in which the oscillator and
-dividers are behavioural stand-ins fitted to transistor runs at the corner and every other block
-is transistors. The other loop and pump figures come from transistors, and the loop model's
-figures follow in their own section. The extracted ring core's figures are in the section on
-its layout; these benches do not simulate it yet.
+Every figure below comes from the extracted ring core (the drawn layout of `layout/ring_core.tcl`,
+extracted by signoff with capacitance only and its parallel devices merged), with every other
+block on its schematic (xschem netlists with junction areas), at the three corners of the
+specification (tt at 1.8 V and 27 C, ss_hot at 1.71 V and 125 C with resistors and capacitors
+high, ff_cold at 1.89 V and -40 C with them low). signoff/pll.toml names the ring core's layout,
+so its osc, loop, pump and model benches all simulate the extraction. The ring is the third cut
+with one tail stack, resized for its extraction: every inverter of the four delay cells has its
+own base tail and six binary code tails of one unit device (0.6/3), steered into VDD when off,
+under a cascode of its own that also splits the first inverter's latch share, on a coarse line
+filtered near 1.3 kHz that filt_fast bypasses from bias enable to the hand-over, with the fine
+tails on the V2I's fast line and a replica at twelve times an inverter with the same stack. Each
+code bit reaches the cells through a strong driver. Three quarters of the swing reference's
+current comes from a resistor to VSS, and the ring's bias mirrors take 13 of their 20 units from
+the beta multiplier's branch.
+
+Each corner comes from one `signoff sim signoff/pll.toml BENCH --corner CORNER` outside CI, run
+up to nine at a time: the osc bench at ss_hot and ff_cold and the model bench on commit c05ba12,
+the osc bench at tt and the loop and pump benches on commit fd4c72f (which adds only the preset
+fit's settling to c05ba12). Lock time and static phase error come from the loop bench's settling
+run, in which the oscillator and dividers are behavioural stand-ins fitted to transistor runs at
+the corner and every other block is transistors. The other loop and pump figures come from
+transistors, and the loop model's figures follow in their own section. The schematic's figures
+before the layout (commits 83ac380 and dbb8d15) are compared with these in the ring core's note on
+the extraction ratio.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| Slow band, code 0 at vlo (MHz) | at most 400 | 240.6 | 202.1 | 265.8 | osc | met |
-| Slow band, code 63 at vhi (MHz) | at least 600 | 1244.4 | 1054.3 | 1422.4 | osc | met |
-| Fast band, code 0 at vlo (MHz) | at most 550 | 318.7 | 290.6 | 337.3 | osc | met |
-| Fast band, code 63 at vhi (MHz) | at least 800 | 1624.5 | 1367.4 | 1851.6 | osc | met |
-| Least fine span (code steps) | at least 1.5 | 2.54 | 2.05 | 2.94 | osc | met |
-| Lock time at 800 MHz (us) | at most 1.6 | 0.597 | 0.957 | 0.637 | loop, settling run | met |
-| Static phase error (ps) | at most 150 | 21.5 | 46.6 | 25.4 | loop, settling run | met |
-| Power at 800 MHz in lock (mW) | at most 16 at tt | 14.22 | 13.04 | 16.05 | loop, transistor run | met at tt, corrector not built |
-| Reference spur (dBc) | at most -35 | -84.2 | -80.2 | -82.0 | pump, in lock | met |
+| Slow band, code 0 at vlo (MHz) | at most 400 | 189.0 | 163.9 | 198.4 | osc | met |
+| Slow band, code 63 at vhi (MHz) | at least 600 | 985.6 | 837.0 | 1121.2 | osc | met |
+| Fast band, code 0 at vlo (MHz) | at most 550 | 241.6 | 226.2 | 249.5 | osc | met |
+| Fast band, code 63 at vhi (MHz) | at least 800 | 1270.8 | 1078.7 | 1434.8 | osc | met |
+| Least fine span (code steps) | at least 1.5 | 2.33 | 1.83 | 2.74 | osc | met |
+| Lock time at 800 MHz (us) | at most 1.6 | 0.277 | 0.297 | 0.237 | loop, settling run | met |
+| Static phase error (ps) | at most 150 | 28.3 | 37.0 | 17.4 | loop, settling run | met |
+| Power at 800 MHz in lock (mW) | at most 16 at tt | 14.29 | 12.96 | 15.95 | loop, transistor run | met at tt, corrector not built |
+| Model against transistors (%) | at most 20 | 23.9 | 11.2 | 29.2 | loop, transistor run | missed at tt and ff_cold |
+| Reference spur (dBc) | at most -35 | -84.0 | -82.8 | -85.1 | pump, in lock | met |
 
-The osc bench prints a code step ratio of 1.67, 2.19 and 1.47 and Kv over the window of 95.5 to
-130.8, 77.2 to 103.4 and 117.3 to 155.2 MHz/V at tt, ss_hot and ff_cold. At ss_hot the readings
-after the carries at codes 32, 48 and 56 come out 3 to 4 MHz low, because a code step there costs
-the ring up to 1.65 ns of phase (`signoff/pending`, carry_glitch). The design notes on one tail
-stack and on the resize hold the figures of those two steps. The design notes on the third cut and on the
-replica's noise hold the attempts and the figures of each step, the design note on the cut
-held back from the design the repairs that its merge needed, and the ring core's temperature note
-the three attempts at its temperature coefficient with their costs. The swing now follows the
-supply below about 2 kHz, so at tt the ring before the resize moved by -2.9% per 100 mV at code 0 of the slow band
-and -1.2% at code 63 of the fast band, against -0.6% and +0.5% before (scratch transients of the
-schematic at a fixed code and vctrl, in the ring core's temperature note).
+The osc bench prints a code step ratio of 2.27, 2.81 and 2.07 and Kv over the window of 74.7 to
+96.8, 57.8 to 73.9 and 91.5 to 118.9 MHz/V at tt, ss_hot and ff_cold (`signoff/pending`,
+ring_law). The extracted ring runs at 0.74 to 0.81 of the schematic with its wire-load estimates.
+The model agreement row misses at tt and ff_cold: the ring answers a step of vctrl about 3 ns late
+and then with a time constant of about 10 ns, through the fine line and the replica's loop, and
+near the lock point its gain sits below the chord of the fitted levels, and the loop model carries
+neither (`doc/notes/loop-fit-settling.md`, with the first attempt at it; `signoff/pending`,
+model_agreement). The design notes on one tail stack, the resize, the third cut, the replica's
+noise, the temperature coefficient, the code drivers and the carry glitch hold the attempts and
+figures of each step before this one.
 
 The loop bench makes two runs, as the specification allows where one settling run on
 transistors would take over 30 minutes a corner (the whole top costs about 1.8 s of CPU a
@@ -101,28 +106,32 @@ Lock time counts from the hand-over, when the pump is enabled, to the start of t
 at least 20 reference cycles with 16 output cycles each and a phase error within 300 ps. The
 preset code is found by a sweep of every eighth code of the fast band and a five-level run of
 the nearest code, and the pump setting is the one that pll_icp gives at N = 16 and that code
-(5 units at codes 20, 25 and 16 at tt, ss_hot and ff_cold, with 143.0, 102.9 and 133.9 MHz/V of
-oscillator gain, as the pump bench prints them).
+(6, 7 and 6 units at codes 31, 39 and 27 at tt, ss_hot and ff_cold, with 113.6, 81.7 and
+134.8 MHz/V of oscillator gain, as the pump bench prints them). Each level of the five-level run
+settles 30 ns before it is read, the extracted ring's answer to a step of vctrl, and where the
+target lies in the outer quarter of the window the next code towards the middle is taken.
 Power is the IP's own supply, every analog block included and the duty-cycle corrector, which is
 not built yet, left out. The transistor runs held 16 output cycles in each of their ten reference
-cycles with at most 204 ps of phase error, every judged comparison stepping vctrl the right way.
-The loop bench took 548, 510 and 622 s of CPU at tt, ss_hot and ff_cold.
+cycles with at most 231, 213 and 242 ps of phase error, every judged comparison stepping vctrl the
+right way. The loop bench took 1474, 1332 and 1486 s of CPU at tt, ss_hot and ff_cold, with up to
+nine runs sharing the machine.
 
 The reference spur comes from the pump bench. It fits the oscillator at the preset code as the
 loop bench does and holds the loop in lock with the same fitted oscillator and dividers, every
 other block on transistors. The pump runs at the loop's own setting from pll_icp, which the bench
 prints as pump.icp_units. The spur is the first sideband that the 50 MHz fundamental of the
 vctrl ripple gives through the fitted Kv (`doc/notes/pump-reference-spur.md`). The spur figures
-come from one `signoff sim` of the pump bench at each corner on commit dbb8d15.
+come from one `signoff sim` of the pump bench at each corner on commit fd4c72f.
 
 The control logic is judged by the logic bench, which runs pll_ctrl in Icarus through cocotb
-around the loop model's plant with the typical parameter file. In its last run all cases passed
-and no output bit was unknown after reset (`doc/pll_ctrl.md` lists the cases). That file still
-comes from the ring before its resize, because one case fails on the resized ring's
-(`signoff/pending`, typical_params).
+around the loop model's plant with the typical parameter file. The typical parameter file comes
+from the model bench at tt on the extracted ring core (`scripts/typical_params.py`, commit
+acf7922), and pll_icp's gain rows from the osc bench's tuning table at tt on the same ring
+(`scripts/icp_table.tcl`). In its last run on that file all 113 cases passed and no output bit was
+unknown after reset (`doc/pll_ctrl.md` lists the cases).
 
-The open rows, and the parts not built yet (the logic's flow, the duty-cycle corrector and the
-loop's benches on the extracted ring), stand in `signoff/pending` with their reasons. Design failures met on the
+The open rows, and the parts not built yet (the logic's flow and the duty-cycle corrector), stand
+in `signoff/pending` with their reasons. Design failures met on the
 way, with cause and fix, are in `doc/notes/`, and the review of the plan is in
 `doc/design_review.rst`. The block, osc, loop, pump and model benches were also run at the six
 crossings of the specification's ranges, outside CI, on the second-cut ring, where every row but
@@ -130,7 +139,8 @@ jitter held (`doc/notes/crossings.md`). On the third cut with its temperature fi
 ran at tt and ss_hot with low passives, for the div benches' ring-top table, and the block
 benches of bias, ring_core and v2i at every crossing. The ring_core block bench's reading of the
 slow band's code 0 at ss_hot was its own window's fault (`doc/notes/ring_core-slow-band-fine-span.md`).
-The crossings have not been run on the resized or the extracted ring.
+The osc, loop, pump and model benches were run on the extracted ring at ss_cold and ff_hot, the
+two crossings of the ring core's own corners (`doc/notes/crossings.md`).
 
 ![Ring tuning at tt](doc/plots/tuning.png)
 
@@ -143,8 +153,7 @@ limits at codes 0 and 63, the lock plot the 300 ps lock window, the 1.6 us limit
 lock time, and the phase-noise plot the 10 kHz to 25 MHz band with the jitter estimate and its
 12 ps limit in its title. The agreement plot is the transistor run's against the model, with the
 20% bound, from the same loop bench run. All four were drawn by `scripts/plots.py` from the
-osc, loop and model runs at tt on commit dbb8d15 (the osc run on 83ac380, whose schematics are
-the same), on the resized schematic.
+osc, loop and model runs at tt above, on the extracted ring core.
 
 ## Ring core layout
 
@@ -225,28 +234,29 @@ loop.step_error_pct is the largest difference between model and transistor phase
 cycle, as a share of the step. The same comparison with the settling run is printed beside it
 (`doc/notes/model-pump-charge-law.md`).
 
-Every figure below comes from the model fitted to the schematic of the resized ring, each corner
-from one `signoff sim` of the model bench or of the loop bench on commit dbb8d15, outside CI. The jitter is an
-estimate from the ring's simulated impulse sensitivity and the devices' .noise, since ngspice has
-no periodic noise analysis and its devices are silent in transient.
+Every figure below comes from the model fitted with the ring core extracted and every other
+block on its schematic, each corner from one `signoff sim` of the model bench on commit c05ba12
+or of the loop bench on commit fd4c72f, outside CI. The jitter is an estimate from the ring's
+simulated impulse sensitivity and the devices' .noise, since ngspice has no periodic noise
+analysis and its devices are silent in transient.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
-| Least phase margin (deg) | at least 50 | 62.1 | 63.2 | 60.3 | met |
-| Least bandwidth (MHz) | at least 1 | 1.66 | 1.24 | 2.10 | met |
-| Greatest bandwidth (MHz) | at most 5 | 2.55 | 1.95 | 3.24 | met |
-| Model against transistor run (% of step) | at most 20 | 6.57 | 6.81 | 4.85 | met |
-| Model against settling run (% of step) | | 3.56 | 12.76 | 3.08 | |
+| Least phase margin (deg) | at least 50 | 62.3 | 63.3 | 60.3 | met |
+| Least bandwidth (MHz) | at least 1 | 1.78 | 1.26 | 2.14 | met |
+| Greatest bandwidth (MHz) | at most 5 | 2.45 | 1.91 | 3.16 | met |
+| Model against transistor run (% of step) | at most 20 | 23.9 | 11.2 | 29.2 | missed at tt and ff_cold |
+| Model against settling run (% of step) | | 5.09 | 5.10 | 2.99 | |
 | R (kohm), C1 (pF), C2 (pF) | | 16.0, 30.0, 1.19 | 19.2, 33.7, 1.33 | 13.4, 26.6, 1.05 | |
 | Pump unit, up and down (uA) | | 14.8, 15.0 | 12.1, 12.2 | 17.9, 18.1 | |
-| Jitter estimate, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 9.58 | 11.45 | 8.28 | met, stretch missed |
+| Jitter estimate, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 8.46 | 9.90 | 8.09 | met, stretch missed at ss_hot |
 | Drift cycle slips | 0 | 0 | 0 | 0 | met |
 | Drift lol flags | 0 | 0 | 0 | 0 | met |
-| Drift peak time error (ns) | at most 2.5 | 0.926 | 1.015 | 0.635 | met |
+| Drift peak time error (ns) | at most 2.5 | 0.414 | 0.758 | 0.806 | met |
 | Cold start to lock (us) | at most 20 (stretch) | 6.96 | 6.98 | 6.96 | met |
 
 The cold start is 64 reference cycles of bias wait, 216 of search and 2 of hand-over, then the
-acquisition and 66 to the lock flag. The acquisition takes 53, 67 and 36 cycles at tt, ss_hot and
+acquisition and 66 to the lock flag. The acquisition takes 51, 67 and 34 cycles at tt, ss_hot and
 ff_cold, so the fixed counts set most of the figure (`doc/pll_ctrl.md`, section "Cold
 start").
 
@@ -256,15 +266,18 @@ follows the bias cell's current through its filter during the ramp as well as at
 (`doc/notes/model-bias-line-temperature.md`). On the third cut before the resize the ring's
 frequency at a fixed code stayed within -5.2% and +6.5% of 27 C from -40 to 125 C in the model's
 fits, inside the plan's 8%, so the fine tuning covers most of the ramp. The plant does not carry
-the ring's phase loss at a carry (`signoff/pending`, carry_glitch).
+the ring's phase loss at a carry, 0.22 and 0.25 ns at 31 to 32 at tt and ss_hot on the extracted
+ring with the strong code drivers, against the 2.5 ns of the time error row
+(`doc/notes/ring_core-carry-glitch.md`).
 
-The ring gives nearly all of the jitter. By source at tt and ss_hot on the resized ring (noise
-bench on the model's parameter files of commit c62c735), the cells' switching pairs, loads and
-latch (6.11 and 8.02 ps) and tails with their cascodes (5.59 and 6.62 ps) lead, ahead of the
-swing reference, the replica and its amplifier (4.49 and 4.42 ps), and every other source is
-under 2 ps (`doc/notes/ring_core-resize-x1.md`). The split was not run at ff_cold. The model bench
-took 605, 598 and 638 s of CPU at tt, ss_hot and ff_cold on dbb8d15, nine benches sharing eight
-cores.
+The ring gives nearly all of the jitter. By source on the extracted ring at tt, ss_hot and
+ff_cold, the cells' switching pairs, loads and latch (5.40, 6.94 and 5.03 ps) and tails with
+their cascodes (4.60, 5.46 and 4.00 ps) lead, ahead of the swing reference, the replica and its
+amplifier (4.32, 4.27 and 4.55 ps); the V2I gives 1.07, 0.91 and 1.21 ps, the fine line 0.91,
+0.89 and 0.98, the pump 0.74, 0.87 and 0.59, the loop filter 0.32, 0.34 and 0.31 and the
+reference 0.25, 0.21 and 0.27 (`doc/notes/ring_core-extraction-ratio.md` sets them beside the
+schematic's). The model bench took 1762, 1724 and 1883 s of CPU at tt, ss_hot and ff_cold on
+c05ba12, with up to nine runs sharing the machine, of which the jitter estimate took 833 to 867.
 
 ![Model against transistors at tt](doc/plots/agreement.png)
 

@@ -135,6 +135,107 @@ Each phase carries 18.5 to 20.4 fF in the extraction, of which 4.7 to 5.3 fF is 
 ring core's note on its phase wiring). The phase pins lie on the stage links inside the quad, so
 the wire from them to the converters belongs to the level above.
 
-Not run on the extracted ring yet: the osc bench's Kv and fine span over every code, the jitter
-estimate by source, the loop and the pump, because signoff/pll.toml still simulates the
-schematic (signoff/pending, layout).
+The osc bench's Kv and fine span over every code, the jitter estimate by source, the loop and the
+pump were not run on the extracted ring on that commit; the section below has them on the final
+layout.
+
+## The drawn ring core with its strong code drivers, in every bench
+
+The final layout adds the strong code drivers (the ring core's note on its code drivers) and
+matches the schematic as xschem writes it, with no wire-load estimates. Since commit 8b167bc
+signoff/pll.toml names the ring core's layout, so the osc, loop, pump and model benches simulate
+the merged extraction. The schematic columns below are the last runs on the schematic with its
+wire-load estimates (osc bench on commit 83ac380, model bench on c62c735); the extracted columns
+are one `signoff sim signoff/pll.toml BENCH --corner CORNER` a corner outside CI, the osc bench
+at ss_hot and ff_cold and the model bench on commit c05ba12, the osc bench at tt on fd4c72f
+(whose ring and osc bench are the same as c05ba12's).
+
+### Ring core configuration
+
+One `signoff run signoff/ring_core.toml` on commit 4f6c0f3, outside CI, passed drc, lvs, pex,
+extracted_band_edges at all five corners and its layout fault (SIGNOFF PASS, area 279,786 um2):
+
+| Corner | Slow 0 (MHz) | Slow 63 (MHz) | Fast 0 (MHz) | Fast 63 (MHz) | Least margin (%) |
+|---|---|---|---|---|---|
+| tt | 188.9 | 969.1 | 241.6 | 1248.9 | 52.8 |
+| ss_hot | 163.9 | 825.3 | 226.2 | 1064.0 | 33.0 |
+| ff_cold | 198.4 | 1099.4 | 249.5 | 1406.5 | 50.4 |
+| ss_cold | 168.4 | 876.1 | 214.5 | 1128.7 | 41.1 |
+| ff_hot | 231.7 | 1110.8 | 304.9 | 1435.2 | 42.1 |
+
+### Oscillator bench
+
+The band edges at code 0 (vctrl at the window's lower threshold) and code 63 (upper threshold):
+
+| Corner | Edge | Schematic (MHz) | Extracted (MHz) | Ratio |
+|---|---|---|---|---|
+| tt | slow 0 / slow 63 | 240.6 / 1244.4 | 189.0 / 985.6 | 0.79 / 0.79 |
+| tt | fast 0 / fast 63 | 318.7 / 1624.5 | 241.6 / 1270.8 | 0.76 / 0.78 |
+| ss_hot | slow 0 / slow 63 | 202.1 / 1054.3 | 163.9 / 837.0 | 0.81 / 0.79 |
+| ss_hot | fast 0 / fast 63 | 290.6 / 1367.4 | 226.2 / 1078.7 | 0.78 / 0.79 |
+| ff_cold | slow 0 / slow 63 | 265.8 / 1422.4 | 198.4 / 1121.2 | 0.75 / 0.79 |
+| ff_cold | fast 0 / fast 63 | 337.3 / 1851.6 | 249.5 / 1434.8 | 0.74 / 0.77 |
+
+| Figure | Schematic tt / ss_hot / ff_cold | Extracted tt / ss_hot / ff_cold |
+|---|---|---|
+| Least fine span (code steps) | 2.54 / 2.05 / 2.94 | 2.33 / 1.83 / 2.74 |
+| Code step ratio (printed) | 1.67 / 2.19 / 1.47 | 2.27 / 2.81 / 2.07 |
+| Kv from 400 to 800 MHz (MHz/V) | 95.5-130.8 / 77.2-103.4 / 117.3-155.2 | 74.7-96.8 / 57.8-73.9 / 91.5-118.9 |
+
+Kv falls with the frequency, to 0.76 to 0.78 of the schematic's. The least fine span falls by 7
+to 11%, and the code step ratio rises by about 0.6, because the extracted ring's steps just after
+the carries are smaller than its smooth law's (the ring core's note on the carry glitch).
+
+### Jitter by source
+
+The model bench's jitter estimate, 10 kHz to 25 MHz at 800 MHz, N = 16, with the split of the
+ring's share among its devices (the jitter estimate's document, "Split by source"):
+
+| Source (ps rms) | Schematic tt | Extracted tt | Schematic ss_hot | Extracted ss_hot | Extracted ff_cold |
+|---|---|---|---|---|---|
+| Total (jitter_rms_ps) | 9.58 | 8.46 | 11.45 | 9.90 | 8.09 |
+| Ring | 9.42 | 8.35 | 11.34 | 9.82 | 7.97 |
+| of which switching pairs, loads and latch | 6.11 | 5.40 | 8.02 | 6.94 | 5.03 |
+| of which tails and cascodes | 5.59 | 4.60 | 6.62 | 5.46 | 4.00 |
+| of which replica and swing reference | 4.49 | 4.32 | 4.42 | 4.27 | 4.55 |
+| of which fine line | 1.19 | 0.91 | 1.09 | 0.89 | 0.98 |
+| of which bias | 0.20 | 0.18 | 0.29 | 0.26 | 0.16 |
+| V2I | 1.51 | 1.07 | 1.16 | 0.91 | 1.21 |
+| Pump | 0.76 | 0.74 | 0.90 | 0.87 | 0.59 |
+| Loop filter | 0.44 | 0.32 | 0.48 | 0.34 | 0.31 |
+| Reference | 0.25 | 0.25 | 0.21 | 0.21 | 0.27 |
+| Free ring white at 1 MHz (dBc/Hz) | -92.6 | -94.3 | -91.6 | -93.6 | -95.3 |
+
+The schematic's ff_cold split was not taken (its total was 8.28 ps). The extracted estimate runs
+at code 32, 40 and 28 at tt, ss_hot and ff_cold, with the loop at 1.26 to 3.16 MHz of bandwidth
+and 60.3 to 63.3 degrees of phase margin over every band, code and N. It is 1.1 to 1.6 ps lower
+than the schematic's, with the free ring's white level 1.7 to 2.0 dB lower; the cause of that
+drop was not split out further.
+
+### Wiring capacitance by net
+
+Totals of the merged extraction's capacitors on each net (the layout of commit 4f6c0f3), in fF,
+with the part of it to VDD and VSS, summed from the extracted netlist by a one-off count that is
+not part of the project. The schematic as drawn now carries no wire loads; the estimates it
+carried before are given where it had one.
+
+| Net | Total | To VDD and VSS | Schematic's estimate before |
+|---|---|---|---|
+| ph0p, ph1p, ph2p, ph3p | 19.3 to 20.4 | 8.0 to 8.3 | 4 to 7 |
+| ph0n, ph1n, ph2n, ph3n | 18.5 to 19.1 | 7.9 to 8.5 | 4 to 7 |
+| x?_midp, x?_midn | 11.6 to 12.7 | 4.4 to 5.1 | 1.5, with 0.75 across |
+| ifine | 357.9 | 105.0 | none |
+| vbp | 483.0 | 232.2 | none |
+| swing_top | 72.3 | 25.3 | none |
+| swing_ref | 306.2 | 250.6 | none |
+| vtail | 3901.8 | 2901.7 | none |
+| ib_ring, ib_v2i | 147.4, 143.3 | 57.2, 50.8 | none |
+| band, band_n | 350.1, 361.9 | 141.5, 72.3 | none |
+| code0_on to code5_on | 380.5 to 424.9 | 55.7 to 72.4 | none |
+| code0_b to code5_b | 394.7 to 410.6 | 56.2 to 190.3 | none |
+
+The filtered lines (vtail, swing_ref) and the bias lines gain only settling time from their
+wiring. The code lines' 0.4 pF is why the code drivers end in a strong inverter. The ring answers
+a step of vctrl about 3 ns late and then with a time constant of about 10 ns, through the fine
+line and the replica's loop, which the loop model does not carry yet (the design note on the loop
+bench's preset fit).
