@@ -188,20 +188,22 @@ ring core's area is 279,786 um2 (287.7 by 972.5 um, from the GDS of the final la
 ring_core.area_um2). The rows of top-level devices below the quad are not packed yet, which
 leaves about 60 by 385 um beside the quad and 70 by 580 um beside the rows empty.
 
-One `signoff run signoff/ring_core.toml` on commit 83ac380 with the extraction's configuration
-added, outside CI, gave these figures from the extracted ring core, fed and loaded by the
-schematics of bias, v2i, scl2cmos and div2:
+One `signoff run signoff/ring_core.toml` on commit 4f6c0f3, outside CI, passed drc (the kit's
+KLayout deck and Magic's rules), lvs, the capacitance-only extraction, its layout fault and
+extracted_band_edges at all five of its corners, with these figures from the extracted ring core,
+fed and loaded by the schematics of bias, v2i, scl2cmos and div2:
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Slow band, code 0 at vlo (MHz) | at most 400 | 188.9 | 163.9 | 198.4 | 168.4 | 231.7 |
-| Slow band, code 63 at vhi (MHz) | at least 600 | 962.4 | 817.5 | 1093.8 | 871.1 | 1101.7 |
-| Fast band, code 0 at vlo (MHz) | at most 550 | 241.7 | 226.2 | 249.5 | 214.5 | 304.9 |
-| Fast band, code 63 at vhi (MHz) | at least 800 | 1239.7 | 1054.5 | 1398.4 | 1122.6 | 1423.0 |
-| Least band-edge margin (%) | at least 0 | 52.8 | 31.8 | 50.4 | 40.3 | 42.1 |
+| Slow band, code 63 at vhi (MHz) | at least 600 | 969.1 | 825.3 | 1099.4 | 876.1 | 1110.8 |
+| Fast band, code 0 at vlo (MHz) | at most 550 | 241.6 | 226.2 | 249.5 | 214.5 | 304.9 |
+| Fast band, code 63 at vhi (MHz) | at least 800 | 1248.9 | 1064.0 | 1406.5 | 1128.7 | 1435.2 |
+| Least band-edge margin (%) | at least 0 | 52.8 | 33.0 | 50.4 | 41.1 | 42.1 |
 
 The extracted ring runs at 0.74 to 0.81 of its schematic with wire-load estimates
-(`doc/notes/ring_core-extraction-ratio.md`, which also keeps the first cut at 0.62).
+(`doc/notes/ring_core-extraction-ratio.md`, which also keeps the first cut at 0.62, the Kv, fine
+span and jitter by source beside the schematic's, and the wiring capacitance by net).
 
 ![Ring core layout](doc/plots/ring_core_layout.png)
 
