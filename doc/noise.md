@@ -174,6 +174,13 @@ input pair of x1 (thermal, 14 to 15% each) and then the loads on vbp (5 to 6% ea
 schematic's ring runs 29% faster at this point and its ISF is 31% larger (0.0108 against 0.0083
 rad/fC rms), so its figures do not give the extraction's loss or gain at one frequency.
 
+On the final layout, with the strong code drivers, the model bench fits its operating point on
+the extraction at every corner. One `signoff sim signoff/pll.toml model --corner CORNER` a corner
+on commit c05ba12, outside CI, gave 8.46, 9.90 and 8.09 ps at tt, ss_hot and ff_cold, with the
+switching group at 5.40, 6.94 and 5.03 ps, the tails at 4.60, 5.46 and 4.00 ps and the replica at
+4.32, 4.27 and 4.55 ps; the ring core's note on the extraction ratio sets every source beside the
+schematic's.
+
 ### Ring in the design
 
 The ring in the design is the third cut with its replica at twelve times an inverter and the
