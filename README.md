@@ -351,13 +351,12 @@ row of the specification from the benches' figures. CI builds every netlist from
 and runs `signoff run` on `signoff/pll.toml` and on `signoff/ring_core.toml`, the ring core
 judged alone. The last line of a run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands on the list of open items, `signoff/pending`, which
-CI prints. The planted faults in `tests/faults/` (a pump switch on the wrong phase, the lock
-detector's count sampled on the wrong edge, the filter resistor a tenth of its length) must each
-make a row fail, and the ring core's (ph1's pins crossed in the layout script) must fail its
-LVS. On the resized ring the pump fault raises the spur by 17 to 31 dB but stays inside the
-row's -35 dBc, so it is not caught and stands in `signoff/pending` as a listed miss. The sign-off
-run of `.ci/run` on a clean clone of 66e86bd took 73.2 minutes on two cores (taskset -c 0,1)
-with an empty HOME.
+CI prints. The planted faults in `tests/faults/` must each be caught: a pump steering switch on the wrong
+phase fails the pump's steering check (`make check-pump`, every branch of the pump at tt), the
+filter resistor at a tenth of its length fails the loop filter check (`make check-filter`, the
+lpf cell's impedance fitted and the loop dynamics run on it), the lock detector's count sampled
+on the wrong edge fails the logic bench, and the ring core's fault (ph1's pins crossed in the
+layout script) fails its LVS. The CI time on two cores is in `signoff/pending` (ci:time).
 
 The limits are the specification's, in `signoff/pll.limits.toml` and `signoff/ring_core.limits.toml`,
 locked copies that the project never edits. The two configurations include them and add the
