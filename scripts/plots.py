@@ -21,6 +21,25 @@ JITTER_BAND_HZ = (10e3, 25e6)
 JITTER_LIMIT_PS = 12
 
 
+def ring_source(folder):
+    """Which ring core a run simulated: "extracted ring core" where the ring_core subcircuit in the run's
+    cells.spice is flat, "schematic" where it places delay_cell; anything else fails."""
+    path = Path(folder) / "cells.spice"
+    if not path.is_file():
+        raise ValueError(f"no such file: {path}")
+    match = re.search(r"(?ims)^\.subckt\s+ring_core\s.*?^\.ends", path.read_text())
+    if not match:
+        raise ValueError(f"{path} holds no ring_core subcircuit")
+    body = match.group(0)
+    places_cells = re.search(r"(?im)^x\S*\s.*\sdelay_cell\s*$", body) is not None
+    has_devices = re.search(r"(?im)^x\S*\s.*\ssky130_fd_pr__\S+", body) is not None
+    if places_cells:
+        return "schematic"
+    if has_devices:
+        return "extracted ring core"
+    raise ValueError(f"{path}: the ring_core subcircuit places neither delay_cell nor kit devices")
+
+
 def tuning(folder, out):
     rows = list(csv.DictReader(open(Path(folder) / "tuning.csv")))
     figure, axes = plt.subplots(figsize=(6, 3.8), dpi=100)
@@ -46,7 +65,7 @@ def tuning(folder, out):
     axes.set_xlim(-2, 65)
     axes.set_xlabel("code")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Ring tuning at tt, schematic, osc bench (bars: band-edge limits)", fontsize=10)
+    axes.set_title(f"Ring tuning at tt, {ring_source(folder)}, osc bench (bars: band-edge limits)", fontsize=10)
     axes.legend(fontsize=7, loc="upper left")
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -62,7 +81,7 @@ def lock(folder, out):
     top.plot([t for t, _ in trace], [v for _, v in trace], lw=0.8)
     top.set_ylabel("vctrl (V)")
     top.set_title("Lock at 800 MHz from a 2 ns phase error, loop bench's settling run at tt\n"
-                  "(oscillator and dividers fitted, other blocks on schematic transistors)", fontsize=9)
+                  f"(oscillator and dividers fitted, other blocks on transistors; {ring_source(folder)})", fontsize=9)
     bottom.axhspan(-LOCK_WINDOW_NS, LOCK_WINDOW_NS, color="tab:green", alpha=0.15, lw=0,
                    label=f"lock window, within {1e3 * LOCK_WINDOW_NS:.0f} ps")
     bottom.plot(time, error, ".", ms=3, label="phase error at each comparison")
@@ -118,7 +137,7 @@ def phase_noise(folder, out, corner="tt"):
     axes.set_title(f"Estimated output phase noise by source at {corner}, N = 16, model bench\n"
                    f"jitter estimate {figure_text} over {low / 1e3:.0f} kHz to {high / 1e6:.0f} MHz, "
                    f"limit {JITTER_LIMIT_PS} ps\n"
-                   "(ring ISF from charge kicks and .noise on the schematic, loop model)", fontsize=8.5)
+                   f"(ring ISF from charge kicks and .noise, {ring_source(folder)}, loop model)", fontsize=8.5)
     axes.set_ylim(bottom=max(min(float(row["total_dbc_hz"]) for row in rows) - 60, -200))
     axes.set_xlim(low / 3, high * 3)
     axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1))
@@ -146,7 +165,7 @@ def agreement(folder, out, corner="tt"):
     top.plot(cycle, model, "-", lw=0.9, color="tab:orange", label="loop model, this run's block fits")
     top.set_ylabel("phase error (ps)")
     top.set_title(f"Model against transistors after the same {step:.0f} ps phase step at {corner},\n"
-                  "loop bench's transistor run on the schematic", fontsize=9)
+                  f"loop bench's transistor run, {ring_source(folder)}", fontsize=9)
     top.legend(fontsize=7)
     difference = [100 * (m - t) / abs(step) for m, t in zip(model, transistor)]
     bottom.plot(cycle, difference, ".-", lw=0.8)

@@ -16,6 +16,7 @@ def run_folder(tmp_path, log):
     if log is not None:
         shutil.copy(CASES / log, tmp_path / "command.log")
     shutil.copy(CASES / "plots_phase_noise.csv", tmp_path / "phase_noise.csv")
+    shutil.copy(CASES / "plots_cells_extracted.spice", tmp_path / "cells.spice")
     return tmp_path
 
 
@@ -46,3 +47,27 @@ def test_phase_noise_plot_says_when_the_figure_is_missing(tmp_path):
     plots.phase_noise(run_folder(tmp_path, "plots_model_command_nan.log"), tmp_path / "noise.png")
     assert "not printed by the run" in plots.plt.gcf().axes[0].get_title()
     plots.plt.close("all")
+
+
+# RING SOURCE
+@pytest.mark.parametrize("case, source", [("plots_cells_extracted.spice", "extracted ring core"),
+                                          ("plots_cells_schematic.spice", "schematic")])
+def test_ring_source_tells_the_extraction_from_the_schematic(tmp_path, case, source):
+    shutil.copy(CASES / case, tmp_path / "cells.spice")
+    assert plots.ring_source(tmp_path) == source
+
+
+def test_ring_source_fails_without_cells_or_ring_core(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        plots.ring_source(tmp_path)
+    (tmp_path / "cells.spice").write_text(".subckt v2i a b\nX1 a b b b sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
+    with pytest.raises(ValueError, match="no ring_core"):
+        plots.ring_source(tmp_path)
+    (tmp_path / "cells.spice").write_text(".subckt ring_core a b\nR1 a b 1k\n.ends\n")
+    with pytest.raises(ValueError, match="neither"):
+        plots.ring_source(tmp_path)
+
+
+def test_phase_noise_plot_names_the_extracted_ring(tmp_path):
+    plots.phase_noise(run_folder(tmp_path, "plots_model_command.log"), tmp_path / "noise.png")
+    assert "extracted ring core" in plots.plt.gcf().axes[0].get_title()
