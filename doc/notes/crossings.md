@@ -295,6 +295,48 @@ not checked. No row reads this bench.
 
 The loop, pump and model benches were not run at the crossings on this ring.
 
+## Extracted ring core at ss_cold and ff_hot
+
+With the ring core drawn and signoff/pll.toml naming its layout, the osc, loop, pump and model
+benches were run once more at ss_cold and ff_hot, the two crossings of the ring core's own
+corners, by `make crossings ONLY="osc loop pump model ss_cold ff_hot" JOBS=4` on commit d1bac4a,
+outside CI. The typical runs that the script starts from are `signoff sim` runs on the same tree
+(fd4c72f for loop, pump and osc, c05ba12 for model, whose benches are the same); the osc bench's
+own tt folder had been emptied before the script ran, so its tt column printed no figures and the
+script counted that as its one problem; the tt figures below come from the osc run of fd4c72f.
+Every crossing run finished with figures.
+
+| Bench | Figure | Limit | tt | ss_cold | ff_hot | Status at the crossings |
+|---|---|---|---|---|---|---|
+| osc | slow band, code 0 at vlo (MHz) | at most 400 | 189.0 | 168.4 | 231.7 | met |
+| osc | slow band, code 63 at vhi (MHz) | at least 600 | 985.6 | 892.1 | 1125.7 | met |
+| osc | fast band, code 0 at vlo (MHz) | at most 550 | 241.6 | 214.5 | 304.8 | met |
+| osc | fast band, code 63 at vhi (MHz) | at least 800 | 1270.8 | 1149.1 | 1454.3 | met |
+| osc | least fine span (code steps) | at least 1.5 | 2.33 | 2.29 | 1.93 | met |
+| osc | code step ratio (printed) | | 2.27 | 2.97 | 2.13 | |
+| osc | Kv, 400 to 800 MHz (MHz/V) | | 74.7-96.8 | 76.2-101.8 | 77.8-101.6 | |
+| loop | lock time (us) | at most 1.6 | 0.277 | 0.217 | 0.237 | met |
+| loop | static phase error (ps) | at most 150 | 28.3 | 34.6 | 52.1 | met |
+| loop | power (mW) | at most 16 at tt | 14.29 | 11.09 | 17.83 | not judged off tt |
+| loop | model against transistors (%) | at most 20 | 23.9 | 39.7 | 10.9 | missed at ss_cold |
+| loop | model against the settling run (%) | | 5.1 | 22.5 | 3.1 | |
+| loop | preset code, pump units | | 31, 6 | 36, 7 | 23, 6 | |
+| pump | reference spur (dBc) | at most -35 | -84.0 | -90.0 | -77.0 | met |
+| model | least phase margin (deg) | at least 50 | 62.3 | 61.7 | 59.4 | met |
+| model | bandwidth (MHz) | 1 to 5 | 1.78-2.45 | 1.93-2.76 | 1.61-2.34 | met |
+| model | jitter estimate (ps rms) | at most 12 (stretch 9) | 8.46 | 8.98 | 8.58 | met, stretch met |
+| model | switching, tails, replica (ps) | | 5.40, 4.60, 4.32 | 5.63, 5.27, 4.38 | 5.79, 4.38, 4.25 | |
+| model | drift slips, flags, peak time error (ns) | 0, 0, at most 2.5 | 0, 0, 0.414 | 0, 0, 0.758 | 0, 0, 0.479 | met |
+| model | cold start (us) | at most 20 | 6.96 | 6.96 | 6.96 | met |
+
+Every row holds at both crossings but the model agreement at ss_cold, which misses as at tt and
+ff_cold (`signoff/pending`, model_agreement, and the design note on the loop bench's preset fit).
+At ss_cold the settling run, whose oscillator is the fitted curve, also sits 22.5% from the model,
+against 3 to 5% at the other corners, so there the pump or filter fits differ from the loop's
+transistors as well; that was not pursued further. ff_hot draws 17.8 mW, over the 16 mW that the
+specification sets at tt only. The fine span at ff_hot, 1.93 steps, is the least of the five
+corners after ss_hot's 1.83.
+
 ## Findings
 
 ### scl2cmos duty at ss_cold
