@@ -61,3 +61,10 @@ so the chord of the two levels around vctrl overstates the local gain. The next 
 model's: the local slope at the lock point from three levels, and a first-order lag between vctrl
 and the ring's frequency fitted from the same step. The circuit's own lag comes from the fine line
 and the replica's loop, whose wiring the extraction adds (358 fF on ifine and 483 fF on vbp).
+
+A scratch rerun of model.step on the saved runs of fd4c72f, outside the project, with the two
+levels' chord replaced by the tangent at the lock voltage (from a quadratic through the three
+fitted levels around it: 103.6 against 113.6 MHz/V at tt, 125.4 against 134.5 at ff_cold, 79.0
+against 82.3 at ss_hot), gave 18.9% at tt, 25.1% at ff_cold and 9.1% at ss_hot. The local slope
+alone therefore meets the row at tt but not at ff_cold, where the lag has to be carried as well.
+Neither change is in the model yet.
