@@ -56,7 +56,9 @@ run, in which the oscillator and dividers are behavioural stand-ins fitted to tr
 the corner and every other block is transistors. The other loop and pump figures come from
 transistors, and the loop model's figures follow in their own section. The schematic's figures
 before the layout (commits 83ac380 and dbb8d15) are compared with these in the ring core's note on
-the extraction ratio.
+the extraction ratio. signoff's own table calls these rows "met on the schematic", because every block but
+the ring core is still a schematic. The sign-off run of `.ci/run` on a clean clone of d1bac4a
+gave the same figure for every row at every corner, to the digits printed here.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|

@@ -53,3 +53,27 @@ precision. At ss_hot it reads 1.403 code steps against 1.447 with the old gap, a
 waveforms read with 3, 4 or 5 periods left out give 1.54, 1.47 and 1.37, because at the top codes
 a step is about 4 MHz and a few periods measure it to a few percent. The row was missed before
 and stays open.
+
+## On the extracted ring core
+
+With the ring core extracted in signoff/pll.toml, `.ci/run` on a clean clone of d1bac4a took 84.0
+minutes (5040 s) on two cores (taskset -c 0,1, empty HOME), over the 75-minute bound; the
+crossings ran on four other cores of the machine for its first 47 minutes. The spec check of
+pll.toml took 4686 s, and the benches' own CPU times add up to 9270 s over the three corners, so
+the two cores were busy throughout:
+
+| Bench | tt (s) | ss_hot (s) | ff_cold (s) | On the schematic, a corner (s) |
+|---|---|---|---|---|
+| osc | 1333 | 1381 | 1263 | 551 to 623 |
+| model | 789 | 846 | 948 | 598 to 638 |
+| loop | 770 | 735 | 720 | 348 to 444 |
+| pump | 181 | 176 | 130 | 56 to 64 |
+
+The planted faults, which reran the model bench at three corners before, now run their own checks
+and took 17 s. The extracted ring costs about twice the schematic's CPU for each simulated
+nanosecond in the osc bench, and the model bench's jitter estimate about four times, most of it
+in the kicked ring's transient. One osc deck at ss_hot (300 ns of the fast band at vhi) took 108 s
+with the whole extraction and 89 s with its 684 coupling capacitors under 0.1 fF left out, beside
+each other on an otherwise idle machine, and the frequency it read moved by 0.02%; left out below
+1 fF, the ring ran 6% faster, so that threshold is too high. Leaving the smallest capacitors out is
+the first lever to try; it would bring the spec check to about 68 minutes, and it is not made yet.
