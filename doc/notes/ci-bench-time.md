@@ -74,6 +74,7 @@ and took 17 s. The extracted ring costs about twice the schematic's CPU for each
 nanosecond in the osc bench, and the model bench's jitter estimate about four times, most of it
 in the kicked ring's transient. One osc deck at ss_hot (300 ns of the fast band at vhi) took 108 s
 with the whole extraction and 89 s with its 684 coupling capacitors under 0.1 fF left out, beside
-each other on an otherwise idle machine, and the frequency it read moved by 0.02%; left out below
+each other while other runs shared the machine, and the frequency it read moved by 0.02%; left out below
 1 fF, the ring ran 6% faster, so that threshold is too high. Leaving the smallest capacitors out is
-the first lever to try; it would bring the spec check to about 68 minutes, and it is not made yet.
+the first lever to try; if every bench gained as that deck did, the spec check would take about 64 minutes; it is not
+made yet.
