@@ -16,6 +16,7 @@ namespace eval oscillator {
     # readings to the picosecond, read the same points of the 20 ps grid as before.
     variable start 12e-9
     variable preset_start 30e-9
+    variable fit_settle 30e-9   ;# after each step of vctrl in a fit (see FIT)
 }
 
 # SCHEDULE
@@ -111,9 +112,6 @@ proc oscillator::circuit {context name title band control code_waves stop {filt_
 # 10 ns: at tt, code 31 of the fast band, the step from 0.737 to 1.0 V was within 0.03% of its
 # settled 810.7 MHz after 35 ns, while 6 ns of settling read 806.8 MHz and the level below
 # 772.1 MHz for a settled 780.5 (doc/notes/loop-fit-settling.md).
-namespace eval oscillator {
-    variable fit_settle 30e-9
-}
 proc oscillator::fit_schedule {band code levels} {
     variable estimate
     variable preset_start
@@ -138,6 +136,12 @@ proc oscillator::fit_deck {context name band code levels} {
 
 proc oscillator::fit_frequencies {context result band code levels} {
     return [window_frequencies $context $result [fit_schedule $band $code $levels]]
+}
+
+# One code's fit run: its frequency at each level ("" where it did not oscillate) and the CPU time
+proc oscillator::fit_code {context band code levels} {
+    set run [spice::run fit$code [fit_deck $context fit$code $band $code $levels]]
+    return [list [fit_frequencies $context $run $band $code $levels] [dict get $run cpu]]
 }
 
 # FREQUENCIES
@@ -207,9 +211,8 @@ proc oscillator::preset {context band target levels} {
     while {$next >= 0 && $next < 64 && $next ni $tried} {
         set preset $next
         lappend tried $preset
-        set run [spice::run fit$preset [fit_deck $context fit$preset $band $preset $levels]]
-        set cpu [expr {$cpu + [dict get $run cpu]}]
-        set curve [fit_frequencies $context $run $band $preset $levels]
+        lassign [fit_code $context $band $preset $levels] curve spent
+        set cpu [expr {$cpu + $spent}]
         if {"" in $curve} {
             error "code $preset did not oscillate at every window level"
         }
@@ -236,9 +239,8 @@ proc oscillator::preset {context band target levels} {
     set other [expr {$preset + $move}]
     if {$move != 0 && $other >= 0 && $other < 64 && $other ni $tried} {
         lappend tried $other
-        set run [spice::run fit$other [fit_deck $context fit$other $band $other $levels]]
-        set cpu [expr {$cpu + [dict get $run cpu]}]
-        set other_curve [fit_frequencies $context $run $band $other $levels]
+        lassign [fit_code $context $band $other $levels] other_curve spent
+        set cpu [expr {$cpu + $spent}]
         if {"" ni $other_curve && ![catch {measure::control_for $levels $other_curve $target} other_result]
             && abs([lindex $other_result 0] - $middle) < abs($vctrl - $middle)} {
             set preset $other
