@@ -53,7 +53,8 @@ build/layout/ring_core.gds: layout/ring_core.tcl build/layout/delay_cell.mag
 # EXTRACTION
 # signoff's extraction of the ring core keeps every finger and unit as a device of its own (about
 # 3,000), which slows each simulation several times over, so parallel devices are merged into one
-# of m units before the benches read it. Capacitors and resistors pass as extracted.
+# of m units before the benches read it. Resistors pass as extracted, and so do capacitors but
+# for those under 0.1 fF; dummies tied off to one rail are left out (scripts/merge_parallel.tcl).
 extract: build/extracted/ring_core_merged.spice
 
 build/extracted/ring_core_merged.spice: build/layout/ring_core.gds build/xschem/ring_core.spice layout/extract.toml scripts/merge_parallel.tcl

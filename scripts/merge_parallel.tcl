@@ -37,8 +37,32 @@ proc netlist::number {text} {
     return $text
 }
 
+# SMALL CAPACITORS
+# Capacitors under 0.1 fF are left out: on the ring core 684 of 2,482, 28 fF of 15.7 pF. One osc
+# deck of the fast band at ss_hot (350 ns at vhi) ran in 70.5 s of CPU without them against 78.6 s
+# with them, and read the same frequency within 0.08% in every 20 ns window, beside each other on
+# an idle machine (scratch runs on commit 8d3655d). Left out below 1 fF, the ring ran 6% faster.
+namespace eval netlist {
+    variable least_capacitance 1e-16
+}
+
+# A capacitor line's value in farads, or "" for any other line; a capacitor whose value does not
+# read as a number fails.
+proc netlist::capacitance {line} {
+    if {![regexp {^[Cc]} $line]} {
+        return ""
+    }
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] < 4 || ![string is double -strict [number [lindex $fields 3]]]} {
+        error "unreadable capacitor: $line"
+    }
+    return [number [lindex $fields 3]]
+}
+
 # MERGE
-# Only transistors are merged; resistors, capacitors and every other line pass as they are.
+# Only transistors are merged; resistors, capacitors and every other line pass as they are, but for
+# capacitors under least_capacitance and transistors whose four terminals are one net (dummies
+# tied off to a rail, which carry no current and load no other net).
 # Devices of one model, size, gate and body whose two diffusions meet the same pair of nets are one
 # device of m units. Source and drain are interchangeable, so each device is turned to put the
 # lesser net name on its drain first, and its areas and perimeters turn with it. The merged device
@@ -47,13 +71,27 @@ proc netlist::merge {lines} {
     set order {}
     set groups [dict create]
     set others {}
+    variable least_capacitance
+    set transistors 0
+    set left_out {capacitors 0 farads 0.0 dummies 0}
     foreach line $lines {
         set fields [regexp -all -inline {\S+} $line]
         if {![regexp {^[Xx]} $line] || ![string match *fet* [lindex $fields 5]]} {
-            lappend others $line
+            set value [capacitance $line]
+            if {$value eq "" || $value >= $least_capacitance} {
+                lappend others $line
+            } else {
+                dict incr left_out capacitors
+                dict set left_out farads [expr {[dict get $left_out farads] + $value}]
+            }
             continue
         }
+        incr transistors
         lassign [device $line] drain gate source body model values
+        if {$drain eq $gate && $gate eq $source && $source eq $body} {
+            dict incr left_out dummies
+            continue
+        }
         if {[string compare $drain $source] > 0} {
             lassign [list $source $drain] drain source
             set values [dict merge $values [dict create ad [dict get $values as] as [dict get $values ad] \
@@ -80,7 +118,7 @@ proc netlist::merge {lines} {
             [expr {double($as) / $count}] [expr {double($ps) / $count}] $w $l $count $count]
         incr index
     }
-    list $others $devices
+    list $others $devices $transistors $left_out
 }
 
 # NETLIST FILE
@@ -101,7 +139,7 @@ proc netlist::merge_file {source target} {
         error "$source continues a line, which this reader does not join"
     }
     set body [lrange $lines [expr {$header + 1}] [expr {$footer - 1}]]
-    lassign [merge $body] others devices
+    lassign [merge $body] others devices transistors left_out
     if {[llength $devices] == 0} {
         error "$source holds no transistor"
     }
@@ -112,7 +150,7 @@ proc netlist::merge_file {source target} {
     puts $channel [join $others \n]
     puts $channel [join [lrange $lines $footer end] \n]
     close $channel
-    return [list [expr {[llength $body] - [llength $others]}] [llength $devices]]
+    return [list $transistors [llength $devices] $left_out]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
@@ -124,5 +162,8 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         puts stderr $counts
         exit 1
     }
-    puts "merged [lindex $counts 0] devices into [lindex $counts 1]"
+    lassign $counts transistors devices left_out
+    puts [format "merged %d devices into %d; left out %d dummy units and %d capacitors under 0.1 fF (%.3g fF)" \
+              $transistors $devices [dict get $left_out dummies] [dict get $left_out capacitors] \
+              [expr {[dict get $left_out farads] * 1e15}]]
 }

@@ -21,7 +21,7 @@ proc merged {name} {
 # PMOS on other nets, X5 is a resistor and C0 a capacitor.
 test merge-1 {two devices turned round become one of two units, areas turned with them} -body {
     lassign [merged merge_parallel_good] counts text
-    list $counts [lsearch -inline -all -regexp [split $text \n] {w=1 l=0.15 mult=2}]
+    list [lrange $counts 0 1] [lsearch -inline -all -regexp [split $text \n] {w=1 l=0.15 mult=2}]
 } -result {{5 4} {{X0 out in tail VSS sky130_fd_pr__nfet_01v8 ad=0.6 pd=6 as=0.5 ps=5 w=1 l=0.15 mult=2 m=2}}}
 
 test merge-2 {a wider device, a PMOS and a suffixed area stay apart} -body {
@@ -60,5 +60,24 @@ test merge-7 {a missing netlist fails} -body {
 test merge-8 {a device already multiplied is refused} -body {
     netlist::merge {{X0 a g b VSS sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=1 m=2}}
 } -returnCodes error -match glob -result {device already multiplied*}
+
+# SMALL CAPACITORS AND DUMMIES
+# C0 and C2 lie just under 0.1 fF, C1 at it and C3 above; X1 and X2 have all four terminals on one
+# rail, while X3, off with its gate on VSS, still loads out.
+test merge-9 {capacitors under 0.1 fF and dummies tied off to a rail are left out and counted} -body {
+    lassign [merged merge_parallel_small] counts text
+    set lines [split $text \n]
+    lassign $counts transistors devices left_out
+    list $transistors $devices [dict get $left_out capacitors] [format %.3e [dict get $left_out farads]] \
+        [dict get $left_out dummies] [lsearch -all -inline -regexp $lines {^C}] [llength [lsearch -all -regexp $lines {^X}]]
+} -result {4 2 2 1.980e-16 2 {{C1 in out 1e-16} {C3 in out 2.5f}} 2}
+
+test merge-10 {a capacitor whose value is not a number fails} -body {
+    netlist::merge {{X0 a g b VSS sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=1} {C0 a b 2.5q}}
+} -returnCodes error -match glob -result {unreadable capacitor: C0 a b 2.5q}
+
+test merge-11 {a capacitor line without a value fails} -body {
+    netlist::merge {{C0 a b}}
+} -returnCodes error -match glob -result {unreadable capacitor*}
 
 cleanupTests
