@@ -259,14 +259,35 @@ def test_reset_delay():
 
 
 # PRESET CURVE
-def test_preset_ring_takes_the_segment_around_vctrl(tmp_path):
-    path = write(tmp_path / "preset.data", ["vctrl_v", "frequency_hz"],
-                 [[0.5, 760e6], [0.75, 780e6], [1.0, 805e6], [1.25, 820e6], [1.5, 830e6]])
+def test_preset_ring_takes_the_tangent_at_vctrl(tmp_path):
+    # f = 800 MHz + 100 MHz/V (v - 1) - 80 MHz/V2 (v - 1)^2: the slope at 0.9 V is 116 MHz/V and
+    # at 1.1 V 84 MHz/V, where the chords of the segments read 120 and 80
+    def law(v):
+        return 800e6 + 100e6 * (v - 1) - 80e6 * (v - 1) ** 2
+    levels = [0.5, 0.75, 1.0, 1.25, 1.5]
+    path = write(tmp_path / "preset.data", ["vctrl_v", "frequency_hz"], [[v, law(v)] for v in levels])
     ring = fit.preset_ring(path, 0.9, 27.0)
     assert ring["levels_v"] == [0.75, 1.0]
-    assert ring["fast"]["vlo_hz"][0][40] == 780e6 and ring["fast"]["vhi_hz"][0][40] == 805e6
+    low, high = ring["fast"]["vlo_hz"][0][40], ring["fast"]["vhi_hz"][0][40]
+    assert (high - low) / 0.25 == pytest.approx(116e6, rel=1e-6)
+    assert low + (high - low) * 0.6 == pytest.approx(law(0.9), rel=1e-9)
+    ring = fit.preset_ring(path, 1.1, 27.0)
+    assert ring["levels_v"] == [1.0, 1.25]
+    assert (ring["slow"]["vhi_hz"][0][0] - ring["slow"]["vlo_hz"][0][0]) / 0.25 == pytest.approx(84e6, rel=1e-6)
     with pytest.raises(FitError):
         fit.preset_ring(path, 1.6, 27.0)
+
+
+def test_preset_ring_of_two_levels_is_their_chord(tmp_path):
+    path = write(tmp_path / "preset.data", ["vctrl_v", "frequency_hz"], [[0.75, 780e6], [1.0, 805e6]])
+    ring = fit.preset_ring(path, 0.9, 27.0)
+    assert ring["fast"]["vlo_hz"][0][40] == pytest.approx(780e6) and ring["fast"]["vhi_hz"][0][40] == pytest.approx(805e6)
+
+
+def test_preset_ring_refuses_a_garbled_curve(tmp_path):
+    path = write(tmp_path / "preset.data", ["vctrl_v", "frequency_hz"], [[0.75, 780e6], [0.7, 805e6], [1.0, 810e6]])
+    with pytest.raises(FitError):
+        fit.preset_ring(path, 0.9, 27.0)
 
 
 def test_fit_refuses_a_folder_without_runs(tmp_path):
