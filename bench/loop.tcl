@@ -33,6 +33,8 @@ set vctrl [dict get $found vctrl]
 set gain [dict get $found gain]
 set cpu [dict get $found cpu]
 puts stderr [format "preset code %d, vctrl %.3f V, Kv %.1f MHz/V" $preset $vctrl [expr {$gain / 1e6}]]
+# The preset's fit run at the window's three levels gives the model its ring lag.
+oscillator::lag_file $context fast $preset $levels [file join $spice::folder ring_lag.csv]
 
 # PUMP SETTING
 # The logic's rule at N = 16 and the preset code, from pll_icp run in Icarus

@@ -15,13 +15,15 @@ def sweep(values, settings, ratios=RATIOS):
     filt = values["filter"]
     unit = (values["pump"]["unit_up_a"] + values["pump"]["unit_dn_a"]) / 2
     t_ref = 1 / values["reference_hz"]
+    lag = parameters.lag(values)
     rows = []
     for n in ratios:
         for pin, band in ((1, "slow"), (0, "fast")):
             for code in range(parameters.CODES):
                 units = settings[(n // 2, pin, code)]
                 kv = parameters.gain(values, band, code)
-                arguments = dict(kv=kv, icp=units * unit, r=filt["r_ohm"], c1=filt["c1_f"], c2=filt["c2_f"], n=n, t_ref=t_ref)
+                arguments = dict(kv=kv, icp=units * unit, r=filt["r_ohm"], c1=filt["c1_f"], c2=filt["c2_f"], n=n,
+                                 t_ref=t_ref, lag=lag)
                 try:
                     if kv <= 0 or units <= 0:
                         raise ValueError("no loop gain")

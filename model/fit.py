@@ -142,6 +142,96 @@ def preset_ring(path, vctrl, temp):
     return {"temps_c": [temp], "levels_v": [low, high], "slow": row, "fast": row}
 
 
+# RING LAG
+# The ring follows a step of vctrl late: behind the V2I, the fine line and the replica's loop,
+# which resets vbp for the new tail current. The edges of a fit run, from the second half of its
+# first level to its end, are fitted with one pole shared by every step k at time t_k:
+#   f(t) = f0 + sum_k d_k (1 - e^(-(t - t_k) / lag)) for t > t_k,
+# so that the edge count is n(t) = n0 + f0 t + sum_k d_k s(t - t_k) with
+# s(u) = u - lag (1 - e^(-u / lag)). For each lag on a grid n0, f0 and the d_k are a linear fit,
+# and the lag with the least residual is refined between its neighbours. One pole fitted this way
+# carries the response's mean delay, so that it adds about the phase at the loop's bandwidth that
+# a delay and a slower pole would.
+LAG_GRID_S = np.linspace(0.0, 60e-9, 241)
+LAG_LEAST_STEP_SHARE = 0.002   # each step must move the frequency by at least 0.2%
+LAG_LEAST_EDGES = 8            # in each level
+
+
+def _lag_fit(edges, steps, lag):
+    """Linear fit of n0, f0 and each step's d_k for one lag: the coefficients and the residual."""
+    columns = [np.ones_like(edges), edges]
+    for step in steps:
+        u = np.clip(edges - step, 0.0, None)
+        columns.append(u - lag * -np.expm1(-u / lag) if lag > 0 else u)
+    matrix = np.column_stack(columns)
+    counts = np.arange(edges.size, dtype=float)
+    scale = np.abs(matrix).max(axis=0)
+    scale[scale == 0] = 1.0
+    solution, *_ = np.linalg.lstsq(matrix / scale, counts, rcond=None)
+    solution = solution / scale
+    return solution, float(np.sum((matrix @ solution - counts) ** 2))
+
+
+def ring_lag(edges, steps):
+    """One-pole time constant of the ring's answer to the vctrl steps of a fit run, from its rising
+    edges; steps are the times of its levels, the first level's start first. Returns the lag and
+    each step's frequency change."""
+    edges = np.asarray(edges, dtype=float)
+    steps = [float(step) for step in steps]
+    if len(steps) < 2:
+        raise FitError("a ring lag needs a fit run of two levels or more")
+    if np.any(np.diff(edges) <= 0) or np.any(np.diff(steps) <= 0):
+        raise FitError("the fit run's edges or steps are not in order")
+    bounds = steps + [math.inf]
+    for index in range(len(steps)):
+        count = np.count_nonzero((edges >= bounds[index]) & (edges < bounds[index + 1]))
+        if count < 2 * LAG_LEAST_EDGES if index == 0 else count < LAG_LEAST_EDGES:
+            raise FitError(f"the fit run's level {index} holds {count} edges, too few to time the ring's answer")
+    used = edges[edges >= (steps[0] + steps[1]) / 2]
+    moves = steps[1:]
+    residuals = [_lag_fit(used, moves, lag)[1] for lag in LAG_GRID_S]
+    best = int(np.argmin(residuals))
+    if best == LAG_GRID_S.size - 1:
+        raise FitError(f"the ring answers vctrl more slowly than {LAG_GRID_S[-1] * 1e9:.0f} ns")
+    low, high = LAG_GRID_S[max(best - 1, 0)], LAG_GRID_S[best + 1]
+    for _ in range(40):  # golden-section search between the grid's neighbours
+        a = high - (high - low) * 0.618034
+        b = low + (high - low) * 0.618034
+        if _lag_fit(used, moves, a)[1] < _lag_fit(used, moves, b)[1]:
+            high = b
+        else:
+            low = a
+    lag = (low + high) / 2
+    solution, _ = _lag_fit(used, moves, lag)
+    f0, changes = solution[1], [float(change) for change in solution[2:]]
+    for step, change in zip(moves, changes):
+        if abs(change) < LAG_LEAST_STEP_SHARE * f0:
+            raise FitError(f"the step at {step * 1e9:.2f} ns moves the ring by {abs(change / f0) * 100:.3f}%, too little "
+                           "to time its answer")
+    return float(lag), changes
+
+
+def read_lag_run(path):
+    """Steps and rising edges of a fit run, from a file of 'step' and 'edge' rows with a time_s each."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"no such file: {path}")
+    steps, edges = [], []
+    with open(path) as handle:
+        rows = list(csv.DictReader(handle))
+    for number, row in enumerate(rows, start=2):
+        try:
+            kind, time = row["kind"], float(row["time_s"])
+        except (KeyError, TypeError, ValueError):
+            raise FitError(f"{path} line {number} cannot be read") from None
+        if kind not in ("step", "edge") or not math.isfinite(time):
+            raise FitError(f"{path} line {number} cannot be read")
+        (steps if kind == "step" else edges).append(time)
+    if not steps or not edges:
+        raise FitError(f"{path} holds no steps or no edges")
+    return steps, edges
+
+
 def _level(by_band, band, level):
     if band not in by_band:
         raise FitError(f"the {band} band was not run")
@@ -410,6 +500,9 @@ def fit(folder):
         except (KeyError, ValueError):
             raise FitError("fits.txt has no preset_vctrl_v for the preset's tuning curve") from None
         ring, ring_error = preset_ring(folder / "preset.data", preset, temp), None
+    # The ring's lag from the fit run of one code in the window (the fit library's lag run)
+    steps, edges = read_lag_run(folder / "ring_lag.csv")
+    ring["lag_s"], _ = ring_lag(edges, steps)
     up, down = read_table(folder / "pump_up.data"), read_table(folder / "pump_down.data")
     latency, first, offset = divider_latency(read_table(folder / "divider.data"), ratio, vdd)
     values = {
@@ -452,6 +545,7 @@ def figures(values, ring_error):
         "window_vhi_v": values["window_v"]["vhi"],
         "window_hysteresis_mv": values["window_v"]["hysteresis"] * 1e3,
         "divider_latency_ns": values["divider"]["latency_s"] * 1e9,
+        "ring_lag_ns": parameters.lag(values) * 1e9,
         "divider_release_offset_cycles": values["divider"]["release_offset_cycles"],
         "pfd_reset_delay_ps": values["pfd"]["reset_delay_s"] * 1e12,
         **({"pump_offset_charge_fc": pump_values["offset_charge_c"] * 1e15,

@@ -135,23 +135,26 @@ def split_white(frequencies, density, floor_from):
 # LOOP SHAPING
 # Output phase for each source, with G the open loop of model.loop (the PFD's sampling delay
 # included):
+# The ring follows vctrl and the V2I's current through its lag (params.lag), a pole in Kv(s).
 #   ring (free-running phase):   1 / (1 + G)
 #   V2I (current into the ring): 2 pi (Kv / gm) / s / (1 + G), Kv / gm being the ring's Hz per A
 #   pump current noise:          Z 2 pi Kv / s / (1 + G)
 #   filter resistor (4kTR):      C1 / (C1 + C2 + s R C1 C2) * 2 pi Kv / s / (1 + G)
 #   reference phase:             N G / (1 + G)
 class Loop:
-    def __init__(self, kv, icp, r, c1, c2, n, t_ref):
+    def __init__(self, kv, icp, r, c1, c2, n, t_ref, lag=0.0):
         self.kv, self.icp, self.r, self.c1, self.c2, self.n, self.t_ref = kv, icp, r, c1, c2, n, t_ref
+        self.lag = lag
 
     def open(self, f):
-        return loop.open_loop(f, self.kv, self.icp, self.r, self.c1, self.c2, self.n, self.t_ref)
+        return loop.open_loop(f, self.kv, self.icp, self.r, self.c1, self.c2, self.n, self.t_ref, self.lag)
 
     def high_pass(self, f):
         return 1 / (1 + self.open(f))
 
     def vco_gain(self, f):
-        return 2 * np.pi * self.kv / (2j * np.pi * np.asarray(f, dtype=float))
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        return 2 * np.pi * self.kv / (s * (1 + s * self.lag))
 
     def pump(self, f):
         s = 2j * np.pi * np.asarray(f, dtype=float)
@@ -202,7 +205,7 @@ def operating_point(params, settings, n=16, band="fast"):
         "icp_a": units * unit, "icp_code": units, "icp_from": "pll_icp",
         "r_ohm": filt["r_ohm"], "c1_f": filt["c1_f"], "c2_f": filt["c2_f"],
         "t_ref_s": 1 / params["reference_hz"], "temp_c": params["temp_c"],
-        "reset_delay_s": params["pfd"]["reset_delay_s"],
+        "reset_delay_s": params["pfd"]["reset_delay_s"], "lag_s": parameters.lag(params),
     }
 
 
@@ -245,7 +248,7 @@ def output_psd(measured, point, offsets, white_from=WHITE_FROM):
     check_measured(measured)
     f = np.asarray(offsets, dtype=float)
     lp = Loop(point["kv_hz_per_v"], point["icp_a"], point["r_ohm"], point["c1_f"], point["c2_f"],
-              point["n"], point["t_ref_s"])
+              point["n"], point["t_ref_s"], point.get("lag_s", 0.0))
 
     ring = measured["ring"]
     frequencies = np.asarray(ring["frequencies_hz"], dtype=float)
@@ -343,7 +346,7 @@ def ring_split(measured, point, offsets, carrier, ring_jitter):
     groups = ring["groups"]
     check_groups(groups, len(ring["phases"]))
     lp = Loop(point["kv_hz_per_v"], point["icp_a"], point["r_ohm"], point["c1_f"], point["c2_f"],
-              point["n"], point["t_ref_s"])
+              point["n"], point["t_ref_s"], point.get("lag_s", 0.0))
     high_pass = np.abs(lp.high_pass(offsets)) ** 2
     rows = group_densities(ring["frequencies_hz"], ring["density_rad2_per_s2_hz"], groups["frequencies_hz"], groups["shares"])
     jitter = {}

@@ -70,6 +70,10 @@ def check(params):
                 raise ValueError(f"model parameters: ring.{band}.{edge} must be {len(temps)} rows of {CODES} codes")
             if not np.all(np.isfinite(table)) or np.any(table <= 0):
                 raise ValueError(f"model parameters: ring.{band}.{edge} holds a value that is not a positive number")
+    if "lag_s" in ring:
+        lag = ring["lag_s"]
+        if not isinstance(lag, (int, float)) or isinstance(lag, bool) or not np.isfinite(lag) or lag < 0:
+            raise ValueError(f"model parameters: ring.lag_s is not a time of zero or more: {lag!r}")
 
     for key in ("unit_up_a", "unit_dn_a"):
         _number(params["pump"], key, "pump")
@@ -151,6 +155,17 @@ def levels(params):
     if "levels_v" in params["ring"]:
         return tuple(params["ring"]["levels_v"])
     return params["window_v"]["vlo"], params["window_v"]["vhi"]
+
+
+def lag(params):
+    """Time constant in s with which the ring's frequency follows vctrl; zero where none was fitted.
+
+    On the extracted ring core the frequency follows a step of vctrl late, behind the V2I, the fine
+    line and the replica's loop that resets vbp for the new tail current. The model carries that as
+    one pole whose time constant is the step response's mean delay (ring_lag in the fit), so that it
+    adds the same phase at the loop's bandwidth.
+    """
+    return float(params["ring"].get("lag_s", 0.0))
 
 
 def tables(params):

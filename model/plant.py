@@ -40,6 +40,10 @@ class Plant:
     frequency is scaled by the line's share of the bias's present current, because the V2I's
     reference comes from the same line. A plant made with bias_on starts settled and needs
     bias_line only once the line moves, from a change of bias_en or of temperature.
+
+    Where the parameters carry a ring lag (params.lag), the ring runs at the tuning law of a
+    lagged control ve, which follows v2 first-order with that time constant. v2 is a sum of a
+    ramp and exponentials within a segment, so ve and its integral are exact too.
     """
 
     def __init__(self, params, vctrl=None, ring_phase=0.0, temp_c=None, bias_on=True):
@@ -64,6 +68,8 @@ class Plant:
         self.line = self.line_target if bias_on else 0.0  # line's current, a share of the bias's at temp_c
         self.tables = parameters.tables(params)
         self.levels = parameters.levels(params)
+        self.lag = parameters.lag(params)
+        self.ve = self.v2                # the control that the ring follows, lagged behind v2
 
         filt = params["filter"]
         self.r, self.c1, self.c2 = filt["r_ohm"], filt["c1_f"], filt["c2_f"]
@@ -124,18 +130,63 @@ class Plant:
         v1_modes = ((a21 * u2 + (a22 - slow) * u1) / gap, -(a21 * u2 + (a22 - fast) * u1) / gap)
         return settled, (fast, slow), v2_modes, v1_modes
 
+    # RING LAG
+    def _v2_terms(self, current, conductance):
+        """v2 over the segment as p + b t + sum of a e^(r t): its constant, slope, rates and amplitudes."""
+        if conductance:
+            settled, rates, v2_modes, _ = self._modes(current, conductance)
+            return settled, 0.0, rates, v2_modes
+        c1, c2 = self.c1, self.c2
+        settled = current * self.tau / c2
+        common = (c1 * self.v1 + c2 * self.v2) / (c1 + c2)
+        share = c1 / (c1 + c2)
+        return common + share * settled, current / (c1 + c2), (-1 / self.tau,), (share * (self.v2 - self.v1 - settled),)
+
+    def _lagged(self, current, t, conductance=0.0):
+        """The lagged control ve after t seconds, and its integral over them.
+
+        For v2 = p + b t + sum a e^(r t), ve = p + b (t - lag) + sum a / (1 + r lag) e^(r t) + k e^(-t / lag),
+        with k set by ve's present value.
+        """
+        lag = self.lag
+        p, b, rates, amplitudes = self._v2_terms(current, conductance)
+        terms = []
+        for r, a in zip(rates, amplitudes):
+            denominator = 1 + r * lag
+            if abs(denominator) < 1e-9:  # a mode at the lag's own rate: moved by a part in 1e9
+                denominator = 1e-9 if denominator >= 0 else -1e-9
+            terms.append((r, a / denominator))
+        k = self.ve - (p - b * lag + sum(share for _, share in terms))
+        value = p + b * (t - lag) + sum(share * math.exp(r * t) for r, share in terms) + k * math.exp(-t / lag)
+        integral = (p * t + b * (t * t / 2 - lag * t) + sum(share * math.expm1(r * t) / r for r, share in terms)
+                    - k * lag * math.expm1(-t / lag))
+        return value, integral
+
+    def _control(self, current, t, conductance=0.0):
+        """The voltage that sets the ring's frequency t seconds into the segment: ve, or v2 with no lag."""
+        if self.lag:
+            return self._lagged(current, t, conductance)[0]
+        return self._advance(current, t, conductance)[0]
+
     # RING
     def _cycles(self, current, t, conductance=0.0):
         """Ring cycles in the next t seconds, with the tuning law held at the V2I's limits."""
         low, high = self.limits
-        start = self.v2
-        end = self._advance(current, t, conductance)[0]
+        if self.lag:
+            start = self.ve
+            end, integral = self._lagged(current, t, conductance)
+        else:
+            start = self.v2
+            end = self._advance(current, t, conductance)[0]
+            integral = None
         if low <= start <= high and low <= end <= high and t > 0:
-            return self.f_offset * t + self.gain * self._integral(current, t, conductance)
+            if integral is None:
+                integral = self._integral(current, t, conductance)
+            return self.f_offset * t + self.gain * integral
         steps = 8
         total = 0.0
         for index in range(steps + 1):
-            v = self._advance(current, t * index / steps, conductance)[0]
+            v = self._control(current, t * index / steps, conductance)
             weight = 1 if index in (0, steps) else (4 if index % 2 else 2)
             total += weight * self._frequency(v)
         return total * t / (3 * steps)
@@ -152,7 +203,7 @@ class Plant:
         if cycles > total:
             return None
         lower, upper = 0.0, horizon
-        t = min(horizon, cycles / max(self._frequency(self.v2), 1.0))
+        t = min(horizon, cycles / max(self._frequency(self.ve if self.lag else self.v2), 1.0))
         for _ in range(60):
             error = self._cycles(current, t, conductance) - cycles
             if abs(error) < 1e-9:
@@ -161,7 +212,7 @@ class Plant:
                 upper = t
             else:
                 lower = t
-            slope = self._frequency(self._advance(current, t, conductance)[0])
+            slope = self._frequency(self._control(current, t, conductance))
             step = t - error / slope if slope > 0 else (lower + upper) / 2
             t = step if lower < step < upper else (lower + upper) / 2
         return t
@@ -301,6 +352,8 @@ class Plant:
             # A division sets the ring's count itself.
             if division is None:
                 self.ring += cycles
+            if self.lag:
+                self.ve = self._lagged(current, horizon, conductance)[0]
             if not hold:
                 self.v2, self.v1 = state
             now += horizon
@@ -325,7 +378,7 @@ class Plant:
         self._comparators()
         cycle.vctrl = self.v2
         cycle.win_hi, cycle.win_lo = self.win_hi, self.win_lo
-        cycle.frequency = self._frequency(self.v2)
+        cycle.frequency = self._frequency(self.ve if self.lag else self.v2)
         return cycle
 
     def schedule_division(self, cycles):

@@ -128,4 +128,25 @@ test pump_setting-4 {a missing rule fails} -body {
     fits::pump_setting 8 0 28 tests/cases/no_pll_icp.sv
 } -returnCodes error -match glob -result {*}
 
+# RING LAG CODE
+# Fast band at 27 C: codes 24 and 36 run 730 and 930 MHz at the window's middle, 16.67 MHz a code
+# between them, so 800 MHz is nearest code 28 (796.7 MHz); the rows at 125 C and of the slow band
+# are not read.
+test lag_code-1 {the fast band's code nearest 800 MHz between the codes measured} -body {
+    fits::lag_code tests/cases/lag_ring.csv 27
+} -result 28
+
+test lag_code-2 {at another temperature the rows of that temperature alone are read} -body {
+    catch {fits::lag_code tests/cases/lag_ring.csv 125} problem
+    set problem
+} -result {lag_code: tests/cases/lag_ring.csv holds fewer than two codes of the fast band at 125 C}
+
+test lag_code-3 {a code with one level fails} -body {
+    fits::lag_code tests/cases/lag_ring_one_level.csv 27
+} -returnCodes error -result {lag_code: code 36 of the fast band has 1 levels in tests/cases/lag_ring_one_level.csv, not 2}
+
+test lag_code-4 {a garbled row or a missing table fails} -body {
+    list [catch {fits::lag_code tests/cases/lag_ring_garbled.csv 27}] [catch {fits::lag_code tests/cases/no_such_ring.csv 27}]
+} -result {1 1}
+
 cleanupTests

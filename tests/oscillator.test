@@ -45,4 +45,37 @@ test centre-3 {an empty or reversed window fails} -body {
     oscillator::centre_move 0.9 1.2 0.7
 } -returnCodes error -match glob -result {*empty*}
 
+# LAG RUN
+# A 1 GHz clock whose rising edges fall at every k + 0.5 ns, in a fit run of code 40 of the fast band
+# at three levels: the levels start at 30, 81.333 and 132.667 ns and the last ends at 184 ns, so the
+# file holds three steps and the 154 edges from 30.5 to 183.5 ns.
+proc lag_case {folder} {
+    file mkdir $folder
+    set handle [open [file join $folder fit40.data] w]
+    puts $handle "time v(clk)"
+    for {set index 0} {$index <= 1900} {incr index} {
+        set time [expr {$index * 0.1e-9}]
+        puts $handle [format "%.6e %.6f" $time [expr {0.9 + 0.9 * sin(2 * 3.141592653589793 * ($time / 1e-9 - 0.5))}]]
+    }
+    close $handle
+}
+
+test lag_file-1 {the window's three steps and every edge from the first level's start to the last's end} -setup {
+    set spice::folder [file join $here .. build tests oscillator_lag]
+    lag_case $spice::folder
+} -body {
+    set path [file join $spice::folder ring_lag.csv]
+    set count [oscillator::lag_file {vdd 1.8} fast 40 {0.8 1.0 1.2} $path 0 2]
+    set lines [split [string trim [spice::read_file $path]] \n]
+    list $count [lrange $lines 0 3] [lindex $lines 4] [lindex $lines end] [llength $lines]
+} -result {154 {kind,time_s step,3.000000000e-08 step,8.133333333e-08 step,1.326666667e-07} edge,3.050000000e-08 edge,1.835000000e-07 158}
+
+test lag_file-2 {levels outside the fit, or a missing run, fail} -setup {
+    set spice::folder [file join $here .. build tests oscillator_lag_missing]
+    file mkdir $spice::folder
+} -body {
+    list [catch {oscillator::lag_file {vdd 1.8} fast 40 {0.8 1.0 1.2} [file join $spice::folder x.csv] 1 3} problem] $problem \
+        [catch {oscillator::lag_file {vdd 1.8} fast 40 {0.8 1.0 1.2} [file join $spice::folder x.csv] 0 2}]
+} -result {1 {lag_file: levels 1 to 3 of a fit of 3} 1}
+
 cleanupTests

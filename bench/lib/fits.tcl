@@ -11,6 +11,7 @@ namespace eval fits {
     variable divider_clock 800e6
     variable divider_prog 8  ;# P, so N = 16
     variable pfd_icp 14      ;# pump units behind the PFD, its setting at N = 16
+    variable lag_target 800e6  ;# the loop's output at N = 16, where the ring's lag is timed
 }
 
 # TEMPERATURE
@@ -78,6 +79,71 @@ proc fits::ring_table {context results plan path} {
         }
     }
     close $handle
+}
+
+# RING LAG
+# The code of the fast band that runs nearest the loop's 800 MHz at the window's middle, from the
+# ring table's codes at the corner's temperature, the mean of its two levels taken linear in code
+# between the codes measured.
+
+proc fits::lag_code {path temp} {
+    variable lag_target
+    set handle [open $path]
+    set rows [lrange [split [string trim [read $handle]] \n] 1 end]
+    close $handle
+    set sums [dict create]
+    foreach row $rows {
+        lassign [split $row ,] row_temp band vctrl code frequency
+        if {![string is double -strict $row_temp] || ![string is integer -strict $code]} {
+            error "lag_code: unreadable row in $path: $row"
+        }
+        if {$band ne "fast" || abs($row_temp - $temp) > 0.01} {
+            continue
+        }
+        if {![string is double -strict $frequency]} {
+            error "lag_code: the fast band's code $code has no frequency at $vctrl V in $path"
+        }
+        dict lappend sums $code $frequency
+    }
+    set codes [lsort -integer [dict keys $sums]]
+    if {[llength $codes] < 2} {
+        error "lag_code: $path holds fewer than two codes of the fast band at $temp C"
+    }
+    set means {}
+    foreach code $codes {
+        set levels [dict get $sums $code]
+        if {[llength $levels] != 2} {
+            error "lag_code: code $code of the fast band has [llength $levels] levels in $path, not 2"
+        }
+        lappend means [expr {([lindex $levels 0] + [lindex $levels 1]) / 2.0}]
+    }
+    set best ""
+    for {set index 0} {$index < [llength $codes] - 1} {incr index} {
+        set low [lindex $codes $index]
+        set high [lindex $codes [expr {$index + 1}]]
+        set f_low [lindex $means $index]
+        set f_high [lindex $means [expr {$index + 1}]]
+        for {set code $low} {$code <= $high} {incr code} {
+            set estimate [expr {$f_low + ($f_high - $f_low) * ($code - $low) / double($high - $low)}]
+            set miss [expr {abs($estimate - $lag_target)}]
+            if {$best eq "" || $miss < [lindex $best 1]} {
+                set best [list $code $miss]
+            }
+        }
+    }
+    return [lindex $best 0]
+}
+
+# That code's fit run at the window's three levels, whose edges go to ring_lag.csv for the model's
+# ring lag. Returns the CPU time.
+proc fits::lag_run {context code} {
+    set levels [oscillator::thresholds [dict get $context vdd]]
+    lassign [oscillator::fit_code $context fast $code $levels] curve cpu
+    if {"" in $curve} {
+        error "fits: code $code of the fast band did not oscillate at every level of the lag run"
+    }
+    oscillator::lag_file $context fast $code $levels [file join $spice::folder ring_lag.csv] 0 2
+    return $cpu
 }
 
 # PUMP AND V2I
@@ -369,8 +435,10 @@ proc fits::run {context {parts {ring pump filter window divider pfd}} {settings 
             check_temperature $name [dict get $results $name log] $::env(SIGNOFF_TEMP)
         }
     }
+    set cpu [dict get $results cpu]
     if {"ring" in $parts} {
         ring_table $context $results $plan [file join $spice::folder ring.csv]
+        set cpu [expr {$cpu + [lag_run $context [lag_code [file join $spice::folder ring.csv] $::env(SIGNOFF_TEMP)]]}]
     }
     if {"pump" in $parts} {
         foreach direction {up down} {
@@ -398,7 +466,7 @@ proc fits::run {context {parts {ring pump filter window divider pfd}} {settings 
         puts $handle "$name = $value"
     }
     close $handle
-    return [dict get $results cpu]
+    return $cpu
 }
 
 # Parameter file from the fits in the run folder, through the model's fit in the project's

@@ -144,6 +144,35 @@ proc oscillator::fit_code {context band code levels} {
     return [list [fit_frequencies $context $run $band $code $levels] [dict get $run cpu]]
 }
 
+# LAG RUN
+# The steps and rising edges of one code's fit run, for the model's ring lag (the model's fit,
+# RING LAG): the start of each of the levels first to last, and every edge from the first's start
+# to the last's end. The fit of the loop's preset runs five levels, and the window's three
+# (1 to 3) are written, since below and above the window the V2I leaves its linear range.
+proc oscillator::lag_file {context band code levels path {first 1} {last 3}} {
+    if {$first < 0 || $last <= $first || $last >= [llength $levels]} {
+        error "lag_file: levels $first to $last of a fit of [llength $levels]"
+    }
+    lassign [fit_schedule $band $code $levels] steps starts ends
+    set table [measure::read_table [file join $spice::folder fit$code.data]]
+    set begin [lindex $steps $first]
+    set end [lindex $ends $last]
+    set handle [open $path w]
+    puts $handle "kind,time_s"
+    foreach step [lrange $steps $first $last] {
+        puts $handle [format "step,%.9e" $step]
+    }
+    set count 0
+    foreach edge [rising_edges $context $table v(clk)] {
+        if {$edge >= $begin && $edge < $end} {
+            puts $handle [format "edge,%.9e" $edge]
+            incr count
+        }
+    }
+    close $handle
+    return $count
+}
+
 # FREQUENCIES
 # Frequency of each code from one run of the deck above; an empty entry where a code did not
 # oscillate.

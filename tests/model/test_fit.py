@@ -372,3 +372,70 @@ def test_fit_refuses_a_charge_law_run_without_its_settings(tmp_path):
     (tmp_path / "fits.txt").write_text(settings + "offset_icp = eight\noffset_warm_up = 2\n")
     with pytest.raises(FitError, match="charge-law"):
         fit.fit(tmp_path)
+
+
+# RING LAG
+def synthetic_edges(levels_hz, steps, stop, lag=0.0, delay=0.0, dt=2e-12):
+    """Rising edges of a ring whose frequency steps between levels at the given times and follows
+    each step after a pure delay with a one-pole lag (either may be zero)."""
+    time = np.arange(0.0, stop, dt)
+    frequency = np.full_like(time, levels_hz[0])
+    for index in range(1, len(steps)):
+        u = np.clip(time - steps[index] - delay, 0.0, None)
+        settle = 1 - np.exp(-u / lag) if lag > 0 else (u > 0).astype(float)
+        frequency += (levels_hz[index] - levels_hz[index - 1]) * settle
+    phase = np.concatenate([[0.25], 0.25 + np.cumsum((frequency[1:] + frequency[:-1]) / 2 * dt)])
+    whole = np.floor(phase)
+    where = np.nonzero(np.diff(whole) > 0)[0]
+    return time[where] + (whole[where + 1] - phase[where]) / (phase[where + 1] - phase[where]) * dt
+
+
+STEPS = [30e-9, 85e-9, 140e-9, 195e-9]
+LEVELS = [760e6, 781e6, 801e6, 818e6]
+
+
+@pytest.mark.parametrize("lag", [4e-9, 10e-9])
+def test_ring_lag_reads_a_known_pole(lag):
+    edges = synthetic_edges(LEVELS, STEPS, 250e-9, lag=lag)
+    found, changes = fit.ring_lag(edges, STEPS)
+    assert found == pytest.approx(lag, rel=0.02)
+    assert changes == pytest.approx([21e6, 20e6, 17e6], rel=0.01)
+
+
+def test_ring_lag_of_a_delay_and_a_pole_is_near_their_sum():
+    edges = synthetic_edges(LEVELS, STEPS, 250e-9, lag=10e-9, delay=3e-9)
+    found, _ = fit.ring_lag(edges, STEPS)
+    assert 11.5e-9 < found < 14e-9
+
+
+def test_ring_lag_of_a_falling_step_and_no_lag():
+    down = list(reversed(LEVELS))
+    found, changes = fit.ring_lag(synthetic_edges(down, STEPS, 250e-9, lag=6e-9), STEPS)
+    assert found == pytest.approx(6e-9, rel=0.02)
+    assert changes[0] == pytest.approx(-17e6, rel=0.01)
+    found, _ = fit.ring_lag(synthetic_edges(LEVELS, STEPS, 250e-9), STEPS)
+    assert found < 0.3e-9
+
+
+def test_ring_lag_refuses_a_flat_step_or_too_few_edges():
+    with pytest.raises(FitError):
+        fit.ring_lag(synthetic_edges([800e6] * 4, STEPS, 250e-9, lag=5e-9), STEPS)
+    edges = synthetic_edges(LEVELS, STEPS, 250e-9, lag=5e-9)
+    with pytest.raises(FitError):
+        fit.ring_lag(edges[edges < 90e-9], STEPS)
+    with pytest.raises(FitError):
+        fit.ring_lag(edges, STEPS[:1])
+
+
+def test_read_lag_run(tmp_path):
+    path = tmp_path / "lag.csv"
+    path.write_text("kind,time_s\nstep,3e-08\nedge,3.1e-08\nedge,3.2e-08\nstep,8.5e-08\n")
+    assert fit.read_lag_run(path) == ([3e-08, 8.5e-08], [3.1e-08, 3.2e-08])
+    path.write_text("kind,time_s\nstep,3e-08\nedge,soon\n")
+    with pytest.raises(FitError):
+        fit.read_lag_run(path)
+    path.write_text("kind,time_s\nstep,3e-08\n")
+    with pytest.raises(FitError):
+        fit.read_lag_run(path)
+    with pytest.raises(FitError):
+        fit.read_lag_run(tmp_path / "none.csv")

@@ -42,6 +42,18 @@ def test_delay_costs_margin():
     assert without - with_delay == pytest.approx(360 * f * 10e-9, rel=0.05)
 
 
+def test_ring_lag_costs_its_phase_at_the_crossover():
+    # A pole of 10 ns hardly moves the crossover, and takes atan(2 pi f_c lag) of margin there;
+    # a lag of zero is the loop without it
+    lagged = dict(TYPICAL, lag=10e-9)
+    f = loop.crossover(**lagged)
+    assert f == pytest.approx(loop.crossover(**TYPICAL), rel=0.02)
+    cost = loop.phase_margin(**TYPICAL) - loop.phase_margin(**lagged)
+    assert cost == pytest.approx(np.degrees(np.arctan(2 * np.pi * f * 10e-9)), rel=0.02)
+    assert loop.phase_margin(**dict(TYPICAL, lag=0.0)) == loop.phase_margin(**TYPICAL)
+    assert abs(loop.open_loop(1e6, **lagged)) < abs(loop.open_loop(1e6, **TYPICAL))
+
+
 def test_no_crossing_fails():
     with pytest.raises(ValueError):
         loop.crossover(**dict(TYPICAL, icp=1e-15))

@@ -396,3 +396,73 @@ def test_charge_law_at_another_setting_or_garbled_is_refused(plan):
     plan["pump"]["charge_law_c"][2] = "3 fC"
     with pytest.raises(ValueError):
         plant.Plant(plan)
+
+
+# RING LAG
+def lagged(plan, lag):
+    plan["ring"]["lag_s"] = lag
+    return plan
+
+
+def rk4_lagged(loop, current, conductance, t, steps=4000):
+    """v2, v1 and the lagged control ve with their integral, by small steps of the three node equations."""
+    r, c1, c2, lag = loop.r, loop.c1, loop.c2, loop.lag
+    start = loop.v2
+
+    def slope(state):
+        v2, v1, ve, _ = state
+        pump = current - conductance * (v2 - start)
+        return ((pump - (v2 - v1) / r) / c2, (v2 - v1) / (r * c1), (v2 - ve) / lag, ve)
+
+    state, dt = (loop.v2, loop.v1, loop.ve, 0.0), t / steps
+    for _ in range(steps):
+        k1 = slope(state)
+        k2 = slope([x + dt / 2 * k for x, k in zip(state, k1)])
+        k3 = slope([x + dt / 2 * k for x, k in zip(state, k2)])
+        k4 = slope([x + dt * k for x, k in zip(state, k3)])
+        state = [x + dt / 6 * (a + 2 * b + 2 * c + d) for x, a, b, c, d in zip(state, k1, k2, k3, k4)]
+    return state
+
+
+@pytest.mark.parametrize("current, conductance", [(80e-6, 0.0), (-50e-6, 0.0), (60e-6, 2e-4), (0.0, 0.0)])
+def test_lagged_control_follows_the_node_equations(plan, current, conductance):
+    loop = plant.Plant(lagged(plan, 10e-9), vctrl=0.9)
+    loop.v1, loop.ve = 0.95, 0.8
+    t = 30e-9
+    _, _, ve, integral = rk4_lagged(loop, current, conductance, t)
+    value, area = loop._lagged(current, t, conductance)
+    assert value == pytest.approx(ve, abs=1e-9)
+    assert area == pytest.approx(integral, rel=1e-8)
+
+
+def test_lagged_control_relaxes_with_its_time_constant(plan):
+    # v2 held at 1.0 V with ve 0.1 V below: ve = 1 - 0.1 e^(-t / lag), so after one lag it is
+    # 1 - 0.1 / e, and the ring loses 0.1 lag (1 - e^-1) gain cycles over it
+    loop = plant.Plant(lagged(plan, 10e-9), vctrl=1.0)
+    loop.ve = 0.9
+    value, area = loop._lagged(0.0, 10e-9)
+    assert value == pytest.approx(1.0 - 0.1 / math.e, rel=1e-12)
+    assert area == pytest.approx(10e-9 - 0.1 * 10e-9 * (1 - 1 / math.e), rel=1e-12)
+
+
+def test_ring_lag_delays_the_step_response(plan):
+    # The first comparison is the same; the lagged ring answers the pump later, so its error
+    # after a late edge stays larger for the first cycles, and both settle.
+    plain, _ = run_step(plan, 2e-9, cycles=200)
+    slow, _ = run_step(lagged(plan, 20e-9), 2e-9, cycles=200)
+    assert slow[0] == pytest.approx(plain[0], abs=5e-12)
+    assert slow[2] > plain[2]
+    assert abs(slow[-1]) < 5e-12
+
+
+def test_a_vanishing_lag_gives_the_plain_response(plan):
+    plain, _ = run_step(plan, 2e-9, cycles=30)
+    tiny, _ = run_step(lagged(plan, 1e-15), 2e-9, cycles=30)
+    assert tiny == pytest.approx(plain, abs=1e-14)
+
+
+@pytest.mark.parametrize("value", [-1e-9, "10n", float("nan"), True])
+def test_ring_lag_garbled_is_refused(plan, value):
+    plan["ring"]["lag_s"] = value
+    with pytest.raises(ValueError):
+        params.check(plan)
