@@ -111,12 +111,12 @@ def ring_tables(ring, corner_temp, levels, held_out):
 
 
 def preset_ring(path, vctrl, temp):
-    """Ring entry from one code's tuning curve, for a run at that code alone: the tangent of the
-    curve at vctrl, given at the two measured levels on either side of it and copied to every code
-    and band.
+    """Ring entry from one code's tuning curve, for a run at that code alone: a line with the
+    curve's local slope at vctrl, through the curve's straight interpolation there, given at the
+    two measured levels on either side of it and copied to every code and band.
 
-    The tangent is the slope at vctrl of the parabola through the three levels nearest it (the two
-    ends of a curve of two). A run inside the lock window moves vctrl by tens of mV, so the ring's
+    The slope is that at vctrl of the parabola through the three levels nearest it (the two ends
+    of a curve of two). A run inside the lock window moves vctrl by tens of mV, so the ring's
     small-signal gain there is what it sees; the chord of the segment overstates it where the
     curve bends, which on the extracted ring core made the model lead the transistor run (the
     design note on the loop bench's preset fit, second attempt).
@@ -128,14 +128,16 @@ def preset_ring(path, vctrl, temp):
     if not levels[0] <= vctrl <= levels[-1]:
         raise FitError(f"the preset vctrl {vctrl} V lies outside the curve's levels")
     index = min(int(np.searchsorted(levels, vctrl, side="right")) - 1, levels.size - 2)
+    # The line passes through the curve's straight interpolation at vctrl, where the loop bench
+    # puts its lock voltage, so that the model starts at the frequency that the bench set.
+    at = float(np.interp(vctrl, levels, frequencies))
     if levels.size == 2:
         slope = (frequencies[1] - frequencies[0]) / (levels[1] - levels[0])
-        at = frequencies[0] + slope * (vctrl - levels[0])
     else:
         nearest = np.argsort(np.abs(levels - vctrl), kind="stable")[:3]
         nearest.sort()
-        a, b, c = np.polyfit(levels[nearest], frequencies[nearest], 2)
-        slope, at = 2 * a * vctrl + b, (a * vctrl + b) * vctrl + c
+        a, b, _ = np.polyfit(levels[nearest], frequencies[nearest], 2)
+        slope = 2 * a * vctrl + b
     low, high = float(levels[index]), float(levels[index + 1])
     row = {"vlo_hz": [[float(at + slope * (low - vctrl))] * parameters.CODES],
            "vhi_hz": [[float(at + slope * (high - vctrl))] * parameters.CODES]}

@@ -270,7 +270,8 @@ def test_preset_ring_takes_the_tangent_at_vctrl(tmp_path):
     assert ring["levels_v"] == [0.75, 1.0]
     low, high = ring["fast"]["vlo_hz"][0][40], ring["fast"]["vhi_hz"][0][40]
     assert (high - low) / 0.25 == pytest.approx(116e6, rel=1e-6)
-    assert low + (high - low) * 0.6 == pytest.approx(law(0.9), rel=1e-9)
+    # through the straight interpolation at 0.9 V, 40% of the way from 0.75 to 1.0 V
+    assert low + (high - low) * 0.6 == pytest.approx(law(0.75) + 0.6 * (law(1.0) - law(0.75)), rel=1e-12)
     ring = fit.preset_ring(path, 1.1, 27.0)
     assert ring["levels_v"] == [1.0, 1.25]
     assert (ring["slow"]["vhi_hz"][0][0] - ring["slow"]["vlo_hz"][0][0]) / 0.25 == pytest.approx(84e6, rel=1e-6)
