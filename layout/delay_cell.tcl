@@ -321,6 +321,11 @@ proc mean_x {net} {
     expr {$sum / $n}
 }
 array set spine {VSS {1.0 2.0} VDD {3.8 2.0}}
+# The fine line's spine keeps 4 um from every other spine. Beside code0's at 1.5 um, the four
+# cells' spines coupled 28.7 fF into the fine line, whose diode recovers slowly from a falling
+# kick, so each code step to an even code read the ring 1 to 2 MHz slow 10 ns later (the note on
+# the fine line's kick).
+set fine_room 4.0
 set top_row [expr {$nrow - 1}]
 foreach net {VSS VDD vbp band} { set spine_rows($net) [list 0 $top_row] }
 foreach net [lsort [array names span]] {
@@ -337,7 +342,8 @@ foreach net [lsort [array names span]] {
         foreach other [array names spine] {
             lassign $spine($other) xo wo
             lassign $spine_rows($other) lo2 hi2
-            if {$lo <= $hi2 && $lo2 <= $hi && abs($x - $xo) < ($wo + 0.5) / 2 + 0.5} { set free 0; break }
+            set room [expr {"vfine" in [list $net $other] ? $::fine_room : 0.5}]
+            if {$lo <= $hi2 && $lo2 <= $hi && abs($x - $xo) < ($wo + 0.5) / 2 + $room} { set free 0; break }
         }
         if {$free} break
     }
