@@ -68,3 +68,52 @@ fitted levels around it: 103.6 against 113.6 MHz/V at tt, 125.4 against 134.5 at
 against 82.3 at ss_hot), gave 18.9% at tt, 25.1% at ff_cold and 9.1% at ss_hot. The local slope
 alone therefore meets the row at tt but not at ff_cold, where the lag has to be carried as well.
 Neither change is in the model yet.
+
+## Second attempt: the tangent at the lock voltage
+
+The loop bench's model took, in place of the chord of the segment around the lock voltage, the
+tangent there of the parabola through the three fitted levels nearest it, with its value on the
+parabola (commit 883645b; the same commit leaves the extraction's capacitors under 0.1 fF out of
+the netlist). One `signoff sim signoff/pll.toml loop --corner CORNER` a corner on 883645b, outside
+CI, with six runs sharing the machine:
+
+| Corner | Preset code, lock vctrl (V) | step_error_pct | settling_step_error_pct |
+|---|---|---|---|
+| tt | 31, 0.942 | 48.8 | 5.2 |
+| ss_hot | 38, 1.032 | 21.1 | 8.9 |
+| ff_cold | 27, 0.987 | 49.3 | 3.4 |
+
+Worse at every corner. The parabola lies above the straight interpolation between the fitted
+levels, where the bench puts the lock voltage, by 0.74 MHz at tt, so the model's ring started
+0.09% above the 800 MHz that the transistor run was placed at, and its phase error ran on to
+-110 ps in ten cycles while the transistor run's reached -1 ps. The slope was right, the anchor
+was not: the line must pass through the point that the bench calls lock.
+
+## Third attempt: the local slope through the lock point, and the ring's lag
+
+The model's preset line keeps the parabola's slope at the lock voltage but passes through the
+straight interpolation there (commit dd63241), and the model carries the ring's lag behind vctrl
+as one pole (commit 47320ef): the plant integrates a lagged control exactly, and the loop's phase
+margin, bandwidth and noise shaping take the pole. The lag is fitted to the edges of the preset's
+fit run at the window's three levels (the loop bench) or of the 800 MHz code's run at those levels
+(the model bench), as one pole shared by the steps. On the fit runs of 883645b it reads 6.1 ns at
+tt (code 31), 8.1 ns at ss_hot (code 38) and 4.7 ns at ff_cold (code 27). The period-by-period
+frequency after the step from 0.737 to 1.0 V at tt moves about 1.5 ns after the step and then
+with a time constant of about 4 ns, settled within 0.1% after 15 ns; the 3 ns and 10 ns of the
+first attempt's scratch reading overstated it.
+
+Before the bench runs, model.step was rerun on the transistor runs saved from 883645b (outside the
+project), with each ring law:
+
+| Corner | Chord | Chord and lag | Local slope | Local slope and lag |
+|---|---|---|---|---|
+| tt | 22.5 | 21.0 | 17.6 | 16.6 |
+| ss_hot | 25.4 | 25.8 | 22.0 | 21.7 |
+| ff_cold | 27.4 | 27.9 | 24.3 | 24.5 |
+
+The lag moves the figure by a point or two. What is left is not the ring's law: at tt the
+transistor run's phase error falls by 11 ps in the first cycle against the model's 24 to 31, and
+then by about 30 ps a cycle for longer, reaching -1 ps at the tenth cycle where the model
+undershoots to -38; at ss_hot the transistor run pulls in faster than the model after the first
+cycle and undershoots to -67 ps against -26. The two corners err in opposite directions, so no
+single gain or lag of the ring's accounts for both.
