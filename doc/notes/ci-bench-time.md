@@ -76,5 +76,29 @@ in the kicked ring's transient. One osc deck at ss_hot (300 ns of the fast band 
 with the whole extraction and 89 s with its 684 coupling capacitors under 0.1 fF left out, beside
 each other while other runs shared the machine, and the frequency it read moved by 0.02%; left out below
 1 fF, the ring ran 6% faster, so that threshold is too high. Leaving the smallest capacitors out is
-the first lever to try; if every bench gained as that deck did, the spec check would take about 64 minutes; it is not
-made yet.
+the first lever to try; if every bench gained as that deck did, the spec check would take about 64 minutes. It was
+made after that CI run (below).
+
+## Three levers on the extracted ring core
+
+Scratch runs outside the project, each of one deck of the osc bench's kind (the fast band at
+ss_hot at vhi, cut to 350 ns), beside each other with one thread each, compared for CPU time and
+for the frequency in every 20 ns window against the run without the change:
+
+| Change | CPU (s) | Against (s) | Largest change of frequency |
+|---|---|---|---|
+| Capacitors under 0.1 fF left out of the merged extraction (684 of 2,482; 28 fF of 15.7 pF) | 70.5 | 78.6 | 0.08% |
+| The same under 0.3 fF (1,230; 125 fF) | 79.8 | 91.2 | 1.05% |
+| Newton's vntol 1e-5 V and abstol 1e-11 A, with the deck's reltol of 5e-4 | 74.1 | 90.4 | 0.0004% |
+| method=gear | 85.9 | 90.4 | 0.72% |
+| reltol 1e-3 | 84.5 | 90.4 | 0.004% |
+
+The first and third are taken: `scripts/merge_parallel.tcl` leaves out capacitors under 0.1 fF
+and the dummies tied off to one rail (seven merged devices of 280 units), and signoff/pll.toml's
+spice options loosen vntol and abstol. The threshold of 0.3 fF and gear move the frequency too far,
+and reltol is kept at 5e-4 in the osc decks for the time-step failure noted above. The model
+bench's kicked ring (noise_isf at tt) gains little from the tolerances, 326 s against 335 s, and
+reads the same phase shifts within 0.1% of the largest. Shorter settling after a code step was
+also measured and not taken (the ring core note on the fine line's spine: the readings are still
+about 1 MHz low 10 ns after a step, from the replica's loop). The model bench is listed second in
+signoff/pll.toml, after the osc bench, so that the two longest benches start first.
