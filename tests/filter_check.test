@@ -125,16 +125,17 @@ test filter_check-all {every bound missed gives a line each} -body {
 
 # FIT AND DYNAMICS
 # A table of known R, C1 and C2 through the fit and the dynamics, without ngspice. The values
-# are those that the lpf cell gives at tt.
+# are those that the lpf cell gives at tt, so the dynamics are the typical parameter file's own
+# (with the ring's lag of 6.38 ns that it carries).
 test filter_check-loop-known {a known table gives its R, C1 and C2 and the known dynamics} -body {
     set folder [makeDirectory filter_check_loop]
     set loop [filter_check::loop $folder [impedance_table [file join $folder filter.data] 16000.9 30.0402e-12 1.18697e-12]]
     list [format "%.1f %.4g %.4g" {*}[lmap name {r_ohm c1_f c2_f} {dict get $loop filter $name}]] \
          [format "%.2f %.3f %.3f" {*}[dict values [dict get $loop dynamics]]] \
-         [string match "*dynamics: phase_margin_min_deg 62.318 at N = 12*" [dict get $loop notes]]
+         [string match "*dynamics: phase_margin_min_deg 58.811 at N = 10*" [dict get $loop notes]]
 } -cleanup {
     removeDirectory filter_check_loop
-} -result {{16000.9 3.004e-11 1.187e-12} {62.32 1.784 2.460} 1}
+} -result {{16000.9 3.004e-11 1.187e-12} {58.81 1.889 2.662} 1}
 
 test filter_check-loop-factor {R at half and at twice its value both fail on phase margin} -body {
     set folder [makeDirectory filter_check_factor]
