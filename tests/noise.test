@@ -410,22 +410,22 @@ proc placed_case {text} {
 
 test noise-nets-1 {extracted devices are placed by their nets, either way round} -body {
     set placed [noise::place_by_nets [noise::ring_core_devices [noise::ring_core_lines $extracted_case]] $noise::nets]
-    lmap name {X0 X1 X2 X3 X1021 X2059 X6 X9 X11 X2593 X12 X14 X15 X16 X17 X18 X19 X22} {dict get $placed $name}
+    lmap name {X0 X1 X2 X3 X1021 X2059 X6 X9 X11 X2593 X12 X14 X15 X16 X17 X18 X19} {dict get $placed $name}
 } -result {bias bias fine_line filter_resistors filter_resistors filter_resistors replica replica replica replica\
-           tails tails tails switching switching switching rest rest}
+           tails tails tails switching switching switching rest}
 
 test noise-nets-2 {capacitors are left out and resistors keep their two ends} -body {
     set devices [noise::ring_core_devices [noise::ring_core_lines $extracted_case]]
     list [llength $devices] [lsearch -index 0 -inline $devices X1301] [lsearch -index 0 -inline $devices X2059] \
         [lsearch -index 0 -inline $devices X17]
-} -result {30 {} {X2059 {ib_v2i vtail}} {X17 {x0_midn ph3p x0_tail1}}}
+} -result {28 {} {X2059 {ib_v2i vtail}} {X17 {x0_midn ph3p x0_tail1}}}
 
 test noise-nets-3 {a device that no rule places fails} -body {
-    placed_case [string map {"X23 VDD" "X24 VSS vtail x0_spare VSS sky130_fd_pr__nfet_01v8 w=1 l=1\nX23 VDD"} [extracted_text]]
+    placed_case [string map {"X21 VSS" "X24 VSS vtail x0_spare VSS sky130_fd_pr__nfet_01v8 w=1 l=1\nX21 VSS"} [extracted_text]]
 } -returnCodes error -match glob -result {*no rule places X24 on VSS vtail x0_spare*}
 
 test noise-nets-4 {a device that two groups place fails} -body {
-    placed_case [string map {"X23 VDD" "X24 x0_midp ph0n replica_sum VSS sky130_fd_pr__nfet_01v8 w=1 l=1\nX23 VDD"} [extracted_text]]
+    placed_case [string map {"X21 VSS" "X24 x0_midp ph0n replica_sum VSS sky130_fd_pr__nfet_01v8 w=1 l=1\nX21 VSS"} [extracted_text]]
 } -returnCodes error -match glob -result {*X24 on x0_midp ph0n replica_sum is placed in replica and switching*}
 
 test noise-nets-5 {a rule that places no device fails} -body {
@@ -434,7 +434,7 @@ test noise-nets-5 {a rule that places no device fails} -body {
 
 test noise-nets-6 {a missing netlist, one without the ring core or its end, and a garbled line all fail} -body {
     set results [list [catch {noise::ring_core_lines [file join [temporaryDirectory] absent.spice]} message] $message]
-    foreach {from to} {".subckt ring_core" ".subckt ring_other" ".ends ring_core" "" "X22 VSS VSS VSS VSS" "X22 VSS VSS"
+    foreach {from to} {".subckt ring_core" ".subckt ring_other" ".ends ring_core" "" "X21 VSS filt_fast filt_fast_b VSS" "X21 VSS filt_fast"
                        "C0 ph0p" "D0 ph0p"} {
         set path [makeFile [string map [list $from $to] [extracted_text]] core_garbled.spice]
         lappend results [catch {noise::ring_core_devices [noise::ring_core_lines $path]} message] $message
@@ -453,7 +453,7 @@ test noise-nets-8 {the schematic keeps its table, and the extraction places the 
     lassign [noise::split_table $extracted_case] table devices
     list [expr {$schematic eq $noise::groups}] [llength $none] [llength $devices] [dict keys $table] \
         [dict get $table bias] [dict get $table fine_line] [lindex [dict get $table rest] 0]
-} -result {1 0 30 {bias fine_line filter_resistors replica tails switching rest} {xbias xring.x0 xring.x1} xring.x2 xconvert}
+} -result {1 0 28 {bias fine_line filter_resistors replica tails switching rest} {xbias xring.x0 xring.x1} xring.x2 xconvert}
 
 test noise-nets-9 {generators of the extracted ring find their device, and x1 is not x12 or x1021} -body {
     lassign [noise::split_table $extracted_case] table

@@ -34,7 +34,8 @@ namespace eval noise {
     # EXTRACTED RING CORE BY NETS
     # The extraction keeps no instance names, so its devices are placed by the nets on their
     # terminals instead: {drain gate source} for a transistor and {end end} for a resistor, either
-    # way round, since the merge may turn a device. x? is any of the four cells.
+    # way round, since the merge may turn a device. x? is any of the four cells. The merge leaves
+    # out the dummies tied off to one rail, so no rule places them.
     # Everything in the deck outside the ring core is still placed by the table above.
     variable nets {
         bias             {{ib_ring ib_ring VSS} {ib_v2i ib_v2i VSS}}
@@ -44,7 +45,7 @@ namespace eval noise {
                           {replica_* * *} {amp_* * *} {vbp amp_mirror VDD} {VDD vbp_zero VDD}}
         tails            {{x?_sum? * *} {x?_tail?_? * *} {x?_tail1 band_n x?_share}}
         switching        {{ph?? * *} {x?_mid? * *} {x?_latch * *}}
-        rest             {{code?_* code* *} {band_n band *} {filt_fast_b filt_fast *} {VSS VSS VSS} {VDD VDD VDD}}
+        rest             {{code?_* code* *} {band_n band *} {filt_fast_b filt_fast *}}
     }
 }
 

@@ -23,8 +23,6 @@ X18 x2_latch band x2_share VSS sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.
 X19 VSS code4 code4_b VSS sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=1 mult=1 m=1
 X20 VDD band band_n VDD sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=1 mult=1 m=1
 X21 VSS filt_fast filt_fast_b VSS sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=1 mult=1 m=1
-X22 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=0.174 pd=1.78 as=0 ps=0 w=0.6 l=3 mult=80 m=80
-X23 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=2 l=0.15 mult=4 m=4
 X1021 swing_top swing_ref VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.80341k
 X1301 swing_ref VDD sky130_fd_pr__cap_mim_m3_1 l=25 w=25
 X1577 swing_mid swing_top VSS sky130_fd_pr__res_high_po_1p41 l=5.3
