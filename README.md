@@ -48,38 +48,40 @@ code bit reaches the cells through a strong driver. Three quarters of the swing 
 current comes from a resistor to VSS, and the ring's bias mirrors take 13 of their 20 units from
 the beta multiplier's branch.
 
-Each corner comes from one `signoff sim signoff/pll.toml BENCH --corner CORNER` outside CI, run
-up to nine at a time: the osc bench at ss_hot and ff_cold and the model bench on commit c05ba12,
-the osc bench at tt and the loop and pump benches on commit fd4c72f (which adds only the preset
-fit's settling to c05ba12). Lock time and static phase error come from the loop bench's settling
+Each corner comes from one `signoff sim signoff/pll.toml BENCH --corner CORNER` on commit
+e7459dd outside CI, the osc, loop, pump and model benches at all three corners twelve at a time on
+the machine. That commit draws the fine line's spine 4 um from every other spine in the delay cell
+(`doc/notes/ring_core-fine-line-spine.md`), leaves the extraction's capacitors under 0.1 fF and the
+tied-off dummies out of the netlist that the benches simulate, and loosens Newton's absolute
+tolerances (`doc/notes/ci-bench-time.md`). Lock time and static phase error come from the loop bench's settling
 run, in which the oscillator and dividers are behavioural stand-ins fitted to transistor runs at
 the corner and every other block is transistors. The other loop and pump figures come from
 transistors, and the loop model's figures follow in their own section. The schematic's figures
-before the layout (commits 83ac380 and dbb8d15) are compared with these in the ring core's note on
-the extraction ratio. signoff's own table calls these rows "met on the schematic", because every block but
-the ring core is still a schematic. The sign-off run of `.ci/run` on a clean clone of d1bac4a
-gave the same figure for every row at every corner, to the digits printed here.
+before the layout (commits 83ac380 and dbb8d15) are compared with the first drawn layout's in the
+ring core's note on the extraction ratio. signoff's own table calls these rows "met on the
+schematic", because every block but the ring core is still a schematic.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| Slow band, code 0 at vlo (MHz) | at most 400 | 189.0 | 163.9 | 198.4 | osc | met |
-| Slow band, code 63 at vhi (MHz) | at least 600 | 985.6 | 837.0 | 1121.2 | osc | met |
-| Fast band, code 0 at vlo (MHz) | at most 550 | 241.6 | 226.2 | 249.5 | osc | met |
-| Fast band, code 63 at vhi (MHz) | at least 800 | 1270.8 | 1078.7 | 1434.8 | osc | met |
-| Least fine span (code steps) | at least 1.5 | 2.33 | 1.83 | 2.74 | osc | met |
-| Lock time at 800 MHz (us) | at most 1.6 | 0.277 | 0.297 | 0.237 | loop, settling run | met |
-| Static phase error (ps) | at most 150 | 28.3 | 37.0 | 17.4 | loop, settling run | met |
-| Power at 800 MHz in lock (mW) | at most 16 at tt | 14.29 | 12.96 | 15.95 | loop, transistor run | met at tt, corrector not built |
-| Model against transistors (%) | at most 20 | 23.9 | 11.2 | 29.2 | loop, transistor run | missed at tt and ff_cold |
-| Reference spur (dBc) | at most -35 | -84.0 | -82.8 | -85.1 | pump, in lock | met |
+| Slow band, code 0 at vlo (MHz) | at most 400 | 189.1 | 164.0 | 198.6 | osc | met |
+| Slow band, code 63 at vhi (MHz) | at least 600 | 985.7 | 837.0 | 1121.6 | osc | met |
+| Fast band, code 0 at vlo (MHz) | at most 550 | 241.9 | 226.4 | 249.7 | osc | met |
+| Fast band, code 63 at vhi (MHz) | at least 800 | 1270.8 | 1078.6 | 1436.7 | osc | met |
+| Least fine span (code steps) | at least 1.5 | 2.64 | 2.33 | 2.69 | osc | met |
+| Lock time at 800 MHz (us) | at most 1.6 | 0.257 | 0.457 | 0.237 | loop, settling run | met |
+| Static phase error (ps) | at most 150 | 27.3 | 49.8 | 17.0 | loop, settling run | met |
+| Power at 800 MHz in lock (mW) | at most 16 at tt | 14.28 | 13.13 | 15.95 | loop, transistor run | met at tt, corrector not built |
+| Model against transistors (%) | at most 20 | 17.4 | 21.2 | 25.6 | loop, transistor run | missed at ss_hot and ff_cold |
+| Reference spur (dBc) | at most -35 | -84.6 | -84.5 | -86.6 | pump, in lock | met |
 
-The osc bench prints a code step ratio of 2.27, 2.81 and 2.07 and Kv over the window of 74.7 to
-96.8, 57.8 to 73.9 and 91.5 to 118.9 MHz/V at tt, ss_hot and ff_cold (`signoff/pending`,
-ring_law). The extracted ring runs at 0.74 to 0.81 of the schematic with its wire-load estimates.
-The model agreement row misses at tt and ff_cold: the ring answers a step of vctrl about 3 ns late
-and then with a time constant of about 10 ns, through the fine line and the replica's loop, and
-near the lock point its gain sits below the chord of the fitted levels, and the loop model carries
-neither (`doc/notes/loop-fit-settling.md`, with the first attempt at it; `signoff/pending`,
+The osc bench prints a code step ratio of 1.68, 1.88 and 1.81 and Kv over the window of 73.6 to
+98.0, 57.3 to 75.5 and 90.3 to 117.4 MHz/V at tt, ss_hot and ff_cold (`signoff/pending`,
+ring_law). Before the fine line's spine moved, the readings after a step to an even code lay
+about 1.5 MHz low and the ratio read 2.27, 2.81 and 2.07. The extracted ring runs at 0.74 to 0.81
+of the schematic with its wire-load estimates. The model agreement row misses at ss_hot and
+ff_cold after three recorded attempts: the local slope of the tuning curve at the lock voltage
+and the ring's lag behind vctrl, now both in the model, bring tt within the row, and what is left
+differs in sign between the corners (`doc/notes/loop-fit-settling.md`; `signoff/pending`,
 model_agreement). The design notes on one tail stack, the resize, the third cut, the replica's
 noise, the temperature coefficient, the code drivers and the carry glitch hold the attempts and
 figures of each step before this one.
@@ -108,29 +110,31 @@ Lock time counts from the hand-over, when the pump is enabled, to the start of t
 at least 20 reference cycles with 16 output cycles each and a phase error within 300 ps. The
 preset code is found by a sweep of every eighth code of the fast band and a five-level run of
 the nearest code, and the pump setting is the one that pll_icp gives at N = 16 and that code
-(6, 7 and 6 units at codes 31, 39 and 27 at tt, ss_hot and ff_cold, with 113.6, 81.7 and
-134.8 MHz/V of oscillator gain, as the pump bench prints them). Each level of the five-level run
+(6, 7 and 6 units at codes 31, 38 and 27 at tt, ss_hot and ff_cold, with 114.7, 61.2 and
+135.9 MHz/V of oscillator gain at the lock voltage, as the loop bench prints them; at ss_hot the
+pump bench's search kept code 39 at 0.846 V, where the loop bench's centring moved to 38). Each level of the five-level run
 settles 30 ns before it is read, the extracted ring's answer to a step of vctrl, and where the
 target lies in the outer quarter of the window the next code towards the middle is taken.
 Power is the IP's own supply, every analog block included and the duty-cycle corrector, which is
 not built yet, left out. The transistor runs held 16 output cycles in each of their ten reference
-cycles with at most 231, 213 and 242 ps of phase error, every judged comparison stepping vctrl the
-right way. The loop bench took 1474, 1332 and 1486 s of CPU at tt, ss_hot and ff_cold, with up to
-nine runs sharing the machine.
+cycles with at most 232, 194 and 241 ps of phase error, every judged comparison stepping vctrl the
+right way. The loop bench took 845, 878 and 849 s of CPU at tt, ss_hot and ff_cold, with twelve
+runs sharing the machine.
 
 The reference spur comes from the pump bench. It fits the oscillator at the preset code as the
 loop bench does and holds the loop in lock with the same fitted oscillator and dividers, every
 other block on transistors. The pump runs at the loop's own setting from pll_icp, which the bench
 prints as pump.icp_units. The spur is the first sideband that the 50 MHz fundamental of the
 vctrl ripple gives through the fitted Kv (`doc/notes/pump-reference-spur.md`). The spur figures
-come from one `signoff sim` of the pump bench at each corner on commit fd4c72f.
+come from one `signoff sim` of the pump bench at each corner on commit e7459dd.
 
 The control logic is judged by the logic bench, which runs pll_ctrl in Icarus through cocotb
 around the loop model's plant with the typical parameter file. The typical parameter file comes
-from the model bench at tt on the extracted ring core (`scripts/typical_params.py`, commit
-acf7922), and pll_icp's gain rows from the osc bench's tuning table at tt on the same ring
-(`scripts/icp_table.tcl`). In its last run on that file all 113 cases passed and no output bit was
-unknown after reset (`doc/pll_ctrl.md` lists the cases).
+from the model bench at tt on the extracted ring core of commit e7459dd, with the ring's lag
+(`scripts/typical_params.py`), and pll_icp's gain rows from the osc bench's tuning table at tt on
+the extraction of commit 5362a32 (`scripts/icp_table.tcl`), whose layout is that of e7459dd. In
+its last run on that file (`signoff sim signoff/pll.toml logic --corner tt` on commit 6b2482d) no
+case failed and no output bit was unknown after reset (`doc/pll_ctrl.md` lists the cases).
 
 The open rows, and the parts not built yet (the logic's flow and the duty-cycle corrector), stand
 in `signoff/pending` with their reasons. Design failures met on the
@@ -142,7 +146,9 @@ ran at tt and ss_hot with low passives, for the div benches' ring-top table, and
 benches of bias, ring_core and v2i at every crossing. The ring_core block bench's reading of the
 slow band's code 0 at ss_hot was its own window's fault (`doc/notes/ring_core-slow-band-fine-span.md`).
 The osc, loop, pump and model benches were run on the extracted ring at ss_cold and ff_hot, the
-two crossings of the ring core's own corners (`doc/notes/crossings.md`).
+two crossings of the ring core's own corners, on commit d1bac4a, before the fine line's spine
+moved, the model carried the ring's lag and the netlist lost its smallest capacitors; they were
+not run again since (`doc/notes/crossings.md`).
 
 ![Ring tuning at tt](doc/plots/tuning.png)
 
@@ -159,7 +165,7 @@ osc, loop and model runs at tt above, on the extracted ring core.
 
 ## Ring core layout
 
-The ring core is the one drawn block. `layout/delay_cell.tcl` draws the delay cell (78 by 179 um)
+The ring core is the one drawn block. `layout/delay_cell.tcl` draws the delay cell (78 by 181 um)
 from the kit's device generators, and `layout/ring_core.tcl` places it four times, mirrored
 around a cross-shaped channel, with the code buffers, bias mirrors, line resistors, swing
 reference, MIM capacitor and replica below the quad. Both scripts run in Magic through
@@ -181,27 +187,31 @@ reference, MIM capacitor and replica below the quad. Both scripts run in Magic t
   code line, so the last stage of each gate is a strong inverter and the two switches of a pair
   are ordered by the stages ahead of it (`doc/notes/ring_core-code-drivers.md`). The driver rows
   take two pairs of device rows, bits 0 to 2 and bits 3 to 5.
+- The fine line's spine in each cell runs 4 um from every other spine, between band_n and vcas,
+  both static in lock; beside code0's it took 28.7 fF of coupling from the code steps
+  (`doc/notes/ring_core-fine-line-spine.md`).
 
 The layout is matched against the schematic as xschem writes it, which has no wire-load
 estimates of its own. signoff's extraction keeps every finger and unit as a device (about
 3,100), so `make extract` merges parallel devices into one of m units
 (`scripts/merge_parallel.tcl`), and the benches of both configurations read that netlist. The
-ring core's area is 279,786 um2 (287.7 by 972.5 um, from the GDS of the final layout; signoff's
-ring_core.area_um2). The rows of top-level devices below the quad are not packed yet, which
+ring core's area is 280,937 um2 (287.7 by 976.5 um, from the GDS of commit 5362a32, whose layout
+is the final one; signoff's ring_core.area_um2). The merge leaves out the capacitors under 0.1 fF
+(687 of about 2,500, 29 fF of 15.7 pF) and the dummies tied off to one rail. The rows of top-level devices below the quad are not packed yet, which
 leaves about 60 by 385 um beside the quad and 70 by 580 um beside the rows empty.
 
-One `signoff run signoff/ring_core.toml` on commit 4f6c0f3, outside CI, passed drc (the kit's
+One `signoff run signoff/ring_core.toml` on commit 5362a32, outside CI, passed drc (the kit's
 KLayout deck and Magic's rules), lvs, the capacitance-only extraction, its layout fault and
 extracted_band_edges at all five of its corners, with these figures from the extracted ring core,
 fed and loaded by the schematics of bias, v2i, scl2cmos and div2:
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Slow band, code 0 at vlo (MHz) | at most 400 | 188.9 | 163.9 | 198.4 | 168.4 | 231.7 |
-| Slow band, code 63 at vhi (MHz) | at least 600 | 969.1 | 825.3 | 1099.4 | 876.1 | 1110.8 |
-| Fast band, code 0 at vlo (MHz) | at most 550 | 241.6 | 226.2 | 249.5 | 214.5 | 304.9 |
-| Fast band, code 63 at vhi (MHz) | at least 800 | 1248.9 | 1064.0 | 1406.5 | 1128.7 | 1435.2 |
-| Least band-edge margin (%) | at least 0 | 52.8 | 33.0 | 50.4 | 41.1 | 42.1 |
+| Slow band, code 0 at vlo (MHz) | at most 400 | 189.1 | 164.0 | 198.6 | 168.5 | 231.9 |
+| Slow band, code 63 at vhi (MHz) | at least 600 | 969.9 | 825.9 | 1100.4 | 876.9 | 1111.6 |
+| Fast band, code 0 at vlo (MHz) | at most 550 | 241.9 | 226.4 | 249.8 | 214.7 | 305.1 |
+| Fast band, code 63 at vhi (MHz) | at least 800 | 1250.2 | 1065.0 | 1407.9 | 1129.7 | 1436.3 |
+| Least band-edge margin (%) | at least 0 | 52.7 | 33.1 | 50.3 | 41.2 | 42.0 |
 
 The extracted ring runs at 0.74 to 0.81 of its schematic with wire-load estimates
 (`doc/notes/ring_core-extraction-ratio.md`, which also keeps the first cut at 0.62, the Kv, fine
@@ -223,7 +233,13 @@ bands, all 64 codes and N = 8 to 16, with icp from `rtl/pll_icp.sv` run in Icaru
 file the bench runs the jitter estimate (`doc/noise.md`), pll_ctrl's drift run from -40 to 125 C
 and back at N = 8 and at N = 16, whose worst figures it prints, and the cold start at N = 16. The
 logic bench reads `model/typical_params.json`, which `make typical-params` copies from the tt run.
-The plant's ring follows its coarse bias line, bypassed by filt_fast until the hand-over. The fit
+The plant's ring follows its coarse bias line, bypassed by filt_fast until the hand-over.
+It also follows vctrl through one pole, the ring's lag: on the extracted ring core the frequency
+answers a step of vctrl about 1.5 ns late and then with a time constant of about 4 ns at tt,
+behind the V2I, the fine line and the replica's loop. The model bench fits the pole to the edges
+of one code's run at the window's three levels (the fast band's code nearest 800 MHz), the plant
+integrates the lagged control exactly, and the phase margin, bandwidth and noise shaping take the
+pole in Kv(s). The fit
 writes the line's time constants as measured on the schematic: 0.15 us bypassed, from the
 ring_core_line block bench at ss_hot, and 126 us through the filter (7.4 MOhm on about 17 pF).
 
@@ -233,34 +249,42 @@ codes, and sets icp so that Icp Kv / N equals the plan's 140 uA at 63 MHz/V for 
 The loop bench fits the same blocks with the same library, and the pump's charge into the lpf
 cell against the feedback edge's offset at the loop's pump setting, which the plant follows at
 each reset. It runs the model from its transistor run's 0.2 ns phase step at the preset code and
-the lock voltage, with the preset code's tuning curve as the settling run's oscillator has it.
+the lock voltage, with the preset code's tuning curve as the settling run's oscillator has it:
+a line with the curve's local slope at the lock voltage (from the parabola through the three
+fitted levels nearest it), through the point where the bench puts 800 MHz, and the ring's lag
+fitted to the same five-level run.
 loop.step_error_pct is the largest difference between model and transistor phase error, cycle by
 cycle, as a share of the step. The same comparison with the settling run is printed beside it
 (`doc/notes/model-pump-charge-law.md`).
 
 Every figure below comes from the model fitted with the ring core extracted and every other
-block on its schematic, each corner from one `signoff sim` of the model bench on commit c05ba12
-or of the loop bench on commit fd4c72f, outside CI. The jitter is an estimate from the ring's
+block on its schematic, each corner from one `signoff sim` of the model or loop bench on commit
+e7459dd, outside CI (the jitter by source from the model bench on commit 3b0f96a, which mends only
+the split). The jitter is an estimate from the ring's
 simulated impulse sensitivity and the devices' .noise, since ngspice has no periodic noise
 analysis and its devices are silent in transient.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
-| Least phase margin (deg) | at least 50 | 62.3 | 63.3 | 60.3 | met |
-| Least bandwidth (MHz) | at least 1 | 1.78 | 1.26 | 2.14 | met |
-| Greatest bandwidth (MHz) | at most 5 | 2.45 | 1.91 | 3.16 | met |
-| Model against transistor run (% of step) | at most 20 | 23.9 | 11.2 | 29.2 | missed at tt and ff_cold |
-| Model against settling run (% of step) | | 5.09 | 5.10 | 2.99 | |
+| Least phase margin (deg) | at least 50 | 58.8 | 59.8 | 57.3 | met |
+| Least bandwidth (MHz) | at least 1 | 1.89 | 1.33 | 2.24 | met |
+| Greatest bandwidth (MHz) | at most 5 | 2.66 | 2.08 | 3.40 | met |
+| Ring lag behind vctrl (ns) | | 6.38 | 8.67 | 4.89 | |
+| Model against transistor run (% of step) | at most 20 | 17.4 | 21.2 | 25.6 | missed at ss_hot and ff_cold |
+| Model against settling run (% of step) | | 1.84 | 3.44 | 2.01 | |
 | R (kohm), C1 (pF), C2 (pF) | | 16.0, 30.0, 1.19 | 19.2, 33.7, 1.33 | 13.4, 26.6, 1.05 | |
 | Pump unit, up and down (uA) | | 14.8, 15.0 | 12.1, 12.2 | 17.9, 18.1 | |
-| Jitter estimate, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 8.46 | 9.90 | 8.09 | met, stretch missed at ss_hot |
+| Jitter estimate, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 8.76 | 10.20 | 8.33 | met, stretch missed at ss_hot |
 | Drift cycle slips | 0 | 0 | 0 | 0 | met |
 | Drift lol flags | 0 | 0 | 0 | 0 | met |
-| Drift peak time error (ns) | at most 2.5 | 0.414 | 0.758 | 0.806 | met |
-| Cold start to lock (us) | at most 20 (stretch) | 6.96 | 6.98 | 6.96 | met |
+| Drift peak time error (ns) | at most 2.5 | 0.415 | 0.756 | 0.803 | met |
+| Cold start to lock (us) | at most 20 (stretch) | 6.96 | 6.96 | 6.96 | met |
+
+The ring's lag costs the loop phase margin: at tt the model bench read 62.3 degrees without it
+(commit 883645b) and 59.0 with it (dd63241), on the same netlist.
 
 The cold start is 64 reference cycles of bias wait, 216 of search and 2 of hand-over, then the
-acquisition and 66 to the lock flag. The acquisition takes 51, 67 and 34 cycles at tt, ss_hot and
+acquisition and 66 to the lock flag. The acquisition takes 50, 66 and 32 cycles at tt, ss_hot and
 ff_cold, so the fixed counts set most of the figure (`doc/pll_ctrl.md`, section "Cold
 start").
 
