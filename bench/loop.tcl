@@ -5,8 +5,7 @@ source [file join [file dirname [info script]] lib fitted.tcl]
 set context [spice::context loop]
 set vdd [dict get $context vdd]
 lassign [oscillator::thresholds $vdd] low middle high
-set step [expr {$middle - $low}]
-set levels [list [expr {$low - $step}] $low $middle $high [expr {$high + $step}]]
+set levels [oscillator::fit_levels $vdd]
 
 set target 800e6         ;# output frequency
 set ratio 16             ;# N, fast band
@@ -21,8 +20,7 @@ set transistor_cycles 10 ;# reference cycles of the transistor run after the han
 set correction_error 100e-12  ;# least phase error whose vctrl step is judged
 
 # PRESET CODE
-# The code nearest the target held at five levels of vctrl: the three window levels and one more
-# step beyond each threshold, since the loop swings past the window while it settles.
+# The code nearest the target held at five levels of vctrl (oscillator::fit_levels).
 if {[catch {oscillator::preset $context fast $target $levels} found]} {
     puts stderr $found
     exit 1

@@ -5,7 +5,6 @@ source [file join [file dirname [info script]] lib ripple.tcl]
 
 set context [spice::context pump]
 set vdd [dict get $context vdd]
-lassign [oscillator::thresholds $vdd] low middle high
 
 set target 800e6         ;# output frequency
 set ratio 16             ;# N, fast band
@@ -18,9 +17,12 @@ set steady 5e-12         ;# spread of the phase error over those cycles
 set divider_delay 1e-9   ;# the fitted divider's delay, see below
 
 # OSCILLATOR GAIN
-# The code nearest the target at the window's three levels, from the same preset search as the
-# loop bench.
-set levels [list $low $middle $high]
+# The code nearest the target, from the loop bench's preset search at its five levels of vctrl,
+# whose decks are the same, so that under signoff the loop bench's runs serve both (the deck cache
+# of the bench library). With the window's three levels alone the search took code 39 at ss_hot
+# where the loop took 38 (commit 9426a0e), since the two fits read the thresholds from different
+# runs.
+set levels [oscillator::fit_levels $vdd]
 if {[catch {oscillator::preset $context fast $target $levels} found]} {
     puts stderr $found
     exit 1

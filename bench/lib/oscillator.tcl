@@ -207,6 +207,16 @@ proc oscillator::thresholds {vdd} {
     return [list [expr {$vdd * 0.70 / 1.71}] [expr {$vdd * 0.95 / 1.71}] [expr {$vdd * 1.20 / 1.71}]]
 }
 
+# The levels of vctrl at which the loop and pump benches fit the preset code: the window's
+# thresholds and middle, and one step of the window's half beyond each threshold, since the loop
+# swings past the window while it settles. Both benches use these five, so that they land on the
+# same code and run the same fit decks.
+proc oscillator::fit_levels {vdd} {
+    lassign [thresholds $vdd] low middle high
+    set step [expr {$middle - $low}]
+    return [list [expr {$low - $step}] $low $middle $high [expr {$high + $step}]]
+}
+
 # PRESET CODE
 # Every eighth code of the band at the middle of the window, then the code nearest the target
 # held at the given levels of vctrl, which must include the window's thresholds. Where the

@@ -102,3 +102,39 @@ reads the same phase shifts within 0.1% of the largest. Shorter settling after a
 also measured and not taken (the ring core note on the fine line's spine: the readings are still
 about 1 MHz low 10 ns after a step, from the replica's loop). The model bench is listed second in
 signoff/pll.toml, after the osc bench, so that the two longest benches start first.
+
+## The same decks run once, and the runs side by side
+
+The sign-off run of `.ci/run` on a clean clone of 9426a0e, with the levers above, took 78.6
+minutes on two cores (taskset -c 0,1, empty HOME), still over the 75-minute bound. The spec check
+of pll.toml took 4412 s; the benches' CPU times added up to 8562 s over the three corners (osc
+3391, model 2563, loop 2152, pump 456), so the two cores were busy for all but about 130 s of it.
+The pump bench's 130 to 180 s a corner were mostly its preset search, the same coarse sweep and
+fit runs as the loop bench's, and the model bench's block fits (divider, pfd, window, filter and
+fine line, about 90 s a corner) were the loop bench's decks word for word. The pump bench also
+fitted the preset at the window's three levels where the loop bench uses five, and at ss_hot it
+kept code 39 where the loop bench moved to 38.
+
+Three changes:
+
+- The bench library keeps the outputs of each deck of a sign-off run in spec/decks, under a key
+  made from the deck's text and the text of the header and cells files that it includes from its
+  own run folder, their comment lines left out. A bench that meets the same key at the same
+  corner copies the outputs in place of running the deck and says so on its log. A deck is kept
+  only when all that it writes is named after it and it ran without error. ngspice gives the same
+  outputs for the same input, so no figure depends on which bench ran first; the tests run one RC
+  deck from two run folders (tests/deck_cache.test).
+- The pump bench searches at the loop bench's five levels, so that both land on the same code and
+  run the same decks, and the loop, model and pump benches hold the same cells, so that signoff
+  writes them the same cells file. In one `signoff sim signoff/pll.toml loop pump --corner tt
+  -j 1` outside CI, the pump bench took the coarse sweep and the fits of codes 32 and 31 from the
+  loop bench and spent 19.3 s of CPU, against 179.6 s in the CI run; its spur moved from -84.6 to
+  -85.0 dBc with the five-level fit, and the loop bench's figures did not move.
+- `.ci/run` starts the tests and both sign-off configurations side by side, so that the ring
+  core's DRC, LVS and extraction and the tests, which each hold one core, share the machine with
+  the PLL's benches. Each writes its own log, which the script prints once all have ended.
+
+signoff orders its runs by the rows of the specification that need them (osc, loop, model and
+pump), not by the benches' order in the configuration, which an earlier comment in
+signoff/pll.toml had claimed. The model bench therefore runs after the loop bench at every corner
+on two cores, and finds its block fits done.
