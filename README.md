@@ -48,9 +48,12 @@ code bit reaches the cells through a strong driver. Three quarters of the swing 
 current comes from a resistor to VSS, and the ring's bias mirrors take 13 of their 20 units from
 the beta multiplier's branch.
 
-Each corner comes from one `signoff sim signoff/pll.toml BENCH --corner CORNER` on commit
-e7459dd outside CI, the osc, loop, pump and model benches at all three corners twelve at a time on
-the machine. That commit draws the fine line's spine 4 um from every other spine in the delay cell
+Each corner comes from the sign-off run of `.ci/run` on a clean clone of commit 91e8db8, on two
+cores with an empty HOME. The osc, loop and model benches there print every figure of the table
+and of the model's section, to the digits shown, as one `signoff sim signoff/pll.toml BENCH --corner
+CORNER` a corner did outside CI on commit e7459dd, whose ring core and decks are the same; the
+pump bench's spur moved, since it now searches at the loop bench's five levels (below). Commit
+e7459dd draws the fine line's spine 4 um from every other spine in the delay cell
 (`doc/notes/ring_core-fine-line-spine.md`), leaves the extraction's capacitors under 0.1 fF and the
 tied-off dummies out of the netlist that the benches simulate, and loosens Newton's absolute
 tolerances (`doc/notes/ci-bench-time.md`). Lock time and static phase error come from the loop bench's settling
@@ -72,7 +75,7 @@ schematic", because every block but the ring core is still a schematic.
 | Static phase error (ps) | at most 150 | 27.3 | 49.8 | 17.0 | loop, settling run | met |
 | Power at 800 MHz in lock (mW) | at most 16 at tt | 14.28 | 13.13 | 15.95 | loop, transistor run | met at tt, corrector not built |
 | Model against transistors (%) | at most 20 | 17.4 | 21.2 | 25.6 | loop, transistor run | missed at ss_hot and ff_cold |
-| Reference spur (dBc) | at most -35 | -84.6 | -84.5 | -86.6 | pump, in lock | met |
+| Reference spur (dBc) | at most -35 | -85.0 | -82.2 | -86.6 | pump, in lock | met |
 
 The osc bench prints a code step ratio of 1.68, 1.88 and 1.81 and Kv over the window of 73.6 to
 98.0, 57.3 to 75.5 and 90.3 to 117.4 MHz/V at tt, ss_hot and ff_cold (`signoff/pending`,
@@ -111,22 +114,24 @@ at least 20 reference cycles with 16 output cycles each and a phase error within
 preset code is found by a sweep of every eighth code of the fast band and a five-level run of
 the nearest code, and the pump setting is the one that pll_icp gives at N = 16 and that code
 (6, 7 and 6 units at codes 31, 38 and 27 at tt, ss_hot and ff_cold, with 114.7, 61.2 and
-135.9 MHz/V of oscillator gain at the lock voltage, as the loop bench prints them; at ss_hot the
-pump bench's search kept code 39 at 0.846 V, where the loop bench's centring moved to 38). Each level of the five-level run
+135.9 MHz/V of oscillator gain at the lock voltage, as the loop bench prints them). Each level of the five-level run
 settles 30 ns before it is read, the extracted ring's answer to a step of vctrl, and where the
 target lies in the outer quarter of the window the next code towards the middle is taken.
 Power is the IP's own supply, every analog block included and the duty-cycle corrector, which is
 not built yet, left out. The transistor runs held 16 output cycles in each of their ten reference
 cycles with at most 232, 194 and 241 ps of phase error, every judged comparison stepping vctrl the
-right way. The loop bench took 845, 878 and 849 s of CPU at tt, ss_hot and ff_cold, with twelve
-runs sharing the machine.
+right way. The loop bench took 581, 688 and 622 s of CPU at tt, ss_hot and ff_cold in the CI run.
 
-The reference spur comes from the pump bench. It fits the oscillator at the preset code as the
-loop bench does and holds the loop in lock with the same fitted oscillator and dividers, every
-other block on transistors. The pump runs at the loop's own setting from pll_icp, which the bench
-prints as pump.icp_units. The spur is the first sideband that the 50 MHz fundamental of the
-vctrl ripple gives through the fitted Kv (`doc/notes/pump-reference-spur.md`). The spur figures
-come from one `signoff sim` of the pump bench at each corner on commit e7459dd.
+The reference spur comes from the pump bench. It takes the loop bench's preset search, the same
+decks at the same five levels, and holds the loop in lock with the same fitted oscillator and
+dividers, every other block on transistors. Under signoff it copies those runs from the loop
+bench's where the loop bench has made them, as every bench does with a deck that another has run
+alike at the corner (`doc/notes/ci-bench-time.md`). The pump runs at the loop's own setting from
+pll_icp, which the bench prints as pump.icp_units. The spur is the first sideband that the 50 MHz
+fundamental of the vctrl ripple gives through the fitted Kv (`doc/notes/pump-reference-spur.md`).
+The spur figures come from the CI run of 91e8db8, at codes 31, 38 and 27 with 114.7, 61.2 and
+135.9 MHz/V. With the window's three levels alone, on e7459dd, the search had kept code 39 at
+ss_hot, where the loop bench moved to 38, and read -84.6, -84.5 and -86.6 dBc.
 
 The control logic is judged by the logic bench, which runs pll_ctrl in Icarus through cocotb
 around the loop model's plant with the typical parameter file. The typical parameter file comes
@@ -258,9 +263,9 @@ cycle, as a share of the step. The same comparison with the settling run is prin
 (`doc/notes/model-pump-charge-law.md`).
 
 Every figure below comes from the model fitted with the ring core extracted and every other
-block on its schematic, each corner from one `signoff sim` of the model or loop bench on commit
-e7459dd, outside CI (the jitter by source from the model bench on commit 3b0f96a, which mends only
-the split). The jitter is an estimate from the ring's
+block on its schematic, each corner from the model and loop benches of the CI run of 91e8db8; one
+`signoff sim` of each bench a corner on commit e7459dd, outside CI, had printed the same figures
+to the digits shown. The jitter is an estimate from the ring's
 simulated impulse sensitivity and the devices' .noise, since ngspice has no periodic noise
 analysis and its devices are silent in transient.
 
@@ -299,13 +304,14 @@ ring with the strong code drivers, against the 2.5 ns of the time error row
 (`doc/notes/ring_core-carry-glitch.md`).
 
 The ring gives nearly all of the jitter. By source on the extracted ring at tt, ss_hot and
-ff_cold, the cells' switching pairs, loads and latch (5.40, 6.94 and 5.03 ps) and tails with
-their cascodes (4.60, 5.46 and 4.00 ps) lead, ahead of the swing reference, the replica and its
-amplifier (4.32, 4.27 and 4.55 ps); the V2I gives 1.07, 0.91 and 1.21 ps, the fine line 0.91,
-0.89 and 0.98, the pump 0.74, 0.87 and 0.59, the loop filter 0.32, 0.34 and 0.31 and the
-reference 0.25, 0.21 and 0.27 (`doc/notes/ring_core-extraction-ratio.md` sets them beside the
-schematic's). The model bench took 1762, 1724 and 1883 s of CPU at tt, ss_hot and ff_cold on
-c05ba12, with up to nine runs sharing the machine, of which the jitter estimate took 833 to 867.
+ff_cold in the CI run of 91e8db8 (8.76, 10.20 and 8.33 ps in all), the cells' switching pairs,
+loads and latch (5.59, 7.14 and 5.19 ps) and tails with their cascodes (4.76, 5.64 and 4.11 ps)
+lead, ahead of the swing reference, the replica and its amplifier (4.47, 4.39 and 4.69 ps); the
+V2I gives 1.09, 0.92 and 1.23 ps, the fine line 0.94, 0.91 and 1.01, the pump 0.76, 0.89 and
+0.61, the loop filter 0.33, 0.35 and 0.32 and the reference 0.26, 0.22 and 0.28
+(`doc/notes/ring_core-extraction-ratio.md` sets the earlier layout's beside the schematic's). The
+model bench took 712, 799 and 957 s of CPU at tt, ss_hot and ff_cold in that run, of which the
+jitter estimate took 321, 400 and 406.
 
 ![Model against transistors at tt](doc/plots/agreement.png)
 
@@ -382,7 +388,11 @@ phase fails the pump's steering check (`make check-pump`, every branch of the pu
 filter resistor at a tenth of its length fails the loop filter check (`make check-filter`, the
 lpf cell's impedance fitted and the loop dynamics run on it), the lock detector's count sampled
 on the wrong edge fails the logic bench, and the ring core's fault (ph1's pins crossed in the
-layout script) fails its LVS. The CI time on two cores is in `signoff/pending` (ci:time).
+layout script) fails its LVS. `.ci/run` runs the tests and both configurations side by side. On a
+clean clone of 91e8db8 it took 69.6 minutes on two cores (taskset -c 0,1) with an empty HOME,
+within the 75 of the project's bound and over the specification's 30, so ci:time stays in
+`signoff/pending`; the same run printed the osc, loop and model benches' figures of the runs
+outside CI on e7459dd, to the digits that this file shows.
 
 The limits are the specification's, in `signoff/pll.limits.toml` and `signoff/ring_core.limits.toml`,
 locked copies that the project never edits. The two configurations include them and add the

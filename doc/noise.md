@@ -181,6 +181,16 @@ switching group at 5.40, 6.94 and 5.03 ps, the tails at 4.60, 5.46 and 4.00 ps a
 4.32, 4.27 and 4.55 ps; the ring core's note on the extraction ratio sets every source beside the
 schematic's.
 
+On the layout of commit e7459dd, whose fine line's spine lies 4 um from every other spine, the
+model bench in the sign-off run of `.ci/run` on a clean clone of 91e8db8 gave 8.76, 10.20 and
+8.33 ps at tt, ss_hot and ff_cold, at codes 32, 40 and 28. The ring's share was 8.65, 10.11 and
+8.21 ps: the switching group 5.59, 7.14 and 5.19 ps, the tails 4.76, 5.64 and 4.11, the replica
+and swing reference 4.47, 4.39 and 4.69, the fine line 0.94, 0.91 and 1.01 and the bias 0.19,
+0.26 and 0.17, with the groups in quadrature within 0.45% of the ring's figure. Outside the ring
+the V2I gave 1.09, 0.92 and 1.23 ps, the pump 0.76, 0.89 and 0.61, the loop filter 0.33, 0.35
+and 0.32 and the reference 0.26, 0.22 and 0.28. The free ring's white level at 1 MHz was -94.3,
+-93.7 and -95.3 dBc/Hz, and the estimate took 321, 400 and 406 s of CPU.
+
 ### Ring in the design
 
 The ring in the design is the third cut with its replica at twelve times an inverter and the

@@ -138,3 +138,29 @@ signoff orders its runs by the rows of the specification that need them (osc, lo
 pump), not by the benches' order in the configuration, which an earlier comment in
 signoff/pll.toml had claimed. The model bench therefore runs after the loop bench at every corner
 on two cores, and finds its block fits done.
+
+The sign-off run of `.ci/run` on a clean clone of 91e8db8 then took 69.6 minutes (4175 s) on two
+cores (taskset -c 0,1, empty HOME). The ring core's configuration and the tests finished beside
+the PLL's first benches, and the spec check of pll.toml took 4111 s. The benches' CPU times
+added up to 7247 s:
+
+| Bench | tt (s) | ss_hot (s) | ff_cold (s) | On 9426a0e, tt / ss_hot / ff_cold (s) |
+|---|---|---|---|---|
+| osc | 934 | 846 | 1036 | 1114 / 989 / 1289 |
+| model | 712 | 799 | 957 | 828 / 839 / 896 |
+| loop | 581 | 688 | 622 | 831 / 697 / 624 |
+| pump | 27 | 22 | 23 | 180 / 146 / 130 |
+
+The osc and loop benches ran the same decks as before, so their lower times at tt are not from a
+change of theirs: a bench's CPU time moves from run to run with what shares the machine (one
+300 ns osc deck at ss_hot took 52.6 and 58.7 s in two scratch runs beside different neighbours). The pump bench took its coarse sweep and fits from the
+loop bench at every corner, and the model bench its block fits (each log says which). Every
+figure of the osc, loop and model benches is the one that the runs outside CI on e7459dd printed;
+the pump bench's spur is -85.0, -82.2 and -86.6 dBc at codes 31, 38 and 27. For the last 8
+minutes of the spec check the model bench at ff_cold ran alone, since signoff starts the runs in
+the order of the rows.
+
+The issue that asked for the bound offered one more lever: the jitter estimate in a bench of its
+own, so that the filter fault would rerun only the fits and loop dynamics. The planted faults
+already run their own checks (22 s in this run), and the jitter row of the specification reads
+model.jitter_rms_ps, the model bench's figure, so the estimate stays in that bench.

@@ -239,3 +239,15 @@ wiring. The code lines' 0.4 pF is why the code drivers end in a strong inverter.
 a step of vctrl about 3 ns late and then with a time constant of about 10 ns, through the fine
 line and the replica's loop, which the loop model does not carry yet (the design note on the loop
 bench's preset fit).
+
+## The final layout in CI
+
+The final layout (commit e7459dd: the fine line's spine 4 um from every other spine) ran in the
+sign-off run of `.ci/run` on a clean clone of 91e8db8. Its band edges are 189.1 / 985.7 and
+241.9 / 1270.8 MHz at tt, 164.0 / 837.0 and 226.4 / 1078.6 at ss_hot and 198.6 / 1121.6 and
+249.7 / 1436.7 at ff_cold (slow 0 / slow 63 and fast 0 / fast 63), 0.74 to 0.81 of the
+schematic's with its wire-load estimates as in the table above, with least fine spans of 2.64,
+2.33 and 2.69 code steps. The jitter estimate there is 8.76, 10.20 and 8.33 ps, the switching
+group 5.59, 7.14 and 5.19 ps, the tails 4.76, 5.64 and 4.11 and the replica 4.47, 4.39 and 4.69
+(the jitter estimate's document, "Extracted ring core"); against the schematic's 9.58 and 11.45 ps
+at tt and ss_hot it is 0.8 and 1.3 ps lower.
