@@ -4,7 +4,6 @@ source [file join [file dirname [info script]] lib fitted.tcl]
 
 set context [spice::context loop]
 set vdd [dict get $context vdd]
-lassign [oscillator::thresholds $vdd] low middle high
 set levels [oscillator::fit_levels $vdd]
 
 set target 800e6         ;# output frequency
