@@ -390,8 +390,9 @@ lpf cell's impedance fitted and the loop dynamics run on it), the lock detector'
 on the wrong edge fails the logic bench, and the ring core's fault (ph1's pins crossed in the
 layout script) fails its LVS. `.ci/run` runs the tests and both configurations side by side. On a
 clean clone of 91e8db8 it took 69.6 minutes on two cores (taskset -c 0,1) with an empty HOME,
-within the 75 of the project's bound and over the specification's 30, so ci:time stays in
-`signoff/pending`; the same run printed the osc, loop and model benches' figures of the runs
+within the 75 of the project's bound, and on a clean clone of 31945b6, with the same decks and
+figures, 88.4 minutes, over it, since the same decks took about 1.3 times the CPU time; ci:time
+stays in `signoff/pending`; the same run printed the osc, loop and model benches' figures of the runs
 outside CI on e7459dd, to the digits that this file shows.
 
 The limits are the specification's, in `signoff/pll.limits.toml` and `signoff/ring_core.limits.toml`,

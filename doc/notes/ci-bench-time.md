@@ -164,3 +164,10 @@ The issue that asked for the bound offered one more lever: the jitter estimate i
 own, so that the filter fault would rerun only the fits and loop dynamics. The planted faults
 already run their own checks (22 s in this run), and the jitter row of the specification reads
 model.jitter_rms_ps, the model bench's figure, so the estimate stays in that bench.
+
+The next sign-off run of `.ci/run`, on a clean clone of 31945b6 (the same benches, with one unused
+line gone from the loop bench and the CI script's logs named once), printed the same figures and
+took 88.4 minutes (5301 s) on two cores, over the bound. Its benches' CPU times added up to
+9258 s against 7247: the osc bench at tt took 1420 s against 934 for the same four decks, with
+nothing else running on the machine. The CPU time of one deck thus moves by half from run to run
+here, and 69.6 minutes does not show the bound held; ci:time stays open with both runs.
