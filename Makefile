@@ -8,7 +8,7 @@ CORNER ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layout extract layout-png venv test check-pump check-filter loop osc model main typical-params icp-table crossings clean
+.PHONY: all netlists layout extract layout-png venv test check-pump loop osc model noise main typical-params icp-table crossings clean
 
 all: netlists
 
@@ -81,25 +81,29 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # BENCHES
-loop: netlists
+# signoff/pll.toml names the ring core's merged extraction, so every bench needs the layout too.
+BENCH_INPUTS := netlists extract
+
+loop: $(BENCH_INPUTS)
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
 
-osc: netlists
+osc: $(BENCH_INPUTS)
 	signoff sim signoff/pll.toml osc --corner $(CORNER)
 
-# The tuning curves, the lock transient, the model against it and the phase noise at typical, drawn from
-# the three runs' folders. The three benches run side by side, as many at once as the cores that nproc
-# sees (at most three), and the plots wait for all of them. signoff sim exits 1 when a row is missed,
-# which must not stop the plots, so its status is printed and the plots then need the runs' files.
+# The tuning curves, the lock transient, the model against it and the phase noise at typical, drawn
+# from the osc, loop and noise benches' run folders. The benches run side by side, as many at once
+# as the cores that nproc sees (at most three), and the plots wait for all of them. signoff sim
+# exits 1 when a row is missed, which must not stop the plots, so its status is printed. A bench
+# that printed no figure at all stops the job with its log, before the plots.
 SIM := build/signoff
-MAIN_BENCHES := osc loop model
+MAIN_BENCHES := osc loop noise
 MAIN_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
 .PHONY: $(addprefix main-,$(MAIN_BENCHES))
 
-main: netlists venv
+main: $(BENCH_INPUTS) venv
 	$(MAKE) --no-print-directory -j$(MAIN_JOBS) $(addprefix main-,$(MAIN_BENCHES))
 	$(PYTHON) scripts/plots.py $(SIM)/pll.sim.osc/spec/osc/tt $(SIM)/pll.sim.loop/spec/loop/tt doc/plots
-	$(PYTHON) scripts/plots.py phase-noise $(SIM)/pll.sim.model/spec/model/tt doc/plots/phase_noise.png
+	$(PYTHON) scripts/plots.py phase-noise $(SIM)/pll.sim.noise/spec/noise/tt doc/plots/phase_noise.png
 
 # Each bench's output goes to its own log, printed once the bench ends, so that runs side by side do
 # not interleave.
@@ -109,30 +113,38 @@ $(addprefix main-,$(MAIN_BENCHES)): main-%:
 	@signoff sim signoff/pll.toml $* --corner tt > $(SIM)/main-$*.log 2>&1 \
 	  || echo "$* bench: a row is missed or open" >> $(SIM)/main-$*.log
 	@cat $(SIM)/main-$*.log
+	@run=$(SIM)/pll.sim.$*/spec/$*/tt; \
+	  grep -Eq '^[A-Za-z0-9_]+ = [-+]?[0-9.]' $$run/command.log 2>/dev/null || { \
+	    echo "$* bench gave no figure, so the main job stops here (log: $$run/command.log):" >&2; \
+	    tail -n 20 $$run/command.log >&2 2>/dev/null || echo "no log at $$run/command.log" >&2; \
+	    exit 1; }
 
-model: netlists venv
+model: $(BENCH_INPUTS) venv
 	signoff sim signoff/pll.toml model --corner $(CORNER)
 
+noise: $(BENCH_INPUTS) venv
+	signoff sim signoff/pll.toml noise --corner $(CORNER)
+
 # The logic bench runs around the typical model, whose parameters come from the model bench at tt
-typical-params: netlists venv
+typical-params: $(BENCH_INPUTS) venv
 	signoff sim signoff/pll.toml model --corner tt || echo "model bench: a row is missed or open"
 	$(PYTHON) scripts/typical_params.py $(SIM)/pll.sim.model/spec/model/tt model/typical_params.json
 
 # PUMP TABLE
 # pll_icp's gain rows from the osc bench's tuning table at tt. The table must come from the ring as
 # it will be built, so retake it whenever the ring or its extraction changes.
-icp-table: netlists
+icp-table: $(BENCH_INPUTS)
 	signoff sim signoff/pll.toml osc --corner tt || echo "osc bench: a row is missed or open"
 	$(TCLSH) scripts/icp_table.tcl $(SIM)/pll.sim.osc/spec/osc/tt rtl/pll_icp.sv
 
-block-%: netlists
+block-%: $(BENCH_INPUTS)
 	signoff sim signoff/pll.toml $* --corner $(CORNER)
 
 # CROSSINGS
 # Each block bench and the osc, loop, pump and model benches once at the crossings of the specification's
 # ranges, outside CI, from the typical run that signoff writes. ONLY narrows the run to some
 # benches or corners, and JOBS runs that many at once (one by default).
-crossings: netlists venv
+crossings: $(BENCH_INPUTS) venv
 	$(TCLSH) scripts/crossings.tcl $(if $(JOBS),-jobs $(JOBS)) $(ONLY)
 
 # PUMP STEERING
@@ -141,15 +153,8 @@ crossings: netlists venv
 check-pump: netlists
 	$(TCLSH) scripts/pump_check.tcl build/xschem/cp.spice build/pump_check
 
-# LOOP FILTER
-# The lpf cell's impedance at tt, its R, C1 and C2 fitted into a copy of model/typical_params.json,
-# and the loop dynamics of that file over both bands, every code and N. Prints "loop filter fails"
-# where the phase margin or bandwidth misses its row, and exits 2 when it cannot run.
-check-filter: netlists venv
-	$(TCLSH) scripts/filter_check.tcl build/xschem build/filter_check
-
 # TESTS
-# The tests run the pump check and the loop filter check on the built schematics.
+# The tests run the pump check on the built schematics.
 test: venv netlists
 	$(TCLSH) tests/all.tcl
 

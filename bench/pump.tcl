@@ -17,11 +17,9 @@ set steady 5e-12         ;# spread of the phase error over those cycles
 set divider_delay 1e-9   ;# the fitted divider's delay, see below
 
 # OSCILLATOR GAIN
-# The code nearest the target, from the loop bench's preset search at its five levels of vctrl,
-# whose decks are the same, so that under signoff the loop bench's runs serve both (the deck cache
-# of the bench library). With the window's three levels alone the search took code 39 at ss_hot
-# where the loop took 38 (commit 9426a0e), since the two fits read the thresholds from different
-# runs.
+# The code nearest the target, from a preset search of this bench's own at the loop bench's five
+# levels of vctrl. With the window's three levels alone the search took code 39 at ss_hot where
+# the loop took 38 (commit 9426a0e), since the two fits read the thresholds from different runs.
 set levels [oscillator::fit_levels $vdd]
 if {[catch {oscillator::preset $context fast $target $levels} found]} {
     puts stderr $found

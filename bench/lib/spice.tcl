@@ -85,27 +85,15 @@ proc spice::stand_ins {names} {
 # NGSPICE
 # Runs decks one after another in the run folder, since signoff gives a bench one core, and
 # returns each one's log and data file with the CPU time of them all. bash's times gives the
-# children's CPU time. Each result's source is "run", or the folder whose identical deck gave its
-# outputs (DECK CACHE below).
+# children's CPU time.
 proc spice::run_all {decks} {
     variable folder
-    set cache [cache_folder]
     set commands {}
-    set sources {}
     foreach {name text} $decks {
         set handle [open [file join $folder $name.sp] w]
         puts $handle $text
         close $handle
-        set key ""
-        if {$cache ne "" && [cacheable $name $text]} {
-            set key [deck_key $text]
-        }
-        set source [expr {$key eq "" ? "" : [cache_take $cache $key $name]}]
-        if {$source eq ""} {
-            lappend commands "ngspice -b '$name.sp' > '$name.log' 2>&1; echo \$? > '$name.status';"
-            set source run
-        }
-        dict set sources $name [list $source $key]
+        lappend commands "ngspice -b '$name.sp' > '$name.log' 2>&1; echo \$? > '$name.status';"
     }
     set cpu 0.0
     if {[llength $commands] > 0} {
@@ -128,101 +116,9 @@ proc spice::run_all {decks} {
                 error "ngspice on $name: [string trim $line]"
             }
         }
-        lassign [dict get $sources $name] source key
-        if {$source eq "run" && $key ne ""} {
-            cache_put $cache $key $name
-        } elseif {$source ne "run"} {
-            puts stderr "$name: the outputs of the identical deck run in $source"
-        }
-        dict set results $name [dict create log $text data [file join $folder $name.data] source $source]
+        dict set results $name [dict create log $text data [file join $folder $name.data]]
     }
     return $results
-}
-
-# DECK CACHE
-# The loop, pump and model benches run some of the same decks at a corner: the preset search and
-# its fits, and the block fits. Under signoff, whose run folders are spec/BENCH/CORNER of a folder
-# that each sign-off run empties first, a deck is run once in a sign-off run: its outputs go to
-# spec/decks under a key made from its text, with every file that it includes from its own run
-# folder (signoff's header and cells) read in and their comment lines left out, and a bench that
-# meets the same key copies them. ngspice gives the same outputs for the same input, so no figure
-# depends on which bench ran first. A deck is shared only when everything that it writes is named
-# after it (NAME.data, NAME.vcd), so that the copy is whole. Entries appear by a rename, so that a
-# bench never reads one half written, and two benches that run the same deck at once both run it.
-proc spice::cache_folder {} {
-    variable folder
-    if {![info exists ::env(SIGNOFF_DIR)] || $folder eq ""} {
-        return ""
-    }
-    set spec [file dirname [file dirname [file normalize $folder]]]
-    if {[file tail $spec] ne "spec"} {
-        return ""
-    }
-    return [file join $spec decks]
-}
-
-proc spice::cacheable {name text} {
-    if {[regexp -line {^\s*(shell|cd|source|load)\M} $text]} {
-        return 0
-    }
-    foreach {match target} [regexp -all -inline {(?:wrdata|write|>)[ \t]*([^ \t\n]+)} $text] {
-        if {![string match "$name.*" $target]} {
-            return 0
-        }
-    }
-    return 1
-}
-
-proc spice::deck_key {text} {
-    variable folder
-    set own [file normalize $folder]
-    set parts {}
-    foreach line [split $text \n] {
-        if {[regexp {^\.include\s+"?([^"]+?)"?\s*$} $line -> path]
-            && [file dirname [file normalize $path]] eq $own} {
-            set lines [lsearch -all -inline -not -regexp [split [read_file $path] \n] {^\*}]
-            lappend parts "* included [file tail $path]" {*}$lines
-        } else {
-            lappend parts $line
-        }
-    }
-    return [lindex [exec sha256sum << [join $parts \n]] 0]
-}
-
-# The folder that ran the deck of this key, with its outputs copied here; "" when there is none.
-proc spice::cache_take {cache key name} {
-    variable folder
-    set entry [file join $cache $key]
-    if {![file isdirectory $entry]} {
-        return ""
-    }
-    foreach file [glob -nocomplain -directory $entry -tails $name.*] {
-        if {$file ne "$name.sp"} {
-            file copy -force [file join $entry $file] [file join $folder $file]
-        }
-    }
-    return [string trim [read_file [file join $entry origin]]]
-}
-
-proc spice::cache_put {cache key name} {
-    variable folder
-    set entry [file join $cache $key]
-    if {[file exists $entry]} {
-        return
-    }
-    file mkdir $cache
-    set partial [file join $cache partial-[pid]-$key]
-    file mkdir $partial
-    foreach file [glob -nocomplain -directory $folder -tails $name.*] {
-        file copy [file join $folder $file] [file join $partial $file]
-    }
-    set handle [open [file join $partial origin] w]
-    puts $handle [file normalize $folder]
-    close $handle
-    # mv -T renames or fails; file rename would move the folder into an entry already there
-    if {[catch {exec mv -T -- $partial $entry}]} {
-        file delete -force $partial
-    }
 }
 
 proc spice::run {name text} {
