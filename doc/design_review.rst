@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it and read only the
 specification and the plan. They worked concrete cases through it and reported faults that they
-could show. The third-cut ring was read again before it was drawn (cases X1 to X5). The table keeps each finding with its failing case, its severity, the fix taken into
-the plan, and the test or run that covers it now. "Not yet built" names the part of the design
-that will carry the test. A second reading of the plan added case S1.
+could show. The third-cut ring was read again before it was drawn (cases X1 to X5), and the drawn
+ring core with its benches once it was back in the loop (cases D1 to D4). The table keeps each
+finding with its failing case, its severity, the fix taken into the plan, and the test or run
+that covers it now. "Not yet built" names the part of the design that will carry the test. A
+second reading of the plan added case S1.
 
 .. list-table::
    :header-rows: 1
@@ -319,3 +321,43 @@ that will carry the test. A second reading of the plan added case S1.
        circuit was not at fault.
      - Run: the block bench reads +2.84 steps there (the ring core's note on the slow band's
        fine span).
+   * - D1
+     - make main on a fresh clone stopped with exit 2 after 33 s: every bench ran before the ring
+       core was drawn and extracted, reported that the merged extraction was missing, and the
+       plots then stopped on a missing tuning.csv. CI passed because it draws and extracts first.
+     - Blocks every user
+     - main depends on the netlists, the layout and the merged extraction, and a bench that
+       prints no figure stops it with its log before the plots.
+     - Run: make main on a fresh clone with an empty HOME, recorded with its time in the README.
+   * - D2
+     - A deck cache in the bench library let the loop, pump and model benches take one another's
+       preset search and fit runs within a sign-off run, so a figure depended on another bench
+       having run, and a fault's rerun could read outputs made without the fault.
+     - Breaks the sign-off's independence
+     - The cache and its test are gone. Each bench runs its own decks at its corner, the pump
+       bench its own preset search.
+     - Run: the sign-off run of .ci/run, whose benches each log their own decks; the bench
+       library has no cache. CI's time on two and eight cores is in the note on benches over
+       their time-outs.
+   * - D3
+     - The filter fault was caught by a check of our own that typed the specification's 50 deg,
+       1 MHz and 5 MHz and judged the model's loop dynamics against them, a second judge of rows
+       that signoff checks.
+     - Breaks the sign-off's role
+     - The check, its parameter helper, their tests and the make target are gone, and the fault
+       fails spec:phase_margin again. The jitter estimate moved from the model bench into a noise
+       bench with its own fits, which the jitter rows read.
+     - Run: the sign-off run of .ci/run, in which signoff catches the filter fault through
+       spec:phase_margin and the jitter rows read noise.jitter_rms_ps at three corners.
+   * - D4
+     - The transistor run started at a lock voltage from the preset's fitted chord, so the
+       extracted top ran 0.05% slow at tt, 0.03% fast at ss_hot and 0.08% slow at ff_cold and its
+       feedback edge drifted +10, -7 and +16 ps a cycle against a 200 ps step. The agreement
+       measured that error (17.4, 21.2 and 25.6%).
+     - Misses a row
+     - The loop bench measures the lock voltage from a second open-loop run of the whole top at
+       the chord's estimate, on the secant through the two open runs, and the model's line for
+       the transistor comparison passes through 800 MHz there.
+     - Run: model_agreement in the sign-off run of .ci/run at three corners, with the open top's
+       frequency at the lock voltage printed, and the loop bench at the ss_cold crossing (the
+       crossings note).
