@@ -1,13 +1,12 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [info script]] lib fits.tcl]
-source [file join [file dirname [info script]] lib noise.tcl]
 source [file join [file dirname [info script]] lib closed.tcl]
 
 set context [spice::context model]
 set python [fits::python]
 set ::env(PYTHONPATH) $spice::root
 set dynamics {phase_margin_min_deg bandwidth_min_mhz bandwidth_max_mhz}
-set later {jitter_rms_ps drift_cycle_slips drift_lol_flags drift_time_error_ns cold_start_lock_us}
+set later {drift_cycle_slips drift_lol_flags drift_time_error_ns cold_start_lock_us}
 set failed 0
 
 # FITS
@@ -36,28 +35,6 @@ if {[file exists $rtl]} {
         spice::figure $name ""
     }
     exec $python -m model.dynamics --params $params --proportional 14 >@ stderr 2>@ stderr
-}
-
-# JITTER ESTIMATE
-# At N = 16 on the fast band, from the parameter file just written and pll_icp's setting
-# A simulation that fails voids the bench. A measurement that finds no answer in runs that
-# completed leaves the jitter at nan and the other figures standing.
-if {[catch {noise::figures $context $params} result]} {
-    puts stderr "jitter estimate: $result"
-    spice::figure jitter_rms_ps ""
-    noise::print_split {}
-    if {[string match "ngspice*" $result]} {
-        set failed 1
-    }
-} else {
-    puts stderr [format "jitter estimate: code %s, vctrl %s V, ring %.2f MHz, Icp %.1f uA from %s, %.2f ps rms (ring %.2f, v2i %.2f, pump %.2f, filter %.2f, reference %.2f)" \
-                     [dict get $result code] [dict get $result vctrl_v] [dict get $result ring_frequency_mhz] \
-                     [dict get $result icp_ua] [dict get $result icp_from] [dict get $result jitter_rms_ps] \
-                     {*}[lmap source {ring v2i pump filter reference} {dict get $result ${source}_jitter_ps}]]
-    puts stderr [format "jitter estimate: CPU %.1f s" [dict get $result cpu_s]]
-    set cpu [expr {$cpu + [dict get $result cpu_s]}]
-    spice::figure jitter_rms_ps [dict get $result jitter_rms_ps] %.4g
-    noise::print_split $result
 }
 
 # DRIFT AND COLD START

@@ -174,20 +174,29 @@ class Loop:
 # N = 16 in the fast band: the code whose lock voltage lies nearest the middle of the window, the
 # lock voltage from the tuning law at the levels where the ring was measured, Kv at that code, the
 # pump at the logic's setting for that code and the file's mean unit, and the loop's parts.
-def operating_point(params, settings, n=16, band="fast"):
+# A parameter file fitted to one preset code copies that code's line to every code, so the bench
+# that fitted it names the code, which must then hold the target between the ring's levels.
+def operating_point(params, settings, n=16, band="fast", code=None):
     target = n * params["reference_hz"]
     window = params["window_v"]
     bottom = parameters.levels(params)[0]
+    if code is None:
+        candidates = range(parameters.CODES)
+    elif isinstance(code, int) and not isinstance(code, bool) and 0 <= code < parameters.CODES:
+        candidates = [code]
+    else:
+        raise ValueError(f"no code {code!r} in the {band} band")
     best = None
-    for code in range(parameters.CODES):
-        low, high = parameters.edges(params, band, code)
+    for candidate in candidates:
+        low, high = parameters.edges(params, band, candidate)
         if not low <= target <= high:
             continue
-        vctrl = bottom + (target - low) / parameters.gain(params, band, code)
+        vctrl = bottom + (target - low) / parameters.gain(params, band, candidate)
         if best is None or abs(vctrl - window["vmid"]) < abs(best[1] - window["vmid"]):
-            best = (code, vctrl)
+            best = (candidate, vctrl)
     if best is None:
-        raise ValueError(f"no code of the {band} band holds {target / 1e6:g} MHz inside the window")
+        which = f"code {code} of the {band} band does not hold" if code is not None else f"no code of the {band} band holds"
+        raise ValueError(f"{which} {target / 1e6:g} MHz inside the window")
     code, vctrl = best
     pin = parameters.BANDS.index(band) ^ 1
     key = (n // 2, pin, code)
@@ -422,15 +431,16 @@ def main(argv=None):
     total.add_argument("table")
     for command in (point, total):
         command.add_argument("--rtl", required=True, help="pll_icp's RTL, run through Icarus for the pump setting")
+        command.add_argument("--code", type=int, help="the fast band's code, where the file holds one preset code")
     arguments = parser.parse_args(argv)
 
     params = parameters.load(arguments.params)
     try:
         settings = pump_setting.table(arguments.rtl)
-    except pump_setting.IcpError as problem:
+        operating = operating_point(params, settings, code=arguments.code)
+    except (pump_setting.IcpError, ValueError) as problem:
         print(f"noise: {problem}", file=sys.stderr)
         return 1
-    operating = operating_point(params, settings)
     if arguments.command == "point":
         print(json.dumps(operating))
         return 0

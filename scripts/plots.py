@@ -1,4 +1,4 @@
-"""Draws the tuning curves, the lock transient and the phase noise by source from the benches' run folders."""
+"""Draws the tuning curves and the lock transient from the osc and loop benches' run folders, and the phase noise by source from the noise bench's."""
 
 import csv
 import re
@@ -134,10 +134,11 @@ def phase_noise(folder, out, corner="tt"):
         axes.semilogx(offset, [float(row[f"{source}_dbc_hz"]) for row in rows], linestyle=style, lw=1.0, label=source)
     axes.set_xlabel("offset from 800 MHz (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.set_title(f"Estimated output phase noise by source at {corner}, N = 16, model bench\n"
+    axes.set_title(f"Estimated output phase noise by source at {corner}, N = 16, noise bench\n"
                    f"jitter estimate {figure_text} over {low / 1e3:.0f} kHz to {high / 1e6:.0f} MHz, "
                    f"limit {JITTER_LIMIT_PS} ps\n"
-                   f"(ring ISF from charge kicks and .noise, {ring_source(folder)}, loop model)", fontsize=8.5)
+                   f"(ring ISF from charge kicks and .noise, {ring_source(folder)}, loop model fitted at the corner)",
+                   fontsize=8.5)
     axes.set_ylim(bottom=max(min(float(row["total_dbc_hz"]) for row in rows) - 60, -200))
     axes.set_xlim(low / 3, high * 3)
     axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1))

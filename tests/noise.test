@@ -228,6 +228,35 @@ test noise-point-2 {a garbled parameter file fails} -setup {
     removeFile garbled_params.json
 } -returnCodes error -match glob -result {*missing*}
 
+test noise-code-1 {a preset code goes to the model as --code, and none leaves the model to pick} -body {
+    list [noise::code_option ""] [noise::code_option 31] [noise::code_option 0] [noise::code_option 63]
+} -result {{} {--code 31} {--code 0} {--code 63}}
+
+test noise-code-2 {a code outside the band or not a number fails} -body {
+    lmap code {64 -1 3.5 31x} {catch {noise::code_option $code}}
+} -result {1 1 1 1}
+
+# The plan's file picks code 32 nearest the window's middle; the known rule gives P + band +
+# code[5] units, so 9 at code 32 and 8 at code 31.
+test noise-point-3 {the given code is the operating point's, with the pump setting at that code} -setup {
+    set saved $noise::rtl
+    set noise::rtl [file join [file dirname [file normalize [info script]]] cases pll_icp_known.sv]
+    set plan [file join [file dirname [file normalize [info script]]] cases plan_params.json]
+} -body {
+    set picked [noise::operating_point $plan]
+    set given [noise::operating_point $plan 31]
+    list [dict get $picked code] [dict get $picked icp_code] [dict get $given code] [dict get $given icp_code] \
+        [expr {abs([dict get $given vctrl_v] - [dict get $picked vctrl_v]) > 1e-3}]
+} -cleanup {
+    set noise::rtl $saved
+} -result {32 9 31 8 1}
+
+test noise-point-4 {a code outside the band fails before the model runs} -setup {
+    set plan [file join [file dirname [file normalize [info script]]] cases plan_params.json]
+} -body {
+    noise::operating_point $plan 64
+} -returnCodes error -result {no code 64 in the fast band}
+
 test noise-schedule-1 {kicks walk once through the cycle and then repeat four phases} -body {
     set noise::start 2e-9
     set rising [lmap k {0 1 2 3 4 5} {expr {$k * $period}}]
@@ -467,5 +496,19 @@ test noise-nets-10 {a generator of a device that the extraction does not hold fa
     lassign [noise::split_table $extracted_case] table
     noise::group_of xring.x99.msky130_fd_pr__nfet_01v8 $table
 } -returnCodes error -match glob -result {*no group places the generator xring.x99.*}
+
+test noise-bench-1 {outside signoff the bench prints nan for every estimate figure and fails} -body {
+    set bench [file join [file dirname [file normalize [info script]]] .. bench noise.tcl]
+    set saved [array get ::env SIGNOFF_*]
+    foreach {name value} $saved {
+        unset ::env($name)
+    }
+    set status [catch {exec tclsh $bench 2>@1} output]
+    foreach {name value} $saved {
+        set ::env($name) $value
+    }
+    set numbers [regexp -all -line {^(jitter_rms_ps|ring_jitter_ps|isf_rms_rad_per_fc|ring_tails_jitter_ps) = nan$} $output]
+    list $status $numbers [regexp -line {^jitter_rms_ps = [-0-9]} $output]
+} -result {1 4 0}
 
 cleanupTests

@@ -21,21 +21,22 @@ def run_folder(tmp_path, log):
 
 
 def test_printed_figure_takes_its_own_name(tmp_path):
-    folder = run_folder(tmp_path, "plots_model_command.log")
+    folder = run_folder(tmp_path, "plots_noise_command.log")
     assert plots.printed_figure(folder, "jitter_rms_ps") == 131.8
     assert plots.printed_figure(folder, "ring_jitter_ps") == 131.7
 
 
-@pytest.mark.parametrize("log", ["plots_model_command_nan.log", "plots_model_command_twice.log", None])
+@pytest.mark.parametrize("log", ["plots_noise_command_nan.log", "plots_noise_command_twice.log", None])
 def test_printed_figure_refuses_nan_repeats_and_a_missing_log(tmp_path, log):
     assert plots.printed_figure(run_folder(tmp_path, log), "jitter_rms_ps") is None
 
 
 def test_phase_noise_plot_names_figure_band_and_limit(tmp_path):
-    plots.phase_noise(run_folder(tmp_path, "plots_model_command.log"), tmp_path / "noise.png")
+    plots.phase_noise(run_folder(tmp_path, "plots_noise_command.log"), tmp_path / "noise.png")
     axes = plots.plt.gcf().axes[0]
     title = axes.get_title()
     assert "131.8 ps rms" in title and "10 kHz to 25 MHz" in title and "limit 12 ps" in title
+    assert "noise bench" in title and "model bench" not in title
     span = [patch for patch in axes.patches if patch.get_label().startswith("jitter band")]
     assert len(span) == 1
     assert span[0].get_x() == pytest.approx(10e3)
@@ -44,7 +45,7 @@ def test_phase_noise_plot_names_figure_band_and_limit(tmp_path):
 
 
 def test_phase_noise_plot_says_when_the_figure_is_missing(tmp_path):
-    plots.phase_noise(run_folder(tmp_path, "plots_model_command_nan.log"), tmp_path / "noise.png")
+    plots.phase_noise(run_folder(tmp_path, "plots_noise_command_nan.log"), tmp_path / "noise.png")
     assert "not printed by the run" in plots.plt.gcf().axes[0].get_title()
     plots.plt.close("all")
 
@@ -69,5 +70,5 @@ def test_ring_source_fails_without_cells_or_ring_core(tmp_path):
 
 
 def test_phase_noise_plot_names_the_extracted_ring(tmp_path):
-    plots.phase_noise(run_folder(tmp_path, "plots_model_command.log"), tmp_path / "noise.png")
+    plots.phase_noise(run_folder(tmp_path, "plots_noise_command.log"), tmp_path / "noise.png")
     assert "extracted ring core" in plots.plt.gcf().axes[0].get_title()

@@ -51,8 +51,9 @@ namespace eval noise {
 
 # OPERATING POINT
 # Code, vctrl, Kv and the loop's parts at N = 16, from the parameter file through the model, and
-# the pump setting from pll_icp run in Icarus.
-proc noise::operating_point {params_file} {
+# the pump setting from pll_icp run in Icarus. A file fitted to one preset code holds the same
+# line at every code, so its code is passed in; otherwise the model picks the code.
+proc noise::operating_point {params_file {code ""}} {
     variable python
     variable rtl
     if {![file isfile $params_file]} {
@@ -61,8 +62,18 @@ proc noise::operating_point {params_file} {
     if {![file executable $python]} {
         error "no virtual environment at build/venv, so the model cannot run (make venv)"
     }
-    set text [exec $python -m model.noise point $params_file --rtl $rtl 2>@1]
+    set text [exec $python -m model.noise point $params_file --rtl $rtl {*}[code_option $code] 2>@1]
     return [flat_json $text]
+}
+
+proc noise::code_option {code} {
+    if {$code eq ""} {
+        return {}
+    }
+    if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+        error "no code $code in the fast band"
+    }
+    return [list --code $code]
 }
 
 # A one-level JSON object of numbers and strings, as a dict
@@ -779,7 +790,7 @@ proc noise::shares_json {split} {
     return "\{\"frequencies_hz\": [json_list [dict get $split frequencies]], \"shares\": \{[join $rows {, }]\}\}"
 }
 
-# Figures of the split by source, printed by the noise and model benches. Where the split failed,
+# Figures of the split by source, printed by the noise bench. Where the split failed,
 # its figures print as nan and the reason goes to stderr. Returns 1 where the split held.
 proc noise::print_split {result} {
     variable groups
@@ -937,14 +948,14 @@ proc noise::json_list {values} {
 
 # FIGURES
 # Decks and files carry the prefix noise_, so that the procedure can share a run folder.
-proc noise::figures {context params_file} {
+proc noise::figures {context params_file {preset ""}} {
     variable frozen
     variable python
     variable rtl
     variable charge
     variable start
     variable control_step
-    set point [operating_point $params_file]
+    set point [operating_point $params_file $preset]
     set code [dict get $point code]
     set vctrl [format %.4f [dict get $point vctrl_v]]
     set estimate [expr {1.0 / [dict get $point target_hz]}]
@@ -1043,7 +1054,8 @@ proc noise::figures {context params_file} {
         \"pump\": \{\"frequencies_hz\": [json_list $pump_frequencies], \"density_a2_per_hz\": [json_list $pump_density], \"duty\": $duty\},\
         \"v2i\": \{\"frequencies_hz\": [json_list $v2i_frequencies], \"density_a2_per_hz\": [json_list $v2i_density], \"gm_a_per_v\": $gm\}\}"
     close $handle
-    set output [exec $python -m model.noise figures $params_file $measured [file join $spice::folder phase_noise.csv] --rtl $rtl 2>@1]
+    set output [exec $python -m model.noise figures $params_file $measured [file join $spice::folder phase_noise.csv] \
+                    --rtl $rtl {*}[code_option $preset] 2>@1]
     set result [flat_json $output]
     if {[info exists split_error]} {
         dict set result split_error $split_error
@@ -1054,6 +1066,7 @@ proc noise::figures {context params_file} {
     dict set result fine_gain_transient_hz_per_ua [expr {1e-6 * $step_gain}]
     dict set result icp_ua [expr {1e6 * [dict get $point icp_a]}]
     dict set result icp_from [dict get $point icp_from]
+    dict set result icp_code [dict get $point icp_code]
     dict set result code $code
     dict set result vctrl_v $vctrl
     dict set result ring_devices $devices

@@ -183,6 +183,54 @@ def test_no_code_holds_the_target(plan):
         noise.operating_point(plan, rule())
 
 
+# A file fitted to one preset code: the code's line (800 MHz at 1.05 V, 100 MHz/V between 0.9 and
+# 1.1 V) copied to every code, as the model's fit writes it without the ring table.
+def preset_file(plan):
+    row = {"vlo_hz": [[785e6] * 64], "vhi_hz": [[805e6] * 64]}
+    plan["ring"] = {"temps_c": [plan["temp_c"]], "levels_v": [0.9, 1.1], "slow": row, "fast": row}
+    return plan
+
+
+def test_preset_file_reads_code_zero_unless_told(plan):
+    assert noise.operating_point(preset_file(plan), rule())["code"] == 0
+
+
+@pytest.mark.parametrize("code", [20, 45])
+def test_preset_code_is_taken_as_given(plan, code):
+    settings = rule()
+    settings[(8, 0, code)] = 6
+    point = noise.operating_point(preset_file(plan), settings, code=code)
+    assert point["code"] == code
+    assert point["vctrl_v"] == pytest.approx(1.05, abs=1e-12)
+    assert point["kv_hz_per_v"] == pytest.approx(100e6, rel=1e-12)
+    assert point["icp_code"] == 6
+
+
+def test_given_code_is_not_searched_past(plan):
+    # Code 32 lies nearest the window's middle in the plan; a given code 31 stays 31 with its own
+    # lock voltage and gain.
+    point = noise.operating_point(plan, rule(), code=31)
+    assert point["code"] == 31
+    assert point["kv_hz_per_v"] == pytest.approx(params.gain(plan, "fast", 31), rel=1e-12)
+    assert params.frequency(plan, "fast", 31, point["vctrl_v"]) == pytest.approx(800e6)
+    assert point["vctrl_v"] != pytest.approx(noise.operating_point(plan, rule())["vctrl_v"], abs=1e-3)
+
+
+def test_given_code_that_misses_the_target_fails(plan):
+    plan = preset_file(plan)
+    plan["ring"]["fast"] = {"vlo_hz": [[785e6] * 40 + [700e6] + [785e6] * 23],
+                            "vhi_hz": [[805e6] * 40 + [720e6] + [805e6] * 23]}
+    with pytest.raises(ValueError, match="code 40"):
+        noise.operating_point(plan, rule(), code=40)
+    assert noise.operating_point(plan, rule(), code=41)["code"] == 41
+
+
+@pytest.mark.parametrize("code", [-1, 64, True, "20", 20.0])
+def test_impossible_code_fails(plan, code):
+    with pytest.raises(ValueError):
+        noise.operating_point(preset_file(plan), rule(), code=code)
+
+
 def measured_example():
     phases = list(np.arange(24) / 24)
     return {
@@ -327,3 +375,25 @@ def test_command_line_takes_icp_from_the_rtl(capsys):
 def test_command_line_without_a_pump_rule_fails(capsys, name):
     assert noise.main(["point", str(CASES / "plan_params.json"), "--rtl", str(CASES / name)]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_command_line_takes_the_preset_code(tmp_path, capsys):
+    # The known rule gives 8 units at N = 16 in the fast band for code 20, where bit 5 is clear.
+    path = tmp_path / "preset_params.json"
+    path.write_text(json.dumps(preset_file(params.load(CASES / "plan_params.json"))))
+    assert noise.main(["point", str(path), "--rtl", str(CASES / "pll_icp_known.sv"), "--code", "20"]) == 0
+    point = json.loads(capsys.readouterr().out)
+    assert point["code"] == 20 and point["icp_code"] == 8
+    assert point["vctrl_v"] == pytest.approx(1.05, abs=1e-12)
+
+
+@pytest.mark.parametrize("code", ["64", "-1"])
+def test_command_line_with_an_impossible_code_fails(capsys, code):
+    arguments = ["point", str(CASES / "plan_params.json"), "--rtl", str(CASES / "pll_icp_known.sv"), "--code", code]
+    assert noise.main(arguments) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_command_line_with_a_garbled_code_fails():
+    with pytest.raises(SystemExit):
+        noise.main(["point", str(CASES / "plan_params.json"), "--rtl", str(CASES / "pll_icp_known.sv"), "--code", "2x"])

@@ -4,22 +4,40 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 lithe-strobe is an estimate. It is built from the ring's impulse sensitivity function (ISF), from
 .noise on each block at its operating point, and from the loop model's transfer functions. The
 procedure `noise::figures` in `bench/lib/noise.tcl` runs the decks at the corner, and
-`model/noise.py` shapes and integrates the result from 10 kHz to 25 MHz at 800 MHz. The `noise`
-bench runs it alone, and the model bench calls the same procedure.
+`model/noise.py` shapes and integrates the result from 10 kHz to 25 MHz at 800 MHz. The noise
+bench (`bench/noise.tcl`) runs it at each corner on a parameter file that it has just fitted
+there, and the specification's jitter rows read its `jitter_rms_ps`. The model bench no longer
+runs the estimate, so a rerun of the model bench (the filter fault's, for one) costs the fits,
+the loop dynamics, the drift and the cold start alone.
 
 ## Operating point
 
-The point is N = 16 in the fast band. The code is the one whose lock voltage for 800 MHz lies
-nearest vmid. The lock voltage comes from the tuning law between the two levels of vctrl at which
-the ring was measured (`ring.levels_v` of a fitted file, the window thresholds of a typed one),
-and Kv, R, C1, C2 and the reference period come from the parameter file. The pump setting is
-pll_icp's at N = 16, the fast band and that code, run in Icarus as the loop dynamics read it, and
-Icp is that number of units at the mean of the file's up and down unit currents. The ring's own
-frequency, period and node voltages are always read from the simulation at the corner.
+The point is N = 16 in the fast band at the preset code, which the noise bench finds as the loop
+and pump benches do: every eighth code at vmid, then the code nearest 800 MHz held at the five
+levels of `oscillator::fit_levels`, moved one code towards the middle of the window where that
+holds the target nearer vmid. The bench then fits only what the estimate needs.
 
-The model bench runs the estimate on the parameter file that it has just fitted at its corner.
-The noise bench runs the same procedure on the file named in PARAMS, or on the plan's typed
-values, for work on the estimate itself.
+| Fit | Run | Used for |
+|---|---|---|
+| Ring | the preset code's fit run, its tuning curve written to `preset.data` | the lock voltage and Kv, the slope at the lock voltage of the parabola through the three nearest levels |
+| Ring lag | the same fit run at the window's three levels (`ring_lag.csv`) | the pole behind vctrl in Kv(s) |
+| Pump and V2I | DC sweeps of vctrl, pump with its bias and the V2I's fine current | the unit current |
+| Filter | AC impedance of the lpf cell | R, C1 and C2 |
+| Window, divider, PFD | as in the model bench | the parameter file's checks, the PFD's reset delay for the pump's on time |
+
+Without the ring table the model's fit copies the preset's line to every code, so the bench
+passes the preset code to `model.noise` (`--code`). The lock voltage is where that line gives
+800 MHz, and the pump setting is pll_icp's at N = 16, the fast band and that code, run in Icarus
+as the loop dynamics read it. Icp is that number of units at the mean of the file's up and down
+unit currents. The ring's lag must be carried, because it costs about 3.3 deg of phase margin at
+tt and the estimate would otherwise read low (0.29 ps at tt, below). The ring's own frequency,
+period and node voltages are always read from the simulation at the corner.
+
+The bench reads no parameter file from outside and has no typed fallback. Outside signoff, or
+where a fit or the estimate finds no answer, it prints nan for `jitter_rms_ps` and every figure of
+the estimate, and it exits non-zero where a simulation failed or could not run. Without `--code`
+the model still picks the code whose lock voltage lies nearest vmid, for a file with a ring table
+(the plan's typed values in the model's own tests).
 
 ## Ring
 
@@ -101,14 +119,13 @@ A generator that no group places, or that two groups place, a table entry that p
 and a summary whose generators do not add up to its output density all fail the split in the
 same way. On the extraction a device that no rule places or that two groups place, a rule that
 places no device, an element that the split does not know, and a netlist without the ring core
-fail it too. The noise bench then exits non-zero, and the model bench prints the reason and keeps
+fail it too. The noise bench then prints the split's figures as nan with the reason and keeps
 its other figures. jitter_rms_ps does not depend on the split.
 
 The split adds about 6 s of ngspice CPU to the frozen deck (11.0 s without the summaries and
 17.0 s with them, the deck run alone on one thread at tt on the first third-cut merge) and 2.3 to
 3.1 s to read the 16 summaries (12 MB in the run folder), so about 9 s to the noise bench's 190 s,
-or 5%. The model bench pays the same at each corner, and again under the filter fault, which adds
-about a minute of CPU to the sign-off run.
+or 5%.
 
 ### Flicker of a cell's own devices
 
@@ -140,7 +157,45 @@ kit buffer on the reference path is taken to add nothing above it.
 
 ## Results
 
+### Noise bench with its own fits
+
+Since the estimate left the model bench, the rows read the noise bench. One
+`signoff sim signoff/pll.toml noise --corner CORNER` a corner, on the uncommitted tree on top of
+7aa1615 outside CI (one corner at a time, beside other benches), gave on the extracted ring core:
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Preset code, lock voltage (V) | 31, 0.905 | 38, 0.975 | 27, 0.948 |
+| Kv at the lock voltage (MHz/V), pll_icp units | 110.1, 6 | 70.2, 7 | 131.8, 6 |
+| Ring lag (ns) | 6.36 | 8.39 | 4.88 |
+| Total (jitter_rms_ps) | 8.49 | 9.80 | 7.52 |
+| Ring | 8.37 | 9.69 | 7.37 |
+| V2I | 1.11 | 1.04 | 1.26 |
+| Pump | 0.78 | 0.92 | 0.65 |
+| Filter | 0.39 | 0.36 | 0.35 |
+| Reference | 0.27 | 0.22 | 0.30 |
+| Switching, tails, replica (ring groups) | 5.45, 4.59, 4.31 | 6.86, 5.39, 4.20 | 4.69, 3.68, 4.17 |
+| CPU (s), fits and estimate | 550 (223, 326) | 642 (266, 376) | 485 (206, 279) |
+
+The figures sit 0.3 to 0.8 ps below the model bench's in the sign-off run of 91e8db8 because the
+loop runs at another point, and only a little because the ring is measured at another code. The
+preset search holds one code while vctrl steps, and at the window's low threshold it reads the
+ring about 2% faster than the model bench's code sweeps, so it lands one or two codes lower and
+takes Kv as the local slope at the lock voltage rather than the chord across the window. Through
+the same ISF and .noise inputs, the model bench's loop point of this tree (one model bench run a
+corner beside these) gives 8.62, 10.18 and 8.17 ps at codes 32, 40 and 28, against the noise
+bench's 8.49, 9.80 and 7.52 ps. The chord there is 90.7, 64.9 and 111.6 MHz/V against the local
+slopes above, at the same pump settings but for tt (7 units). The ring's lag adds 0.29, 0.32 and
+0.25 ps.
+
+Note that the estimate follows Kv closely. The design review's D4 measured 102.0 MHz/V at tt
+between two open-loop runs of the whole top, and at that Kv the model gives 8.81 ps from the tt
+run's inputs. The design note on the noise bench's preset code has the tables.
+
 ### Extracted ring core
+
+The runs below that name PARAMS were made with the earlier, hand-run noise bench, which took its
+parameter file from PARAMS or the plan's typed values. The bench no longer reads either.
 
 Each column below is one `PARAMS=tests/cases/plan_params.json signoff sim signoff/pll.toml noise
 --corner CORNER` at commit b0c5bf0, run outside CI, two at a time. The extracted columns simulate
