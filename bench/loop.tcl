@@ -2,6 +2,72 @@
 source [file join [file dirname [info script]] lib fits.tcl]
 source [file join [file dirname [info script]] lib fitted.tcl]
 
+namespace eval loop {}
+
+proc loop::number {value what} {
+    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        error "$what: '$value' is not a number"
+    }
+    return $value
+}
+
+# LOCK VOLTAGE
+# The line through two open-loop points {vctrl frequency}, as {vctrl slope} where it gives the
+# target. The top's frequency must rise with vctrl between them.
+proc loop::secant {first second target} {
+    if {[llength $first] != 2 || [llength $second] != 2} {
+        error "secant: each point is {vctrl frequency}, not '$first' and '$second'"
+    }
+    lassign $first v0 f0
+    lassign $second v1 f1
+    foreach value [list $v0 $f0 $v1 $f1 $target] {
+        number $value secant
+    }
+    if {$v1 == $v0} {
+        error "secant: both points at $v0 V"
+    }
+    set slope [expr {($f1 - $f0) / double($v1 - $v0)}]
+    if {$slope <= 0} {
+        error "secant: the frequency falls or stays as vctrl rises ($f0 Hz at $v0 V, $f1 Hz at $v1 V)"
+    }
+    return [list [expr {$v1 + ($target - $f1) / $slope}] $slope]
+}
+
+# The value at x on the line through two points {x value}
+proc loop::line_at {first second x} {
+    lassign $first x0 y0
+    lassign $second x1 y1
+    foreach value [list $x0 $y0 $x1 $y1 $x] {
+        number $value line_at
+    }
+    if {$x1 == $x0} {
+        error "line_at: both points at $x0"
+    }
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
+}
+
+# OPEN FREQUENCY IN A WINDOW
+# From the first to the last rising edge inside start to end, which must hold least edges or more
+proc loop::window_frequency {edges start end {least 8}} {
+    number $start window_frequency
+    number $end window_frequency
+    set inside {}
+    foreach edge $edges {
+        if {[number $edge window_frequency] >= $start && $edge <= $end} {
+            lappend inside $edge
+        }
+    }
+    if {[llength $inside] < $least} {
+        error "window_frequency: [llength $inside] edges from $start to $end s, fewer than $least"
+    }
+    return [measure::frequency $inside]
+}
+
+# The procedures above are sourced alone by the tests.
+if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} {
+    return
+}
+
 set context [spice::context loop]
 set vdd [dict get $context vdd]
 set levels [oscillator::fit_levels $vdd]
@@ -111,27 +177,40 @@ proc loop_edges {table handover output} {
 set release 20e-9
 set open_reference 5e-9  ;# first reference edge of the open-loop run
 set half_rise 50e-12     ;# the reference source's 100 ps edge to half swing
-set run [spice::run open [loop_deck $context open [expr {$release + 40e-9}] $release 1e-6 $open_reference $vctrl]]
-set cpu [expr {$cpu + [dict get $run cpu]}]
-set table [measure::read_table [dict get $run data]]
-set output {}
-foreach edge [oscillator::rising_edges $context $table v(clk_out)] {
-    if {$edge > $release + 5e-9} {
-        lappend output $edge
+set open_start [expr {$release + 5e-9}]  ;# output edges from here give the open frequency
+
+# One open-loop run at a vctrl, as a dict of its frequency, output edges, first feedback edge and table
+proc open_run {name start} {
+    global context release open_reference open_start cpu
+    set run [spice::run $name [loop_deck $context $name [expr {$release + 40e-9}] $release 1e-6 $open_reference $start]]
+    set cpu [expr {$cpu + [dict get $run cpu]}]
+    set table [measure::read_table [dict get $run data]]
+    set output {}
+    foreach edge [oscillator::rising_edges $context $table v(clk_out)] {
+        if {$edge > $open_start} {
+            lappend output $edge
+        }
     }
-}
-set first_feedback ""
-foreach edge [oscillator::rising_edges $context $table v(fb_clk)] {
-    if {$edge > $release} {
-        set first_feedback $edge
-        break
+    set first_feedback ""
+    foreach edge [oscillator::rising_edges $context $table v(fb_clk)] {
+        if {$edge > $release} {
+            set first_feedback $edge
+            break
+        }
     }
+    if {$first_feedback eq "" || [lindex $output 0] >= $first_feedback} {
+        puts stderr "the divider gave no edge after div_rst fell in the $name run"
+        exit 1
+    }
+    return [dict create frequency [measure::frequency $output] output $output \
+                first_feedback $first_feedback table $table]
 }
-if {$first_feedback eq "" || [lindex $output 0] >= $first_feedback} {
-    puts stderr "the divider gave no edge after div_rst fell"
-    exit 1
-}
-set frequency [measure::frequency $output]
+
+set open [open_run open $vctrl]
+set frequency [dict get $open frequency]
+set output [dict get $open output]
+set first_feedback [dict get $open first_feedback]
+set table [dict get $open table]
 
 # The feedback edge's place among the output edges, which the fitted divider keeps, so that
 # output edges fall in the same place against the reference in both runs.
@@ -146,12 +225,35 @@ set buffer [expr {[lindex [oscillator::rising_edges $context $table v(reference)
 puts stderr [format "the top runs at %.2f MHz at the preset, divider latency %.3f ns, reference buffer %.1f ps" \
                  [expr {$frequency / 1e6}] [expr {$latency * 1e9}] [expr {$buffer * 1e12}]]
 
+# LOCK VOLTAGE
+# The preset's fitted chord, scaled to the open run, misses the top's slope by up to 15%, which
+# left the transistor run 0.03 to 0.08% off 800 MHz (the design review, D4). A second open run at
+# the chord's estimate gives the secant, and the lock voltage is taken on it. The first feedback
+# edge is taken on the same line, unless the two runs' first feedback edges are different output
+# edges, when the chord run's is scaled with the ring's period.
+set scale [expr {$frequency / $target}]
+set chord_vctrl [expr {$vctrl + ($target - $frequency) / ($gain * $scale)}]
+set chord [open_run open_chord $chord_vctrl]
+set chord_frequency [dict get $chord frequency]
+if {[catch {loop::secant [list $vctrl $frequency] [list $chord_vctrl $chord_frequency] $target} found]} {
+    puts stderr "the lock voltage: $found"
+    exit 1
+}
+lassign $found lock_vctrl lock_gain
+set chord_feedback [dict get $chord first_feedback]
+if {abs($chord_feedback - $first_feedback * $frequency / $chord_frequency) < 0.25 / $target} {
+    set lock_feedback [loop::line_at [list $vctrl $first_feedback] [list $chord_vctrl $chord_feedback] $lock_vctrl]
+} else {
+    set lock_feedback [expr {$chord_feedback * $chord_frequency / $target}]
+}
+puts stderr [format "the top runs at %.3f MHz at the chord's %.4f V, secant %.1f MHz/V to a lock voltage of %.4f V" \
+                 [expr {$chord_frequency / 1e6}] $chord_vctrl [expr {$lock_gain / 1e6}] $lock_vctrl]
+
 # SETTLING RUN
 # Fitted oscillator and dividers with every other block on transistors, from a 2 ns phase error.
 # The fitted curve is scaled by the open-loop run, so that it runs at the top's frequency. The
 # fitted divider runs from the start, so cp_en rises just after the feedback edge that precedes
 # the first comparison.
-set scale [expr {$frequency / $target}]
 set fitted_curve {}
 foreach value $curve {
     lappend fitted_curve [format %.6e [expr {$value * $scale}]]
@@ -197,10 +299,7 @@ close $handle
 # inside the lock window. Each cycle must hold N output cycles and a phase error inside the
 # window, and each comparison of 100 ps or more must step vctrl the way that corrects it.
 # vctrl and C1 are forced only while the operating point is found (.ic without uic), so a bias
-# line behind a slow filter starts settled. The lock voltage is where the scaled curve gives the
-# target, and the open-loop run's first feedback edge is scaled with the ring's period to it.
-set lock_vctrl [expr {$vctrl + ($target - $frequency) / ($gain * $scale)}]
-set lock_feedback [expr {$first_feedback * $frequency / $target}]
+# line behind a slow filter starts settled.
 set first_edge [expr {$lock_feedback - $transistor_step - $buffer}]
 set reference_delay [expr {fmod($first_edge - $half_rise, $reference_period)}]
 set transistor_handover [expr {$first_edge - $reference_period + 1e-9}]
@@ -211,6 +310,32 @@ set table [measure::read_table [dict get $run data]]
 lassign [loop_edges $table $transistor_handover [oscillator::rising_edges $context $table v(clk_out)]] \
     transistor_reference transistor_feedback transistor_output
 set transistor_errors [measure::phase_errors $transistor_reference $transistor_feedback]
+
+# Open frequency at the lock voltage
+# Up to its first comparison the transistor run is the open-loop deck at the lock voltage, with
+# the pump enabled but not yet driven. That window is about 14 ns, so the chord run is measured
+# over the same span from the same start, and its difference from the chord run's 35 ns is printed
+# as the window's own error.
+set lock_open ""
+set window_error ""
+if {[llength $transistor_reference] > 0} {
+    set window_end [lindex $transistor_reference 0]
+    if {[catch {loop::window_frequency [oscillator::rising_edges $context $table v(clk_out)] $open_start $window_end} found]} {
+        puts stderr "the open frequency at the lock voltage: $found"
+    } else {
+        set lock_open $found
+    }
+    if {![catch {loop::window_frequency [dict get $chord output] $open_start $window_end} found]} {
+        set window_error [expr {($found - $chord_frequency) / $chord_frequency * 1e6}]
+    }
+}
+if {$lock_open ne ""} {
+    puts stderr [format "the top runs at %.4f MHz at the lock voltage, from %.1f to %.1f ns of the transistor run" \
+                     [expr {$lock_open / 1e6}] [expr {$open_start * 1e9}] [expr {$window_end * 1e9}]]
+}
+if {$window_error ne ""} {
+    puts stderr [format "the same span of the chord run is %+.0f ppm off its whole window" $window_error]
+}
 set first_error [lindex $transistor_errors 0 1]
 set counts [measure::cycle_counts $transistor_reference $transistor_output]
 set corrections [measure::corrections $transistor_errors [dict get $table time] [dict get $table v(vctrl)] \
@@ -245,9 +370,10 @@ puts stderr [format "transistor run: %d cycles counted %s, worst phase error %.1
 # MODEL AGAINST TRANSISTORS
 # The loop model with this bench's own fits (pump, filter, comparators, divider and PFD from the
 # fit library, the pump's charge law at the loop's setting and lock voltage, and the preset
-# code's tuning curve as the settling run's oscillator has it) runs from the same code, vctrl and
-# first phase error as each run, and is compared with it cycle by cycle. The row reads the
-# transistor run, and the settling run's comparison is printed beside it.
+# code's tuning curve as the settling run's oscillator has it, moved to 800 MHz at the lock
+# voltage for the transistor run) runs from the same code, vctrl and first phase error as each
+# run, and is compared with it cycle by cycle. The row reads the transistor run, and the settling
+# run's comparison is printed beside it.
 proc write_errors {path errors} {
     set handle [open $path w]
     puts $handle "cycle,error_ns"
@@ -274,17 +400,26 @@ if {[dict get $context mode] ne "transistor"} {
 } else {
     set settings [dict create preset_vctrl_v $lock_vctrl offset_icp $icp]
     set cpu [expr {$cpu + [fits::run $context {pump filter window divider pfd offset} $settings]}]
-    if {[catch {fits::parameters [file join $spice::folder model_params.json] 0} problem]} {
-        puts stderr $problem
-        lappend agreement "step_error_pct = nan" "settling_step_error_pct = nan"
-    } else {
-        set python [fits::python]
-        foreach {name which start} [list step_error_pct transistor $lock_vctrl settling_step_error_pct settling $vctrl] {
-            lappend agreement [exec $python -m model.step --params [file join $spice::folder model_params.json] \
-                                   --band fast --code $preset --n $ratio --icp $icp --vctrl $start \
-                                   --transistor [file join $spice::folder ${which}_errors.csv] --name $name \
-                                   --out [file join $spice::folder model_${which}.csv] 2>@ stderr]
+    set python [fits::python]
+    set ::env(PYTHONPATH) $spice::root
+
+    # The transistor comparison's ring runs at 800 MHz at the measured lock voltage, and the
+    # settling comparison's follows the scaled curve around the chord's estimate, where the
+    # settling run's oscillator locks.
+    set comparisons [list \
+        step_error_pct transistor $lock_vctrl [list --preset-vctrl $lock_vctrl --preset-hz $target] model_params.json \
+        settling_step_error_pct settling $vctrl [list --preset-vctrl $chord_vctrl] model_settling_params.json]
+    foreach {name which start anchor params} $comparisons {
+        set params [file join $spice::folder $params]
+        if {[catch {exec $python -m model.fit $spice::folder --out $params {*}$anchor 2>@ stderr} problem]} {
+            puts stderr $problem
+            lappend agreement "$name = nan"
+            continue
         }
+        lappend agreement [exec $python -m model.step --params $params \
+                               --band fast --code $preset --n $ratio --icp $icp --vctrl $start \
+                               --transistor [file join $spice::folder ${which}_errors.csv] --name $name \
+                               --out [file join $spice::folder model_${which}.csv] 2>@ stderr]
     }
 }
 
@@ -322,6 +457,10 @@ spice::figure transistor_phase_error_max_ps [expr {$worst * 1e12}]
 spice::figure transistor_first_error_ps [expr {[string is double -strict $first_error] ? $first_error * 1e12 : ""}]
 spice::figure transistor_step_miss_ps [expr {[string is double -strict $first_error] ? ($first_error - $transistor_step) * 1e12 : ""}]
 spice::figure lock_vctrl_v $lock_vctrl
+spice::figure lock_gain_mhz_per_v [expr {$lock_gain / 1e6}]
+spice::figure lock_open_frequency_mhz [expr {$lock_open eq "" ? "" : $lock_open / 1e6}] %.4f
+spice::figure lock_open_error_ppm [expr {$lock_open eq "" ? "" : ($lock_open - $target) / $target * 1e6}] %.0f
+spice::figure lock_window_error_ppm $window_error %.0f
 spice::figure transistor_corrections [expr {[llength $corrections] - $wrong}] %d
 spice::figure settling_vctrl_min_v [lindex $swing 0]
 spice::figure settling_vctrl_max_v [lindex $swing 1]

@@ -110,10 +110,11 @@ def ring_tables(ring, corner_temp, levels, held_out):
     return tables, worst
 
 
-def preset_ring(path, vctrl, temp):
+def preset_ring(path, vctrl, temp, frequency=None):
     """Ring entry from one code's tuning curve, for a run at that code alone: a line with the
-    curve's local slope at vctrl, through the curve's straight interpolation there, given at the
-    two measured levels on either side of it and copied to every code and band.
+    curve's local slope at vctrl, through the curve's straight interpolation there or through
+    frequency where it is given, at the two measured levels on either side of it and copied to
+    every code and band.
 
     The slope is that at vctrl of the parabola through the three levels nearest it (the two ends
     of a curve of two). A run inside the lock window moves vctrl by tens of mV, so the ring's
@@ -128,9 +129,15 @@ def preset_ring(path, vctrl, temp):
     if not levels[0] <= vctrl <= levels[-1]:
         raise FitError(f"the preset vctrl {vctrl} V lies outside the curve's levels")
     index = min(int(np.searchsorted(levels, vctrl, side="right")) - 1, levels.size - 2)
-    # The line passes through the curve's straight interpolation at vctrl, where the loop bench
-    # puts its lock voltage, so that the model starts at the frequency that the bench set.
-    at = float(np.interp(vctrl, levels, frequencies))
+    # The line passes through the curve's straight interpolation at vctrl, where the settling run's
+    # oscillator runs, so that the model starts at the frequency that the bench set. A lock
+    # voltage measured on the transistor top comes with its own frequency instead.
+    if frequency is None:
+        at = float(np.interp(vctrl, levels, frequencies))
+    elif not math.isfinite(frequency) or frequency <= 0:
+        raise FitError(f"the preset frequency {frequency} Hz is not a positive number")
+    else:
+        at = float(frequency)
     if levels.size == 2:
         slope = (frequencies[1] - frequencies[0]) / (levels[1] - levels[0])
     else:
@@ -471,7 +478,7 @@ def pump_offset(table, vdd, warm_up, icp, pump_values, reset_delay_s):
 
 
 # PARAMETER FILE
-def fit(folder):
+def fit(folder, preset_vctrl=None, preset_hz=None):
     folder = Path(folder)
     settings = read_settings(folder / "fits.txt")
     try:
@@ -492,16 +499,20 @@ def fit(folder):
             raise FitError(f"fits.txt lacks or garbles a charge-law setting: {problem}") from None
     if len(levels) != 2 or not levels[0] < levels[1]:
         raise FitError("ring_levels_v must be two increasing levels")
+    if "ring" in settings.get("parts", "ring").split() and (preset_vctrl is not None or preset_hz is not None):
+        raise FitError("a preset vctrl or frequency needs a run without the ring's fits")
 
     windows = window(read_table(folder / "window.data"), vdd)
     if "ring" in settings.get("parts", "ring").split():
         ring, ring_error = ring_tables(read_ring(folder / "ring.csv"), temp, levels, held_out)
     else:
         try:
-            preset = float(settings["preset_vctrl_v"])
+            preset = float(settings["preset_vctrl_v"]) if preset_vctrl is None else float(preset_vctrl)
         except (KeyError, ValueError):
             raise FitError("fits.txt has no preset_vctrl_v for the preset's tuning curve") from None
-        ring, ring_error = preset_ring(folder / "preset.data", preset, temp), None
+        if not math.isfinite(preset):
+            raise FitError(f"the preset vctrl {preset} V is not a number")
+        ring, ring_error = preset_ring(folder / "preset.data", preset, temp, preset_hz), None
     # The ring's lag from the fit run of one code in the window (the fit library's lag run)
     steps, edges = read_lag_run(folder / "ring_lag.csv")
     ring["lag_s"], _ = ring_lag(edges, steps)
@@ -560,9 +571,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit the loop model's parameters to the block runs in a run folder.")
     parser.add_argument("folder")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--preset-vctrl", type=float, help="in place of fits.txt's preset_vctrl_v")
+    parser.add_argument("--preset-hz", type=float, help="the preset line's frequency at that vctrl")
     args = parser.parse_args(argv)
     try:
-        values, ring_error = fit(args.folder)
+        values, ring_error = fit(args.folder, args.preset_vctrl, args.preset_hz)
     except (FitError, ValueError) as problem:
         print(f"model fit: {problem}", file=sys.stderr)
         return 1

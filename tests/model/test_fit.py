@@ -285,6 +285,41 @@ def test_preset_ring_of_two_levels_is_their_chord(tmp_path):
     assert ring["fast"]["vlo_hz"][0][40] == pytest.approx(780e6) and ring["fast"]["vhi_hz"][0][40] == pytest.approx(805e6)
 
 
+def test_preset_ring_through_a_given_frequency(tmp_path):
+    # the same law: the line keeps the tangent's 116 MHz/V at 0.9 V and passes through 800 MHz there
+    def law(v):
+        return 800e6 + 100e6 * (v - 1) - 80e6 * (v - 1) ** 2
+    path = write(tmp_path / "preset.data", ["vctrl_v", "frequency_hz"], [[v, law(v)] for v in [0.5, 0.75, 1.0, 1.25, 1.5]])
+    ring = fit.preset_ring(path, 0.9, 27.0, 800e6)
+    low, high = ring["fast"]["vlo_hz"][0][40], ring["fast"]["vhi_hz"][0][40]
+    assert ring["levels_v"] == [0.75, 1.0]
+    assert (high - low) / 0.25 == pytest.approx(116e6, rel=1e-6)
+    assert low + (high - low) * 0.6 == pytest.approx(800e6, rel=1e-12)
+    assert low == pytest.approx(800e6 - 0.15 * 116e6, rel=1e-12)
+    assert fit.preset_ring(path, 0.9, 27.0, None) == fit.preset_ring(path, 0.9, 27.0)
+    for garbled in (0.0, -800e6, float("nan"), float("inf")):
+        with pytest.raises(FitError):
+            fit.preset_ring(path, 0.9, 27.0, garbled)
+
+
+def test_fit_takes_a_preset_only_without_the_ring_fits(tmp_path):
+    settings = "vdd_v = 1.8\ntemp_c = 27\nring_levels_v = 0.5 1.5\nring_held_out = 30\npump_icp = 15\n" \
+               "pfd_icp = 14\ndivider_ratio = 16\n"
+    (tmp_path / "fits.txt").write_text(settings + "parts = ring pump filter window divider pfd\n")
+    with pytest.raises(FitError, match="preset"):
+        fit.fit(tmp_path, preset_hz=800e6)
+    with pytest.raises(FitError, match="preset"):
+        fit.fit(tmp_path, preset_vctrl=0.9)
+    with pytest.raises(FitError, match="no such file"):
+        fit.preset_ring(tmp_path / "preset.data", 0.9, 27.0, 800e6)
+
+
+def test_fit_command_refuses_a_garbled_preset(tmp_path):
+    with pytest.raises(SystemExit):
+        fit.main([str(tmp_path), "--out", str(tmp_path / "params.json"), "--preset-hz", "fast"])
+    assert not (tmp_path / "params.json").exists()
+
+
 def test_preset_ring_refuses_a_garbled_curve(tmp_path):
     path = write(tmp_path / "preset.data", ["vctrl_v", "frequency_hz"], [[0.75, 780e6], [0.7, 805e6], [1.0, 810e6]])
     with pytest.raises(FitError):

@@ -337,6 +337,34 @@ transistors as well; that was not pursued further. ff_hot draws 17.8 mW, over th
 specification sets at tt only. The fine span at ff_hot, 1.93 steps, is the least of the five
 corners after ss_hot's 1.83.
 
+## Loop bench at ss_cold with the measured lock voltage
+
+The loop bench now takes the transistor run's lock voltage on the secant through two open-loop
+runs of the whole top, and the model's ring for that comparison runs at 800 MHz there (the
+design review, D4, and the design note on the loop bench's preset fit, fourth attempt). It was
+run once at ss_cold by `make crossings ONLY="loop ss_cold"`, outside CI, on the extracted ring
+core, uncommitted tree on top of 7aa1615. The script's typical run at tt was a `signoff sim` of
+the same tree:
+
+| Figure | Limit | tt | ss_cold |
+|---|---|---|---|
+| model against transistors (%) | at most 20 | 2.34 | 6.31 |
+| model against the settling run (%) | | 1.82 | 14.97 |
+| first feedback edge's miss of the step (ps) | | -2.3 | 3.8 |
+| open top at the lock voltage (MHz) | | 799.988 | 799.939 |
+| lock voltage (V), secant (MHz/V) | | 0.9451, 101.9 | 0.9181, 102.1 |
+| lock time (us) | at most 1.6 | 0.257 | 0.197 |
+| static phase error (ps) | at most 150 | 27.3 | 34.3 |
+| power (mW) | at most 16 at tt | 14.28 | 11.08 |
+| preset code, pump units | | 31, 6 | 36, 7 |
+| CPU (s) | | 546 | 696.5 |
+
+The model agreement is met at ss_cold, where it read 39.7% on d1bac4a. The settling comparison,
+which no row reads, falls from 22.5 to 15.0% but stays above the 2 to 3.5% of the CI corners. There the
+model pulls in from the 2 ns step faster than the settling run (0.92 against 1.17 ns at the
+fourth cycle), so at this crossing the fitted pump, filter or V2I differ from the transistors for
+a large step. That was not pursued.
+
 ## Findings
 
 ### scl2cmos duty at ss_cold

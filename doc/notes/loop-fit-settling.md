@@ -117,3 +117,73 @@ then by about 30 ps a cycle for longer, reaching -1 ps at the tenth cycle where 
 undershoots to -38; at ss_hot the transistor run pulls in faster than the model after the first
 cycle and undershoots to -67 ps against -26. The two corners err in opposite directions, so no
 single gain or lag of the ring's accounts for both.
+
+## Fourth attempt: the lock voltage measured on the open top
+
+The design review, D4, found the cause of what the third attempt left. The transistor run's lock
+voltage came from the preset's fitted chord, scaled to the open-loop run, and that chord misses
+the extracted top's slope, so the transistor run started off 800 MHz (0.05% slow at tt, 0.03% fast
+at ss_hot, 0.08% slow at ff_cold). Its feedback edge drifted a constant +10, -7 and +16 ps a
+reference cycle, most of the figure against a 200 ps step. The step less a run without the step
+agreed with the model's same difference to 3.7 / 5.6 / 4.4%.
+
+The loop bench now measures the lock voltage:
+
+- A second open-loop run of the whole top (open_chord) is run at the chord's estimate, and the
+  lock voltage is taken where the secant through the two open runs gives 800 MHz. The transistor
+  run's first feedback edge is taken on the same line.
+- The transistor comparison's ring is the preset line through 800 MHz at that lock voltage, with
+  the fitted curve's local slope there (model.fit with --preset-vctrl and --preset-hz).
+- The settling comparison keeps the scaled fitted curve that its d_osc runs, through its straight
+  interpolation at the chord's estimate, where the settling run locks (model.fit with
+  --preset-vctrl). The noise bench's call of model.fit, with neither option, is unchanged.
+- The open top's frequency at the lock voltage is read in the transistor run itself. Up to its
+  first comparison that run is the open-loop deck at the lock voltage with the pump enabled but
+  not yet driven, so the output edges from 5 ns after div_rst falls to the first reference edge
+  after the hand-over (25 to about 39 ns, 11 periods) give lock_open_frequency_mhz and
+  lock_open_error_ppm. The same span of the open_chord run, against its whole 35 ns window, gives
+  the window's own error (lock_window_error_ppm). It is under 60 ppm at every corner, so the
+  window measures the lock frequency to well under the few hundred ppm that matter here.
+
+One `signoff sim signoff/pll.toml loop --corner CORNER` a corner, outside CI, extracted ring core,
+uncommitted tree on top of 7aa1615 (the tt run was started on 65772e0 with the changes of 7aa1615
+already in the tree):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| step_error_pct (row, at most 20) | 2.34 | 6.08 | 4.02 |
+| settling_step_error_pct | 1.82 | 3.44 | 2.02 |
+| transistor_step_miss_ps | -2.3 | -0.5 | 4.0 |
+| top at the chord's estimate (MHz) | 799.564 | 800.232 | 799.346 |
+| secant slope (MHz/V) | 101.9 | 64.9 | 117.9 |
+| preset's fitted chord (MHz/V) | 114.7 | 61.2 | 135.9 |
+| lock_vctrl_v | 0.9451 | 1.0286 | 0.9918 |
+| lock_open_frequency_mhz | 799.988 | 799.961 | 799.944 |
+| lock_open_error_ppm | -15 | -48 | -70 |
+| lock_window_error_ppm | -8 | -59 | -32 |
+| lock_time_us | 0.257 | 0.457 | 0.237 |
+| static_phase_error_ps | 27.3 | 49.8 | 17.0 |
+| power_mw | 14.28 | 13.13 | 15.94 |
+| preset code | 31 | 38 | 27 |
+| cpu_s | 603.9 | 705.1 | 566.5 |
+
+The row is met at every corner, and the first feedback edge now misses the intended step by
+4 ps or less, against 31.7 / -5.9 / 40.7 ps before. The lock time, static phase error, power and
+preset code are those of the last CI run (the power within 0.01 mW), since the settling run does
+not depend on the transistor run's start and the power is read in lock. The bench took 603.9 / 705.1
+/ 566.5 s of CPU against 581 / 688 / 622 in the last CI run, with other benches sharing the
+machine. The open_chord run took 38 s of wall time at tt, in a second tt run by the crossing
+script with the machine otherwise idle, which printed the same figures in 546 s of CPU.
+
+The open top at the lock voltage reads -15 / -48 / -70 ppm from 800 MHz, against -545 / +290 /
+-818 ppm at the chord's estimate in the open_chord runs. The short window reads low in the
+open_chord run as well (-8 / -59 / -32 ppm), so the top at the lock voltage lies within about
+40 ppm of 800 MHz at every corner, about 1 ps a reference cycle of feedback drift.
+
+What is left of the agreement is the lesser finding of D4: the first comparison after cp_en
+delivers 0.7 to 0.9 fC less than the fitted charge law, a few percent of the step. At ss_hot the
+transistor run also pulls in a little faster than the model after the third cycle (-39 against
+-27 ps at the tenth).
+
+At the ss_cold crossing, one run of `make crossings ONLY="loop ss_cold"` on the same tree read
+6.31% (39.7% before), with the settling comparison at 15.0% (the note on the crossings).
