@@ -11,10 +11,10 @@ loop settles in ngspice from a 2 ns phase error with its oscillator and dividers
 transistor runs at that corner and every other block on transistors, and ten reference cycles of
 the whole transistor top then hold lock. The control logic, pll_ctrl, searches the code at
 start-up and tracks drift, and its bench closes the loop around the loop model's plant. The loop
-model, fitted to block runs at each corner, gives the loop dynamics, the jitter estimate, the drift
-and the cold start. The ring core is drawn in Magic and judged on its extracted netlist in a
-configuration of its own, while the loop's benches still simulate its schematic. The logic's flow
-and the corrector are not built yet; `signoff/pending` lists them.
+model, fitted to block runs at each corner, gives the loop dynamics, the drift and the cold
+start, and a noise bench with its own fits gives the jitter estimate. The ring core is drawn in
+Magic, and every bench simulates its extracted netlist. The logic's flow and the corrector are not
+built yet; `signoff/pending` lists them.
 
 ## Block diagram
 
@@ -74,18 +74,18 @@ schematic", because every block but the ring core is still a schematic.
 | Lock time at 800 MHz (us) | at most 1.6 | 0.257 | 0.457 | 0.237 | loop, settling run | met |
 | Static phase error (ps) | at most 150 | 27.3 | 49.8 | 17.0 | loop, settling run | met |
 | Power at 800 MHz in lock (mW) | at most 16 at tt | 14.28 | 13.13 | 15.95 | loop, transistor run | met at tt, corrector not built |
-| Model against transistors (%) | at most 20 | 17.4 | 21.2 | 25.6 | loop, transistor run | missed at ss_hot and ff_cold |
+| Model against transistors (%) | at most 20 | 2.34 | 6.08 | 4.02 | loop, transistor run | met |
 | Reference spur (dBc) | at most -35 | -85.0 | -82.2 | -86.6 | pump, in lock | met |
 
 The osc bench prints a code step ratio of 1.68, 1.88 and 1.81 and Kv over the window of 73.6 to
 98.0, 57.3 to 75.5 and 90.3 to 117.4 MHz/V at tt, ss_hot and ff_cold (`signoff/pending`,
 ring_law). Before the fine line's spine moved, the readings after a step to an even code lay
 about 1.5 MHz low and the ratio read 2.27, 2.81 and 2.07. The extracted ring runs at 0.74 to 0.81
-of the schematic with its wire-load estimates. The model agreement row misses at ss_hot and
-ff_cold after three recorded attempts: the local slope of the tuning curve at the lock voltage
-and the ring's lag behind vctrl, now both in the model, bring tt within the row, and what is left
-differs in sign between the corners (`doc/notes/loop-fit-settling.md`; `signoff/pending`,
-model_agreement). The design notes on one tail stack, the resize, the third cut, the replica's
+of the schematic with its wire-load estimates. The model agreement row had missed at ss_hot and
+ff_cold because the transistor run started off frequency, at a lock voltage taken from the
+preset's fitted chord (the design review, D4). The loop bench now measures the lock voltage on
+the secant through two open-loop runs of the whole top, and the open top runs at 799.988,
+799.961 and 799.944 MHz there (`doc/notes/loop-fit-settling.md`, fourth attempt). The design notes on one tail stack, the resize, the third cut, the replica's
 noise, the temperature coefficient, the code drivers and the carry glitch hold the attempts and
 figures of each step before this one.
 
@@ -122,11 +122,10 @@ not built yet, left out. The transistor runs held 16 output cycles in each of th
 cycles with at most 232, 194 and 241 ps of phase error, every judged comparison stepping vctrl the
 right way. The loop bench took 581, 688 and 622 s of CPU at tt, ss_hot and ff_cold in the CI run.
 
-The reference spur comes from the pump bench. It takes the loop bench's preset search, the same
-decks at the same five levels, and holds the loop in lock with the same fitted oscillator and
-dividers, every other block on transistors. Under signoff it copies those runs from the loop
-bench's where the loop bench has made them, as every bench does with a deck that another has run
-alike at the corner (`doc/notes/ci-bench-time.md`). The pump runs at the loop's own setting from
+The reference spur comes from the pump bench. It runs a preset search of its own, the loop
+bench's at the same five levels, and holds the loop in lock with the same kind of fitted
+oscillator and dividers, every other block on transistors. Every bench runs its own decks at its
+corner. The pump runs at the loop's own setting from
 pll_icp, which the bench prints as pump.icp_units. The spur is the first sideband that the 50 MHz
 fundamental of the vctrl ripple gives through the fitted Kv (`doc/notes/pump-reference-spur.md`).
 The spur figures come from the CI run of 91e8db8, at codes 31, 38 and 27 with 114.7, 61.2 and
@@ -235,8 +234,12 @@ cell's impedance, the comparators' thresholds and hysteresis, the divider's late
 PFD's reset delay come from short runs of those cells with the bias cell. The parameter file
 (`model_params.json` in the run folder) then gives phase margin and closed-loop bandwidth at both
 bands, all 64 codes and N = 8 to 16, with icp from `rtl/pll_icp.sv` run in Icarus. On the same
-file the bench runs the jitter estimate (`doc/noise.md`), pll_ctrl's drift run from -40 to 125 C
-and back at N = 8 and at N = 16, whose worst figures it prints, and the cold start at N = 16. The
+file the bench runs pll_ctrl's drift run from -40 to 125 C and back at N = 8 and at N = 16, whose
+worst figures it prints, and the cold start at N = 16. The jitter estimate runs in the noise
+bench (`bench/noise.tcl`, `doc/noise.md`), which fits its own parameter file at the corner: the
+loop's preset code for 800 MHz on the fast band, found and fitted at five levels of vctrl as the
+loop bench does, with the ring's lag from the same run, and the pump, V2I, filter, window,
+divider and PFD. The
 logic bench reads `model/typical_params.json`, which `make typical-params` copies from the tt run.
 The plant's ring follows its coarse bias line, bypassed by filt_fast until the hand-over.
 It also follows vctrl through one pole, the ring's lag: on the extracted ring core the frequency
@@ -254,10 +257,13 @@ codes, and sets icp so that Icp Kv / N equals the plan's 140 uA at 63 MHz/V for 
 The loop bench fits the same blocks with the same library, and the pump's charge into the lpf
 cell against the feedback edge's offset at the loop's pump setting, which the plant follows at
 each reset. It runs the model from its transistor run's 0.2 ns phase step at the preset code and
-the lock voltage, with the preset code's tuning curve as the settling run's oscillator has it:
-a line with the curve's local slope at the lock voltage (from the parabola through the three
-fitted levels nearest it), through the point where the bench puts 800 MHz, and the ring's lag
-fitted to the same five-level run.
+the lock voltage. The lock voltage is measured: a second open-loop run of the whole top at the
+fitted chord's estimate, and the secant through the two open runs, where it gives 800 MHz. The
+model's ring for that comparison is a line with the fitted curve's local slope (from the parabola
+through the three fitted levels nearest the lock voltage) through 800 MHz at the measured lock
+voltage, with the ring's lag fitted to the same five-level run. The settling run's comparison
+keeps the fitted curve that its d_osc runs. The bench prints the open top's frequency at the lock
+voltage, read in the transistor run before its hand-over (lock_open_frequency_mhz).
 loop.step_error_pct is the largest difference between model and transistor phase error, cycle by
 cycle, as a share of the step. The same comparison with the settling run is printed beside it
 (`doc/notes/model-pump-charge-law.md`).
@@ -275,8 +281,8 @@ analysis and its devices are silent in transient.
 | Least bandwidth (MHz) | at least 1 | 1.89 | 1.33 | 2.24 | met |
 | Greatest bandwidth (MHz) | at most 5 | 2.66 | 2.08 | 3.40 | met |
 | Ring lag behind vctrl (ns) | | 6.38 | 8.67 | 4.89 | |
-| Model against transistor run (% of step) | at most 20 | 17.4 | 21.2 | 25.6 | missed at ss_hot and ff_cold |
-| Model against settling run (% of step) | | 1.84 | 3.44 | 2.01 | |
+| Model against transistor run (% of step) | at most 20 | 2.34 | 6.08 | 4.02 | met |
+| Model against settling run (% of step) | | 1.82 | 3.44 | 2.02 | |
 | R (kohm), C1 (pF), C2 (pF) | | 16.0, 30.0, 1.19 | 19.2, 33.7, 1.33 | 13.4, 26.6, 1.05 | |
 | Pump unit, up and down (uA) | | 14.8, 15.0 | 12.1, 12.2 | 17.9, 18.1 | |
 | Jitter estimate, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 8.76 | 10.20 | 8.33 | met, stretch missed at ss_hot |
@@ -334,15 +340,13 @@ jitter estimate took 321, 400 and 406.
 
 ### Main job
 
-The main job simulates the ring's tuning curves (osc bench), the closed loop (loop bench) and the
-loop model (model bench) at tt, and then draws `doc/plots/tuning.png`, `doc/plots/lock.png`,
-`doc/plots/agreement.png` and `doc/plots/phase_noise.png` from their run folders. The three
-benches run side by side, one core each, as many at once as `nproc` reports (at most three),
-and their output goes to `build/signoff/main-osc.log`, `main-loop.log` and `main-model.log`.
-On commit 8c026d0, `taskset -c 0,1 make main` on a fresh clone with an empty HOME took 14.4
-minutes on two cores, while up to three other simulations ran on other cores of the machine. The
-osc, loop and model benches took 446, 396 and 438 s of CPU, and the four plots came out byte for
-byte as committed. It was not timed on one core.
+The main job draws and extracts the ring core, simulates the ring's tuning curves (osc bench),
+the closed loop (loop bench) and the jitter estimate (noise bench) at tt, and then draws
+`doc/plots/tuning.png`, `doc/plots/lock.png`, `doc/plots/agreement.png` and
+`doc/plots/phase_noise.png` from their run folders. The three benches run side by side, one core
+each, as many at once as `nproc` reports (at most three), and their output goes to
+`build/signoff/main-osc.log`, `main-loop.log` and `main-noise.log`. A bench that prints no figure
+stops the job with its log before the plots.
 
     make main
 
@@ -385,8 +389,8 @@ judged alone. The last line of a run is its verdict, and only SIGNOFF PASS is si
 OPEN means that everything that failed stands on the list of open items, `signoff/pending`, which
 CI prints. The planted faults in `tests/faults/` must each be caught: a pump steering switch on the wrong
 phase fails the pump's steering check (`make check-pump`, every branch of the pump at tt), the
-filter resistor at a tenth of its length fails the loop filter check (`make check-filter`, the
-lpf cell's impedance fitted and the loop dynamics run on it), the lock detector's count sampled
+filter resistor at a tenth of its length fails the phase margin row through the model bench at
+every corner, the lock detector's count sampled
 on the wrong edge fails the logic bench, and the ring core's fault (ph1's pins crossed in the
 layout script) fails its LVS. `.ci/run` runs the tests and both configurations side by side. On a
 clean clone of 91e8db8 it took 69.6 minutes on two cores (taskset -c 0,1) with an empty HOME,
