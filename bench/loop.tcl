@@ -20,17 +20,14 @@ proc loop::secant {first second target} {
     }
     lassign $first v0 f0
     lassign $second v1 f1
-    foreach value [list $v0 $f0 $v1 $f1 $target] {
-        number $value secant
-    }
-    if {$v1 == $v0} {
+    if {[number $v1 secant] == [number $v0 secant]} {
         error "secant: both points at $v0 V"
     }
-    set slope [expr {($f1 - $f0) / double($v1 - $v0)}]
+    set slope [expr {([number $f1 secant] - [number $f0 secant]) / double($v1 - $v0)}]
     if {$slope <= 0} {
         error "secant: the frequency falls or stays as vctrl rises ($f0 Hz at $v0 V, $f1 Hz at $v1 V)"
     }
-    return [list [expr {$v1 + ($target - $f1) / $slope}] $slope]
+    return [list [line_at [list $f0 $v0] [list $f1 $v1] [number $target secant]] $slope]
 }
 
 # The value at x on the line through two points {x value}
