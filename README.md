@@ -158,14 +158,15 @@ not run again since (`doc/notes/crossings.md`).
 
 ![Lock transient at tt](doc/plots/lock.png)
 
-The plots are drawn by `scripts/plots.py` (through `make main`) from the osc, loop and model run
-folders of the runs above at tt. The lock transient is the settling run's, with the oscillator
-and dividers fitted and every other block on transistors. The tuning plot marks the band-edge
-limits at codes 0 and 63, the lock plot the 300 ps lock window, the 1.6 us limit and the measured
-lock time, and the phase-noise plot the 10 kHz to 25 MHz band with the jitter estimate and its
-12 ps limit in its title. The agreement plot is the transistor run's against the model, with the
-20% bound, from the same loop bench run. All four were drawn by `scripts/plots.py` from the
-osc, loop and model runs at tt above, on the extracted ring core.
+The plots are drawn by `scripts/plots.py` (through `make main`) from the osc, loop and noise run
+folders at tt. The lock transient is the settling run's, with the oscillator and dividers fitted
+and every other block on transistors. The tuning plot marks the band-edge limits at codes 0 and
+63, the lock plot the 300 ps lock window, the 1.6 us limit and the measured lock time, and the
+phase-noise plot the 10 kHz to 25 MHz band with the jitter estimate and its 12 ps limit in its
+title. The agreement plot is the transistor run's against the model, with the 20% bound, from
+the same loop bench run. The agreement and phase-noise plots come from `make main` on a fresh
+clone of commit ea7f474 (extracted ring core); the tuning and lock plots it drew were identical
+to those committed before.
 
 ## Ring core layout
 
@@ -346,7 +347,10 @@ the closed loop (loop bench) and the jitter estimate (noise bench) at tt, and th
 `doc/plots/phase_noise.png` from their run folders. The three benches run side by side, one core
 each, as many at once as `nproc` reports (at most three), and their output goes to
 `build/signoff/main-osc.log`, `main-loop.log` and `main-noise.log`. A bench that prints no figure
-stops the job with its log before the plots.
+stops the job with its log before the plots. On a fresh clone of commit ea7f474, with an empty
+HOME, `taskset -c 2,3 make main` passed in 26.3 minutes (1580 s), drawing and extracting the ring
+core first, while the sign-off run of `.ci/run` held two other cores of the machine. The osc,
+loop and noise benches took 940, 839 and 630 s of CPU.
 
     make main
 
