@@ -48,11 +48,10 @@ code bit reaches the cells through a strong driver. Three quarters of the swing 
 current comes from a resistor to VSS, and the ring's bias mirrors take 13 of their 20 units from
 the beta multiplier's branch.
 
-Each corner comes from the sign-off run of `.ci/run` on a clean clone of commit 91e8db8, on two
-cores with an empty HOME. The osc, loop and model benches there print every figure of the table
-and of the model's section, to the digits shown, as one `signoff sim signoff/pll.toml BENCH --corner
-CORNER` a corner did outside CI on commit e7459dd, whose ring core and decks are the same; the
-pump bench's spur moved, since it now searches at the loop bench's five levels (below). Commit
+Each corner comes from the sign-off run of `.ci/run` on a clean clone of commit ea7f474, on two
+cores with an empty HOME. Its osc, loop, pump and model benches printed every figure that the
+CI run of 91e8db8 had printed for the rows of the table and the model's section, to the digits
+shown, but for the model agreement, which the measured lock voltage changed (below). Commit
 e7459dd draws the fine line's spine 4 um from every other spine in the delay cell
 (`doc/notes/ring_core-fine-line-spine.md`), leaves the extraction's capacitors under 0.1 fF and the
 tied-off dummies out of the netlist that the benches simulate, and loosens Newton's absolute
@@ -119,8 +118,8 @@ settles 30 ns before it is read, the extracted ring's answer to a step of vctrl,
 target lies in the outer quarter of the window the next code towards the middle is taken.
 Power is the IP's own supply, every analog block included and the duty-cycle corrector, which is
 not built yet, left out. The transistor runs held 16 output cycles in each of their ten reference
-cycles with at most 232, 194 and 241 ps of phase error, every judged comparison stepping vctrl the
-right way. The loop bench took 581, 688 and 622 s of CPU at tt, ss_hot and ff_cold in the CI run.
+cycles with at most 198, 200 and 204 ps of phase error, every judged comparison stepping vctrl the
+right way. The loop bench took 729, 668 and 662 s of CPU at tt, ss_hot and ff_cold in the CI run.
 
 The reference spur comes from the pump bench. It runs a preset search of its own, the loop
 bench's at the same five levels, and holds the loop in lock with the same kind of fitted
@@ -128,8 +127,9 @@ oscillator and dividers, every other block on transistors. Every bench runs its 
 corner. The pump runs at the loop's own setting from
 pll_icp, which the bench prints as pump.icp_units. The spur is the first sideband that the 50 MHz
 fundamental of the vctrl ripple gives through the fitted Kv (`doc/notes/pump-reference-spur.md`).
-The spur figures come from the CI run of 91e8db8, at codes 31, 38 and 27 with 114.7, 61.2 and
-135.9 MHz/V. With the window's three levels alone, on e7459dd, the search had kept code 39 at
+The spur figures come from the CI run of ea7f474, at codes 31, 38 and 27 with 114.7, 61.2 and
+135.9 MHz/V, the same as in the run of 91e8db8, when the pump bench took its search from the loop
+bench's. With the window's three levels alone, on e7459dd, the search had kept code 39 at
 ss_hot, where the loop bench moved to 38, and read -84.6, -84.5 and -86.6 dBc.
 
 The control logic is judged by the logic bench, which runs pll_ctrl in Icarus through cocotb
@@ -152,7 +152,8 @@ slow band's code 0 at ss_hot was its own window's fault (`doc/notes/ring_core-sl
 The osc, loop, pump and model benches were run on the extracted ring at ss_cold and ff_hot, the
 two crossings of the ring core's own corners, on commit d1bac4a, before the fine line's spine
 moved, the model carried the ring's lag and the netlist lost its smallest capacitors; they were
-not run again since (`doc/notes/crossings.md`).
+not run again since but for the loop bench at ss_cold, which with the measured lock voltage read
+6.31% of model agreement against 39.7% (`doc/notes/crossings.md`).
 
 ![Ring tuning at tt](doc/plots/tuning.png)
 
@@ -270,9 +271,8 @@ cycle, as a share of the step. The same comparison with the settling run is prin
 (`doc/notes/model-pump-charge-law.md`).
 
 Every figure below comes from the model fitted with the ring core extracted and every other
-block on its schematic, each corner from the model and loop benches of the CI run of 91e8db8; one
-`signoff sim` of each bench a corner on commit e7459dd, outside CI, had printed the same figures
-to the digits shown. The jitter is an estimate from the ring's
+block on its schematic, each corner from the model, noise and loop benches of the CI run of
+ea7f474. The jitter is an estimate from the ring's
 simulated impulse sensitivity and the devices' .noise, since ngspice has no periodic noise
 analysis and its devices are silent in transient.
 
@@ -286,7 +286,7 @@ analysis and its devices are silent in transient.
 | Model against settling run (% of step) | | 1.82 | 3.44 | 2.02 | |
 | R (kohm), C1 (pF), C2 (pF) | | 16.0, 30.0, 1.19 | 19.2, 33.7, 1.33 | 13.4, 26.6, 1.05 | |
 | Pump unit, up and down (uA) | | 14.8, 15.0 | 12.1, 12.2 | 17.9, 18.1 | |
-| Jitter estimate, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 8.76 | 10.20 | 8.33 | met, stretch missed at ss_hot |
+| Jitter estimate, 10 kHz to 25 MHz (ps rms), noise bench | at most 12 (stretch 9) | 8.49 | 9.80 | 7.52 | met, stretch missed at ss_hot |
 | Drift cycle slips | 0 | 0 | 0 | 0 | met |
 | Drift lol flags | 0 | 0 | 0 | 0 | met |
 | Drift peak time error (ns) | at most 2.5 | 0.415 | 0.756 | 0.803 | met |
@@ -311,14 +311,16 @@ ring with the strong code drivers, against the 2.5 ns of the time error row
 (`doc/notes/ring_core-carry-glitch.md`).
 
 The ring gives nearly all of the jitter. By source on the extracted ring at tt, ss_hot and
-ff_cold in the CI run of 91e8db8 (8.76, 10.20 and 8.33 ps in all), the cells' switching pairs,
-loads and latch (5.59, 7.14 and 5.19 ps) and tails with their cascodes (4.76, 5.64 and 4.11 ps)
-lead, ahead of the swing reference, the replica and its amplifier (4.47, 4.39 and 4.69 ps); the
-V2I gives 1.09, 0.92 and 1.23 ps, the fine line 0.94, 0.91 and 1.01, the pump 0.76, 0.89 and
-0.61, the loop filter 0.33, 0.35 and 0.32 and the reference 0.26, 0.22 and 0.28
-(`doc/notes/ring_core-extraction-ratio.md` sets the earlier layout's beside the schematic's). The
-model bench took 712, 799 and 957 s of CPU at tt, ss_hot and ff_cold in that run, of which the
-jitter estimate took 321, 400 and 406.
+ff_cold in the CI run of ea7f474 (8.49, 9.80 and 7.52 ps in all), the cells' switching pairs,
+loads and latch (5.45, 6.86 and 4.69 ps) and tails with their cascodes (4.59, 5.39 and 3.68 ps)
+lead, ahead of the swing reference, the replica and its amplifier (4.31, 4.20 and 4.17 ps); the
+V2I gives 1.11, 1.04 and 1.26 ps, the fine line 0.86, 0.90 and 0.88, the pump 0.78, 0.92 and
+0.65, the loop filter 0.39, 0.36 and 0.35 and the reference 0.27, 0.22 and 0.30. The noise bench
+runs at the loop's preset code (31, 38 and 27) with its local Kv, where the model bench's table
+had chosen codes 32, 40 and 28, 2% slow in its code sweeps; at the model bench's point the same
+inputs give 8.62, 10.18 and 8.17 ps (`doc/notes/noise-bench-preset-code.md`). The noise bench
+took 565, 609 and 566 s of CPU at tt, ss_hot and ff_cold in that run, and the model bench 425,
+393 and 402.
 
 ![Model against transistors at tt](doc/plots/agreement.png)
 
@@ -397,11 +399,10 @@ filter resistor at a tenth of its length fails the phase margin row through the 
 every corner, the lock detector's count sampled
 on the wrong edge fails the logic bench, and the ring core's fault (ph1's pins crossed in the
 layout script) fails its LVS. `.ci/run` runs the tests and both configurations side by side. On a
-clean clone of 91e8db8 it took 69.6 minutes on two cores (taskset -c 0,1) with an empty HOME,
-within the 75 of the project's bound, and on a clean clone of 31945b6, with the same decks and
-figures, 88.4 minutes, over it, since the same decks took about 1.3 times the CPU time; ci:time
-stays in `signoff/pending`; the same run printed the osc, loop and model benches' figures of the runs
-outside CI on e7459dd, to the digits that this file shows.
+clean clone of ea7f474 it took 97.9 minutes on two cores (taskset -c 0,1) with an empty HOME,
+within the project's bound of 100, and 40.1 minutes (2407 s) on all eight cores of the machine on a clean
+clone of 9656d6b. Both are over the specification's 30 minutes, so ci:time stays in
+`signoff/pending` (`doc/notes/ci-bench-time.md` gives each bench's CPU time).
 
 The limits are the specification's, in `signoff/pll.limits.toml` and `signoff/ring_core.limits.toml`,
 locked copies that the project never edits. The two configurations include them and add the

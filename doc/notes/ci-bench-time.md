@@ -171,3 +171,38 @@ took 88.4 minutes (5301 s) on two cores, over the bound. Its benches' CPU times 
 9258 s against 7247: the osc bench at tt took 1420 s against 934 for the same four decks, with
 nothing else running on the machine. The CPU time of one deck thus moves by half from run to run
 here, and 69.6 minutes does not show the bound held; ci:time stays open with both runs.
+
+## Every bench on its own runs
+
+The deck cache broke the sign-off's rule that benches share no results (the design review, D2),
+so it went, and each bench now runs its own decks at its corner: the pump bench its own preset
+search, and the model bench its own block fits. The jitter estimate left the model bench for a
+noise bench of its own, whose fits are the preset search, the ring's lag and the block fits
+(the design review, D3), and the loop bench gained a second open-loop run of the whole top for
+its lock voltage (D4). The osc bench's lever, a step of a fiftieth of each code's period, was
+run and not taken: it moved the readings by up to 0.28% and saved 3% of CPU
+(`doc/notes/osc-time-step.md`).
+
+The sign-off run of `.ci/run` on a clean clone of ea7f474, with an empty HOME on two cores
+(taskset -c 0,1), passed in 97.9 minutes (5871 s). The spec check of pll.toml took 4760 s and its
+fault phase 1068 s; the tests and signoff/ring_core.toml (drc, lvs, pex, its row at five corners
+and its fault, about 13 minutes) ran beside the PLL's first benches. The benches' CPU times:
+
+| Bench | tt (s) | ss_hot (s) | ff_cold (s) | Sum (s) |
+|---|---|---|---|---|
+| osc | 1033 | 909 | 896 | 2838 |
+| loop | 729 | 668 | 662 | 2058 |
+| noise | 565 | 609 | 566 | 1740 |
+| model | 425 | 393 | 402 | 1220 |
+| pump | 167 | 214 | 154 | 535 |
+| filter fault (model bench, R1 at a tenth) | 327 | 343 | 375 | 1045 |
+
+The benches add up to 8391 s, and the three faults to 1068 s of wall time, nearly all of it the
+filter fault's model bench. The logic bench and the other two faults take under a minute.
+
+That leaves about 2 minutes under the 100-minute bound on two cores for the corrector's bench,
+at this run's rate; the review of the plan (F1) had counted on the osc bench halving, which did
+not happen. On all eight cores of the machine `.ci/run` took 40.1 minutes (2407 s) on a clean
+clone of 9656d6b, whose benches are those of ea7f474 with the loop bench's secant written
+through its line procedure, and printed the same figures in spec/values.csv. Both times are over
+the 30 minutes that the specification aims at, so ci:time stays open.
