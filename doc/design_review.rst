@@ -4,10 +4,10 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it and read only the
 specification and the plan. They worked concrete cases through it and reported faults that they
 could show. The third-cut ring was read again before it was drawn (cases X1 to X5), and the drawn
-ring core with its benches once it was back in the loop (cases D1 to D4). The table keeps each
-finding with its failing case, its severity, the fix taken into the plan, and the test or run
-that covers it now. "Not yet built" names the part of the design that will carry the test. A
-second reading of the plan added case S1.
+ring core with its benches once it was back in the loop (cases D1 to D4) and its documents (D5).
+The table keeps each finding with its failing case, its severity, the fix taken into the plan,
+and the test or run that covers it now. "Not yet built" names the part of the design that will
+carry the test. A second reading of the plan added case S1.
 
 .. list-table::
    :header-rows: 1
@@ -361,3 +361,9 @@ second reading of the plan added case S1.
      - Run: model_agreement in the sign-off run of .ci/run at three corners, with the open top's
        frequency at the lock voltage printed, and the loop bench at the ss_cold crossing (the
        crossings note).
+   * - D5
+     - The loop model's margins and bandwidths took the pump at its DC current, and the power row
+       named no load on clk_out.
+     - Misleads a user
+     - The README says both.
+     - None, a change to the README alone.

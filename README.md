@@ -72,7 +72,7 @@ schematic", because every block but the ring core is still a schematic.
 | Least fine span (code steps) | at least 1.5 | 2.64 | 2.33 | 2.69 | osc | met |
 | Lock time at 800 MHz (us) | at most 1.6 | 0.257 | 0.457 | 0.237 | loop, settling run | met |
 | Static phase error (ps) | at most 150 | 27.3 | 49.8 | 17.0 | loop, settling run | met |
-| Power at 800 MHz in lock (mW) | at most 16 at tt | 14.28 | 13.13 | 15.95 | loop, transistor run | met at tt, corrector not built |
+| Power at 800 MHz in lock (mW) | at most 16 at tt | 14.28 | 13.13 | 15.95 | loop, transistor run (100 fF on clk_out) | met at tt, corrector not built |
 | Model against transistors (%) | at most 20 | 2.34 | 6.08 | 4.02 | loop, transistor run | met |
 | Reference spur (dBc) | at most -35 | -85.0 | -82.2 | -86.6 | pump, in lock | met |
 
@@ -116,10 +116,11 @@ the nearest code, and the pump setting is the one that pll_icp gives at N = 16 a
 135.9 MHz/V of oscillator gain at the lock voltage, as the loop bench prints them). Each level of the five-level run
 settles 30 ns before it is read, the extracted ring's answer to a step of vctrl, and where the
 target lies in the outer quarter of the window the next code towards the middle is taken.
-Power is the IP's own supply, every analog block included and the duty-cycle corrector, which is
-not built yet, left out. The transistor runs held 16 output cycles in each of their ten reference
-cycles with at most 198, 200 and 204 ps of phase error, every judged comparison stepping vctrl the
-right way. The loop bench took 729, 668 and 662 s of CPU at tt, ss_hot and ff_cold in the CI run.
+Power is the IP's own supply with 100 fF on clk_out, every analog block included and the
+duty-cycle corrector, which is not built yet, left out. The transistor runs held 16 output cycles
+in each of their ten reference cycles with at most 198, 200 and 204 ps of phase error, every
+judged comparison stepping vctrl the right way. The loop bench took 729, 668 and 662 s of CPU at
+tt, ss_hot and ff_cold in the CI run.
 
 The reference spur comes from the pump bench. It runs a preset search of its own, the loop
 bench's at the same five levels, and holds the loop in lock with the same kind of fitted
@@ -291,6 +292,10 @@ analysis and its devices are silent in transient.
 | Drift lol flags | 0 | 0 | 0 | 0 | met |
 | Drift peak time error (ns) | at most 2.5 | 0.415 | 0.756 | 0.803 | met |
 | Cold start to lock (us) | at most 20 (stretch) | 6.96 | 6.96 | 6.96 | met |
+
+These margins and bandwidths take the pump at its DC unit current. Near lock the PFD and pump
+give 1.1 to 1.3 times that charge per unit of phase (the model note on the pump's charge law), so
+the loop's bandwidth is higher, and its phase margin lower, than the table shows.
 
 The ring's lag costs the loop phase margin: at tt the model bench read 62.3 degrees without it
 (commit 883645b) and 59.0 with it (dd63241), on the same netlist.
